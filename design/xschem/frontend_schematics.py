@@ -183,14 +183,14 @@ def sample_hold():
                    model="nfet_01v8_lvt", note="lvt: tail headroom at ss")
         sheet.nfet(f"M4{side}", 10, 1, f"s_{side}", "vbn", "vss", note="50 uA from vbn")
         sheet.resistor(f"R1{side}", 9, "vdd", f"b_{side}", note="10k: CM near 1.3 V")
-    sheet.resistor("R2", 9, "s_p", "s_n", note="10k: gain about 1.5, no DC current")
+    sheet.resistor("R2", 29, "s_p", "s_n", note="30k: linear over +-1.5 V in")
 
     # slave, open while ck_s is high
     for side in "pn":
         sheet.nfet(f"M5{side}", 0.42, 0.15, f"b_{side}", "ck", f"out_{side}")
         sheet.pfet(f"M6{side}", 0.84, 0.15, f"b_{side}", "ckb", f"out_{side}",
                    note="pfet does most at 1.3 V")
-        sheet.mim(f"C2{side}", 2, 2, f"out_{side}", "vss", "about 9 fF: hold droop")
+        sheet.mim(f"C2{side}", 1.5, 1.5, f"out_{side}", "vss", "about 5 fF: settles in 0.5 ns")
 
     # wire loads
     for net in ("in_p", "in_n", "out_p", "out_n"):
