@@ -93,10 +93,10 @@ class Sheet:
             f"model=pfet_01v8 spiceprefix=X",
             {"D": drain, "G": gate, "S": source, "B": bulk}, note)
 
-    def resistor(self, name, length, plus, minus, bulk="vss", width=0.35, note=""):
+    def resistor(self, name, length, plus, minus, bulk="vss", width=0.35, mult=1, note=""):
         self.device(
             "sky130_fd_pr/res_high_po.sym",
-            f"name={name} W={width} L={length} model=res_high_po spiceprefix=X mult=1",
+            f"name={name} W={width} L={length} model=res_high_po spiceprefix=X mult={mult}",
             {"P": plus, "M": minus, "B": bulk}, note)
 
     def mim(self, name, width, length, top, bottom, note=""):
@@ -198,5 +198,104 @@ def sample_hold():
     sheet.write()
 
 
+# INJECTOR
+
+SLICES = (("base", 7), ("b0", 2), ("b1", 4), ("b2", 8))  # half units of tail
+UNIT_RESISTOR = 40   # um of res_high_po for one half unit
+UNIT_PAIR = 0.42     # um of pair width for one half unit
+UNIT_TAIL = 1        # um of tail width at L=1 for one half unit
+CROSSED = False      # pair gate in_p drains out_n when set
+
+
+def injector():
+    sheet = Sheet("injector", [
+        ("vdd", "inout"), ("vss", "inout"), ("pulse", "in"), ("beta[2:0]", "in"),
+        ("vbn", "in"), ("in_p", "in"), ("in_n", "in"), ("out_p", "inout"), ("out_n", "inout")])
+
+    # slice enables
+    for name, _ in SLICES:
+        bit = "vdd" if name == "base" else f"beta[{name[1]}]"
+        sheet.cell("and2_1", f"x_{name}", {"A": "pulse", "B": bit, "X": f"en_{name}"},
+                   "same gate delay on every slice")
+
+    # degenerated slices
+    for name, units in SLICES:
+        for side, other in (("p", "n"), ("n", "p")):
+            drain = f"out_{other}" if CROSSED else f"out_{side}"
+            sheet.nfet(f"M1{side}_{name}", UNIT_PAIR, 0.15, drain, f"in_{side}",
+                       f"s{side}_{name}", model="nfet_01v8_lvt", mult=units,
+                       note="least drain load on the ring" if name == "base" else "")
+            sheet.nfet(f"M2{side}_{name}", 0.42, 0.15, f"s{side}_{name}", f"en_{name}",
+                       f"t{side}_{name}", mult=units)
+            sheet.nfet(f"M3{side}_{name}", UNIT_TAIL, 1, f"t{side}_{name}", "vbn", "vss",
+                       mult=units, note="tail from vbn, 5 uA per um" if name == "base" else "")
+        sheet.resistor(f"R_{name}", UNIT_RESISTOR, f"sp_{name}", f"sn_{name}", mult=units,
+                       note="sets the slice transconductance" if name == "base" else "")
+    sheet.write()
+
+
+# FRONT END
+
+def frontend():
+    sheet = Sheet("frontend", [
+        ("vdd", "inout"), ("vss", "inout"), ("ck_s", "in"), ("pulse", "in"),
+        ("beta[2:0]", "in"), ("vbn", "in"), ("i_p", "in"), ("i_n", "in"),
+        ("q_p", "in"), ("q_n", "in"), ("hi_p", "out"), ("hi_n", "out"),
+        ("hq_p", "out"), ("hq_n", "out"), ("inj_p", "inout"), ("inj_n", "inout")])
+    common = {"vdd": "vdd", "vss": "vss", "ck_s": "ck_s", "vbn": "vbn"}
+    sheet.block("sample_hold", "x_i", dict(common, in_p="i_p", in_n="i_n",
+                                          out_p="hi_p", out_n="hi_n"), "I from stage 0")
+    sheet.block("sample_hold", "x_q", dict(common, in_p="q_p", in_n="q_n",
+                                          out_p="hq_p", out_n="hq_n"), "Q from stage 2")
+    sheet.block("injector", "x_inj", {
+        "vdd": "vdd", "vss": "vss", "pulse": "pulse", "beta[2:0]": "beta[2:0]", "vbn": "vbn",
+        "in_p": "hi_p", "in_n": "hi_n", "out_p": "inj_p", "out_n": "inj_n"}, "driven by held I")
+
+    # wire loads
+    for net, microns in (("ck_s", 30), ("pulse", 20), ("vbn", 20), ("i_p", 20), ("i_n", 20),
+                         ("q_p", 20), ("q_n", 20), ("hi_p", 30), ("hi_n", 30), ("hq_p", 20),
+                         ("hq_n", 20), ("inj_p", 20), ("inj_n", 20)):
+        sheet.wire(net, microns)
+    sheet.write()
+
+
+# PULSE GENERATOR
+
+def pulse_gen():
+    sheet = Sheet("pulse_gen", [
+        ("vdd", "inout"), ("vss", "inout"), ("ref", "in"), ("vbn_pulse", "in"),
+        ("tap", "in"), ("ck_s", "out"), ("pulse", "out"), ("strobe", "out")])
+
+    # reference buffer
+    sheet.cell("inv_2", "x_ref1", {"A": "ref", "Y": "ref_b"}, "first load on the pad")
+    sheet.cell("inv_4", "x_ref2", {"A": "ref_b", "Y": "ck_s"}, "four S/H and the detector")
+
+    # settling delay
+    sheet.pfet("M1", 0.42, 0.15, "slow", "ck_s", "vdd", note="fast reset on ck_s low")
+    sheet.nfet("M2", 0.42, 0.15, "slow", "ck_s", "starve")
+    sheet.nfet("M3", 2, 1, "starve", "vbn_pulse", "vss", note="10 uA from vbn_pulse")
+    sheet.mim("C1", 1.7, 1.7, "slow", "vss", "0.6 ns at 10 uA")
+    sheet.cell("inv_1", "x_arm", {"A": "slow", "Y": "armed"})
+
+    # window on the tap edges
+    sheet.cell("inv_2", "x_tap", {"A": "tap", "Y": "tap_b"}, "the tap load of every ring output")
+    sheet.cell("dfxbp_1", "x_open", {"CLK": "tap_b", "D": "armed", "Q": "open", "Q_N": "open_b"},
+               "tap falling edge")
+    sheet.cell("dfxtp_1", "x_done", {"CLK": "tap_b", "D": "open", "Q": "done"},
+               "next tap falling edge")
+    sheet.cell("nor3_1", "x_pulse", {"A": "tap_b", "B": "open_b", "C": "done", "Y": "window"},
+               "tap high inside the window")
+    sheet.cell("buf_2", "x_drive", {"A": "window", "X": "pulse"}, "four slice gates")
+    sheet.cell("buf_2", "x_strobe", {"A": "done", "X": "strobe"}, "PD comparator clock")
+
+    # wire loads
+    for net, microns in (("ck_s", 20), ("tap_b", 10), ("pulse", 10), ("strobe", 10)):
+        sheet.wire(net, microns)
+    sheet.write()
+
+
 if __name__ == "__main__":
     sample_hold()
+    injector()
+    frontend()
+    pulse_gen()
