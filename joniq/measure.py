@@ -189,23 +189,23 @@ def phase_errors(crossings_of_i, reference_edges, multiplier):
 
 
 def lock(cycle_counts, errors, multiplier, periods=10, tolerance_ui=0.05):
-    """1 when each of the last periods holds exactly multiplier cycles and every error at its edges is within tolerance, else 0."""
+    """1 when each of the last periods holds exactly multiplier cycles with its error within tolerance, else 0.
+
+    errors[k] is the phase error at the reference edge that opens period k.
+    """
     counts = _signal(cycle_counts, "cycle counts", 1)
     if np.any(counts != np.round(counts)) or np.any(counts < 0):
         raise MeasurementError("cycle counts must be whole numbers")
-    errors = _signal(errors, "phase errors", 2)
+    errors = _signal(errors, "phase errors", 1)
     multiplier = _count(multiplier, "multiplier")
     periods = _count(periods, "periods")
     tolerance_ui = _positive(tolerance_ui, "tolerance")
-    if errors.size != counts.size + 1:
-        raise MeasurementError(
-            f"{errors.size} phase errors for {counts.size} periods, "
-            "one error for each reference edge expected")
+    _same_length(counts, errors, "cycle counts", "phase errors")
     if counts.size < periods:
         raise MeasurementError(f"{counts.size} periods, {periods} needed")
 
     counts_held = np.all(counts[-periods:] == multiplier)
-    errors_held = np.all(np.abs(errors[-(periods + 1):]) <= tolerance_ui)
+    errors_held = np.all(np.abs(errors[-periods:]) <= tolerance_ui)
     return int(counts_held and errors_held)
 
 

@@ -8,7 +8,7 @@ module pd_filter (
     input  logic       enable,     // PD mode
     input  logic       pd_sign,
     input  logic       q_sign,
-    input  logic [7:0] threshold,  // N after the first 25 periods
+    input  logic [4:0] threshold,  // N after the first 25 periods
     output logic       pd_up,
     output logic       pd_dn
 );
@@ -16,19 +16,19 @@ module pd_filter (
     localparam logic [4:0] FAST_PERIODS = 5'd25;  // 0.5 us at N = 1
 
     // STATE
-    logic signed [8:0] count;
+    logic signed [5:0] count;
     logic        [4:0] fast_left;
 
     // DIRECTION AND LIMIT
     // The inputs are used at the clock edge with no synchroniser, because one
     // more period of latency in the PD path sets up a limit cycle.
     logic              direction;
-    logic signed [8:0] limit;
-    logic signed [8:0] next_count;
+    logic signed [5:0] limit;
+    logic signed [5:0] next_count;
 
     assign direction  = pd_sign ^ q_sign;
-    assign limit      = (fast_left != 5'd0) ? 9'sd1 : $signed({1'b0, threshold});
-    assign next_count = direction ? count + 9'sd1 : count - 9'sd1;
+    assign limit      = (fast_left != 5'd0) ? 6'sd1 : $signed({1'b0, threshold});
+    assign next_count = direction ? count + 6'sd1 : count - 6'sd1;
 
     // ACCUMULATOR AND PULSES
     always_ff @(posedge clk or negedge rst_n) begin

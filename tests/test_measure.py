@@ -204,7 +204,7 @@ def test_phase_errors_reject_bad_multiplier(multiplier):
 
 def test_lock_held():
     counts = [16] * 12
-    errors = [0.03, -0.03] * 6 + [0.05]
+    errors = [0.03, -0.03] * 5 + [0.05, -0.05]
     assert lock(counts, errors, 16) == 1
 
 
@@ -213,30 +213,36 @@ def test_lock_held():
 def test_lock_lost_on_a_wrong_count(position, count):
     counts = [16] * 12
     counts[position] = count
-    assert lock(counts, [0.0] * 13, 16) == 0
+    assert lock(counts, [0.0] * 12, 16) == 0
 
 
-def test_lock_ignores_counts_before_the_window():
+def test_lock_ignores_periods_before_the_window():
     counts = [16] * 12
     counts[-11] = 17
-    errors = [0.0] * 13
-    errors[-12] = 0.2
+    errors = [0.0] * 12
+    errors[-11] = 0.2
     assert lock(counts, errors, 16) == 1
 
 
 @pytest.mark.parametrize("error", [0.06, -0.06])
-@pytest.mark.parametrize("position", [-1, -11])
+@pytest.mark.parametrize("position", [-1, -10])
 def test_lock_lost_on_a_phase_error(error, position):
-    errors = [0.0] * 13
+    errors = [0.0] * 12
     errors[position] = error
     assert lock([16] * 12, errors, 16) == 0
 
 
+def test_lock_at_the_lowest_multiplier():
+    assert lock([12] * 10, [0.0] * 10, 12) == 1
+    assert lock([12] * 10, [0.0] * 10, 16) == 0
+
+
 @pytest.mark.parametrize("counts, errors", [
-    ([16] * 9, [0.0] * 10),
-    ([16] * 12, [0.0] * 12),
-    ([16.5] * 12, [0.0] * 13),
-    ([16] * 12, [0.0] * 12 + [math.nan]),
+    ([16] * 9, [0.0] * 9),
+    ([16] * 12, [0.0] * 13),
+    ([16.5] * 12, [0.0] * 12),
+    ([16] * 12, [0.0] * 11 + [math.nan]),
+    ([], []),
 ])
 def test_lock_rejects_bad_input(counts, errors):
     with pytest.raises(MeasurementError):

@@ -23,9 +23,6 @@ rq q_source q_sign 50
 .model logic_one d_pullup(load=1p)
 .model logic_zero d_pulldown(load=1p)
 ainputs [clk rst_n enable pd_sign q_sign] [d_clk d_rst_n d_enable d_pd_sign d_q_sign] to_digital
-athreshold_7 d_threshold_7 logic_zero
-athreshold_6 d_threshold_6 logic_zero
-athreshold_5 d_threshold_5 logic_zero
 athreshold_4 d_threshold_4 logic_one
 athreshold_3 d_threshold_3 logic_zero
 athreshold_2 d_threshold_2 logic_zero
@@ -35,7 +32,7 @@ athreshold_0 d_threshold_0 logic_zero
 ** PD filter
 * The bits follow the module's port order, MSB first within the threshold.
 .model pd_filter d_cosim(simulation="ivlng" sim_args=["build/rtl/pd_filter.vvp"] delay=10p)
-afilter [d_clk d_rst_n d_enable d_pd_sign d_q_sign d_threshold_7 d_threshold_6 d_threshold_5
+afilter [d_clk d_rst_n d_enable d_pd_sign d_q_sign
 + d_threshold_4 d_threshold_3 d_threshold_2 d_threshold_1 d_threshold_0] [d_pd_up d_pd_dn] pd_filter
 aoutputs [d_pd_up d_pd_dn] [pd_up pd_dn] to_analog
 

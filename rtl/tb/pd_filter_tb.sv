@@ -9,7 +9,7 @@ module pd_filter_tb;
     logic       enable = 1'b0;
     logic       pd_sign = 1'b0;
     logic       q_sign = 1'b0;
-    logic [7:0] threshold = 8'd16;
+    logic [4:0] threshold = 5'd16;
     logic       pd_up;
     logic       pd_dn;
     logic [1:0] outputs;
@@ -140,10 +140,16 @@ module pd_filter_tb;
         check(up_count == 1 && dn_count == 0, "up pulse on the 16th period from a cleared count");
 
         // threshold input is used after the N = 1 periods
-        threshold = 8'd5;
+        threshold = 5'd5;
         run(20, up_count, dn_count, first_up, first_dn);
         check(up_count == 4 && first_up == 5, "threshold 5 gives a pulse every 5 periods");
-        threshold = 8'd16;
+        threshold = 5'd31;
+        run(62, up_count, dn_count, first_up, first_dn);
+        check(up_count == 2 && first_up == 31, "threshold 31 gives a pulse every 31 periods");
+        set_inputs(1'b0, 1'b0);
+        run(62, up_count, dn_count, first_up, first_dn);
+        check(dn_count == 2 && first_dn == 31, "threshold 31 down gives a pulse every 31 periods");
+        threshold = 5'd16;
 
         // pulses last one period
         set_inputs(1'b1, 1'b0);
