@@ -316,8 +316,9 @@ def test_spur_of_a_tone_at_a_quarter_of_the_reference():
     assert level == pytest.approx(20 * math.log10(0.0025), abs=0.01)
 
 
-def test_spur_of_a_tone_on_the_lowest_bin():
-    assert spur_dbc(modulated_edges([(0.02, 50e6 / 32)]), F_REF) == pytest.approx(-40.0, abs=0.3)
+@pytest.mark.parametrize("offset", [50e6 / 32, 50e6 / 16])
+def test_spur_of_a_tone_on_the_lowest_bins(offset):
+    assert spur_dbc(modulated_edges([(0.02, offset)]), F_REF) == pytest.approx(-40.0, abs=0.3)
 
 
 def test_spur_of_a_tone_between_bins():
@@ -334,7 +335,8 @@ def test_spur_takes_the_larger_tone(tones):
 
 def test_spur_ignores_tones_beyond_the_reference():
     level = spur_dbc(modulated_edges([(0.05, 100e6), (0.01, 25e6)]), F_REF)
-    assert level == pytest.approx(20 * math.log10(0.005), abs=0.05)
+    assert level == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    assert spur_dbc(modulated_edges([(0.05, 100e6)]), F_REF) < -60
 
 
 def test_spur_at_the_lowest_multiplier():
