@@ -1,9 +1,9 @@
 # d_cosim hangs on a missing compiled file
 
-When the compiled Icarus file named in `sim_args` is not found, ngspice 45 does not stop. The Icarus library loads no module, d_cosim prints two warnings and the transient never advances (the counts below are from the first version of the filter, with an 8-bit threshold):
+When the compiled Icarus file named in `sim_args` is not found, ngspice 45 does not stop. The Icarus library loads no module, d_cosim prints two warnings and the transient waits without using CPU time. A run under `timeout 30` was still waiting when it was stopped:
 
 ```
-Instance: afilter   Message: Warning: mismatched XSPICE/co-simulator input counts: 13/0.
+Instance: afilter   Message: Warning: mismatched XSPICE/co-simulator input counts: 10/0.
 Instance: afilter   Message: Warning: mismatched XSPICE/co-simulator output counts: 2/0.
 ```
 
