@@ -20,8 +20,8 @@ module pd_filter (
     logic        [4:0] fast_left;
 
     // DIRECTION AND LIMIT
-    // The inputs are used at the clock edge with no synchroniser, because one
-    // more period of latency in the PD path sets up a limit cycle.
+    // The signs are used at the clock edge with no synchroniser, because every
+    // period of latency in the PD path enlarges its limit cycle.
     logic              direction;
     logic signed [5:0] limit;
     logic signed [5:0] next_count;

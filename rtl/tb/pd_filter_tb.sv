@@ -26,7 +26,7 @@ module pd_filter_tb;
 
     always #10 clk = ~clk;  // 50 MHz
 
-    // HELPERS
+    // CHECKS AND STIMULUS
     task automatic check(input bit condition, input string name);
         if (condition) begin
             passed++;
@@ -149,6 +149,9 @@ module pd_filter_tb;
         set_inputs(1'b0, 1'b0);
         run(62, up_count, dn_count, first_up, first_dn);
         check(dn_count == 2 && first_dn == 31, "threshold 31 down gives a pulse every 31 periods");
+        threshold = 5'd0;
+        run(4, up_count, dn_count, first_up, first_dn);
+        check(up_count == 0 && dn_count == 4, "threshold 0 acts as 1");
         threshold = 5'd16;
 
         // pulses last one period

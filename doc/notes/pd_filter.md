@@ -25,7 +25,7 @@ Two pulses in consecutive periods merge into one high level lasting two periods,
 
 ## Testbench
 
-`rtl/tb/pd_filter_tb.sv` counts pulses against answers worked out by hand. It checks the reset values and that no output is X or Z after reset, the 25 periods at N = 1, the first pulse on the 16th period at N = 16, both directions, all four pairs of pd_sign and q_sign, alternating signs (no pulse), `enable` low with a count held, thresholds of 5 and 31, one-period pulses and the asynchronous reset. It ends with the line `N passed, N failed` and calls `$fatal` on any failure.
+`rtl/tb/pd_filter_tb.sv` counts pulses against answers worked out by hand. It checks the reset values and that no output is X or Z after reset, the 25 periods at N = 1, the first pulse on the 16th period at N = 16, both directions, all four pairs of pd_sign and q_sign, alternating signs (no pulse), `enable` low with a count held, thresholds of 0, 5 and 31, one-period pulses and the asynchronous reset. It ends with the line `N passed, N failed` and calls `$fatal` on any failure.
 
 ```
 mkdir -p build/rtl
@@ -34,7 +34,7 @@ vvp -n build/rtl/pd_filter_tb.vvp
 TMPDIR=/tmp yosys -p "read_slang rtl/pd_filter.sv; synth -top pd_filter"
 ```
 
-The testbench run with Icarus 13 printed `56 passed, 0 failed`. Yosys 0.69 synthesises the filter to 13 flip-flops and 131 generic cells with no warning. The filter has not been through the OpenROAD flow yet.
+The testbench run with Icarus 13 printed `57 passed, 0 failed`. Yosys 0.69 synthesises the filter to 13 flip-flops and 131 generic cells with no warning. The filter has not been through the OpenROAD flow yet.
 
 ## Co-simulation in ngspice
 
