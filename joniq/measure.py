@@ -101,6 +101,8 @@ def read_wrdata(path, names):
 
     if isinstance(names, str):
         names = [names]
+    if names is None or not all(isinstance(name, str) for name in names):
+        raise MeasurementError("names must be a list of column names")
     wanted = {}
     for name in names:
         if name.lower() not in header:

@@ -57,6 +57,17 @@ def test_read_wrdata_rejects_garbled_files(case):
         read_wrdata(CASES / case, ["v(out)"])
 
 
+@pytest.mark.parametrize("names", [None, [None], [3]])
+def test_read_wrdata_rejects_bad_names(names):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_good.txt", names)
+
+
+def test_read_wrdata_single_name():
+    data = read_wrdata(CASES / "wrdata_good.txt", "v(out)")
+    np.testing.assert_array_equal(data["v(out)"], [0.0, 0.9, 1.8])
+
+
 def test_read_wrdata_rejects_missing_name():
     with pytest.raises(MeasurementError, match="v\\(in\\)"):
         read_wrdata(CASES / "wrdata_good.txt", ["v(out)", "v(in)"])

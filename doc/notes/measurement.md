@@ -53,4 +53,4 @@ python3 -m pip install -r requirements.txt
 python3 -m pytest
 ```
 
-The run here (pytest 9.2, numpy 2.4) gave 108 passed, 0 failed. We also applied 21 single-line changes, one at a time, to a scratch copy of the module (a reversed sign, a halved unit interval, swapped edge directions, a window one period off, a dropped factor of 2, a least-squares line among them), and each one failed at least one case.
+The run here (pytest 9.2, numpy 2.4) gave 113 passed, 0 failed. We also applied 21 single-line changes, one at a time, to a scratch copy of the module (a reversed sign, a halved unit interval, swapped edge directions, a window one period off, a dropped factor of 2, a least-squares line among them), and each one failed at least one case.

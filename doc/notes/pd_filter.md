@@ -34,7 +34,7 @@ vvp -n build/rtl/pd_filter_tb.vvp
 TMPDIR=/tmp yosys -p "read_slang rtl/pd_filter.sv; synth -top pd_filter"
 ```
 
-The testbench run with Icarus 13 printed `57 passed, 0 failed`. Yosys 0.69 synthesises the filter to 13 flip-flops and 131 generic cells with no warning. The filter has not been through the OpenROAD flow yet.
+The testbench run with Icarus 13 printed `57 passed, 0 failed`. Yosys 0.69 synthesises the filter to 13 flip-flops and 131 generic cells and counts no warning (abc adds its usual remark that the network is combinational). The filter has not been through the OpenROAD flow yet.
 
 ## Co-simulation in ngspice
 
