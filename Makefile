@@ -18,5 +18,25 @@ build/netlist/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sch design
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# RTL
+rtl: build/rtl/pd_filter.vvp build/rtl/pd_filter_tb.vvp
+
+build/rtl/pd_filter.vvp: rtl/pd_filter.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/pd_filter_tb.vvp: rtl/pd_filter.sv rtl/tb/pd_filter_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# TESTS
+test: rtl
+	$(PYTHON) -m pytest -q
+	vvp -n build/rtl/pd_filter_tb.vvp
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/joniq.toml
+
 clean:
 	rm -rf build

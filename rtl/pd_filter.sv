@@ -26,7 +26,9 @@ module pd_filter (
     logic signed [5:0] limit;
     logic signed [5:0] next_count;
 
-    assign direction  = pd_sign ^ q_sign;
+    // I below zero at the rising crossing (q_sign 0), or above it at the falling crossing
+    // (q_sign 1), means a late ring, which pumps up.
+    assign direction  = ~(pd_sign ^ q_sign);
     assign limit      = (fast_left != 5'd0) ? 6'sd1 : $signed({1'b0, threshold});
     assign next_count = direction ? count + 6'sd1 : count - 6'sd1;
 

@@ -1,4 +1,4 @@
-* PD filter in d_cosim under Icarus, 29 pump pulses in 2 us with pd_sign held high
+* PD filter in d_cosim under Icarus, 29 pump pulses in 2 us with pd_sign held low
 .param tstop=2u
 .csparam tstop={tstop}
 
@@ -12,7 +12,7 @@ ven enable_source 0 pwl(0 0 100n 0 100.1n 1.8)
 ren enable_source enable 50
 
 ** detector signs
-vpd pd_source 0 1.8
+vpd pd_source 0 0
 rpd pd_source pd_sign 50
 vq q_source 0 0
 rq q_source q_sign 50

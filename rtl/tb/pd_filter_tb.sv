@@ -76,7 +76,7 @@ module pd_filter_tb;
 
     initial begin
         // reset
-        set_inputs(1'b1, 1'b0);
+        set_inputs(1'b0, 1'b0);
         enable = 1'b1;
         repeat (3) @(posedge clk);
         #1;
@@ -98,19 +98,19 @@ module pd_filter_tb;
         check(up_count == 4 && dn_count == 0, "four up pulses in 64 periods at N = 16");
         check(first_up == 16, "first up pulse on the 16th period at N = 16");
 
-        // direction down through q_sign (pd_sign 1, q_sign 1)
-        set_inputs(1'b1, 1'b1);
+        // direction down through q_sign (pd_sign 0, q_sign 1)
+        set_inputs(1'b0, 1'b1);
         run(48, up_count, dn_count, first_up, first_dn);
         check(up_count == 0 && dn_count == 3, "three down pulses in 48 periods");
         check(first_dn == 16, "first down pulse on the 16th period");
 
         // the other two sign pairs
-        set_inputs(1'b0, 1'b1);
+        set_inputs(1'b1, 1'b1);
         run(32, up_count, dn_count, first_up, first_dn);
-        check(up_count == 2 && dn_count == 0, "pd_sign 0 with q_sign 1 pumps up");
-        set_inputs(1'b0, 1'b0);
+        check(up_count == 2 && dn_count == 0, "pd_sign 1 with q_sign 1 pumps up");
+        set_inputs(1'b1, 1'b0);
         run(32, up_count, dn_count, first_up, first_dn);
-        check(up_count == 0 && dn_count == 2, "pd_sign 0 with q_sign 0 pumps down");
+        check(up_count == 0 && dn_count == 2, "pd_sign 1 with q_sign 0 pumps down");
 
         // alternating direction never reaches N
         for (int k = 0; k < 32; k++) begin
@@ -120,20 +120,20 @@ module pd_filter_tb;
         end
 
         // enable low in the middle of a count clears it, and N = 1 returns
-        set_inputs(1'b1, 1'b0);
+        set_inputs(1'b0, 1'b0);
         run(10, up_count, dn_count, first_up, first_dn);
         check(up_count == 0 && dn_count == 0, "no pulse below N");
         @(negedge clk);
         enable = 1'b0;
         run(20, up_count, dn_count, first_up, first_dn);
         check(up_count == 0 && dn_count == 0, "no pulse while enable is low with a count held");
-        set_inputs(1'b0, 1'b0);
+        set_inputs(1'b1, 1'b0);
         enable = 1'b1;
         run(25, up_count, dn_count, first_up, first_dn);
         check(up_count == 0 && dn_count == 25, "N = 1 again after enable rises");
 
         // the count restarts from zero after the N = 1 periods
-        set_inputs(1'b1, 1'b0);
+        set_inputs(1'b0, 1'b0);
         run(15, up_count, dn_count, first_up, first_dn);
         check(up_count == 0 && dn_count == 0, "no pulse in 15 periods from a cleared count");
         run(1, up_count, dn_count, first_up, first_dn);
@@ -146,7 +146,7 @@ module pd_filter_tb;
         threshold = 5'd31;
         run(62, up_count, dn_count, first_up, first_dn);
         check(up_count == 2 && first_up == 31, "threshold 31 gives a pulse every 31 periods");
-        set_inputs(1'b0, 1'b0);
+        set_inputs(1'b1, 1'b0);
         run(62, up_count, dn_count, first_up, first_dn);
         check(dn_count == 2 && first_dn == 31, "threshold 31 down gives a pulse every 31 periods");
         threshold = 5'd0;
@@ -155,7 +155,7 @@ module pd_filter_tb;
         threshold = 5'd16;
 
         // pulses last one period
-        set_inputs(1'b1, 1'b0);
+        set_inputs(1'b0, 1'b0);
         run(15, up_count, dn_count, first_up, first_dn);
         @(posedge clk);
         #1;

@@ -1,0 +1,348 @@
+"""Decks of the whole JONIQ loop, shared by the loop bench and the behavioural runs."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "design" / "joniq.spice"
+BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PD_FILTER = ROOT / "rtl" / "pd_filter.sv"
+
+CELLS = ["bias", "ring", "frontend", "pulse_gen", "detector", "prescaler", "out_buffer"]
+F_REF = 50e6
+T_REF = 1 / F_REF
+EDGE = 100e-12
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("missing environment: " + " ".join(missing))
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]))
+
+
+@dataclass
+class Codes:
+    range_code: int
+    band: int
+    beta: int = 3
+    vctrl: float = 0.9
+
+
+@dataclass
+class Stimulus:
+    """Reference edges, control codes and the run's length."""
+    reference_edges: list
+    codes: Codes
+    tstop: float
+    release: float = 100e-9          # rst of the pump falls, PD filter enabled
+    enable: float = 2e-9
+    fine_start: float = None         # 200 steps a cycle from here to the end
+    step_fine: float = 1.25e-9 / 200
+    step_coarse: float = 1.25e-9 / 50
+    logic: bool = True
+    saves: list = field(default_factory=list)
+
+
+# NETLISTS
+
+def split_subcircuits(text):
+    """Top-level .subckt blocks by name, with the text outside them."""
+    blocks, rest, current, name = {}, [], None, None
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            name = line.split()[1]
+            current = [line]
+        elif current is not None:
+            current.append(line)
+            if low.startswith(".ends"):
+                blocks[name] = "\n".join(current)
+                current = None
+        else:
+            rest.append(line)
+    if current is not None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    return blocks, "\n".join(rest)
+
+
+def cell_library(netlist_text, behavioural_cells=()):
+    """The cells' subcircuits, with the named cells replaced by their behavioural models."""
+    blocks, _ = split_subcircuits(netlist_text)
+    if behavioural_cells:
+        behavioural, _ = split_subcircuits(BEHAVIOURAL.read_text())
+        for cell in behavioural_cells:
+            blocks[cell] = behavioural[cell]
+            if cell == "frontend":
+                blocks.setdefault("sample_hold", behavioural["sample_hold"])
+    for cell in CELLS:
+        if cell not in blocks:
+            raise SimulationError(f"no subcircuit for cell {cell}")
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", netlist_text + TOP.read_text(), flags=re.I))
+    used = {name.lower() for name in used} | {"sky130_fd_sc_hd__buf_2"}         # logic outputs
+    missing = sorted(name for name in used if name not in {b.lower() for b in blocks})
+    if missing:
+        kit, _ = split_subcircuits(KIT_CELLS.read_text())
+        kit = {key.lower(): value for key, value in kit.items()}
+        for name in missing:
+            if name not in kit:
+                raise SimulationError(f"kit cell {name} not found")
+            blocks[name] = kit[name]
+    return "\n\n".join(blocks.values()) + "\n"
+
+
+# STIMULUS
+
+def reference_pwl(edges, tstop, high):
+    """Rising edges at the given times, 50 % duty, 100 ps edges."""
+    points = [(0.0, 0.0)]
+    for index, start in enumerate(edges):
+        fall = start + T_REF / 2
+        points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
+        if index + 1 < len(edges) and edges[index + 1] <= fall + EDGE:
+            raise SimulationError("reference edges overlap")
+    points = [p for p in points if p[0] <= tstop] + [(tstop, 0.0 if not edges else points[-1][1])]
+    cleaned = []
+    for time, value in points:
+        if cleaned and time <= cleaned[-1][0]:
+            continue
+        cleaned.append((time, value))
+    return " ".join(f"{t:.6e} {v:g}" for t, v in cleaned)
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def logic_block(vdd, release):
+    """PD filter of joniq_ctrl in Icarus, behind bridges and kit buffers."""
+    vvp = ROOT / "build" / "rtl" / "pd_filter.vvp"
+    if not vvp.exists():
+        raise SimulationError(f"{vvp} is missing; run make rtl")
+    half = vdd / 2
+    return f"""
+** LOGIC
+.model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model pd_filter d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)
+vlogic_enable logic_enable 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})
+vlogic_reset logic_rst_n 0 pwl(0 0 {release / 2:.4e} 0 {release / 2 + EDGE:.4e} {vdd})
+alogic_in [ref logic_rst_n logic_enable pd_sign q_sign] [dclk drst_n denable dpd_sign dq_sign] logic_in
+* Accumulator threshold 16 until the register block exists
+.model logic_high d_pullup
+.model logic_low d_pulldown
+athreshold_high dthreshold_high logic_high
+athreshold_low dthreshold_low logic_low
+apd_filter [dclk drst_n denable dpd_sign dq_sign dthreshold_high dthreshold_low dthreshold_low dthreshold_low dthreshold_low] [dpd_up dpd_dn] pd_filter
+alogic_out [dpd_up dpd_dn] [pd_up_raw pd_dn_raw] logic_out
+xbuf_up pd_up_raw 0 0 vdd vdd pd_up sky130_fd_sc_hd__buf_2
+xbuf_dn pd_dn_raw 0 0 vdd vdd pd_dn sky130_fd_sc_hd__buf_2
+"""
+
+
+def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz from a 50 MHz reference"):
+    vdd = corner.vdd
+    codes = stimulus.codes
+    range_bits = bits(codes.range_code, 2)
+    band_bits = bits(codes.band, 5)
+    beta_bits = bits(codes.beta, 3)
+    code_sources = []
+    for name, values in (("range", range_bits), ("band", band_bits), ("beta", beta_bits)):
+        width = len(values)
+        for position, value in enumerate(values):
+            index = width - 1 - position
+            code_sources.append(f"v{name}{index} {name}[{index}] 0 dc {vdd if value else 0}")
+    saves = " ".join(stimulus.saves)
+    fine = ""
+    if stimulus.fine_start is not None:
+        half = stimulus.step_fine
+        fine = (f"* Breakpoints every {half * 1e12:.3g} ps hold 200 steps a cycle over the spur window.\n"
+                f"vfine fine 0 pulse(0 1m {stimulus.fine_start:.6e} {half:.4e} {half:.4e} 0 {2 * half:.4e})\n"
+                f"rfine fine 0 1k\n")
+    logic = logic_block(vdd, stimulus.release) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
+    return f"""* {title}
+.include {corner.header}
+.include {library_file}
+.include {TOP}
+.options method=trap
+
+** SUPPLY
+vdd vdd 0 dc {vdd}
+
+** REFERENCE
+* 50 ohm source with 100 ps edges
+vref_source ref_source 0 pwl({reference_pwl(stimulus.reference_edges, stimulus.tstop, vdd)})
+rref ref_source ref 50
+
+** CONTROL
+ven en 0 pwl(0 0 {stimulus.enable:.4e} 0 {stimulus.enable + EDGE:.4e} {vdd})
+vrst rst 0 pwl(0 {vdd} {stimulus.release:.4e} {vdd} {stimulus.release + EDGE:.4e} 0)
+vvrst vrst 0 dc {codes.vctrl:.5f}
+vmode mode_fd 0 dc 0
+vgate_up fd_gate_up 0 dc 0
+vgate_dn fd_gate_dn 0 dc 0
+{chr(10).join(code_sources)}
+{logic}
+** CLOCK GENERATOR
+xjoniq vdd 0 ref en rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
++ beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
++ ck_s clk_div out vctrl i_sign q_sign pd_sign joniq
+cload out 0 300f
+* The run starts from rest with the loop capacitor at its preset, because the operating point of the
+* free-running ring is not unique.
+.ic v(vctrl)={codes.vctrl:.5f}
+{fine}
+.control
+set num_threads=1
+save {saves}
+tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e} uic
+rusage traniter trantime
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {{wave_file}} {saves}
+.endc
+.end
+"""
+
+
+def benign_reversal(line):
+    """A rejected analog step just after a logic event, which Icarus cannot take back.
+
+    The logic registers its inputs on reference edges only, and the step is retried within a few
+    tens of picoseconds, so the event reaches Icarus again with the same value. Larger ones are errors.
+    """
+    match = re.search(r"time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\) in Icarus Shim VPI", line)
+    return bool(match) and 0 <= float(match.group(1)) - float(match.group(2)) < 50e-12
+
+
+def reversals(log):
+    return sum(1 for line in log.splitlines() if benign_reversal(line))
+
+
+def run_ngspice(deck_text, workdir, name, extra=None, limit=3600):
+    """Run one deck in workdir; return the log. Any error voids the run."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    wave = workdir / f"{name}.dat"
+    deck = workdir / f"{name}.sp"
+    text = deck_text.replace("{wave_file}", str(wave))
+    deck.write_text(text)
+    if wave.exists():
+        wave.unlink()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+                            timeout=limit)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
+           and "no error" not in line.lower() and not benign_reversal(line)]
+    if result.returncode != 0 or bad or not wave.exists():
+        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
+    return wave, log
+
+
+def simulation_cost(log):
+    """Time points and CPU seconds that ngspice reports for the transient."""
+    points = re.search(r"No\. of Data Rows\s*:\s*([0-9]+)", log)
+    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+]+)", log)
+    if not points or not seconds:
+        raise SimulationError("ngspice printed no run statistics")
+    return int(float(points.group(1))), float(seconds.group(1))
+
+
+# TUNING
+
+def read_columns(path):
+    """Columns of a wrdata file by vector name (time first)."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    import numpy
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: garbled waveform file")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9):
+    """Free-running frequency of the ring inside the whole top level, reference held low."""
+    import numpy
+    stimulus = Stimulus([], codes, tstop, release=2 * tstop, logic=False,
+                        saves=["v(xjoniq.p0)", "v(xjoniq.n0)"])
+    wave, _ = run_ngspice(loop_deck(corner, library_file, stimulus, title="JONIQ ring frequency in the top level"),
+                          workdir, name)
+    columns = read_columns(wave)
+    time = columns["time"]
+    differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
+    rising = numpy.where((differential[:-1] < 0) & (differential[1:] >= 0))[0]
+    edges = time[rising] - differential[rising] * (time[rising + 1] - time[rising]) / (
+        differential[rising + 1] - differential[rising])
+    edges = edges[edges > settle]
+    if len(edges) < 6:
+        raise SimulationError(f"{name}: the ring does not oscillate ({len(edges)} edges)")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print):
+    """Band nearest the target at mid v_ctrl, then v_ctrl for the target by the secant method."""
+    codes = Codes(start.range_code, start.band, start.beta, 0.9)
+    measured = {}
+
+    def frequency_at(band, vctrl):
+        key = (band, round(vctrl, 5))
+        if key not in measured:
+            trial = Codes(codes.range_code, band, codes.beta, vctrl)
+            measured[key] = ring_frequency(corner, library_file, trial, workdir,
+                                           f"tune_b{band}_v{int(vctrl * 1e4)}")
+            log(f"tune: range {codes.range_code} band {band} vctrl {vctrl:.4f} V: {measured[key] / 1e6:.2f} MHz")
+        return measured[key]
+
+    band = codes.band
+    for _ in range(band_steps):
+        frequency = frequency_at(band, 0.9)
+        direction = 1 if frequency > target else -1          # a higher band is slower
+        neighbour = band + direction
+        if not 0 <= neighbour <= 31:
+            break
+        other = frequency_at(neighbour, 0.9)
+        if (other - target) * (frequency - target) <= 0:
+            if abs(other - target) < abs(frequency - target):
+                band = neighbour
+            break
+        band = neighbour
+    low, high = 0.6, 1.2
+    f_low, f_high = frequency_at(band, low), frequency_at(band, high)
+    for _ in range(vctrl_steps):
+        if f_high == f_low:
+            raise SimulationError("v_ctrl does not move the ring")
+        vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
+        vctrl = min(max(vctrl, 0.3), 1.5)
+        frequency = frequency_at(band, vctrl)
+        if abs(frequency - target) < 0.05e6:
+            break
+        if abs(f_low - target) > abs(f_high - target):
+            low, f_low = vctrl, frequency
+        else:
+            high, f_high = vctrl, frequency
+    gain = (f_high - f_low) / (high - low)
+    return Codes(codes.range_code, band, codes.beta, vctrl), frequency, gain

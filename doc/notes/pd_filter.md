@@ -1,6 +1,6 @@
 # PD filter
 
-The PD filter is the part of `joniq_ctrl` that turns the detector's PD sign into pump pulses. It runs on the reference clock. At every rising edge the direction pd_sign XOR q_sign adds +1 or -1 to a signed accumulator. When the accumulator reaches +N, `pd_up` is asserted for the next period and the accumulator clears. At -N the same happens on `pd_dn`. The XOR with q_sign is the fix for finding D2 of the design review (the differential ring realigns at both crossings of I, and the held Q tells which one it is).
+The PD filter is the part of `joniq_ctrl` that turns the detector's PD sign into pump pulses. It runs on the reference clock. At every rising edge the direction adds +1 or -1 to a signed accumulator. The direction is up when pd_sign equals q_sign: I below zero at the rising crossing of I (q_sign 0), or above zero at the falling crossing (q_sign 1), means a late ring, which needs a higher v_ctrl. When the accumulator reaches +N, `pd_up` is asserted for the next period and the accumulator clears. At -N the same happens on `pd_dn`. Taking q_sign into the direction is the fix for finding D2 of the design review (the differential ring realigns at both crossings of I, and the held Q tells which one it is).
 
 N is 1 for the first 25 periods after `enable` rises (0.5 us), so the PD path pulls hard right after the change from FD mode, and then takes the `threshold` input (16 in every bench until the register block exists). While `enable` is low the accumulator is held at zero, no pulse is made and the 25-period count starts again.
 
@@ -48,7 +48,7 @@ ROOT=$PWD ngspice -b benches/behavioural/pd_filter_cosim.sp
 
 Icarus compiles the module with its own `timescale 1ns/1ps`, which d_cosim needs to map Verilog time onto SPICE time. No VPI flag is needed at compile time.
 
-The deck counts pulses from the area under each output, since every pulse is one 20 ns period at 1.8 V. With pd_sign held high and q_sign low, `enable` rises at 100 ns and 95 reference edges follow before 2 us, so 25 + floor(70 / 16) = 29 up pulses are expected.
+The deck counts pulses from the area under each output, since every pulse is one 20 ns period at 1.8 V. With pd_sign and q_sign held low, `enable` rises at 100 ns and 95 reference edges follow before 2 us, so 25 + floor(70 / 16) = 29 up pulses are expected.
 
 | Run | pd_up_pulses | pd_dn_pulses | CPU time |
 |---|---|---|---|
