@@ -240,8 +240,10 @@ def pd_comparator(c):
     c.pfet("M10", "drain_n", "strobe", "vdd", 0.42, 0.15, "reset, no memory between decisions")
     c.pfet("M11", "drain_p", "strobe", "vdd", 0.42, 0.15, "reset, no memory between decisions")
     c.new_column()
-    c.kit("nand2_1", "x1", {"A": "out_n", "B": "out_b", "Y": "out"}, "holds the decision while the strobe is low")
-    c.kit("nand2_1", "x2", {"A": "out_p", "B": "out", "Y": "out_b"})
+    c.kit("inv_1", "x1", {"A": "out_n", "Y": "set"}, "equal loads on both sides, whatever the last decision")
+    c.kit("inv_1", "x2", {"A": "out_p", "Y": "reset"})
+    c.kit("nor2_1", "x3", {"A": "reset", "B": "out_b", "Y": "out"}, "holds the decision while the strobe is low")
+    c.kit("nor2_1", "x4", {"A": "set", "B": "out", "Y": "out_b"})
 
 
 # CLOCKED LATCH
