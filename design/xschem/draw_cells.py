@@ -373,6 +373,37 @@ def detector(c):
     c.wire_load("cw_vctrl", "vctrl", "10f", "100 um across the loop capacitor")
 
 
+# TSPC DIVIDE BY TWO
+
+@cell("tspc_div2", ["vdd:inout", "vss:inout", "clk", "out:out"])
+def tspc_div2(c):
+    c.pfet("M1", "stack_1", "out", "vdd", 1, 0.15, "input stage, follows not(out) while clk is low")
+    c.pfet("M2", "sample", "clk", "stack_1", 1, 0.15)
+    c.nfet("M3", "sample", "out", "vss", 0.5, 0.15)
+    c.pfet("M4", "precharge", "clk", "vdd", 0.84, 0.15, "precharged while clk is low")
+    c.nfet("M5", "precharge", "sample", "stack_2", 0.84, 0.15)
+    c.nfet("M6", "stack_2", "clk", "vss", 0.84, 0.15)
+    c.new_column()
+    c.pfet("M7", "out", "precharge", "vdd", 1, 0.15, "output stage, toggles on clk rising")
+    c.nfet("M8", "out", "clk", "stack_3", 0.84, 0.15)
+    c.nfet("M9", "stack_3", "precharge", "vss", 0.84, 0.15)
+
+
+# PRESCALER
+
+@cell("prescaler", ["vdd:inout", "vss:inout", "in", "clk_div:out"])
+def prescaler(c):
+    c.kit("inv_2", "x1", {"A": "in", "Y": "tap"}, "tap buffer, the same load on every ring output")
+    c.block("tspc_div2", "x2", {"vdd": "vdd", "vss": "vss", "clk": "tap", "out": "div_2"}, "up to 950 MHz")
+    c.block("tspc_div2", "x3", {"vdd": "vdd", "vss": "vss", "clk": "div_2", "out": "div_4"})
+    c.block("tspc_div2", "x4", {"vdd": "vdd", "vss": "vss", "clk": "div_4", "out": "div_8"})
+    c.kit("inv_1", "x5", {"A": "div_8", "Y": "clk_div"}, "static drive for the count gate")
+    c.wire_load("cw_tap", "tap", "1f", "10 um")
+    c.wire_load("cw_div_2", "div_2", "1f", "10 um")
+    c.wire_load("cw_div_4", "div_4", "1f", "10 um")
+    c.wire_load("cw_div_8", "div_8", "1f", "10 um")
+
+
 # WRITE
 
 def main(names):
