@@ -404,6 +404,20 @@ def prescaler(c):
     c.wire_load("cw_div_8", "div_8", "1f", "10 um")
 
 
+
+# OUTPUT BUFFER
+
+@cell("out_buffer", ["vdd:inout", "vss:inout", "in", "out:out"])
+def out_buffer(c):
+    c.kit("inv_2", "x1", {"A": "in", "Y": "tap"}, "tap buffer, the same load on every ring output")
+    c.nfet("M1", "drive", "tap", "vss", 4, 0.15, "W=4u: fan-out 3 from the tap buffer", nf=2)
+    c.pfet("M2", "drive", "tap", "vdd", 10, 0.15, "W=10u: p at 2.5 times n for equal edges", nf=2)
+    c.nfet("M3", "out", "drive", "vss", 14, 0.15, "W=14u: 125 ps fall into 300 fF at ss", nf=4)
+    c.pfet("M4", "out", "drive", "vdd", 40, 0.15, "W=40u: 130 ps rise into 300 fF at ss", nf=4)
+    c.wire_load("cw_tap", "tap", "1f", "10 um")
+    c.wire_load("cw_drive", "drive", "2f", "20 um")
+
+
 # WRITE
 
 def main(names):
