@@ -1,0 +1,67 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
+T {vdd} -75 4 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=vss dir=inout}
+T {vss} 75 4 0 1 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=en dir=in}
+T {en} -75 24 0 0 0.15 0.15 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=vbn_ring dir=in}
+T {vbn_ring} 75 24 0 1 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vctrl dir=in}
+T {vctrl} -75 44 0 0 0.15 0.15 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=range[1:0] dir=in}
+T {range[1:0]} 75 44 0 1 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=band[4:0] dir=in}
+T {band[4:0]} -75 64 0 0 0.15 0.15 {}
+L 4 80 70 100 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=p0 dir=out}
+T {p0} 75 64 0 1 0.15 0.15 {}
+L 4 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=p1 dir=out}
+T {p1} -75 84 0 0 0.15 0.15 {}
+L 4 80 90 100 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=p2 dir=out}
+T {p2} 75 84 0 1 0.15 0.15 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=p3 dir=out}
+T {p3} -75 104 0 0 0.15 0.15 {}
+L 4 80 110 100 110 {}
+B 5 97.5 107.5 102.5 112.5 {name=n0 dir=out}
+T {n0} 75 104 0 1 0.15 0.15 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=n1 dir=out}
+T {n1} -75 124 0 0 0.15 0.15 {}
+L 4 80 130 100 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=n2 dir=out}
+T {n2} 75 124 0 1 0.15 0.15 {}
+L 4 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=n3 dir=out}
+T {n3} -75 144 0 0 0.15 0.15 {}
+L 4 80 150 100 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=inj_p dir=inout}
+T {inj_p} 75 144 0 1 0.15 0.15 {}
+L 4 -100 170 -80 170 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=inj_n dir=inout}
+T {inj_n} -75 164 0 0 0.15 0.15 {}
+T {@symname} -60 -40 0 0 0.2 0.2 {}
+T {@name} -60 205 0 0 0.2 0.2 {}
