@@ -74,18 +74,18 @@ C {devices/lab_pin.sym} 820 -630 0 0 {name=l40 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l42 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MP3 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -800 0 0 {name=MP3 L=1 W=6.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -770 0 0 {name=l44 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1120 -830 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -800 0 0 {name=l46 sig_type=std_logic lab=core_p}
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {10 uA} 1140 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 uA, so vbn settles in about 20 ns under its loads} 1140 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MN3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l48 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1120 -570 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {vbn diode W=2u L=1} 1140 -590 0 0 0.2 0.2 {}
+T {vbn diode W=8u L=1 at 40 uA, the density of W=2u at 10 uA} 1140 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=MP4 L=1 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l52 sig_type=std_logic lab=vbn_pulse}
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l53 sig_type=std_logic lab=vdd}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1720 -630 0 0 {name=l64 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1720 -570 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1720 -600 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {10 uA} 1740 -590 0 0 0.2 0.2 {}
+T {10 uA from vbn} 1740 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l68 sig_type=std_logic lab=core_p}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l69 sig_type=std_logic lab=vdd}
