@@ -363,8 +363,8 @@ def detector(c):
 
     # reset of vctrl
     c.kit("inv_1", "x19", {"A": "rst", "Y": "rst_b"})
-    c.nfet("M9", "vctrl", "rst", "vrst", 1, 0.5, "L=0.5u: low leakage onto vctrl once released")
-    c.pfet("M10", "vctrl", "rst_b", "vrst", 1, 0.5)
+    c.nfet("M9", "vctrl", "rst", "vrst", 4, 0.5, "W=4u L=0.5u: 10 pF to vrst in 100 ns, low leakage once released")
+    c.pfet("M10", "vctrl", "rst_b", "vrst", 8, 0.5)
     c.wire_load("cw_hi_p", "hi_p", "5f", "50 um to three comparators")
     c.wire_load("cw_hi_n", "hi_n", "5f", "50 um to three comparators")
     c.wire_load("cw_hq_p", "hq_p", "3f", "30 um")
