@@ -175,7 +175,7 @@ def sample_hold():
                    note="W=0.42u: least load on the ring")
         sheet.pfet(f"M2{side}", 0.42, 0.15, f"in_{side}", "ck", f"m_{side}",
                    note="pfet half carries the upper swing")
-        sheet.mim(f"C1{side}", 1.5, 1.5, f"m_{side}", "vss", "about 5 fF: 20 ps track")
+        sheet.mim(f"C1{side}", 1, 1, f"m_{side}", "vss", "about 2 fF: light ring load")
 
     # degenerated buffer
     for side, other in (("p", "n"), ("n", "p")):
@@ -205,6 +205,7 @@ UNIT_RESISTOR = 40   # um of res_high_po for one half unit
 UNIT_PAIR = 0.42     # um of pair width for one half unit
 UNIT_TAIL = 1        # um of tail width at L=1 for one half unit
 CROSSED = False      # pair gate in_p drains out_n when set
+CASCODE = 2          # um of each shared cascode
 
 
 def injector():
@@ -221,16 +222,20 @@ def injector():
     # degenerated slices
     for name, units in SLICES:
         for side, other in (("p", "n"), ("n", "p")):
-            drain = f"out_{other}" if CROSSED else f"out_{side}"
+            drain = f"d_{other}" if CROSSED else f"d_{side}"
             sheet.nfet(f"M1{side}_{name}", UNIT_PAIR, 0.15, drain, f"in_{side}",
-                       f"s{side}_{name}", model="nfet_01v8_lvt", mult=units,
-                       note="least drain load on the ring" if name == "base" else "")
+                       f"s{side}_{name}", model="nfet_01v8_lvt", mult=units)
             sheet.nfet(f"M2{side}_{name}", 0.42, 0.15, f"s{side}_{name}", f"en_{name}",
                        f"t{side}_{name}", mult=units)
             sheet.nfet(f"M3{side}_{name}", UNIT_TAIL, 1, f"t{side}_{name}", "vbn", "vss",
                        mult=units, note="tail from vbn, 5 uA per um" if name == "base" else "")
         sheet.resistor(f"R_{name}", UNIT_RESISTOR, f"sp_{name}", f"sn_{name}", mult=units,
                        note="sets the slice transconductance" if name == "base" else "")
+
+    # cascodes
+    for side in "pn":
+        sheet.nfet(f"M4{side}", CASCODE, 0.15, f"out_{side}", "vdd", f"d_{side}",
+                   model="nfet_01v8_lvt", note="keeps the ring swing off the held I")
     sheet.write()
 
 
