@@ -219,7 +219,7 @@ def schmitt(c):
     c.new_column()
     c.pfet("M8", "out", "left", "vdd", 0.5, 0.25, "left diode current")
     c.pfet("M9", "mirror", "right", "vdd", 0.5, 0.25, "right diode current")
-    c.nfet("M10", "mirror", "mirror", "vss", 0.42, 0.25)
+    c.nfet("M10", "mirror", "mirror", "vss", 0.42, 0.25, "least width")
     c.nfet("M11", "out", "mirror", "vss", 0.42, 0.25, "out is high while the left diode carries more")
     c.wire_load("cw_out", "out", "1f", "10 um to the latch")
 
@@ -241,9 +241,9 @@ def pd_comparator(c):
     c.pfet("M11", "drain_p", "strobe", "vdd", 0.42, 0.15, "reset, no memory between decisions")
     c.new_column()
     c.kit("inv_1", "x1", {"A": "out_n", "Y": "set"}, "equal loads on both sides, whatever the last decision")
-    c.kit("inv_1", "x2", {"A": "out_p", "Y": "reset"})
+    c.kit("inv_1", "x2", {"A": "out_p", "Y": "reset"}, "matched to x1")
     c.kit("nor2_1", "x3", {"A": "reset", "B": "out_b", "Y": "out"}, "holds the decision while the strobe is low")
-    c.kit("nor2_1", "x4", {"A": "set", "B": "out", "Y": "out_b"})
+    c.kit("nor2_1", "x4", {"A": "set", "B": "out", "Y": "out_b"}, "matched to x3")
 
 
 # CLOCKED LATCH
@@ -251,9 +251,9 @@ def pd_comparator(c):
 @cell("clocked_latch", ["vdd:inout", "vss:inout", "d", "clk", "clk_b", "q_b:out", "q:out"])
 def clocked_latch(c):
     c.pfet("M1", "pull_up", "d", "vdd", 0.84, 0.15, "clocked inverter, transparent while clk is high")
-    c.pfet("M2", "q_b", "clk_b", "pull_up", 0.84, 0.15)
-    c.nfet("M3", "q_b", "clk", "pull_down", 0.42, 0.15)
-    c.nfet("M4", "pull_down", "d", "vss", 0.42, 0.15)
+    c.pfet("M2", "q_b", "clk_b", "pull_up", 0.84, 0.15, "twice the n width for equal edges")
+    c.nfet("M3", "q_b", "clk", "pull_down", 0.42, 0.15, "least width, 50 MHz")
+    c.nfet("M4", "pull_down", "d", "vss", 0.42, 0.15, "least width, 50 MHz")
     c.kit("inv_1", "x1", {"A": "q_b", "Y": "q"}, "static output")
 
 
@@ -267,14 +267,14 @@ def pump(c):
 
     # PD window from the falling edge of ck_s
     c.pfet("M3", "window_source", "vbp", "vdd", 0.42, 1, "3 units: 2.7 uA charges the window node", mult=3)
-    c.pfet("M4", "window_node", "ck_s", "window_source", 0.42, 0.15)
-    c.nfet("M5", "window_node", "ck_s", "vss", 0.42, 0.15)
+    c.pfet("M4", "window_node", "ck_s", "window_source", 0.42, 0.15, "switch, least width")
+    c.nfet("M5", "window_node", "ck_s", "vss", 0.42, 0.15, "empties the window node while ck_s is high")
     c.mim("C1", "window_node", "vss", 2, 2, 1, "2u x 2u: window length with M3")
     c.kit("nor2_1", "x1", {"A": "ck_s", "B": "window_node", "Y": "window"}, "open from ck_s falling until the node charges")
-    c.kit("nand2_1", "x2", {"A": "pd_up", "B": "window", "Y": "up_b"})
-    c.kit("inv_1", "x3", {"A": "up_b", "Y": "up"})
-    c.kit("nand2_1", "x4", {"A": "pd_dn", "B": "window", "Y": "dn_b"})
-    c.kit("inv_1", "x5", {"A": "dn_b", "Y": "dn"})
+    c.kit("nand2_1", "x2", {"A": "pd_up", "B": "window", "Y": "up_b"}, "PD up inside the window")
+    c.kit("inv_1", "x3", {"A": "up_b", "Y": "up"}, "both phases for the steering pair")
+    c.kit("nand2_1", "x4", {"A": "pd_dn", "B": "window", "Y": "dn_b"}, "PD down inside the window")
+    c.kit("inv_1", "x5", {"A": "dn_b", "Y": "dn"}, "both phases for the steering pair")
     c.new_column()
 
     # PD branches, steered between vctrl and the idle node
@@ -282,7 +282,7 @@ def pump(c):
     c.pfet("M7", "vctrl", "up_b", "pd_source", 0.42, 0.15, "steering")
     c.pfet("M8", "idle", "up", "pd_source", 0.42, 0.15, "steering")
     c.nfet("M9", "pd_stack", "vbn", "vss", 0.42, 1, "two W=0.42u units in series: 1 uA PD down current")
-    c.nfet("M10", "pd_sink", "vbn", "pd_stack", 0.42, 1)
+    c.nfet("M10", "pd_sink", "vbn", "pd_stack", 0.42, 1, "second unit of the stack")
     c.nfet("M11", "vctrl", "dn", "pd_sink", 0.42, 0.15, "steering")
     c.nfet("M12", "idle", "dn_b", "pd_sink", 0.42, 0.15, "steering")
     c.mim("C2", "idle", "vss", 5, 5, 1, "5u x 5u: holds the idle node through a steering edge")
@@ -297,7 +297,7 @@ def pump(c):
 
     # idle node follows vctrl, n input above 0.75 V and p input below
     c.nlvt("M17", "follow_n", "vctrl", "tail_n", 1, 1, "low-threshold pair, vctrl above 0.75 V")
-    c.nlvt("M18", "idle", "idle", "tail_n", 1, 1)
+    c.nlvt("M18", "idle", "idle", "tail_n", 1, 1, "matched to M17")
     c.nfet("M19", "tail_n", "vbn", "vss", 0.5, 1, "2.5 uA tail")
     c.pfet("M20", "follow_n", "follow_n", "vdd", 1, 1, "mirror")
     c.pfet("M21", "idle", "follow_n", "vdd", 1, 1, "mirror")
@@ -327,7 +327,7 @@ def detector(c):
     c.new_column()
 
     # quadrant latches, new while ck_s is low and old while it is high
-    c.kit("inv_1", "x5", {"A": "ck_s", "Y": "ck_s_b"})
+    c.kit("inv_1", "x5", {"A": "ck_s", "Y": "ck_s_b"}, "latch phases")
     c.block("clocked_latch", "x6", {"vdd": "vdd", "vss": "vss", "d": "i_now", "clk": "ck_s_b", "clk_b": "ck_s",
                                     "q_b": "i_hold_b", "q": "i_sign"})
     c.block("clocked_latch", "x7", {"vdd": "vdd", "vss": "vss", "d": "q_now", "clk": "ck_s_b", "clk_b": "ck_s",
@@ -336,35 +336,35 @@ def detector(c):
                                     "q_b": "i_old_hold", "q": "i_old_b"}, "fed from the hold node, race-free")
     c.block("clocked_latch", "x9", {"vdd": "vdd", "vss": "vss", "d": "q_hold_b", "clk": "ck_s", "clk_b": "ck_s_b",
                                     "q_b": "q_old_hold", "q": "q_old_b"}, "fed from the hold node, race-free")
-    c.kit("inv_1", "x10", {"A": "i_sign", "Y": "i_b"})
-    c.kit("inv_1", "x11", {"A": "q_sign", "Y": "q_b"})
-    c.kit("inv_1", "x12", {"A": "i_old_b", "Y": "i_old"})
-    c.kit("inv_1", "x13", {"A": "q_old_b", "Y": "q_old"})
+    c.kit("inv_1", "x10", {"A": "i_sign", "Y": "i_b"}, "static select of the XOR")
+    c.kit("inv_1", "x11", {"A": "q_sign", "Y": "q_b"}, "static select of the XOR")
+    c.kit("inv_1", "x12", {"A": "i_old_b", "Y": "i_old"}, "static data of the XOR")
+    c.kit("inv_1", "x13", {"A": "q_old_b", "Y": "q_old"}, "static data of the XOR")
     c.new_column()
 
     # one-quadrant steps, q_new = i_old and i_new = not q_old when the phase advances
     c.nfet("M1", "step_q", "q_sign", "i_old_b", 0.42, 0.15, "step_q = q_sign xor i_old")
-    c.pfet("M2", "step_q", "q_b", "i_old_b", 0.42, 0.15)
-    c.nfet("M3", "step_q", "q_b", "i_old", 0.42, 0.15)
-    c.pfet("M4", "step_q", "q_sign", "i_old", 0.42, 0.15)
+    c.pfet("M2", "step_q", "q_b", "i_old_b", 0.42, 0.15, "transmission gate, least width")
+    c.nfet("M3", "step_q", "q_b", "i_old", 0.42, 0.15, "transmission gate, least width")
+    c.pfet("M4", "step_q", "q_sign", "i_old", 0.42, 0.15, "transmission gate, least width")
     c.nfet("M5", "step_i", "i_sign", "q_old_b", 0.42, 0.15, "step_i = i_sign xor q_old")
-    c.pfet("M6", "step_i", "i_b", "q_old_b", 0.42, 0.15)
-    c.nfet("M7", "step_i", "i_b", "q_old", 0.42, 0.15)
-    c.pfet("M8", "step_i", "i_sign", "q_old", 0.42, 0.15)
+    c.pfet("M6", "step_i", "i_b", "q_old_b", 0.42, 0.15, "transmission gate, least width")
+    c.nfet("M7", "step_i", "i_b", "q_old", 0.42, 0.15, "transmission gate, least width")
+    c.pfet("M8", "step_i", "i_sign", "q_old", 0.42, 0.15, "transmission gate, least width")
     c.new_column()
-    c.kit("inv_1", "x14", {"A": "step_q", "Y": "step_q_b"})
-    c.kit("inv_1", "x15", {"A": "step_i", "Y": "step_i_b"})
+    c.kit("inv_1", "x14", {"A": "step_q", "Y": "step_q_b"}, "restores the XOR output")
+    c.kit("inv_1", "x15", {"A": "step_i", "Y": "step_i_b"}, "restores the XOR output")
     c.kit("nand4_1", "x16", {"A": "step_q_b", "B": "step_i", "C": "mode_fd", "D": "fd_gate_dn", "Y": "fd_dn_b"},
           "advance: pump down while ck_s is low")
-    c.kit("inv_1", "x17", {"A": "fd_dn_b", "Y": "fd_dn"})
+    c.kit("inv_1", "x17", {"A": "fd_dn_b", "Y": "fd_dn"}, "n switch of the FD sink")
     c.kit("nand4_1", "x18", {"A": "step_q", "B": "step_i_b", "C": "mode_fd", "D": "fd_gate_up", "Y": "fd_up_b"},
           "retard: pump up while ck_s is low")
     c.new_column()
 
     # reset of vctrl
-    c.kit("inv_1", "x19", {"A": "rst", "Y": "rst_b"})
+    c.kit("inv_1", "x19", {"A": "rst", "Y": "rst_b"}, "p gate of the reset switch")
     c.nfet("M9", "vctrl", "rst", "vrst", 4, 0.5, "W=4u L=0.5u: 10 pF to vrst in 100 ns, low leakage once released")
-    c.pfet("M10", "vctrl", "rst_b", "vrst", 8, 0.5)
+    c.pfet("M10", "vctrl", "rst_b", "vrst", 8, 0.5, "W=8u: carries the upper half of the range")
     c.wire_load("cw_hi_p", "hi_p", "5f", "50 um to three comparators")
     c.wire_load("cw_hi_n", "hi_n", "5f", "50 um to three comparators")
     c.wire_load("cw_hq_p", "hq_p", "3f", "30 um")
@@ -378,15 +378,15 @@ def detector(c):
 @cell("tspc_div2", ["vdd:inout", "vss:inout", "clk", "out:out"])
 def tspc_div2(c):
     c.pfet("M1", "stack_1", "out", "vdd", 1, 0.15, "input stage, follows not(out) while clk is low")
-    c.pfet("M2", "sample", "clk", "stack_1", 1, 0.15)
-    c.nfet("M3", "sample", "out", "vss", 0.5, 0.15)
+    c.pfet("M2", "sample", "clk", "stack_1", 1, 0.15, "matched to M1")
+    c.nfet("M3", "sample", "out", "vss", 0.5, 0.15, "half the p width, the stack above is slower")
     c.pfet("M4", "precharge", "clk", "vdd", 0.84, 0.15, "precharged while clk is low")
-    c.nfet("M5", "precharge", "sample", "stack_2", 0.84, 0.15)
-    c.nfet("M6", "stack_2", "clk", "vss", 0.84, 0.15)
+    c.nfet("M5", "precharge", "sample", "stack_2", 0.84, 0.15, "discharges within half of 950 MHz at ss")
+    c.nfet("M6", "stack_2", "clk", "vss", 0.84, 0.15, "matched to M5")
     c.new_column()
     c.pfet("M7", "out", "precharge", "vdd", 1, 0.15, "output stage, toggles on clk rising")
-    c.nfet("M8", "out", "clk", "stack_3", 0.84, 0.15)
-    c.nfet("M9", "stack_3", "precharge", "vss", 0.84, 0.15)
+    c.nfet("M8", "out", "clk", "stack_3", 0.84, 0.15, "matched to M9")
+    c.nfet("M9", "stack_3", "precharge", "vss", 0.84, 0.15, "pulls out low within half of 950 MHz at ss")
 
 
 # PRESCALER
@@ -395,8 +395,8 @@ def tspc_div2(c):
 def prescaler(c):
     c.kit("inv_2", "x1", {"A": "in", "Y": "tap"}, "tap buffer, the same load on every ring output")
     c.block("tspc_div2", "x2", {"vdd": "vdd", "vss": "vss", "clk": "tap", "out": "div_2"}, "up to 950 MHz")
-    c.block("tspc_div2", "x3", {"vdd": "vdd", "vss": "vss", "clk": "div_2", "out": "div_4"})
-    c.block("tspc_div2", "x4", {"vdd": "vdd", "vss": "vss", "clk": "div_4", "out": "div_8"})
+    c.block("tspc_div2", "x3", {"vdd": "vdd", "vss": "vss", "clk": "div_2", "out": "div_4"}, "up to 475 MHz")
+    c.block("tspc_div2", "x4", {"vdd": "vdd", "vss": "vss", "clk": "div_4", "out": "div_8"}, "up to 240 MHz")
     c.kit("inv_1", "x5", {"A": "div_8", "Y": "clk_div"}, "static drive for the count gate")
     c.wire_load("cw_tap", "tap", "1f", "10 um")
     c.wire_load("cw_div_2", "div_2", "1f", "10 um")
