@@ -35,8 +35,8 @@ While rst is high a transmission gate drives v_ctrl to vrst.
 | vrst | in | reset level of v_ctrl, 0.4 to 1.4 V |
 | rst | in | drives v_ctrl to vrst while high |
 | vctrl | inout | fine control of the ring, 10 pF to vss |
-| i_sign, q_sign | out | 1 when the held I (Q) is positive, changes 0.3 ns after ck_s falls |
-| pd_sign | out | 1 when hi_p > hi_n at the strobe, changes 0.3 to 0.5 ns after strobe rises |
+| i_sign, q_sign | out | 1 when the held I (Q) is positive, changes just after ck_s falls |
+| pd_sign | out | 1 when hi_p > hi_n at the strobe, changes just after strobe rises |
 | vbn | in | bias line, 5 uA per um at L=1 |
 
 mode_fd and the FD gates are read while ck_s is low. A change while ck_s is low cuts that period's FD pulse short, so `joniq_ctrl` should change them right after the reference edge.
@@ -63,7 +63,7 @@ Schematic netlists from `make netlist` at commit 405d425, ngspice 45, the benche
 | PD decisions wrong at ±0.25 mV on each input, of 9 | 0 | 0 | 0 | comparators |
 | PD delay from strobe (ps) | 410 | 504 | 311 | comparators |
 
-The PD step holds within 15% of the 0.26 mV target in every corner, because it follows a ratio of two MIM capacitors. The FD step follows the loop capacitor and the bias current. With v_ctrl at 0.4 V and at 1.4 V (vrst moved in a copy of the pump bench), the PD step stayed between 0.218 and 0.266 mV and the FD step between 6.8 and 9.4 mV over the three corners. Near threshold the Schmitt comparator is slower: 3.7 ns for a step to 10 mV past the trip point and 6.2 ns for 2.5 mV at typical, against about 9.5 ns before the latches close.
+The PD step holds within 15% of the 0.26 mV target in every corner, because it follows a ratio of two MIM capacitors. The FD step follows the loop capacitor and the bias current. With v_ctrl at 0.4 V and at 1.4 V (vrst moved in a copy of the pump bench), the PD step stayed between 0.218 and 0.266 mV and the FD step between 6.8 and 9.4 mV over the three corners. In a copy of the FD sequence bench at typical, i_sign and q_sign changed 0.14 ns after ck_s fell. Near threshold the Schmitt comparator is slower: 3.7 ns for a step to 10 mV past the trip point and 6.2 ns for 2.5 mV at typical, against about 9.5 ns before the latches close.
 
 With rst low, v_ctrl drifted by at most 0.09 mV/us at ss, 1.71 V, 100 C (v_ctrl 0.4 V against vrst 1.4 V, and the reverse), which is about a tenth of what the PD path corrects at N = 16. The reset gate took the 10 pF from 0.4 V to within 1 mV of 0.9 V in 0.25 us at typical and 0.57 us at slow (MOS corners only).
 
