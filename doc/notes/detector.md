@@ -17,7 +17,7 @@ Two-quadrant steps and no step give neither. Two transmission-gate XORs and two 
 
 The PD comparator (cell `pd_comparator`) is a StrongARM latch strobed by strobe rising, reset while strobe is low, with both outputs buffered by inverters into a NOR latch. It has no hysteresis, and it resolves ±0.25 mV on each input (±0.5 mV differential) whatever signs came before.
 
-The pump (cell `pump`) gates the PD current by level with a window that opens at every falling edge of ck_s and closes when a starved node charges a 2 um x 2 um MIM to the NOR threshold. The window current and the PD currents come from the same local p mirror, so the charge per assertion is set by the window capacitor and the threshold, not by the bias current. The PD branches are steered between v_ctrl and an idle node. Two unity-gain followers hold the idle node at v_ctrl, an nfet_01v8_lvt pair for the upper part of the range and a pfet pair for the lower, so the source nodes do not move when the current is steered. Every pfet source is built of W=0.42 um L=1 um units (see the note on the narrow-width mirror).
+The pump (cell `pump`) gates the PD current by level with a window that opens at every falling edge of ck_s and closes when a starved node charges a 2 um x 2 um MIM to the NOR threshold. The window current and the PD currents all follow vbn, so the charge per assertion is set by the window capacitor and the threshold, not by the bias current. The PD branches are steered between v_ctrl and an idle node. Two unity-gain followers hold the idle node at v_ctrl, an nfet_01v8_lvt pair for the upper part of the range and a pfet pair for the lower, so the source nodes do not move when the current is steered. Every pfet source is built of W=0.42 um L=1 um units (see the note on the narrow-width mirror).
 
 While rst is high a transmission gate drives v_ctrl to vrst.
 
