@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo test signoff clean
+.PHONY: all netlist rtl demo plots swaps test signoff clean
 
 all: netlist rtl
 
@@ -33,6 +33,23 @@ build/rtl/pd_filter_tb.vvp: rtl/pd_filter.sv rtl/tb/pd_filter_tb.sv
 test: rtl
 	$(PYTHON) -m pytest -q
 	vvp -n build/rtl/pd_filter_tb.vvp
+
+# MAIN JOB
+# The typical loop on transistors with its lock plot; the ring's tuning curves from the ring bench.
+LOOP_RUN := build/signoff/joniq.sim.loop/spec/loop/typical
+RING_RUN := build/signoff/joniq.sim.ring/spec/ring/typical
+
+demo: all
+	signoff sim signoff/joniq.toml loop --corner typical
+	$(PYTHON) benches/plots.py lock $(LOOP_RUN) doc/plots/lock_typical.png
+
+plots: all
+	signoff sim signoff/joniq.toml ring --corner typical
+	$(PYTHON) benches/plots.py tuning $(RING_RUN)/tuning.csv doc/plots/ring_tuning.png
+
+# BEHAVIOURAL LOOP AND SWAPS
+swaps: all
+	$(PYTHON) benches/swaps.py build/swaps
 
 # SIGN-OFF
 signoff: all

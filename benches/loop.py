@@ -26,7 +26,7 @@ UI = loopdeck.T_REF / MULTIPLIER
 
 # Preset codes at each corner, from the ring bench; the tuning search starts here.
 PRESETS = {
-    "typical": loopdeck.Codes(range_code=2, band=12, beta=3),
+    "typical": loopdeck.Codes(range_code=3, band=0, beta=3),
     "slow": loopdeck.Codes(range_code=3, band=12, beta=3),
     "fast": loopdeck.Codes(range_code=1, band=12, beta=3),
 }
@@ -115,7 +115,7 @@ def main():
         steps = []
         fine_start = None
     else:
-        settle_periods, step_periods, spur_periods = 50, 16, 33
+        settle_periods, step_periods, spur_periods = 25, 14, 33
         periods = settle_periods + 2 * step_periods + spur_periods
         up = first + settle_periods * loopdeck.T_REF - loopdeck.T_REF / 4
         down = up + step_periods * loopdeck.T_REF
@@ -145,7 +145,7 @@ def main():
         settle = []
         for start, size in steps:
             after = [k for k, edge in enumerate(reference) if edge >= start]
-            window = after[:16]
+            window = after[:step_periods]
             final = float(numpy.mean(errors[window[-4:]]))
             settle.append(measure.settle_time(reference[window], errors[window], reference[window[0]], final,
                                               0.2 * abs(size)))

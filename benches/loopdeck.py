@@ -62,6 +62,7 @@ class Stimulus:
     step_coarse: float = 1.25e-9 / 50
     logic: bool = True
     saves: list = field(default_factory=list)
+    from_rest: bool = False          # skip the operating point (behavioural blocks)
 
 
 # NETLISTS
@@ -180,11 +181,15 @@ def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz f
                 f"vfine fine 0 pulse(0 1m {stimulus.fine_start:.6e} {half:.4e} {half:.4e} 0 {2 * half:.4e})\n"
                 f"rfine fine 0 1k\n")
     logic = logic_block(vdd, stimulus.release) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
+    # Behavioural blocks have no unique operating point, so those runs start from rest with the loop
+    # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
+    # from the operating point with the bias settled.
+    initial = f".ic v(vctrl)={codes.vctrl:.5f}" if stimulus.from_rest else ""
     return f"""* {title}
 .include {corner.header}
 .include {library_file}
 .include {TOP}
-.options method=trap
+.options method=trap klu
 
 ** SUPPLY
 vdd vdd 0 dc {vdd}
@@ -195,7 +200,9 @@ vref_source ref_source 0 pwl({reference_pwl(stimulus.reference_edges, stimulus.t
 rref ref_source ref 50
 
 ** CONTROL
-ven en 0 pwl(0 0 {stimulus.enable:.4e} 0 {stimulus.enable + EDGE:.4e} {vdd})
+* The bias is enabled ahead of the ring, as the start-up sequence does, so the run starts from a settled bias.
+ven_bias en_bias 0 dc {vdd}
+ven_ring en_ring 0 pwl(0 0 {stimulus.enable:.4e} 0 {stimulus.enable + EDGE:.4e} {vdd})
 vrst rst 0 pwl(0 {vdd} {stimulus.release:.4e} {vdd} {stimulus.release + EDGE:.4e} 0)
 vvrst vrst 0 dc {codes.vctrl:.5f}
 vmode mode_fd 0 dc 0
@@ -204,18 +211,16 @@ vgate_dn fd_gate_dn 0 dc 0
 {chr(10).join(code_sources)}
 {logic}
 ** CLOCK GENERATOR
-xjoniq vdd 0 ref en rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
+xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
 + ck_s clk_div out vctrl i_sign q_sign pd_sign joniq
 cload out 0 300f
-* The run starts from rest with the loop capacitor at its preset, because the operating point of the
-* free-running ring is not unique.
-.ic v(vctrl)={codes.vctrl:.5f}
+{initial}
 {fine}
 .control
 set num_threads=1
 save {saves}
-tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e} uic
+tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e}{" uic" if stimulus.from_rest else ""}
 rusage traniter trantime
 set wr_singlescale
 set wr_vecnames
@@ -284,10 +289,10 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9):
+def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
     """Free-running frequency of the ring inside the whole top level, reference held low."""
     import numpy
-    stimulus = Stimulus([], codes, tstop, release=2 * tstop, logic=False,
+    stimulus = Stimulus([], codes, tstop, release=2 * tstop, logic=False, from_rest=from_rest,
                         saves=["v(xjoniq.p0)", "v(xjoniq.n0)"])
     wave, _ = run_ngspice(loop_deck(corner, library_file, stimulus, title="JONIQ ring frequency in the top level"),
                           workdir, name)
@@ -303,7 +308,7 @@ def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, sett
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print):
+def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print, from_rest=False):
     """Band nearest the target at mid v_ctrl, then v_ctrl for the target by the secant method."""
     codes = Codes(start.range_code, start.band, start.beta, 0.9)
     measured = {}
@@ -313,7 +318,7 @@ def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps
         if key not in measured:
             trial = Codes(codes.range_code, band, codes.beta, vctrl)
             measured[key] = ring_frequency(corner, library_file, trial, workdir,
-                                           f"tune_b{band}_v{int(vctrl * 1e4)}")
+                                           f"tune_b{band}_v{int(vctrl * 1e4)}", from_rest=from_rest)
             log(f"tune: range {codes.range_code} band {band} vctrl {vctrl:.4f} V: {measured[key] / 1e6:.2f} MHz")
         return measured[key]
 

@@ -1,14 +1,14 @@
 * JONIQ top level, 800 MHz realigned ring synthesizer without its logic
 
-.subckt joniq vdd vss ref en rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
+.subckt joniq vdd vss ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
 + ck_s clk_div out vctrl i_sign q_sign pd_sign
 
 * BIAS
-xbias vdd vss en vbn vbp vbn_ring vbn_pulse bias
+xbias vdd vss en_bias vbn vbp vbn_ring vbn_pulse bias
 
 * RING
-xring vdd vss en vbn_ring vctrl range[1] range[0] band[4] band[3] band[2] band[1] band[0]
+xring vdd vss en_ring vbn_ring vctrl range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + p0 p1 p2 p3 n0 n1 n2 n3 inj_p inj_n ring
 
 * FRONT END

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""PNG plots for the datasheet: the lock transient and the ring's tuning curves.
+
+    python3 benches/plots.py lock RUN_FOLDER OUT.png       (a loop bench folder with loop.dat)
+    python3 benches/plots.py tuning TUNING.csv OUT.png     (written by the ring bench)
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from joniq import measure
+
+
+def lock_plot(folder, output, multiplier=16):
+    folder = Path(folder)
+    columns = measure.read_wrdata(folder / "loop.dat", ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ck_s)", "v(vctrl)"])
+    time = columns["time"]
+    differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
+    sampling = measure.crossings(time, columns["v(ck_s)"], columns["v(ck_s)"].max() / 2, "rise")
+    errors = measure.phase_errors(measure.crossings(time, differential, 0.0, "both"), sampling, multiplier)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
+    top.plot(sampling * 1e6, errors, ".-", markersize=3)
+    top.axhspan(-0.05, 0.05, color="0.9")
+    top.set_ylabel("phase error (UI)")
+    top.set_title(f"Whole loop on transistors, M = {multiplier}, typical (schematic)")
+    bottom.plot(time * 1e6, columns["v(vctrl)"])
+    bottom.set_ylabel("v_ctrl (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(True, color="0.8")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def tuning_plot(table, output):
+    data = numpy.genfromtxt(table, delimiter=",", names=True)
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for range_code in sorted(set(data["range"].astype(int))):
+        rows = data[data["range"].astype(int) == range_code]
+        axis.fill_between(rows["band"], rows["f_bot_mhz"], rows["f_top_mhz"], alpha=0.4,
+                          label=f"range {range_code}")
+    axis.axhline(600, color="k", linewidth=0.8)
+    axis.axhline(800, color="k", linewidth=0.8)
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency (MHz), v_ctrl 0.4 to 1.4 V")
+    axis.set_title("Ring tuning at typical (schematic)")
+    axis.legend()
+    axis.grid(True, color="0.8")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    kind, source, output = sys.argv[1:4]
+    {"lock": lock_plot, "tuning": tuning_plot}[kind](source, output)
