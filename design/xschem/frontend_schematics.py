@@ -177,6 +177,13 @@ def sample_hold():
                    note="pfet half carries the upper swing")
         sheet.mim(f"C1{side}", 1, 1, f"m_{side}", "vss", "about 2 fF: light ring load")
 
+    # load twin, open while ck_s is high
+    for side in "pn":
+        sheet.nfet(f"M7{side}", 0.42, 0.15, f"in_{side}", "ck", f"twin_{side}",
+                   note="ring sees the same load in both halves")
+        sheet.pfet(f"M8{side}", 0.42, 0.15, f"in_{side}", "ckb", f"twin_{side}")
+        sheet.mim(f"C3{side}", 1.36, 1.36, f"twin_{side}", "vss", "master capacitor and buffer gate")
+
     # degenerated buffer
     for side, other in (("p", "n"), ("n", "p")):
         sheet.nfet(f"M3{side}", 2, 0.15, f"b_{other}", f"m_{side}", f"s_{side}",
@@ -201,7 +208,7 @@ def sample_hold():
 # INJECTOR
 
 SLICES = (("base", 7), ("b0", 2), ("b1", 4), ("b2", 8))  # half units of tail
-UNIT_RESISTOR = 40   # um of res_high_po for one half unit
+UNIT_RESISTOR = 90   # um of res_high_po for one half unit
 UNIT_PAIR = 0.42     # um of pair width for one half unit
 UNIT_TAIL = 1        # um of tail width at L=1 for one half unit
 CROSSED = False      # pair gate in_p drains out_n when set
@@ -234,8 +241,8 @@ def injector():
 
     # cascodes
     for side in "pn":
-        sheet.nfet(f"M4{side}", CASCODE, 0.15, f"out_{side}", "vdd", f"d_{side}",
-                   model="nfet_01v8_lvt", note="keeps the ring swing off the held I")
+        sheet.nfet(f"M4{side}", CASCODE, 0.15, f"out_{side}", "en_base", f"d_{side}",
+                   model="nfet_01v8_lvt", note="off between pulses: no held-I load on the ring")
     sheet.write()
 
 
