@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 250 -30 0 0 {name=l17 sig_type=std_logic lab=bottom1}
 C {devices/lab_pin.sym} 250 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 210 0 0 0 {name=l19 sig_type=std_logic lab=band[1]}
 C {devices/lab_pin.sym} 250 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -150 0 0 {name=MK1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 330 -150 0 0 {name=MK1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 350 -180 0 0 {name=l21 sig_type=std_logic lab=middle1}
 C {devices/lab_pin.sym} 350 -120 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 310 -150 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 500 -30 0 0 {name=l29 sig_type=std_logic lab=bottom2}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l31 sig_type=std_logic lab=band[2]}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 580 -150 0 0 {name=MK2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -150 0 0 {name=MK2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l33 sig_type=std_logic lab=middle2}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 750 -30 0 0 {name=l41 sig_type=std_logic lab=bottom3}
 C {devices/lab_pin.sym} 750 30 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 710 0 0 0 {name=l43 sig_type=std_logic lab=band[3]}
 C {devices/lab_pin.sym} 750 0 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 830 -150 0 0 {name=MK3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 830 -150 0 0 {name=MK3 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 850 -180 0 0 {name=l45 sig_type=std_logic lab=middle3}
 C {devices/lab_pin.sym} 850 -120 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 810 -150 0 0 {name=l47 sig_type=std_logic lab=vss}
@@ -85,9 +85,9 @@ C {devices/lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=bottom4}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l55 sig_type=std_logic lab=band[4]}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -150 0 0 {name=MK4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -150 0 0 {name=MK4 L=0.15 W=6.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -180 0 0 {name=l57 sig_type=std_logic lab=middle4}
 C {devices/lab_pin.sym} 1100 -120 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 -150 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -150 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {MK*: always off, their junctions keep the middle nodes defined at DC} -200 100 0 0 0.2 0.2 {}
+T {MK*: always off, their junctions keep the middle nodes defined at DC. W scales with the bit, so the bits keep their ratio.} -200 100 0 0 0.2 0.2 {}

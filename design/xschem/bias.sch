@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 620 -570 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l30 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {start-up: pulls core_p low while vbn_ring is low} 640 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MS2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MS2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -770 0 0 {name=l32 sig_type=std_logic lab=start}
 C {devices/lab_pin.sym} 620 -830 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {L=20u: 1 uA pull-up} 640 -790 0 0 0.2 0.2 {}
+T {L=8u: a few uA pull-up} 640 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -800 0 0 {name=MS3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -830 0 0 {name=l36 sig_type=std_logic lab=core_p}
 C {devices/lab_pin.sym} 820 -770 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1120 -570 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l50 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l51 sig_type=std_logic lab=vss}
 T {vbn diode W=8u L=1 at 40 uA, the density of W=2u at 10 uA} 1140 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=MP4 L=1 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=MP4 L=1 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -770 0 0 {name=l52 sig_type=std_logic lab=vbn_pulse}
 C {devices/lab_pin.sym} 1420 -830 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -800 0 0 {name=l54 sig_type=std_logic lab=core_p}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1720 -830 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -800 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1720 -800 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {vbp diode W=4u L=1} 1740 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=MN5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=MN5 L=1 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -630 0 0 {name=l64 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1720 -570 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l66 sig_type=std_logic lab=vbn}

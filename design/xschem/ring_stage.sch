@@ -17,96 +17,98 @@ C {devices/ipin.sym} -600 -320 0 0 {name=p8 lab=in_p}
 C {devices/ipin.sym} -600 -280 0 0 {name=p9 lab=in_n}
 C {devices/opin.sym} -600 -240 0 0 {name=p10 lab=out_p}
 C {devices/opin.sym} -600 -200 0 0 {name=p11 lab=out_n}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 0 {name=MHEADP L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/ipin.sym} -600 -160 0 0 {name=p12 lab=latch_in_p}
+C {devices/ipin.sym} -600 -120 0 0 {name=p13 lab=latch_in_n}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 0 {name=MHEADP L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -470 0 0 {name=l1 sig_type=std_logic lab=head_p}
 C {devices/lab_pin.sym} -180 -530 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l3 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {W=12u: 30 mV at 1 mA} -160 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MHEADN L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=16u: 30 mV at 1.2 mA} -160 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MHEADN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l5 sig_type=std_logic lab=head_n}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l7 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {Head and tail switches are split per half, so that a disabled stage 0 leaves no path from out_p to out_n} -200 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPP L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPP L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l9 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l10 sig_type=std_logic lab=head_p}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l11 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {W=10u: fast rise, so the starved fall sets the delay} 40 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNP L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=14u: fast rise, so the starved fall sets the delay} 40 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNP L=0.15 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l13 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l14 sig_type=std_logic lab=tail_p}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l15 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {L=0.15: a driver at L=0.3 limits before the tail does} 40 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MLPP L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MLPP L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l17 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l18 sig_type=std_logic lab=head_p}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l19 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 180 -300 0 0 {name=l19 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {latch, a third of the driver} 240 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MLNP L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {latch, a third of the driver, its gates from latch_in_p and latch_in_n} 240 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MLNP L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l21 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l22 sig_type=std_logic lab=tail_p}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l23 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l23 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPN L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MPN L=0.15 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 0 {name=l25 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 420 -330 0 0 {name=l26 sig_type=std_logic lab=head_n}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l27 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNN L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MNN L=0.15 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l29 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l30 sig_type=std_logic lab=tail_n}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l31 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MLPN L=0.15 W=3.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MLPN L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l33 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l34 sig_type=std_logic lab=head_n}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l35 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l35 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MLNN L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MLNN L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l37 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l38 sig_type=std_logic lab=tail_n}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l39 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l39 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MTAILP L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 100 0 0 {name=MTAILP L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 70 0 0 {name=l41 sig_type=std_logic lab=tail_p}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l42 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l43 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {W=12u: 30 mV at 1 mA} -160 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MTAILN L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=16u: 30 mV at 1.2 mA} -160 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MTAILN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l45 sig_type=std_logic lab=tail_n}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l46 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l47 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MS L=0.5 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MS L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l51 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {W=7u L=0.5: 175 uA from vbn_ring, range 0} 40 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MR0 L=0.5 W=2.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=8u L=0.5: 200 uA from vbn_ring, range 0} 40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MR0 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l53 sig_type=std_logic lab=finger0}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l55 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {range bit 0 adds 0.35 of the base} 240 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MW0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {range bit 0 adds half the base} 240 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MW0 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l57 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l58 sig_type=std_logic lab=finger0}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l59 sig_type=std_logic lab=range[0]}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MR1 L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MR1 L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l61 sig_type=std_logic lab=finger1}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l63 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {range bit 1 adds 0.8 of the base} 440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MW1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {range bit 1 adds 1.5 times the base} 440 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MW1 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l65 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l66 sig_type=std_logic lab=finger1}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l67 sig_type=std_logic lab=range[1]}
@@ -117,12 +119,12 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l71 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {fine control, L=1 for flicker, scaled with the range like MS, MR0, MR1} 640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MF0 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MF0 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l73 sig_type=std_logic lab=finger0}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l75 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MF1 L=1 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MF1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l77 sig_type=std_logic lab=finger1}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l79 sig_type=std_logic lab=vctrl}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 T {vdd} -75 4 0 0 0.15 0.15 {}
@@ -45,5 +45,11 @@ T {out_p} 75 84 0 1 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=out_n dir=out}
 T {out_n} -75 104 0 0 0.15 0.15 {}
+L 4 80 110 100 110 {}
+B 5 97.5 107.5 102.5 112.5 {name=latch_in_p dir=in}
+T {latch_in_p} 75 104 0 1 0.15 0.15 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=latch_in_n dir=in}
+T {latch_in_n} -75 124 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
-T {@name} -60 145 0 0 0.2 0.2 {}
+T {@name} -60 165 0 0 0.2 0.2 {}
