@@ -208,10 +208,10 @@ def sample_hold():
 # INJECTOR
 
 SLICES = (("base", 7), ("b0", 2), ("b1", 4), ("b2", 8))  # half units of tail
-UNIT_RESISTOR = 90   # um of res_high_po for one half unit
+UNIT_RESISTOR = 200  # um of res_high_po for one half unit
 UNIT_PAIR = 0.42     # um of pair width for one half unit
 UNIT_TAIL = 1        # um of tail width at L=1 for one half unit
-CROSSED = False      # pair gate in_p drains out_n when set
+CROSSED = True       # pair gate in_p drains out_n when set
 CASCODE = 2          # um of each shared cascode
 
 
@@ -261,12 +261,30 @@ def frontend():
                                           out_p="hq_p", out_n="hq_n"), "Q from stage 2")
     sheet.block("injector", "x_inj", {
         "vdd": "vdd", "vss": "vss", "pulse": "pulse", "beta[2:0]": "beta[2:0]", "vbn": "vbn",
-        "in_p": "hi_p", "in_n": "hi_n", "out_p": "inj_p", "out_n": "inj_n"}, "driven by held I")
+        "in_p": "g_p", "in_n": "g_n", "out_p": "inj_p", "out_n": "inj_n"}, "driven by held I")
+
+    # sign of the held Q
+    sheet.nfet("M1", 1, 0.5, "qa", "hq_p", "qt", note="held Q is saturated at lock")
+    sheet.nfet("M2", 1, 0.5, "qb", "hq_n", "qt")
+    sheet.nfet("M3", 2, 1, "qt", "vbn", "vss", note="10 uA from vbn")
+    sheet.pfet("M4", 1, 0.5, "qa", "qa", "vdd")
+    sheet.pfet("M5", 1, 0.5, "qb", "qa", "vdd")
+    sheet.cell("inv_1", "x_q1", {"A": "qb", "Y": "q_low"})
+    sheet.cell("inv_1", "x_q2", {"A": "q_low", "Y": "q_high"})
+
+    # The ring answers a pulse at a fixed ring phase with the same sign at both crossings
+    # of I, while the held I changes sign, so the held Q selects the injector polarity.
+    for held, gate in (("hi_p", "g_p"), ("hi_n", "g_n")):
+        sheet.nfet(f"M6{gate[-1]}", 0.42, 0.15, held, "q_low", gate, note="Q low: rising crossing of I")
+        sheet.pfet(f"M7{gate[-1]}", 0.84, 0.15, held, "q_high", gate)
+    for held, gate in (("hi_p", "g_n"), ("hi_n", "g_p")):
+        sheet.nfet(f"M8{gate[-1]}", 0.42, 0.15, held, "q_high", gate, note="Q high: falling crossing")
+        sheet.pfet(f"M9{gate[-1]}", 0.84, 0.15, held, "q_low", gate)
 
     # wire loads
     for net, microns in (("ck_s", 30), ("pulse", 20), ("vbn", 20), ("i_p", 20), ("i_n", 20),
                          ("q_p", 20), ("q_n", 20), ("hi_p", 30), ("hi_n", 30), ("hq_p", 20),
-                         ("hq_n", 20), ("inj_p", 20), ("inj_n", 20)):
+                         ("hq_n", 20), ("inj_p", 20), ("inj_n", 20), ("g_p", 10), ("g_n", 10)):
         sheet.wire(net, microns)
     sheet.write()
 
