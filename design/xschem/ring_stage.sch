@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} -180 -470 0 0 {name=l1 sig_type=std_logic lab=head_p}
 C {devices/lab_pin.sym} -180 -530 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -220 -500 0 0 {name=l3 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -180 -500 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {W=16u: 30 mV at 1.2 mA} -160 -490 0 0 0.2 0.2 {}
+T {W=20u: 30 mV at 1.5 mA} -160 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=MHEADN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l5 sig_type=std_logic lab=head_n}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l6 sig_type=std_logic lab=vdd}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l9 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l10 sig_type=std_logic lab=head_p}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l11 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {W=14u: fast rise, so the starved fall sets the delay} 40 -290 0 0 0.2 0.2 {}
+T {W=18u: fast rise, so the starved fall sets the delay} 40 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MNP L=0.15 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l13 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l14 sig_type=std_logic lab=tail_p}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} -180 70 0 0 {name=l41 sig_type=std_logic lab=tail_p}
 C {devices/lab_pin.sym} -180 130 0 0 {name=l42 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -220 100 0 0 {name=l43 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} -180 100 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {W=16u: 30 mV at 1.2 mA} -160 110 0 0 0.2 0.2 {}
+T {W=20u: 30 mV at 1.5 mA} -160 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MTAILN L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l45 sig_type=std_logic lab=tail_n}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l46 sig_type=std_logic lab=foot}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l51 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {W=8u L=0.5: 200 uA from vbn_ring, range 0} 40 310 0 0 0.2 0.2 {}
+T {W=10u L=0.5: 250 uA from vbn_ring, range 0} 40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MR0 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l53 sig_type=std_logic lab=finger0}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l54 sig_type=std_logic lab=vss}
