@@ -26,12 +26,14 @@ UI = loopdeck.T_REF / MULTIPLIER
 
 # Preset codes at each corner, from the ring bench; the tuning search starts here.
 PRESETS = {
-    "typical": loopdeck.Codes(range_code=3, band=0, beta=3),
+    "typical": loopdeck.Codes(range_code=2, band=20, beta=3),
     "slow": loopdeck.Codes(range_code=3, band=12, beta=3),
     "fast": loopdeck.Codes(range_code=1, band=12, beta=3),
 }
 
-SAVES = ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ref)", "v(ck_s)", "v(out)", "v(vctrl)", "v(pd_up)", "v(pd_dn)",
+# The master of the I sample-and-hold opens on its own buffered clock, which is the loop's sampling edge.
+SAMPLING = "v(xjoniq.xfrontend.x_i.ck)"
+SAVES = ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ref)", "v(ck_s)", SAMPLING, "v(out)", "v(vctrl)", "v(pd_up)", "v(pd_dn)",
          "v(q_sign)", "v(pd_sign)", "i(vdd)"]
 
 
@@ -49,6 +51,7 @@ def arguments():
     parser.add_argument("--hold-periods", type=int, default=0,
                         help="instead of the steps, hold this many periods and report slips")
     parser.add_argument("--no-logic", action="store_true", help="leave the PD path open")
+    parser.add_argument("--preset", help="RANGE,BAND,VCTRL from an earlier tuning run, to skip the tuning")
     return parser.parse_args()
 
 
@@ -83,8 +86,8 @@ def analyse(wave, step_times, settle_from):
     differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
     zero_crossings = measure.crossings(t, differential, 0.0, "both")
     ring_rising = measure.crossings(t, differential, 0.0, "rise")
-    # The loop's error is the ring's phase at the sampling edge, so ck_s, not the pad, is the reference.
-    reference = measure.crossings(t, columns["v(ck_s)"], columns["v(ck_s)"].max() / 2, "rise")
+    # The loop's error is the ring's phase at the sampling edge, not at the pad.
+    reference = measure.crossings(t, columns[SAMPLING], columns[SAMPLING].max() / 2, "rise")
     errors = numpy.asarray(measure.phase_errors(zero_crossings, reference, MULTIPLIER))
     counts = numpy.asarray(measure.cycles_per_period(ring_rising, reference))
     return columns, reference, errors, counts
@@ -102,11 +105,16 @@ def main():
         print(text.replace(" = ", ": "), file=sys.stderr)
 
     # BLOCK BENCH: RING TUNING AT THIS CORNER
-    preset = PRESETS.get(corner.name, PRESETS["typical"])
-    codes, frequency, gain = loopdeck.tune(corner, library, TARGET + args.offset_mhz * 1e6, preset,
-                                          corner.workdir / "tune", log=note)
-    note(f"preset: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V, "
-         f"{frequency / 1e6:.3f} MHz, gain {gain / 1e6:.1f} MHz/V")
+    if args.preset:
+        range_code, band, vctrl = args.preset.split(",")
+        codes = loopdeck.Codes(int(range_code), int(band), PRESETS["typical"].beta, float(vctrl))
+        note(f"preset given: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V")
+    else:
+        preset = PRESETS.get(corner.name, PRESETS["typical"])
+        codes, frequency, gain = loopdeck.tune(corner, library, TARGET + args.offset_mhz * 1e6, preset,
+                                              corner.workdir / "tune", log=note)
+        note(f"preset: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V, "
+             f"{frequency / 1e6:.3f} MHz, gain {gain / 1e6:.1f} MHz/V")
 
     # WHOLE LOOP
     first = 5e-9 + (0.5 * UI if args.crossing == "falling" else 0.0)
@@ -115,12 +123,14 @@ def main():
         steps = []
         fine_start = None
     else:
-        settle_periods, step_periods, spur_periods = 25, 14, 33
+        settle_periods, step_periods, spur_periods = 20, 13, 33
         periods = settle_periods + 2 * step_periods + spur_periods
         up = first + settle_periods * loopdeck.T_REF - loopdeck.T_REF / 4
         down = up + step_periods * loopdeck.T_REF
         steps = [(up, STEP_UI), (down, -STEP_UI)]
-        fine_start = first + (periods - spur_periods) * loopdeck.T_REF - loopdeck.T_REF / 4
+        # The spur window runs at 50 steps a cycle like the rest: at 200 the run would be far past the
+        # 30 minutes a corner that the whole transistor loop may take (signoff/pending, D10).
+        fine_start = None
     edges = reference_edges(first, periods, steps)
     tstop = edges[-1] + loopdeck.T_REF * 0.9
     stimulus = loopdeck.Stimulus(edges, codes, tstop, fine_start=fine_start, logic=not args.no_logic,

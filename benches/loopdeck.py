@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "design" / "joniq.spice"
 BEHAVIOURAL = ROOT / "benches" / "behavioural" / "blocks.spice"
@@ -282,7 +284,6 @@ def read_columns(path):
     """Columns of a wrdata file by vector name (time first)."""
     with open(path) as handle:
         names = handle.readline().split()
-    import numpy
     data = numpy.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path}: garbled waveform file")
@@ -291,7 +292,6 @@ def read_columns(path):
 
 def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
     """Free-running frequency of the ring inside the whole top level, reference held low."""
-    import numpy
     stimulus = Stimulus([], codes, tstop, release=2 * tstop, logic=False, from_rest=from_rest,
                         saves=["v(xjoniq.p0)", "v(xjoniq.n0)"])
     wave, _ = run_ngspice(loop_deck(corner, library_file, stimulus, title="JONIQ ring frequency in the top level"),
@@ -309,7 +309,7 @@ def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, sett
 
 
 def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print, from_rest=False):
-    """Band nearest the target at mid v_ctrl, then v_ctrl for the target by the secant method."""
+    """Band nearest the target at mid v_ctrl, then v_ctrl for the target from a fit of the nearest three."""
     codes = Codes(start.range_code, start.band, start.beta, 0.9)
     measured = {}
 
@@ -335,19 +335,21 @@ def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps
                 band = neighbour
             break
         band = neighbour
-    low, high = 0.6, 1.2
-    f_low, f_high = frequency_at(band, low), frequency_at(band, high)
+    points = [0.6, 0.9, 1.2]
     for _ in range(vctrl_steps):
-        if f_high == f_low:
+        volts = numpy.array(points)
+        hertz = numpy.array([frequency_at(band, v) for v in points])
+        if numpy.ptp(hertz) == 0:
             raise SimulationError("v_ctrl does not move the ring")
-        vctrl = low + (target - f_low) * (high - low) / (f_high - f_low)
-        vctrl = min(max(vctrl, 0.3), 1.5)
+        nearest = numpy.argsort(numpy.abs(hertz - target))[:3]
+        order = min(2, len(nearest) - 1)
+        fit = numpy.polyfit(hertz[nearest] - target, volts[nearest], order)
+        vctrl = float(min(max(numpy.polyval(fit, 0.0), 0.3), 1.5))
         frequency = frequency_at(band, vctrl)
         if abs(frequency - target) < 0.05e6:
             break
-        if abs(f_low - target) > abs(f_high - target):
-            low, f_low = vctrl, frequency
-        else:
-            high, f_high = vctrl, frequency
+        points.append(vctrl)
+    low, high = 0.6, 1.2
+    f_low, f_high = frequency_at(band, low), frequency_at(band, high)
     gain = (f_high - f_low) / (high - low)
     return Codes(codes.range_code, band, codes.beta, vctrl), frequency, gain

@@ -19,13 +19,14 @@ from joniq import measure
 
 def lock_plot(folder, output, multiplier=16):
     folder = Path(folder)
-    columns = measure.read_wrdata(folder / "loop.dat", ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ck_s)", "v(vctrl)"])
+    sampling = "v(xjoniq.xfrontend.x_i.ck)"
+    columns = measure.read_wrdata(folder / "loop.dat", ["v(xjoniq.p0)", "v(xjoniq.n0)", sampling, "v(vctrl)"])
     time = columns["time"]
     differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
-    sampling = measure.crossings(time, columns["v(ck_s)"], columns["v(ck_s)"].max() / 2, "rise")
-    errors = measure.phase_errors(measure.crossings(time, differential, 0.0, "both"), sampling, multiplier)
+    edges = measure.crossings(time, columns[sampling], columns[sampling].max() / 2, "rise")
+    errors = measure.phase_errors(measure.crossings(time, differential, 0.0, "both"), edges, multiplier)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    top.plot(sampling * 1e6, errors, ".-", markersize=3)
+    top.plot(edges * 1e6, errors, ".-", markersize=3)
     top.axhspan(-0.05, 0.05, color="0.9")
     top.set_ylabel("phase error (UI)")
     top.set_title(f"Whole loop on transistors, M = {multiplier}, typical (schematic)")

@@ -99,8 +99,10 @@ finding today, or the part that will cover it and when it lands.
        slow can change its sign.
      - breaks lock at M = 12 or slow
      - The pulse opens on the first rising edge of a ring tap after the slave settles and closes on
-       the tap's next falling edge, so it always covers the same half cycle of the ring. The pulse
-       generator gains a ``tap`` port.
+       the tap's next falling edge, so it covers half a ring cycle at a fixed ring phase at every M
+       and corner. The pulse generator gains a ``tap`` port. Because that window sits at the same
+       ring phase in both lock states, the held Q selects the injector's polarity, so beta keeps
+       its sign at both crossings of I (loop note).
      - ``benches/injector.py`` prints beta for M = 12 and 16. Beta at every M and corner comes with
        the model (pending).
    * - R2

@@ -1,0 +1,33 @@
+# Closing the loop
+
+These are the failures met while closing the whole loop at typical, first on the behavioural blocks of `benches/behavioural/blocks.spice` and then on the transistor cells. Each names the run that showed it.
+
+## PD direction was reversed
+
+The first PD filter pumped up when pd_sign XOR q_sign was 1. With I = p0 - n0 and Q = p2 - n2 lagging I by a quarter cycle, a late ring at the rising crossing of I holds I below zero with Q below zero, so pd_sign and q_sign are both 0 and the loop must pump up. The behavioural loop with the filter in d_cosim ran away slowly (v_ctrl rising while the error grew more negative, run `work/me/beh.sp` before the fix). The filter now pumps up when pd_sign equals q_sign, and the same behavioural run settles with v_ctrl falling from its 0.3 MHz fast preset.
+
+## Phase measured at the pad read the buffer delay
+
+The phase error was first taken against the reference at the pad. The sampling edge is ck_s, a buffer delay later, so a loop holding I at zero at the sample read about -0.05 UI against the pad. The error is now taken against ck_s, which is where the loop samples. A static offset from the pad to the ring's crossing is a property of the clock generator, not of the loop.
+
+## Ring in the symmetric state
+
+From an operating point with en low, stage 0 sat at p0 = 0.28 V and n0 = 0.20 V, because the two pull-down devices of the disabled stage joined out_p and out_n through the shared tail. When en rose, every stage stayed at p = n and the ring never started (design review D6). The ring now splits the head and tail switches per half, and holds p0 = 1.8 V and n0 = 0 V at the operating point.
+
+## Bias enabled with the ring
+
+With one enable for both, the loop deck had to start from rest, and vbn took about 80 ns to settle under the sample-and-hold tails and the pump. The top level now has `en_bias` and `en_ring`, as the start-up sequence enables the bias first. The deck starts from the operating point with the bias settled and raises `en_ring` at 2 ns.
+
+## Ring load switched by the sampling clock
+
+The sample-and-hold input connected its 5 fF capacitor to the ring node only while ck_s was low. The ring ran 6.6 % faster in the high half, so a ring tuned to 800.0 MHz with the reference held made 17 to 18 cycles a period in the loop and slipped every period (`work/me/loop1`). The sample-and-hold now has a twin gate and capacitor that load the node in the other half.
+
+## Beta of opposite sign at the two crossings
+
+The pulse generator opens the injection window on a rising edge of its ring tap, so the window sits at the same ring phase in both lock states of the differential ring. Those states differ by half a ring cycle against the reference, so the held I changes sign between them while the impulse sensitivity of the injected stage does not, and beta changed sign with them. The transistor loop showed it at typical: with the injector as wired the realignment held at the falling crossing of I and ran away from the rising one (`work/me/loop2`), and with the injector outputs swapped it was the other way round (`work/me/loop3`). The injector bench gave +0.314 at the rising crossing and -0.308 at the falling one.
+
+A window opening on either tap edge would flip with the held I, but which edge comes first after the settling delay moves with corner and M, so beta would flip wherever the delay crossed a tap edge. The front end instead lets the held Q choose the injector's polarity: Q is near its negative peak at the rising crossing of I and near its positive peak at the falling one, and a small comparator on hq feeds the held I to the injector straight or crossed.
+
+## Co-simulation time reversals
+
+ngspice sometimes rejects an analog step just after a logic event that Icarus has already taken, and the Icarus interface then prints "time reversal". These are retries within a few tens of picoseconds of a reference edge. The filter registers its inputs on that edge, so the retried event carries the same value. The loop bench accepts reversals under 50 ps and treats any other error line as a failed run.
