@@ -38,7 +38,7 @@ While en is low, the head and tail switches of stage 0 are off and two small dev
 
 ## Results
 
-Schematic netlists with the real loads of every output (one `sample_hold` input with ck_s held low, one sky130_fd_sc_hd__inv_2) and one `bias` cell per ring. Ring bench runs `work/ring/rbC_tt`, `rbC_ss` and `rbC_ff`, made with `benches/ring.py` and a header like sign-off's (the slow and fast corners with their resistor and capacitor corners).
+Schematic netlists with the real loads of every output (one `sample_hold` input with ck_s held low, one sky130_fd_sc_hd__inv_2) and one `bias` cell per ring. Ring bench runs `work/ring/rbC_tt`, `rbC_ss` and `rbC_ff`, made with `benches/ring.py` and a header like sign-off's (the slow and fast corners with their resistor and capacitor corners). Their netlist predates the latch ports of `ring_stage`, which join the same nodes. A rerun at typical on the netlist of the committed schematics (`work/ring/rbD_tt`) printed the same five figures.
 
 | Figure | Typical | Slow | Fast | Limit | Design target |
 |---|---|---|---|---|---|
