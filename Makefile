@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots swaps test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps test signoff clean
 
 all: netlist rtl
 
@@ -46,6 +46,14 @@ demo: all
 plots: all
 	signoff sim signoff/joniq.toml ring --corner typical
 	$(PYTHON) benches/plots.py tuning $(RING_RUN)/tuning.csv doc/plots/ring_tuning.png
+
+# BLOCK BENCHES
+# Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.
+CORNER ?= typical
+BLOCK_BENCHES := ring_start bias_noise injector pump comparators fd_sequence prescaler out_buffer
+
+blocks: all
+	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

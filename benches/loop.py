@@ -33,7 +33,9 @@ PRESETS = {
 
 # The master of the I sample-and-hold opens on its own buffered clock, which is the loop's sampling edge.
 SAMPLING = "v(xjoniq.xfrontend.x_i.ck)"
-SAVES = ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ref)", "v(ck_s)", SAMPLING, "v(out)", "v(vctrl)", "v(pd_up)", "v(pd_dn)",
+MASTER_P = "v(xjoniq.xfrontend.x_i.m_p)"
+MASTER_N = "v(xjoniq.xfrontend.x_i.m_n)"
+SAVES = ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ref)", "v(ck_s)", SAMPLING, MASTER_P, MASTER_N, "v(out)", "v(vctrl)", "v(pd_up)", "v(pd_dn)",
          "v(q_sign)", "v(pd_sign)", "i(vdd)"]
 
 
@@ -80,17 +82,40 @@ def reference_edges(first, periods, steps):
     return edges
 
 
-def analyse(wave, step_times, settle_from):
+def aperture(time, differential, held, clock_edges):
+    """Delay from the sampling clock to the instant whose ring voltage the master holds.
+
+    Taken where the held I is in its linear range, as the median over the run; None when fewer than
+    three periods are in that range.
+    """
+    delays = []
+    for edge in clock_edges:
+        value = numpy.interp(edge + 0.3e-9, time, held)
+        if abs(value) > 0.5 * numpy.max(numpy.abs(held)):
+            continue
+        window = (time > edge - 0.3e-9) & (time < edge + 0.3e-9)
+        offsets = measure.crossings(time[window], differential[window] - value, 0.0, "both")
+        if len(offsets):
+            delays.append(offsets[numpy.argmin(numpy.abs(offsets - edge))] - edge)
+    if len(delays) < 3:
+        return None
+    return float(numpy.median(delays))
+
+
+def analyse(wave):
     columns = loopdeck.read_columns(wave)
     t = columns["time"]
     differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
     zero_crossings = measure.crossings(t, differential, 0.0, "both")
     ring_rising = measure.crossings(t, differential, 0.0, "rise")
-    # The loop's error is the ring's phase at the sampling edge, not at the pad.
-    reference = measure.crossings(t, columns[SAMPLING], columns[SAMPLING].max() / 2, "rise")
+    # The loop's error is the ring's phase where the master samples, not at the pad or at ck_s.
+    clock = measure.crossings(t, columns[SAMPLING], columns[SAMPLING].max() / 2, "rise")
+    held = columns[MASTER_P] - columns[MASTER_N]
+    delay = aperture(t, differential, held, clock)
+    reference = clock + (delay or 0.0)
     errors = numpy.asarray(measure.phase_errors(zero_crossings, reference, MULTIPLIER))
     counts = numpy.asarray(measure.cycles_per_period(ring_rising, reference))
-    return columns, reference, errors, counts
+    return columns, reference, errors, counts, delay
 
 
 def main():
@@ -139,8 +164,13 @@ def main():
     wave, log = loopdeck.run_ngspice(loopdeck.loop_deck(corner, library, stimulus), corner.workdir, "loop")
     cpu = child_cpu_seconds() - before
     points, seconds = loopdeck.simulation_cost(log)
-    columns, reference, errors, counts = analyse(wave, steps, first)
-    note(f"loop: {points} time points, {seconds:.0f} s of analysis")
+    columns, reference, errors, counts, delay = analyse(wave)
+    if delay is None:
+        note(f"loop: {points} time points, {seconds:.0f} s of analysis; the held I was never in its linear range, "
+             "so the error is taken at the master's clock")
+    else:
+        note(f"loop: {points} time points, {seconds:.0f} s of analysis, sampling {delay * 1e12:.0f} ps "
+             "after the master's clock")
 
     # FIGURES
     for index in range(len(counts)):
