@@ -36,7 +36,7 @@ VCTRL_STEP = 0.3           # largest change of vctrl between two tuning runs
 
 # Ring codes for each corner and M, from the ring bench; the tuning search starts at vctrl.
 RING_CODES = {
-    "typical": {16: (3, 5, 0.95), 12: (1, 6, 0.9)},
+    "typical": {16: (2, 22, 0.9), 12: (1, 22, 0.9)},
     "slow": {16: (3, 12, 0.9), 12: (1, 28, 0.9)},
     "fast": {16: (1, 12, 0.9), 12: (0, 31, 0.9)},
 }

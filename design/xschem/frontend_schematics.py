@@ -194,10 +194,10 @@ def sample_hold():
 
     # slave, open while ck_s is high
     for side in "pn":
-        sheet.nfet(f"M5{side}", 0.42, 0.15, f"b_{side}", "ck", f"out_{side}")
-        sheet.pfet(f"M6{side}", 0.84, 0.15, f"b_{side}", "ckb", f"out_{side}",
-                   note="pfet does most at 1.3 V")
-        sheet.mim(f"C2{side}", 1.5, 1.5, f"out_{side}", "vss", "about 5 fF: settles in 0.5 ns")
+        sheet.nfet(f"M5{side}", 0.84, 0.15, f"b_{side}", "ck", f"out_{side}")
+        sheet.pfet(f"M6{side}", 1.68, 0.15, f"b_{side}", "ckb", f"out_{side}",
+                   note="pfet does most at 1.3 V, settles 30 fF of load")
+        sheet.mim(f"C2{side}", 1, 1, f"out_{side}", "vss", "about 2 fF: the load holds too")
 
     # wire loads
     for net in ("in_p", "in_n", "out_p", "out_n"):
@@ -208,7 +208,7 @@ def sample_hold():
 # INJECTOR
 
 SLICES = (("base", 7), ("b0", 2), ("b1", 4), ("b2", 8))  # half units of tail
-UNIT_RESISTOR = 200  # um of res_high_po for one half unit
+UNIT_RESISTOR = 240  # um of res_high_po for one half unit
 UNIT_PAIR = 0.42     # um of pair width for one half unit
 UNIT_TAIL = 1        # um of tail width at L=1 for one half unit
 CROSSED = True       # pair gate in_p drains out_n when set
