@@ -1,0 +1,13 @@
+# The ring swing moved the held I through the injector
+
+The first front end drove the ring's injection nodes straight from the drains of the injector pair. Between pulses the pair's sources float, so each pair gate sees the ring node through the gate-drain capacitance of 21 half units (8.8 um of nfet_01v8_lvt per side). The held outputs are high-impedance while the slave holds, and they carry only about 5 fF of MIM.
+
+In the injector testbench at typical, run on a scratch stand-in ring of plain starved inverters at 800 MHz with the schematic front end (`work/frontend/run_standin`), hi_p and hi_n rose above vdd (2.05 V) during the hold and the held I at the start of the pulse differed from its value 5 ns later by about 0.5 V. The injector then read a voltage that did not depend on the phase error.
+
+We put one cascode per side between the pair drains and inj_p/inj_n (nfet_01v8_lvt W=2 L=0.15). After that the held I at the pulse agreed with the held I 5 ns later within 35 mV.
+
+## Cascode gate
+
+With the cascode gate tied to vdd, a second fault showed up. Between pulses the internal drain, source and tail nodes of the slices float, and the cascode connects them to the ring node whenever the ring node falls below about vdd minus a threshold. How much charge they take depends on the held I, which sets the pair gates. After one pulse with a large held I, the ring period at typical moved from 1274.5 ps to 1263.8 ps and stayed there until the next reference edge (run `work/frontend/diag`). The held I would have acted as a second frequency control.
+
+The cascode gates now take the base slice enable, so they conduct only during the pulse. Between pulses the ring sees two drain junctions and the gate overlap to a grounded gate, which do not depend on the held I. With the same run the period was 1205.16 ps before the reference edge and 1204.52 ps after the pulse (a shift of 0.05%).
