@@ -28,6 +28,21 @@ LANES = [
 OUTPUTS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 
 
+def kit_tap(folder, netlist):
+    """The kit's inv_2 tap buffer, unless the netlist already carries it."""
+    path = folder / "kit_tap.spice"
+    if ".subckt sky130_fd_sc_hd__inv_2 " in netlist.read_text().lower():
+        path.write_text("* the netlist carries the tap buffer\n")
+        return path
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = kit.read_text()
+    start = text.find(".subckt sky130_fd_sc_hd__inv_2 ")
+    if start < 0:
+        fail(f"no sky130_fd_sc_hd__inv_2 in {kit}")
+    path.write_text(text[start:text.index(".ends", start) + len(".ends")] + "\n")
+    return path
+
+
 def fail(message):
     print(f"ring bench: {message}", file=sys.stderr)
     sys.exit(1)
@@ -45,12 +60,13 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
 
 
-def deck(header, netlist, vdd, codes, first_period):
+def deck(header, netlist, tap, vdd, codes, first_period):
     # codes: (range, band, vctrl, period) with period None where the last measured one serves
     lines = [
         "* ring tuning, one ring with its bias and real loads, a short transient for each code",
         f".include {header}",
         f".include {netlist}",
+        f".include {tap}",
         "",
         "** supply, enable, codes",
         "vdd vdd 0 {vdd}",
@@ -70,8 +86,10 @@ def deck(header, netlist, vdd, codes, first_period):
         "xring vdd 0 en vbn_ring vctrl range1 range0 band4 band3 band2 band1 band0 "
         + " ".join(OUTPUTS) + " inj_p inj_n ring",
     ]
-    for stage in range(4):
-        lines.append(f"xsh{stage} vdd 0 ck_s vbn p{stage} n{stage} held_p{stage} held_n{stage} sample_hold")
+    # The front end on stages 0 and 2 (its injector on stage 3, pulse low) and a dummy on 1 and 3,
+    # as in the top level.
+    lines.append("xfront vdd 0 ck_s 0 0 0 0 vbn p0 n0 p2 n2 held_p0 held_n0 held_p2 held_n2 p3 n3 frontend")
+    lines.append("xdummy vdd 0 ck_s 0 0 0 0 vbn p1 n1 p3 n3 held_p1 held_n1 held_p3 held_n3 vdd vdd frontend")
     for name in OUTPUTS:
         lines.append(f"xtap_{name} {name} 0 0 vdd vdd tap_{name} sky130_fd_sc_hd__inv_2")
     lines += [
@@ -120,7 +138,8 @@ def deck(header, netlist, vdd, codes, first_period):
 def run(folder, header, netlist, vdd, codes, first_period):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "edges.txt").unlink(missing_ok=True)
-    (folder / "ring.sp").write_text(deck(header, netlist, vdd, codes, first_period))
+    tap = kit_tap(folder, netlist)
+    (folder / "ring.sp").write_text(deck(header, netlist, tap, vdd, codes, first_period))
     with open(folder / "ring.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     # A failed measure is expected where a code runs slower than planned; it is run again.

@@ -39,10 +39,9 @@ vb_b0 b_b0 0 {vdd*b_band0}
 xbias_a vdd 0 vdd vbn_a vbp_a vbn_ring_a vbn_pulse_a bias
 xring_a vdd 0 en vbn_ring_a vctrl a_r1 a_r0 a_b4 a_b3 a_b2 a_b1 a_b0
 + p0_a p1_a p2_a p3_a n0_a n1_a n2_a n3_a a_inj_p a_inj_n ring
-xsh_a0 vdd 0 ck_s vbn_a p0_a n0_a a_hi_p a_hi_n sample_hold
-xsh_a1 vdd 0 ck_s vbn_a p1_a n1_a a_d1_p a_d1_n sample_hold
-xsh_a2 vdd 0 ck_s vbn_a p2_a n2_a a_hq_p a_hq_n sample_hold
-xsh_a3 vdd 0 ck_s vbn_a p3_a n3_a a_d3_p a_d3_n sample_hold
+* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
+xsh_a0 vdd 0 ck_s 0 0 0 0 vbn_a p0_a n0_a p2_a n2_a a_hi_p a_hi_n a_hq_p a_hq_n p3_a n3_a frontend
+xsh_a1 vdd 0 ck_s 0 0 0 0 vbn_a p1_a n1_a p3_a n3_a a_d1_p a_d1_n a_d3_p a_d3_n vdd vdd frontend
 xtap_a_p0 p0_a 0 0 vdd vdd a_t_p0 sky130_fd_sc_hd__inv_2
 xtap_a_p1 p1_a 0 0 vdd vdd a_t_p1 sky130_fd_sc_hd__inv_2
 xtap_a_p2 p2_a 0 0 vdd vdd a_t_p2 sky130_fd_sc_hd__inv_2
@@ -56,10 +55,9 @@ xtap_a_n3 n3_a 0 0 vdd vdd a_t_n3 sky130_fd_sc_hd__inv_2
 xbias_b vdd 0 vdd vbn_b vbp_b vbn_ring_b vbn_pulse_b bias
 xring_b vdd 0 en vbn_ring_b vctrl b_r1 b_r0 b_b4 b_b3 b_b2 b_b1 b_b0
 + p0_b p1_b p2_b p3_b n0_b n1_b n2_b n3_b b_inj_p b_inj_n ring
-xsh_b0 vdd 0 ck_s vbn_b p0_b n0_b b_hi_p b_hi_n sample_hold
-xsh_b1 vdd 0 ck_s vbn_b p1_b n1_b b_d1_p b_d1_n sample_hold
-xsh_b2 vdd 0 ck_s vbn_b p2_b n2_b b_hq_p b_hq_n sample_hold
-xsh_b3 vdd 0 ck_s vbn_b p3_b n3_b b_d3_p b_d3_n sample_hold
+* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
+xsh_b0 vdd 0 ck_s 0 0 0 0 vbn_b p0_b n0_b p2_b n2_b b_hi_p b_hi_n b_hq_p b_hq_n p3_b n3_b frontend
+xsh_b1 vdd 0 ck_s 0 0 0 0 vbn_b p1_b n1_b p3_b n3_b b_d1_p b_d1_n b_d3_p b_d3_n vdd vdd frontend
 xtap_b_p0 p0_b 0 0 vdd vdd b_t_p0 sky130_fd_sc_hd__inv_2
 xtap_b_p1 p1_b 0 0 vdd vdd b_t_p1 sky130_fd_sc_hd__inv_2
 xtap_b_p2 p2_b 0 0 vdd vdd b_t_p2 sky130_fd_sc_hd__inv_2

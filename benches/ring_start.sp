@@ -19,10 +19,9 @@ rck clock ck_s 50
 xbias_low vdd 0 vdd vbn_low vbp_low vbn_ring_low vbn_pulse_low bias
 xring_low vdd 0 en vbn_ring_low vctrl 0 0 high high high high high
 + p0_low p1_low p2_low p3_low n0_low n1_low n2_low n3_low inj_p_low inj_n_low ring
-xsh0_low vdd 0 ck_s vbn_low p0_low n0_low h0p_low h0n_low sample_hold
-xsh1_low vdd 0 ck_s vbn_low p1_low n1_low h1p_low h1n_low sample_hold
-xsh2_low vdd 0 ck_s vbn_low p2_low n2_low h2p_low h2n_low sample_hold
-xsh3_low vdd 0 ck_s vbn_low p3_low n3_low h3p_low h3n_low sample_hold
+* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
+xsh0_low vdd 0 ck_s 0 0 0 0 vbn_low p0_low n0_low p2_low n2_low h0p_low h0n_low h2p_low h2n_low p3_low n3_low frontend
+xsh1_low vdd 0 ck_s 0 0 0 0 vbn_low p1_low n1_low p3_low n3_low h1p_low h1n_low h3p_low h3n_low vdd vdd frontend
 xtp0_low p0_low 0 0 vdd vdd tp0_low sky130_fd_sc_hd__inv_2
 xtp1_low p1_low 0 0 vdd vdd tp1_low sky130_fd_sc_hd__inv_2
 xtp2_low p2_low 0 0 vdd vdd tp2_low sky130_fd_sc_hd__inv_2
@@ -35,10 +34,9 @@ xtn3_low n3_low 0 0 vdd vdd tn3_low sky130_fd_sc_hd__inv_2
 xbias_high vdd 0 vdd vbn_high vbp_high vbn_ring_high vbn_pulse_high bias
 xring_high vdd 0 en vbn_ring_high vctrl 0 0 high high high high high
 + p0_high p1_high p2_high p3_high n0_high n1_high n2_high n3_high inj_p_high inj_n_high ring
-xsh0_high vdd 0 ck_s vbn_high p0_high n0_high h0p_high h0n_high sample_hold
-xsh1_high vdd 0 ck_s vbn_high p1_high n1_high h1p_high h1n_high sample_hold
-xsh2_high vdd 0 ck_s vbn_high p2_high n2_high h2p_high h2n_high sample_hold
-xsh3_high vdd 0 ck_s vbn_high p3_high n3_high h3p_high h3n_high sample_hold
+* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
+xsh0_high vdd 0 ck_s 0 0 0 0 vbn_high p0_high n0_high p2_high n2_high h0p_high h0n_high h2p_high h2n_high p3_high n3_high frontend
+xsh1_high vdd 0 ck_s 0 0 0 0 vbn_high p1_high n1_high p3_high n3_high h1p_high h1n_high h3p_high h3n_high vdd vdd frontend
 xtp0_high p0_high 0 0 vdd vdd tp0_high sky130_fd_sc_hd__inv_2
 xtp1_high p1_high 0 0 vdd vdd tp1_high sky130_fd_sc_hd__inv_2
 xtp2_high p2_high 0 0 vdd vdd tp2_high sky130_fd_sc_hd__inv_2
@@ -52,10 +50,9 @@ xbias_alternate vdd 0 vdd vbn_alternate vbp_alternate vbn_ring_alternate vbn_pul
 xring_alternate vdd 0 en vbn_ring_alternate vctrl 0 0 high high high high high
 + p0_alternate p1_alternate p2_alternate p3_alternate n0_alternate n1_alternate n2_alternate n3_alternate
 + inj_p_alternate inj_n_alternate ring
-xsh0_alternate vdd 0 ck_s vbn_alternate p0_alternate n0_alternate h0p_alternate h0n_alternate sample_hold
-xsh1_alternate vdd 0 ck_s vbn_alternate p1_alternate n1_alternate h1p_alternate h1n_alternate sample_hold
-xsh2_alternate vdd 0 ck_s vbn_alternate p2_alternate n2_alternate h2p_alternate h2n_alternate sample_hold
-xsh3_alternate vdd 0 ck_s vbn_alternate p3_alternate n3_alternate h3p_alternate h3n_alternate sample_hold
+* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
+xsh0_alternate vdd 0 ck_s 0 0 0 0 vbn_alternate p0_alternate n0_alternate p2_alternate n2_alternate h0p_alternate h0n_alternate h2p_alternate h2n_alternate p3_alternate n3_alternate frontend
+xsh1_alternate vdd 0 ck_s 0 0 0 0 vbn_alternate p1_alternate n1_alternate p3_alternate n3_alternate h1p_alternate h1n_alternate h3p_alternate h3n_alternate vdd vdd frontend
 xtp0_alternate p0_alternate 0 0 vdd vdd tp0_alternate sky130_fd_sc_hd__inv_2
 xtp1_alternate p1_alternate 0 0 vdd vdd tp1_alternate sky130_fd_sc_hd__inv_2
 xtp2_alternate p2_alternate 0 0 vdd vdd tp2_alternate sky130_fd_sc_hd__inv_2
