@@ -54,3 +54,15 @@ Wire loads of 10 to 30 um (1 to 3 fF) are placed on every port net and on the in
 The reference passes an inv_2 and an inv_4 to become ck_s. A current-starved inverter (10 uA from vbn_pulse into a 1.7 x 1.7 um MIM capacitor) delays the rising edge of ck_s into the signal armed, which gives the slave time to settle. The tap enters through one inv_2, as at every ring output. A flip-flop clocked on the tap's falling edge opens the window once armed is high, and a second one, clocked on the next falling edge, closes it. The pulse is the tap's high half inside that window, formed by a nor3_1 directly from the inverted tap and buffered by a buf_2, so the pulse edges follow the tap edges through gates rather than flip-flop delays. strobe is the second flip-flop's output, which rises at the end of the pulse and falls at the second tap falling edge after ck_s falls. The cell has 91 transistors, the kit cells included.
 
 Note that the window flip-flop is clocked half a ring cycle before the tap's rising edge that opens the pulse, so its clock-to-output delay must stay below half a ring cycle. At slow it is about 0.33 ns, against 0.625 ns at 800 MHz.
+
+## Pulse timing
+
+From a scratch testbench of pulse_gen alone, with an ideal 800 MHz tap source with 150 ps edges, the reference through 50 Ohm with 100 ps edges, and vbn_pulse from a 5 uA diode scaled by 0.63 at slow and 1.76 at fast (run `work/frontend/pg_tb.sp`, schematic, without the slow and fast resistor and capacitor corners):
+
+| Delay | Typical | Slow | Fast |
+|---|---|---|---|
+| ref to ck_s (ns) | 0.12 | 0.15 | 0.11 |
+| ck_s to armed (ns) | 0.62 | 0.91 | 0.39 |
+| tap rise to pulse rise (ns) | 0.27 | 0.36 | 0.22 |
+| tap fall to pulse fall (ns) | 0.22 | 0.28 | 0.18 |
+| tap fall to window flip-flop output (ns) | 0.23 | 0.33 | 0.17 |

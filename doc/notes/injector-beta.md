@@ -1,0 +1,31 @@
+# Injector beta bench
+
+`benches/injector.py` measures beta at the reset code on the schematic netlists of bias, ring, frontend and pulse_gen, with the loads of the top level (dummy sample-and-holds on p1/n1 and p3/n3, an inv_2 tap on every other ring output, kit inverters standing in for the detector's comparator inputs, and the top level's wire loads). It reads `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_CORNER`, works in `SIGNOFF_DIR`, and exits with status 1 on any failed simulation or missing measurement.
+
+## Method
+
+For M = 16 (code 3) and M = 12 (code 5), at the same time in two ngspice processes:
+
+1. The ring runs free with the reference low, from the range and band in the bench's table. vctrl is moved by secant steps, at most 6 runs, until the frequency of I is within 0.5 MHz of M times 50 MHz.
+2. A first reference period during start-up (2 ns) brings the held outputs to their working level, so the slave does not start from 0 V.
+3. A single reference edge is then placed at a chosen lead of the ring over the rising crossing of I. The lead at which the held I is zero at the start of the pulse is found by bracketing and secant steps, at most 9 runs.
+4. Two runs place the edge 0.02 cycle either side of that zero. In each, the crossings of I over the 10 cycles before the edge are fitted with a line, and the shift is the mean lead of crossings 4 to 11 after the pulse over that line, in cycles.
+5. beta = -(shift(+e) - shift(-e)) / (2e), with e the lead actually applied, taken from the fit. The held I slope is the difference of the two held values over 2e.
+
+Every run uses 200 steps a ring cycle. The bench prints `beta_m16`, `held_slope_v_per_cycle` and `beta_m12`. `--falling` measures M = 16 at the falling crossing of I instead, as a polarity check.
+
+## Results
+
+All from the schematic netlists. Typical is tt, 1.8 V, 27 C. The slow and fast runs use the kit's ss and ff models with the high and low resistor and capacitor corners at 1.71 V, 100 C and 1.89 V, -40 C.
+
+| Figure | Corner | Value | Run |
+|---|---|---|---|
+| beta_m16 (reset code 3) | typical | 0.246 | `work/frontend/run_tt` |
+| held_slope_v_per_cycle | typical | 17.7 V/cycle | `work/frontend/run_tt` |
+| beta_m12 (reset code 5) | typical | 0.188 | `work/frontend/run_tt` |
+
+The typical run took 1509 s of wall time and 2747 s of CPU time with both multipliers side by side.
+
+beta_m16 is 0.006 above the 0.22 to 0.24 that we aim for at typical. The slice resistors went from 225 to 240 um between `work/frontend/run_tt_r225` and `work/frontend/run_tt`, and the shift difference stayed at 0.0098 cycle in both, so beta does not follow the resistor at these lengths. Something other than the degenerated slices sets the charge. We suspect the charge that the cascode source nodes, left at a held-I dependent voltage between pulses, share with the ring node when the cascodes turn on. This has not been checked.
+
+beta at slow for M = 12 and at fast for M = 16 (design review D9) has not been run. The bench's ring codes for the slow and fast corners are first guesses, not values from the ring bench, so the bench will fail its tuning search there until they are replaced.
