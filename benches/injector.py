@@ -34,7 +34,8 @@ TUNING_GAIN = 96e6         # Hz/V of the fine control, first secant step only
 VCTRL_LIMITS = (0.3, 1.5)
 VCTRL_STEP = 0.3           # largest change of vctrl between two tuning runs
 
-# Ring codes for each corner and M, from the ring bench; the tuning search starts at vctrl.
+# Ring codes for each corner and M; the tuning search starts at vctrl. Typical comes from free-running
+# runs on the present ring. Slow and fast are guesses that the ring bench's table must replace.
 RING_CODES = {
     "typical": {16: (2, 22, 0.9), 12: (1, 22, 0.9)},
     "slow": {16: (3, 12, 0.9), 12: (1, 28, 0.9)},
