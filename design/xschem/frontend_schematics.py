@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the xschem schematics and symbols of the front end and the pulse generator.
-
-Every device pin gets a net label on its own pin point, so the drawings are
-connectivity sheets rather than wired diagrams. Run from the repository root:
-    python3 design/xschem/frontend_schematics.py
-"""
-
 import os
 import re
 from pathlib import Path
