@@ -1,0 +1,107 @@
+# JONIQ
+
+JONIQ is an 800 MHz fabric clock generator for the network-on-chip of a SKY130 packet-switch die. It multiplies a 50 MHz reference by M = 12 to 16 (600 to 800 MHz). It is a first-order realigned ring synthesizer: at every reference rising edge two sample-and-holds capture the ring's I and Q phases, and a pulsed transconductor injects a charge set by the held I into one ring stage. The ring's phase error then decays as (1 - beta) a reference period, and no jitter accumulates beyond one loop time constant. A band search, a quadrature frequency detector and a bang-bang phase path bring the ring close enough for the realignment to hold and then null its static error. The technique follows the first-order synthesizer of Saeedi and Emami (An 8 GHz first-order frequency synthesizer based on phase interpolation and quadrature frequency detection in 65 nm CMOS, sections II and III), applied to a ring oscillator.
+
+```
+ ref 50 MHz ─► pulse_gen ── ck_s, pulse, strobe ───────────────┐
+ (50 ohm, 100 ps edges)   ▲ tap (p1)                            ▼
+  ┌──────────── frontend ─────────────────────────────────────────┐
+  │ sample_hold I ─► hi ─┐                                        │
+  │ sample_hold Q ─► hq ─┼─► injector (beta tail DAC) ─► inj_p/n  │
+  └───▲──────────▲───────┼────────────────────────────────┼──────┘
+      │ p0/n0    │ p2/n2  │ hi, hq                         ▼ stage 3
+ bias ┼──► ring (4 pseudo-differential stages, latches, range[1:0], band[4:0] MIM, vctrl)
+      │      ▲ vctrl                    │ p3                 │ n3
+      │   detector (Schmitt x2, quadrant latches, PD comparator, pump, 10 pF)
+      │      ▲ fd gates, pd_up/pd_dn          prescaler /8 ─► clk_div
+      │      │ i_sign, q_sign, pd_sign        out_buffer ─► 300 fF
+      └── joniq_ctrl (SystemVerilog): PD filter today; start-up, search, lock and registers to come
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V, 100 C with high resistors and capacitors; fast is ff, 1.89 V, -40 C with low ones.
+
+| Row | Limit | Typical | Slow | Fast | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 424.3 | 344.9 | 507.9 | schematic | `benches/ring.py` at each corner on the committed schematics, before the final sign-off |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1142.5 | 909.3 | 1517.1 | schematic | same runs |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 7.92 | 4.53 | 10.94 | schematic | same runs |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | 0.06 | 0.24 | 0.13 | schematic | `benches/ring_iq.sp` before the final sign-off |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, 3 sigma -1.53 to -0.18, over 24 of the 30 samples | | | schematic | `signoff sim signoff/joniq.toml ring_iq --corner typical` on commit a8ed38e, stopped after 24 samples |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | LOOP_TYPICAL | LOOP_SLOW | LOOP_FAST | schematic | `benches/loop.py` under `signoff run` |
+| Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
+| Reference spur (`spur`) | at most -32 dBc at slow | SPUR | | | schematic, front end not extracted | `benches/loop.py` |
+| Power at 800 MHz (`power`) | at most 9 mW | analog part ANALOG mW | | | schematic | `benches/loop.py` (`analog_power_mw`); the logic's share is pending |
+
+The ring tables come from runs of the ring bench at each corner with a header that loads the same models and parameter files that signoff's corners name; `signoff run` repeats them in CI. Block figures, at typical unless stated:
+
+| Block figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| Ring fine-control gain at the 800 MHz code (MHz/V) | 134 | 65 | 228 | loop bench tuning runs in the whole top level |
+| Ring code for 800 MHz at mid v_ctrl | range 2, band 22 | range 3, band 6 | range 1, band 8 | same |
+| PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` |
+| FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | `benches/pump.sp` |
+| Output buffer rise / fall into 300 fF (ps) | 111 / 98 | 133 / 124 | 93 / 72 | `benches/out_buffer.sp` |
+| Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp` |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` |
+| Bias settling of vbn_ring to 1 % after en (ns) | 16.0 | | | bias note |
+| Injector beta at reset code, M = 16 (rising crossing) | 0.314 | | | `benches/injector.py` before the held Q chose the polarity (injector note) |
+
+
+Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
+
+## Running it
+
+The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`):
+
+    make demo
+
+The tests (the measurement code's pytest cases and the PD filter's self-checking testbench):
+
+    make test
+
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Other targets: `make plots` (ring tuning curves from the ring bench), `make swaps` (the behavioural loop with the transistor cells swapped in one at a time).
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| xschem | netlists of the cells (`make netlist`) |
+| Icarus Verilog 13 | the PD filter, alone and inside ngspice |
+| Yosys | synthesis check of the RTL |
+| sky130A under `$PDK_ROOT` | models and standard cells |
+| Python 3 with numpy, matplotlib and pytest | benches, measurement code and plots (`requirements.txt`) |
+
+`.ci/run` installs the Python packages, builds the netlists and the RTL, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+
+## Ports
+
+The top level `design/joniq.spice` holds the analog blocks. The logic `joniq_ctrl` drives its control inputs.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdd, vss | supply | | 1.8 V supply and ground |
+| ref | in | 50 MHz | crystal reference |
+| en_bias | in | static | bias enable, raised first by the start-up sequence |
+| en_ring | in | static | ring enable; stage 0 is held differentially while low |
+| rst, vrst | in | static | while rst is high, vctrl is driven to vrst |
+| range[1:0] | in | static | ring current range, about x1.2 a step |
+| band[4:0] | in | static | MIM band, 0 is the fastest |
+| beta[2:0] | in | static | injector tail code, beta = 0.126 + 0.036 code |
+| mode_fd | in | ref | 1: quadrature frequency detector, 0: PD mode |
+| fd_gate_up, fd_gate_dn | in | ref | allow FD pump pulses in each direction |
+| pd_up, pd_dn | in | ref | one PD pump step for each reference period asserted |
+| ck_s | out | ref | sampling clock |
+| clk_div | out | out/8 | prescaled clock for the band search's counter |
+| out | out | 600 to 800 MHz | clock into the 300 fF tree |
+| vctrl | inout | analog | fine control, on the 10 pF loop capacitor |
+| i_sign, q_sign | out | ref | quadrant of the held I and Q |
+| pd_sign | out | ref | PD comparator, 1 when the held I is above zero at the strobe |
+
+## Documents
+
+- `doc/design_review.rst`: the review findings and the test or run that covers each.
+- `doc/notes/`: design notes and the failures met, with their causes and fixes.
