@@ -29,10 +29,10 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 7.92 | 4.53 | 10.94 | schematic | same runs |
 | I/Q quadrature error (`iq_error`) | within ±4 deg | 0.06 | 0.24 | 0.13 | schematic | `benches/ring_iq.sp` before the final sign-off |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, 3 sigma -1.53 to -0.18, over 24 of the 30 samples | | | schematic | `signoff sim signoff/joniq.toml ring_iq --corner typical` on commit a8ed38e, stopped after 24 samples |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | LOOP_TYPICAL | LOOP_SLOW | LOOP_FAST | schematic | `benches/loop.py` under `signoff run` |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | not yet shown: a 34-period run from preset held 16 cycles a period and settled against the sampling edge while the PD path pulled in the last 0.75 MHz | tuned to 800.0 MHz, run not finished | tuned to 800.0 MHz, run not finished | schematic | 34-period run of `benches/loop.py --hold-periods 12` at typical outside signoff; the whole `signoff run` of the loop bench (79 periods) had not finished when these figures were written |
 | Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
-| Reference spur (`spur`) | at most -32 dBc at slow | SPUR | | | schematic, front end not extracted | `benches/loop.py` |
-| Power at 800 MHz (`power`) | at most 9 mW | analog part ANALOG mW | | | schematic | `benches/loop.py` (`analog_power_mw`); the logic's share is pending |
+| Reference spur (`spur`) | at most -32 dBc at slow | not yet measured | | | schematic, front end not extracted | `benches/loop.py` (pending) |
+| Power at 800 MHz (`power`) | at most 9 mW | not yet measured; ring 3.14 mW, output buffer 1.13 mW, bias 0.55 mW | | | schematic | ring note, `benches/out_buffer.sp`; `analog_power_mw` of `benches/loop.py` and the logic's share are pending |
 
 The ring tables come from runs of the ring bench at each corner with a header that loads the same models and parameter files that signoff's corners name; `signoff run` repeats them in CI. Block figures, at typical unless stated:
 
