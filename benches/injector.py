@@ -223,7 +223,7 @@ class Bench:
                          f"{target / 1e6:.0f} MHz, tried " +
                          ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in tried))
 
-    # one reference edge, placed by the lead of the ring over it
+    # one reference edge, placed by the phase lead of the ring over it
     def kick(self, multiplier, vctrl, free_crossings, lead_ui, shift=True):
         period = 1 / (multiplier * F_REF)
         anchor = free_crossings[-1] + 2 * period
@@ -250,7 +250,7 @@ class Bench:
         result = {
             "clock_delay": clock[0] - edge,
             "held": numpy.interp(rises[0], time, columns["v(hi_p)"] - columns["v(hi_n)"]),
-            # the crossing at the edge, found from the fit, gives the lead that was really applied
+            # the crossing at the edge, found from the fit, gives the phase lead that was really applied
             "lead": (edge - (offset + numpy.rint((edge - offset) / slope) * slope)) / slope,
         }
         if shift:

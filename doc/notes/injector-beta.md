@@ -8,9 +8,9 @@ For M = 16 (code 3) and M = 12 (code 5), at the same time in two ngspice process
 
 1. The ring runs free with the reference low, from the range and band in the bench's table. vctrl is moved by secant steps, at most 6 runs, until the frequency of I is within 0.5 MHz of M times 50 MHz.
 2. A first reference period during start-up (2 ns) brings the held outputs to their working level, so the slave does not start from 0 V.
-3. A single reference edge is then placed at a chosen lead of the ring over the rising crossing of I. The lead at which the held I is zero at the start of the pulse is found by bracketing and secant steps, at most 9 runs.
+3. A single reference edge is then placed at a chosen phase lead of the ring over the rising crossing of I. The phase lead at which the held I is zero at the start of the pulse is found by bracketing and secant steps, at most 9 runs.
 4. Two runs place the edge 0.02 cycle either side of that zero. In each, the crossings of I over the 10 cycles before the edge are fitted with a line, and the shift is the mean lead of crossings 4 to 11 after the pulse over that line, in cycles.
-5. beta = -(shift(+e) - shift(-e)) / (2e), with e the lead actually applied, taken from the fit. The held I slope is the difference of the two held values over 2e.
+5. beta = -(shift(+e) - shift(-e)) / (2e), with e the phase lead actually applied, taken from the fit. The held I slope is the difference of the two held values over 2e.
 
 Every run uses 200 steps a ring cycle. The bench prints `beta_m16`, `held_slope_v_per_cycle` and `beta_m12`. `--falling` measures M = 16 at the falling crossing of I instead, as a polarity check.
 
