@@ -23,9 +23,13 @@ All from the schematic netlists. Typical is tt, 1.8 V, 27 C. The slow and fast r
 | beta_m16 (reset code 3) | typical | 0.246 | `work/frontend/run_tt` |
 | held_slope_v_per_cycle | typical | 17.7 V/cycle | `work/frontend/run_tt` |
 | beta_m12 (reset code 5) | typical | 0.188 | `work/frontend/run_tt` |
+| beta_m16 at the falling crossing of I | typical | 0.141 | `work/frontend/run_tt_fall` (`--falling`) |
+| held I slope at the falling crossing | typical | -15.8 V/cycle | `work/frontend/run_tt_fall` (`--falling`) |
 
 The typical run took 1509 s of wall time and 2747 s of CPU time with both multipliers side by side.
 
 beta_m16 is 0.006 above the 0.22 to 0.24 that we aim for at typical. The slice resistors went from 225 to 240 um between `work/frontend/run_tt_r225` and `work/frontend/run_tt`, and the shift difference stayed at 0.0098 cycle in both, so beta does not follow the resistor at these lengths. Something other than the degenerated slices sets the charge. We suspect the charge that the cascode source nodes, left at a held-I dependent voltage between pulses, share with the ring node when the cascodes turn on. This has not been checked.
+
+Both crossings of I now correct the error, but the falling crossing gives about 0.57 of the rising one. There the pulse opens about 1.8 ns after the reference edge instead of 2.45 ns, and the held I at the start of the pulse is still about 10% short of its value 5 ns later (-0.304 V against -0.338 V). This accounts for only part of the difference, and the rest has not been traced.
 
 beta at slow for M = 12 and at fast for M = 16 (design review D9) has not been run. The bench's ring codes for the slow and fast corners are first guesses, not values from the ring bench, so the bench will fail its tuning search there until they are replaced.
