@@ -247,7 +247,7 @@ def reversals(log):
     return sum(1 for line in log.splitlines() if benign_reversal(line))
 
 
-def run_ngspice(deck_text, workdir, name, extra=None, limit=3600):
+def run_ngspice(deck_text, workdir, name, extra=None, limit=5100):
     """Run one deck in workdir; return the log. Any error voids the run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -257,8 +257,11 @@ def run_ngspice(deck_text, workdir, name, extra=None, limit=3600):
     deck.write_text(text)
     if wave.exists():
         wave.unlink()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
-                            timeout=limit)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
+                                timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice ran past {limit} s")
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
