@@ -146,20 +146,17 @@ def main():
     if args.hold_periods:
         periods = args.hold_periods + 20
         steps = []
-        fine_start = None
     else:
         settle_periods, step_periods, spur_periods = 20, 13, 33
         periods = settle_periods + 2 * step_periods + spur_periods
         up = first + settle_periods * loopdeck.T_REF - loopdeck.T_REF / 4
         down = up + step_periods * loopdeck.T_REF
         steps = [(up, STEP_UI), (down, -STEP_UI)]
-        # The spur window runs at 50 steps a cycle like the rest: at 200 the run would be far past the
-        # 30 minutes a corner that the whole transistor loop may take (signoff/pending, D10).
-        fine_start = None
+    # The spur window runs at 50 steps a cycle like the rest: at 200 the run would be far past the
+    # 30 minutes a corner that the whole transistor loop may take (signoff/pending, D10).
     edges = reference_edges(first, periods, steps)
     tstop = edges[-1] + loopdeck.T_REF * 0.9
-    stimulus = loopdeck.Stimulus(edges, codes, tstop, fine_start=fine_start, logic=not args.no_logic,
-                                 saves=SAVES)
+    stimulus = loopdeck.Stimulus(edges, codes, tstop, logic=not args.no_logic, saves=SAVES)
     before = child_cpu_seconds()
     wave, log = loopdeck.run_ngspice(loopdeck.loop_deck(corner, library, stimulus), corner.workdir, "loop")
     cpu = child_cpu_seconds() - before

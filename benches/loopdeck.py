@@ -59,8 +59,6 @@ class Stimulus:
     tstop: float
     release: float = 100e-9          # rst of the pump falls, PD filter enabled
     enable: float = 2e-9
-    fine_start: float = None         # 200 steps a cycle from here to the end
-    step_fine: float = 1.25e-9 / 200
     step_coarse: float = 1.25e-9 / 50
     logic: bool = True
     saves: list = field(default_factory=list)
@@ -176,12 +174,6 @@ def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz f
             index = width - 1 - position
             code_sources.append(f"v{name}{index} {name}[{index}] 0 dc {vdd if value else 0}")
     saves = " ".join(stimulus.saves)
-    fine = ""
-    if stimulus.fine_start is not None:
-        half = stimulus.step_fine
-        fine = (f"* Breakpoints every {half * 1e12:.3g} ps hold 200 steps a cycle over the spur window.\n"
-                f"vfine fine 0 pulse(0 1m {stimulus.fine_start:.6e} {half:.4e} {half:.4e} 0 {2 * half:.4e})\n"
-                f"rfine fine 0 1k\n")
     logic = logic_block(vdd, stimulus.release) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
     # Behavioural blocks have no unique operating point, so those runs start from rest with the loop
     # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
@@ -218,7 +210,6 @@ xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band
 + ck_s clk_div out vctrl i_sign q_sign pd_sign joniq
 cload out 0 300f
 {initial}
-{fine}
 .control
 set num_threads=1
 save {saves}

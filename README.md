@@ -24,10 +24,10 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 
 | Row | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 424.3 | 344.9 | 507.9 | schematic | `benches/ring.py` at each corner on the committed schematics, before the final sign-off |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 424.3 | 344.9 | 507.9 | schematic | `benches/ring.py` at each corner on the schematics of commit e37d91d, with the bench's earlier loads (four sample_hold inputs and an inv_2 on every output); the loads became two front-end instances in a8ed38e and were not rerun |
 | Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1142.5 | 909.3 | 1517.1 | schematic | same runs |
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 7.92 | 4.53 | 10.94 | schematic | same runs |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | 0.06 | 0.24 | 0.13 | schematic | `benches/ring_iq.sp` before the final sign-off |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | 0.06 | 0.24 | 0.13 | schematic | `benches/ring_iq.sp` on e37d91d with the earlier loads, run outside signoff with a header like signoff's |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, 3 sigma -1.53 to -0.18, over 24 of the 30 samples | | | schematic | `signoff sim signoff/joniq.toml ring_iq --corner typical` on commit a8ed38e, stopped after 24 samples |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | not yet shown: a 34-period run from preset held 16 cycles a period and settled against the sampling edge while the PD path pulled in the last 0.75 MHz | tuned to 800.0 MHz, run not finished | tuned to 800.0 MHz, run not finished | schematic | 34-period run of `benches/loop.py --hold-periods 12` at typical outside signoff; the whole `signoff run` of the loop bench (79 periods) had not finished when these figures were written |
 | Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
@@ -38,7 +38,7 @@ The ring tables come from runs of the ring bench at each corner with a header th
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Ring fine-control gain at the 800 MHz code (MHz/V) | 134 | 65 | 228 | loop bench tuning runs in the whole top level |
+| Ring fine-control gain at the 800 MHz code (MHz/V) | 134 | 65 | 228 | tuning runs of `benches/loop.py` in the whole top level, `signoff run` of commit 5b8d696 |
 | Ring code for 800 MHz at mid v_ctrl | range 2, band 22 | range 3, band 6 | range 1, band 8 | same |
 | PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` |
 | FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | `benches/pump.sp` |
@@ -46,7 +46,8 @@ The ring tables come from runs of the ring bench at each corner with a header th
 | Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp` |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` |
 | Bias settling of vbn_ring to 1 % after en (ns) | 16.0 | | | bias note |
-| Injector beta at reset code, M = 16 (rising crossing) | 0.314 | | | `benches/injector.py` before the held Q chose the polarity (injector note) |
+| Injector beta at the reset code, M = 16, rising / falling crossing of I | 0.246 / 0.141 | | | `benches/injector.py` on the front end of c65cc42 (injector note) |
+| Injector beta at the reset code, M = 12, rising crossing | 0.188 | | | same |
 
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
