@@ -238,7 +238,7 @@ def reversals(log):
     return sum(1 for line in log.splitlines() if benign_reversal(line))
 
 
-def run_ngspice(deck_text, workdir, name, extra=None, limit=5100):
+def run_ngspice(deck_text, workdir, name, limit=5100):
     """Run one deck in workdir; return the log. Any error voids the run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
