@@ -1,6 +1,8 @@
 * ring quadrature error, Q-to-I crossing delay at the band codes for 600 and 800 MHz
-.param search_stop=16n
-.param final_stop=24n
+* Windows long enough for a slow ring: six rising crossings above 330 MHz in the search, and the
+* thirteen that the quadrature count needs above 380 MHz in the final run.
+.param search_stop=20n
+.param final_stop=36n
 .param final_step=5p
 .csparam search_stop_time={search_stop}
 .csparam final_stop_time={final_stop}
