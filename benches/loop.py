@@ -26,9 +26,9 @@ UI = loopdeck.T_REF / MULTIPLIER
 
 # Preset codes at each corner, from the ring bench; the tuning search starts here.
 PRESETS = {
-    "typical": loopdeck.Codes(range_code=2, band=20, beta=3),
-    "slow": loopdeck.Codes(range_code=3, band=12, beta=3),
-    "fast": loopdeck.Codes(range_code=1, band=12, beta=3),
+    "typical": loopdeck.Codes(range_code=2, band=22, beta=3),
+    "slow": loopdeck.Codes(range_code=3, band=6, beta=3),
+    "fast": loopdeck.Codes(range_code=1, band=8, beta=3),
 }
 
 # The master of the I sample-and-hold opens on its own buffered clock, which is the loop's sampling edge.
@@ -114,7 +114,10 @@ def analyse(wave):
     delay = aperture(t, differential, held, clock)
     reference = clock + (delay or 0.0)
     errors = numpy.asarray(measure.phase_errors(zero_crossings, reference, MULTIPLIER))
-    counts = numpy.asarray(measure.cycles_per_period(ring_rising, reference))
+    # Cycles are counted in windows that open a quarter cycle after each sampling instant. A locked ring
+    # has its rising crossing of I at the instant (or its falling one, half a cycle off), so no crossing
+    # sits on a window's edge, where a few picoseconds would count it in the period before or after.
+    counts = numpy.asarray(measure.cycles_per_period(ring_rising, reference + UI / 4))
     return columns, reference, errors, counts, delay
 
 
@@ -147,7 +150,7 @@ def main():
         periods = args.hold_periods + 20
         steps = []
     else:
-        settle_periods, step_periods, spur_periods = 20, 13, 33
+        settle_periods, step_periods, spur_periods = 30, 13, 33
         periods = settle_periods + 2 * step_periods + spur_periods
         up = first + settle_periods * loopdeck.T_REF - loopdeck.T_REF / 4
         down = up + step_periods * loopdeck.T_REF

@@ -13,18 +13,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from joniq import measure
 
 
 def lock_plot(folder, output, multiplier=16):
-    folder = Path(folder)
-    sampling = "v(xjoniq.xfrontend.x_i.ck)"
-    columns = measure.read_wrdata(folder / "loop.dat", ["v(xjoniq.p0)", "v(xjoniq.n0)", sampling, "v(vctrl)"])
+    """Error at each sampling instant of the loop, taken as the loop bench takes it, and v_ctrl."""
+    import loop
+    columns, reference, errors, _, _ = loop.analyse(Path(folder) / "loop.dat")
     time = columns["time"]
-    differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
-    edges = measure.crossings(time, columns[sampling], columns[sampling].max() / 2, "rise")
-    errors = measure.phase_errors(measure.crossings(time, differential, 0.0, "both"), edges, multiplier)
+    edges = reference
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(edges * 1e6, errors, ".-", markersize=3)
     top.axhspan(-0.05, 0.05, color="0.9")

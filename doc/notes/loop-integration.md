@@ -31,3 +31,13 @@ A window opening on either tap edge would flip with the held I, but which edge c
 ## Co-simulation time reversals
 
 ngspice sometimes rejects an analog step just after a logic event that Icarus has already taken, and the Icarus interface then prints "time reversal". These are retries within a few tens of picoseconds of a reference edge. The filter registers its inputs on that edge, so the retried event carries the same value. The loop bench accepts reversals under 50 ps and treats any other error line as a failed run.
+
+## A crossing on the edge of the count window
+
+The bench first counted the ring's rising crossings of I in each reference period, from one sampling instant to the next. A loop locked at the rising crossing holds that crossing at the sampling instant, so a few picoseconds either way moved it into the period before or after, and a locked loop read 15 or 17 cycles. Runs A and B of the loop bench at typical (preset range 2, band 22, v_ctrl 0.898 V; B with the PD path open) read 17 where their error passed through zero (+0.008 UI and +0.001 UI). The count now opens each window a quarter cycle after the sampling instant, where no crossing sits in either lock state. Recounted, runs A and B hold 16 in every period, and the slow run C still shows its one real slip.
+
+## The ring runs faster in the loop than in its tuning run
+
+In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in the earlier run loop7). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
+
+The realignment can only hold a small offset, because the ring's differential I is close to linear only about 0.05 UI either side of its crossing (the ring waveform of run B at typical) and the held I saturates beyond, so the largest correction is about beta times 0.05 UI a period. At slow the loop settled at the falling crossing of I, where beta is lowest (run C: range 3, band 6, v_ctrl 0.941 V, 1.71 V, 100 C). The error came in from -0.14 to -0.02 UI in six periods, then walked off by 0.006 to 0.011 UI a period and slipped one cycle at period 37. The PD path pumped the right way (down, for an early ring) on each of its fast periods, but its 26 steps of about 16 kHz at slow (0.24 mV at 65 MHz/V) moved the ring only 0.4 MHz. Lock at slow and fast stays in signoff/pending; the fixes to try are an injector and sample-and-holds that leave the ring's frequency unchanged, a wider linear range of the held I, or a preset that the FD path leaves closer to the loop's own frequency.
