@@ -22,6 +22,8 @@ from joniq import measure
 MULTIPLIER = 16
 TARGET = MULTIPLIER * loopdeck.F_REF
 STEP_UI = 0.03
+PD_MODE_PERIODS = 16       # periods with no quadrant change before PD mode
+PD_FAST_PERIODS = 25       # periods at N = 1 after PD mode starts (0.5 us)
 UI = loopdeck.T_REF / MULTIPLIER
 
 # Preset codes at each corner, from the ring bench; the tuning search starts here.
@@ -150,7 +152,8 @@ def main():
         periods = args.hold_periods + 20
         steps = []
     else:
-        settle_periods, step_periods, spur_periods = 30, 13, 33
+        # The steps come once the PD path has finished its periods at N = 1.
+        settle_periods, step_periods, spur_periods = PD_MODE_PERIODS + PD_FAST_PERIODS + 1, 12, 33
         periods = settle_periods + 2 * step_periods + spur_periods
         up = first + settle_periods * loopdeck.T_REF - loopdeck.T_REF / 4
         down = up + step_periods * loopdeck.T_REF
@@ -159,7 +162,10 @@ def main():
     # 30 minutes a corner that the whole transistor loop may take (signoff/pending, D10).
     edges = reference_edges(first, periods, steps)
     tstop = edges[-1] + loopdeck.T_REF * 0.9
-    stimulus = loopdeck.Stimulus(edges, codes, tstop, logic=not args.no_logic, saves=SAVES)
+    # The run starts where FD mode leaves the loop, so PD mode follows after 16 periods with no quadrant
+    # change, as the start-up sequence has it (mid-period, away from the clock edges).
+    pd_mode = first + (PD_MODE_PERIODS - 0.5) * loopdeck.T_REF
+    stimulus = loopdeck.Stimulus(edges, codes, tstop, pd_mode=pd_mode, logic=not args.no_logic, saves=SAVES)
     before = child_cpu_seconds()
     wave, log = loopdeck.run_ngspice(loopdeck.loop_deck(corner, library, stimulus), corner.workdir, "loop")
     cpu = child_cpu_seconds() - before

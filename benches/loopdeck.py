@@ -57,7 +57,8 @@ class Stimulus:
     reference_edges: list
     codes: Codes
     tstop: float
-    release: float = 100e-9          # rst of the pump falls, PD filter enabled
+    release: float = 100e-9          # rst of the pump falls, logic out of reset
+    pd_mode: float = None            # PD filter enabled (PD mode), at release when not given
     enable: float = 2e-9
     step_coarse: float = 1.25e-9 / 50
     logic: bool = True
@@ -135,8 +136,8 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def logic_block(vdd, release):
-    """PD filter of joniq_ctrl in Icarus, behind bridges and kit buffers."""
+def logic_block(vdd, release, pd_mode):
+    """PD filter of joniq_ctrl in Icarus, behind bridges and kit buffers; PD mode from pd_mode on."""
     vvp = ROOT / "build" / "rtl" / "pd_filter.vvp"
     if not vvp.exists():
         raise SimulationError(f"{vvp} is missing; run make rtl")
@@ -146,7 +147,7 @@ def logic_block(vdd, release):
 .model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model pd_filter d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)
-vlogic_enable logic_enable 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})
+vlogic_enable logic_enable 0 pwl(0 0 {pd_mode:.4e} 0 {pd_mode + EDGE:.4e} {vdd})
 vlogic_reset logic_rst_n 0 pwl(0 0 {release / 2:.4e} 0 {release / 2 + EDGE:.4e} {vdd})
 alogic_in [ref logic_rst_n logic_enable pd_sign q_sign] [dclk drst_n denable dpd_sign dq_sign] logic_in
 * Accumulator threshold 16 until the register block exists
@@ -174,7 +175,8 @@ def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz f
             index = width - 1 - position
             code_sources.append(f"v{name}{index} {name}[{index}] 0 dc {vdd if value else 0}")
     saves = " ".join(stimulus.saves)
-    logic = logic_block(vdd, stimulus.release) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
+    pd_mode = stimulus.release if stimulus.pd_mode is None else stimulus.pd_mode
+    logic = logic_block(vdd, stimulus.release, pd_mode) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
     # Behavioural blocks have no unique operating point, so those runs start from rest with the loop
     # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
     # from the operating point with the bias settled.
@@ -238,7 +240,7 @@ def reversals(log):
     return sum(1 for line in log.splitlines() if benign_reversal(line))
 
 
-def run_ngspice(deck_text, workdir, name, limit=5100):
+def run_ngspice(deck_text, workdir, name, limit=6000):
     """Run one deck in workdir; return the log. Any error voids the run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
