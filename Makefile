@@ -45,7 +45,7 @@ demo: all
 
 plots: all
 	signoff sim signoff/joniq.toml ring --corner typical
-	$(PYTHON) benches/plots.py tuning $(RING_RUN)/tuning.csv doc/plots/ring_tuning.png
+	$(PYTHON) benches/plots.py tuning $(RING_RUN)/ring_table.csv doc/plots/ring_tuning.png
 
 # BLOCK BENCHES
 # Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.

@@ -2,7 +2,7 @@
 """PNG plots for the datasheet: the lock transient and the ring's tuning curves.
 
     python3 benches/plots.py lock RUN_FOLDER OUT.png       (a loop bench folder with loop.dat)
-    python3 benches/plots.py tuning TUNING.csv OUT.png     (written by the ring bench)
+    python3 benches/plots.py tuning ring_table.csv OUT.png  (written by the ring bench)
 """
 
 import sys
@@ -39,16 +39,20 @@ def lock_plot(folder, output, multiplier=16):
 
 
 def tuning_plot(table, output):
+    """Each band's span from the lowest to the highest v_ctrl of the ring bench's table."""
     data = numpy.genfromtxt(table, delimiter=",", names=True)
     figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    low, high = data["vctrl_v"].min(), data["vctrl_v"].max()
     for range_code in sorted(set(data["range"].astype(int))):
         rows = data[data["range"].astype(int) == range_code]
-        axis.fill_between(rows["band"], rows["f_bot_mhz"], rows["f_top_mhz"], alpha=0.4,
-                          label=f"range {range_code}")
+        bands = numpy.array(sorted(set(rows["band"].astype(int))))
+        bottom = [rows[(rows["band"] == band) & (rows["vctrl_v"] == low)]["frequency_mhz"][0] for band in bands]
+        top = [rows[(rows["band"] == band) & (rows["vctrl_v"] == high)]["frequency_mhz"][0] for band in bands]
+        axis.fill_between(bands, bottom, top, alpha=0.4, label=f"range {range_code}")
     axis.axhline(600, color="k", linewidth=0.8)
     axis.axhline(800, color="k", linewidth=0.8)
     axis.set_xlabel("band code")
-    axis.set_ylabel("frequency (MHz), v_ctrl 0.4 to 1.4 V")
+    axis.set_ylabel(f"frequency (MHz), v_ctrl {low:g} to {high:g} V")
     axis.set_title("Ring tuning at typical (schematic)")
     axis.legend()
     axis.grid(True, color="0.8")

@@ -24,17 +24,17 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 
 | Row | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 424.3 | 344.9 | 507.9 | schematic | `benches/ring.py` at each corner on the schematics of commit e37d91d, with the bench's earlier loads (four sample_hold inputs and an inv_2 on every output); the loads became two front-end instances in a8ed38e and were not rerun |
-| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1142.5 | 909.3 | 1517.1 | schematic | same runs |
-| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 7.92 | 4.53 | 10.94 | schematic | same runs |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | 0.06 | 0.24 | 0.13 | schematic | `benches/ring_iq.sp` on e37d91d with the earlier loads, run outside signoff with a header like signoff's |
-| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, 3 sigma -1.53 to -0.18, over 24 of the 30 samples | | | schematic | `signoff sim signoff/joniq.toml ring_iq --corner typical` on commit a8ed38e, stopped after 24 samples |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 412.7 | 336.5 | 492.4 | schematic | `benches/ring.py` in `signoff run` of commit 52f9d41 (local `.ci/run` on a clean clone), loaded by two front-end instances and an inv_2 on every output |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1108.6 | 883.6 | 1470.5 | schematic | same run |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 8.17 | 4.68 | 10.38 | schematic | same run |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.62 | -0.52 | -0.74 | schematic | `benches/ring_iq.sp` in the same `signoff run` |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, sigma 0.24, mean ± 3 sigma -1.58 to -0.12 | | | schematic | same run, 30 samples at typical, figures taken from the samples' run logs |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | not yet shown: a 34-period run from preset held 16 cycles a period and settled against the sampling edge while the PD path pulled in the last 0.75 MHz | tuned to 800.0 MHz, run not finished | tuned to 800.0 MHz, run not finished | schematic | 34-period run of `benches/loop.py --hold-periods 12` at typical outside signoff; the whole `signoff run` of the loop bench (79 periods) had not finished when these figures were written |
 | Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
 | Reference spur (`spur`) | at most -32 dBc at slow | not yet measured | | | schematic, front end not extracted | `benches/loop.py` (pending) |
 | Power at 800 MHz (`power`) | at most 9 mW | not yet measured; ring 3.14 mW, output buffer 1.13 mW, bias 0.55 mW | | | schematic | ring note, `benches/out_buffer.sp`; `analog_power_mw` of `benches/loop.py` and the logic's share are pending |
 
-The ring tables come from runs of the ring bench at each corner with a header that loads the same models and parameter files that signoff's corners name; `signoff run` repeats them in CI. Block figures, at typical unless stated:
+The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/run` on a clean clone of commit 52f9d41. Block figures, at typical unless stated:
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -46,8 +46,8 @@ The ring tables come from runs of the ring bench at each corner with a header th
 | Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp` |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` |
 | Bias settling of vbn_ring to 1 % after en (ns) | 16.0 | | | bias note |
-| Injector beta at the reset code, M = 16, rising / falling crossing of I | 0.246 / 0.141 | | | `benches/injector.py` on the front end of c65cc42 (injector note) |
-| Injector beta at the reset code, M = 12, rising crossing | 0.188 | | | same |
+| Injector beta at the reset code, M = 16, rising / falling crossing of I | 0.246 / 0.141 | 0.399 / not run | 0.212 / not run | `benches/injector.py`: typical on the front end of c65cc42 (injector note), slow and fast by `signoff sim` on 52f9d41 |
+| Injector beta at the reset code, M = 12, rising crossing | 0.188 | 0.359 | -0.166 | same |
 
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.

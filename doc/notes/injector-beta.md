@@ -33,3 +33,9 @@ beta_m16 is 0.006 above the 0.22 to 0.24 that we aim for at typical. The slice r
 Both crossings of I now correct the error, but the falling crossing gives about 0.57 of the rising one. There the pulse opens about 1.8 ns after the reference edge instead of 2.45 ns, and the held I at the start of the pulse is still about 10% short of its value 5 ns later (-0.304 V against -0.338 V). This accounts for only part of the difference, and the rest has not been traced.
 
 beta at slow for M = 12 and at fast for M = 16 (design review D9) has not been run. The bench's ring codes for the slow and fast corners are first guesses, not values from the ring bench, so the bench will fail its tuning search there until they are replaced.
+
+## Slow and fast
+
+`signoff sim signoff/joniq.toml injector` at slow and at fast on commit 52f9d41, rising crossing of I, reset codes: slow 0.399 at M = 16 and 0.359 at M = 12, fast 0.212 at M = 16 and -0.166 at M = 12 (held I slope 16.1 V a cycle at slow and 11.9 V a cycle at fast, M = 16). The M = 16 runs start from the codes that the loop bench tuned in the whole top level (range 3, band 6 at slow; range 1, band 8 at fast). The first slow run started M = 12 at range 1, band 28 and stopped: no v_ctrl up to 1.5 V reached 600 MHz (460, 484 and 503 MHz at 0.9, 1.2 and 1.5 V); the second started at range 1, band 4.
+
+Two findings stay open (design review D9 in signoff/pending). At fast with M = 12 beta is negative, so the realignment would push the error away. The cause has not been looked at; one candidate is where the injection window, which opens on the first tap edge after the slave settles, falls on the injected stage's sensitivity at 600 MHz and fast. At slow both figures are above the 0.311 that the bandwidth row allows, so the reset codes need to change with the corner or the pulse needs less current at slow.

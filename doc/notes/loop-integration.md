@@ -41,3 +41,9 @@ The bench first counted the ring's rising crossings of I in each reference perio
 In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in the earlier run loop7). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
 
 The realignment can only hold a small offset, because the ring's differential I is close to linear only about 0.05 UI either side of its crossing (the ring waveform of run B at typical) and the held I saturates beyond, so the largest correction is about beta times 0.05 UI a period. At slow the loop settled at the falling crossing of I, where beta is lowest (run C: range 3, band 6, v_ctrl 0.941 V, 1.71 V, 100 C). The error came in from -0.14 to -0.02 UI in six periods, then walked off by 0.006 to 0.011 UI a period and slipped one cycle at period 37. The PD path pumped the right way (down, for an early ring) on each of its fast periods, but its 26 steps of about 16 kHz at slow (0.24 mV at 65 MHz/V) moved the ring only 0.4 MHz. Lock at slow and fast stays in signoff/pending; the fixes to try are an injector and sample-and-holds that leave the ring's frequency unchanged, a wider linear range of the held I, or a preset that the FD path leaves closer to the loop's own frequency.
+
+## PD mode during the phase pull-in
+
+The loop bench first enabled the PD filter with the pump's release at 100 ns, five periods into the run. At typical (run T: `signoff sim signoff/joniq.toml loop --corner typical` on commit 782b4e8, preset range 2, band 22, v_ctrl 0.8985 V) the phase started +0.23 UI late and took about 15 periods to pull in, and for those periods the PD path pumped up, away from the ring's in-loop offset, so most of its 25 fast periods were spent the wrong way. The held I then rested at about +1.2 V, near saturation; the +0.03 UI step pushed it to +1.5 V, and from there the error walked from -0.09 to -0.17 UI over 45 periods while the PD path at N = 16 pumped down once every 16 periods. The bench printed lock 0, settle_ns 131.9, spur_dbc -30.53 (at typical), analog_power_mw 5.62, with 105,556 time points and 2,789 CPU s.
+
+The start-up sequence enters PD mode only after 16 periods with no quadrant change, when the phase has pulled in. The bench now does the same: the run starts where FD mode leaves the loop, the PD filter is enabled 16 periods in, and the ±0.03 UI steps come after its 25 periods at N = 1.
