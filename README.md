@@ -29,7 +29,7 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 8.17 | 4.68 | 10.38 | schematic | same run |
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -0.62 | -0.52 | -0.74 | schematic | `benches/ring_iq.sp` in the same `signoff run` |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, sigma 0.24, mean ± 3 sigma -1.58 to -0.12 | | | schematic | same run, 30 samples at typical, figures taken from the samples' run logs |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1: 16 cycles in each of 98 periods, error within -0.0052 to -0.0023 UI over the last 10 | 0: the error runs through half a cycle about every 11 periods, 17 cycles in 4 of 98 periods (on `signoff/pending`) | see `signoff/pending` | schematic | loop bench in the local `.ci/run` of 52f9d41 (`signoff run`, 99 periods from the tuned preset: PD mode after 16 periods, steps of +0.03 and -0.03 UI after 42 and 54, then 33 periods for the spur); tuned at typical to range 2, band 22, v_ctrl 0.8985 V |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1: 16 cycles in each of 98 periods, error within -0.0052 to -0.0023 UI over the last 10 | 0: the error runs through half a cycle about every 11 periods, 17 cycles in 4 of 98 periods (on `signoff/pending`) | 0: the same from the first periods, 17 cycles in 4 of 98 periods (on `signoff/pending`) | schematic | loop bench in the local `.ci/run` of 52f9d41 (`signoff run`, 99 periods from the tuned preset: PD mode after 16 periods, steps of +0.03 and -0.03 UI after 42 and 54, then 33 periods for the spur); tuned at typical to range 2, band 22, v_ctrl 0.8985 V |
 | Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
 | Reference spur (`spur`) | at most -32 dBc at slow | -32.95 dBc (typical, for reference; the row is at slow) | no figure: the loop does not hold lock at slow | | schematic, front end not extracted, 50 steps a cycle | same run |
 | Power at 800 MHz (`power`) | at most 9 mW | analog part 5.63 mW; the logic's share waits for joniq_ctrl | | | schematic | `analog_power_mw` of the same run, mean supply power over the spur window |

@@ -49,3 +49,4 @@ The loop bench first enabled the PD filter with the pump's release at 100 ns, fi
 The start-up sequence enters PD mode only after 16 periods with no quadrant change, when the phase has pulled in. The bench now does the same: the run starts where FD mode leaves the loop, the PD filter is enabled 16 periods in, and the ±0.03 UI steps come after its 25 periods at N = 1.
 
 With PD mode 16 periods in, the loop bench in the local `.ci/run` of commit 52f9d41 (`signoff run`, tuned at typical to range 2, band 22, v_ctrl 0.8985 V, 99 periods) locked at typical: 16 cycles in each of its 98 periods, the error pulled in from +0.24 UI, in its fast periods the PD path first pumped v_ctrl up to 0.8996 V while the phase finished pulling in and then down to 0.8947 V, and over the last 10 periods the error stayed within -0.0052 to -0.0023 UI. It printed lock 1, settle_ns 117.76, spur_dbc -32.95 (at typical), analog_power_mw 5.633, 117,385 time points and 2,855 CPU s. At slow the same bench did not hold lock: the error ran through half a cycle about every 11 periods and 4 of its 98 periods held 17 cycles.
+At fast (tuned to range 1, band 8, v_ctrl 0.892 V, 228 MHz/V) the error ran through half a cycle about every 11 periods from the start, 4 of 98 periods held 17 cycles, and the run took 126,521 time points and 3,225 s of analysis. Both corners stay on signoff/pending under lock_corners.
