@@ -103,8 +103,10 @@ finding today, or the part that will cover it and when it lands.
        and corner. The pulse generator gains a ``tap`` port. Because that window sits at the same
        ring phase in both lock states, the held Q selects the injector's polarity, so beta keeps
        its sign at both crossings of I (loop note).
-     - ``benches/injector.py`` prints beta for M = 12 and 16. Beta at every M and corner comes with
-       the model (pending).
+     - ``benches/injector.py`` prints beta for M = 12 and 16. At the rising crossing of I it gave
+       0.246 and 0.188 at typical, 0.399 and 0.359 at slow, and 0.212 and -0.166 at fast (injector
+       note), so at fast with M = 12 the sign still changes and the case stays open (review_D9 in
+       ``signoff/pending``). Beta at every M and corner comes with the model (pending).
    * - R2
      - After a change of M, or inside the ±25 MHz pull-in, the realignment can hold the ring at a
        wrong multiple with static quadrants, so the count-gated FD makes no pulse.
