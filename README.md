@@ -52,6 +52,8 @@ The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/r
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
+Planted fault: `tests/faults/latch_wrong_stage.patch` wires one latch input of ring stage 2 to the wrong stage. In the same `signoff run` it moved `iq_error` to -6.91, -4.82 and -22.08 deg at typical, slow and fast, so the fault check passed. The other three faults of the specification are on `signoff/pending`.
+
 Plots, drawn by `benches/plots.py` (`make plots`, `make demo`) from the runs named above: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V, from the ring bench's table at typical) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run, schematic).
 
 ## Running it
