@@ -34,13 +34,13 @@ TUNING_GAIN = 96e6         # Hz/V of the fine control, first secant step only
 VCTRL_LIMITS = (0.3, 1.5)
 VCTRL_STEP = 0.3           # largest change of vctrl between two tuning runs
 
-# Ring codes for each corner and M; the tuning search starts at vctrl. M = 16 takes the codes that the
-# loop bench's tuning found in the whole top level (signoff run of 5b8d696). M = 12 at typical comes from
-# free-running runs on the present ring; at slow and fast it is a guess that the ring bench's table must replace.
+# Ring codes for each corner and M; the tuning search starts at vctrl. M = 16 takes the loop bench's
+# 800 MHz codes. M = 12 at typical comes from free-running runs on the present ring; at slow and fast it
+# is a guess that the ring bench's table must replace.
 RING_CODES = {
-    "typical": {16: (2, 22, 0.9), 12: (1, 22, 0.9)},
-    "slow": {16: (3, 6, 0.94), 12: (1, 4, 0.9)},
-    "fast": {16: (1, 8, 0.89), 12: (0, 31, 0.9)},
+    "typical": {16: loopdeck.RING_800["typical"], 12: (1, 22, 0.9)},
+    "slow": {16: loopdeck.RING_800["slow"], 12: (1, 4, 0.9)},
+    "fast": {16: loopdeck.RING_800["fast"], 12: (0, 31, 0.9)},
 }
 RESET_CODE = {16: 3, 12: 5}
 

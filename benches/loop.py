@@ -26,12 +26,7 @@ PD_MODE_PERIODS = 16       # periods with no quadrant change before PD mode
 PD_FAST_PERIODS = 25       # periods at N = 1 after PD mode starts (0.5 us)
 UI = loopdeck.T_REF / MULTIPLIER
 
-# Preset codes at each corner, from the ring bench; the tuning search starts here.
-PRESETS = {
-    "typical": loopdeck.Codes(range_code=2, band=22, beta=3),
-    "slow": loopdeck.Codes(range_code=3, band=6, beta=3),
-    "fast": loopdeck.Codes(range_code=1, band=8, beta=3),
-}
+BETA_CODE = 3             # reset code for M = 16
 
 # The master of the I sample-and-hold opens on its own buffered clock, which is the loop's sampling edge.
 SAMPLING = "v(xjoniq.xfrontend.x_i.ck)"
@@ -137,10 +132,13 @@ def main():
     # BLOCK BENCH: RING TUNING AT THIS CORNER
     if args.preset:
         range_code, band, vctrl = args.preset.split(",")
-        codes = loopdeck.Codes(int(range_code), int(band), PRESETS["typical"].beta, float(vctrl))
+        codes = loopdeck.Codes(int(range_code), int(band), BETA_CODE, float(vctrl))
         note(f"preset given: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V")
     else:
-        preset = PRESETS.get(corner.name, PRESETS["typical"])
+        if corner.name not in loopdeck.RING_800:
+            raise loopdeck.SimulationError(f"no preset codes for corner {corner.name}")
+        range_code, band, _ = loopdeck.RING_800[corner.name]
+        preset = loopdeck.Codes(range_code, band, BETA_CODE)
         codes, frequency, gain = loopdeck.tune(corner, library, TARGET + args.offset_mhz * 1e6, preset,
                                               corner.workdir / "tune", log=note)
         note(f"preset: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V, "

@@ -19,6 +19,14 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 EDGE = 100e-12
 
+# Ring codes and v_ctrl for 800 MHz at each corner, as the loop bench's tuning found them in the whole
+# top level (signoff run of 5b8d696). The loop bench and the injector bench start their searches here.
+RING_800 = {
+    "typical": (2, 22, 0.9),
+    "slow": (3, 6, 0.94),
+    "fast": (1, 8, 0.89),
+}
+
 
 class SimulationError(RuntimeError):
     pass

@@ -15,12 +15,11 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joniq import measure
+import loop
 
 
-def lock_plot(folder, output, multiplier=16):
+def lock_plot(folder, output, multiplier=loop.MULTIPLIER):
     """Error at each sampling instant of the loop, taken as the loop bench takes it, and v_ctrl."""
-    import loop
     columns, reference, errors, _, _ = loop.analyse(Path(folder) / "loop.dat")
     time = columns["time"]
     edges = reference
