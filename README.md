@@ -40,11 +40,11 @@ The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/r
 |---|---|---|---|---|
 | Ring fine-control gain at the 800 MHz code (MHz/V) | 134 | 65 | 228 | tuning runs of `benches/loop.py` in the whole top level, `signoff run` of commit 5b8d696 |
 | Ring code for 800 MHz at mid v_ctrl | range 2, band 22 | range 3, band 6 | range 1, band 8 | same |
-| PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` |
-| FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | `benches/pump.sp` |
-| Output buffer rise / fall into 300 fF (ps) | 111 / 98 | 133 / 124 | 93 / 72 | `benches/out_buffer.sp` |
-| Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp` |
-| Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` |
+| PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` on the schematics of commit 405d425, outside signoff with a header of each corner's models (detector note); the detector's devices have not changed since |
+| FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | same runs |
+| Output buffer rise / fall into 300 fF (ps) | 111 / 98 | 133 / 124 | 93 / 72 | `benches/out_buffer.sp` on the schematics of commit 405d425, outside signoff (prescaler and output buffer note) |
+| Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp`, same runs |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` as committed in ae5d4d8, with its earlier loads, outside signoff (ring note); not rerun since a8ed38e changed the loads to front-end instances |
 | Bias settling of vbn_ring to 1 % after en (ns) | 16.0 | | | bias note |
 | Injector beta at the reset code, M = 16, rising / falling crossing of I | 0.246 / 0.141 | 0.399 / not run | 0.212 / not run | `benches/injector.py`: typical on the front end of c65cc42 (injector note), slow and fast by `signoff sim` on 52f9d41 |
 | Injector beta at the reset code, M = 12, rising crossing | 0.188 | 0.359 | -0.166 | same |
