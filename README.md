@@ -38,8 +38,8 @@ The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/r
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Ring fine-control gain at the 800 MHz code (MHz/V) | 134 | 65 | 228 | tuning runs of `benches/loop.py` in the whole top level, `signoff run` of commit 5b8d696 |
-| Ring code for 800 MHz at mid v_ctrl | range 2, band 22 | range 3, band 6 | range 1, band 8 | same |
+| Ring fine-control gain at the 800 MHz code (MHz/V) | 134.2 | 64.7 | 228.3 | tuning runs of `benches/loop.py` in the whole top level, `signoff run` in the local `.ci/run` of commit 52f9d41 |
+| Ring code and v_ctrl for 800 MHz | range 2, band 22, 0.8985 V | range 3, band 6, 0.9413 V | range 1, band 8, 0.8920 V | same |
 | PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` on the schematics of commit 405d425, outside signoff with a header of each corner's models (detector note); the detector's devices have not changed since |
 | FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | same runs |
 | Output buffer rise / fall into 300 fF (ps) | 111 / 98 | 133 / 124 | 93 / 72 | `benches/out_buffer.sp` on the schematics of commit 405d425, outside signoff (prescaler and output buffer note) |
