@@ -29,9 +29,9 @@ UI = loopdeck.T_REF / MULTIPLIER
 BETA_CODE = 3             # reset code for M = 16
 
 # The master of the I sample-and-hold opens on its own buffered clock, which is the loop's sampling edge.
-SAMPLING = "v(xjoniq.xfrontend.x_i.ck)"
-MASTER_P = "v(xjoniq.xfrontend.x_i.m_p)"
-MASTER_N = "v(xjoniq.xfrontend.x_i.m_n)"
+SAMPLING = "v(xjoniq.xcore.xfrontend.x_i.ck)"
+MASTER_P = "v(xjoniq.xcore.xfrontend.x_i.m_p)"
+MASTER_N = "v(xjoniq.xcore.xfrontend.x_i.m_n)"
 SAVES = ["v(xjoniq.p0)", "v(xjoniq.n0)", "v(ref)", "v(ck_s)", SAMPLING, MASTER_P, MASTER_N, "v(out)", "v(vctrl)", "v(pd_up)", "v(pd_dn)",
          "v(q_sign)", "v(pd_sign)", "i(vdd)"]
 
