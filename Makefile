@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold test signoff clean
 
 all: netlist rtl
 
@@ -37,15 +37,17 @@ test: rtl
 # MAIN JOB
 # The typical loop on transistors with its lock plot; the ring's tuning curves from the ring bench.
 LOOP_RUN := build/signoff/joniq.sim.loop/spec/loop/typical
-RING_RUN := build/signoff/joniq.sim.ring/spec/ring/typical
+RING_RUN := build/signoff/joniq.sim.ring/spec/ring
+CODES := $(wildcard benches/ring_codes.csv)
 
 demo: all
 	signoff sim signoff/joniq.toml loop --corner typical
-	$(PYTHON) benches/plots.py lock $(LOOP_RUN) doc/plots/lock_typical.png
+	$(PYTHON) benches/plots.py lock $(LOOP_RUN) typical doc/plots/lock_typical.png
 
 plots: all
-	signoff sim signoff/joniq.toml ring --corner typical
-	$(PYTHON) benches/plots.py tuning $(RING_RUN)/ring_table.csv doc/plots/ring_tuning.png
+	signoff sim signoff/joniq.toml ring --corner typical,slow -j 2
+	$(PYTHON) benches/plots.py tuning $(RING_RUN)/typical/ring_table.csv $(RING_RUN)/slow/ring_table.csv \
+		doc/plots/ring_tuning.png $(CODES)
 
 # BLOCK BENCHES
 # Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.
@@ -54,6 +56,20 @@ BLOCK_BENCHES := ring_start bias_noise injector pump comparators fd_sequence pre
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done
+
+# LONG LOOP RUNS
+# Each at one corner, e.g. make loop-long CORNER=slow or make loop-hold CROSSING=falling.
+# loop-long is the 99-period run from the band search with the fast PD periods and 32 spur periods;
+# loop-hold holds 200 periods with the ring tuned 0.5 MHz fast.
+CROSSING ?= rising
+
+loop-long: all
+	signoff sim signoff/joniq.toml loop_long --corner $(CORNER) --out build/loop-long/$(CORNER)
+	$(PYTHON) benches/plots.py lock build/loop-long/$(CORNER)/spec/loop_long/$(CORNER) $(CORNER) \
+		build/loop-long/$(CORNER)/lock_long.png
+
+loop-hold: all
+	signoff sim signoff/joniq.toml loop_hold_$(CROSSING) --corner $(CORNER) --out build/loop-hold/$(CORNER)-$(CROSSING)
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

@@ -1,12 +1,18 @@
-"""Decks of the whole JONIQ loop, shared by the loop bench and the behavioural runs."""
+"""Decks of the whole JONIQ loop, shared by the loop bench, the injector bench and the behavioural runs."""
 
 import os
 import re
+import shutil
 import subprocess
+import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from joniq import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "design" / "joniq.spice"
@@ -20,16 +26,37 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 
 # Ring codes and v_ctrl for 800 MHz at each corner, as the loop bench's tuning found them in the whole
-# top level (signoff run of 5b8d696). The loop bench and the injector bench start their searches here.
+# top level (signoff run of 5b8d696). The loop bench and the injector bench start from here.
 RING_800 = {
     "typical": (2, 22, 0.9),
     "slow": (3, 6, 0.94),
     "fast": (1, 8, 0.89),
 }
 
+# The clock generator as every loop deck instances it
+JONIQ_INSTANCE = """xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
++ beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
++ ck_s clk_div out vctrl i_sign q_sign pd_sign joniq"""
+
+# PD FILTER START
+# pd_filter runs its first 25 periods after enable at N = 1 and has no input to skip them. A run that
+# starts at N = 16 clocks the filter through them with a burst of logic clock pulses before the first
+# reference edge, while ck_s is still, so the pump makes no step. The 26th pulse clears the last
+# one-period output, and leaves the accumulator one count from zero.
+BURST_PULSES = 26
+BURST_START = 1.5e-9
+BURST_PERIOD = 0.4e-9
+
 
 class SimulationError(RuntimeError):
     pass
+
+
+def starting_codes(corner_name):
+    """Range, band and v_ctrl for 800 MHz at a corner."""
+    if corner_name not in RING_800:
+        raise SimulationError(f"no 800 MHz ring codes for corner {corner_name}")
+    return RING_800[corner_name]
 
 
 @dataclass
@@ -65,10 +92,14 @@ class Stimulus:
     reference_edges: list
     codes: Codes
     tstop: float
-    release: float = 100e-9          # rst of the pump falls, logic out of reset
+    release: float = 100e-9          # rst of the pump falls
+    logic_reset: float = None        # logic out of reset, at release / 2 when not given
     pd_mode: float = None            # PD filter enabled (PD mode), at release when not given
+    burst: bool = False              # clock the PD filter through its N = 1 periods before the first edge
     enable: float = 2e-9
     step_coarse: float = 1.25e-9 / 50
+    fine: tuple = None               # (start, stop, spacing) of forced breakpoints
+    progress: list = field(default_factory=list)   # times at which the run reports itself
     logic: bool = True
     saves: list = field(default_factory=list)
     from_rest: bool = False          # skip the operating point (behavioural blocks)
@@ -123,41 +154,69 @@ def cell_library(netlist_text, behavioural_cells=()):
 
 # STIMULUS
 
+def pwl_lines(points):
+    """PWL points, eight to a continuation line."""
+    cells = [f"{time:.6e} {value:g}" for time, value in points]
+    return "\n".join("+ " + " ".join(cells[index:index + 8]) for index in range(0, len(cells), 8))
+
+
 def reference_pwl(edges, tstop, high):
-    """Rising edges at the given times, 50 % duty, 100 ps edges."""
+    """Rising edges at the given times, 50 % duty, 100 ps edges, cut at tstop."""
     points = [(0.0, 0.0)]
     for index, start in enumerate(edges):
         fall = start + T_REF / 2
         points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
         if index + 1 < len(edges) and edges[index + 1] <= fall + EDGE:
             raise SimulationError("reference edges overlap")
-    points = [p for p in points if p[0] <= tstop] + [(tstop, 0.0 if not edges else points[-1][1])]
     cleaned = []
     for time, value in points:
-        if cleaned and time <= cleaned[-1][0]:
-            continue
-        cleaned.append((time, value))
-    return " ".join(f"{t:.6e} {v:g}" for t, v in cleaned)
+        if not cleaned or time > cleaned[-1][0]:
+            cleaned.append((time, value))
+    times = [time for time, _ in cleaned]
+    values = [value for _, value in cleaned]
+    inside = [point for point in cleaned if point[0] < tstop]
+    return pwl_lines(inside + [(tstop, float(numpy.interp(tstop, times, values)))])
+
+
+def breakpoints(start, stop, spacing):
+    """A dummy source with a corner every spacing from start to stop, which bounds the time step there."""
+    count = int(numpy.ceil((stop - start) / spacing))
+    points = [(0.0, 0.0)] + [(start + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
+    return f"vbreak breaks 0 pwl(\n{pwl_lines(points)})\nrbreak breaks 0 1meg"
 
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def logic_block(vdd, release, pd_mode):
+def logic_block(vdd, reset, pd_mode, burst):
     """PD filter of joniq_ctrl in Icarus, behind bridges and kit buffers; PD mode from pd_mode on."""
     vvp = ROOT / "build" / "rtl" / "pd_filter.vvp"
     if not vvp.exists():
         raise SimulationError(f"{vvp} is missing; run make rtl")
     half = vdd / 2
+    if burst:
+        pulses = []
+        for index in range(BURST_PULSES):
+            start = BURST_START + index * BURST_PERIOD
+            pulses += [(start, 0), (start + 20e-12, vdd), (start + BURST_PERIOD / 2, vdd),
+                       (start + BURST_PERIOD / 2 + 20e-12, 0)]
+        if pd_mode >= BURST_START or reset >= pd_mode:
+            raise SimulationError("the burst must follow the logic's reset and PD mode")
+        burst_source = f"vlogic_burst logic_burst 0 pwl(0 0\n{pwl_lines(pulses)})"
+    else:
+        burst_source = "vlogic_burst logic_burst 0 0"
     return f"""
 ** LOGIC
 .model logic_in adc_bridge(in_low={half} in_high={half} rise_delay=10p fall_delay=10p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model logic_or d_or(rise_delay=10p fall_delay=10p)
 .model pd_filter d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)
 vlogic_enable logic_enable 0 pwl(0 0 {pd_mode:.4e} 0 {pd_mode + EDGE:.4e} {vdd})
-vlogic_reset logic_rst_n 0 pwl(0 0 {release / 2:.4e} 0 {release / 2 + EDGE:.4e} {vdd})
-alogic_in [ref logic_rst_n logic_enable pd_sign q_sign] [dclk drst_n denable dpd_sign dq_sign] logic_in
+vlogic_reset logic_rst_n 0 pwl(0 0 {reset:.4e} 0 {reset + EDGE:.4e} {vdd})
+{burst_source}
+alogic_in [ref logic_rst_n logic_enable pd_sign q_sign logic_burst] [dref drst_n denable dpd_sign dq_sign dburst] logic_in
+alogic_clock [dref dburst] dclk logic_or
 * Accumulator threshold 16 until the register block exists
 .model logic_high d_pullup
 .model logic_low d_pulldown
@@ -170,25 +229,58 @@ xbuf_dn pd_dn_raw 0 0 vdd vdd pd_dn sky130_fd_sc_hd__buf_2
 """
 
 
+def progress_script(stops, saves):
+    """Stops at the given times, each reported with v_ctrl where it is saved, then the run resumes."""
+    if not stops:
+        return [], []
+    before = [f"stop when time = {time:.6e}" for time in stops]
+    report = '  echo "progress: $&stop_count of {count} at $&stop_time s"'.format(count=len(stops))
+    if "v(vctrl)" in saves:
+        report = ('  let stop_vctrl = v(vctrl)[length(time) - 1]\n'
+                  '  echo "progress: $&stop_count of {count} at $&stop_time s, v_ctrl $&stop_vctrl V"'
+                  .format(count=len(stops)))
+    after = [
+        "let stop_count = 1",
+        f"while stop_count <= {len(stops)}",
+        "  let stop_time = time[length(time) - 1]",
+        report,
+        "  resume",
+        "  let stop_count = stop_count + 1",
+        "end",
+    ]
+    return before, after
+
+
 def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz from a 50 MHz reference"):
     vdd = corner.vdd
     codes = stimulus.codes
-    range_bits = bits(codes.range_code, 2)
-    band_bits = bits(codes.band, 5)
-    beta_bits = bits(codes.beta, 3)
     code_sources = []
-    for name, values in (("range", range_bits), ("band", band_bits), ("beta", beta_bits)):
+    for name, values in (("range", bits(codes.range_code, 2)), ("band", bits(codes.band, 5)),
+                         ("beta", bits(codes.beta, 3))):
         width = len(values)
         for position, value in enumerate(values):
             index = width - 1 - position
             code_sources.append(f"v{name}{index} {name}[{index}] 0 dc {vdd if value else 0}")
     saves = " ".join(stimulus.saves)
     pd_mode = stimulus.release if stimulus.pd_mode is None else stimulus.pd_mode
-    logic = logic_block(vdd, stimulus.release, pd_mode) if stimulus.logic else "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
+    reset = stimulus.release / 2 if stimulus.logic_reset is None else stimulus.logic_reset
+    if stimulus.logic:
+        logic = logic_block(vdd, reset, pd_mode, stimulus.burst)
+    else:
+        logic = "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
+    fine = breakpoints(*stimulus.fine) if stimulus.fine else ""
+    stops, reports = progress_script(stimulus.progress, stimulus.saves)
     # Behavioural blocks have no unique operating point, so those runs start from rest with the loop
     # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
     # from the operating point with the bias settled.
     initial = f".ic v(vctrl)={codes.vctrl:.5f}" if stimulus.from_rest else ""
+    control = "\n".join(
+        ["set num_threads=1", f"save {saves}"] + stops
+        + [f"tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e}"
+           + (" uic" if stimulus.from_rest else "")]
+        + reports
+        + ["rusage traniter trantime", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+           f"wrdata {{wave_file}} {saves}"])
     return f"""* {title}
 .include {corner.header}
 .include {library_file}
@@ -200,7 +292,8 @@ vdd vdd 0 dc {vdd}
 
 ** REFERENCE
 * 50 ohm source with 100 ps edges
-vref_source ref_source 0 pwl({reference_pwl(stimulus.reference_edges, stimulus.tstop, vdd)})
+vref_source ref_source 0 pwl(
+{reference_pwl(stimulus.reference_edges, stimulus.tstop, vdd)})
 rref ref_source ref 50
 
 ** CONTROL
@@ -214,25 +307,21 @@ vgate_up fd_gate_up 0 dc 0
 vgate_dn fd_gate_dn 0 dc 0
 {chr(10).join(code_sources)}
 {logic}
+** TIME STEP
+{fine}
+
 ** CLOCK GENERATOR
-xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
-+ beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
-+ ck_s clk_div out vctrl i_sign q_sign pd_sign joniq
+{JONIQ_INSTANCE}
 cload out 0 300f
 {initial}
 .control
-set num_threads=1
-save {saves}
-tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e}{" uic" if stimulus.from_rest else ""}
-rusage traniter trantime
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata {{wave_file}} {saves}
+{control}
 .endc
 .end
 """
 
+
+# RUNS
 
 def benign_reversal(line):
     """A rejected analog step just after a logic event, which Icarus cannot take back.
@@ -248,28 +337,45 @@ def reversals(log):
     return sum(1 for line in log.splitlines() if benign_reversal(line))
 
 
-def run_ngspice(deck_text, workdir, name, limit=6000):
-    """Run one deck in workdir; return the log. Any error voids the run."""
+def run_ngspice(deck_text, workdir, name, limit=6000, progress=None):
+    """Run one deck in workdir; return the waveform file and the log. Any error voids the run.
+
+    Lines that the deck echoes as "progress: ..." go to progress as they come.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     wave = workdir / f"{name}.dat"
     deck = workdir / f"{name}.sp"
-    text = deck_text.replace("{wave_file}", str(wave))
-    deck.write_text(text)
+    deck.write_text(deck_text.replace("{wave_file}", str(wave)))
     if wave.exists():
         wave.unlink()
+
+    # ngspice buffers a pipe by blocks, which would hold the progress lines back to the end.
+    command = ["ngspice", "-b", str(deck)]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", "-eL"] + command
+    process = subprocess.Popen(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, errors="replace")
+    timer = threading.Timer(limit, process.kill)
+    timer.start()
+    lines = []
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True,
-                                timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran past {limit} s")
-    log = result.stdout + result.stderr
+        for line in process.stdout:
+            lines.append(line)
+            if progress and line.startswith("progress:"):
+                progress(line.strip())
+        process.wait()
+    finally:
+        timer.cancel()
+    log = "".join(lines)
     (workdir / f"{name}.log").write_text(log)
+    if process.returncode < 0:
+        raise SimulationError(f"{deck}: ngspice ran past {limit} s or was killed")
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
            and "no error" not in line.lower() and not benign_reversal(line)]
-    if result.returncode != 0 or bad or not wave.exists():
-        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + "; ".join(bad[:5]))
+    if process.returncode != 0 or bad or not wave.exists():
+        raise SimulationError(f"{deck}: ngspice failed ({process.returncode}): " + "; ".join(bad[:5]))
     return wave, log
 
 
@@ -282,34 +388,76 @@ def simulation_cost(log):
     return int(float(points.group(1))), float(seconds.group(1))
 
 
+def read_columns(path, names=None):
+    """Columns of a wrdata file by vector name (time first)."""
+    if names is None:
+        with open(path) as handle:
+            names = handle.readline().split()[1:]
+    return measure.read_wrdata(path, names)
+
+
 # TUNING
 
-def read_columns(path):
-    """Columns of a wrdata file by vector name (time first)."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise SimulationError(f"{path}: garbled waveform file")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
-    """Free-running frequency of the ring inside the whole top level, reference held low."""
+def free_run(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
+    """Frequency of the ring running free inside the whole top level with the reference held low, and
+    its crossings of I after settle by direction."""
     stimulus = Stimulus([], codes, tstop, release=2 * tstop, logic=False, from_rest=from_rest,
                         saves=["v(xjoniq.p0)", "v(xjoniq.n0)"])
     wave, _ = run_ngspice(loop_deck(corner, library_file, stimulus, title="JONIQ ring frequency in the top level"),
                           workdir, name)
-    columns = read_columns(wave)
-    time = columns["time"]
+    columns = read_columns(wave, ["v(xjoniq.p0)", "v(xjoniq.n0)"])
     differential = columns["v(xjoniq.p0)"] - columns["v(xjoniq.n0)"]
-    rising = numpy.where((differential[:-1] < 0) & (differential[1:] >= 0))[0]
-    edges = time[rising] - differential[rising] * (time[rising + 1] - time[rising]) / (
-        differential[rising + 1] - differential[rising])
-    edges = edges[edges > settle]
-    if len(edges) < 6:
-        raise SimulationError(f"{name}: the ring does not oscillate ({len(edges)} edges)")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    found = {}
+    for direction in ("rise", "fall"):
+        edges = measure.crossings(columns["time"], differential, 0.0, direction)
+        found[direction] = edges[edges > settle]
+    if len(found["rise"]) < 6:
+        raise SimulationError(f"{name}: the ring does not oscillate ({len(found['rise'])} edges)")
+    return measure.frequency(found["rise"]), found
+
+
+def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
+    """Free-running frequency of the ring inside the whole top level, reference held low."""
+    return free_run(corner, library_file, codes, workdir, name, tstop, settle, from_rest)[0]
+
+
+def fine_tune(corner, library_file, target, codes, workdir, runs=4, tolerance=0.05e6, log=print,
+              from_rest=False):
+    """v_ctrl for the target on the given range and band, by secant steps from the preset v_ctrl.
+
+    Returns the codes, the frequency reached, the fine-control gain of the last two runs and the
+    crossings of I of the run nearest the target. Two runs at least, so that the gain is always measured.
+    """
+    gain_guess = 100e6
+    smallest_step = 0.01
+    vctrl = codes.vctrl
+    tried = []
+    for index in range(runs):
+        trial = Codes(codes.range_code, codes.band, codes.beta, vctrl)
+        frequency, crossings = free_run(corner, library_file, trial, workdir, f"tune_{index}", from_rest=from_rest)
+        tried.append((vctrl, frequency, crossings))
+        log(f"tuning run {index + 1}: range {codes.range_code}, band {codes.band}, v_ctrl {vctrl:.4f} V, "
+            f"{frequency / 1e6:.3f} MHz")
+        if index == runs - 1 or (len(tried) >= 2 and abs(frequency - target) < tolerance):
+            break
+        if len(tried) == 1:
+            step = (target - frequency) / gain_guess
+            step = step if abs(step) >= smallest_step else numpy.copysign(smallest_step, step or 1.0)
+        else:
+            (v_first, f_first, _), (v_last, f_last, _) = tried[-2], tried[-1]
+            if f_last == f_first:
+                raise SimulationError("v_ctrl does not move the ring")
+            step = (target - f_last) * (v_last - v_first) / (f_last - f_first)
+        vctrl += max(-0.3, min(0.3, step))
+        if not 0.3 <= vctrl <= 1.5:
+            raise SimulationError(f"range {codes.range_code}, band {codes.band} needs v_ctrl {vctrl:.3f} V "
+                                  f"for {target / 1e6:.1f} MHz, outside 0.3 to 1.5 V")
+    vctrl, frequency, crossings = min(tried, key=lambda run: abs(run[1] - target))
+    if abs(frequency - target) >= 10 * tolerance:
+        raise SimulationError(f"{runs} tuning runs came no nearer than {(frequency - target) / 1e6:+.3f} MHz")
+    (v_first, f_first, _), (v_last, f_last, _) = tried[-2], tried[-1]
+    gain = (f_last - f_first) / (v_last - v_first)
+    return Codes(codes.range_code, codes.band, codes.beta, vctrl), frequency, gain, crossings
 
 
 def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print, from_rest=False):
@@ -323,7 +471,8 @@ def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps
             trial = Codes(codes.range_code, band, codes.beta, vctrl)
             measured[key] = ring_frequency(corner, library_file, trial, workdir,
                                            f"tune_b{band}_v{int(vctrl * 1e4)}", from_rest=from_rest)
-            log(f"tune: range {codes.range_code} band {band} vctrl {vctrl:.4f} V: {measured[key] / 1e6:.2f} MHz")
+            log(f"tuning run {len(measured)}: range {codes.range_code}, band {band}, v_ctrl {vctrl:.4f} V, "
+                f"{measured[key] / 1e6:.2f} MHz")
         return measured[key]
 
     band = codes.band

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """PNG plots for the datasheet: the lock transient and the ring's tuning curves.
 
-    python3 benches/plots.py lock RUN_FOLDER OUT.png       (a loop bench folder with loop.dat)
-    python3 benches/plots.py tuning ring_table.csv OUT.png  (written by the ring bench)
+    python3 benches/plots.py lock RUN_FOLDER CORNER OUT.png
+        a loop bench folder with loop.sp and loop.dat
+    python3 benches/plots.py tuning TYPICAL.csv SLOW.csv OUT.png [CODES.csv]
+        ring bench tables (ring_table.csv) and, where it exists, the ring code table
 """
 
+import csv
+import re
 import sys
 from pathlib import Path
 
@@ -16,31 +20,88 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop
+import loopdeck
+from joniq import measure
+
+SIZE = (6.4, 4.4)
+DPI = 90
 
 
-def lock_plot(folder, output, multiplier=loop.MULTIPLIER):
-    """Error at each sampling instant of the loop, taken as the loop bench takes it, and v_ctrl."""
-    columns, reference, errors, _, _ = loop.analyse(Path(folder) / "loop.dat")
-    time = columns["time"]
-    edges = reference
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
-    top.plot(edges * 1e6, errors, ".-", markersize=3)
-    top.axhspan(-0.05, 0.05, color="0.9")
+def supply(deck):
+    match = re.search(r"^vdd vdd 0 dc (\S+)", deck.read_text(), flags=re.M)
+    if not match:
+        raise SystemExit(f"{deck}: no supply source")
+    return float(match.group(1))
+
+
+def lock_plot(folder, corner, output):
+    """Error at each sampling instant and v_ctrl, with the steps, the lock windows and the +-0.05 UI band."""
+    folder = Path(folder)
+    record = loop.analyse(folder / "loop.dat", supply(folder / "loop.sp"))
+    periods = record.errors.size - 1
+    plan = loop.long_plan() if periods == loop.long_plan().periods else loop.short_plan(corner)
+    if periods != plan.periods:
+        raise SystemExit(f"{folder}: {periods} periods, neither the short nor the long run")
+    window_ends = [index for index, _ in plan.steps] + [record.errors.size]
+    locked = measure.lock(record.counts, record.errors, loop.MULTIPLIER, plan.counted_from, window_ends,
+                          loop.LOCK_PERIODS)
+    time = record.columns["time"] * 1e6
+    sampling = record.sampling * 1e6
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    top.axhspan(-0.05, 0.05, color="0.92", label="±0.05 UI")
+    for end in [index for index, _ in plan.steps] + [record.errors.size]:
+        top.axvspan(sampling[end - loop.LOCK_PERIODS], sampling[end - 1], color="tab:green", alpha=0.12,
+                    label="lock windows" if end == plan.steps[0][0] else None)
+    top.plot(sampling, record.errors, ".-", markersize=3, color="tab:blue")
+    for index, size in plan.steps:
+        for axis in (top, bottom):
+            axis.axvline(sampling[index], color="tab:red", linewidth=0.8)
+        top.annotate(f"{size:+.2f} UI", (sampling[index], 0.06), color="tab:red", fontsize=8,
+                     xytext=(3, 0), textcoords="offset points")
+    if plan.short_start:
+        mode = "PD mode, N = 16 from the first edge"
+    else:
+        pd_start = sampling[loop.LONG_PD_MODE_PERIODS]
+        fast_end = sampling[loop.LONG_PD_MODE_PERIODS + loop.LONG_FAST_PERIODS]
+        for axis in (top, bottom):
+            axis.axvspan(pd_start, fast_end, color="tab:orange", alpha=0.1)
+        mode = "PD mode after 16 periods, N = 1 for 25 periods (orange), then 16"
+    top.set_ylim(-0.1, 0.1)
     top.set_ylabel("phase error (UI)")
-    top.set_title(f"Whole loop on transistors, M = {multiplier}, typical (schematic)")
-    bottom.plot(time * 1e6, columns["v(vctrl)"])
-    bottom.set_ylabel("v_ctrl (V)")
+    top.set_title(f"Whole loop on transistors, M = {loop.MULTIPLIER}, {corner} (schematic), lock {locked}",
+                  fontsize=10)
+    top.text(0.01, 0.04, mode, transform=top.transAxes, fontsize=8)
+    top.legend(loc="lower right", fontsize=7)
+    bottom.plot(time, record.columns["v(vctrl)"] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("v_ctrl (mV)")
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
-        axis.grid(True, color="0.8")
+        axis.grid(True, color="0.85", linewidth=0.5)
     figure.tight_layout()
     figure.savefig(output)
 
 
-def tuning_plot(table, output):
-    """Each band's span from the lowest to the highest v_ctrl of the ring bench's table."""
-    data = numpy.genfromtxt(table, delimiter=",", names=True)
-    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+def read_table(path):
+    data = numpy.genfromtxt(path, delimiter=",", names=True)
+    for column in ("range", "band", "vctrl_v", "frequency_mhz"):
+        if column not in data.dtype.names:
+            raise SystemExit(f"{path}: no column {column}")
+    return data
+
+
+def chosen_codes(corner, codes_file):
+    """(range, band, target MHz) chosen at a corner, from the code table or else the 800 MHz preset."""
+    if codes_file:
+        rows = [line for line in Path(codes_file).read_text().splitlines() if not line.startswith("#")]
+        return [(int(row["range"]), int(row["band"]), float(row["target_mhz"]))
+                for row in csv.DictReader(rows) if row["corner"] == corner]
+    range_code, band, _ = loopdeck.starting_codes(corner)
+    return [(range_code, band, 800.0)]
+
+
+def tuning_panel(axis, data, corner, codes):
     low, high = data["vctrl_v"].min(), data["vctrl_v"].max()
     for range_code in sorted(set(data["range"].astype(int))):
         rows = data[data["range"].astype(int) == range_code]
@@ -48,17 +109,34 @@ def tuning_plot(table, output):
         bottom = [rows[(rows["band"] == band) & (rows["vctrl_v"] == low)]["frequency_mhz"][0] for band in bands]
         top = [rows[(rows["band"] == band) & (rows["vctrl_v"] == high)]["frequency_mhz"][0] for band in bands]
         axis.fill_between(bands, bottom, top, alpha=0.4, label=f"range {range_code}")
-    axis.axhline(600, color="k", linewidth=0.8)
-    axis.axhline(800, color="k", linewidth=0.8)
+    for level in (600, 800):
+        axis.axhline(level, color="k", linewidth=0.8)
+    for range_code, band, target in codes:
+        axis.plot(band, target, "k*", markersize=7)
+        axis.annotate(f"r{range_code} b{band}", (band, target), fontsize=7, xytext=(4, 3),
+                      textcoords="offset points")
+    axis.set_title(f"{corner} (schematic)", fontsize=10)
     axis.set_xlabel("band code")
-    axis.set_ylabel(f"frequency (MHz), v_ctrl {low:g} to {high:g} V")
-    axis.set_title("Ring tuning at typical (schematic)")
-    axis.legend()
-    axis.grid(True, color="0.8")
+    axis.grid(True, color="0.85", linewidth=0.5)
+    return low, high
+
+
+def tuning_plot(typical, slow, output, codes_file=None):
+    """Each band's span from the lowest to the highest v_ctrl of the ring bench, typical beside slow."""
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE, dpi=DPI)
+    for axis, (corner, table) in zip(axes, (("typical", typical), ("slow", slow))):
+        low, high = tuning_panel(axis, read_table(table), corner, chosen_codes(corner, codes_file))
+    axes[0].set_ylabel(f"ring frequency (MHz), v_ctrl {low:g} to {high:g} V")
+    axes[0].legend(fontsize=7, loc="upper right")
+    figure.suptitle("Ring tuning; stars mark the chosen codes", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 
 
 if __name__ == "__main__":
-    kind, source, output = sys.argv[1:4]
-    {"lock": lock_plot, "tuning": tuning_plot}[kind](source, output)
+    if len(sys.argv) >= 5 and sys.argv[1] == "lock":
+        lock_plot(*sys.argv[2:5])
+    elif len(sys.argv) in (5, 6) and sys.argv[1] == "tuning":
+        tuning_plot(*sys.argv[2:])
+    else:
+        raise SystemExit(__doc__)

@@ -162,12 +162,51 @@ def frequency(edge_times):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def cycles_per_period(ring_edges, reference_edges):
-    """Ring rising edges in each reference period [t_k, t_k+1)."""
+def cycles_per_period(ring_edges, reference_edges, offset=0.0):
+    """Ring rising edges in each reference period [t_k + offset, t_k+1 + offset)."""
     ring = _edges(ring_edges, "ring edges", 1)
     reference = _edges(reference_edges, "reference edges", 2)
-    first = np.searchsorted(ring, reference, side="left")
+    offset = _number(offset, "offset")
+    first = np.searchsorted(ring, reference + offset, side="left")
     return np.diff(first)
+
+
+def sampling_aperture(time, ring, held, clock_edges, settle=0.3e-9, span=0.3e-9, linear_fraction=0.5,
+                      minimum=3):
+    """Median delay from the sampling clock to the instant whose ring voltage the master holds.
+
+    An edge counts where the held value, read settle after the clock, is within linear_fraction of the
+    held signal's largest magnitude, and the ring passes through that value within span of the clock.
+    """
+    time = _time(time)
+    ring = _signal(ring, "ring", 2)
+    held = _signal(held, "held", 2)
+    _same_length(time, ring, "time", "ring")
+    _same_length(time, held, "time", "held")
+    clock = _edges(clock_edges, "clock edges", 1)
+    settle = _positive(settle, "settle")
+    span = _positive(span, "span")
+    linear_fraction = _positive(linear_fraction, "linear fraction")
+    minimum = _count(minimum, "minimum")
+
+    limit = linear_fraction * np.max(np.abs(held))
+    delays = []
+    for edge in clock:
+        if edge - span < time[0] or edge + max(settle, span) > time[-1]:
+            continue
+        value = np.interp(edge + settle, time, held)
+        if abs(value) > limit:
+            continue
+        window = (time > edge - span) & (time < edge + span)
+        if np.count_nonzero(window) < 2:
+            continue
+        passes = crossings(time[window], ring[window] - value, 0.0, "both")
+        if passes.size:
+            delays.append(passes[np.argmin(np.abs(passes - edge))] - edge)
+    if len(delays) < minimum:
+        raise MeasurementError(
+            f"the held value was in its linear range at {len(delays)} clock edges, {minimum} needed")
+    return float(np.median(delays))
 
 
 def phase_errors(crossings_of_i, reference_edges, multiplier):
@@ -190,57 +229,113 @@ def phase_errors(crossings_of_i, reference_edges, multiplier):
     return nearest / unit_interval
 
 
-def lock(cycle_counts, errors, multiplier, periods=10, tolerance_ui=0.05):
-    """1 when each of the last periods holds exactly multiplier cycles with its error within tolerance, else 0.
+def drift(errors):
+    """Least-squares slope of errors taken once a period, in their unit a period."""
+    errors = _signal(errors, "errors", 2)
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
-    errors[k] is the phase error at the reference edge that opens period k.
+
+def lock_faults(cycle_counts, errors, multiplier, counted_from, window_ends, periods=10, tolerance_ui=0.05,
+                drift_ui=0.005):
+    """Reasons why a run does not hold lock, none when it does.
+
+    cycle_counts[k] counts period k, which runs from edge k to edge k + 1, and errors[k] is the error at
+    edge k, so errors holds one value more than cycle_counts. Every period from counted_from on must hold
+    exactly multiplier cycles. Each entry of window_ends is the edge that closes a window of the given
+    periods: the edge of a step, or len(errors) for the run's end. Over each window the error must stay
+    within tolerance_ui and its slope below drift_ui a period.
     """
     counts = _signal(cycle_counts, "cycle counts", 1)
     if np.any(counts != np.round(counts)) or np.any(counts < 0):
         raise MeasurementError("cycle counts must be whole numbers")
-    errors = _signal(errors, "phase errors", 1)
+    errors = _signal(errors, "phase errors", 2)
+    if errors.size != counts.size + 1:
+        raise MeasurementError(
+            f"{errors.size} errors for {counts.size} periods, one error at every edge expected")
     multiplier = _count(multiplier, "multiplier")
     periods = _count(periods, "periods")
     tolerance_ui = _positive(tolerance_ui, "tolerance")
-    _same_length(counts, errors, "cycle counts", "phase errors")
-    if counts.size < periods:
-        raise MeasurementError(f"{counts.size} periods, {periods} needed")
+    drift_ui = _positive(drift_ui, "drift")
+    if isinstance(counted_from, bool) or not isinstance(counted_from, numbers.Integral):
+        raise MeasurementError(f"counted_from must be a whole number, got {counted_from!r}")
+    if not 0 <= counted_from < counts.size:
+        raise MeasurementError(f"counted_from {counted_from} lies outside the {counts.size} periods")
+    if window_ends is None or len(window_ends) == 0:
+        raise MeasurementError("no window is given")
 
-    counts_held = np.all(counts[-periods:] == multiplier)
-    errors_held = np.all(np.abs(errors[-periods:]) <= tolerance_ui)
-    return int(counts_held and errors_held)
+    faults = []
+    wrong = np.flatnonzero(counts[counted_from:] != multiplier) + counted_from
+    for index in wrong:
+        faults.append(f"period {index} holds {int(counts[index])} cycles")
+    for end in window_ends:
+        if isinstance(end, bool) or not isinstance(end, numbers.Integral):
+            raise MeasurementError(f"window end must be a whole number, got {end!r}")
+        if not periods <= end <= errors.size:
+            raise MeasurementError(f"a window of {periods} periods cannot end at edge {end}")
+        window = errors[end - periods:end]
+        outside = np.flatnonzero(np.abs(window) > tolerance_ui)
+        if outside.size:
+            index = end - periods + outside[0]
+            faults.append(f"error {errors[index]:+.4f} UI at edge {index}, beyond {tolerance_ui} UI")
+        slope = drift(window)
+        if abs(slope) >= drift_ui:
+            faults.append(f"error drifts {slope:+.4f} UI a period over edges {end - periods} to {end - 1}")
+    return faults
+
+
+def lock(cycle_counts, errors, multiplier, counted_from, window_ends, periods=10, tolerance_ui=0.05,
+         drift_ui=0.005):
+    """1 when lock_faults finds nothing, else 0."""
+    return int(not lock_faults(cycle_counts, errors, multiplier, counted_from, window_ends, periods,
+                               tolerance_ui, drift_ui))
 
 
 # STEP RESPONSE
 
-def settle_time(times, errors, t_step, final, band, samples_inside=3):
-    """Seconds from t_step until the error enters final +- band for the last time, 0 if it never leaves."""
+def settle_time(times, errors, step_index, error_step, band, stop_index=None, samples_inside=3):
+    """Seconds from the first sample after a step until the error stays within band of its value before it.
+
+    errors[step_index] is the first sample after the step and errors[step_index - 1] the final value.
+    error_step is the move that the step makes in the error. The first sample after the step must move
+    by at least half of it, with its sign. The record ends at stop_index (exclusive), or at its end.
+    """
     times = _time(times, "times")
     errors = _signal(errors, "errors", 2)
     _same_length(times, errors, "times", "errors")
-    t_step = _number(t_step, "t_step")
-    final = _number(final, "final")
+    if isinstance(step_index, bool) or not isinstance(step_index, numbers.Integral):
+        raise MeasurementError(f"step_index must be a whole number, got {step_index!r}")
+    if not 1 <= step_index < errors.size:
+        raise MeasurementError(f"step_index {step_index} leaves no sample before or after the step")
+    error_step = _number(error_step, "error step")
+    if error_step == 0:
+        raise MeasurementError("error step must not be zero")
     band = _positive(band, "band")
+    if band >= 0.5 * abs(error_step):
+        raise MeasurementError(f"band {band} must be below half the error step {error_step}")
     samples_inside = _count(samples_inside, "samples_inside")
+    stop_index = errors.size if stop_index is None else stop_index
+    if isinstance(stop_index, bool) or not isinstance(stop_index, numbers.Integral) \
+            or not step_index < stop_index <= errors.size:
+        raise MeasurementError(f"stop_index {stop_index!r} does not follow the step")
 
-    after = times >= t_step
-    time = times[after]
-    offset = errors[after] - final
-    if time.size < samples_inside + 1:
-        raise MeasurementError(f"{time.size} samples after the step, too few to judge settling")
+    final = errors[step_index - 1]
+    moved = errors[step_index] - final
+    if moved * error_step <= 0 or abs(moved) < 0.5 * abs(error_step):
+        raise MeasurementError(
+            f"the step moved the error by {moved:+.4f}, at least half of {error_step:+.4f} expected")
 
+    time = times[step_index:stop_index]
+    offset = errors[step_index:stop_index] - final
     outside = np.flatnonzero(np.abs(offset) > band)
-    if outside.size == 0:
-        return 0.0
     last = outside[-1]
     if time.size - 1 - last < samples_inside:
         raise MeasurementError(
             f"the record ends {time.size - 1 - last} samples after the error was last "
-            f"outside the band, {samples_inside} needed")
+            f"outside {band} of its value before the step, {samples_inside} needed")
 
     edge = math.copysign(band, offset[last])
     fraction = (offset[last] - edge) / (offset[last] - offset[last + 1])
-    return float(time[last] + fraction * (time[last + 1] - time[last]) - t_step)
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - time[0])
 
 
 def model_error_pct(transistor_response, model_response, step, periods):
@@ -330,6 +425,67 @@ def power_mw(time, supply_current, supply_voltage, start, stop):
     return float(1e3 * mean)
 
 
+# RING AND INJECTOR
+
+def band_overlap_pct(table, vctrl_low, vctrl_high):
+    """Least overlap of adjacent codes in percent, from frequencies keyed (range, band, vctrl).
+
+    Within a range the bands are taken in order of their frequency at vctrl_low, and each is held against
+    the next slower one: 100 (f_high(slower) - f_low(faster)) / f_low(faster). Range r + 1 is held
+    against range r the same way, with its slowest band at vctrl_low against the fastest of range r at
+    vctrl_high.
+    """
+    if not isinstance(table, dict) or not table:
+        raise MeasurementError("the frequency table is missing or empty")
+    vctrl_low = _number(vctrl_low, "vctrl_low")
+    vctrl_high = _number(vctrl_high, "vctrl_high")
+    if not vctrl_low < vctrl_high:
+        raise MeasurementError(f"vctrl_low {vctrl_low} is not below vctrl_high {vctrl_high}")
+    low, high = {}, {}
+    for key, value in table.items():
+        if not isinstance(key, tuple) or len(key) != 3:
+            raise MeasurementError(f"table key {key!r} is not (range, band, vctrl)")
+        code = (key[0], key[1])
+        if key[2] == vctrl_low:
+            low[code] = _positive(value, f"frequency at {key}")
+        elif key[2] == vctrl_high:
+            high[code] = _positive(value, f"frequency at {key}")
+    if not low or set(low) != set(high):
+        missing = sorted(set(low) ^ set(high)) or "every code"
+        raise MeasurementError(f"codes without both ends of the fine control: {missing}")
+    ranges = sorted({code[0] for code in low})
+
+    overlaps = []
+    for range_code in ranges:
+        bands = [code for code in low if code[0] == range_code]
+        order = sorted(bands, key=lambda code: (-low[code], code[1]))
+        for faster, slower in zip(order, order[1:]):
+            overlaps.append(100 * (high[slower] - low[faster]) / low[faster])
+    for slower_range, faster_range in zip(ranges, ranges[1:]):
+        bottom = min(value for code, value in low.items() if code[0] == faster_range)
+        top = max(value for code, value in high.items() if code[0] == slower_range)
+        overlaps.append(100 * (top - bottom) / bottom)
+    if not overlaps:
+        raise MeasurementError("one code has no neighbour to overlap")
+    return float(min(overlaps))
+
+
+def injection_beta(shift_plus, shift_minus, error_plus, error_minus):
+    """Beta from the ring's phase shifts after two injections at errors either side of zero.
+
+    A loop that realigns moves the ring against its error, so beta is
+    -(shift_plus - shift_minus) / (error_plus - error_minus), all in cycles or all in UI.
+    """
+    shift_plus = _number(shift_plus, "shift_plus")
+    shift_minus = _number(shift_minus, "shift_minus")
+    error_plus = _number(error_plus, "error_plus")
+    error_minus = _number(error_minus, "error_minus")
+    spread = error_plus - error_minus
+    if spread == 0:
+        raise MeasurementError("the two injections were made at the same error")
+    return -(shift_plus - shift_minus) / spread
+
+
 # SELECTION
 
 def larger_magnitude(first, second):
@@ -337,3 +493,20 @@ def larger_magnitude(first, second):
     first = _number(first, "first value")
     second = _number(second, "second value")
     return first if abs(first) >= abs(second) else second
+
+
+def largest_magnitude(values):
+    """The signed value of largest magnitude, the first on a tie."""
+    values = _signal(values, "values", 1)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def least_margin(values, low, high):
+    """The value nearest to either bound, or farthest beyond one, the first on a tie."""
+    values = _signal(values, "values", 1)
+    low = _number(low, "low")
+    high = _number(high, "high")
+    if not low < high:
+        raise MeasurementError(f"low {low} is not below high {high}")
+    margin = np.minimum(values - low, high - values)
+    return float(values[np.argmin(margin)])

@@ -8,15 +8,22 @@ import pytest
 
 from joniq import (
     MeasurementError,
+    band_overlap_pct,
     crossings,
     cycles_per_period,
+    drift,
     frequency,
+    injection_beta,
     larger_magnitude,
+    largest_magnitude,
+    least_margin,
     lock,
+    lock_faults,
     model_error_pct,
     phase_errors,
     power_mw,
     read_wrdata,
+    sampling_aperture,
     settle_time,
     spur_dbc,
 )
@@ -163,6 +170,12 @@ def test_cycles_per_period_edge_on_a_reference_edge_opens_the_period():
         cycles_per_period([0.0, 10e-9, 20e-9], [0.0, 20e-9, 40e-9]), [2, 1])
 
 
+@pytest.mark.parametrize("offset, expected", [(0.0, [2, 3]), (0.1, [2, 2]), (-0.1, [2, 2])])
+def test_cycles_per_period_with_offset_windows(offset, expected):
+    ring = [0.05, 5.0, 10.05, 15.0, 19.95]
+    np.testing.assert_array_equal(cycles_per_period(ring, [0.0, 10.0, 20.0], offset), expected)
+
+
 @pytest.mark.parametrize("ring, reference", [
     ([], [0.0, 20e-9]),
     ([1e-9, 2e-9], [0.0]),
@@ -211,102 +224,296 @@ def test_phase_errors_reject_bad_multiplier(multiplier):
         phase_errors(crossings_of_i(0.1), np.arange(10) * T_REF, multiplier)
 
 
+# SAMPLING APERTURE
+
+F_RING = 800e6
+
+
+def ring_wave(time):
+    return np.tanh(3 * np.sin(2 * np.pi * F_RING * time))
+
+
+def sampled(aperture, offsets, first=3.75e-9):
+    """A ring, clock edges near its rising crossings, and a master that holds the ring aperture after each."""
+    time = np.arange(0, first + len(offsets) * T_REF + 2e-9, 1e-12)
+    ring = ring_wave(time)
+    edges = first + np.arange(len(offsets)) * T_REF + np.array(offsets)
+    held = ring.copy()
+    for edge in edges:
+        hold = (time >= edge + aperture) & (time < edge + 10e-9)
+        held[hold] = ring_wave(edge + aperture)
+    return time, ring, held, edges
+
+
+@pytest.mark.parametrize("aperture", [25e-12, -20e-12])
+def test_aperture_of_a_held_ring(aperture):
+    time, ring, held, edges = sampled(aperture, [-15e-12, 10e-12, 0.0, 30e-12])
+    assert sampling_aperture(time, ring, held, edges) == pytest.approx(aperture, abs=0.5e-12)
+
+
+def test_aperture_skips_saturated_edges():
+    # two edges near the ring's peak hold a saturated value and are left out
+    quarter = 1 / (4 * F_RING)
+    time, ring, held, edges = sampled(25e-12, [0.0, quarter, 10e-12, quarter, -10e-12])
+    assert sampling_aperture(time, ring, held, edges) == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_aperture_of_one_edge_where_one_is_enough():
+    time, ring, held, edges = sampled(25e-12, [5e-12])
+    assert sampling_aperture(time, ring, held, edges, minimum=1) == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_aperture_cannot_be_found_on_a_saturated_hold():
+    quarter = 1 / (4 * F_RING)
+    time, ring, held, edges = sampled(25e-12, [quarter] * 4)
+    with pytest.raises(MeasurementError, match="linear range"):
+        sampling_aperture(time, ring, held, edges)
+
+
+def test_aperture_needs_enough_edges():
+    time, ring, held, edges = sampled(25e-12, [0.0, 10e-12])
+    with pytest.raises(MeasurementError):
+        sampling_aperture(time, ring, held, edges)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "no edges", "backwards"])
+def test_aperture_rejects_bad_input(case):
+    time, ring, held, edges = sampled(25e-12, [0.0, 10e-12, 0.0])
+    if case == "nan":
+        held[100] = math.nan
+    elif case == "short":
+        held = held[:-1]
+    elif case == "no edges":
+        edges = []
+    else:
+        edges = edges[::-1]
+    with pytest.raises(MeasurementError):
+        sampling_aperture(time, ring, held, edges)
+
+
 # LOCK
 
+BETA = 0.234
+SETTLE_PERIODS = math.ceil(3 / BETA)      # 13
+RUN_PERIODS = 3 * SETTLE_PERIODS          # 39
+STEPS = [SETTLE_PERIODS, 2 * SETTLE_PERIODS]
+WINDOW_ENDS = STEPS + [RUN_PERIODS + 1]
+
+
+def locked_run(beta=BETA, step=0.03, start=-0.03, multiplier=16):
+    """Cycle counts and errors of a first-order loop that starts at start and takes two reference steps."""
+    errors = []
+    error = start
+    for edge in range(RUN_PERIODS + 1):
+        if edge == STEPS[0]:
+            error -= step
+        elif edge == STEPS[1]:
+            error += step
+        errors.append(error)
+        error *= 1 - beta
+    return [multiplier] * RUN_PERIODS, errors
+
+
+def judged(counts, errors, multiplier=16):
+    return lock(counts, errors, multiplier, SETTLE_PERIODS, WINDOW_ENDS)
+
+
 def test_lock_held():
-    counts = [16] * 12
-    errors = [0.03, -0.03] * 5 + [0.05, -0.05]
-    assert lock(counts, errors, 16) == 1
+    assert judged(*locked_run()) == 1
 
 
-@pytest.mark.parametrize("position", [-1, -10])
+def test_lock_held_at_the_lowest_multiplier():
+    counts, errors = locked_run(multiplier=12)
+    assert judged(counts, errors, 12) == 1
+    assert judged(counts, errors, 16) == 0
+
+
+@pytest.mark.parametrize("position", [-1, -11, SETTLE_PERIODS, 20])
 @pytest.mark.parametrize("count", [15, 17])
 def test_lock_lost_on_a_wrong_count(position, count):
-    counts = [16] * 12
+    counts, errors = locked_run()
     counts[position] = count
-    assert lock(counts, [0.0] * 12, 16) == 0
+    assert judged(counts, errors) == 0
 
 
-def test_lock_ignores_periods_before_the_window():
-    counts = [16] * 12
+def test_lock_lost_on_a_slip_eleven_periods_before_the_end():
+    counts, errors = locked_run()
     counts[-11] = 17
-    errors = [0.0] * 12
-    errors[-11] = 0.2
-    assert lock(counts, errors, 16) == 1
+    assert judged(counts, errors) == 0
+    assert any(f"period {RUN_PERIODS - 11} holds 17" in fault
+               for fault in lock_faults(counts, errors, 16, SETTLE_PERIODS, WINDOW_ENDS))
+
+
+def test_lock_ignores_counts_before_the_first_settling():
+    counts, errors = locked_run()
+    counts[SETTLE_PERIODS - 1] = 17
+    assert judged(counts, errors) == 1
+
+
+@pytest.mark.parametrize("end", WINDOW_ENDS)
+@pytest.mark.parametrize("direction", [1, -1])
+def test_lock_lost_on_an_error_walking_a_hundredth_a_period(end, direction):
+    counts, errors = locked_run()
+    errors[end - 10:end] = list(direction * (-0.045 + 0.01 * np.arange(10)))
+    assert max(abs(value) for value in errors[end - 10:end]) < 0.05
+    assert judged(counts, errors) == 0
+
+
+@pytest.mark.parametrize("slope, expected", [(0.0049, 1), (-0.0049, 1), (0.0051, 0), (-0.0051, 0)])
+def test_lock_drift_limit(slope, expected):
+    counts, errors = locked_run()
+    errors[-10:] = list(slope * (np.arange(10) - 4.5))
+    assert judged(counts, errors) == expected
 
 
 @pytest.mark.parametrize("error", [0.06, -0.06])
-@pytest.mark.parametrize("position", [-1, -10])
-def test_lock_lost_on_a_phase_error(error, position):
-    errors = [0.0] * 12
-    errors[position] = error
-    assert lock([16] * 12, errors, 16) == 0
+@pytest.mark.parametrize("edge", [3, 12, 16, 25, 30, 39])
+def test_lock_lost_on_a_phase_error_in_a_window(error, edge):
+    counts, errors = locked_run()
+    errors[edge] = error
+    assert judged(counts, errors) == 0
 
 
-def test_lock_at_the_lowest_multiplier():
-    assert lock([12] * 10, [0.0] * 10, 12) == 1
-    assert lock([12] * 10, [0.0] * 10, 16) == 0
+@pytest.mark.parametrize("edge", [2, 13, 14, 15, 26, 29])
+def test_lock_errors_outside_the_windows_are_free(edge):
+    # the settling right after a start or step is not judged by the windows
+    counts, errors = locked_run()
+    errors[edge] = 0.2
+    assert judged(counts, errors) == 1
 
 
-@pytest.mark.parametrize("counts, errors", [
-    ([16] * 9, [0.0] * 9),
-    ([16] * 12, [0.0] * 13),
-    ([16.5] * 12, [0.0] * 12),
-    ([16] * 12, [0.0] * 11 + [math.nan]),
-    ([], []),
+def test_lock_faults_name_the_window():
+    counts, errors = locked_run()
+    errors[20] = -0.07
+    faults = lock_faults(counts, errors, 16, SETTLE_PERIODS, WINDOW_ENDS)
+    assert len(faults) == 1 and "edge 20" in faults[0]
+
+
+def test_drift_of_a_line():
+    assert drift([0.01, 0.013, 0.016, 0.019]) == pytest.approx(0.003)
+    assert drift([0.019, 0.016, 0.013, 0.01]) == pytest.approx(-0.003)
+
+
+@pytest.mark.parametrize("change", [
+    "equal lengths", "half a cycle", "nan", "empty", "start beyond", "negative start",
+    "window too early", "window too late", "no windows", "start not whole",
 ])
-def test_lock_rejects_bad_input(counts, errors):
+def test_lock_rejects_bad_input(change):
+    counts, errors = locked_run()
+    counted_from, ends = SETTLE_PERIODS, list(WINDOW_ENDS)
+    if change == "equal lengths":
+        errors = errors[:-1]
+    elif change == "half a cycle":
+        counts[5] = 16.5
+    elif change == "nan":
+        errors[-1] = math.nan
+    elif change == "empty":
+        counts, errors = [], []
+    elif change == "start beyond":
+        counted_from = RUN_PERIODS
+    elif change == "negative start":
+        counted_from = -1
+    elif change == "window too early":
+        ends[0] = 9
+    elif change == "window too late":
+        ends[-1] = RUN_PERIODS + 2
+    elif change == "no windows":
+        ends = []
+    else:
+        counted_from = 13.0
     with pytest.raises(MeasurementError):
-        lock(counts, errors, 16)
+        lock(counts, errors, 16, counted_from, ends)
 
 
 # SETTLE TIME
 
-def test_settle_time_of_an_exponential():
-    time = np.arange(-100e-9, 600e-9, 0.1e-9)
-    tau = 50e-9
-    error = np.where(time < 0, 0.0, 0.03 * np.exp(-time / tau))
-    settled = settle_time(time, error, 0.0, 0.0, 0.003)
-    assert settled == pytest.approx(tau * math.log(10), abs=0.1e-9)
+def step_record(beta=BETA, error_step=-0.03, final=0.0, periods=13, start=1e-6):
+    times = start + np.arange(periods + 1) * T_REF
+    errors = np.concatenate(([final], final + error_step * (1 - beta) ** np.arange(periods)))
+    return times, errors
 
 
-def test_settle_time_of_a_negative_step_around_a_final_value():
-    time = np.arange(0, 600e-9, 0.1e-9)
-    tau = 40e-9
-    error = 0.01 - 0.03 * np.exp(-(time - 50e-9) / tau)
-    error[time < 50e-9] = 0.01
-    settled = settle_time(time, error, 50e-9, 0.01, 0.003)
-    assert settled == pytest.approx(tau * math.log(10), abs=0.1e-9)
+def expected_settle(beta, band_fraction=0.2):
+    # last sample outside the band, then a straight line to the next sample
+    n = np.arange(20)
+    offset = (1 - beta) ** n
+    last = np.flatnonzero(offset > band_fraction)[-1]
+    fraction = (offset[last] - band_fraction) / (offset[last] - offset[last + 1])
+    return (last + fraction) * T_REF
 
 
-def test_settle_time_takes_the_last_exit():
-    time = np.arange(8) * 1.0
-    error = [0.9, 1.0, 0.05, 0.5, 0.05, 0.05, 0.05, 0.05]
-    # last outside at t = 3 (0.5), back inside at 0.1 by (0.5 - 0.1) / (0.5 - 0.05)
-    assert settle_time(time, error, 1.0, 0.0, 0.1) == pytest.approx(2.0 + 0.4 / 0.45)
+@pytest.mark.parametrize("beta", [0.141, 0.234, 0.377])
+@pytest.mark.parametrize("error_step", [-0.03, 0.03])
+def test_settle_time_of_a_first_order_step(beta, error_step):
+    times, errors = step_record(beta, error_step, periods=math.ceil(3 / beta))
+    settled = settle_time(times, errors, 1, error_step, 0.006)
+    assert settled == pytest.approx(expected_settle(beta), rel=1e-9)
 
 
-def test_settle_time_is_zero_when_never_outside():
-    time = np.arange(10) * 1.0
-    error = [0.5, 0.5, 0.05, -0.05, 0.0, 0.02, 0.0, 0.0, 0.0, 0.0]
-    assert settle_time(time, error, 2.0, 0.0, 0.1) == 0.0
+def test_settle_time_around_a_static_error():
+    times, errors = step_record(final=0.012)
+    assert settle_time(times, errors, 1, -0.03, 0.006) == pytest.approx(expected_settle(BETA), rel=1e-9)
 
 
-@pytest.mark.parametrize("error", [
-    [0.0, 0.3, 0.2, 0.15, 0.12],             # ends outside
-    [0.0, 0.3, 0.2, 0.15, 0.05, 0.05],       # too few samples inside at the end
+def test_settle_time_stops_at_the_next_step():
+    times, errors = step_record()
+    errors = np.concatenate((errors, [0.03, 0.02]))
+    times = 1e-6 + np.arange(errors.size) * T_REF
+    assert settle_time(times, errors, 1, -0.03, 0.006, stop_index=14) == pytest.approx(expected_settle(BETA))
+    with pytest.raises(MeasurementError):
+        settle_time(times, errors, 1, -0.03, 0.006)
+
+
+def test_settle_time_fails_on_a_missing_step():
+    times = 1e-6 + np.arange(14) * T_REF
+    errors = np.full(14, -0.004)
+    with pytest.raises(MeasurementError, match="moved"):
+        settle_time(times, errors, 1, -0.03, 0.006)
+
+
+@pytest.mark.parametrize("moved", [0.03, 0.014, -0.014])
+def test_settle_time_fails_on_a_small_or_reversed_step(moved):
+    times, errors = step_record()
+    errors[1:] = errors[1:] * moved / -0.03
+    with pytest.raises(MeasurementError, match="moved"):
+        settle_time(times, errors, 1, -0.03, 0.006)
+
+
+def test_settle_time_takes_half_the_step():
+    times, errors = step_record()
+    errors[1] = -0.016
+    assert settle_time(times, errors, 1, -0.03, 0.006) > 0
+
+
+def test_settle_time_fails_on_a_drifting_end():
+    times, errors = step_record()
+    errors[1:] += 0.0012 * np.arange(13)
+    assert errors[-1] > 0.006
+    with pytest.raises(MeasurementError, match="samples after"):
+        settle_time(times, errors, 1, -0.03, 0.006)
+
+
+def test_settle_time_needs_samples_inside_at_the_end():
+    times, errors = step_record(periods=8)
+    with pytest.raises(MeasurementError):
+        settle_time(times, errors, 1, -0.03, 0.006)
+
+
+@pytest.mark.parametrize("step_index, error_step, band", [
+    (0, -0.03, 0.006), (14, -0.03, 0.006), (1, 0.0, 0.006), (1, -0.03, 0.015), (1, -0.03, -0.006),
+    (1, math.nan, 0.006), (True, -0.03, 0.006),
 ])
-def test_settle_time_rejects_an_unsettled_record(error):
-    time = np.arange(len(error)) * 1.0
+def test_settle_time_rejects_bad_arguments(step_index, error_step, band):
+    times, errors = step_record()
     with pytest.raises(MeasurementError):
-        settle_time(time, error, 1.0, 0.0, 0.1)
+        settle_time(times, errors, step_index, error_step, band)
 
 
-@pytest.mark.parametrize("t_step, band", [(20.0, 0.1), (1.0, 0.0), (1.0, -0.1)])
-def test_settle_time_rejects_bad_window(t_step, band):
-    time = np.arange(10) * 1.0
+def test_settle_time_rejects_nan():
+    times, errors = step_record()
+    errors[5] = math.nan
     with pytest.raises(MeasurementError):
-        settle_time(time, np.zeros(10), t_step, 0.0, band)
+        settle_time(times, errors, 1, -0.03, 0.006)
 
 
 # SPUR
@@ -471,3 +678,120 @@ def test_larger_magnitude(first, second, expected):
 def test_larger_magnitude_rejects_bad_input(first, second):
     with pytest.raises(MeasurementError):
         larger_magnitude(first, second)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, -5.0, 2.0], -5.0),
+    ([2.0, -5.0, 3.0], -5.0),
+    ([-1.0, 4.0, -2.0], 4.0),
+    ([-4.0, 4.0], -4.0),
+    ([4.0, -4.0], 4.0),
+])
+def test_largest_magnitude(values, expected):
+    assert largest_magnitude(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], None, ["a", 1.0]])
+def test_largest_magnitude_rejects_bad_input(values):
+    with pytest.raises(MeasurementError):
+        largest_magnitude(values)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, 0.13, 0.3], 0.3),         # 0.011 from the top against 0.012 from the bottom
+    ([0.3, 0.13, 0.2], 0.3),
+    ([0.2, 0.125, 0.29], 0.125),
+    ([0.29, 0.125, 0.2], 0.125),
+    ([0.2, 0.4, 0.1], 0.4),          # beyond a bound reads worst
+    ([0.1, 0.2, 0.4], 0.4),
+    ([0.1, 0.2, -0.17], -0.17),
+])
+def test_least_margin(values, expected):
+    assert least_margin(values, 0.118, 0.311) == expected
+
+
+@pytest.mark.parametrize("values, low, high", [([], 0.1, 0.3), ([0.2, math.nan], 0.1, 0.3), ([0.2], 0.3, 0.1)])
+def test_least_margin_rejects_bad_input(values, low, high):
+    with pytest.raises(MeasurementError):
+        least_margin(values, low, high)
+
+
+# BAND OVERLAP
+
+def band_table(range_one_low=800.0, band_one_high=705.0):
+    low, high, middle = 0.4, 1.4, 0.9
+    spans = {
+        (0, 0): (700.0, 760.0),
+        (0, 1): (650.0, band_one_high),
+        (0, 2): (670.0, 730.0),          # faster than band 1
+        (1, 0): (840.0, 910.0),
+        (1, 1): (range_one_low, 870.0),
+    }
+    table = {}
+    for (range_code, band), (bottom, top) in spans.items():
+        table[(range_code, band, low)] = bottom
+        table[(range_code, band, middle)] = (bottom + top) / 2
+        table[(range_code, band, high)] = top
+    return table
+
+
+def test_band_overlap_worst_between_ranges():
+    # range 1 starts at 800 MHz, above the 760 MHz top of range 0
+    assert band_overlap_pct(band_table(), 0.4, 1.4) == pytest.approx(-5.0)
+
+
+def test_band_overlap_worst_between_bands():
+    # band 2 (670 to 730) against the slower band 1 (650 to 675), taken in order of frequency
+    table = band_table(range_one_low=740.0, band_one_high=675.0)
+    assert band_overlap_pct(table, 0.4, 1.4) == pytest.approx(100 * 5 / 670)
+
+
+def test_band_overlap_in_range_order():
+    table = band_table(range_one_low=745.0)
+    # bands 4.29 %, 5.22 % and 3.57 %, ranges 100 (760 - 745) / 745
+    assert band_overlap_pct(table, 0.4, 1.4) == pytest.approx(100 * 15 / 745)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "empty", "one code", "swapped ends", "bad key"])
+def test_band_overlap_rejects_bad_tables(change):
+    table = band_table()
+    low, high = 0.4, 1.4
+    if change == "missing":
+        del table[(0, 2, 1.4)]
+    elif change == "nan":
+        table[(1, 1, 0.4)] = math.nan
+    elif change == "empty":
+        table = {}
+    elif change == "one code":
+        table = {(0, 0, 0.4): 700.0, (0, 0, 1.4): 760.0}
+    elif change == "swapped ends":
+        low, high = 1.4, 0.4
+    else:
+        table[(0, 3)] = 600.0
+    with pytest.raises(MeasurementError):
+        band_overlap_pct(table, low, high)
+
+
+# INJECTION BETA
+
+@pytest.mark.parametrize("beta", [0.126, 0.234, 0.377])
+def test_beta_from_two_injections(beta):
+    assert injection_beta(-beta * 0.02, beta * 0.02, 0.02, -0.02) == pytest.approx(beta)
+    assert injection_beta(beta * 0.02, -beta * 0.02, -0.02, 0.02) == pytest.approx(beta)
+
+
+def test_beta_with_unequal_errors():
+    # applied errors of +0.021 and -0.019 cycle, spread 0.04
+    assert injection_beta(-0.0050, 0.0042, 0.021, -0.019) == pytest.approx(0.23)
+
+
+def test_beta_of_a_ring_pushed_along_its_error_is_negative():
+    assert injection_beta(0.004, -0.004, 0.02, -0.02) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("arguments", [
+    (-0.004, 0.004, 0.02, 0.02), (math.nan, 0.004, 0.02, -0.02), (None, 0.004, 0.02, -0.02),
+])
+def test_beta_rejects_bad_input(arguments):
+    with pytest.raises(MeasurementError):
+        injection_beta(*arguments)
