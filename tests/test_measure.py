@@ -170,9 +170,9 @@ def test_cycles_per_period_edge_on_a_reference_edge_opens_the_period():
         cycles_per_period([0.0, 10e-9, 20e-9], [0.0, 20e-9, 40e-9]), [2, 1])
 
 
-@pytest.mark.parametrize("offset, expected", [(0.0, [2, 3]), (0.1, [2, 2]), (-0.1, [2, 2])])
+@pytest.mark.parametrize("offset, expected", [(0.0, [2, 3]), (0.1, [3, 1]), (-0.1, [2, 3])])
 def test_cycles_per_period_with_offset_windows(offset, expected):
-    ring = [0.05, 5.0, 10.05, 15.0, 19.95]
+    ring = [0.05, 5.0, 10.05, 10.08, 15.0]
     np.testing.assert_array_equal(cycles_per_period(ring, [0.0, 10.0, 20.0], offset), expected)
 
 
@@ -256,6 +256,12 @@ def test_aperture_skips_saturated_edges():
     quarter = 1 / (4 * F_RING)
     time, ring, held, edges = sampled(25e-12, [0.0, quarter, 10e-12, quarter, -10e-12])
     assert sampling_aperture(time, ring, held, edges) == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_aperture_takes_the_pass_nearest_the_clock():
+    # a span of 0.7 ns also holds the ring's falling pass through the held value
+    time, ring, held, edges = sampled(25e-12, [-15e-12, 10e-12, 0.0])
+    assert sampling_aperture(time, ring, held, edges, span=0.7e-9) == pytest.approx(25e-12, abs=0.5e-12)
 
 
 def test_aperture_of_one_edge_where_one_is_enough():
@@ -395,7 +401,7 @@ def test_drift_of_a_line():
 
 
 @pytest.mark.parametrize("change", [
-    "equal lengths", "half a cycle", "nan", "empty", "start beyond", "negative start",
+    "equal lengths", "two more errors", "half a cycle", "nan", "empty", "start beyond", "negative start",
     "window too early", "window too late", "no windows", "start not whole",
 ])
 def test_lock_rejects_bad_input(change):
@@ -403,6 +409,8 @@ def test_lock_rejects_bad_input(change):
     counted_from, ends = SETTLE_PERIODS, list(WINDOW_ENDS)
     if change == "equal lengths":
         errors = errors[:-1]
+    elif change == "two more errors":
+        errors = errors + [0.0]
     elif change == "half a cycle":
         counts[5] = 16.5
     elif change == "nan":
