@@ -40,8 +40,12 @@ LOOP_RUN := build/signoff/joniq.sim.loop/spec/loop/typical
 RING_RUN := build/signoff/joniq.sim.ring/spec/ring
 CODES := $(wildcard benches/ring_codes.csv)
 
+# signoff keeps a bench's messages in its log, so the log is followed while the loop runs.
 demo: all
-	signoff sim signoff/joniq.toml loop --corner typical
+	@rm -f $(LOOP_RUN)/command.log
+	signoff sim signoff/joniq.toml loop --corner typical & sim=$$!; \
+		tail -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null & \
+		wait $$sim
 	$(PYTHON) benches/plots.py lock $(LOOP_RUN) typical doc/plots/lock_typical.png
 
 plots: all

@@ -37,14 +37,14 @@ BETA = {"typical": 0.234, "slow": 0.234, "fast": 0.234}
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)
 SPUR_PERIODS = 8
-# A breakpoint every T/80 keeps every step at or below T/200: ngspice cuts the first step after a
-# breakpoint to a tenth of the gap and then doubles it, so a gap takes four steps of 0.1, 0.2, 0.4 and
-# 0.3 of it. A breakpoint every T/200 would take about 880 steps a cycle.
-SPUR_BREAKPOINTS = 80
+# ngspice cuts the first step after a breakpoint to a tenth of the gap and then doubles it, so each gap
+# takes about four steps and the largest is about half the gap. A breakpoint every T/120 keeps every
+# step at or below T/200 with about 530 points a cycle; one every T/200 would take about 880.
+SPUR_BREAKPOINTS = 120
 
 # START OF THE SHORT RUN
-LOGIC_RESET = 0.5e-9
-PD_MODE = 1.0e-9           # before the burst of logic clock pulses
+LOGIC_RESET = 0.8e-9       # after the burst's reset pulse
+PD_MODE = 0.9e-9           # before the burst's 26 pulses
 RELEASE = 13e-9            # pump out of reset, after the burst and ahead of the first edge
 FIRST_EDGE_GUESS = 15e-9   # the ring has run about ten cycles since en_ring rose at 2 ns
 # First guesses only: from the reference edge to the instant that the master samples, and from the
@@ -73,7 +73,7 @@ RING_P = "v(xjoniq.p0)"
 RING_N = "v(xjoniq.n0)"
 SAVES = [RING_P, RING_N, "v(ref)", "v(ck_s)", SAMPLING, MASTER_P, MASTER_N, "v(out)", "v(vctrl)", "v(pd_up)",
          "v(pd_dn)", "v(q_sign)", "v(pd_sign)", "i(vdd)"]
-PLACEMENT_SAVES = [RING_P, RING_N, SAMPLING, MASTER_P, MASTER_N]
+PLACEMENT_SAVES = [RING_P, RING_N, SAMPLING, MASTER_P, MASTER_N, "v(pd_up)", "v(pd_dn)"]
 
 
 @dataclass
@@ -86,10 +86,15 @@ class Plan:
     crossing: str = "rising"     # crossing of I that the first error is taken from
 
 
-def short_plan(corner_name):
+def settle_periods(corner_name):
+    """ceil(3 / beta), and never fewer periods than a lock window, so no window reaches back past a step."""
     if corner_name not in BETA:
         raise loopdeck.SimulationError(f"no beta for corner {corner_name}")
-    settle = math.ceil(3 / BETA[corner_name])
+    return max(math.ceil(3 / BETA[corner_name]), LOCK_PERIODS)
+
+
+def short_plan(corner_name):
+    settle = settle_periods(corner_name)
     spur = SPUR_PERIODS if corner_name in SPUR_CORNERS else 0
     return Plan(3 * settle, [(settle, STEP_UI), (2 * settle, -STEP_UI)], settle, spur_periods=spur)
 
@@ -102,7 +107,7 @@ def long_plan():
 
 
 def hold_plan(corner_name, hold_periods, crossing):
-    settle = math.ceil(3 / BETA[corner_name])
+    settle = settle_periods(corner_name)
     return Plan(settle + hold_periods, [], settle, crossing=crossing)
 
 
@@ -127,6 +132,17 @@ def stimulus(plan, codes, edges, tstop, saves, progress=(), fine=None, logic=Tru
                              logic=logic, saves=saves)
 
 
+def check_burst(columns, vdd, first_edge):
+    """The PD filter must pulse through its N = 1 periods in the burst and be quiet by the first edge."""
+    time = columns["time"]
+    burst = (time > PD_MODE) & (time < RELEASE)
+    for name in ("v(pd_up)", "v(pd_dn)"):
+        if numpy.interp(first_edge, time, columns[name]) > vdd / 2:
+            raise loopdeck.SimulationError(f"{name} is still high at the first reference edge")
+    if max(columns["v(pd_up)"][burst].max(), columns["v(pd_dn)"][burst].max()) < vdd / 2:
+        raise loopdeck.SimulationError("the PD filter made no pulse in its burst, so it never left reset")
+
+
 def place_first_edge(corner, library, codes, plan, workdir, log, free_crossings=None, logic=True):
     """First reference edge for which the chosen crossing of I is FIRST_ERROR_UI from the sampling instant.
 
@@ -148,6 +164,8 @@ def place_first_edge(corner, library, codes, plan, workdir, log, free_crossings=
                                   title="JONIQ whole loop up to its first sampling instant")
         wave, _ = loopdeck.run_ngspice(deck, workdir, f"place_{run}")
         columns = loopdeck.read_columns(wave, PLACEMENT_SAVES)
+        if logic:
+            check_burst(columns, corner.vdd, edge)
         time = columns["time"]
         ring = columns[RING_P] - columns[RING_N]
         held = columns[MASTER_P] - columns[MASTER_N]
@@ -254,6 +272,8 @@ def run_whole(corner, library, codes, plan, workdir, log, free_crossings=None, l
     wave, ngspice_log = loopdeck.run_ngspice(deck, workdir, "loop", progress=report)
     points, seconds = loopdeck.simulation_cost(ngspice_log)
     record = analyse(wave, corner.vdd, len(edges))
+    if plan.short_start and logic:
+        check_burst(record.columns, corner.vdd, first)
     cost = {"periods": plan.periods, "sim_points": points, "loop_cpu_s": seconds}
     if fine:
         time = record.columns["time"]

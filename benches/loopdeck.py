@@ -42,9 +42,11 @@ JONIQ_INSTANCE = """xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] 
 # pd_filter runs its first 25 periods after enable at N = 1 and has no input to skip them. A run that
 # starts at N = 16 clocks the filter through them with a burst of logic clock pulses before the first
 # reference edge, while ck_s is still, so the pump makes no step. The 26th pulse clears the last
-# one-period output, and leaves the accumulator one count from zero.
+# one-period output, and leaves the accumulator one count from zero. One more pulse comes first, while
+# rst_n is low: rst_n is low from time zero, so Icarus sees no falling edge, and the registers stay
+# unknown until a clock edge finds the reset.
 BURST_PULSES = 26
-BURST_START = 1.5e-9
+BURST_RESET = 0.5e-9
 BURST_PERIOD = 0.4e-9
 
 
@@ -196,13 +198,13 @@ def logic_block(vdd, reset, pd_mode, burst):
         raise SimulationError(f"{vvp} is missing; run make rtl")
     half = vdd / 2
     if burst:
+        if not BURST_RESET + BURST_PERIOD / 2 < reset < pd_mode:
+            raise SimulationError("the burst's first pulse must come during the logic's reset, before PD mode")
+        starts = [BURST_RESET] + [pd_mode + (index + 0.5) * BURST_PERIOD for index in range(BURST_PULSES)]
         pulses = []
-        for index in range(BURST_PULSES):
-            start = BURST_START + index * BURST_PERIOD
+        for start in starts:
             pulses += [(start, 0), (start + 20e-12, vdd), (start + BURST_PERIOD / 2, vdd),
                        (start + BURST_PERIOD / 2 + 20e-12, 0)]
-        if pd_mode >= BURST_START or reset >= pd_mode:
-            raise SimulationError("the burst must follow the logic's reset and PD mode")
         burst_source = f"vlogic_burst logic_burst 0 pwl(0 0\n{pwl_lines(pulses)})"
     else:
         burst_source = "vlogic_burst logic_burst 0 0"

@@ -45,7 +45,6 @@ def lock_plot(folder, corner, output):
     window_ends = [index for index, _ in plan.steps] + [record.errors.size]
     locked = measure.lock(record.counts, record.errors, loop.MULTIPLIER, plan.counted_from, window_ends,
                           loop.LOCK_PERIODS)
-    time = record.columns["time"] * 1e6
     sampling = record.sampling * 1e6
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, dpi=DPI,
@@ -58,7 +57,7 @@ def lock_plot(folder, corner, output):
     for index, size in plan.steps:
         for axis in (top, bottom):
             axis.axvline(sampling[index], color="tab:red", linewidth=0.8)
-        top.annotate(f"{size:+.2f} UI", (sampling[index], 0.06), color="tab:red", fontsize=8,
+        top.annotate(f"reference {size:+.2f} UI", (sampling[index], 0.06), color="tab:red", fontsize=8,
                      xytext=(3, 0), textcoords="offset points")
     if plan.short_start:
         mode = "PD mode, N = 16 from the first edge"
@@ -68,14 +67,18 @@ def lock_plot(folder, corner, output):
         for axis in (top, bottom):
             axis.axvspan(pd_start, fast_end, color="tab:orange", alpha=0.1)
         mode = "PD mode after 16 periods, N = 1 for 25 periods (orange), then 16"
-    top.set_ylim(-0.1, 0.1)
+    limit = max(0.1, 1.1 * numpy.max(numpy.abs(record.errors)))
+    top.set_ylim(-limit, limit)
     top.set_ylabel("phase error (UI)")
     top.set_title(f"Whole loop on transistors, M = {loop.MULTIPLIER}, {corner} (schematic), lock {locked}",
                   fontsize=10)
-    top.text(0.01, 0.04, mode, transform=top.transAxes, fontsize=8)
+    top.text(0.01, 0.92, mode, transform=top.transAxes, fontsize=8)
     top.legend(loc="lower right", fontsize=7)
-    bottom.plot(time, record.columns["v(vctrl)"] * 1e3, linewidth=0.8)
-    bottom.set_ylabel("v_ctrl (mV)")
+    # v_ctrl at each sampling instant, where the ring's kicks on it have settled
+    held_vctrl = numpy.interp(record.sampling, record.columns["time"], record.columns["v(vctrl)"])
+    bottom.plot(sampling, held_vctrl * 1e3, ".-", markersize=3)
+    bottom.set_ylabel("v_ctrl at sampling (mV)")
+    bottom.ticklabel_format(axis="y", useOffset=False)
     bottom.set_xlabel("time (us)")
     for axis in (top, bottom):
         axis.grid(True, color="0.85", linewidth=0.5)

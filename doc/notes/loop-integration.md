@@ -1,10 +1,56 @@
 # Closing the loop
 
-These are the failures met while closing the whole loop at typical, first on the behavioural blocks of `benches/behavioural/blocks.spice` and then on the transistor cells. Each names the run that showed it.
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes the whole loop on the schematic netlists at one corner, with the PD filter of `joniq_ctrl` co-simulated in Icarus through d_cosim. It runs the short form of the verification plan at M = 16: three responses of ⌈3/β⌉ periods each, the first from the start and the other two after reference phase steps of +0.03 and -0.03 UI. Fast PD periods, cold start and band search are left to the model and logic benches.
+
+## The short run
+
+- **Codes.** Range and band for 800 MHz come from `starting_codes` in `benches/loopdeck.py`, which reads the table `RING_800` until the ring code table replaces it. The bench then tunes v_ctrl on the ring running free in the whole top level with the reference held low, by secant steps from the preset v_ctrl (two to four runs of 40 ns, until within 50 kHz of 800 MHz). The last two runs give the fine-control gain.
+- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The tuning run's crossings of I predict the edge that puts a rising crossing at the sampling instant, and a placement run of the same deck, stopped 2.5 ns after that edge, measures the error. At most three such runs bring it within 0.01 UI of zero, where the master's lag is the one that the loop analysis takes (measurement note), and the edge is then moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI.
+- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck enables the filter at 1 ns and clocks it through those periods with a burst of 26 logic clock pulses between 1.5 and 12 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 13 ns. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
+- **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
+- **Spur.** At slow the last 8 periods run with the step bounded by the breakpoints of a dummy PWL source (below), in the same transient. The spur row is at slow only, so typical and fast run no such stretch and print no `spur_dbc`.
+- **Progress.** The deck stops the transient 0.7 of a period after each reference edge, echoes the period and v_ctrl, and resumes. The bench passes those lines to its standard error as they come, with each tuning and placement run. `make demo` follows the bench's log while the run goes on, since signoff keeps a bench's messages in its log.
+
+The lock rule and the settling rule are those of `joniq.measure` (measurement note): M cycles in every period from ⌈3/β⌉ on, and over the 10 periods before each step and at the end the error within ±0.05 UI with a drift below 0.005 UI a period. The error of every period is taken at the master's sampling instant from the nearest crossing of I, and cycles are counted in windows a quarter cycle after each instant. When the run is not in lock, the bench prints the reason for each fault to its standard error and prints only the figures below that do not need lock. In lock, a step that did not move the error by half its size with its sign, or a response that does not end within 20 % of the step around the error before the step, stops the bench with a non-zero status.
+
+| Figure | Printed | Meaning |
+|---|---|---|
+| `lock` | always | 1 or 0 by the lock rule |
+| `settle_ns` | in lock | the slower of the two steps, into ±20 % of the step around the error before it |
+| `spur_dbc` | in lock, at slow | largest tone within 50 MHz of the carrier, from `out` over the last 8 periods |
+| `analog_power_mw` | in lock | mean supply power over the last 10 periods, at the 800 MHz code, without the logic |
+| `first_error_ui` | always | error at the first sampling instant |
+| `beta_table` | always | β that set the run's length |
+| `range_code`, `band_code`, `tuned_vctrl_v`, `ring_gain_mhz_per_v` | always | the tuned preset and the fine-control gain |
+| `periods`, `sim_points`, `loop_cpu_s` | always | the loop transient's periods, time points and analysis CPU seconds |
+| `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur stretch |
+| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning, placement and loop) |
+
+`model_error_pct` waits for the model, and `power_mw` for the logic's share of the power.
+
+## 200 steps a cycle without a restart
+
+A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. We put a corner every T/120, which keeps every step at or below T/200.
+
+We checked the spacing on short runs of the loop deck at typical with the bench of commit ef1b85f and two periods of breakpoints (runs not kept in the project). Outside the stretch the deck took 77 to 91 points a cycle with the 25 ps largest step (T/50). A corner every T/50 gave 237 points a cycle with the largest step T/94 and added about 14 s of analysis a period, and a corner every T/120 gave 532 points a cycle with the largest step T/225 and added about 61 s a period, so about 8 minutes for the 8 spur periods. The slow run prints its own `spur_points_per_cycle` and `spur_max_step_ps`.
+
+## Runs of the short bench
+
+{runs}
+
+## Long runs
+
+These are make targets whose results are recorded here when they are run. Each goes through `signoff sim` with its own bench entry, which no row reads.
+
+| Target | Run | Cost |
+|---|---|---|
+| `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | not run to its end yet; it was started at typical on commit ef1b85f and reached its loop transient after seven tuning runs |
+| `make loop-hold CORNER=typical CROSSING=rising` (or `falling`) | the short start at the chosen crossing of I with the ring tuned 0.5 MHz fast, then 200 periods with no step, printing `slips` (design review D2) | not run |
+| `make swaps` | the short run at typical on the behavioural blocks, then with the transistor cells swapped in one at a time, judged by the loop bench's own analysis | not run |
 
 ## PD direction was reversed
 
-The first PD filter pumped up when pd_sign XOR q_sign was 1. With I = p0 - n0 and Q = p2 - n2 lagging I by a quarter cycle, a late ring at the rising crossing of I holds I below zero with Q below zero, so pd_sign and q_sign are both 0 and the loop must pump up. The behavioural loop with the filter in d_cosim ran away slowly (v_ctrl rising while the error grew more negative, run `work/me/beh.sp` before the fix). The filter now pumps up when pd_sign equals q_sign, and the same behavioural run settles with v_ctrl falling from its 0.3 MHz fast preset.
+The first PD filter pumped up when pd_sign XOR q_sign was 1. With I = p0 - n0 and Q = p2 - n2 lagging I by a quarter cycle, a late ring at the rising crossing of I holds I below zero with Q below zero, so pd_sign and q_sign are both 0 and the loop must pump up. The behavioural loop with the filter in d_cosim ran away slowly (v_ctrl rising while the error grew more negative, in a behavioural run before the fix whose folder is not kept). The filter now pumps up when pd_sign equals q_sign, and the same behavioural run settles with v_ctrl falling from its 0.3 MHz fast preset.
 
 ## Phase measured at the pad read the buffer delay
 
@@ -20,11 +66,11 @@ With one enable for both, the loop deck had to start from rest, and vbn took abo
 
 ## Ring load switched by the sampling clock
 
-The sample-and-hold input connected its 5 fF capacitor to the ring node only while ck_s was low. The ring ran 6.6 % faster in the high half, so a ring tuned to 800.0 MHz with the reference held made 17 to 18 cycles a period in the loop and slipped every period (`work/me/loop1`). The sample-and-hold now has a twin gate and capacitor that load the node in the other half.
+The sample-and-hold input connected its 5 fF capacitor to the ring node only while ck_s was low. The ring ran 6.6 % faster in the high half, so a ring tuned to 800.0 MHz with the reference held made 17 to 18 cycles a period in the loop and slipped every period (a loop run whose folder is not kept). The sample-and-hold now has a twin gate and capacitor that load the node in the other half.
 
 ## Beta of opposite sign at the two crossings
 
-The pulse generator opens the injection window on a rising edge of its ring tap, so the window sits at the same ring phase in both lock states of the differential ring. Those states differ by half a ring cycle against the reference, so the held I changes sign between them while the impulse sensitivity of the injected stage does not, and beta changed sign with them. The transistor loop showed it at typical: with the injector as wired the realignment held at the falling crossing of I and ran away from the rising one (`work/me/loop2`), and with the injector outputs swapped it was the other way round (`work/me/loop3`). The injector bench gave +0.314 at the rising crossing and -0.308 at the falling one.
+The pulse generator opens the injection window on a rising edge of its ring tap, so the window sits at the same ring phase in both lock states of the differential ring. Those states differ by half a ring cycle against the reference, so the held I changes sign between them while the impulse sensitivity of the injected stage does not, and beta changed sign with them. The transistor loop showed it at typical: with the injector as wired the realignment held at the falling crossing of I and ran away from the rising one, and with the injector outputs swapped it was the other way round (two loop runs whose folders are not kept). The injector bench gave +0.314 at the rising crossing and -0.308 at the falling one.
 
 A window opening on either tap edge would flip with the held I, but which edge comes first after the settling delay moves with corner and M, so beta would flip wherever the delay crossed a tap edge. The front end instead lets the held Q choose the injector's polarity: Q is near its negative peak at the rising crossing of I and near its positive peak at the falling one, and a small comparator on hq feeds the held I to the injector straight or crossed.
 
@@ -38,11 +84,13 @@ The bench first counted the ring's rising crossings of I in each reference perio
 
 ## The ring runs faster in the loop than in its tuning run
 
-In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in the earlier run loop7). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
+In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in an earlier loop run whose folder is not kept). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
 
 The realignment can only hold a small offset, because the ring's differential I is close to linear only about 0.05 UI either side of its crossing (the ring waveform of run B at typical) and the held I saturates beyond, so the largest correction is about beta times 0.05 UI a period. At slow the loop settled at the falling crossing of I, where beta is lowest (run C: range 3, band 6, v_ctrl 0.941 V, 1.71 V, 100 C). The error came in from -0.14 to -0.02 UI in six periods, then walked off by 0.006 to 0.011 UI a period and slipped one cycle at period 37. The PD path pumped the right way (down, for an early ring) on each of its fast periods, but its 26 steps of about 16 kHz at slow (0.24 mV at 65 MHz/V) moved the ring only 0.4 MHz. Lock at slow and fast stays in signoff/pending; the fixes to try are an injector and sample-and-holds that leave the ring's frequency unchanged, a wider linear range of the held I, or a preset that the FD path leaves closer to the loop's own frequency.
 
-## PD mode during the phase pull-in
+## PD mode during the phase pull-in (superseded)
+
+The figures of this section come from the former 99-period bench, judged by its former rule (M cycles and the error within ±0.05 UI over the last 10 periods only). That bench is now `make loop-long`, and its figures are superseded by the short run above. The lock reported here at typical does not hold under the present rule.
 
 The loop bench first enabled the PD filter with the pump's release at 100 ns, five periods into the run. At typical (run T: `signoff sim signoff/joniq.toml loop --corner typical` on commit 782b4e8, preset range 2, band 22, v_ctrl 0.8985 V) the phase started +0.23 UI late and took about 15 periods to pull in, and for those periods the PD path pumped up, away from the ring's in-loop offset, so most of its 25 fast periods were spent the wrong way. The held I then rested at about +1.2 V, near saturation; the +0.03 UI step pushed it to +1.5 V, and from there the error walked from -0.09 to -0.17 UI over 45 periods while the PD path at N = 16 pumped down once every 16 periods. The bench printed lock 0, settle_ns 131.9, spur_dbc -30.53 (at typical), analog_power_mw 5.62, with 105,556 time points and 2,789 CPU s.
 
