@@ -84,6 +84,7 @@ class Plan:
     short_start: bool = True     # PD mode at N = 16 from the start, first edge placed by the ring's phase
     spur_periods: int = 0        # last periods forced to 200 steps a cycle for the spur
     crossing: str = "rising"     # crossing of I that the first error is taken from
+    from_rest: bool = False      # no operating point, for behavioural blocks
 
 
 def settle_periods(corner_name):
@@ -125,11 +126,12 @@ def reference_edges(first, plan):
 def stimulus(plan, codes, edges, tstop, saves, progress=(), fine=None, logic=True):
     if plan.short_start:
         return loopdeck.Stimulus(edges, codes, tstop, release=RELEASE, logic_reset=LOGIC_RESET, pd_mode=PD_MODE,
-                                 burst=True, fine=fine, progress=list(progress), logic=logic, saves=saves)
+                                 burst=True, fine=fine, progress=list(progress), logic=logic, saves=saves,
+                                 from_rest=plan.from_rest)
     # PD mode mid-period, away from the clock edges
     pd_mode = edges[0] + (LONG_PD_MODE_PERIODS - 0.5) * loopdeck.T_REF
     return loopdeck.Stimulus(edges, codes, tstop, pd_mode=pd_mode, fine=fine, progress=list(progress),
-                             logic=logic, saves=saves)
+                             logic=logic, saves=saves, from_rest=plan.from_rest)
 
 
 def check_burst(columns, vdd, first_edge):
@@ -330,8 +332,8 @@ def main():
     corner = corner_from(args)
     corner.workdir.mkdir(parents=True, exist_ok=True)
     library = corner.workdir / "cells_loop.spice"
-    library.write_text(loopdeck.cell_library(corner.netlist.read_text(),
-                                             [cell for cell in args.behavioural.split(",") if cell]))
+    behavioural = [cell for cell in args.behavioural.split(",") if cell]
+    library.write_text(loopdeck.cell_library(corner.netlist.read_text(), behavioural))
     if args.long:
         plan = long_plan()
     elif args.hold_periods:
@@ -339,6 +341,7 @@ def main():
     else:
         plan = short_plan(corner.name)
         plan.crossing = args.crossing
+    plan.from_rest = bool(behavioural)
     target = TARGET + args.offset_mhz * 1e6
 
     # RING CODES AND V_CTRL
@@ -352,10 +355,12 @@ def main():
         range_code, band, vctrl = loopdeck.starting_codes(corner.name)
         preset = loopdeck.Codes(range_code, band, BETA_CODE, vctrl)
         if args.long:
-            codes, frequency, gain = loopdeck.tune(corner, library, target, preset, corner.workdir / "tune", log=note)
+            codes, frequency, gain = loopdeck.tune(corner, library, target, preset, corner.workdir / "tune", log=note,
+                                                   from_rest=plan.from_rest)
         else:
             codes, frequency, gain, free_crossings = loopdeck.fine_tune(corner, library, target, preset,
-                                                                        corner.workdir / "tune", log=note)
+                                                                        corner.workdir / "tune", log=note,
+                                                                        from_rest=plan.from_rest)
         note(f"tuned: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V, "
              f"{frequency / 1e6:.3f} MHz, gain {gain / 1e6:.1f} MHz/V")
         tuning = {"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,

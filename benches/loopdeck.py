@@ -163,11 +163,16 @@ def pwl_lines(points):
 
 
 def reference_pwl(edges, tstop, high):
-    """Rising edges at the given times, 50 % duty, 100 ps edges, cut at tstop."""
+    """Rising edges at the given times, 50 % duty, 100 ps edges, cut at tstop.
+
+    Each edge has a corner at its midpoint, on the straight line, so that a time point falls where the
+    logic's bridges switch, which would otherwise see it up to one time step late.
+    """
     points = [(0.0, 0.0)]
     for index, start in enumerate(edges):
         fall = start + T_REF / 2
-        points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
+        points += [(start, 0.0), (start + EDGE / 2, high / 2), (start + EDGE, high),
+                   (fall, high), (fall + EDGE / 2, high / 2), (fall + EDGE, 0.0)]
         if index + 1 < len(edges) and edges[index + 1] <= fall + EDGE:
             raise SimulationError("reference edges overlap")
     cleaned = []

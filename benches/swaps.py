@@ -50,8 +50,12 @@ def run(folder, corner, behavioural, label):
     def note(text):
         print(f"{label}: {text}", file=sys.stderr, flush=True)
 
-    codes, frequency, gain = loopdeck.tune(corner, library, loop.TARGET, PRESET, workdir / "tune", log=note)
+    # Behavioural blocks have no unique operating point, so those runs start from rest.
+    from_rest = bool(behavioural)
+    codes, frequency, gain = loopdeck.tune(corner, library, loop.TARGET, PRESET, workdir / "tune", log=note,
+                                          from_rest=from_rest)
     plan = loop.short_plan("typical")
+    plan.from_rest = from_rest
     record, cost = loop.run_whole(corner, library, codes, plan, workdir, note)
     figures, faults = loop.judge(record, plan, corner.vdd)
     last = record.errors[-loop.LOCK_PERIODS:]

@@ -49,6 +49,10 @@ bin inbuf 0 v = v(in_p) - v(in_n)
 bckb ckb 0 v = 1.8 - v(ck_s)
 smaster inbuf master ckb 0 swbeh off
 cmaster master 0 50f
+* The loop bench probes ck, m_p and m_n, as in the transistor cell.
+bck ck 0 v = v(ck_s)
+bm_p m_p 0 v = 0.9 + v(master)/2
+bm_n m_n 0 v = 0.9 - v(master)/2
 bmbuf mbuf 0 v = v(master)
 sslave mbuf slave ck_s 0 swbeh off
 cslave slave 0 50f
@@ -60,8 +64,8 @@ bout_n out_n 0 v = 0.9 - v(slave)/4
 * Tanh pair: differential current gm*vin below saturation, tail split evenly at zero input.
 .subckt frontend vdd vss ck_s pulse bt2 bt1 bt0 vbn i_p i_n q_p q_n hi_p hi_n hq_p hq_n inj_p inj_n
 + gm=104u tail=100u
-xshi vdd vss ck_s vbn i_p i_n hi_p hi_n sample_hold
-xshq vdd vss ck_s vbn q_p q_n hq_p hq_n sample_hold
+x_i vdd vss ck_s vbn i_p i_n hi_p hi_n sample_hold
+x_q vdd vss ck_s vbn q_p q_n hq_p hq_n sample_hold
 bcode code 0 v = 4*(v(bt2)>0.9) + 2*(v(bt1)>0.9) + (v(bt0)>0.9)
 bgate gate 0 v = (v(pulse)>0.9) * (3.5 + v(code)) / 6.5
 binj_p inj_p 0 i = v(gate) * (tail/2) * (1 + tanh(gm*(v(hi_p)-v(hi_n))/tail))
