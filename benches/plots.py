@@ -114,6 +114,8 @@ def tuning_panel(axis, data, corner, codes):
         axis.fill_between(bands, bottom, top, alpha=0.4, label=f"range {range_code}")
     for level in (600, 800):
         axis.axhline(level, color="k", linewidth=0.8)
+        axis.annotate(f"{level} MHz", (1, level), xycoords=("axes fraction", "data"), fontsize=7,
+                      ha="right", va="bottom")
     for range_code, band, target in codes:
         axis.plot(band, target, "k*", markersize=7)
         axis.annotate(f"r{range_code} b{band}", (band, target), fontsize=7, xytext=(4, 3),

@@ -36,7 +36,19 @@ We checked the spacing on short runs of the loop deck at typical with the bench 
 
 ## Runs of the short bench
 
-{runs}
+The short bench has run once, at typical ({run}, schematic, front end not extracted). Slow and fast have not been run with it.
+
+| Figure | Typical |
+|---|---|
+| `lock` | 0 |
+| `settle_ns`, `analog_power_mw` | not printed, no lock |
+| `first_error_ui` | {first} |
+| tuned preset | range 2, band 22, v_ctrl {vctrl} V, {freq} MHz running free |
+| `ring_gain_mhz_per_v` | {gain} |
+| `periods`, `sim_points` | 39, {points} |
+| `loop_cpu_s`, `sim_cpu_s` | {loop_cpu}, {sim_cpu} (three tuning runs, one placement run and the loop) |
+
+Every period held 16 cycles, but the error did not settle. From {first} UI it came in to -0.029 UI by period 4 and then walked early, 0.002 to 0.004 UI a period, to -0.049 UI before the first step. The +0.03 UI step took it to -0.082 UI, from where it walked on to -0.131 UI before the second step, came back to -0.106 UI and walked to -0.186 UI at the end, 0.003 to 0.006 UI a period. The PD path pumped down once every 16 periods, as N = 16 asks, and moved v_ctrl by 0.6 mV over the run, about 0.1 MHz. The error walks as if the ring ran at least 0.25 MHz (0.005 UI a period) faster in the loop than in its tuning run, and the realignment does not hold that offset once the error passes about -0.03 UI, where the held I leaves its linear range. The former bench reached lock at typical only because its 25 fast PD periods had pulled v_ctrl down 5 mV first (below). Under the present rule the typical loop does not hold lock, and the rows `lock_typical` and `lock_corners` fail. The fixes lie in the front end (the common-mode charge of design review L2 and the injection window of L1 and L16) and not in the bench.
 
 ## Long runs
 
@@ -47,6 +59,10 @@ These are make targets whose results are recorded here when they are run. Each g
 | `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | not run to its end yet; it was started at typical on commit ef1b85f and reached its loop transient after seven tuning runs |
 | `make loop-hold CORNER=typical CROSSING=rising` (or `falling`) | the short start at the chosen crossing of I with the ring tuned 0.5 MHz fast, then 200 periods with no step, printing `slips` (design review D2) | not run |
 | `make swaps` | the short run at typical on the behavioural blocks, then with the transistor cells swapped in one at a time, judged by the loop bench's own analysis | not run |
+
+## The PD filter stayed unknown from time zero
+
+The first short run enabled the PD filter at 1 ns and released its reset at 0.6 ns, before any clock edge. rst_n was low from time zero, so Icarus saw no falling edge on it, and the registers of `pd_filter` stayed unknown until a clock edge found the reset low. None did, so the filter never pulsed, through the burst or after it, and the loop ran with its PD path open (`signoff sim signoff/joniq.toml loop --corner typical` on commit ef1b85f, lock 0). The former bench had reference edges from 5 ns and its reset until 50 ns, so it never met this. The burst now starts with one clock pulse while rst_n is low, and the bench fails when the filter makes no pulse in its burst or still drives a pulse at the first reference edge. A short deck of the filter alone (not kept) showed the same: with reset released at 0.5, 5 or 10 ns and the first clock at 15 ns it never pulsed, and with reset released at 20 ns it did. In silicon the reset is asynchronous and needs no edge. The unknown state comes from starting the co-simulation with rst_n already low.
 
 ## PD direction was reversed
 
