@@ -6,7 +6,7 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes 
 
 - **Codes.** Range and band for 800 MHz come from `starting_codes` in `benches/loopdeck.py`, which reads the table `RING_800` until the ring code table replaces it. The bench then tunes v_ctrl on the ring running free in the whole top level with the reference held low, by secant steps from the preset v_ctrl (two to four runs of 40 ns, until within 50 kHz of 800 MHz). The last two runs give the fine-control gain.
 - **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The tuning run's crossings of I predict the edge that puts a rising crossing at the sampling instant, and a placement run of the same deck, stopped 2.5 ns after that edge, measures the error. At most three such runs bring it within 0.01 UI of zero, where the master's lag is the one that the loop analysis takes (measurement note), and the edge is then moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI.
-- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck enables the filter at 1 ns and clocks it through those periods with a burst of 26 logic clock pulses between 1.5 and 12 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 13 ns. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
+- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 13 ns. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
 - **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
 - **Spur.** At slow the last 8 periods run with the step bounded by the breakpoints of a dummy PWL source (below), in the same transient. The spur row is at slow only, so typical and fast run no such stretch and print no `spur_dbc`.
 - **Progress.** The deck stops the transient 0.7 of a period after each reference edge, echoes the period and v_ctrl, and resumes. The bench passes those lines to its standard error as they come, with each tuning and placement run. `make demo` follows the bench's log while the run goes on, since signoff keeps a bench's messages in its log.
@@ -34,21 +34,27 @@ A PWL source with a corner every g bounds the time step, but ngspice cuts the fi
 
 We checked the spacing on short runs of the loop deck at typical with the bench of commit ef1b85f and two periods of breakpoints (runs not kept in the project). Outside the stretch the deck took 77 to 91 points a cycle with the 25 ps largest step (T/50). A corner every T/50 gave 237 points a cycle with the largest step T/94 and added about 14 s of analysis a period, and a corner every T/120 gave 532 points a cycle with the largest step T/225 and added about 61 s a period, so about 8 minutes for the 8 spur periods. The slow run prints its own `spur_points_per_cycle` and `spur_max_step_ps`.
 
+## The ring's frequency depends on the time step
+
+The ring running free in the whole top level at typical (range 2, band 22, v_ctrl 0.9017 V, reference held, the tuning deck with its step changed by hand, runs not kept) ran at 799.96 MHz with the 25 ps largest step (T/50), at 801.48 MHz with T/100 and at 801.85 MHz with T/200. With the T/50 step and a breakpoint every T/50 or every T/120 after 12 ns it ran at 801.97 and 802.03 MHz. The schematic ring therefore runs about 2 MHz (0.25 %) slower at 50 steps a cycle than where its frequency has converged.
+
+The bench tunes v_ctrl and runs the loop at the same T/50 step, so the two agree until the spur stretch at slow. There the ring speeds up by about 2 MHz, more than the realignment holds (about 0.9 MHz at β = 0.234). A 12-period run at typical with the last 8 periods in the stretch (bench of commit 575d8aa with its plan changed by hand, not kept) showed it: the error had come in to -0.026 UI and then walked early by 0.022 UI a period through the whole stretch, while the same periods at T/50 walked 0.002 to 0.004 UI a period. At slow the stretch will therefore break the lock windows that close at the run's end, and the bench will print no spur. A consistent slow run needs the same converged step from the tuning runs to the end, for example a breakpoint every T/50 over the whole run (about 220 points a cycle, 2.2 times the analysis time of the free-running deck at T/50). We estimate that at 30 to 40 CPU minutes for the slow loop with its stretch, against the 32 planned. It has not been built or run, and the spur at slow stays open.
+
 ## Runs of the short bench
 
-The short bench has run once, at typical ({run}, schematic, front end not extracted). Slow and fast have not been run with it.
+The short bench has run once, at typical (`signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa, schematic, front end not extracted). Slow and fast have not been run with it.
 
 | Figure | Typical |
 |---|---|
 | `lock` | 0 |
 | `settle_ns`, `analog_power_mw` | not printed, no lock |
-| `first_error_ui` | {first} |
-| tuned preset | range 2, band 22, v_ctrl {vctrl} V, {freq} MHz running free |
-| `ring_gain_mhz_per_v` | {gain} |
-| `periods`, `sim_points` | 39, {points} |
-| `loop_cpu_s`, `sim_cpu_s` | {loop_cpu}, {sim_cpu} (three tuning runs, one placement run and the loop) |
+| `first_error_ui` | -0.040 |
+| tuned preset | range 2, band 22, v_ctrl 0.9017 V, 799.985 MHz running free |
+| `ring_gain_mhz_per_v` | 176.0 |
+| `periods`, `sim_points` | 39, 49,982 |
+| `loop_cpu_s`, `sim_cpu_s` | 643, 736 (three tuning runs, one placement run and the loop) |
 
-Every period held 16 cycles, but the error did not settle. From {first} UI it came in to -0.029 UI by period 4 and then walked early, 0.002 to 0.004 UI a period, to -0.049 UI before the first step. The +0.03 UI step took it to -0.082 UI, from where it walked on to -0.131 UI before the second step, came back to -0.106 UI and walked to -0.186 UI at the end, 0.003 to 0.006 UI a period. The PD path pumped down once every 16 periods, as N = 16 asks, and moved v_ctrl by 0.6 mV over the run, about 0.1 MHz. The error walks as if the ring ran at least 0.25 MHz (0.005 UI a period) faster in the loop than in its tuning run, and the realignment does not hold that offset once the error passes about -0.03 UI, where the held I leaves its linear range. The former bench reached lock at typical only because its 25 fast PD periods had pulled v_ctrl down 5 mV first (below). Under the present rule the typical loop does not hold lock, and the rows `lock_typical` and `lock_corners` fail. The fixes lie in the front end (the common-mode charge of design review L2 and the injection window of L1 and L16) and not in the bench.
+Every period held 16 cycles, but the error did not settle. From -0.040 UI it came in to -0.028 UI by period 4 and then walked early, 0.001 to 0.004 UI a period, to -0.048 UI before the first step. The +0.03 UI step took it to -0.082 UI, from where it walked on to -0.130 UI before the second step, came back to -0.104 UI and walked to -0.185 UI at the end, 0.005 to 0.007 UI a period. The PD path pumped down once every 16 periods, as N = 16 asks, and moved v_ctrl by 0.5 mV over the run, about 0.1 MHz. The same bench on commit 91aaa8f, before the reference edges got their midpoint corners, printed the same to within 0.002 UI (49,733 points, 890 s of analysis). The error walks as if the ring ran at least 0.25 MHz (0.005 UI a period) faster in the loop than in its tuning run, and the realignment does not hold that offset once the error passes about -0.03 UI, where the held I leaves its linear range. The former bench reached lock at typical only because its 25 fast PD periods had pulled v_ctrl down 5 mV first (below). Under the present rule the typical loop does not hold lock, and the rows `lock_typical` and `lock_corners` fail. The fixes lie in the front end (the common-mode charge of design review L2 and the injection window of L1 and L16) and not in the bench.
 
 ## Long runs
 

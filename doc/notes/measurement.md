@@ -47,7 +47,7 @@ We take the drift as a least-squares slope, not as the largest change from one p
 
 The master of the I sample-and-hold follows the ring through its switch with a lag, so the value that it holds is the ring's voltage some time before its clock edge. `sampling_aperture` reads the held value `settle` after each clock edge, and where its magnitude is within `linear_fraction` of the held signal's largest, finds where the ring passed through that value within `span` of the edge, taking the pass nearest the edge. The median over the edges is the aperture, and it raises when fewer than `minimum` edges qualify. The loop bench adds it to the master's clock to get the sampling instants.
 
-The lag depends on the held value. In the loop bench at typical on the schematic ({run}), the master sampled 126 ps before its clock in the placement run, with the error at +0.006 UI, and 113 ps before it as the median over the loop run, whose errors lay between -0.03 and -0.19 UI. The bench therefore places the first edge from runs with the held I near zero, where a locked loop takes its aperture, and the first error of a run that does not settle near zero can read up to about 0.01 UI away from the -0.03 UI aimed at.
+The lag depends on the held value. In the loop bench at typical on the schematic (`signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa), the master sampled 126 ps before its clock in the placement run, with the error at +0.006 UI, and 113 ps before it as the median over the loop run, whose errors lay between -0.03 and -0.19 UI, so the first error read -0.040 UI and not -0.03 UI. The bench therefore places the first edge from runs with the held I near zero, where a locked loop takes its aperture, and the first error of a run that does not settle near zero can read up to about 0.01 UI away from the -0.03 UI aimed at.
 
 ## Band overlap
 
