@@ -42,7 +42,7 @@ The bench tunes v_ctrl and runs the loop at the same T/50 step, so the two agree
 
 ## Runs of the short bench
 
-The short bench has run once, at typical (`signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa, schematic, front end not extracted). Slow and fast have not been run with it.
+The short bench has been run at typical only. The table is from `signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa (schematic, front end not extracted). Slow and fast have not been run with it.
 
 | Figure | Typical |
 |---|---|
@@ -62,9 +62,9 @@ These are make targets whose results are recorded here when they are run. Each g
 
 | Target | Run | Cost |
 |---|---|---|
-| `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | not run to its end yet; it was started at typical on commit ef1b85f and reached its loop transient after seven tuning runs |
+| `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | not run to its end yet; it was started at typical on commit ef1b85f and reached its loop transient after seven tuning runs. Its spur stretch will speed the ring up as the short run's does (above) |
 | `make loop-hold CORNER=typical CROSSING=rising` (or `falling`) | the short start at the chosen crossing of I with the ring tuned 0.5 MHz fast, then 200 periods with no step, printing `slips` (design review D2) | not run |
-| `make swaps` | the short run at typical on the behavioural blocks, then with the transistor cells swapped in one at a time, judged by the loop bench's own analysis | not run |
+| `make swaps` | the short run at typical on the behavioural blocks, then with the transistor cells swapped in one at a time, judged by the loop bench's own analysis | not run as a whole; its first row (every cell behavioural) was run once while the script was written, and locked |
 
 ## The PD filter stayed unknown from time zero
 
