@@ -53,12 +53,14 @@ xcqn hq_n vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
 
 ** detector
 xdut vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n
-+ vrst rst vctrl i_sign q_sign pd_sign vbn detector
++ vrst rst vctrl i_sign q_sign pd_sign vctrl_high vctrl_low vbn detector
 
 ** logic inputs as loads
 xload_i ref i_sign vss vss vdd_logic vdd_logic load_i sky130_fd_sc_hd__dfxtp_1
 xload_q ref q_sign vss vss vdd_logic vdd_logic load_q sky130_fd_sc_hd__dfxtp_1
 xload_pd ref pd_sign vss vss vdd_logic vdd_logic load_pd sky130_fd_sc_hd__dfxtp_1
+xload_high ref vctrl_high vss vss vdd_logic vdd_logic load_high sky130_fd_sc_hd__dfxtp_1
+xload_low ref vctrl_low vss vss vdd_logic vdd_logic load_low sky130_fd_sc_hd__dfxtp_1
 
 .options method=trap
 .control

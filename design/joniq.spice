@@ -38,7 +38,7 @@ cw_vbn_ring vbn_ring vss 4f
 
 .subckt joniq vdd vss ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
-+ ck_s clk_div out vctrl i_sign q_sign pd_sign
++ ck_s clk_div out vctrl i_sign q_sign pd_sign vctrl_high vctrl_low
 
 * BIAS
 xbias vdd vss en_bias vbn vbp vbn_ring vbn_pulse bias
@@ -54,7 +54,7 @@ xpulse_gen vdd vss ref vbn_pulse tap_n1 ck_s pulse strobe pulse_gen
 
 * DETECTOR
 xdetector vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n
-+ vrst rst vctrl i_sign q_sign pd_sign vbn detector
++ vrst rst vctrl i_sign q_sign pd_sign vctrl_high vctrl_low vbn detector
 
 * PRESCALER AND OUTPUT
 xprescaler vdd vss tap_n3 clk_div prescaler

@@ -68,6 +68,12 @@ T {q_sign} 75 24 0 1 0.2 0.2 {}
 L 4 100 50 80 50 {}
 B 5 97.5 47.5 102.5 52.5 {name=pd_sign dir=out}
 T {pd_sign} 75 44 0 1 0.2 0.2 {}
+L 4 100 70 80 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=vctrl_high dir=out}
+T {vctrl_high} 75 64 0 1 0.2 0.2 {}
+L 4 100 90 80 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=vctrl_low dir=out}
+T {vctrl_low} 75 84 0 1 0.2 0.2 {}
 L 4 -100 130 -80 130 {}
 B 5 -102.5 127.5 -97.5 132.5 {name=vbn dir=in}
 T {vbn} -75 124 0 0 0.2 0.2 {}

@@ -30,8 +30,8 @@ L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=pd_dn dir=in}
 T {pd_dn} -75 4 0 0 0.2 0.2 {}
 L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=fd_up_b dir=in}
-T {fd_up_b} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=fd_up dir=in}
+T {fd_up} -75 24 0 0 0.2 0.2 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=fd_dn dir=in}
 T {fd_dn} -75 44 0 0 0.2 0.2 {}
