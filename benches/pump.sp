@@ -1,6 +1,7 @@
 * detector pump steps on the 10 pF loop capacitor, one PD and one FD pulse each way
 .param tstop=700n
 .param level=1.3 swing=0.15
+.param vreset=0.9
 .csparam stop_time={tstop}
 .csparam supply_volts={vdd}
 
@@ -33,7 +34,7 @@ vmode mode_source 0 pwl(0 0 461.3n 0 461.4n {vdd})
 rmode mode_source mode_fd 50
 rgateup mode_source fd_gate_up 50
 rgatedn mode_source fd_gate_dn 50
-vvrst vrst_source 0 0.9
+vvrst vrst_source 0 {vreset}
 rvrst vrst_source vrst 1k
 
 ** held I and Q, through the slave switch and its capacitor
