@@ -76,7 +76,7 @@ T {while ck_s is high} 460 -490 0 0 0.2 0.2 {}
 N 440 -530 440 0 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -650 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 T {2u x 2u: PD window} 580 -610 0 0 0.2 0.2 {}
-T {2.0 to 3.0 ns with M3} 580 -590 0 0 0.2 0.2 {}
+T {about 2.5 ns with M3} 580 -590 0 0 0.2 0.2 {}
 N 560 -620 560 0 {}
 C {sky130_stdcells/nor2_1.sym} 700 -700 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 640 -720 0 0 {name=l11 sig_type=std_logic lab=ck_s}
@@ -130,7 +130,8 @@ T {while ck_s is high} 1260 -490 0 0 0.2 0.2 {}
 N 1240 -530 1240 0 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -650 0 0 {name=C3 model=cap_mim_m3_1 W=2.9 L=2.9 MF=1 spiceprefix=X}
 T {2.9u x 2.9u: FD window} 1380 -610 0 0 0.2 0.2 {}
-T {4.3 to 5.9 ns with M27} 1380 -590 0 0 0.2 0.2 {}
+T {about 5 ns with M27, closed} 1380 -590 0 0 0.2 0.2 {}
+T {well before ck_s rises} 1380 -570 0 0 0.2 0.2 {}
 N 1360 -620 1360 0 {}
 C {sky130_stdcells/nor2_1.sym} 1500 -700 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1440 -720 0 0 {name=l24 sig_type=std_logic lab=ck_s}

@@ -5,3 +5,5 @@ In the first draft of `pump`, before it was committed, the local p diode was a p
 Every p source now is a number of W=0.42 um L=1 um units on a diode of five such units: one unit for the PD up current (0.885 uA), three for the window, nine for the FD up current and two for the p follower's tail. The PD down sink stays as it was (0.916 uA), since vbn comes from a wide diode in the bias cell and the narrow nfet carries only about 10% less per um. The pump bench then gave +0.249 mV and -0.253 mV at typical.
 
 In the same pass the two followers that hold the idle node moved from L=0.5 um to L=1 um. At L=0.5 um their systematic offsets left the idle node 29 mV above v_ctrl, and at L=1 um 5 mV below it.
+
+The FD up source has since become seven units, with three more for the FD window (detector note, FD step).

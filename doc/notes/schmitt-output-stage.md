@@ -13,3 +13,5 @@ A ramp of ±100 mV over 1 us at 1.3 V common mode (a scratch deck in the run fol
 So the hysteresis had shrunk to 5 to 24 mV and sat off centre.
 
 We now compare the two diode currents. A second pfet mirrors the right diode into an nfet mirror that pulls the output down, so the output changes only when the diode currents cross, which is where the latch flips. While either side is latched the other diode carries nothing, so the output is at a rail. This costs two transistors. With the cross-coupled pair at twice the diode width the same ramp then gave ±18 mV at typical. The first committed cut (commit c80ea06) carried this output stage, and the comparator bench gives ±37 mV at typical, ±32 mV at slow and ±42 mV at fast for the present sizes (see the note on its delay).
+
+Those bench figures came from runs by hand without the kit's ngspice compatibility mode and are superseded by the `signoff sim` figures in the detector note (±37.6 mV at typical, ±29.6 mV at slow and ±51.3 mV at fast).
