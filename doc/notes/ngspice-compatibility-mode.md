@@ -8,7 +8,7 @@ The two modes agree at 27 C but not at the temperature corners. Two runs by hand
 |---|---|---|
 | fast | +42.4 / -42.6 | +51.1 / -51.4 |
 
-The figures of the detector note up to commit 405d425 came from runs in the default mode, so they are superseded. The pump steps and the flag thresholds moved by 1% or less between the modes, but the Schmitt trip points did not.
+The figures of the detector note up to commit 405d425 came from runs in the default mode, so they are superseded. In our runs by hand the pump steps and the flag thresholds came out close to the `signoff sim` figures, but the Schmitt trip points did not.
 
 Every figure of the detector now comes from `signoff sim`. For a run by hand we put a `.spiceinit` with these lines in the run folder, as `signoff` does:
 
