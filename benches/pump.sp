@@ -1,6 +1,7 @@
 * detector pump steps on the 10 pF loop capacitor, one PD and one FD pulse each way
 .param tstop=700n
 .param level=1.3 swing=0.15
+.param vreset=0.9
 .csparam stop_time={tstop}
 .csparam supply_volts={vdd}
 
@@ -33,7 +34,7 @@ vmode mode_source 0 pwl(0 0 461.3n 0 461.4n {vdd})
 rmode mode_source mode_fd 50
 rgateup mode_source fd_gate_up 50
 rgatedn mode_source fd_gate_dn 50
-vvrst vrst_source 0 0.9
+vvrst vrst_source 0 {vreset}
 rvrst vrst_source vrst 1k
 
 ** held I and Q, through the slave switch and its capacitor
@@ -53,12 +54,14 @@ xcqn hq_n vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
 
 ** detector
 xdut vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n
-+ vrst rst vctrl i_sign q_sign pd_sign vbn detector
++ vrst rst vctrl i_sign q_sign pd_sign vctrl_high vctrl_low vbn detector
 
 ** logic inputs as loads
 xload_i ref i_sign vss vss vdd_logic vdd_logic load_i sky130_fd_sc_hd__dfxtp_1
 xload_q ref q_sign vss vss vdd_logic vdd_logic load_q sky130_fd_sc_hd__dfxtp_1
 xload_pd ref pd_sign vss vss vdd_logic vdd_logic load_pd sky130_fd_sc_hd__dfxtp_1
+xload_high ref vctrl_high vss vss vdd_logic vdd_logic load_high sky130_fd_sc_hd__dfxtp_1
+xload_low ref vctrl_low vss vss vdd_logic vdd_logic load_low sky130_fd_sc_hd__dfxtp_1
 
 .options method=trap
 .control
