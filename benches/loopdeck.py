@@ -36,7 +36,7 @@ RING_800 = {
 # The clock generator as every loop deck instances it
 JONIQ_INSTANCE = """xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] mode_fd fd_gate_up fd_gate_dn pd_up pd_dn
-+ ck_s clk_div out vctrl i_sign q_sign pd_sign joniq"""
++ ck_s clk_div out vctrl i_sign q_sign pd_sign vctrl_high vctrl_low joniq"""
 
 # PD FILTER START
 # pd_filter runs its first 25 periods after enable at N = 1 and has no input to skip them. A run that

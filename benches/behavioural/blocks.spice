@@ -95,8 +95,8 @@ azero zero zerogen
 .ends pulse_gen
 
 ** DETECTOR
-* PD and quadrant signs latched at the strobe, PD charge 2.6 fC an assertion, FD path left out.
-.subckt detector vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n vrst rst vctrl i_sign q_sign pd_sign vbn
+* PD and quadrant signs latched at the strobe, PD charge 2.6 fC an assertion, FD path and v_ctrl flags left out.
+.subckt detector vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n vrst rst vctrl i_sign q_sign pd_sign vctrl_high vctrl_low vbn
 .model adcbeh adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model dacbeh dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
 .model ffbeh d_dff(clk_delay=50p set_delay=50p reset_delay=50p)
@@ -108,7 +108,7 @@ aff_i dsi dstrobe zero zero di din ffbeh
 aff_q dsq dstrobe zero zero dq dqn ffbeh
 azero zero zerogen
 .model zerogen d_pulldown
-aout [di dq di] [i_sign q_sign pd_sign] dacbeh
+aout [di dq di zero zero] [i_sign q_sign pd_sign vctrl_high vctrl_low] dacbeh
 cloop vctrl 0 10p
 srst vrst vctrl rst 0 swbeh off
 bpump 0 vctrl i = 0.13u*((v(pd_up)>0.9) - (v(pd_dn)>0.9))
