@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps test signoff clean ring-codes ring-iq-search
 
 all: netlist rtl
 
@@ -50,10 +50,25 @@ plots: all
 # BLOCK BENCHES
 # Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.
 CORNER ?= typical
-BLOCK_BENCHES := ring_start bias_noise injector pump comparators fd_sequence prescaler out_buffer
+BLOCK_BENCHES := ring_start bias_noise bias_settle injector pump comparators fd_sequence prescaler out_buffer
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done
+
+# RING CODES AND SEARCHED QUADRATURE
+# The code table is searched at each corner as the logic searches, then merged with its deck parameters.
+CODE_RUN = build/signoff/joniq.sim.ring_codes/spec/ring_codes
+
+ring-codes: netlist
+	@rm -rf build/ring_codes && mkdir -p build/ring_codes
+	for corner in typical slow fast; do \
+	  signoff sim signoff/joniq.toml ring_codes --corner $$corner || exit 1; \
+	  cp $(CODE_RUN)/$$corner/ring_codes.csv build/ring_codes/$$corner.csv || exit 1; \
+	done
+	$(PYTHON) benches/ring_codes.py write build/ring_codes/typical.csv build/ring_codes/slow.csv build/ring_codes/fast.csv
+
+ring-iq-search: netlist
+	for corner in typical slow fast; do signoff sim signoff/joniq.toml ring_iq_search --corner $$corner || exit 1; done
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

@@ -1,13 +1,14 @@
-* starve current noise, bias cell and one starve mirror of the ring
+* starve current noise, bias cell and the base starve units of one ring stage
 .param foot_voltage=0.3
 
 ** supply and bias
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd vbn vbp vbn_ring vbn_pulse bias
 
-** the base starve device of a ring stage (W=10u L=0.5u), its drain held at the tail's mean voltage
-xstarve drain vbn_ring 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+** the base starve units of a ring stage (MS, RS), drain held at the foot's mean voltage at slow
+xstarve drain vbn_ring source 0 sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
++ nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=10 m=10
+xdegeneration 0 source 0 sky130_fd_pr__res_high_po W=1 L=24 mult=10 m=10
 vfoot foot 0 dc {foot_voltage} ac 1
 vsense foot drain 0
 
@@ -32,6 +33,8 @@ if (abs(low_end - 10e3) gt 1) or (abs(high_end - 1e6) gt 1)
   echo "bias_noise: the noise points are not at 10 kHz and 1 MHz"
   quit 1
 end
+let current_ua = 1e6 * $current_amps
+echo "starve_current_ua = $&current_ua"
 echo "starve_noise_1mhz_db_hz = $&starve_noise_1mhz_db_hz"
 echo "starve_noise_10khz_db_hz = $&starve_noise_10khz_db_hz"
 .endc

@@ -1,235 +1,308 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from joniq.measure import MeasurementError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from joniq.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
+TOP = ROOT / "design" / "joniq.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+RANGES = range(4)
 BANDS = range(32)
 VCTRL_LOW = 0.4
-VCTRL_MID = 0.9
 VCTRL_HIGH = 1.4
 T_ENABLE = 0.5e-9
-FIRST_EDGE = 2           # the first rising edge after the hold is left out
-PERIODS = 4
+EDGE = 100e-12
 STEPS_PER_CYCLE = 50
-MARGIN = 1.2             # the next band may be this much slower than the last one measured
 
-# Two lanes, each one ngspice process with one ring that runs a short transient for each code.
-# Bands go from 0 (fastest) to 31, so the period just measured bounds the time step of the
-# next code. The first period of a lane is a guess below any corner's fastest ring.
-LANES = [
-    ([(0, VCTRL_LOW), (0, VCTRL_MID), (0, VCTRL_HIGH), (1, VCTRL_LOW), (1, VCTRL_HIGH)], 1 / 1.4e9),
-    ([(3, VCTRL_HIGH), (3, VCTRL_MID), (3, VCTRL_LOW), (2, VCTRL_HIGH), (2, VCTRL_LOW)], 1 / 2.0e9),
-]
-OUTPUTS = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+# vbn_ring takes about 15 ns to recover from the kick of the ring's start, so every run warms up first.
+WARM_UP = 16e-9
+PROBE_SEGMENT = 9e-9       # a cycle in its last two thirds down to 170 MHz
+PROBE_STEP = 25e-12
+# Bands are visited in Gray code, so one bit changes at a time. A bit that opens leaves its MIMs on a
+# floating node that takes about two cycles to pump up to its working level.
+SETTLE_CLOSE_CYCLES = 1
+SETTLE_OPEN_CYCLES = 2
+JUMP_CYCLES = 3            # after the fine control jumps from one end to the other
+MEASURE_CYCLES = 2
+MARGIN = 1.1               # room for a period longer than the estimate
 
 
-def kit_tap(folder, netlist):
-    """The kit's inv_2 tap buffer, unless the netlist already carries it."""
-    path = folder / "kit_tap.spice"
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def kit_cells(netlist):
+    """The kit's inv_2 tap buffer, which ring_core uses, unless the netlist already carries it."""
     if ".subckt sky130_fd_sc_hd__inv_2 " in netlist.read_text().lower():
-        path.write_text("* the netlist carries the tap buffer\n")
-        return path
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = kit.read_text()
+        return ""
+    text = KIT_CELLS.read_text()
     start = text.find(".subckt sky130_fd_sc_hd__inv_2 ")
     if start < 0:
-        fail(f"no sky130_fd_sc_hd__inv_2 in {kit}")
-    path.write_text(text[start:text.index(".ends", start) + len(".ends")] + "\n")
-    return path
+        raise BenchError(f"no sky130_fd_sc_hd__inv_2 in {KIT_CELLS}")
+    return text[start:text.index(".ends", start) + len(".ends")] + "\n"
 
 
-def fail(message):
-    print(f"ring bench: {message}", file=sys.stderr)
-    sys.exit(1)
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing environment " + " ".join(missing))
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(os.environ[name]).is_file():
-            fail(f"{name} names no file: {os.environ[name]}")
-    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-            Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+def code_sources(segments, vdd, stop):
+    """PWL sources that hold each segment's range, band and vctrl, with 100 ps edges between segments."""
+    signals = {"vctrl": lambda segment: segment.vctrl}
+    for bit in (1, 0):
+        signals[f"range{bit}"] = lambda segment, bit=bit: vdd * ((segment.range_code >> bit) & 1)
+    for bit in (4, 3, 2, 1, 0):
+        signals[f"band{bit}"] = lambda segment, bit=bit: vdd * ((segment.band >> bit) & 1)
+    lines = []
+    for name, value in signals.items():
+        points = [(0.0, value(segments[0]))]
+        for segment in segments[1:]:
+            if value(segment) != points[-1][1]:
+                points += [(segment.start, points[-1][1]), (segment.start + EDGE, value(segment))]
+        points.append((stop, points[-1][1]))
+        lines.append(f"v{name} {name} 0 {pwl(points)}")
+    return lines
 
 
-def deck(header, netlist, tap, vdd, codes, first_period):
-    # codes: (range, band, vctrl, period) with period None where the last measured one serves
+def deck(header, netlist, kit, segments, step, stop, vdd, wave):
     lines = [
-        "* ring tuning, one ring with its bias and real loads, a short transient for each code",
+        "* ring tuning, ring_core with its bias, one code a segment of one transient",
         f".include {header}",
         f".include {netlist}",
-        f".include {tap}",
-        "",
-        "** supply, enable, codes",
+        f".include {TOP}",
+        kit,
+        "** supply and enable",
         "vdd vdd 0 {vdd}",
-        f"ven en 0 pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 100e-12} {{vdd}})",
-        "vctrl vctrl 0 0",
-    ]
-    lines += [f"vrange{bit} range{bit} 0 0" for bit in (1, 0)]
-    lines += [f"vband{bit} band{bit} 0 0" for bit in (4, 3, 2, 1, 0)]
-    lines += [
+        f"ven en 0 {pwl([(0, 0), (T_ENABLE, 0), (T_ENABLE + EDGE, vdd)])}",
         "",
-        "** sampling clock held low, so every sample_hold input shows its sampling capacitor",
-        "vck clock 0 0",
-        "rck clock ck_s 50",
+        "** codes",
+        *code_sources(segments, vdd, stop),
         "",
-        "** ring with its bias and loads",
+        "** sampling clock held low through 50 ohm, pulse and beta low",
+        "vclock clock 0 0",
+        "rclock clock ck_s 50",
+        "vlow low 0 0",
+        "",
+        "** ring core with its bias",
         "xbias vdd 0 vdd vbn vbp vbn_ring vbn_pulse bias",
-        "xring vdd 0 en vbn_ring vctrl range1 range0 band4 band3 band2 band1 band0 "
-        + " ".join(OUTPUTS) + " inj_p inj_n ring",
-    ]
-    # The front end on stages 0 and 2 (its injector on stage 3, pulse low) and a dummy on 1 and 3,
-    # as in the top level.
-    lines.append("xfront vdd 0 ck_s 0 0 0 0 vbn p0 n0 p2 n2 held_p0 held_n0 held_p2 held_n2 p3 n3 frontend")
-    lines.append("xdummy vdd 0 ck_s 0 0 0 0 vbn p1 n1 p3 n3 held_p1 held_n1 held_p3 held_n3 vdd vdd frontend")
-    for name in OUTPUTS:
-        lines.append(f"xtap_{name} {name} 0 0 vdd vdd tap_{name} sky130_fd_sc_hd__inv_2")
-    lines += [
+        "xcore vdd 0 en vbn_ring vbn vctrl range1 range0 band4 band3 band2 band1 band0 low low low ck_s low",
+        "+ hi_p hi_n hq_p hq_n p0 p1 p2 p3 n0 n1 n2 n3 tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3 ring_core",
         "",
         ".options method=trap klu",
         ".control",
         "set num_threads=1",
-        "save v(p0)",
-        f"let period = {first_period:.6g}",
+        "save v(p0) v(n0)",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"wrdata {wave} v(p0) v(n0)",
+        "quit",
+        ".endc",
+        ".end",
     ]
-    edges = FIRST_EDGE + PERIODS
-    for rng, band, vctrl, period in codes:
-        lines.append("")
-        lines += [f"alter vrange{bit} dc = {vdd if (rng >> bit) & 1 else 0}" for bit in (1, 0)]
-        lines += [f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in (4, 3, 2, 1, 0)]
-        lines.append(f"alter vctrl dc = {vctrl}")
-        if period is None:
-            lines += [f"let step = period / {STEPS_PER_CYCLE}",
-                      f"let stop = {T_ENABLE} + {(edges + 0.5) * MARGIN} * period"]
-        else:
-            lines += [f"let step = {period[0] / STEPS_PER_CYCLE:.6g}",
-                      f"let stop = {T_ENABLE + (edges + 0.5) * period[1]:.6g}"]
-        lines += [
-            "tran $&step $&stop 0 $&step",
-            "let t_first = -1",
-            "let t_next = -1",
-            "let t_last = -1",
-            f"meas tran t_first when v(p0)={vdd / 2} rise={FIRST_EDGE} > /dev/null",
-            f"meas tran t_next when v(p0)={vdd / 2} rise={FIRST_EDGE + 1} > /dev/null",
-            f"meas tran t_last when v(p0)={vdd / 2} rise={edges} > /dev/null",
-            f"echo \"{rng} {band} {vctrl} $&step $&t_first $&t_last\" >> edges.txt",
-            "if t_last gt 0",
-            f"  let period = (t_last - t_first) / {PERIODS}",
-            "else",
-            "  if t_next gt 0",
-            "    let period = t_next - t_first",
-            "  else",
-            "    let period = 2 * period",
-            "  end",
-            "end",
-        ]
-    lines += ["", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, vdd, codes, first_period):
+# SEGMENTS AND MEASUREMENT
+
+class Segment:
+    def __init__(self, range_code, band, vctrl, start, length, settle=None, least_cycles=MEASURE_CYCLES):
+        self.range_code = range_code
+        self.band = band
+        self.vctrl = vctrl
+        self.start = start
+        self.length = length
+        self.settle = settle       # from the segment's start to its measurement window; None: not measured
+        self.least_cycles = least_cycles
+
+    @property
+    def code(self):
+        return (self.range_code, self.band, self.vctrl)
+
+
+def frequency_in_window(rises, start, stop, least_cycles):
+    """Mean frequency from the rising crossings of I inside [start, stop]."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < least_cycles + 1:
+        raise MeasurementError(
+            f"{inside.size} rising crossings of I from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+            f"{least_cycles + 1} needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def simulate(folder, name, header, netlist, kit, segments, step, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "edges.txt").unlink(missing_ok=True)
-    tap = kit_tap(folder, netlist)
-    (folder / "ring.sp").write_text(deck(header, netlist, tap, vdd, codes, first_period))
-    with open(folder / "ring.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "ring.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    # A failed measure is expected where a code runs slower than planned; it is run again.
-    errors = [line for line in (folder / "ring.log").read_text(errors="replace").splitlines()
-              if "error" in line.lower() and "measure" not in line.lower()]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {folder}, see ring.log")
-    if not (folder / "edges.txt").is_file():
-        raise RuntimeError(f"no results in {folder}")
-    measured, redo = {}, []
-    for line in (folder / "edges.txt").read_text().splitlines():
-        cells = line.split()
-        if len(cells) != 6:
-            raise RuntimeError(f"{folder}/edges.txt: cannot read {line!r}")
-        rng, band, vctrl = int(cells[0]), int(cells[1]), float(cells[2])
-        step, first, last = (float(cell) for cell in cells[3:])
-        period = (last - first) / PERIODS
-        if first > 0 and last > first and step <= period / STEPS_PER_CYCLE * (1 + 1e-6):
-            measured[(rng, band, vctrl)] = 1e-6 / period
+    stop = segments[-1].start + segments[-1].length
+    wave = folder / f"{name}.dat"
+    wave.unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(deck(header, netlist, kit, segments, step, stop, vdd, wave))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or "error" in text.lower():
+        raise BenchError(f"ngspice failed in {folder}/{name}.log")
+    columns = read_wrdata(wave, ["v(p0)", "v(n0)"])
+    rises = crossings(columns["time"], columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+    return {segment.code: frequency_in_window(rises, segment.start + segment.settle,
+                                              segment.start + segment.length, segment.least_cycles)
+            for segment in segments if segment.settle is not None}
+
+
+def probe_segments(range_code):
+    codes = [(0, VCTRL_LOW), (31, VCTRL_LOW), (31, VCTRL_HIGH), (0, VCTRL_HIGH)]
+    segments = [Segment(range_code, 0, VCTRL_LOW, 0.0, WARM_UP)]
+    for band, vctrl in codes:
+        # The probe only sizes the table's segments, so one cycle in the last two thirds will do.
+        segments.append(Segment(range_code, band, vctrl, segments[-1].start + segments[-1].length,
+                                PROBE_SEGMENT, PROBE_SEGMENT / 3, least_cycles=1))
+    return segments
+
+
+def period_estimate(probe, range_code, band, vctrl):
+    """Period linear in the band code between the probed bands 0 and 31, as the MIM load is."""
+    fastest = 1 / probe[(range_code, 0, vctrl)]
+    slowest = 1 / probe[(range_code, 31, vctrl)]
+    return fastest + (slowest - fastest) * band / 31
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def main_segments(probe, range_code):
+    order = ([(gray(index), VCTRL_LOW) for index in BANDS]
+             + [(gray(index), VCTRL_HIGH) for index in reversed(BANDS)])
+    segments = [Segment(range_code, 0, VCTRL_LOW, 0.0, WARM_UP)]
+    previous = (0, VCTRL_LOW)
+    for band, vctrl in order:
+        period = MARGIN * period_estimate(probe, range_code, band, vctrl)
+        if vctrl != previous[1]:
+            cycles = JUMP_CYCLES
+        elif band < previous[0]:
+            cycles = SETTLE_OPEN_CYCLES
         else:
-            redo.append((rng, band, vctrl))
-    missing = [code[:3] for code in codes if code[:3] not in measured and code[:3] not in redo]
-    if missing:
-        raise RuntimeError(f"{folder}: no result for {missing}")
-    return measured, redo
+            cycles = SETTLE_CLOSE_CYCLES
+        settle = cycles * period
+        length = settle + (MEASURE_CYCLES + 1) * period
+        segments.append(Segment(range_code, band, vctrl, segments[-1].start + segments[-1].length, length, settle))
+        previous = (band, vctrl)
+    return segments
 
 
-def lane(work, header, netlist, vdd, groups, first_period, name):
-    codes = [(rng, band, vctrl, None) for rng, vctrl in groups for band in BANDS]
-    measured, redo = run(work / name, header, netlist, vdd, codes, first_period)
-    if not redo:
-        return measured
+def measure_range(work, header, netlist, kit, vdd, range_code):
+    folder = work / f"range{range_code}"
+    probe = simulate(folder, "probe", header, netlist, kit, probe_segments(range_code), PROBE_STEP, vdd)
+    step = 1 / max(probe.values()) / STEPS_PER_CYCLE
+    return simulate(folder, "table", header, netlist, kit, main_segments(probe, range_code), step, vdd)
 
-    # Second pass, with the step of the group's fastest ring and room for its slowest.
-    again = []
-    for rng, band, vctrl in redo:
-        group = [value for (r, b, v), value in measured.items() if r == rng and v == vctrl]
-        fastest = 1.3 * max(group) * 1e6 if group else 1 / first_period
-        slowest = 0.5 * min(group) * 1e6 if group else 0.1e9
-        again.append((rng, band, vctrl, (1 / fastest, 1 / slowest)))
-    more, still = run(work / (name + "_again"), header, netlist, vdd, again, first_period)
-    if still:
-        raise MeasurementError(f"no frequency for range, band, vctrl {still}")
-    measured.update(more)
-    return measured
 
+# FIGURES
 
 def overlap_min(table):
-    # Faster item first: each band against the next slower band of its range,
-    # and each range against the next slower range, as spans of their own.
+    """Least overlap in percent, faster span first: each band against the next slower band of its
+    range, and each range against the next slower range."""
     overlaps = []
-    for rng in range(4):
-        order = sorted(BANDS, key=lambda band: -table[(rng, band, VCTRL_LOW)])
+    for range_code in RANGES:
+        order = sorted(BANDS, key=lambda band: -table[(range_code, band, VCTRL_LOW)])
         for faster, slower in zip(order, order[1:]):
-            bottom = table[(rng, faster, VCTRL_LOW)]
-            top = table[(rng, slower, VCTRL_HIGH)]
+            bottom = table[(range_code, faster, VCTRL_LOW)]
+            top = table[(range_code, slower, VCTRL_HIGH)]
             overlaps.append(100 * (top - bottom) / bottom)
-    for rng in range(3):
-        bottom = min(table[(rng + 1, band, VCTRL_LOW)] for band in BANDS)
-        top = max(table[(rng, band, VCTRL_HIGH)] for band in BANDS)
+    for range_code in list(RANGES)[:-1]:
+        bottom = min(table[(range_code + 1, band, VCTRL_LOW)] for band in BANDS)
+        top = max(table[(range_code, band, VCTRL_HIGH)] for band in BANDS)
         overlaps.append(100 * (top - bottom) / bottom)
     return min(overlaps)
 
 
+def band_steps(table):
+    """Step in percent from each band to the next slower code, at both ends of the fine control."""
+    return [100 * (table[(range_code, band, vctrl)] / table[(range_code, band + 1, vctrl)] - 1)
+            for range_code in RANGES for vctrl in (VCTRL_LOW, VCTRL_HIGH) for band in list(BANDS)[:-1]]
+
+
+def fine_spans(table):
+    """Change from vctrl 0.4 to 1.4 V in percent of the frequency at 0.4 V, every range and band."""
+    return [100 * (table[(range_code, band, VCTRL_HIGH)] / table[(range_code, band, VCTRL_LOW)] - 1)
+            for range_code in RANGES for band in BANDS]
+
+
+def figures(table):
+    missing = [(r, b, v) for r in RANGES for b in BANDS for v in (VCTRL_LOW, VCTRL_HIGH) if (r, b, v) not in table]
+    if missing:
+        raise MeasurementError(f"no frequency for {len(missing)} codes, first {missing[0]}")
+    steps = band_steps(table)
+    spans = fine_spans(table)
+    return {
+        "f_low_mhz": table[(0, 31, VCTRL_LOW)] / 1e6,
+        "f_high_mhz": table[(3, 0, VCTRL_HIGH)] / 1e6,
+        "overlap_min_pct": overlap_min(table),
+        "band_step_mean_pct": sum(steps) / len(steps),
+        "band_step_max_pct": max(steps),
+        "band_step_min_pct": min(steps),
+        "fine_span_min_pct": min(spans),
+        "fine_span_max_pct": max(spans),
+    }
+
+
+def environment(args):
+    header = args.header or os.environ.get("SIGNOFF_HEADER")
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    work = args.dir or os.environ.get("SIGNOFF_DIR")
+    vdd = args.vdd or os.environ.get("SIGNOFF_VDD")
+    missing = [name for name, value in (("header", header), ("netlist", netlist), ("dir", work), ("vdd", vdd))
+               if not value]
+    if missing:
+        raise BenchError("missing " + " ".join(missing) + " (SIGNOFF_HEADER, _NETLIST, _DIR, _VDD)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise BenchError(f"no file {path}")
+    return Path(header).resolve(), Path(netlist).resolve(), Path(work).resolve(), float(vdd)
+
+
 def main():
-    header, netlist, work, vdd = environment()
-    work.mkdir(parents=True, exist_ok=True)
+    parser = argparse.ArgumentParser(description="Ring tuning table and range figures at one corner.")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--dir")
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args()
+    try:
+        header, netlist, work, vdd = environment(args)
+        work.mkdir(parents=True, exist_ok=True)
+        kit = kit_cells(netlist)
 
-    # SIMULATE AND MEASURE
-    table = {}
-    with ThreadPoolExecutor(max_workers=len(LANES)) as pool:
-        jobs = [pool.submit(lane, work, header, netlist, vdd, groups, first, f"lane{index}")
-                for index, (groups, first) in enumerate(LANES)]
-        for job in jobs:
-            try:
-                table.update(job.result())
-            except (RuntimeError, MeasurementError) as error:
-                fail(str(error))
+        # Two workers, each with two ranges in turn.
+        table = {}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            lanes = [pool.submit(lambda codes: [measure_range(work, header, netlist, kit, vdd, code)
+                                                for code in codes], codes)
+                     for codes in ((0, 1), (2, 3))]
+            for lane in lanes:
+                for measured in lane.result():
+                    table.update(measured)
 
-    with open(work / "ring_table.csv", "w") as out:
-        out.write("range,band,vctrl_v,frequency_mhz\n")
-        for (rng, band, vctrl), value in sorted(table.items()):
-            out.write(f"{rng},{band},{vctrl},{value:.2f}\n")
+        with open(work / "ring_table.csv", "w") as out:
+            out.write("range,band,vctrl_v,frequency_mhz\n")
+            for (range_code, band, vctrl), value in sorted(table.items()):
+                out.write(f"{range_code},{band},{vctrl},{value / 1e6:.2f}\n")
+        results = figures(table)
+    except (BenchError, MeasurementError) as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        sys.exit(1)
 
-    # FIGURES
-    print(f"f_low_mhz = {table[(0, 31, VCTRL_LOW)]:.1f}")
-    print(f"f_high_mhz = {table[(3, 0, VCTRL_HIGH)]:.1f}")
-    print(f"overlap_min_pct = {overlap_min(table):.2f}")
-    print(f"centre_low_mhz = {table[(0, 31, VCTRL_MID)]:.1f}")
-    print(f"centre_high_mhz = {table[(3, 0, VCTRL_MID)]:.1f}")
+    for name, value in results.items():
+        print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":

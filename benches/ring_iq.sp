@@ -1,199 +1,110 @@
-* ring quadrature error, Q-to-I crossing delay at the band codes for 600 and 800 MHz
-* Windows long enough for a slow ring: six rising crossings above 330 MHz in the search, and the
-* thirteen that the quadrature count needs above 380 MHz in the final run.
-.param search_stop=20n
-.param final_stop=36n
-.param final_step=5p
-.csparam search_stop_time={search_stop}
-.csparam final_stop_time={final_stop}
-.csparam final_step_time={final_step}
+* ring quadrature error at the code table's 600 and 800 MHz codes, five cycles at 10 ps
+* The supply tells the corner apart: 1.71 V slow, 1.89 V fast, 1.8 V typical and its mismatch samples.
+.include $ROOT/design/joniq.spice
+.include $ROOT/benches/ring_codes.spice
+.param settle=16n
+.param stop_time=30n
+.param step=10p
+.csparam settle_time={settle}
+.csparam stop={stop_time}
+.csparam step_time={step}
+.csparam supply={vdd}
 
-** codes of ring a (600 MHz) and ring b (800 MHz), set by the search below
-.param a_range1=0 a_range0=0 a_band4=0 a_band3=0 a_band2=0 a_band1=0 a_band0=0
-.param b_range1=0 b_range0=0 b_band4=0 b_band3=0 b_band2=0 b_band1=0 b_band0=0
+** codes of ring a (600 MHz) and ring b (800 MHz) at this corner
+.param is_slow={vdd < 1.75}
+.param is_fast={vdd > 1.85}
+.param a_r1={is_slow ? slow_600_r1 : is_fast ? fast_600_r1 : typical_600_r1}
+.param a_r0={is_slow ? slow_600_r0 : is_fast ? fast_600_r0 : typical_600_r0}
+.param a_b4={is_slow ? slow_600_b4 : is_fast ? fast_600_b4 : typical_600_b4}
+.param a_b3={is_slow ? slow_600_b3 : is_fast ? fast_600_b3 : typical_600_b3}
+.param a_b2={is_slow ? slow_600_b2 : is_fast ? fast_600_b2 : typical_600_b2}
+.param a_b1={is_slow ? slow_600_b1 : is_fast ? fast_600_b1 : typical_600_b1}
+.param a_b0={is_slow ? slow_600_b0 : is_fast ? fast_600_b0 : typical_600_b0}
+.param a_vctrl={is_slow ? slow_600_vctrl : is_fast ? fast_600_vctrl : typical_600_vctrl}
+.param b_r1={is_slow ? slow_800_r1 : is_fast ? fast_800_r1 : typical_800_r1}
+.param b_r0={is_slow ? slow_800_r0 : is_fast ? fast_800_r0 : typical_800_r0}
+.param b_b4={is_slow ? slow_800_b4 : is_fast ? fast_800_b4 : typical_800_b4}
+.param b_b3={is_slow ? slow_800_b3 : is_fast ? fast_800_b3 : typical_800_b3}
+.param b_b2={is_slow ? slow_800_b2 : is_fast ? fast_800_b2 : typical_800_b2}
+.param b_b1={is_slow ? slow_800_b1 : is_fast ? fast_800_b1 : typical_800_b1}
+.param b_b0={is_slow ? slow_800_b0 : is_fast ? fast_800_b0 : typical_800_b0}
+.param b_vctrl={is_slow ? slow_800_vctrl : is_fast ? fast_800_vctrl : typical_800_vctrl}
 
-** supply, enable, fine control
+** supply and enable
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})
-vctrl vctrl 0 0.9
 
-** sampling clock held low, so every sample_hold input shows its sampling capacitor
-vck clock 0 0
-rck clock ck_s 50
+** sampling clock held low through 50 ohm, pulse and beta low
+vclock clock 0 0
+rclock clock ck_s 50
+vlow low 0 0
 
 ** code sources
-va_r1 a_r1 0 {vdd*a_range1}
-va_r0 a_r0 0 {vdd*a_range0}
-va_b4 a_b4 0 {vdd*a_band4}
-va_b3 a_b3 0 {vdd*a_band3}
-va_b2 a_b2 0 {vdd*a_band2}
-va_b1 a_b1 0 {vdd*a_band1}
-va_b0 a_b0 0 {vdd*a_band0}
-vb_r1 b_r1 0 {vdd*b_range1}
-vb_r0 b_r0 0 {vdd*b_range0}
-vb_b4 b_b4 0 {vdd*b_band4}
-vb_b3 b_b3 0 {vdd*b_band3}
-vb_b2 b_b2 0 {vdd*b_band2}
-vb_b1 b_b1 0 {vdd*b_band1}
-vb_b0 b_b0 0 {vdd*b_band0}
+va_r1 a_r1 0 {vdd*a_r1}
+va_r0 a_r0 0 {vdd*a_r0}
+va_b4 a_b4 0 {vdd*a_b4}
+va_b3 a_b3 0 {vdd*a_b3}
+va_b2 a_b2 0 {vdd*a_b2}
+va_b1 a_b1 0 {vdd*a_b1}
+va_b0 a_b0 0 {vdd*a_b0}
+va_vctrl a_vctrl 0 {a_vctrl}
+vb_r1 b_r1 0 {vdd*b_r1}
+vb_r0 b_r0 0 {vdd*b_r0}
+vb_b4 b_b4 0 {vdd*b_b4}
+vb_b3 b_b3 0 {vdd*b_b3}
+vb_b2 b_b2 0 {vdd*b_b2}
+vb_b1 b_b1 0 {vdd*b_b1}
+vb_b0 b_b0 0 {vdd*b_b0}
+vb_vctrl b_vctrl 0 {b_vctrl}
 
-** ring a with its bias and real loads
+** ring a with its bias, loaded as in the top level
 xbias_a vdd 0 vdd vbn_a vbp_a vbn_ring_a vbn_pulse_a bias
-xring_a vdd 0 en vbn_ring_a vctrl a_r1 a_r0 a_b4 a_b3 a_b2 a_b1 a_b0
-+ p0_a p1_a p2_a p3_a n0_a n1_a n2_a n3_a a_inj_p a_inj_n ring
-* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
-xsh_a0 vdd 0 ck_s 0 0 0 0 vbn_a p0_a n0_a p2_a n2_a a_hi_p a_hi_n a_hq_p a_hq_n p3_a n3_a frontend
-xsh_a1 vdd 0 ck_s 0 0 0 0 vbn_a p1_a n1_a p3_a n3_a a_d1_p a_d1_n a_d3_p a_d3_n vdd vdd frontend
-xtap_a_p0 p0_a 0 0 vdd vdd a_t_p0 sky130_fd_sc_hd__inv_2
-xtap_a_p1 p1_a 0 0 vdd vdd a_t_p1 sky130_fd_sc_hd__inv_2
-xtap_a_p2 p2_a 0 0 vdd vdd a_t_p2 sky130_fd_sc_hd__inv_2
-xtap_a_p3 p3_a 0 0 vdd vdd a_t_p3 sky130_fd_sc_hd__inv_2
-xtap_a_n0 n0_a 0 0 vdd vdd a_t_n0 sky130_fd_sc_hd__inv_2
-xtap_a_n1 n1_a 0 0 vdd vdd a_t_n1 sky130_fd_sc_hd__inv_2
-xtap_a_n2 n2_a 0 0 vdd vdd a_t_n2 sky130_fd_sc_hd__inv_2
-xtap_a_n3 n3_a 0 0 vdd vdd a_t_n3 sky130_fd_sc_hd__inv_2
+xcore_a vdd 0 en vbn_ring_a vbn_a a_vctrl a_r1 a_r0 a_b4 a_b3 a_b2 a_b1 a_b0 low low low ck_s low
++ a_hi_p a_hi_n a_hq_p a_hq_n p0_a p1_a p2_a p3_a n0_a n1_a n2_a n3_a
++ a_tap_p0 a_tap_p1 a_tap_p2 a_tap_p3 a_tap_n0 a_tap_n1 a_tap_n2 a_tap_n3 ring_core
 
-** ring b with its bias and real loads
+** ring b with its bias, loaded as in the top level
 xbias_b vdd 0 vdd vbn_b vbp_b vbn_ring_b vbn_pulse_b bias
-xring_b vdd 0 en vbn_ring_b vctrl b_r1 b_r0 b_b4 b_b3 b_b2 b_b1 b_b0
-+ p0_b p1_b p2_b p3_b n0_b n1_b n2_b n3_b b_inj_p b_inj_n ring
-* front ends as loads, pulse low: the real one on stages 0 and 2 with its injector on stage 3, a dummy on 1 and 3
-xsh_b0 vdd 0 ck_s 0 0 0 0 vbn_b p0_b n0_b p2_b n2_b b_hi_p b_hi_n b_hq_p b_hq_n p3_b n3_b frontend
-xsh_b1 vdd 0 ck_s 0 0 0 0 vbn_b p1_b n1_b p3_b n3_b b_d1_p b_d1_n b_d3_p b_d3_n vdd vdd frontend
-xtap_b_p0 p0_b 0 0 vdd vdd b_t_p0 sky130_fd_sc_hd__inv_2
-xtap_b_p1 p1_b 0 0 vdd vdd b_t_p1 sky130_fd_sc_hd__inv_2
-xtap_b_p2 p2_b 0 0 vdd vdd b_t_p2 sky130_fd_sc_hd__inv_2
-xtap_b_p3 p3_b 0 0 vdd vdd b_t_p3 sky130_fd_sc_hd__inv_2
-xtap_b_n0 n0_b 0 0 vdd vdd b_t_n0 sky130_fd_sc_hd__inv_2
-xtap_b_n1 n1_b 0 0 vdd vdd b_t_n1 sky130_fd_sc_hd__inv_2
-xtap_b_n2 n2_b 0 0 vdd vdd b_t_n2 sky130_fd_sc_hd__inv_2
-xtap_b_n3 n3_b 0 0 vdd vdd b_t_n3 sky130_fd_sc_hd__inv_2
+xcore_b vdd 0 en vbn_ring_b vbn_b b_vctrl b_r1 b_r0 b_b4 b_b3 b_b2 b_b1 b_b0 low low low ck_s low
++ b_hi_p b_hi_n b_hq_p b_hq_n p0_b p1_b p2_b p3_b n0_b n1_b n2_b n3_b
++ b_tap_p0 b_tap_p1 b_tap_p2 b_tap_p3 b_tap_n0 b_tap_n1 b_tap_n2 b_tap_n3 ring_core
 
 .options method=trap klu
 .control
 set num_threads=1
-save v(p0_a) v(n0_a) v(p2_a) v(n2_a) v(p0_b) v(n0_b) v(p2_b) v(n2_b)
+save v(p0_a) v(n0_a) v(p2_a) v(n2_a) v(p0_b) v(n0_b) v(p2_b) v(n2_b) i(v.xcore_b.xring.vsupply)
+tran $&step_time $&stop 0 $&step_time
 
-* BAND SEARCH
-* The codes come from a search in this run, so they follow the corner and the mismatch
-* sample. Both rings search at once, so one transient serves both: two runs for the range
-* bits at band 31 (the highest range whose slowest band is at or below the target), five
-* for the band bits from the most significant down (the slowest band at or above the
-* target, where the loop's own search ends), and one final run at the chosen codes.
-let target_a = 600e6
-let target_b = 800e6
-let a_code = (vector(7) gt 1)
-let b_code = (vector(7) gt 1)
-let step = 0
-while step lt 7
-  if step eq 2
-    let a_code = 0 * a_code
-    let b_code = 0 * b_code
-    let a_code[0] = a_range_bit1
-    let a_code[1] = a_range_bit0
-    let b_code[0] = b_range_bit1
-    let b_code[1] = b_range_bit0
-  end
-  let a_code[$&step] = 1
-  let b_code[$&step] = 1
-  let a0 = a_code[0]
-  let a1 = a_code[1]
-  let a2 = a_code[2]
-  let a3 = a_code[3]
-  let a4 = a_code[4]
-  let a5 = a_code[5]
-  let a6 = a_code[6]
-  let b0 = b_code[0]
-  let b1 = b_code[1]
-  let b2 = b_code[2]
-  let b3 = b_code[3]
-  let b4 = b_code[4]
-  let b5 = b_code[5]
-  let b6 = b_code[6]
-  alterparam a_range1=$&a0
-  alterparam a_range0=$&a1
-  alterparam a_band4=$&a2
-  alterparam a_band3=$&a3
-  alterparam a_band2=$&a4
-  alterparam a_band1=$&a5
-  alterparam a_band0=$&a6
-  alterparam b_range1=$&b0
-  alterparam b_range0=$&b1
-  alterparam b_band4=$&b2
-  alterparam b_band3=$&b3
-  alterparam b_band2=$&b4
-  alterparam b_band1=$&b5
-  alterparam b_band0=$&b6
-  reset
-  tran 20p $&search_stop_time 0 20p
-  meas tran a_first when v(p0_a)=v(n0_a) rise=2 > /dev/null
-  meas tran a_last when v(p0_a)=v(n0_a) rise=6 > /dev/null
-  meas tran b_first when v(p0_b)=v(n0_b) rise=2 > /dev/null
-  meas tran b_last when v(p0_b)=v(n0_b) rise=6 > /dev/null
-  let f_a = 4 / (a_last - a_first)
-  let f_b = 4 / (b_last - b_first)
-  if step lt 2
-    let a_code[$&step] = f_a le target_a
-    let b_code[$&step] = f_b le target_b
-    let a_range_bit1 = a_code[0]
-    let a_range_bit0 = a_code[1]
-    let b_range_bit1 = b_code[0]
-    let b_range_bit0 = b_code[1]
-  else
-    let a_code[$&step] = f_a ge target_a
-    let b_code[$&step] = f_b ge target_b
-  end
-  let step = step + 1
-end
-
-* FINAL RUN
-let a0 = a_code[0]
-let a1 = a_code[1]
-let a2 = a_code[2]
-let a3 = a_code[3]
-let a4 = a_code[4]
-let a5 = a_code[5]
-let a6 = a_code[6]
-let b0 = b_code[0]
-let b1 = b_code[1]
-let b2 = b_code[2]
-let b3 = b_code[3]
-let b4 = b_code[4]
-let b5 = b_code[5]
-let b6 = b_code[6]
-alterparam a_range1=$&a0
-alterparam a_range0=$&a1
-alterparam a_band4=$&a2
-alterparam a_band3=$&a3
-alterparam a_band2=$&a4
-alterparam a_band1=$&a5
-alterparam a_band0=$&a6
-alterparam b_range1=$&b0
-alterparam b_range0=$&b1
-alterparam b_band4=$&b2
-alterparam b_band3=$&b3
-alterparam b_band2=$&b4
-alterparam b_band1=$&b5
-alterparam b_band0=$&b6
-reset
-tran $&final_step_time $&final_stop_time 0 $&final_step_time
-
-* QUADRATURE
-* Ten I rising crossings from the third on, each with the next Q rising crossing and the
-* next I crossing, give ten delays in degrees of their own cycle.
+* QUADRATURE AND FREQUENCY
+* Six rising crossings of I after the settling time, each with the next rising crossing of Q,
+* give five delays in degrees of their own cycle.
 foreach ring a b
   let sum = 0
-  let cycle = 0
-  while cycle lt 10
-    let edge = cycle + 3
-    meas tran i_now when v(p0_$ring)=v(n0_$ring) rise=$&edge > /dev/null
-    let edge = edge + 1
-    meas tran i_next when v(p0_$ring)=v(n0_$ring) rise=$&edge > /dev/null
+  let cycle = 1
+  while cycle le 5
+    let next = cycle + 1
+    meas tran i_now when v(p0_$ring)=v(n0_$ring) rise=$&cycle td=$&settle_time > /dev/null
+    meas tran i_next when v(p0_$ring)=v(n0_$ring) rise=$&next td=$&settle_time > /dev/null
     meas tran q_next when v(p2_$ring)=v(n2_$ring) rise=1 td=$&i_now > /dev/null
     let sum = sum + 360 * (q_next - i_now) / (i_next - i_now)
     let cycle = cycle + 1
   end
-  let error_$ring = sum / 10 - 90
+  meas tran i_first when v(p0_$ring)=v(n0_$ring) rise=1 td=$&settle_time > /dev/null
+  meas tran i_last when v(p0_$ring)=v(n0_$ring) rise=6 td=$&settle_time > /dev/null
+  let error_$ring = sum / 5 - 90
+  let f_$ring = 5 / (i_last - i_first)
+end
+meas tran i_ring avg i(v.xcore_b.xring.vsupply) from=$&settle_time to=$&stop > /dev/null
+let ring_power_mw = 1e3 * supply * i_ring
+
+* The run is void when a ring is more than 3% off the frequency that its code was tuned for.
+let f_600_error_pct = 100 * (f_a / 600e6 - 1)
+let f_800_error_pct = 100 * (f_b / 800e6 - 1)
+echo "f_600_error_pct = $&f_600_error_pct"
+echo "f_800_error_pct = $&f_800_error_pct"
+if (abs(f_600_error_pct) gt 3) or (abs(f_800_error_pct) gt 3)
+  echo "ring_iq: a ring is more than 3% off its target, so the code table does not fit this netlist"
+  quit 1
 end
 
 if abs(error_a) gt abs(error_b)
@@ -201,6 +112,9 @@ if abs(error_a) gt abs(error_b)
 else
   let quad_error_deg = error_b
 end
+echo "quad_error_600_deg = $&error_a"
+echo "quad_error_800_deg = $&error_b"
+echo "ring_power_mw = $&ring_power_mw"
 echo "quad_error_deg = $&quad_error_deg"
 .endc
 .end
