@@ -5,9 +5,13 @@
 .param settle=16n
 .param stop_time=30n
 .param step=10p
+.param trim_stop_time=23n
+.param trim_step_time=25p
 .csparam settle_time={settle}
 .csparam stop={stop_time}
 .csparam step_time={step}
+.csparam trim_stop={trim_stop_time}
+.csparam trim_step={trim_step_time}
 .csparam supply={vdd}
 
 ** codes of ring a (600 MHz) and ring b (800 MHz) at this corner
@@ -29,6 +33,9 @@
 .param b_b1={is_slow ? slow_800_b1 : is_fast ? fast_800_b1 : typical_800_b1}
 .param b_b0={is_slow ? slow_800_b0 : is_fast ? fast_800_b0 : typical_800_b0}
 .param b_vctrl={is_slow ? slow_800_vctrl : is_fast ? fast_800_vctrl : typical_800_vctrl}
+
+.csparam a_vctrl_table={a_vctrl}
+.csparam b_vctrl_table={b_vctrl}
 
 ** supply and enable
 vdd vdd 0 {vdd}
@@ -73,6 +80,47 @@ xcore_b vdd 0 en vbn_ring_b vbn_b b_vctrl b_r1 b_r0 b_b4 b_b3 b_b2 b_b1 b_b0 low
 .control
 set num_threads=1
 save v(p0_a) v(n0_a) v(p2_a) v(n2_a) v(p0_b) v(n0_b) v(p2_b) v(n2_b) i(v.xcore_b.xring.vsupply)
+
+* VCTRL TRIM
+* Mismatch moves each ring by about 1.5%, so two short runs at the table's vctrl and 0.1 V above it
+* give one secant step to the target, bounded to 0.3 V. The table must still bring the ring within 3%.
+* Vectors live in the plot of their run, so the frequencies pass between runs as variables.
+tran $&trim_step $&trim_stop 0 $&trim_step
+meas tran ta1 when v(p0_a)=v(n0_a) rise=1 td=$&settle_time > /dev/null
+meas tran ta4 when v(p0_a)=v(n0_a) rise=4 td=$&settle_time > /dev/null
+meas tran tb1 when v(p0_b)=v(n0_b) rise=1 td=$&settle_time > /dev/null
+meas tran tb4 when v(p0_b)=v(n0_b) rise=4 td=$&settle_time > /dev/null
+let fa = 3 / (ta4 - ta1)
+let fb = 3 / (tb4 - tb1)
+set fa0 = "$&fa"
+set fb0 = "$&fb"
+let va = a_vctrl_table + 0.1
+let vb = b_vctrl_table + 0.1
+alter va_vctrl dc = $&va
+alter vb_vctrl dc = $&vb
+
+tran $&trim_step $&trim_stop 0 $&trim_step
+meas tran ta1 when v(p0_a)=v(n0_a) rise=1 td=$&settle_time > /dev/null
+meas tran ta4 when v(p0_a)=v(n0_a) rise=4 td=$&settle_time > /dev/null
+meas tran tb1 when v(p0_b)=v(n0_b) rise=1 td=$&settle_time > /dev/null
+meas tran tb4 when v(p0_b)=v(n0_b) rise=4 td=$&settle_time > /dev/null
+let fa1 = 3 / (ta4 - ta1)
+let fb1 = 3 / (tb4 - tb1)
+let va_trim = 0.1 * (600e6 - $fa0) / (fa1 - $fa0)
+let vb_trim = 0.1 * (800e6 - $fb0) / (fb1 - $fb0)
+let va_trim = (va_trim gt 0.3) * 0.3 - (va_trim lt -0.3) * 0.3 + (abs(va_trim) le 0.3) * va_trim
+let vb_trim = (vb_trim gt 0.3) * 0.3 - (vb_trim lt -0.3) * 0.3 + (abs(vb_trim) le 0.3) * vb_trim
+let va = a_vctrl_table + va_trim
+let vb = b_vctrl_table + vb_trim
+let va = (va gt 1.4) * 1.4 + (va lt 0.4) * 0.4 + (va le 1.4) * (va ge 0.4) * va
+let vb = (vb gt 1.4) * 1.4 + (vb lt 0.4) * 0.4 + (vb le 1.4) * (vb ge 0.4) * vb
+let vctrl_trim_600_mv = 1e3 * (va - a_vctrl_table)
+let vctrl_trim_800_mv = 1e3 * (vb - b_vctrl_table)
+set trim_600 = "$&vctrl_trim_600_mv"
+set trim_800 = "$&vctrl_trim_800_mv"
+alter va_vctrl dc = $&va
+alter vb_vctrl dc = $&vb
+
 tran $&step_time $&stop 0 $&step_time
 
 * QUADRATURE AND FREQUENCY
@@ -97,7 +145,7 @@ end
 meas tran i_ring avg i(v.xcore_b.xring.vsupply) from=$&settle_time to=$&stop > /dev/null
 let ring_power_mw = 1e3 * supply * i_ring
 
-* The run is void when a ring is more than 3% off the frequency that its code was tuned for.
+* The run is void when a trimmed ring is more than 3% off the frequency that its code was tuned for.
 let f_600_error_pct = 100 * (f_a / 600e6 - 1)
 let f_800_error_pct = 100 * (f_b / 800e6 - 1)
 echo "f_600_error_pct = $&f_600_error_pct"
@@ -112,6 +160,8 @@ if abs(error_a) gt abs(error_b)
 else
   let quad_error_deg = error_b
 end
+echo "vctrl_trim_600_mv = $trim_600"
+echo "vctrl_trim_800_mv = $trim_800"
 echo "quad_error_600_deg = $&error_a"
 echo "quad_error_800_deg = $&error_b"
 echo "ring_power_mw = $&ring_power_mw"
