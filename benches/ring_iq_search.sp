@@ -67,8 +67,8 @@ save v(p0_a) v(n0_a) v(p2_a) v(n2_a) v(p0_b) v(n0_b) v(p2_b) v(n2_b)
 * where the loop's own search ends), and one final run at the chosen codes.
 let target_a = 600e6
 let target_b = 800e6
-let a_code = (vector(7) gt 1)
-let b_code = (vector(7) gt 1)
+let a_code = 0 * vector(7)
+let b_code = 0 * vector(7)
 let step = 0
 while step lt 7
   if step eq 2
