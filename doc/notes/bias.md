@@ -1,28 +1,46 @@
 # Bias
 
-The bias cell is a beta multiplier whose diode is the vbn_ring reference itself, so the starve line of the ring comes from a 200 uA branch at low gm/I. The diode MN1 (nfet W=8 L=0.5, gm/I about 5.5) carries 200 uA through MP1 (pfet W=32 L=1). MN2 (the same size as MN1) runs at a quarter of that current through MP2 (pfet W=8 L=1) with R1 (res_high_po W=1 L=6.5) in its source, which sets the current. The other lines copy MP2's gate:
+The bias cell is a beta multiplier whose core sets about 55 uA, mirrored by degenerated pfets into four lines. The line that matters for jitter is vbn_ring, the 200 uA reference of the ring's starve units, because its current noise is common to every stage.
 
-| Line | Reference device | Current |
+The core runs MNA (nfet W=16 L=10) in strong inversion and MNB (W=64 L=1) at 40 times its W/L, with RC (res_high_po, 18 squares) in MNB's source. The difference of their gate voltages, about 0.4 V, sits across RC. A beta multiplier turns a noise voltage v between its two nfets into a relative current noise of about 2v over that difference, so a large difference keeps the core quiet. The pfet mirror is built from one unit, a pfet W=22 L=0.35 over a res_high_po of 32 squares in its source (13.7 uA), so every line takes a whole number of units and the resistors degenerate every pfet alike.
+
+| Line | Units | Device that receives it | Current at typical |
+|---|---|---|---|
+| core (MPA, MPB) | 4 each | MNA, MNB | 55 uA |
+| vbn_ring | 15 | MND: 8 starve units, nfet W=2.5 L=1 over 24 squares each | 200 uA |
+| vbn | 3 | MN3, nfet W=8 L=1 diode | 40 uA |
+| vbn_pulse | 3/8 (MPU W=8.25 over 85 squares) | MN4, nfet W=1 L=1 diode | 5 uA |
+| vbp | from vbn through MN5 (W=2.2 L=1) | MP5, pfet W=4 L=1 diode | 10 uA |
+
+The vbn_ring diode is made of the ring's own starve unit, so each stage mirrors it unit for unit and every unit has the same 0.2 V across its resistor. The vbn diode keeps the size and current of the previous design, so the sample-and-hold, injector and pump mirrors see the same gate voltage. While en is low, MD1 to MD6 park pcore and vbp at vdd and ncore, vbn_ring, vbn and vbn_pulse at vss, and MS4 keeps the start-up branch off. After en rises, MS2 lifts the start node while vbn_ring is low and MS3 pulls pcore down until the core conducts.
+
+## Ports
+
+| Port | Direction | Description |
 |---|---|---|
-| vbn_ring | nfet W=8 L=0.5 diode (MN1, the core) | 200 uA |
-| vbn | nfet W=8 L=1 diode | 40 uA (the density of W=2 L=1 at 10 uA) |
-| vbp | pfet W=4 L=1 diode, fed from vbn | 10 uA |
-| vbn_pulse | nfet W=1 L=1 diode | 5 uA |
-
-The vbn branch runs at four times the planned current in a four times wider diode. Its gate voltage is the same, and it settles four times faster under the sample_hold, injector and pump mirrors. A start-up branch pulls the core's pfet gate low while vbn_ring is low. While en is low, the core's pfet gate and vbp are pulled to vdd and vbn, vbn_ring and vbn_pulse to vss, and the start-up branch is off.
+| vdd, vss | supply | |
+| en | in | high runs the bias |
+| vbn_ring | out | gate of the ring's starve units and of the front end's tail DAC |
+| vbn | out | 40 uA nfet line of the front end and the detector |
+| vbp | out | 10 uA pfet line |
+| vbn_pulse | out | 5 uA nfet line of the pulse generator |
 
 ## Results
 
-Schematic netlists, scratch runs in `work/ring` with a header like sign-off's.
+Schematic netlists of the tagged commit ring-v1, by `signoff sim signoff/joniq.toml BENCH --corner C`.
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| MN1 current (vbn_ring) | 195 uA, 186 uA, 194 uA | typical, slow, fast | `bop_*.sp`, operating point |
-| vbn, vbp, vbn_pulse currents | 41 uA, 10.1 uA, 5.5 uA | typical | `bop_tt.sp` |
-| supply current of the cell | 0.30 mA (0.55 mW) | typical | `bop_tt.sp` |
-| vbn_ring within 1% of final after en rises | 16.0 ns | typical | `settle.sp`, ring and four sample_hold cells as loads |
-| vbn within 1% of final after en rises | 12.2 ns | typical | `settle.sp` |
-| starve current noise at 1 MHz (bias and one base starve device) | -128.9 dB/Hz | slow | `benches/bias_noise.sp` |
-| starve current noise at 10 kHz | -112.8 dB/Hz | slow | `benches/bias_noise.sp` |
+| Figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| starve current of the base units, drain at 0.3 V (uA) | 204 | 185 | 212 | `bias_noise` |
+| relative current noise at 10 kHz (dB/Hz) | -131.5 | -134.5 | -127.8 | `bias_noise` |
+| relative current noise at 1 MHz (dB/Hz) | -140.9 | -143.0 | -138.2 | `bias_noise` |
+| vbn_ring settled to 1% after en (ns) | 90 | 113 | 78 | `bias_settle` |
+| vbn_ring (V) | 1.124 | 1.204 | 1.043 | `bias_settle` |
 
-The noise is the drain current noise of one base starve device (W=10 L=0.5, drain at 0.3 V) relative to its current. At 1 MHz it is flicker noise of the L=0.5 devices, mostly of the reference diode MN1 (5.6e-11 A/√Hz of flicker against 1.4e-11 A/√Hz of thermal noise at the starve device's drain). The thermal part alone is about -137 dB/Hz, which is higher than the -141.6 dB/Hz that design review D8 takes for a 20 uA core at gm/I = 10, because the multiplier's loop raises the noise of its own devices and the 50 uA branch is mirrored up four times. The line therefore misses the 5 ps share of the jitter budget that D8 assumed. The size of the vbn_ring diode (W=8 L=0.5) is fixed by the bias-line convention, so the flicker part can only fall with a longer reference and mirror length for the whole starve line.
+The noise target is below -130 dB/Hz at 10 kHz at the slow corner. `bias_noise` takes the base starve units of one stage (10 units, 250 uA at range 0) with the drain held at 0.3 V, the foot's mean at slow. In a `.noise` breakdown at slow the largest terms are the vbn_ring diode and the starve units themselves, each near -140 dB/Hz, then the core pfets and MNA; none dominates. The attempts that led here are in the note on the starve line's noise.
+
+`bias_settle` enables the bias and the ring at the same edge, with the ring at range 2, band 16, and loads vbn_ring with the ring's starve gates and an nfet of the gate area of one stage's starve units (17 units), which stands for the front end's tail DAC. vbn_ring must settle to 1% within 200 ns of en at every corner. The core's own loop, not the ring's start, sets the settling: a small step on ncore decays with a time constant of about 20 ns. The supply current of the cell is 0.37 mA (0.67 mW) at typical, above the 0.6 mW of the plan, because the core runs at 55 uA for speed (note on the starve line's noise).
+
+## Settling
+
+A first cut of this core ran at 27 uA with MNA at W=16 L=20 and pfet units of W=32 L=0.5. It met the noise target (-134.7 dB/Hz at slow) but vbn_ring took more than 300 ns to settle to 1% at every corner in `bias_settle` with the ring starting at the same edge (runs of that cut, which was never committed). The start-up branch let go as soon as vbn_ring rose, while ncore was still charging through the core's 27 uA into 4 pF of gates, and vbn_ring dipped to 0.78 V before it crept back. A step of 2 uA injected into ncore decayed with a time constant of 67 ns. With twice the core current, MNA at a quarter of its area, MNB at L=1 and shorter pfet units, the time constant is 20 ns and vbn_ring settles in 78 to 113 ns, at the same noise at slow.

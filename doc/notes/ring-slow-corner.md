@@ -1,5 +1,7 @@
 # Ring too slow at the slow corner
 
+The figures below belong to the first ring, whose stages all carried enable switches. The present ring and its figures are in the ring note.
+
 Two faults of the same kind came up while the ring was sized.
 
 In the first cut the stage drivers were nfet W=5 L=0.3 and pfet W=6 L=0.15. Raising the starve current by a factor of 2.15 (range 0 to range 3) raised the frequency by 19% only, and vctrl moved it by 7% (typical, stand-in loads, scratch runs `work/ring/n3.py`). The tail node rose to 0.26 V at most, so the starve devices sat in triode and the L=0.3 drivers set the current. Drivers at L=0.15 with a wider pfet let the tail set the current, and range 0 to range 3 then gave a factor of 1.37.
