@@ -4,7 +4,7 @@ The first band bank used one 1 um x 1 um cap_mim_m3_1 (2 fF) as its unit, the sm
 
 A unit is now two 1 um MIMs in series, about 1 fF. The node between them has no DC path of its own, so each bit has an always-off nfet from that node to vss as a keeper, whose junction defines it at the operating point.
 
-With one keeper of W=0.42 um on every bit, bit 0 lost more of its capacitance to the keeper's junction than bit 4 did, and the step at the 15 to 16 transition was 2.46% (typical, range 0) against a mean of 1.55%. The keepers now scale with the bit (W=0.42·2^k um), and the largest step moved to band 0. Those runs (earlier scratch folders, not kept) gave a largest step over range 0 at 0.9 V of 1.17% at typical, 1.54% at slow and 0.88% at fast, with a mean of 0.96% at typical.
+With one keeper of W=0.42 um on every bit, bit 0 lost more of its capacitance to the keeper's junction than bit 4 did, and the step at the 15 to 16 transition was 2.46% (typical, range 0) against a mean of 1.55%. The keepers now scale with the bit (W=0.42·2^k um), and the largest step moved to band 0. Those runs, made outside the project's benches and not kept, gave a largest step over range 0 at 0.9 V of 1.17% at typical, 1.54% at slow and 0.88% at fast, with a mean of 0.96% at typical.
 
 ## Larger unit, units for every device
 
