@@ -2,8 +2,9 @@
 
 * RING CORE
 * The ring with every load it carries: the front end on stages 0, 2 and 3, dummy sample-and-holds on
-* stages 1 and 3, and one kit inv_2 tap buffer on every output. Blocks that follow the ring read the
-* buffered taps, so every output sees the same load, and the ring benches instance this same core.
+* stages 1 and 3, one window-gate input on every output (the front end's own on stages 0, 2 and 3) and
+* one kit inv_2 tap buffer on every output. Blocks that follow the ring read the buffered taps, so every
+* output sees the same load, and the ring benches instance this same core.
 .subckt ring_core vdd vss en vbn_ring vbn vctrl range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] ck_s pulse hi_p hi_n hq_p hq_n
 + p0 p1 p2 p3 n0 n1 n2 n3 tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3
@@ -11,12 +12,14 @@
 xring vdd vss en vbn_ring vctrl range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + p0 p1 p2 p3 n0 n1 n2 n3 inj_p inj_n ring
 
-xfrontend vdd vss ck_s pulse beta[2] beta[1] beta[0] vbn p0 n0 p2 n2
+xfrontend vdd vss ck_s pulse beta[2] beta[1] beta[0] range[1] range[0] vbn vbn_ring p0 n0 p2 n2
 + hi_p hi_n hq_p hq_n inj_p inj_n frontend
 
-* Dummy sample-and-holds keep the load of every ring output equal.
+* Dummy sample-and-holds and window-gate inputs keep the load of every ring output equal.
 xdummy_sh1 vdd vss ck_s vbn p1 n1 dummy1_p dummy1_n sample_hold
 xdummy_sh3 vdd vss ck_s vbn p3 n3 dummy3_p dummy3_n sample_hold
+xload_p1 vdd vss p1 window_load
+xload_n1 vdd vss n1 window_load
 
 xtap_p0 p0 vss vss vdd vdd tap_p0 sky130_fd_sc_hd__inv_2
 xtap_p1 p1 vss vss vdd vdd tap_p1 sky130_fd_sc_hd__inv_2
@@ -49,8 +52,8 @@ xcore vdd vss en_ring vbn_ring vbn vctrl range[1] range[0] band[4] band[3] band[
 + p0 p1 p2 p3 n0 n1 n2 n3 tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3 ring_core
 
 * PULSE GENERATOR
-* tap_n1 is the inverse of n1, so it follows p1.
-xpulse_gen vdd vss ref vbn_pulse tap_n1 ck_s pulse strobe pulse_gen
+* tap_p1 rises as p1 falls, half a ring cycle before the stage-2 crossing that opens the window.
+xpulse_gen vdd vss ref vbn_pulse tap_p1 ck_s pulse strobe pulse_gen
 
 * DETECTOR
 xdetector vdd vss ck_s strobe mode_fd fd_gate_up fd_gate_dn pd_up pd_dn hi_p hi_n hq_p hq_n

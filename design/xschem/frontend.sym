@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -60 -30 0 0 0.3 0.3 {}
 T {@name} -60 -50 0 0 0.2 0.2 {}
-P 4 5 -120 -10 120 -10 120 260 -120 260 -120 -10 {}
+P 4 5 -120 -10 120 -10 120 300 -120 300 -120 -10 {}
 B 5 -142.5 7.5 -137.5 12.5 {name=vdd dir=inout}
 L 4 -140 10 -120 10 {}
 T {vdd} -115 4 0 0 0.2 0.2 {}
@@ -21,21 +21,27 @@ T {pulse} -115 64 0 0 0.2 0.2 {}
 B 5 -142.5 87.5 -137.5 92.5 {name=beta[2:0] dir=in}
 L 4 -140 90 -120 90 {}
 T {beta[2:0]} -115 84 0 0 0.2 0.2 {}
-B 5 -142.5 107.5 -137.5 112.5 {name=vbn dir=in}
+B 5 -142.5 107.5 -137.5 112.5 {name=range[1:0] dir=in}
 L 4 -140 110 -120 110 {}
-T {vbn} -115 104 0 0 0.2 0.2 {}
-B 5 -142.5 127.5 -137.5 132.5 {name=i_p dir=in}
+T {range[1:0]} -115 104 0 0 0.2 0.2 {}
+B 5 -142.5 127.5 -137.5 132.5 {name=vbn dir=in}
 L 4 -140 130 -120 130 {}
-T {i_p} -115 124 0 0 0.2 0.2 {}
-B 5 -142.5 147.5 -137.5 152.5 {name=i_n dir=in}
+T {vbn} -115 124 0 0 0.2 0.2 {}
+B 5 -142.5 147.5 -137.5 152.5 {name=vbn_ring dir=in}
 L 4 -140 150 -120 150 {}
-T {i_n} -115 144 0 0 0.2 0.2 {}
-B 5 -142.5 167.5 -137.5 172.5 {name=q_p dir=in}
+T {vbn_ring} -115 144 0 0 0.2 0.2 {}
+B 5 -142.5 167.5 -137.5 172.5 {name=i_p dir=in}
 L 4 -140 170 -120 170 {}
-T {q_p} -115 164 0 0 0.2 0.2 {}
-B 5 -142.5 187.5 -137.5 192.5 {name=q_n dir=in}
+T {i_p} -115 164 0 0 0.2 0.2 {}
+B 5 -142.5 187.5 -137.5 192.5 {name=i_n dir=in}
 L 4 -140 190 -120 190 {}
-T {q_n} -115 184 0 0 0.2 0.2 {}
+T {i_n} -115 184 0 0 0.2 0.2 {}
+B 5 -142.5 207.5 -137.5 212.5 {name=q_p dir=in}
+L 4 -140 210 -120 210 {}
+T {q_p} -115 204 0 0 0.2 0.2 {}
+B 5 -142.5 227.5 -137.5 232.5 {name=q_n dir=in}
+L 4 -140 230 -120 230 {}
+T {q_n} -115 224 0 0 0.2 0.2 {}
 B 5 137.5 7.5 142.5 12.5 {name=hi_p dir=out}
 L 4 140 10 120 10 {}
 T {hi_p} 115 4 0 1 0.2 0.2 {}
@@ -48,9 +54,9 @@ T {hq_p} 115 44 0 1 0.2 0.2 {}
 B 5 137.5 67.5 142.5 72.5 {name=hq_n dir=out}
 L 4 140 70 120 70 {}
 T {hq_n} 115 64 0 1 0.2 0.2 {}
-B 5 -142.5 207.5 -137.5 212.5 {name=inj_p dir=inout}
-L 4 -140 210 -120 210 {}
-T {inj_p} -115 204 0 0 0.2 0.2 {}
-B 5 -142.5 227.5 -137.5 232.5 {name=inj_n dir=inout}
-L 4 -140 230 -120 230 {}
-T {inj_n} -115 224 0 0 0.2 0.2 {}
+B 5 -142.5 247.5 -137.5 252.5 {name=inj_p dir=inout}
+L 4 -140 250 -120 250 {}
+T {inj_p} -115 244 0 0 0.2 0.2 {}
+B 5 -142.5 267.5 -137.5 272.5 {name=inj_n dir=inout}
+L 4 -140 270 -120 270 {}
+T {inj_n} -115 264 0 0 0.2 0.2 {}

@@ -4,88 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=ref}
-C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=vbn_pulse}
-C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=tap}
-C {devices/opin.sym} -600 200 0 0 {name=p6 lab=ck_s}
-C {devices/opin.sym} -600 240 0 0 {name=p7 lab=pulse}
-C {devices/opin.sym} -600 280 0 0 {name=p8 lab=strobe}
-C {sky130_stdcells/inv_2.sym} 0 0 0 0 {name=x_ref1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=ref_b}
-T {first load on the pad} -60 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 400 0 0 0 {name=x_ref2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 360 0 0 0 {name=l3 sig_type=std_logic lab=ref_b}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l4 sig_type=std_logic lab=ck_s}
-T {four S/H and the detector} 340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l5 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l6 sig_type=std_logic lab=ck_s}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {fast reset on ck_s low} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l9 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=ck_s}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l11 sig_type=std_logic lab=starve}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l13 sig_type=std_logic lab=starve}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l14 sig_type=std_logic lab=vbn_pulse}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {10 uA from vbn_pulse} 1540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C1 W=1.7 L=1.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {0.6 ns at 10 uA} 1940 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 320 0 0 {name=x_arm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 320 0 0 {name=l19 sig_type=std_logic lab=slow}
-C {devices/lab_pin.sym} 40 320 0 0 {name=l20 sig_type=std_logic lab=armed}
-C {sky130_stdcells/inv_2.sym} 400 320 0 0 {name=x_tap VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 360 320 0 0 {name=l21 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 440 320 0 0 {name=l22 sig_type=std_logic lab=tap_b}
-T {the tap load of every ring output} 340 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfxbp_1.sym} 800 320 0 0 {name=x_open VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 710 310 0 0 {name=l23 sig_type=std_logic lab=tap_b}
-C {devices/lab_pin.sym} 710 330 0 0 {name=l24 sig_type=std_logic lab=armed}
-C {devices/lab_pin.sym} 890 310 0 0 {name=l25 sig_type=std_logic lab=open}
-C {devices/lab_pin.sym} 890 330 0 0 {name=l26 sig_type=std_logic lab=open_b}
-T {tap falling edge} 740 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfxtp_1.sym} 1200 320 0 0 {name=x_done VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1110 310 0 0 {name=l27 sig_type=std_logic lab=tap_b}
-C {devices/lab_pin.sym} 1110 330 0 0 {name=l28 sig_type=std_logic lab=open}
-C {devices/lab_pin.sym} 1290 310 0 0 {name=l29 sig_type=std_logic lab=done}
-T {next tap falling edge} 1140 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1600 320 0 0 {name=x_pulse VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1540 280 0 0 {name=l30 sig_type=std_logic lab=tap_b}
-C {devices/lab_pin.sym} 1540 320 0 0 {name=l31 sig_type=std_logic lab=open_b}
-C {devices/lab_pin.sym} 1540 360 0 0 {name=l32 sig_type=std_logic lab=done}
-C {devices/lab_pin.sym} 1660 320 0 0 {name=l33 sig_type=std_logic lab=window}
-T {tap high inside the window} 1540 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 2000 320 0 0 {name=x_drive VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1960 320 0 0 {name=l34 sig_type=std_logic lab=window}
-C {devices/lab_pin.sym} 2040 320 0 0 {name=l35 sig_type=std_logic lab=pulse}
-T {four slice gates} 1940 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 0 640 0 0 {name=x_strobe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 640 0 0 {name=l36 sig_type=std_logic lab=done}
-C {devices/lab_pin.sym} 40 640 0 0 {name=l37 sig_type=std_logic lab=strobe}
-T {PD comparator clock} -60 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 640 0 0 {name=cw_ck_s m=1 value=2.0f}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l38 sig_type=std_logic lab=ck_s}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {20 um route} 340 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 640 0 0 {name=cw_tap_b m=1 value=1.0f}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l40 sig_type=std_logic lab=tap_b}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {10 um route} 740 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 640 0 0 {name=cw_pulse m=1 value=1.0f}
-C {devices/lab_pin.sym} 1200 610 0 0 {name=l42 sig_type=std_logic lab=pulse}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {10 um route} 1140 690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 640 0 0 {name=cw_strobe m=1 value=1.0f}
-C {devices/lab_pin.sym} 1600 610 0 0 {name=l44 sig_type=std_logic lab=strobe}
-C {devices/lab_pin.sym} 1600 670 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {10 um route} 1540 690 0 0 0.2 0.2 {}
+N 0 0 60 0 {}
+N 140 0 200 0 {lab=ref_b}
+N 280 0 320 0 {}
+N 320 0 360 0 {}
+N 360 0 460 0 {}
+N 360 0 360 100 {}
+N 320 0 320 30 {}
+N 460 -60 460 0 {}
+N 460 0 460 60 {}
+N 500 -30 500 0 {lab=slow}
+N 500 0 500 30 {lab=slow}
+N 500 0 560 0 {lab=slow}
+N 560 0 620 0 {lab=slow}
+N 560 0 560 30 {lab=slow}
+N 500 -90 500 -130 {}
+N 500 90 500 120 {lab=starve}
+N 500 180 500 210 {}
+N 380 150 460 150 {}
+N 700 0 720 0 {lab=armed}
+N 720 0 720 20 {lab=armed}
+N 720 20 790 20 {lab=armed}
+N 760 -100 760 0 {}
+N 760 0 790 0 {}
+N 760 -100 1030 -100 {}
+N 1030 -100 1030 0 {}
+N 1030 0 1050 0 {}
+N 970 0 1000 0 {lab=en}
+N 1000 0 1000 20 {lab=en}
+N 1000 20 1050 20 {lab=en}
+N 1000 20 1000 130 {lab=en}
+N 1000 130 1320 130 {lab=en}
+N 1230 20 1270 20 {lab=done_b}
+N 1270 20 1270 170 {lab=done_b}
+N 1270 170 1320 170 {lab=done_b}
+N 1230 0 1300 0 {lab=done}
+N 1300 0 1300 -40 {lab=done}
+N 1300 -40 1360 -40 {lab=done}
+N 1440 -40 1480 -40 {}
+N 1480 -40 1520 -40 {}
+N 1480 -40 1480 -20 {}
+N 1440 150 1480 150 {}
+N 1480 150 1520 150 {}
+N 1480 150 1480 170 {}
+C {devices/iopin.sym} 0 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 0 -170 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 0 0 0 0 {name=p3 lab=ref}
+C {devices/ipin.sym} 380 150 0 0 {name=p4 lab=vbn_pulse}
+C {devices/ipin.sym} 760 -100 0 0 {name=p5 lab=tap}
+C {devices/opin.sym} 360 100 0 0 {name=p6 lab=ck_s}
+C {devices/opin.sym} 1520 150 0 0 {name=p7 lab=pulse}
+C {devices/opin.sym} 1520 -40 0 0 {name=p8 lab=strobe}
+C {sky130_stdcells/inv_2.sym} 100 0 0 0 {name=x_ref1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {first load on the pad} 50 30 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 240 0 0 0 {name=x_ref2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {inv_4: four S/H clocks and the detector} 180 -40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 320 60 0 0 {name=cw_ck_s m=1 value=2.0f}
+C {devices/lab_pin.sym} 320 90 0 0 {name=l1 lab=vss}
+T {20 um route} 240 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -60 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -130 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 500 -60 0 1 {name=l3 lab=vdd}
+T {W=0.42: resets slow as ck_s falls} 520 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 60 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 60 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 150 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 500 150 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} 500 210 0 0 {name=l6 lab=vss}
+T {W=2 L=1: 10 uA from vbn_pulse} 520 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 60 0 0 {name=C1 W=1.7 L=1.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 90 0 0 {name=l7 lab=vss}
+T {1.7 x 1.7 um: the slaves settle in 0.6 ns at 10 uA} 580 110 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 660 0 0 0 {name=x_arm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {armed} 660 -30 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 880 10 0 0 {name=x_open VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {arms on the tap edge half a cycle before the window} 780 80 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxbp_1.sym} 1140 10 0 0 {name=x_done VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {disarms one ring cycle later} 1060 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_2.sym} 1380 150 0 0 {name=x_gate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {and2_2: one armed ring cycle on the 60 um pulse line} 1320 200 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 1400 -40 0 0 {name=x_strobe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {PD comparator clock, after the window} 1340 -90 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1480 10 0 0 {name=cw_strobe m=1 value=1.0f}
+C {devices/lab_pin.sym} 1480 40 0 0 {name=l8 lab=vss}
+T {10 um route} 1500 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1480 200 0 0 {name=cw_pulse m=1 value=1.0f}
+C {devices/lab_pin.sym} 1480 230 0 0 {name=l9 lab=vss}
+T {10 um route} 1500 190 0 0 0.2 0.2 {}
