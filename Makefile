@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps test signoff clean injector-sweep
 
 all: netlist rtl
 
@@ -54,6 +54,18 @@ BLOCK_BENCHES := ring_start bias_noise injector pump comparators fd_sequence pre
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done
+
+# INJECTOR SWEEP
+# The injector bench for every M at the three corners; each corner's table is kept beside its run.
+INJECTOR_SWEEP_M ?= 16,15,14,13,12
+
+injector-sweep: all
+	@mkdir -p build/injector-sweep
+	for corner in typical slow fast; do \
+		INJECTOR_MULTIPLIERS=$(INJECTOR_SWEEP_M) signoff sim signoff/joniq.toml injector --corner $$corner \
+			> build/injector-sweep/$$corner.txt 2>&1; echo "$$corner: exit $$?" >> build/injector-sweep/$$corner.txt; \
+		cat build/injector-sweep/$$corner.txt; \
+	done
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

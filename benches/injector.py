@@ -1,339 +1,474 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import loopdeck
-from joniq import measure
+import loopdeck  # noqa: E402
+from joniq import measure  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-ERROR_UI = 0.02
 EDGE = 100e-12
-PRIMING_EDGE = 2e-9
-SETTLE = 14e-9             # ring start-up and the priming period before the phase fit
-FIT_CYCLES = 10            # crossings of I fitted ahead of the reference edge
-SKIP_CYCLES = 3            # crossings after the pulse left out of the shift
-SHIFT_CYCLES = 8           # crossings after the pulse that carry the shift
-SEARCH_RUNS = 6            # bound on the tuning runs
-FREQUENCY_TOLERANCE = 0.5e6
-ZERO_TOLERANCE_UI = 0.001
-ZERO_TOLERANCE_V = 0.005
-ZERO_RUNS = 8              # bound on the runs that find the zero of the held I
-SAMPLER_DELAY = 20e-12     # clock to hold inside the sample-and-hold, first guess only
-BRACKET_STEP_UI = 0.05
-TUNING_GAIN = 96e6         # Hz/V of the fine control, first secant step only
+SETTLE = 18e-9            # bias and ring settle before the first reference edge
+FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
+SKIP = 1e-9               # after a clock edge, before crossings count for the phase
+ERROR_UI = 0.015          # phase error either side of the zero of the held I
+TUNING_RUNS = 4
+ZERO_RUNS = 3
+FREQUENCY_TOLERANCE = 0.4e6
+HELD_TOLERANCE = 0.04     # V, held I that counts as zero
+HELD_SLOPE = 15.0         # V/cycle, first guess for the zero search only
+HELD_LIMIT = 0.4          # V, larger held I is taken as saturated in the zero search
+TUNING_GAIN = 0.1         # share of the frequency per volt, first secant step only
 VCTRL_LIMITS = (0.3, 1.5)
-VCTRL_STEP = 0.3           # largest change of vctrl between two tuning runs
+RESET_CODE = {12: 5, 13: 4, 14: 4, 15: 3, 16: 3}
+STEPS_PER_CYCLE = {"frequency": 50, "kick": 200}
 
-# Ring codes for each corner and M; the tuning search starts at vctrl. M = 16 takes the loop bench's
-# 800 MHz codes. M = 12 at typical comes from free-running runs on the present ring; at slow and fast it
-# is a guess that the ring bench's table must replace.
-RING_CODES = {
-    "typical": {16: loopdeck.RING_800["typical"], 12: (1, 22, 0.9)},
-    "slow": {16: loopdeck.RING_800["slow"], 12: (1, 4, 0.9)},
-    "fast": {16: loopdeck.RING_800["fast"], 12: (0, 31, 0.9)},
+# Ring codes and v_ctrl for each corner and target, from the search runs of the front-end note;
+# the bench tunes v_ctrl itself. Replaced by the ring's code table once benches/ring_codes.py exists.
+SEARCHED_CODES = {
+    ("typical", 800): (2, 22, 1.02), ("typical", 750): (2, 28, 1.0), ("typical", 700): (1, 2, 1.0),
+    ("typical", 650): (1, 10, 1.0), ("typical", 600): (1, 22, 1.016),
+    ("slow", 800): (3, 4, 1.2), ("slow", 750): (3, 8, 1.0), ("slow", 700): (3, 15, 1.0),
+    ("slow", 650): (3, 23, 1.0), ("slow", 600): (1, 4, 1.016),
+    ("fast", 800): (1, 8, 1.0), ("fast", 750): (1, 16, 1.0), ("fast", 700): (1, 27, 1.0),
+    ("fast", 650): (1, 31, 0.85), ("fast", 600): (0, 31, 1.39),
 }
-RESET_CODE = {16: 3, 12: 5}
+
+COLUMNS = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(hi_p)", "v(hi_n)", "v(ck_s)",
+           "v(xcore.xfrontend.x_inj.win)", "v(xcore.xfrontend.x_inj.win_b)",
+           "v.xcore.xring.vinj_p#branch", "v.xcore.xring.vinj_n#branch"]
 
 
 class BenchError(RuntimeError):
     pass
 
 
+def ring_codes(corner, target_mhz):
+    try:
+        import ring_codes as table
+    except ImportError:
+        key = (corner, target_mhz)
+        if key not in SEARCHED_CODES:
+            raise BenchError(f"no ring codes for {corner} at {target_mhz} MHz")
+        return SEARCHED_CODES[key]
+    return table.codes(corner, target_mhz)
+
+
+# MEASUREMENT
+# Arithmetic on the waveforms that joniq.measure does not hold yet.
+
+def crossing_line(edges):
+    """Period and offset of a straight line through consecutive crossings."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise measure.MeasurementError(f"{edges.size} crossings, at least 3 needed for a line")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise measure.MeasurementError("crossings are not increasing")
+    period, offset = numpy.polyfit(numpy.arange(edges.size), edges, 1)
+    return period, offset
+
+
+def lead_over(edge, line):
+    """Phase of the ring over a time, in cycles within half a cycle, positive when the crossing came first."""
+    period, offset = line
+    nearest = offset + numpy.rint((edge - offset) / period) * period
+    return (edge - nearest) / period
+
+
+def phase_difference(first, second, period):
+    """Mean time by which each crossing of one run lags the nearest crossing of another, in cycles."""
+    first, second = numpy.asarray(first, dtype=float), numpy.asarray(second, dtype=float)
+    if first.size < 3 or second.size < 3:
+        raise measure.MeasurementError(f"{min(first.size, second.size)} crossings to compare, at least 3 needed")
+    index = numpy.clip(numpy.searchsorted(second, first), 1, second.size - 1)
+    nearest = numpy.where(numpy.abs(second[index] - first) < numpy.abs(second[index - 1] - first),
+                          second[index], second[index - 1])
+    lag = (first - nearest) / period
+    paired = numpy.abs(lag) < 0.4
+    if numpy.count_nonzero(paired) < 3:
+        raise measure.MeasurementError("the two runs share fewer than 3 crossings")
+    lag = lag[paired]
+    if numpy.ptp(lag) > 0.02:
+        raise measure.MeasurementError(f"the two runs drift apart by {numpy.ptp(lag):.4f} cycle")
+    return float(numpy.mean(lag))
+
+
+def window_centre(time, control, control_b, level, after, crossings):
+    """Centre of the switch window (control high, control_b low) against the nearest crossing, and its width."""
+    rises = measure.crossings(time, control, level, "rise")
+    rises = rises[rises > after]
+    falls_b = measure.crossings(time, control_b, level, "fall")
+    falls_b = falls_b[falls_b > after]
+    if rises.size == 0 or falls_b.size == 0:
+        raise measure.MeasurementError("no window after the reference edge")
+    falls = measure.crossings(time, control, level, "fall")
+    falls = falls[falls > rises[0]]
+    rises_b = measure.crossings(time, control_b, level, "rise")
+    rises_b = rises_b[rises_b > falls_b[0]]
+    if falls.size == 0 or rises_b.size == 0:
+        raise measure.MeasurementError("the window does not close")
+    opening = (rises[0] + falls_b[0]) / 2
+    closing = (falls[0] + rises_b[0]) / 2
+    centre = (opening + closing) / 2
+    nearest = crossings[numpy.argmin(numpy.abs(crossings - centre))]
+    return centre, nearest, closing - opening
+
+
+def cycle_charge(time, current, start, stop):
+    """Charge of a current over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 3:
+        raise measure.MeasurementError("too few samples to integrate the charge")
+    return float(numpy.trapezoid(current[inside], time[inside]))
+
+
+# DECKS
+
 @dataclass
-class Run:
-    multiplier: int
-    vctrl: float
-    reference: float = None  # time of the single reference edge, None for a free-running ring
+class Setup:
+    corner: str
+    vdd: float
+    header: Path
+    library: Path
+    workdir: Path
+    cpu: dict = field(default_factory=dict)
 
 
-# DECK
-
-def kit_cells(netlist_text):
-    """Kit standard cells that the netlist uses and does not define."""
-    blocks, _ = loopdeck.split_subcircuits(netlist_text)
+def kit_cells(text):
+    """Kit standard cells that the netlist and the top level use and do not define."""
+    blocks, _ = loopdeck.split_subcircuits(text)
     defined = {name.lower() for name in blocks}
-    used = {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", netlist_text, flags=re.I)}
-    used |= {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"}
+    used = {name.lower() for name in re.findall(r"\b(sky130_fd_sc_hd__\w+)", text, flags=re.I)}
+    used |= {"sky130_fd_sc_hd__inv_1"}
     missing = sorted(used - defined)
-    if not missing:
-        return ""
     kit, _ = loopdeck.split_subcircuits(loopdeck.KIT_CELLS.read_text())
-    kit = {name.lower(): text for name, text in kit.items()}
+    kit = {name.lower(): body for name, body in kit.items()}
     absent = [name for name in missing if name not in kit]
     if absent:
         raise BenchError("kit cells not found: " + " ".join(absent))
     return "\n\n".join(kit[name] for name in missing) + "\n"
 
 
-def reference_source(edge, tstop):
-    """A first period during start-up brings every held node to its working level, then one edge."""
-    points = [(0, 0), (PRIMING_EDGE, 0), (PRIMING_EDGE + EDGE, "{vdd}"), (PRIMING_EDGE + T_REF / 2, "{vdd}"),
-              (PRIMING_EDGE + T_REF / 2 + EDGE, 0)]
-    if edge is not None:
-        fall = edge + T_REF / 2
-        points += [(edge, 0), (edge + EDGE, "{vdd}"), (fall, "{vdd}"), (fall + EDGE, 0)]
-    points.append((max(tstop, points[-1][0] + EDGE), 0))
-    return "vref ref_source 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+def ring_core_only():
+    """The ring_core subcircuit of the top level, the loads that the ring carries in the clock generator."""
+    blocks, _ = loopdeck.split_subcircuits(loopdeck.TOP.read_text())
+    if "ring_core" not in blocks:
+        raise BenchError(f"no ring_core in {loopdeck.TOP}")
+    return blocks["ring_core"]
 
 
-def deck(run, header, library, tstop):
-    range_code, band, _ = codes_for(run.multiplier)
-    beta = RESET_CODE[run.multiplier]
-    step = 1 / (run.multiplier * F_REF) / 200
+def deck(setup, codes, beta, edges, tstop, period, steps):
+    range_code, band, vctrl = codes
+    vdd = setup.vdd
     levels = {f"range{bit}": (range_code >> bit) & 1 for bit in range(2)}
     levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(5)})
     levels.update({f"beta{bit}": (beta >> bit) & 1 for bit in range(3)})
-    codes = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
-    edge = "free-running" if run.reference is None else f"reference edge at {run.reference * 1e9:.4f} ns"
-    return f"""* injector beta at M = {run.multiplier}, {edge}
-.include {header}
-.include {library}
+    sources = "\n".join(f"v{name} {name} 0 {vdd if level else 0}" for name, level in levels.items())
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0.0)]
+    points.append((max(tstop, points[-1][0] + EDGE), 0.0))
+    reference = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    step = period / steps
+    return f"""* injector beta, window and common-mode charge, {len(edges)} reference edges
+.include {setup.header}
+.include {setup.library}
 .options method=trap
 
-** supply, enable and codes
-vdd vdd 0 {{vdd}}
-ven_bias en_bias 0 {{vdd}}
-ven_ring en_ring 0 pwl(0 0 1n 0 1.1n {{vdd}})
-vctrl vctrl 0 {run.vctrl:.6f}
-{codes}
+** supply, enables and codes
+vdd vdd 0 {vdd}
+ven_bias en_bias 0 {vdd}
+ven en 0 pwl(0 0 1n 0 1.1n {vdd})
+vctrl vctrl 0 {vctrl:.6f}
+{sources}
 
 ** reference through the pad resistance
-{reference_source(run.reference, tstop)}
+vref_source ref_source 0 pwl({reference})
 rref ref_source ref 50
 
-** bias, ring, front end and pulse generator
+** bias, ring core and pulse generator
 xbias vdd 0 en_bias vbn vbp vbn_ring vbn_pulse bias
-xring vdd 0 en_ring vbn_ring vctrl range1 range0 band4 band3 band2 band1 band0
-+ p0 p1 p2 p3 n0 n1 n2 n3 inj_p inj_n ring
-xfrontend vdd 0 ck_s pulse beta2 beta1 beta0 vbn p0 n0 p2 n2 hi_p hi_n hq_p hq_n inj_p inj_n frontend
-xpulse_gen vdd 0 ref vbn_pulse p1 ck_s pulse strobe pulse_gen
+xcore vdd 0 en vbn_ring vbn vctrl range1 range0 band4 band3 band2 band1 band0 beta2 beta1 beta0
++ ck_s pulse hi_p hi_n hq_p hq_n p0 p1 p2 p3 n0 n1 n2 n3
++ tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3 ring_core
+xpulse_gen vdd 0 ref vbn_pulse tap_p1 ck_s pulse strobe pulse_gen
 
 ** loads of the top level
-xdummy_sh1 vdd 0 ck_s vbn p1 n1 dummy1_p dummy1_n sample_hold
-xdummy_sh3 vdd 0 ck_s vbn p3 n3 dummy3_p dummy3_n sample_hold
-xtap_p0 p0 0 0 vdd vdd tap_p0 sky130_fd_sc_hd__inv_2
-xtap_n0 n0 0 0 vdd vdd tap_n0 sky130_fd_sc_hd__inv_2
-xtap_n1 n1 0 0 vdd vdd tap_n1 sky130_fd_sc_hd__inv_2
-xtap_p2 p2 0 0 vdd vdd tap_p2 sky130_fd_sc_hd__inv_2
-xtap_n2 n2 0 0 vdd vdd tap_n2 sky130_fd_sc_hd__inv_2
-xtap_p3 p3 0 0 vdd vdd tap_p3 sky130_fd_sc_hd__inv_2
-xtap_n3 n3 0 0 vdd vdd tap_n3 sky130_fd_sc_hd__inv_2
-* Two kit inverters on each held output stand in for the detector's comparator inputs.
+* Kit inverters on the held outputs stand in for the detector's comparator inputs.
 xload_hi_p hi_p 0 0 vdd vdd load_hi_p sky130_fd_sc_hd__inv_1
 xload_hi_n hi_n 0 0 vdd vdd load_hi_n sky130_fd_sc_hd__inv_1
 xload_hq_p hq_p 0 0 vdd vdd load_hq_p sky130_fd_sc_hd__inv_1
 xload_hq_n hq_n 0 0 vdd vdd load_hq_n sky130_fd_sc_hd__inv_1
-cw_hi_p hi_p 0 6f
-cw_hi_n hi_n 0 6f
-cw_hq_p hq_p 0 6f
-cw_hq_n hq_n 0 6f
-cw_inj_p inj_p 0 4f
-cw_inj_n inj_n 0 4f
 cw_ck_s ck_s 0 10f
 cw_pulse pulse 0 6f
 cw_strobe strobe 0 8f
+cw_vbn vbn 0 10f
 
 .control
 set num_threads=1
+tran {step:.4e} {tstop:.4e} 0 {step:.4e}
 set wr_singlescale
 set wr_vecnames
-tran {step:.4e} {tstop:.4e} 0 {step:.4e}
-wrdata {{wave_file}} v(p0) v(n0) v(hi_p) v(hi_n) v(pulse) v(ck_s)
+option numdgt=12
+wrdata {{wave_file}} {" ".join(COLUMNS)}
+rusage trantime
 .endc
 .end
 """
 
 
-# MEASUREMENT
+def simulate(setup, name, codes, beta, edges, tstop, period, steps):
+    wave, log = loopdeck.run_ngspice(deck(setup, codes, beta, edges, tstop, period, steps), setup.workdir, name)
+    seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+]+)", log)
+    if not seconds:
+        raise BenchError(f"{name}: ngspice printed no analysis time")
+    setup.cpu[name] = float(seconds.group(1))
+    columns = measure.read_wrdata(wave, COLUMNS)
+    if columns["time"][-1] < 0.999 * tstop:
+        raise BenchError(f"{name}: the run stopped at {columns['time'][-1]:.4g} s")
+    return columns
 
-def codes_for(multiplier):
-    corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    if corner not in RING_CODES:
-        raise BenchError(f"no ring codes for corner {corner}")
-    return RING_CODES[corner][multiplier]
+
+# ONE MULTIPLIER
+
+@dataclass
+class Kick:
+    edge: float
+    before: numpy.ndarray      # crossings of I between the lead-in's fall and the kick
+    after: numpy.ndarray       # crossings of I after the kick period's fall
+    held: float
+    centre: float              # window centre less the nearest p3/n3 crossing, cycles
+    width: float
+    charge_p: float
+    charge_n: float
+    current: numpy.ndarray     # held-I dependent current is the difference between two kicks
+    period: float
 
 
-class Bench:
-    def __init__(self, direction="rise"):
-        self.direction = direction
-        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not os.environ.get(key)]
-        if missing:
-            raise BenchError("missing environment: " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        self.workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        text = netlist.read_text()
-        blocks, _ = loopdeck.split_subcircuits(text)
-        for cell in ("bias", "ring", "frontend", "pulse_gen", "sample_hold"):
-            if cell not in blocks:
-                raise BenchError(f"no subcircuit {cell} in {netlist}")
-        self.library = self.workdir / "injector_cells.spice"
-        self.library.write_text(text + "\n" + kit_cells(text))
-        self.count = {}
+class Multiplier:
+    def __init__(self, setup, multiplier):
+        self.setup = setup
+        self.multiplier = multiplier
+        self.beta = RESET_CODE[multiplier]
+        self.period = 1 / (multiplier * F_REF)
+        range_code, band, vctrl = ring_codes(setup.corner, multiplier * 50)
+        self.codes = (range_code, band, vctrl)
+        self.clock_delay = None
 
-    def simulate(self, run, tstop):
-        self.count[run.multiplier] = self.count.get(run.multiplier, 0) + 1
-        name = f"{self.direction}_{run.multiplier}_{self.count[run.multiplier]:02d}"
-        wave, _ = loopdeck.run_ngspice(deck(run, self.header, self.library, tstop), self.workdir, name)
-        columns = measure.read_wrdata(wave, ["v(p0)", "v(n0)", "v(hi_p)", "v(hi_n)", "v(pulse)", "v(ck_s)"])
-        time = columns["time"]
-        if time[-1] < 0.99 * tstop:
-            raise BenchError(f"{name}: the run stopped at {time[-1]:.4g} s")
-        crossings = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, self.direction)
-        return time, columns, crossings
+    def name(self, tag):
+        return f"m{self.multiplier}_{tag}"
 
-    # ring tuned to M times the reference
-    def tune(self, multiplier):
-        target = multiplier * F_REF
-        tstop = SETTLE + (FIT_CYCLES + 2) / target
-        vctrl = codes_for(multiplier)[2]
+    def tune(self):
+        """v_ctrl for M times the reference, free-running ring with one reference edge for the clock delay."""
+        target = self.multiplier * F_REF
         tried = []
-        for _ in range(SEARCH_RUNS):
-            _, _, crossings = self.simulate(Run(multiplier, vctrl), tstop)
-            settled = crossings[crossings > SETTLE]
-            if settled.size < FIT_CYCLES // 2:
-                raise BenchError(f"ring at M{multiplier} gave {settled.size} cycles after start-up")
-            frequency = measure.frequency(settled)
+        range_code, band, vctrl = self.codes
+        for run in range(TUNING_RUNS):
+            probe = SETTLE + FIT_WINDOW
+            columns = simulate(self.setup, self.name(f"tune{run}"), (range_code, band, vctrl), self.beta,
+                               [probe], probe + 1e-9, self.period, STEPS_PER_CYCLE["frequency"])
+            time = columns["time"]
+            rises = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+            rises = rises[(rises > SETTLE) & (rises < probe)]
+            if rises.size < 4:
+                raise BenchError(f"M{self.multiplier}: the ring gave {rises.size} cycles after start-up")
+            frequency = measure.frequency(rises)
+            clock = measure.crossings(time, columns["v(ck_s)"], self.setup.vdd / 2, "rise")
+            clock = clock[clock > probe]
+            if clock.size != 1:
+                raise BenchError(f"M{self.multiplier}: {clock.size} clock edges after the probe edge")
+            self.clock_delay = clock[0] - probe
             tried.append((vctrl, frequency))
             if abs(frequency - target) < FREQUENCY_TOLERANCE:
-                return vctrl, settled
+                self.codes = (range_code, band, vctrl)
+                return frequency
             if len(tried) == 1:
-                step = (target - frequency) / TUNING_GAIN
+                step = (target - frequency) / (TUNING_GAIN * target)
             else:
-                (v0, f0), (v1, f1) = tried[-2], tried[-1]
+                (v0, f0), (v1, f1) = tried[-2:]
                 if f1 == f0:
                     break
                 step = (target - f1) * (v1 - v0) / (f1 - f0)
-            vctrl += max(-VCTRL_STEP, min(VCTRL_STEP, step))
-            if not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]:
-                break
-        raise BenchError(f"M{multiplier}: no vctrl within {VCTRL_LIMITS} V gives "
-                         f"{target / 1e6:.0f} MHz, tried " +
+            vctrl = float(numpy.clip(vctrl + numpy.clip(step, -0.3, 0.3), *VCTRL_LIMITS))
+        raise BenchError(f"M{self.multiplier}: no v_ctrl gives {target / 1e6:.0f} MHz, tried " +
                          ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in tried))
 
-    # one reference edge, placed by the phase lead of the ring over it
-    def kick(self, multiplier, vctrl, free_crossings, lead_ui, shift=True):
-        period = 1 / (multiplier * F_REF)
-        anchor = free_crossings[-1] + 2 * period
-        edge = anchor + lead_ui * period
-        if shift:
-            tstop = edge + (SKIP_CYCLES + SHIFT_CYCLES + 4) * period + 2e-9
+    def run(self, tag, lead, line=None):
+        """A lead-in period and a kick period, both at the same lead of the ring over the reference edge."""
+        if line is None:
+            first = SETTLE
         else:
-            tstop = edge + 3 * period + 2e-9
-        time, columns, crossings = self.simulate(Run(multiplier, vctrl, edge), tstop)
+            period, offset = line
+            first = offset + numpy.ceil((SETTLE - offset) / period) * period + lead * period
+        edges = [first, first + T_REF]
+        tstop = edges[-1] + T_REF / 2 + 8e-9
+        columns = simulate(self.setup, self.name(tag), self.codes, self.beta, edges, tstop, self.period,
+                           STEPS_PER_CYCLE["kick"])
+        return self.kick(columns, edges)
 
-        before = crossings[(crossings > edge - (FIT_CYCLES + 1) * period) & (crossings < edge)]
-        if before.size < FIT_CYCLES:
-            raise BenchError(f"{before.size} crossings of I ahead of the reference edge")
-        index = numpy.arange(before.size)
-        slope, offset = numpy.polyfit(index, before, 1)
+    def kick(self, columns, edges):
+        vdd = self.setup.vdd
+        time = columns["time"]
+        rises = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+        stage3 = measure.crossings(time, columns["v(p3)"] - columns["v(n3)"], 0.0, "both")
+        lead_in, edge = edges
+        free = rises[(rises > 6e-9) & (rises < lead_in)]
+        before = rises[(rises > lead_in + T_REF / 2 + SKIP) & (rises < edge)]
+        after = rises[rises > edge + T_REF / 2 + SKIP]
+        period = crossing_line(before)[0]
+        centre, nearest, width = window_centre(time, columns["v(xcore.xfrontend.x_inj.win)"],
+                                               columns["v(xcore.xfrontend.x_inj.win_b)"], vdd / 2, edge, stage3)
+        opening = nearest - 0.5 * period
+        held = numpy.interp(opening, time, columns["v(hi_p)"] - columns["v(hi_n)"])
+        # Charge over the ring cycle that holds the window, less the cycle before, so the ring's own swing
+        # on the switch junctions cancels.
+        index = int(numpy.searchsorted(stage3, nearest))
+        if index < 3 or index + 1 >= stage3.size:
+            raise measure.MeasurementError("the window is too close to the end of the run")
+        start, middle, stop = stage3[index - 3], stage3[index - 1], stage3[index + 1]
+        charge = {}
+        for side in ("p", "n"):
+            current = columns[f"v.xcore.xring.vinj_{side}#branch"]
+            charge[side] = (cycle_charge(time, current, middle, stop) - cycle_charge(time, current, start, middle))
+        grid = nearest + numpy.linspace(-0.5, 0.5, 401) * period
+        differential = (numpy.interp(grid, time, columns["v.xcore.xring.vinj_p#branch"]) -
+                        numpy.interp(grid, time, columns["v.xcore.xring.vinj_n#branch"])) / 2
+        return Kick(edge, before, after, float(held), (centre - nearest) / period, width / period,
+                    charge["p"], charge["n"], differential, period), (free, lead_in)
 
-        clock = measure.crossings(time, columns["v(ck_s)"], self.vdd / 2, "rise")
-        rises = measure.crossings(time, columns["v(pulse)"], self.vdd / 2, "rise")
-        falls = measure.crossings(time, columns["v(pulse)"], self.vdd / 2, "fall")
-        clock, rises, falls = clock[clock > edge], rises[rises > edge], falls[falls > edge]
-        if clock.size != 1 or rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
-            raise BenchError(f"{clock.size} clock edges and {rises.size} pulses after the reference edge, "
-                             "one of each expected")
-        result = {
-            "clock_delay": clock[0] - edge,
-            "held": numpy.interp(rises[0], time, columns["v(hi_p)"] - columns["v(hi_n)"]),
-            # the crossing at the edge, found from the fit, gives the phase lead that was really applied
-            "lead": (edge - (offset + numpy.rint((edge - offset) / slope) * slope)) / slope,
-        }
-        if shift:
-            after = crossings[crossings > falls[0]][SKIP_CYCLES:SKIP_CYCLES + SHIFT_CYCLES]
-            if after.size < SHIFT_CYCLES:
-                raise BenchError(f"{after.size} crossings of I after the pulse")
-            count = numpy.rint((after - offset) / slope)
-            result["shift"] = -numpy.mean(after - (offset + count * slope)) / slope
-        return result
-
-    def zero(self, multiplier, vctrl, free_crossings):
-        """Lead of the ring at which the held I is zero, bracketed and then narrowed."""
-        period = 1 / (multiplier * F_REF)
+    def zero(self):
+        """Lead at which the held I at the kick edge is near zero, with the shift of one period measured."""
+        kick, (free, _) = self.run("zero0", None)
+        line = crossing_line(free)
+        lead = -(self.clock_delay - 20e-12) / self.period
+        shift = 0.0
         tried = []
+        for run in range(1, ZERO_RUNS + 1):
+            kick, (_, lead_in) = self.run(f"zero{run}", lead - shift, line)
+            lead_in_lead = lead_over(lead_in, line)
+            kick_lead = lead_over(kick.edge, crossing_line(kick.before))
+            shift = kick_lead - lead_in_lead
+            tried.append((kick_lead, kick.held))
+            if abs(kick.held) < HELD_TOLERANCE:
+                return line, lead, shift, kick
+            lead = kick_lead - float(numpy.clip(kick.held, -HELD_LIMIT, HELD_LIMIT)) / HELD_SLOPE
+        if abs(tried[-1][1]) < 2 * HELD_TOLERANCE:
+            return line, lead, shift, kick
+        raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
+                         ", ".join(f"{x:+.4f} cycle {v:+.3f} V" for x, v in tried))
 
-        def held_at(lead):
-            result = self.kick(multiplier, vctrl, free_crossings, lead, shift=False)
-            # the held I falls through zero at a falling crossing
-            if self.direction == "fall":
-                result["held"] = -result["held"]
-            tried.append((lead, result["held"]))
-            return result
+    def pair(self, line, lead, shift, crossing):
+        """beta and the centroid of the held-I dependent current from kicks either side of the zero."""
+        offset = 0.0 if crossing == "rise" else 0.5
+        late, _ = self.run(f"{crossing}_late", lead - shift + offset + ERROR_UI, line)
+        early, _ = self.run(f"{crossing}_early", lead - shift + offset - ERROR_UI, line)
+        lag_before = phase_difference(late.before[-6:], early.before, late.period)
+        lag_after = phase_difference(late.after, early.after, late.period)
+        lead_difference = (late.edge - early.edge) / late.period - lag_before
+        shift_difference = -(lag_after - lag_before)
+        if abs(lead_difference) < ERROR_UI:
+            raise BenchError(f"M{self.multiplier} {crossing}: the kicks are only {lead_difference:.4f} cycle apart")
+        beta = -shift_difference / lead_difference
+        phase = numpy.linspace(-0.5, 0.5, 401)
+        difference = late.current - early.current
+        inside = numpy.abs(phase) < 0.3
+        area = numpy.trapezoid(difference[inside], phase[inside])
+        if area == 0:
+            raise measure.MeasurementError("no held-I dependent current in the window")
+        centroid = numpy.trapezoid(phase[inside] * difference[inside], phase[inside]) / area
+        slope = (late.held - early.held) / lead_difference
+        return dict(beta=beta, centroid=float(centroid), slope=slope, held=(late.held, early.held),
+                    centre=(late.centre + early.centre) / 2)
 
-        # The sampler closes a clock delay after the edge, so the zero lies about that far ahead.
-        first = held_at(0.0)
-        low, high = (0.0, None) if first["held"] < 0 else (None, 0.0)
-        lead = -(first["clock_delay"] + SAMPLER_DELAY) / period
-        for _ in range(ZERO_RUNS):
-            held = held_at(lead)["held"]
-            if abs(held) < ZERO_TOLERANCE_V:
-                return lead
-            if held < 0:
-                low = lead
-            else:
-                high = lead
-            if low is None:
-                lead = high - BRACKET_STEP_UI
-            elif high is None:
-                lead = low + BRACKET_STEP_UI
-            else:
-                held_low = dict(tried)[low]
-                held_high = dict(tried)[high]
-                lead = low + (high - low) * held_low / (held_low - held_high)
-                # a secant point in a saturated stretch barely moves, so bisect instead
-                if not 0.1 < (lead - low) / (high - low) < 0.9:
-                    lead = (low + high) / 2
-                if high - low < ZERO_TOLERANCE_UI:
-                    return lead
-        raise BenchError(f"M{multiplier}: the held I found no zero, " +
-                         ", ".join(f"{x:+.4f} UI {v:+.3f} V" for x, v in tried))
+    def measure(self):
+        frequency = self.tune()
+        line, lead, shift, zero = self.zero()
+        results = {"frequency_mhz": frequency / 1e6, "held_zero_v": zero.held,
+                   "cm_charge_fc": (zero.charge_p + zero.charge_n) / 2 * 1e15,
+                   "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
+                   "window_width_cycles": zero.width, "centre_cycles": zero.centre}
+        for crossing in ("rise", "fall"):
+            results[crossing] = self.pair(line, lead, shift, crossing)
+        return results
 
-    def beta(self, multiplier):
-        vctrl, free_crossings = self.tune(multiplier)
-        zero = self.zero(multiplier, vctrl, free_crossings)
-        late = self.kick(multiplier, vctrl, free_crossings, zero + ERROR_UI)
-        early = self.kick(multiplier, vctrl, free_crossings, zero - ERROR_UI)
-        spread = late["lead"] - early["lead"]
-        beta = -(late["shift"] - early["shift"]) / spread
-        slope = (late["held"] - early["held"]) / spread
-        return beta, slope
+
+def environment():
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+               if not os.environ.get(key)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    blocks, _ = loopdeck.split_subcircuits(text)
+    for cell in ("bias", "ring", "frontend", "injector", "sample_hold", "pulse_gen"):
+        if cell not in blocks:
+            raise BenchError(f"no subcircuit {cell} in {netlist}")
+    core = ring_core_only()
+    library = workdir / "injector_cells.spice"
+    library.write_text(text + "\n" + core + "\n" + kit_cells(text + core))
+    return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), header, library, workdir)
 
 
 def main():
-    # A run with --falling measures M16 at the falling crossing of I instead, for the polarity check.
-    direction = "fall" if sys.argv[1:] == ["--falling"] else "rise"
-    if sys.argv[1:] not in ([], ["--falling"]):
-        print("usage: injector.py [--falling]", file=sys.stderr)
+    parser = argparse.ArgumentParser(description="beta, window centre and common-mode charge of the injector")
+    parser.add_argument("--multipliers", default=os.environ.get("INJECTOR_MULTIPLIERS", "16,12"),
+                        help="comma-separated list of M, default 16,12")
+    arguments = parser.parse_args()
+    try:
+        multipliers = [int(m) for m in arguments.multipliers.split(",")]
+    except ValueError:
+        print(f"injector bench: bad multiplier list {arguments.multipliers!r}", file=sys.stderr)
+        return 2
+    if not multipliers or any(m not in RESET_CODE for m in multipliers):
+        print(f"injector bench: multipliers must be among {sorted(RESET_CODE)}", file=sys.stderr)
         return 2
     try:
-        bench = Bench(direction)
-        multipliers = [16] if direction == "fall" else [16, 12]
-        # The two multipliers run side by side, one ngspice process each.
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = dict(zip(multipliers, pool.map(bench.beta, multipliers)))
-    except (BenchError, loopdeck.SimulationError, measure.MeasurementError) as error:
+        setup = environment()
+    except (BenchError, loopdeck.SimulationError) as error:
         print(f"injector bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"beta_m16 = {results[16][0]:.4f}")
-    print(f"held_slope_v_per_cycle = {results[16][1]:.3f}")
-    if 12 in results:
-        print(f"beta_m12 = {results[12][0]:.4f}")
-    return 0
+    # Two multipliers side by side, one ngspice process each. A multiplier that fails does not stop the
+    # other; its figures are missing and the bench exits with status 1 after printing the rest.
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {m: pool.submit(lambda m=m: Multiplier(setup, m).measure()) for m in multipliers}
+        for m, future in futures.items():
+            try:
+                results[m] = future.result()
+            except (BenchError, loopdeck.SimulationError, measure.MeasurementError) as error:
+                failures.append(f"M{m}: {error}" if not str(error).startswith(f"M{m}") else str(error))
+
+    for m in multipliers:
+        if m not in results:
+            continue
+        r = results[m]
+        for crossing in ("rise", "fall"):
+            print(f"beta_m{m}_{crossing} = {r[crossing]['beta']:.4f}")
+        print(f"centre_m{m}_cycles = {r['centre_cycles']:.4f}")
+        print(f"cm_charge_m{m}_fc = {abs(r['cm_charge_fc']):.3f}")
+        print(f"injection_centroid_m{m}_cycles = {(r['rise']['centroid'] + r['fall']['centroid']) / 2:.4f}")
+        print(f"static_charge_m{m}_fc = {r['static_charge_fc']:.3f}")
+        print(f"held_zero_m{m}_v = {r['held_zero_v']:.3f}")
+        print(f"held_slope_m{m}_v_per_cycle = {r['rise']['slope']:.2f}")
+        print(f"window_width_m{m}_cycles = {r['window_width_cycles']:.4f}")
+    print(f"cpu_s = {sum(setup.cpu.values()):.0f}")
+    for failure in failures:
+        print(f"injector bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
