@@ -24,7 +24,7 @@ FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
 SKIP = 1e-9               # after a clock edge, before crossings count for the phase
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
 TUNING_RUNS = 4
-ZERO_RUNS = 3
+ZERO_RUNS = 4
 FREQUENCY_TOLERANCE = 0.4e6
 HELD_TOLERANCE = 0.04     # V, held I that counts as zero
 HELD_SLOPE = 15.0         # V/cycle, first guess for the zero search only
@@ -362,7 +362,12 @@ class Multiplier:
             tried.append((kick_lead, kick.held))
             if abs(kick.held) < HELD_TOLERANCE:
                 return line, lead, shift, kick
-            lead = kick_lead - float(numpy.clip(kick.held, -HELD_LIMIT, HELD_LIMIT)) / HELD_SLOPE
+            slope = HELD_SLOPE
+            if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+                # Secant slope of the last two kicks, bounded so that one odd run cannot throw the search.
+                (x0, v0), (x1, v1) = tried[-2:]
+                slope = float(numpy.clip((v1 - v0) / (x1 - x0), HELD_SLOPE / 4, HELD_SLOPE * 3))
+            lead = kick_lead - float(numpy.clip(kick.held, -HELD_LIMIT, HELD_LIMIT)) / slope
         if abs(tried[-1][1]) < 2 * HELD_TOLERANCE:
             return line, lead, shift, kick
         raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
