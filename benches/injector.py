@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loopdeck  # noqa: E402
+import ring_codes as ring_code_table  # noqa: E402
 from joniq import measure  # noqa: E402
 
 F_REF = 50e6
@@ -30,20 +31,9 @@ HELD_TOLERANCE = 0.04     # V, held I that counts as zero
 HELD_SLOPE = 15.0         # V/cycle, first guess for the zero search only
 HELD_LIMIT = 0.4          # V, larger held I is taken as saturated in the zero search
 TUNING_GAIN = 0.1         # share of the frequency per volt, first secant step only
-VCTRL_LIMITS = (0.3, 1.5)
+VCTRL_LIMITS = (0.4, 1.4)     # the ring's fine-control range
 RESET_CODE = {12: 5, 13: 4, 14: 4, 15: 3, 16: 3}
 STEPS_PER_CYCLE = {"frequency": 50, "kick": 200}
-
-# Ring codes and v_ctrl for each corner and target, from the search runs of the front-end note;
-# the bench tunes v_ctrl itself. Replaced by the ring's code table once benches/ring_codes.py exists.
-SEARCHED_CODES = {
-    ("typical", 800): (2, 22, 1.02), ("typical", 750): (2, 28, 1.0), ("typical", 700): (1, 2, 1.0),
-    ("typical", 650): (1, 10, 1.0), ("typical", 600): (1, 22, 1.016),
-    ("slow", 800): (3, 4, 1.2), ("slow", 750): (3, 8, 1.0), ("slow", 700): (3, 15, 1.0),
-    ("slow", 650): (3, 23, 1.0), ("slow", 600): (1, 4, 1.016),
-    ("fast", 800): (1, 8, 1.0), ("fast", 750): (1, 16, 1.0), ("fast", 700): (1, 27, 1.0),
-    ("fast", 650): (1, 31, 0.85), ("fast", 600): (0, 31, 1.39),
-}
 
 COLUMNS = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(hi_p)", "v(hi_n)", "v(ck_s)",
            "v(xcore.xfrontend.x_inj.win)", "v(xcore.xfrontend.x_inj.win_b)",
@@ -55,14 +45,11 @@ class BenchError(RuntimeError):
 
 
 def ring_codes(corner, target_mhz):
+    """The ring's (range, band, v_ctrl) for the target, from its code table; the bench tunes v_ctrl itself."""
     try:
-        import ring_codes as table
-    except ImportError:
-        key = (corner, target_mhz)
-        if key not in SEARCHED_CODES:
-            raise BenchError(f"no ring codes for {corner} at {target_mhz} MHz")
-        return SEARCHED_CODES[key]
-    return table.codes(corner, target_mhz)
+        return ring_code_table.codes(corner, target_mhz)
+    except KeyError as error:
+        raise BenchError(str(error)) from error
 
 
 # MEASUREMENT
