@@ -25,6 +25,8 @@ FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
 SKIP = 1e-9               # after a clock edge, before crossings count for the phase
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
 TUNING_RUNS = 4
+BAND_MOVES = 2           # band moves when v_ctrl rails, on top of the ring's table
+BAND_STEP = 0.0096        # share of the frequency a band, the ring's mean step at typical
 ZERO_RUNS = 4
 FREQUENCY_TOLERANCE = 0.4e6
 HELD_TOLERANCE = 0.04     # V, held I that counts as zero
@@ -257,11 +259,17 @@ class Multiplier:
         return f"m{self.multiplier}_{tag}"
 
     def tune(self):
-        """v_ctrl for M times the reference, free-running ring with one reference edge for the clock delay."""
+        """v_ctrl for M times the reference, free-running ring with one reference edge for the clock delay.
+
+        When v_ctrl reaches a limit on the wrong side of the target, the band moves by the steps that the
+        remaining ratio needs and the search starts again from the table's v_ctrl, as the logic's band step
+        on the v_ctrl flags would."""
         target = self.multiplier * F_REF
         tried = []
         range_code, band, vctrl = self.codes
-        for run in range(TUNING_RUNS):
+        start = vctrl
+        points = []
+        for run in range(TUNING_RUNS + BAND_MOVES * TUNING_RUNS):
             probe = SETTLE + FIT_WINDOW
             columns = simulate(self.setup, self.name(f"tune{run}"), (range_code, band, vctrl), self.beta,
                                [probe], probe + 1e-9, self.period, STEPS_PER_CYCLE["frequency"])
@@ -277,9 +285,20 @@ class Multiplier:
                 raise BenchError(f"M{self.multiplier}: {clock.size} clock edges after the probe edge")
             self.clock_delay = clock[0] - probe
             tried.append((vctrl, frequency))
+            points.append((band, vctrl, frequency))
             if abs(frequency - target) < FREQUENCY_TOLERANCE:
                 self.codes = (range_code, band, vctrl)
                 return frequency
+            railed = (vctrl >= VCTRL_LIMITS[1] and frequency < target) or (vctrl <= VCTRL_LIMITS[0] and frequency > target)
+            if railed or len(tried) == TUNING_RUNS:
+                moves = sum(1 for a, b in zip(points, points[1:]) if a[0] != b[0])
+                if not railed or moves == BAND_MOVES:
+                    break
+                # A lower band is faster; one band is about BAND_STEP of the frequency.
+                steps = int(numpy.ceil(abs(numpy.log(target / frequency)) / BAND_STEP)) + 1
+                band = int(numpy.clip(band + (-steps if frequency < target else steps), 0, 31))
+                vctrl, tried = start, []
+                continue
             if len(tried) == 1:
                 step = (target - frequency) / (TUNING_GAIN * target)
             else:
@@ -289,7 +308,7 @@ class Multiplier:
                 step = (target - f1) * (v1 - v0) / (f1 - f0)
             vctrl = float(numpy.clip(vctrl + numpy.clip(step, -0.3, 0.3), *VCTRL_LIMITS))
         raise BenchError(f"M{self.multiplier}: no v_ctrl gives {target / 1e6:.0f} MHz, tried " +
-                         ", ".join(f"{v:.3f} V {f / 1e6:.2f} MHz" for v, f in tried))
+                         ", ".join(f"band {b} {v:.3f} V {f / 1e6:.2f} MHz" for b, v, f in points))
 
     def run(self, tag, lead, line=None):
         """A lead-in period and a kick period, both at the same lead of the ring over the reference edge."""
