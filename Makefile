@@ -56,14 +56,17 @@ blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done
 
 # INJECTOR SWEEP
-# The injector bench for every M at the three corners; each corner's table is kept beside its run.
+# The injector bench for every M at the three corners. Each corner's rows and the bench's own list of
+# figures (signoff sim shows only the first 20, and the next corner clears the run folder) are kept.
 INJECTOR_SWEEP_M ?= 16,15,14,13,12
+INJECTOR_RUN = build/signoff/joniq.sim.injector/spec/injector
 
 injector-sweep: all
 	@mkdir -p build/injector-sweep
 	for corner in typical slow fast; do \
 		INJECTOR_MULTIPLIERS=$(INJECTOR_SWEEP_M) signoff sim signoff/joniq.toml injector --corner $$corner \
 			> build/injector-sweep/$$corner.txt 2>&1; echo "$$corner: exit $$?" >> build/injector-sweep/$$corner.txt; \
+		cp $(INJECTOR_RUN)/$$corner/command.log build/injector-sweep/$$corner-figures.txt; \
 		cat build/injector-sweep/$$corner.txt; \
 	done
 

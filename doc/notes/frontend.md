@@ -1,68 +1,53 @@
 # Front end and pulse generator
 
-The front end samples the ring's I and Q phases at every reference rising edge and injects a charge set by the held I into stage 3 of the ring. The pulse generator buffers the reference into the sampling clock ck_s and times the injection pulse to the ring's own edges. All four schematics are written by `design/xschem/frontend_schematics.py`, which places a net label on every device pin, so the sheets show connectivity rather than wires.
+The front end samples the ring's I and Q phases at every reference rising edge and, once a reference period, injects into stage 3 of the ring a differential charge set by the held I. The injection window is cut from the ring's own stage-2 and stage-3 outputs inside the front end, and the pulse generator only arms it for one ring cycle after the held values have settled. The injector's currents run all the time and are steered onto p3 and n3 only inside the window. The figures in the earlier version of this note (a window made from the high half of tap p1 and a pulsed injector) are superseded by those below.
 
 ## Sample-and-hold
 
-Each sample_hold is a master-slave pair with a degenerated differential buffer between them.
+Each sample_hold is unchanged: a transmission-gate master into 1 x 1 um of MIM and the buffer gate, a twin gate and a 1.36 x 1.36 um MIM that load the ring node while the master holds, a degenerated lvt buffer with 10 kOhm loads, and a slave that tracks while ck_s is high. The twin's trim at the three corners is in the load-twin note.
 
-- The master is a transmission gate (nfet and pfet, W=0.42 L=0.15) into a 1 x 1 um MIM capacitor and the buffer gate. It tracks while ck_s is low and holds from the rising edge.
-- A twin transmission gate, clocked in opposition, connects a 1.36 x 1.36 um MIM capacitor to the same input while ck_s is high. The ring therefore sees the same load in both halves of the period.
-- The buffer is an nfet_01v8_lvt pair (W=2 L=0.15) with one 50 uA tail per side (nfet W=10 L=1 from vbn), 30 kOhm of res_high_po between the sources and 10 kOhm loads. The output common mode is about 1.3 V and the differential output saturates at about +-0.8 V.
-- The slave (nfet W=0.84, pfet W=1.68) tracks the buffer while ck_s is high and holds while it is low, into a 1 x 1 um MIM capacitor and its loads.
+## Window
 
-One sample_hold draws 100 uA. Every ring output carries one sample_hold input, so the top level instances two full copies as dummies on p1/n1 and p3/n3.
+The window is the span in which stage 2 has crossed and stage 3 has not, in the one ring cycle that the pulse generator arms:
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd, vss | supply | |
-| ck_s | in | sampling clock, holds on the rising edge |
-| vbn | in | tail bias, 5 uA per um at L=1 |
-| in_p, in_n | in | ring outputs |
-| out_p, out_n | out | held differential voltage |
+- n2 rising opens it. It drives an lvt nfet (W=2) at the top of a three-high pull-down; in an exploratory run at typical win_b started to fall as n2 passed about 0.75 V and crossed half supply as n2 reached about 1.3 V (window-centre note).
+- p3 rising closes it. It drives an lvt inverter (W=2 against a pfet of W=1.5) whose output p3b turns the pull-down off and the pull-up on; p3b crossed half supply about 0.03 cycle after the p3/n3 crossing in the same run.
+- pulse, the armed cycle from the pulse generator, is the third input, so no window opens in any other cycle.
+- win, one inverter after win_b, drives the nfet halves of the steering switches, and win_b drives the pfet halves.
+
+Both window edges therefore come from the ring's own crossings, one stage (T/8) apart, and only the gate delays after them set the centre. Every gate in the path sits on starve devices (W=96) on vbp and vbn_tail, which mirror the ring's starve foot with its range fingers; they are wide enough not to limit the gates, and the gate delays, about 0.065 cycle at typical and 800 MHz, do not follow the ring's period (window-centre note). Each ring output carries the same window-gate input: the real ones on n2 (through q_n) and p3 (through inj_p), and a window_load cell (lvt W=2 and pfet W=1.5 gates) on the other six, four in the front end and p1 and n1 in ring_core.
 
 ## Injector
 
-The injector is a differential pair cut into four slices, each a pair with its own tail on each side and a res_high_po resistor between its two sources. The resistor carries no DC current, and every slice's transconductance is set by its resistor, so beta follows the number of slices that are on. The slices hold 7, 2, 4 and 8 half units (the base and beta[0], beta[1], beta[2]), which gives the 3.5 to 1 ratio of base to step.
+The injector is a degenerated lvt pair folded into pfet cascodes.
 
-| Per half unit | Size |
-|---|---|
-| Pair, nfet_01v8_lvt | W=0.42 L=0.15 |
-| Tail switch, nfet_01v8 | W=0.42 L=0.15 |
-| Tail, nfet_01v8 from vbn | W=1 L=1 (5 uA) |
-| Degeneration, res_high_po | W=0.35 L=240 |
+| Part | Size | Reason |
+|---|---|---|
+| Pair, nfet_01v8_lvt | W=1 L=0.15 a half unit | weak inversion, so the resistors set the transconductance |
+| Tail, nfet_01v8 from vbn_tail | W=1.4 L=1 a half unit, about 10 uA at range 2 (typical) | sets how much held I the pair takes before it saturates |
+| Degeneration, res_high_po W=0.35 | 74.6 um a half unit at range 0, with 373 um (range[0]) and 149 um (range[1]) switched in parallel | conductance steps of 1/5 and 1/2, as the ring's foot adds 2 and 5 starve units to its 10 |
+| Code slices | 7 (base), 2, 4, 8 half units | beta = 0.126 + 0.036 code at the reset code's ratio |
+| Fold sources, pfet | W=8 L=0.5 from a half-width replica of one side's tail DAC | twice the tail current at any code, under 0.4 V of drop |
+| Cascodes, pfet | W=3 L=0.15, two per side, gate vc | hold the pair's drains near 1.45 V whatever the ring node does |
+| Crossed mirrors, nfet | W=1 L=1 | each output sinks the other side's half fold current |
+| Steering switches | W=0.84 transmission gates to p3/n3, W=0.42 gate shorting the two outputs | the outputs reach the ring only in the window |
+| Dump | self-biased W=1/W=0.42 L=1 inverter on 3 x 3 um of MIM, 83 kOhm to each output | keeps the outputs near the ring's crossing voltage between windows |
 
-The tail switches and two shared cascodes (nfet_01v8_lvt W=2 L=0.15, one per side) conduct only while pulse is high. The cascodes keep the ring swing away from the held I, and between pulses they disconnect the slices from the ring.
-
-## Front end
-
-The frontend cell holds the I and Q sample_holds, the injector and a polarity selector. A small comparator on hq_p and hq_n (nfet pair W=1 L=0.5 with a 10 uA tail) drives two pairs of transmission gates that pass the held I to the injector straight when the held Q is negative and crossed when it is positive. The held Q is negative at the rising crossing of I and positive at the falling one, so both crossings correct the error. The pair drains are crossed (gate in_p drives out_n) so that the rising crossing gives a positive beta.
-
-Wire loads of 10 to 30 um (1 to 3 fF) are placed on every port net and on the injector inputs.
+Each side's fold current splits between two equal cascodes. One feeds its own output, the other feeds a diode whose mirror sinks the same current from the other output. Each output therefore carries half the difference of the two fold currents, which is the pair's differential current, and no common mode whatever the tail or the code. Between windows the two outputs are shorted together, so the differential current circulates between them and the pair's nodes never float. The tail DAC mirrors a replica of the ring's starve foot: tenth-size copies of the ring's degenerated starve unit (nfet W=0.5 L=2 over 240 squares of res_high_po, 2.5 uA each), 10 always on, 2 on range[0] and 5 on range[1], as in the ring. The replica's 37.5 uA at range 2 enters a pfet diode of four, and one pfet of the same size passes a quarter of it, about 9 uA at typical, into the tail diode. The tail therefore follows the ring's range current, and the degeneration is switched by the same range bits, so the injector's transconductance follows it too. The held Q still chooses the polarity: a comparator on hq drives two pairs of transmission gates that pass the held I straight when Q is low and crossed when it is high.
 
 ## Pulse generator
 
-| Port | Direction | Description |
-|---|---|---|
-| ref | in | 50 MHz reference from the pad |
-| vbn_pulse | in | starve bias, 5 uA per um at L=1 |
-| tap | in | ring output p1 |
-| ck_s | out | buffered reference (inv_2, inv_4) |
-| pulse | out | injection window |
-| strobe | out | PD comparator strobe |
+The reference passes an inv_2 and an inv_4 to become ck_s. A current-starved inverter (10 uA from vbn_pulse into 1.7 x 1.7 um of MIM) delays ck_s into armed, the time the slaves need to settle. Two flip-flops clock on tap_p1, which rises as p1 falls, half a ring cycle before the stage-2 crossing that opens the window: the first captures armed and the second captures the first one cycle later. Their AND, pulse, is high for exactly one ring cycle and contains exactly one window. strobe, the second flip-flop's output, rises after the window and clocks the detector's PD comparator. The flip-flops' delay does not set the window, which the front end cuts from the ring.
 
-The reference passes an inv_2 and an inv_4 to become ck_s. A current-starved inverter (10 uA from vbn_pulse into a 1.7 x 1.7 um MIM capacitor) delays the rising edge of ck_s into the signal armed, which gives the slave time to settle. The tap enters through one inv_2, as at every ring output. A flip-flop clocked on the tap's falling edge opens the window once armed is high, and a second one, clocked on the next falling edge, closes it. The pulse is the tap's high half inside that window, formed by a nor3_1 directly from the inverted tap and buffered by a buf_2, so the pulse edges follow the tap edges through gates rather than flip-flop delays. strobe is the second flip-flop's output, which rises at the end of the pulse and falls at the second tap falling edge after ck_s falls. The cell has 91 transistors, the kit cells included.
+## Ports
 
-Note that the window flip-flop is clocked half a ring cycle before the tap's rising edge that opens the pulse, so its clock-to-output delay must stay below half a ring cycle. At slow it is about 0.33 ns, against 0.625 ns at 800 MHz.
+| Cell | Ports |
+|---|---|
+| frontend | vdd vss ck_s pulse beta[2:0] range[1:0] vbn vbn_ring i_p i_n q_p q_n hi_p hi_n hq_p hq_n inj_p inj_n |
+| injector | vdd vss pulse beta[2:0] range[1:0] vbn_ring in_p in_n out_p out_n n2 p3 |
+| window_load | vdd vss in |
+| pulse_gen | vdd vss ref vbn_pulse tap ck_s pulse strobe (tap is tap_p1 in the top level) |
 
-## Pulse timing
+pulse is high for the armed ring cycle, and the window opens inside it.
 
-From a scratch testbench of pulse_gen alone, with an ideal 800 MHz tap source with 150 ps edges, the reference through 50 Ohm with 100 ps edges, and vbn_pulse from a 5 uA diode scaled by 0.63 at slow and 1.76 at fast (run `work/frontend/pg_tb.sp`, schematic, without the slow and fast resistor and capacitor corners):
-
-| Delay | Typical | Slow | Fast |
-|---|---|---|---|
-| ref to ck_s (ns) | 0.12 | 0.15 | 0.11 |
-| ck_s to armed (ns) | 0.62 | 0.91 | 0.39 |
-| tap rise to pulse rise (ns) | 0.27 | 0.36 | 0.22 |
-| tap fall to pulse fall (ns) | 0.22 | 0.28 | 0.18 |
-| tap fall to window flip-flop output (ns) | 0.23 | 0.33 | 0.17 |
+## Results

@@ -11,3 +11,7 @@ We put one cascode per side between the pair drains and inj_p/inj_n (nfet_01v8_l
 With the cascode gate tied to vdd, a second fault showed up. Between pulses the internal drain, source and tail nodes of the slices float, and the cascode connects them to the ring node whenever the ring node falls below about vdd minus a threshold. How much charge they take depends on the held I, which sets the pair gates. After one pulse with a large held I, the ring period at typical moved from 1274.5 ps to 1263.8 ps and stayed there until the next reference edge (run `work/frontend/diag`). The held I would have acted as a second frequency control.
 
 The cascode gates now take the base slice enable, so they conduct only during the pulse. Between pulses the ring sees two drain junctions and the gate overlap to a grounded gate, which do not depend on the held I. With the same run the period was 1205.16 ps before the reference edge and 1204.52 ps after the pulse (a shift of 0.05%).
+
+## Later front end
+
+The pulsed pair and its cascodes to the ring are gone. The injector's tails now run all the time, its pair is folded into pfet cascodes whose drains reach p3 and n3 only through transmission gates that close in the window, and between windows the two outputs are shorted together and held by the dump near the ring's crossing voltage (injector-fold note). Between windows the ring sees only the switches' junctions and gate overlaps at a voltage that does not follow the held I. The charge the ring takes in a window that does not depend on the held I is the bench's static_charge and cm_charge figures, in the injector note.

@@ -12,6 +12,18 @@ We added a twin on each input: a second transmission gate of the same size, cloc
 | 1.45 x 1.45 | 1205.16 | 1211.40 |
 | 1.36 x 1.36 | 1205.16 | 1204.96 |
 
-All three are from `work/frontend/diag` at typical, on the schematic netlists. The trim is for typical only. The buffer gate is a transistor and the twin is a MIM capacitor, so the match will move at the slow and fast corners, and this has not been run.
+All three are from `work/frontend/diag` at typical, on the schematic netlists of the first front end (a folder that is not kept). The trim was made at typical alone, and the section on corners below shows how it moves.
 
 Note that the switched capacitors still kick the ring at each ck_s edge through charge sharing and clock feedthrough. The same run shows a phase step of about 0.012 cycle at the rising edge and 0.007 cycle at the falling edge. This is a contributor to the reference spur that only the whole loop measures.
+
+## Corners
+
+With the steered injector and the window-gate inputs in ring_core, on the ring as it stood before the ring-v1 tag was merged, we compared the ring's frequency with ck_s held low and held high at each corner (ring_core with its bias, 800 MHz codes, 50 steps a cycle, 14 ns after start-up). These were exploratory runs outside the committed benches.
+
+| Corner | ck_s low (MHz) | ck_s high (MHz) | High less low |
+|---|---|---|---|
+| typical | 789.48 | 789.25 | -0.03 % |
+| slow | 788.89 | 788.29 | -0.08 % |
+| fast | 790.47 | 791.79 | +0.17 % |
+
+The sign changes between slow and fast because the twin is all MIM, which follows the capacitor corner, while the load it stands in for is half MIM and half the buffer's lvt gate, which follows the process corner. No single MIM size brings both ends below 0.1 %: a larger twin pulls fast in and pushes slow out. We kept 1.36 x 1.36 um, whose worst case is 0.17 % (about 0.014 cycle of phase over a 10 ns half period at fast). A twin made of 1 x 1 um of MIM and a gate like the buffer's would follow both corners; it is not built yet.

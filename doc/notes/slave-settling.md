@@ -5,3 +5,7 @@ The pulse opens at the first rising edge of p1 after the settling delay. At the 
 With the injector bench at typical, M = 16, `--falling` (run `work/frontend/run_tt_fall_r200`), the held I at the start of the pulse was -0.302 V against -0.375 V 5 ns after the edge, and beta came out at 0.143 against 0.254 at the rising crossing (run `work/frontend/run_tt_r200`). The injector integrates the held I over the pulse, so the part of the slave's settling that overlaps the pulse lowers beta at one crossing only.
 
 We doubled the slave gate (nfet W=0.84, pfet W=1.68) and cut the slave's own MIM capacitor from 1.5 x 1.5 um to 1 x 1 um, because the load alone holds the value for the 10 ns of the low half. At the rising crossing the held I at the pulse now agrees with its value 5 ns later within 0.02 V at M = 16 and M = 12 (run `work/frontend/run_tt_r225`).
+
+## Later front end
+
+The slave sizes above are unchanged. The pulse now waits for a current-starved delay after ck_s, meant to cover the slaves' settling, before it arms a ring cycle, and the window sits at the stage-2 to stage-3 crossing inside that cycle. At either crossing of I the window therefore opens at least that delay after ck_s rises, instead of half a ring cycle earlier at the falling crossing. The injector bench prints the held I at the window (held_zero) for each multiplier.
