@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold injector-sweep ring-codes ring-iq-search test signoff clean
 
 all: netlist rtl
 
@@ -74,6 +74,22 @@ loop-long: all
 
 loop-hold: all
 	signoff sim signoff/joniq.toml loop_hold_$(CROSSING) --corner $(CORNER) --out build/loop-hold/$(CORNER)-$(CROSSING)
+
+# INJECTOR SWEEP
+# The injector bench for every M from 16 to 12 at the three corners. Each corner runs in its own folder,
+# build/injector-sweep/CORNER, so no corner clears another's figures: the run's spec, values and the
+# bench's whole printed list of figures (command.log) stay there, and CORNER.txt keeps what signoff printed.
+INJECTOR_SWEEP_M ?= 16,15,14,13,12
+
+injector-sweep: all
+	@rm -rf build/injector-sweep && mkdir -p build/injector-sweep
+	status=0; for corner in typical slow fast; do \
+		INJECTOR_MULTIPLIERS=$(INJECTOR_SWEEP_M) signoff sim signoff/joniq.toml injector --corner $$corner \
+			--out build/injector-sweep/$$corner > build/injector-sweep/$$corner.txt 2>&1; rc=$$?; \
+		echo "$$corner: exit $$rc" >> build/injector-sweep/$$corner.txt; [ $$rc -eq 0 ] || status=1; \
+		cat build/injector-sweep/$$corner.txt; \
+		cat build/injector-sweep/$$corner/spec/injector/$$corner/command.log || status=1; \
+	done; exit $$status
 
 # RING CODES AND SEARCHED QUADRATURE
 # The code table is searched at each corner as the logic searches, then merged with its deck parameters.
