@@ -12,7 +12,9 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from joniq import measure  # noqa: E402
+import ring_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "design" / "joniq.spice"
@@ -24,14 +26,6 @@ CELLS = ["bias", "ring", "frontend", "pulse_gen", "detector", "prescaler", "out_
 F_REF = 50e6
 T_REF = 1 / F_REF
 EDGE = 100e-12
-
-# Ring codes and v_ctrl for 800 MHz at each corner, as the loop bench's tuning found them in the whole
-# top level (signoff run of 5b8d696). The loop bench and the injector bench start from here.
-RING_800 = {
-    "typical": (2, 22, 0.9),
-    "slow": (3, 6, 0.94),
-    "fast": (1, 8, 0.89),
-}
 
 # The clock generator as every loop deck instances it
 JONIQ_INSTANCE = """xjoniq vdd 0 ref en_bias en_ring rst vrst range[1] range[0] band[4] band[3] band[2] band[1] band[0]
@@ -55,10 +49,11 @@ class SimulationError(RuntimeError):
 
 
 def starting_codes(corner_name):
-    """Range, band and v_ctrl for 800 MHz at a corner."""
-    if corner_name not in RING_800:
-        raise SimulationError(f"no 800 MHz ring codes for corner {corner_name}")
-    return RING_800[corner_name]
+    """Range, band and v_ctrl for 800 MHz at a corner, from the ring's code table."""
+    try:
+        return ring_codes.codes(corner_name, 800)
+    except (KeyError, ValueError) as error:
+        raise SimulationError(str(error)) from error
 
 
 @dataclass
