@@ -1,14 +1,25 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working concrete
-cases through it. Each finding below was shown with a failing case, and the plan carries its fix.
-A second reading of the plan added R1 to R4. The last column names the test or run that covers the
-finding today, or the part that will cover it and when it lands.
+The plan was read against the specification by working concrete cases through it at the worst
+corner, with real loads and parasitics, the logic's sequences and the CPU time of the longest run.
+Each finding below is a fault that its failing case shows, and the plan carries its fix. No limit
+of the specification was eased.
+
+- D1 to D11 and R1 to R4 are findings on the first plan.
+- L1 to L10 and L16 are findings on the first closed transistor loop, its netlists, benches and
+  notes.
+- L11 to L15 are findings on the plan as revised after that loop.
+
+The last column names the bench or test that covers each finding, with its present figure and the
+run that made it, or says "not run". Every simulated figure is from the schematic netlists, because
+no block is drawn yet. A check that waits for a part not yet built names that part: the z-domain
+model, the logic ``joniq_ctrl`` (of which only the PD filter exists) or the front end's layout.
+Notes are cited by their titles. Typical, slow and fast are given in that order.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 10 30 25
+   :widths: 5 24 9 24 38
 
    * - ID
      - Failing case
@@ -16,116 +27,348 @@ finding today, or the part that will cover it and when it lands.
      - Fix
      - Test or run
    * - D1
-     - The search keeps the slowest band at or above 4M, so FD can start up to one band step fast.
-       With a 4.5 % step at slow and M = 16 the FD starts at +31 MHz, reads backwards and locks
-       at 17 times the reference.
+     - The search keeps the slowest band at or above 4M, so the FD can start up to one band step
+       fast. With a 4.5 % step at slow and M = 16 it starts at +31 MHz, reads backwards and PD
+       holds 17 times the reference, so ``lol`` repeats the search or ``cal_fail`` is raised on a
+       good part.
      - breaks lock
-     - Two current-range bits ahead of the five MIM bits hold the MIM step at or below 2.5 %.
-       The counter keeps running, a count 2 or more from 4M sets the FD direction, lock needs
-       4M ± 1, a railed v_ctrl steps one band, and ``cal_fail`` only when no band reaches.
-     - Ring bench at three corners holds the range rows. The logic bench with shifted band tables
-       comes with ``joniq_ctrl`` (pending).
+     - Two range bits are searched ahead of the five MIM bits, so the MIM step stays at or below
+       2.5 %. The counter keeps running, a count 2 or more from 4M sets the FD direction, lock
+       needs 4M ± 1, a railed v_ctrl steps one band, and ``cal_fail`` is raised only when no band
+       reaches.
+     - - Largest band step 1.97, 2.46 and 1.81 % (``signoff sim signoff/joniq.toml ring --corner
+         C`` on ring-v1, 532c078, note *Ring*).
+       - Logic bench around the model with band tables shifted so that the search ends at −12 to
+         +36 MHz, for M = 12 and 16: not run. It waits for ``joniq_ctrl`` and the model.
    * - D2
-     - The ring realigns at both zero crossings of I. A PD that takes the sign of I alone pumps the
-       wrong way at the falling crossing and loses lock in about half of all acquisitions.
+     - The ring realigns at both zero crossings of I. A PD that takes the sign of I alone pumps
+       the wrong way at the falling crossing and loses lock in about half of all acquisitions.
      - breaks lock
-     - The PD direction is pd_sign XOR q_sign, phase is measured from the nearest stable crossing.
-     - ``benches/loop.py --crossing rising|falling --offset-mhz 0.5 --hold-periods 200`` on
-       transistors at typical (see the loop note). The model run comes with the model (pending).
+     - The PD direction is pd_sign XOR q_sign, and phase is measured from the nearest stable
+       crossing.
+     - - ``pd_filter`` pumps up when pd_sign equals q_sign, and its testbench in ``make test``
+         checks all four pairs of signs. The note *PD filter* records 57 passed, 0 failed with
+         Icarus 13, without naming the commit.
+       - The 200-period holds at each crossing with the ring 0.5 MHz fast (``make loop-hold
+         CROSSING=rising`` and ``falling``): not run. ``signoff/pending`` puts them at about 1.5
+         CPU hours each.
+       - The same holds on the model: not run. They wait for the model.
    * - D3
      - With sampled noise or comparator hysteresis "16 periods with I alternating" never happens,
-       and a window edge in the synchroniser's aperture raises ``lol`` every 1.3 us.
+       and a window edge in the synchroniser's aperture raises ``lol`` every 1.3 µs.
      - breaks lock
-     - ``lock`` after 32 periods with no quadrant change and a count within 4M ± 1, ``lol`` keeps
-       band and v_ctrl.
-     - Logic bench with sampled noise and a random synchroniser (pending, with ``joniq_ctrl``).
+     - ``lock`` after 32 periods with no quadrant change and a count within 4M ± 1. ``lol`` on a
+       quadrant change or a count 2 or more off, keeping band and v_ctrl.
+     - - Logic bench with sampled noise at the estimated σ over several seeds and a synchroniser
+         that resolves at random, no ``lol`` in 200 locked windows: not run. It waits for
+         ``joniq_ctrl`` and the model.
    * - D4
      - A PD sign registered one period late with a 100 kHz step sets up a 12-period limit cycle
-       near -30 dBc, and the linearised bang-bang loop peaks.
+       near −30 dBc, and the linearised bang-bang loop peaks.
      - misses spur, jitter and bandwidth
-     - Clocked PD comparator without hysteresis strobed after the slave settles, 25 kHz step,
-       accumulator at ±N in the logic, 10 pF loop capacitor with the pump's idle node at v_ctrl.
-     - Detector as built (``pd_comparator``, ``pump``, 10 pF MIM), ``benches/pump.sp`` for the step,
-       ``spur_dbc`` of the transistor loop at typical and slow. The model cases come with the model
-       (pending).
+     - Clocked PD comparator without hysteresis, strobed after the slave settles. 25 kHz step,
+       an accumulator at ±N in the logic (N = 1 for 0.5 µs, then 16), and a 10 pF loop capacitor
+       with the pump's idle node held at v_ctrl.
+     - - PD comparator: 0 wrong decisions of 9 at ±0.25 mV on each input, at each corner
+         (``signoff sim signoff/joniq.toml comparators --corner C`` on 6bdafab, note *Detector*).
+       - PD step up 0.249, 0.271 and 0.221 mV (``signoff sim signoff/joniq.toml pump --corner
+         C`` on 6bdafab, same note).
+       - Accumulator: ``pd_filter`` and its testbench (D2).
+       - Model with the detector's latency and hysteresis for β codes 0 to 7, and with a noisy PD
+         sign: not run. It waits for the model.
+       - ``spur_dbc`` at slow: no figure. The loop bench prints it at slow in lock only, and no
+         slow run in lock is recorded. The −32.95 dBc at typical of the former 99-period bench
+         (52f9d41, 50 steps a cycle) is superseded.
    * - D5
-     - A 0.25 UI start saturates the injector, so a model with beta wrong by two still agrees
-       within 20 %.
+     - A 0.25 UI start saturates the injector, so a model with β wrong by a factor of 2 still
+       agrees within 20 %.
      - agreement row cannot fail
-     - Model and transistors are compared on ±0.03 UI reference steps from lock over 3/beta periods.
-     - The transistor loop applies the ±0.03 UI steps. ``tests/test_measure.py`` shows that
-       ``model_error_pct`` reports over 20 % for a beta-halved response in both orders.
+     - Model and transistors are compared on reference steps of +0.03 and −0.03 UI from lock over
+       3/β periods. A 0.4 UI start stays only as a capture check.
+     - - The loop bench applies both steps (note *Closing the loop*). ``model_error_pct`` waits
+         for the model.
+       - ``test_model_error_catches_beta_halved`` reads over 20 % for a β-halved response in both
+         orders at β of 0.126, 0.234 and 0.377 (synthetic responses). ``python3 -m pytest`` on
+         cfbcc2e gave 214 passed (note *Measurement package*).
+       - The 0.4 UI capture check: not built.
    * - D6
      - Four pseudo-differential stages form one loop of eight inverters, and 1,0,1,0 is a stable
-       state, so the ring may never start.
+       state, so the ring may never start and every count is 0.
      - breaks lock
-     - Stage 0 is held differentially while en is low. A zero count restarts the ring once, then
-       ``ring_fault``.
-     - ``benches/ring_start.sp`` at typical from all-low, all-high and 1,0,1,0. The crossings and
-       mismatch seeds, and the logic case with a dead ring, are pending.
+     - Stage 0 is held differentially while en is low. A zero count restarts the ring once, and a
+       second raises ``ring_fault``.
+     - - ``ring_start``: the ring starts from all-low, all-high and 1,0,1,0 outputs at the three
+         corners (``signoff sim signoff/joniq.toml ring_start --corner typical,slow,fast`` on
+         52472bb, note *Ring*).
+       - Start-up at slow-cold and fast-hot-low-supply, matched and with 30 mismatch seeds: not
+         run.
+       - The restart, ``ring_fault`` and the logic case with a dead ring: not run. They wait for
+         ``joniq_ctrl``.
    * - D7
-     - The beta-multiplier starve current spans 0.63 to 1.76 of typical over the corner crossings,
-       more than one band bank covers.
+     - The beta-multiplier starve current spans 0.63 to 1.76 of typical over the corner
+       crossings, more than one band bank covers.
      - misses range rows at the crossings
-     - Two current-range bits, span taken from the product of the corners.
-     - Ring bench at typical, slow and fast in CI. The crossings run is pending.
+     - Two range bits (D1). The span is taken from the product of the bias, R, C and supply
+       corners, crossings included, and the band centres at mid v_ctrl reach 600 and 800 MHz at
+       every corner.
+     - - ``f_low_mhz`` 406.3, 355.8 and 442.5, ``f_high_mhz`` 1187.6, 958.1 and 1425.5 (ring
+         bench, runs of D1).
+       - The code table reaches 600 and 800 MHz at every corner with v_ctrl from 0.756 to 0.889 V
+         (``make ring-codes`` on ring-v1, note *Ring*).
+       - Ring and bias benches at the crossings: not run (``crossings`` in ``signoff/pending``).
    * - D8
-     - A 20 uA bias core at gm/I = 10 adds 12.9 ps of held jitter, 17.3 ps in all.
+     - A 20 µA bias core at gm/I = 10 adds 12.9 ps of held jitter, 17.3 ps in all.
      - misses jitter
-     - The starve bias comes from a 200 uA branch at gm/I near 5, with no slow filter.
-     - ``benches/bias_noise.sp`` at slow prints the relative current noise. Carrying it into
-       ``model.jitter_ps`` comes with the model (pending).
+     - The starve bias comes from a 200 µA branch at low gm/I, without a slow filter.
+     - - ``bias_noise`` at slow: −134.5 dB/Hz at 10 kHz and −143.0 dB/Hz at 1 MHz
+         (``signoff sim signoff/joniq.toml bias_noise --corner slow`` on ring-v1, note *Bias*).
+       - Carrying it into ``model.jitter_ps``: not run. It waits for the model.
    * - D9
-     - The loop bandwidth row needs beta within 0.118 to 0.311, and beta moves with M, corner and
-       the injector's gm.
+     - The bandwidth row needs β within 0.118 to 0.311, and β moves with M, corner and the
+       injector's gm.
      - misses bandwidth at fast or slow
-     - Reset code chosen by M, degenerated pair, pulse starved from the tail's bias.
-     - ``benches/injector.py`` prints beta at the reset code for M = 12 and 16. The bandwidth for
-       every M and corner comes with the model (pending).
+     - ``bandwidth_mhz`` is the exact −3 dB point. The reset code is chosen by M, the pair is
+       degenerated with res_high_po, and the tail follows the ring's starve line.
+     - - Injector bench, rows ``injector_beta_*`` at M = 12 and 16, both crossings: no figure of
+         the present injector is recorded on main. Before commit 15a5134 lengthened the
+         degeneration, typical M = 12 read 0.317 (that commit's message).
+       - ``model.bandwidth_mhz`` for every M and corner: not run. It waits for the model.
    * - D10
-     - The transistor loop with block benches was estimated at 32 CPU minutes a corner.
+     - The transistor loop with its block benches was estimated at 32 CPU minutes a corner.
      - CI cannot finish
-     - Stop at settled plus 32 periods, 50 steps a cycle while settling and 200 over the spur window,
-       the logic in ``d_cosim``.
-     - The loop bench prints ``sim_points`` and ``sim_cpu_s``, recorded in the loop note.
+     - A short run with 50 steps a cycle while settling and 200 over the spur window, the logic in
+       ``d_cosim``, its cost recorded. L13 later set the run to 3·⌈3/β⌉ periods.
+     - - Typical: 39 periods, 49,982 points, 643 CPU s of loop analysis and 736 in all
+         (``signoff sim signoff/joniq.toml loop --corner typical`` on 575d8aa, note *Closing the
+         loop*).
+       - CI run of 4f00db5: loop 915 CPU s at slow, 756 at fast and 58 at typical, where it
+         stopped early.
+       - 200 steps a cycle over the spur window is built (a breakpoint every T/120, 91aaa8f), and
+         no slow run through it in lock is recorded. The two-run form is not built, and no corner
+         has passed 25 minutes.
    * - D11
-     - The FD budget assumed 3.0 us and the search six windows.
+     - The FD budget assumed 3.0 µs and the search six windows.
      - misses lock time
-     - Seven windows, FD in the count's direction, 7.0 us budget.
-     - ``model.lock_time_us`` for every M and corner (pending, with the model).
+     - Seven search windows, FD started in the count's direction, a 7.0 µs budget.
+     - - ``model.lock_time_us`` for every M and corner: not run. It waits for the model and
+         ``joniq_ctrl``.
+       - The note *Detector* estimates the FD pull-in from 12.5 MHz at about 1.4, 2.8 and 0.8 µs
+         from a continuous approximation, not a run, against 1.5 µs in the budget.
    * - R1
-     - A pulse at a fixed delay after the sample lands at a ring phase that moves with M and corner.
-       At M = 12 a 1.25 ns delay is 0.75 cycle and beta nearly vanishes, and a longer delay at
-       slow can change its sign.
+     - A pulse at a fixed delay after the sample lands at a ring phase that moves with M and
+       corner. At M = 12 a 1.25 ns delay is 0.75 cycle and β nearly vanishes, and a longer delay
+       at slow can change its sign.
      - breaks lock at M = 12 or slow
-     - The pulse opens on the first rising edge of a ring tap after the slave settles and closes on
-       the tap's next falling edge, so it covers half a ring cycle at a fixed ring phase at every M
-       and corner. The pulse generator gains a ``tap`` port. Because that window sits at the same
-       ring phase in both lock states, the held Q selects the injector's polarity, so beta keeps
-       its sign at both crossings of I (loop note).
-     - ``benches/injector.py`` prints beta for M = 12 and 16. At the rising crossing of I it gave
-       0.246 and 0.188 at typical, 0.399 and 0.359 at slow, and 0.212 and -0.166 at fast (injector
-       note), so at fast with M = 12 the sign still changes and the case stays open (review_D9 in
-       ``signoff/pending``). Beta at every M and corner comes with the model (pending).
+     - First a pulse on the high half of ring tap p1, with the held Q choosing the injector's
+       polarity. That window failed (L1) and is replaced by the window of L1, L11 and L12.
+     - - As L1 and L11. The β of the tap pulse (fast, M = 12, −0.166 by ``signoff sim
+         signoff/joniq.toml injector --corner fast`` on 52f9d41) belongs to the former front end.
    * - R2
      - After a change of M, or inside the ±25 MHz pull-in, the realignment can hold the ring at a
-       wrong multiple with static quadrants, so the count-gated FD makes no pulse.
+       wrong multiple with static quadrants, so the FD makes no pulse.
      - breaks lock
-     - After each window 2 or more counts off, ``joniq_ctrl`` forces about 16 FD pump pulses in the
-       count's direction whatever the quadrants do, and bars PD mode.
-     - Rule for ``joniq_ctrl``, with a logic case (pending).
+     - After each window 2 or more counts off, ``joniq_ctrl`` forces FD pulses worth about one
+       count in the count's direction and bars PD mode.
+     - - The note *Detector* gives 26, 53 and 16 pulses for one count, from the FD step of the
+         ``pump`` runs on 6bdafab and the ring gain of the former ring (52f9d41).
+       - The forced pulses and their logic case: not run. They wait for ``joniq_ctrl`` and the
+         model.
    * - R3
-     - After a temperature drift the loop sits at a v_ctrl rail beyond capture with the count still
-       within 4M ± 1, so no band step follows and the clock slips without ``cal_fail``.
+     - After a temperature drift the loop sits at a v_ctrl rail beyond capture with the count
+       still within 4M ± 1, so no band step follows and the clock slips without ``cal_fail``.
      - breaks lock
-     - v_ctrl high and low flags from the detector to ``joniq_ctrl``, and one band step when a flag
-       is set and lock is lost.
-     - Rule for the detector and ``joniq_ctrl``, with a model case of a temperature ramp (pending).
+     - v_ctrl high and low flags from the detector, and one band step on a flag with the count
+       still off or with ``lol`` raised (L15).
+     - - Flags: L9.
+       - The band step and the case of a temperature ramp: not run. They wait for ``joniq_ctrl``
+         and the model.
    * - R4
-     - A bias filtered below the loop bandwidth is still settling when the search decides the range
-       bits 0.3 us after reset release.
+     - A bias filtered below the loop bandwidth is still settling when the search decides the
+       range bits 0.3 µs after reset release.
      - breaks lock
-     - The starve bias is not filtered. It comes from the 200 uA branch at low gm/I (D8), which
-       settles well before the first window.
-     - Bias settling from en measured at typical (bias note). Every corner and the model's cold start
-       are pending.
+     - The starve bias is not filtered. It comes from the 200 µA branch of D8.
+     - - ``bias_settle``: vbn_ring within 1 % 90, 113 and 78 ns after en, against 200 ns
+         (``signoff sim signoff/joniq.toml bias_settle --corner C`` on ring-v1, note *Bias*).
+       - The crossings and the model's cold start: not run.
+   * - L1
+     - The window was the high half of tap p1 after fixed gate delays. At fast it opened 0.015
+       cycle before the p3/n3 crossing at M = 16 and 0.098 cycle before it at M = 12. The charge
+       changed sign within one window, so β read 0.212 and −0.166 at fast and 0.399 and 0.359 at
+       slow.
+     - breaks lock at slow, fast and M = 12
+     - A window of about T/8 timed by the ring. It is cut inside the front end, opened by n2
+       rising and closed by p3 rising, in the one ring cycle that pulse_gen arms (231a339). A
+       window delayed from the buffered taps in pulse_gen was tried first and did not track the
+       cycle (note *A window delayed from the taps did not track the cycle*).
+     - - Window centre at M = 16: −0.0042, +0.0127 and −0.0288 cycle. At M = 12: −0.0200, −0.0028
+         and −0.0466 (``signoff sim signoff/joniq.toml injector --corner C`` on ad88178 and
+         69c4e6b, note *The window cut from stage 2 and stage 3 sits at the crossing, not before
+         it*). Slow at M = 16 misses −0.06 to 0.
+       - β at the reset codes: D9.
+       - ``make injector-sweep`` over M = 12 to 16: no result recorded.
+   * - L2
+     - Each injector side put 54 to 140 fC of common-mode charge on p3 and n3 every window,
+       whatever the held I, because its nodes floated between windows.
+     - breaks lock at slow and fast, raises the spur
+     - The tails run all the time. The pair is folded into pfet cascodes, so each output carries
+       only the differential current, which reaches p3 and n3 in the window and circulates through
+       the dump outside it (note *A steered pair put its tail current on the ring*).
+     - - Rows ``injector_cm_charge_m16`` and ``injector_cm_charge_m12``, at most 5 fC: no figure
+         of the present injector is recorded on main.
+   * - L3
+     - The starve bias noise at slow was −112.8 dB/Hz at 10 kHz, mostly flicker of one mirror
+       device common to all stages, worth 26 to 55 ps rms alone.
+     - misses jitter
+     - A strong-inversion beta-multiplier core, degenerated mirrors and a vbn_ring diode of the
+       ring's own degenerated starve units (4c058bf, f235a14), below −130 dB/Hz at 10 kHz at slow.
+     - - ``bias_noise``: −131.5, −134.5 and −127.8 dB/Hz at 10 kHz (``signoff sim
+         signoff/joniq.toml bias_noise --corner C`` on ring-v1, note *Bias*). The target is set
+         at slow.
+       - vbn_ring settling: R4.
+       - Jitter estimate by source: not run. It waits for the model.
+   * - L4
+     - ``loop.lock`` read the last 10 periods only, so a slip 11 periods before the end, or an
+       error walking 0.01 UI a period through the ±0.05 UI band, read as lock. Spur, settle and
+       power were printed without lock.
+     - lock rows can pass a slipping loop
+     - M cycles in every period after the first settling, and over the 10 periods before each
+       step and at the end an error within ±0.05 UI and a drift below 0.005 UI a period, in
+       ``joniq.measure`` (ef1b85f). Other figures only in lock.
+     - - ``test_lock_lost_on_a_slip_eleven_periods_before_the_end`` and
+         ``test_lock_lost_on_an_error_walking_a_hundredth_a_period`` (−0.045 to +0.045 UI, both
+         directions) read lock 0 on synthetic records. ``python3 -m pytest`` on cfbcc2e gave 214
+         passed (note *Measurement package*).
+       - The loop bench prints ``settle_ns``, ``spur_dbc`` and ``analog_power_mw`` in lock only
+         (note *Closing the loop*).
+   * - L5
+     - ``settle_ns`` took its final value from the last 4 samples of a 12-period window, shorter
+       than 3/β at the falling crossing's β of 0.141, and returned 0 when the step never moved the
+       error.
+     - settle figure cannot fail
+     - The final value is the error before the step, the window is ⌈3/β⌉ periods, and the
+       figure fails unless the first error after the step moves by half the step with its sign.
+     - - ``test_settle_time_fails_on_a_missing_step``,
+         ``test_settle_time_fails_on_a_small_or_reversed_step`` and
+         ``test_settle_time_fails_on_a_drifting_end`` (run of L4).
+       - The loop bench takes β from a table that holds 0.234 at every corner until the
+         injector's figures replace it, so every corner runs 39 periods (note *Closing the
+         loop*).
+   * - L6
+     - Sign-off took 6,644 s, 115 minutes (local ``.ci/run`` of 52f9d41). ring_iq repeated its
+       search runs (533 CPU s each, 36 runs) and the loop queued behind them.
+     - nothing more can land
+     - ring_iq from a code table, one short transistor loop a corner, ring bench loads as in the
+       top level, the front end's configuration beside ``joniq``, and the locked rows ordered
+       longest bench first.
+     - - ``.ci/run`` prints each configuration's wall time and each bench's CPU time (86541ca).
+       - CI run of 4f00db5: sign-off took 1,055 s of wall time on 8 cores and 4,644 CPU s over
+         all benches. Loop as in D10, ring 388 to 394 CPU s a corner, ring_iq 44 to 45 CPU s a
+         corner, and 30 mismatch samples of ring_iq 44 to 66 s each, about 1,600 s in all. The
+         typical loop stopped early, and the injector rows landed after that commit, so a full
+         run's time is not known.
+       - The front end's configuration does not exist yet. It waits for the layout.
+   * - L7
+     - Every schematic was written by a Python script, as a grid of devices joined by labels
+       without wires.
+     - a designer cannot read or edit the cells
+     - The ``.sch`` files are the source, drawn with wires in xschem, and the scripts are removed.
+     - - Both scripts were deleted in a5a974c, whose message records the sorted netlists of every
+         cell unchanged. No script in the project writes a ``.sch``.
+       - Drawn with wires since: ring, ring_stage and band_bank (f235a14), bias (4c058bf),
+         frontend, injector, pulse_gen and window_load (231a339), vctrl_flags (fba1441), detector
+         and pump (9e1a74d). These redraws changed the circuits, so no before-and-after netlist
+         comparison applies.
+       - Still without wires: clocked_latch, out_buffer, pd_comparator, prescaler, sample_hold,
+         schmitt and tspc_div2.
+   * - L8
+     - The review table named runs that were never made (the 200-period holds of D2, 200 steps a
+       cycle for D10, a spur at slow for D4), and the injector's fast M = 12 figure came from
+       guessed codes.
+     - a reader trusts cover that is not there
+     - Each cell says what was run with its figure, or that it was not run.
+     - - This table. Every cell names its run or says not run, from the notes and commit
+         messages up to commit 4186712.
+       - The injector bench takes its codes from the table of ``make ring-codes`` and tunes
+         v_ctrl itself (ad88178).
+   * - L9
+     - The detector had no v_ctrl flags, so the band step of R3 had nothing to act on.
+     - breaks lock after a temperature drift
+     - Two comparators with hysteresis flag v_ctrl above about 1.35 V (clear 1.25 V) and below
+       about 0.45 V (clear 0.55 V), at fixed fractions of vdd (fba1441, 9e1a74d).
+     - - High flag set at 1.3514, 1.2845 and 1.4174 V, cleared at 1.2501, 1.1876 and 1.3128 V.
+         Low flag set at 0.4447, 0.4219 and 0.4678 V, cleared at 0.5519, 0.5244 and 0.5790 V
+         (``signoff sim signoff/joniq.toml vctrl_flags --corner C`` on 6bdafab, note
+         *Detector*).
+       - Slow and cold, fast and hot at 1.71 V, and 30 mismatch samples (9af327a) are in the same
+         note. Passives against transistors: not run.
+       - Logic case with a temperature ramp: not run. It waits for ``joniq_ctrl`` and the model.
+   * - L10
+     - The ring drew 3.14 mW at 800 MHz on band 26, against 2.5 mW, with series enable switches
+       in every stage.
+     - eats the power margin
+     - 800 MHz on a lower band code, and enable switches in stage 0 alone (f235a14).
+     - - Ring supply at 800 MHz: 2.24, 1.97 and 2.06 mW at the table's code, range 2, band 14 at
+         typical (``signoff sim signoff/joniq.toml ring_iq --corner C`` on 6b96195, note *Ring*).
+       - ``analog_power_mw`` of the loop: not printed, because no run of the short loop bench in
+         lock is recorded.
+   * - L11
+     - A delay-and-XOR of a tap pulses on both its edges, so the loop repels at one crossing of
+       I. Without the polarity flip, the arming delay crosses a window boundary at some M and
+       corner.
+     - breaks lock
+     - One window a ring cycle. pulse_gen arms one ring cycle with two flip-flops on tap_p1, half
+       a cycle before the stage-2 crossing, and the held Q still chooses the polarity (231a339,
+       note *Front end and pulse generator*).
+     - - Rows ``injector_beta_m16_fall`` and ``injector_beta_m12_fall`` beside the rising ones:
+         no figure of the present front end is recorded on main (D9).
+   * - L12
+     - Unstarved gates in the window path (0.22, 0.27 and 0.36 ns at fast, typical and slow)
+       moved the centre by 0.13 to 0.29 cycle, and a replica without a band bank was ±14 % off
+       T/8 over the bands.
+     - β out of range
+     - Edges from two ring stages one stage apart, and every gate starved or matched on both
+       edges, below 40 ps unstarved. The window gates sit on starve devices mirrored from the
+       ring's foot, and their delays still do not follow the ring's period (note *The window cut
+       from stage 2 and stage 3 sits at the crossing, not before it*).
+     - - Window centre: L1. At M = 16 it moves 0.042 cycle between fast and slow.
+       - A replica ring stage that would close the window earlier: not built.
+   * - L13
+     - The loop's own figures needed 51 to 77 periods, 24.5 to 30 CPU minutes a corner.
+     - lock and agreement rows cannot be measured
+     - The run starts in PD mode with N = 16, its first settling is the first response, and it
+       lasts 3·⌈3/β⌉ periods (ef1b85f). Fast PD, cold start and search go to the model and logic
+       benches.
+     - - Lock: 0 at typical, with every period at 16 cycles and the error walking early
+         (``signoff sim signoff/joniq.toml loop --corner typical`` on 575d8aa, note *Closing the
+         loop*). Slow and fast ran in the CI run of 4f00db5, and no note records their figures.
+       - Periods, points and CPU time: D10.
+   * - L14
+     - A separate spur run at slow costs about 10 minutes and a second set of block benches, so
+       slow passes 30 minutes.
+     - CI over its budget
+     - The spur comes from the last 8 periods of the same slow run, forced to 200 steps a cycle
+       by the breakpoints of a dummy PWL source (91aaa8f).
+     - - Slow loop 915 CPU s in the CI run of 4f00db5. No spur figure is recorded.
+       - The ring runs about 2 MHz faster at the finer step, more than the realignment holds, so
+         the stretch is expected to break lock at slow (note *Closing the loop*). A run at the
+         finer step throughout is not built.
+   * - L15
+     - A level-true band step on a flag walks the band 6 to 32 steps before the FD can clear the
+       flag, and ends in ``cal_fail`` on a good part.
+     - breaks lock after a drift
+     - One band step a count window, acting on a window counted after the step, v_ctrl to vrst
+       for one period, and flags with hysteresis.
+     - - Flag hysteresis 97.0 to 111.1 mV over the corners (runs of L9).
+       - The band step and the logic case with a temperature ramp to a rail: not run. They wait
+         for ``joniq_ctrl`` and the model.
+   * - L16
+     - 2 fC kicks on stage 3 of the landed ring at typical put the sensitivity's peak 0.035 cycle
+       before each p3/n3 crossing. A T/8 window centred on the crossing sees 0.47 to 0.94 of the
+       peak, and ±30 fC moves the ring 0.026 and 0.030 cycle.
+     - β drifts with the window's position and is 15 % asymmetric
+     - The window is centred about 0.03 cycle before the crossing, where a T/8 window sees 0.64 to
+       1.0 of the peak, and the model takes g of both signs.
+     - - Window centre: L1. At typical it sits 0.004 (M = 16) and 0.020 cycle (M = 12) before
+         the crossing, not 0.03.
+       - Impulse sensitivity at slow and the fit of g at both signs: not run. They wait for the
+         model.
