@@ -1,26 +1,34 @@
 # JONIQ
 
-JONIQ is an 800 MHz fabric clock generator for the network-on-chip of a SKY130 packet-switch die. It multiplies a 50 MHz reference by M = 12 to 16 (600 to 800 MHz). It is a first-order realigned ring synthesizer: at every reference rising edge two sample-and-holds capture the ring's I and Q phases, and a pulsed transconductor injects a charge set by the held I into one ring stage. The ring's phase error then decays as (1 - beta) a reference period, and no jitter accumulates beyond one loop time constant. A band search, a quadrature frequency detector and a bang-bang phase path bring the ring close enough for the realignment to hold and then null its static error. The technique follows the first-order synthesizer of Saeedi and Emami (An 8 GHz first-order frequency synthesizer based on phase interpolation and quadrature frequency detection in 65 nm CMOS, sections II and III), applied to a ring oscillator.
+JONIQ is an 800 MHz fabric clock generator for the network-on-chip of a SKY130 packet-switch die. It multiplies a 50 MHz reference by M = 12 to 16 (600 to 800 MHz). It is a first-order realigned ring synthesizer: at every reference rising edge two sample-and-holds capture the ring's I and Q phases, and an injector steers a charge set by the held I into one ring stage in a short window timed by the ring. The ring's phase error then decays as (1 - beta) a reference period, and no jitter accumulates beyond one loop time constant. A band search, a quadrature frequency detector and a bang-bang phase path bring the ring close enough for the realignment to hold and then null its static error. The technique follows the first-order synthesizer of Saeedi and Emami (An 8 GHz first-order frequency synthesizer based on phase interpolation and quadrature frequency detection in 65 nm CMOS, sections II and III), applied to a ring oscillator.
 
 ```
- ref 50 MHz ─► pulse_gen ── ck_s, pulse, strobe ───────────────┐
- (50 ohm, 100 ps edges)   ▲ tap (p1)                            ▼
-  ┌──────────── frontend ─────────────────────────────────────────┐
-  │ sample_hold I ─► hi ─┐                                        │
-  │ sample_hold Q ─► hq ─┼─► injector (beta tail DAC) ─► inj_p/n  │
-  └───▲──────────▲───────┼────────────────────────────────┼──────┘
-      │ p0/n0    │ p2/n2  │ hi, hq                         ▼ stage 3
- bias ┼──► ring (4 pseudo-differential stages, latches, range[1:0], band[4:0] MIM, vctrl)
-      │      ▲ vctrl                    │ p3                 │ n3
-      │   detector (Schmitt x2, quadrant latches, PD comparator, pump, 10 pF)
-      │      ▲ fd gates, pd_up/pd_dn          prescaler /8 ─► clk_div
-      │      │ i_sign, q_sign, pd_sign        out_buffer ─► 300 fF
-      └── joniq_ctrl (SystemVerilog): PD filter today; start-up, search, lock and registers to come
+ ref 50 MHz ──► pulse_gen ──► ck_s, strobe to the detector
+ (50 ohm,           ▲    │
+  100 ps edges)     │    │ ck_s, pulse (one armed ring cycle)
+ ┌ ring_core ───────┼────▼────────────────────────────────────────────────┐
+ │             tap_p1                                                     │
+ │ ring: 4 pseudo-differential stages, latches, range[1:0], band[4:0] MIM │
+ │ frontend: p0/n0 ─► sample_hold I ─► hi ─┐                              │
+ │           p2/n2 ─► sample_hold Q ─► hq ─┴─► injector (beta tail DAC)   │
+ │           window from n2 rising to p3 rising ─► injector onto p3/n3    │
+ │ dummy sample-and-holds, window loads, an inv_2 tap on every output     │
+ └──▲───────────▲─────────────┬─────────────────┬──────────────┬──────────┘
+    │ vbn_ring  │ vctrl       │ hi, hq          │ tap_n3       │ tap_p3
+  bias          │             ▼                 ▼              ▼
+            detector (Schmitt x2, quadrant   prescaler /8    out_buffer
+            latches, PD comparator, pump,    ─► clk_div      ─► out, 300 fF
+            10 pF, v_ctrl flags)
+             ▲ mode_fd, fd gates,  │ i_sign, q_sign, pd_sign,
+             │ pd_up/pd_dn, rst    ▼ vctrl_high, vctrl_low
+         joniq_ctrl (SystemVerilog), of which only the PD filter is built
 ```
+
+The ring, the front end, the dummy sample-and-holds and a tap buffer on every output form one subcircuit, `ring_core`, so every ring output carries the same load and the ring benches instance the same core as the top level. The front end cuts the injection window from the ring's own stage-2 and stage-3 crossings, and `pulse_gen` arms one ring cycle of it from the buffered tap `tap_p1` once the held values have settled. The injector's tails run all the time, and its output reaches p3 and n3 only inside the window. The blocks after the ring read the buffered taps.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Typical is tt, 1.8 V, 27 C; slow is ss, 1.71 V, 100 C with high resistors and capacitors; fast is ff, 1.89 V, -40 C with low ones.
+Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones.
 
 | Row | Limit | Typical | Slow | Fast | Source | Run |
 |---|---|---|---|---|---|---|
@@ -52,21 +60,39 @@ The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/r
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
-Planted fault: `tests/faults/latch_wrong_stage.patch` wires one latch input of ring stage 2 to the wrong stage. In the same `signoff run` it moved `iq_error` to -6.91, -4.82 and -22.08 deg at typical, slow and fast, so the fault check passed. The other three faults of the specification are on `signoff/pending`.
+Planted fault: `tests/faults/latch_wrong_stage.patch` wires one latch input of ring stage 2 to the wrong stage. On the former ring, in the `signoff run` of 52f9d41, it moved `iq_error` to -6.91, -4.82 and -22.08 deg at typical, slow and fast, so the fault check passed. On the redrawn ring (stage 2's latch_in_n reads p0, commit 52472bb) the fault was not caught in the CI run of 4f00db5. The faulted `ring_iq` at slow exited 1, because its ring ran 6.6 % off its code, and that run ended SIGNOFF FAIL. The other three faults of the specification are on `signoff/pending`.
 
-Plots, drawn by `benches/plots.py` (`make plots`, `make demo`) from the runs named above: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V, from the ring bench's table at typical) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run, schematic).
+Plots, drawn by `benches/plots.py` from the runs of 52f9d41 named above: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V, from the ring bench's table at typical) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run, schematic). `make plots` now draws typical beside slow with the code table's 600 and 800 MHz codes, and it has not been run into `doc/plots` since.
 
 ## Running it
 
-The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`):
+The Python packages are installed once:
+
+    python3 -m pip install -r requirements.txt
+
+The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`). Its bench took 736 CPU s at typical (`signoff sim signoff/joniq.toml loop --corner typical` on 575d8aa):
 
     make demo
 
-The tests (the measurement code's pytest cases and the PD filter's self-checking testbench):
+The tests are the pytest cases of the measurement code and the ring benches' helpers, and the PD filter's self-checking testbench:
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Other targets: `make plots` (ring tuning curves from the ring bench), `make swaps` (the behavioural loop with the transistor cells swapped in one at a time).
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. It took 1,055 s of wall time (about 18 minutes) on 8 cores and 4,644 CPU s in the CI run of 4f00db5, where the typical loop stopped early. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Target | Runs | Time |
+|---|---|---|
+| `make demo` | the loop bench at typical, then the lock plot | 736 CPU s (575d8aa) |
+| `make test` | pytest, then the PD filter's testbench in Icarus | not timed |
+| `make signoff` | `signoff run signoff/joniq.toml` | 1,055 s of wall time on 8 cores (4f00db5) |
+| `make plots` | the ring bench at typical and slow, then the tuning plot | 388 to 394 CPU s a corner for the ring bench (4f00db5) |
+| `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
+| `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
+| `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | not timed, not run to its end |
+| `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
+| `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's figures kept in `build/injector-sweep` | not timed |
+| `make ring-codes` | the code search at each corner, merged into `benches/ring_codes.csv` | 19 CPU minutes for the three corners (ring-v1) |
+| `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
 
 ## Tools
 
@@ -80,7 +106,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | sky130A under `$PDK_ROOT` | models and standard cells |
 | Python 3 with numpy, matplotlib and pytest | benches, measurement code and plots (`requirements.txt`) |
 
-`.ci/run` installs the Python packages, builds the netlists and the RTL, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Python packages, builds the netlists and the RTL, runs `make test` and then `signoff run` on each configuration in `signoff/`. It prints each configuration's wall time and the CPU time of each bench at each corner.
 
 ## Ports
 
@@ -105,6 +131,8 @@ The top level `design/joniq.spice` holds the analog blocks. The logic `joniq_ctr
 | vctrl | inout | analog | fine control, on the 10 pF loop capacitor |
 | i_sign, q_sign | out | ref | quadrant of the held I and Q |
 | pd_sign | out | ref | PD comparator, 1 when the held I is above zero at the strobe |
+| vctrl_high | out | async | set above 0.750 vdd (1.35 V), cleared below 0.694 vdd (1.25 V) |
+| vctrl_low | out | async | set below 0.250 vdd (0.45 V), cleared above 0.306 vdd (0.55 V) |
 
 ## Documents
 
