@@ -1,27 +1,27 @@
 # Prescaler and output buffer
 
-Both cells take a ring output through one `sky130_fd_sc_hd__inv_2`, the tap buffer that every ring output carries, so the ring sees the same load on all eight outputs.
+Both cells read a buffered ring tap of `ring_core` (the `sky130_fd_sc_hd__inv_2` that every ring output carries, so the ring sees the same load on all eight outputs) through an `inv_2` of their own.
 
 ## Prescaler
 
-The prescaler (p3 in, clk_div out) divides by 8 in three true single-phase clock stages (cell `tspc_div2`). Each stage is the nine-transistor positive-edge TSPC flip-flop with its inverted output fed back to its input, so it toggles on every rising edge of its clock and the next stage is clocked by its output. In a divide-by-two the output always changes at the clock edge, so the known glitch of this flip-flop, a dip of a high output while the precharged node discharges, cannot occur. An `inv_1` drives clk_div to the count gate of `joniq_ctrl`.
+The prescaler (tap_n3 in, clk_div out) divides by 8 in three true single-phase clock stages (cell `tspc_div2`). Each stage is the nine-transistor positive-edge TSPC flip-flop with its inverted output fed back to its input, so it toggles on every rising edge of its clock and the next stage is clocked by its output. In a divide-by-two the output always changes at the clock edge, so the known glitch of this flip-flop, a dip of a high output while the precharged node discharges, cannot occur. An `inv_1` drives clk_div to the count gate of `joniq_ctrl`.
 
 The stages have no reset. The phase of clk_div against the ring is arbitrary after power-up, which the count gate does not need. Every internal node is driven at least once a period of its own clock, and the slowest stage runs above 60 MHz, so leakage at 100 C cannot discharge a held node.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | |
-| in | in | ring output p3, rail to rail |
+| in | in | tap_n3, the buffered inverse of ring output n3, rail to rail |
 | clk_div | out | in / 8 |
 
 ## Output buffer
 
-The output buffer (n3 in, out to the clock tree) is the tap buffer and two inverters at a taper of about 3.5: nfet 4 um and pfet 10 um, then nfet 14 um and pfet 40 um. The last stage is sized for 10 to 90% edges under 150 ps into 300 fF at the slow corner, and no larger, because its own drain capacitance and the stage before it are what the power budget pays for beyond the 0.78 mW of the load. There are three inversions, so out is the inverse of in.
+The output buffer (tap_p3 in, out to the clock tree) is an input `inv_2` and two inverters at a taper of about 3.5: nfet 4 um and pfet 10 um, then nfet 14 um and pfet 40 um. The last stage is sized for 10 to 90% edges under 150 ps into 300 fF at the slow corner, and no larger, because its own drain capacitance and the stage before it are what the power budget pays for beyond the 0.78 mW of the load. There are three inversions, so out is the inverse of in.
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | |
-| in | in | ring output n3 |
+| in | in | tap_p3, the buffered inverse of ring output p3 |
 | out | out | clock tree, 300 fF |
 
 ## Results
