@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from joniq.measure import MeasurementError, crossings, read_wrdata  # noqa: E402
+from joniq.measure import MeasurementError, band_overlap_pct, crossings, read_wrdata  # noqa: E402
 
 TOP = ROOT / "design" / "joniq.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -209,20 +209,8 @@ def measure_range(work, header, netlist, kit, vdd, range_code):
 # FIGURES
 
 def overlap_min(table):
-    """Least overlap in percent, faster span first: each band against the next slower band of its
-    range, and each range against the next slower range."""
-    overlaps = []
-    for range_code in RANGES:
-        order = sorted(BANDS, key=lambda band: -table[(range_code, band, VCTRL_LOW)])
-        for faster, slower in zip(order, order[1:]):
-            bottom = table[(range_code, faster, VCTRL_LOW)]
-            top = table[(range_code, slower, VCTRL_HIGH)]
-            overlaps.append(100 * (top - bottom) / bottom)
-    for range_code in list(RANGES)[:-1]:
-        bottom = min(table[(range_code + 1, band, VCTRL_LOW)] for band in BANDS)
-        top = max(table[(range_code, band, VCTRL_HIGH)] for band in BANDS)
-        overlaps.append(100 * (top - bottom) / bottom)
-    return min(overlaps)
+    """Least overlap in percent of adjacent bands and ranges, over the two ends of the fine control."""
+    return band_overlap_pct(table, VCTRL_LOW, VCTRL_HIGH)
 
 
 def band_steps(table):
