@@ -27,7 +27,8 @@ C {devices/iopin.sym} 1850 -80 3 0 {name=p17 lab=inj_n}
 C {devices/ammeter.sym} -400 -310 0 0 {name=Vsupply savecurrent=false}
 T {Vsupply: zero-volt tie, the ring's own supply current} -380 -330 0 0 0.2 0.2 {}
 N -400 -280 -300 -280 {lab=vdd_ring}
-N -300 -280 -80 -280 {lab=vdd_ring}
+N -300 -280 -200 -280 {lab=vdd_ring}
+N -200 -280 -80 -280 {lab=vdd_ring}
 N -80 -280 0 -280 {lab=vdd_ring}
 N 0 -280 120 -280 {lab=vdd_ring}
 N 120 -280 460 -280 {lab=vdd_ring}
@@ -41,7 +42,8 @@ N 1460 -280 1500 -280 {lab=vdd_ring}
 N 1500 -280 1540 -280 {lab=vdd_ring}
 C {devices/lab_pin.sym} 1540 -280 0 1 {name=l1 sig_type=std_logic lab=vdd_ring}
 N -460 180 -300 180 {lab=vss}
-N -300 180 0 180 {lab=vss}
+N -300 180 -200 180 {lab=vss}
+N -200 180 0 180 {lab=vss}
 N 0 180 500 180 {lab=vss}
 N 500 180 1000 180 {lab=vss}
 N 1000 180 1500 180 {lab=vss}
@@ -58,6 +60,19 @@ N -340 -200 -340 -150 {lab=en}
 N -340 -150 -340 -100 {lab=en}
 C {devices/lab_pin.sym} -300 -150 0 1 {name=l4 sig_type=std_logic lab=en_b}
 T {MEP, MEN: en_b for the heads and the hold, static} -460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -200 0 1 {name=RKD W=1 L=150 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -180 -200 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -220 -90 0 0 {name=MKD L=0.15 W=0.42 nf=1 mult=62 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -200 -90 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -200 -140 0 1 {name=l81 sig_type=std_logic lab=vkeep}
+N -200 -280 -200 -230 {lab=vdd_ring}
+N -200 -170 -200 -140 {lab=vkeep}
+N -200 -140 -200 -120 {lab=vkeep}
+N -240 -140 -200 -140 {lab=vkeep}
+N -240 -140 -240 -90 {lab=vkeep}
+N -200 -60 -200 180 {lab=vss}
+T {RKD W=1u L=150u: about 25 uA from vdd_ring into MKD} -460 220 0 0 0.2 0.2 {}
+T {MKD, 62 copies of a bank keeper: vkeep, so every keeper MK, MKB in the banks carries about 0.4 uA} -460 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -220 0 0 {name=MHEADP L=0.15 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 -220 0 0 {name=l5 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 0 -220 0 1 {name=l6 sig_type=std_logic lab=vdd_ring}
@@ -178,34 +193,42 @@ C {devices/ammeter.sym} 1750 -90 0 0 {name=Vinj_p savecurrent=false}
 C {devices/ammeter.sym} 1850 -50 0 0 {name=Vinj_n savecurrent=false}
 T {Vinj_p, Vinj_n: zero-volt ties, inj_p and inj_n are p3 and n3 brought out as ports of their own} 1600 -180 0 0 0.2 0.2 {}
 C {band_bank.sym} 100 320 0 0 {name=xb_p0}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l82 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l55 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 320 0 1 {name=l57 sig_type=std_logic lab=p0}
 C {band_bank.sym} 100 440 0 0 {name=xb_n0}
+C {devices/lab_pin.sym} 20 440 0 0 {name=l83 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 20 420 0 0 {name=l58 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 20 460 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 440 0 1 {name=l60 sig_type=std_logic lab=n0}
 C {band_bank.sym} 600 320 0 0 {name=xb_p1}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l84 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l61 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 520 340 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 320 0 1 {name=l63 sig_type=std_logic lab=p1}
 C {band_bank.sym} 600 440 0 0 {name=xb_n1}
+C {devices/lab_pin.sym} 520 440 0 0 {name=l85 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 520 420 0 0 {name=l64 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 520 460 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 440 0 1 {name=l66 sig_type=std_logic lab=n1}
 C {band_bank.sym} 1100 320 0 0 {name=xb_p2}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l86 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l67 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 320 0 1 {name=l69 sig_type=std_logic lab=p2}
 C {band_bank.sym} 1100 440 0 0 {name=xb_n2}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l87 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 1020 420 0 0 {name=l70 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 1020 460 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 440 0 1 {name=l72 sig_type=std_logic lab=n2}
 C {band_bank.sym} 1600 320 0 0 {name=xb_p3}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l88 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l73 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 1520 340 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 320 0 1 {name=l75 sig_type=std_logic lab=p3}
 C {band_bank.sym} 1600 440 0 0 {name=xb_n3}
+C {devices/lab_pin.sym} 1520 440 0 0 {name=l89 sig_type=std_logic lab=vkeep}
 C {devices/lab_pin.sym} 1520 420 0 0 {name=l76 sig_type=std_logic lab=band[4:0]}
 C {devices/lab_pin.sym} 1520 460 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 440 0 1 {name=l78 sig_type=std_logic lab=n3}
