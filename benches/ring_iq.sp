@@ -145,15 +145,19 @@ end
 meas tran i_ring avg i(v.xcore_b.xring.vsupply) from=$&settle_time to=$&stop > /dev/null
 let ring_power_mw = 1e3 * supply * i_ring
 
-* The run is void when a trimmed ring is more than 3% off the frequency that its code was tuned for.
+* FREQUENCY AGAINST THE TABLE
+* A trimmed ring more than 3% off the frequency that its code was tuned for fails frequency_error_pct,
+* its own row, so a wiring fault that moves the ring is caught there even where its quadrature holds.
 let f_600_error_pct = 100 * (f_a / 600e6 - 1)
 let f_800_error_pct = 100 * (f_b / 800e6 - 1)
+if abs(f_600_error_pct) gt abs(f_800_error_pct)
+  let frequency_error_pct = f_600_error_pct
+else
+  let frequency_error_pct = f_800_error_pct
+end
 echo "f_600_error_pct = $&f_600_error_pct"
 echo "f_800_error_pct = $&f_800_error_pct"
-if (abs(f_600_error_pct) gt 3) or (abs(f_800_error_pct) gt 3)
-  echo "ring_iq: a ring is more than 3% off its target, so the code table does not fit this netlist"
-  quit 1
-end
+echo "frequency_error_pct = $&frequency_error_pct"
 
 if abs(error_a) gt abs(error_b)
   let quad_error_deg = error_a
