@@ -134,5 +134,5 @@ C {sky130_fd_pr/nfet_01v8.sym} 1140 -150 0 0 {name=MKB4 L=0.15 W=0.42 nf=1 mult=
 C {devices/lab_pin.sym} 1120 -150 0 0 {name=l34 sig_type=std_logic lab=vkeep}
 T {MW W=0.5u: a 1.4 fF unit settles in a few ps} 60 -20 0 0 0.2 0.2 {}
 T {MK, MKB W=0.42u: about 0.4 uA each from the vkeep mirror, which pulls the middle and bottom nodes down} 60 5 0 0 0.2 0.2 {}
-T {until the keeper conducts backwards at the bottom of the swing, about 0.1 V below vss, within a few ns of en} 60 30 0 0 0.2 0.2 {}
+T {until the keeper conducts backwards at the bottom of the swing, slightly below vss, within a few ns of en} 60 30 0 0 0.2 0.2 {}
 T {The switch and keeper junctions then never forward-bias, so the floating nodes no longer creep up for microseconds} 60 55 0 0 0.2 0.2 {}
