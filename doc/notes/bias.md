@@ -27,15 +27,16 @@ The vbn_ring diode is made of the ring's own starve unit, so each stage mirrors 
 
 ## Results
 
-Schematic netlists of the tagged commit ring-v1, by `signoff sim signoff/joniq.toml BENCH --corner C`.
+Schematic netlists, by `signoff sim signoff/joniq.toml BENCH --corner C`. The bias cell has not changed since the tagged commit ring-v1, where `bias_noise` was run. `bias_settle` was run again on commit 5e25392, whose ring carries the band bank's keepers and their vkeep branch. Its figures replace those of ring-v1 (90, 113 and 78 ns).
 
-| Figure | Typical | Slow | Fast | Bench |
+| Figure | Typical | Slow | Fast | Bench and commit |
 |---|---|---|---|---|
-| starve current of the base units, drain at 0.3 V (uA) | 204 | 185 | 212 | `bias_noise` |
-| relative current noise at 10 kHz (dB/Hz) | -131.5 | -134.5 | -127.8 | `bias_noise` |
-| relative current noise at 1 MHz (dB/Hz) | -140.9 | -143.0 | -138.2 | `bias_noise` |
-| vbn_ring settled to 1% after en (ns) | 90 | 113 | 78 | `bias_settle` |
-| vbn_ring (V) | 1.124 | 1.204 | 1.043 | `bias_settle` |
+| starve current of the base units, drain at 0.3 V (uA) | 204 | 185 | 212 | `bias_noise`, ring-v1 |
+| relative current noise at 10 kHz (dB/Hz) | -131.5 | -134.5 | -127.8 | `bias_noise`, ring-v1 |
+| relative current noise at 1 MHz (dB/Hz) | -140.9 | -143.0 | -138.2 | `bias_noise`, ring-v1 |
+| vbn_ring settled to 1% after en (ns) | 88.2 | 111.0 | 72.2 | `bias_settle`, 5e25392 |
+| vbn_ring (V) | 1.124 | 1.204 | 1.043 | `bias_settle`, 5e25392 |
+| CPU time of `bias_settle` (s) | 62 | 59 | 65 | `bias_settle`, 5e25392 |
 
 The noise target is below -130 dB/Hz at 10 kHz at the slow corner. `bias_noise` takes the base starve units of one stage (10 units, 250 uA at range 0) with the drain held at 0.3 V, the foot's mean at slow. In a `.noise` breakdown at slow the largest terms are the vbn_ring diode and the starve units themselves, each near -140 dB/Hz, then the core pfets and MNA; none dominates. The attempts that led here are in the note on the starve line's noise.
 

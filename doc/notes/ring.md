@@ -27,7 +27,9 @@ Only stage 0 has enable switches. In `ring.sch` two pfets (MHEADP, MHEADN, W=100
 
 ## Band bank
 
-A unit is two 1.2 um x 1.2 um cap_mim_m3_1 in series (about 1.4 fF), switched to vss at its bottom plate. An always-off nfet keeper gives the middle node a DC path. Bit k is 2^k copies of the whole unit (MIMs, switch and keeper), so the junctions scale exactly with the bit. Band 0 switches in nothing and is the fastest. The bank adds about 21 fF to a node even at band 0, from the open bits' series chains.
+A unit is two 1.2 um x 1.2 um cap_mim_m3_1 in series (about 1.4 fF), switched to vss at its bottom plate. Bit k is 2^k copies of the whole unit (MIMs, switch and keepers), so the junctions scale exactly with the bit. Band 0 switches in nothing and is the fastest. Even at band 0 the open bits' series chains and junctions add capacitance to every node.
+
+The middle node of every unit and the bottom node of an open bit have no DC path through the MIMs. Each carries a keeper nfet (MK on the middle, MKB on the bottom, W=0.42 L=0.15) whose gate sits at vkeep, so it sinks about 0.4 uA and its node settles slightly below vss at the bottom of the swing, where the keeper conducts backwards. The ring makes vkeep once, from 25 uA in RKD (res_high_po, 150 squares) into MKD, 62 copies of the keeper. With keepers tied off, these nodes crept up for microseconds after en and the ring sped up with them (note on the ring's creep after en).
 
 ## Code search
 
@@ -37,65 +39,72 @@ The code table `benches/ring_codes.csv` is written by `make ring-codes`, which r
 2. the five band bits from the most significant down at vctrl 0.9 V, each kept when the ring runs at or above the target, so the slowest band at or above the target remains;
 3. vctrl for the target, by secant steps within 0.4 to 1.4 V, to 0.1% in at most six runs.
 
-Band 20 for the range trials keeps the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The same file holds the reader `codes(corner, target_mhz)`, and `benches/ring_codes.spice` carries the same rows as parameters for the decks.
+On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). The ring with window-gate loads and keepers is slower, and the code is now range 3, band 16. It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The same file holds the reader `codes(corner, target_mhz)`, and `benches/ring_codes.spice` carries the same rows as parameters for the decks.
 
 ## Results
 
-Schematic netlists of the tagged commit ring-v1 (532c078), simulated by `signoff sim signoff/joniq.toml BENCH --corner C` on ring_core with its bias cell, ck_s held low through 50 ohm and pulse low. The ring_iq figures come from commit 6b96195, which adds the vctrl trim to the bench and leaves the circuit as tagged.
+Schematic netlists of commit c184a46 (the band bank with keepers, the front end's window-gate loads and the code table searched on both), simulated by `signoff sim signoff/joniq.toml BENCH --corner C` at each corner on ring_core with its bias cell, ck_s held low through 50 ohm and pulse low. These figures replace those of the tagged commit ring-v1 (532c078), which had neither the window-gate loads nor the keepers and whose figures are given in brackets.
 
 ### Tuning range
 
 | Figure | Typical | Slow | Fast | Limit or target |
 |---|---|---|---|---|
-| f_low_mhz (range 0, band 31, 0.4 V) | 406.3 | 355.8 | 442.5 | at most 600, target 564 |
-| f_high_mhz (range 3, band 0, 1.4 V) | 1187.6 | 958.1 | 1425.5 | at least 800, target 848 |
-| overlap_min_pct | 8.13 | 3.61 | 20.11 | at least 3 |
-| band step, mean (%) | 1.55 | 1.83 | 1.22 | about 1.5 |
-| band step, largest (%) | 1.97 | 2.46 | 1.81 | at most 2.5 |
-| fine span over 0.4 to 1.4 V, least and most (%) | 10.0 to 17.0 | 5.8 to 10.5 | 21.8 to 28.7 | about 12 |
-| CPU time of the ring bench (s) | 323 | 396 | 347 | about 420 |
+| f_low_mhz (range 0, band 31, 0.4 V) | 391.1 (406.3) | 344.0 (355.8) | 425.3 (442.5) | at most 600, target 564 |
+| f_high_mhz (range 3, band 0, 1.4 V) | 1048.6 (1187.6) | 844.6 (958.1) | 1250.6 (1425.5) | at least 800, target 848 |
+| overlap_min_pct | 10.15 (8.13) | 5.09 (3.61) | 20.52 (20.11) | at least 3 |
+| band step, mean (%) | 1.22 (1.55) | 1.49 (1.83) | 0.92 (1.22) | about 1.5 |
+| band step, largest (%) | 1.53 (1.97) | 1.96 (2.46) | 1.25 (1.81) | at most 2.5 |
+| fine span over 0.4 to 1.4 V, least and most (%) | 11.6 to 17.1 | 6.9 to 10.4 | 21.4 to 28.9 | about 12 |
+| CPU time of the ring bench (s) | 416 | 402 | not recorded | about 420 |
 
-The band steps and fine spans come from the same runs, over every range and band at 0.4 V and 1.4 V. The slow corner holds the overlap row by 0.6 points and the largest step by 0.04, both at range 3. The fine span is the change from 0.4 V to 1.4 V as a share of the frequency at 0.4 V. It spreads by a factor of about 3 over corners, from 6% at range 3 at slow to 29% at fast, because the fine units follow their own threshold and the latch pfets fight the starved pull-down harder at fast. The loop model should take its gain from the table at each corner rather than from one number.
+The band steps and fine spans come from the same runs, over every range and band at 0.4 V and 1.4 V. The fine span is the change from 0.4 V to 1.4 V as a share of the frequency at 0.4 V. It spreads by a factor of about 3 over corners, from 7% at range 3 at slow to 29% at fast, because the fine units follow their own threshold and the latch pfets fight the starved pull-down harder at fast. The loop model should take its gain from the table at each corner rather than from one number. The fast run's CPU time was lost with its timing record, and its two workers ran for 212 s of wall time.
+
+The keepers' junctions on the open bits took about a fifth off the mean band step (1.22% at typical against the plan's 1.5%), and the window-gate loads and the keepers together slowed the fastest code at slow to 844.6 MHz, 3.4 MHz short of the 848 MHz design target beside the locked 800 MHz row. The overlap and the largest step gained margin at every corner.
 
 ### Code table
 
-`make ring-codes` on the tagged commit took 19 CPU minutes for the three corners, 8 to 10 runs a target:
+The table in `benches/ring_codes.csv` (commit c184a46) was searched on the band bank with keepers and the front end's window-gate loads, by `signoff sim signoff/joniq.toml ring_codes --corner C` at each corner on commit 5e25392 and written by `python3 benches/ring_codes.py write` as `make ring-codes` does. The three corners took 287, 264 and 301 CPU s, 8 to 11 runs a target:
 
 | Corner | Target (MHz) | Range | Band | vctrl (V) |
 |---|---|---|---|---|
-| typical | 600 | 1 | 19 | 0.8337 |
-| typical | 650 | 1 | 14 | 0.8386 |
-| typical | 700 | 1 | 10 | 0.8793 |
-| typical | 750 | 2 | 19 | 0.8824 |
-| typical | 800 | 2 | 14 | 0.8281 |
-| slow | 600 | 2 | 19 | 0.8004 |
-| slow | 650 | 3 | 19 | 0.8842 |
-| slow | 700 | 3 | 14 | 0.7930 |
-| slow | 750 | 3 | 10 | 0.7560 |
-| slow | 800 | 3 | 7 | 0.8169 |
-| fast | 600 | 0 | 8 | 0.8485 |
-| fast | 650 | 1 | 19 | 0.8876 |
-| fast | 700 | 1 | 13 | 0.8889 |
-| fast | 750 | 1 | 7 | 0.8582 |
-| fast | 800 | 1 | 3 | 0.8869 |
+| typical | 600 | 1 | 14 | 0.8906 |
+| typical | 650 | 1 | 7 | 0.8359 |
+| typical | 700 | 2 | 18 | 0.8449 |
+| typical | 750 | 2 | 13 | 0.8830 |
+| typical | 800 | 3 | 16 | 0.8866 |
+| slow | 600 | 2 | 15 | 0.8564 |
+| slow | 650 | 3 | 14 | 0.8276 |
+| slow | 700 | 3 | 9 | 0.8260 |
+| slow | 750 | 3 | 5 | 0.8729 |
+| slow | 800 | 3 | 1 | 0.8599 |
+| fast | 600 | 1 | 19 | 0.8760 |
+| fast | 650 | 1 | 11 | 0.8972 |
+| fast | 700 | 1 | 3 | 0.8814 |
+| fast | 750 | 1 | 0 | 0.9963 |
+| fast | 800 | 2 | 14 | 0.8858 |
+
+Every vctrl lies between the detector's flags (0.45 and 1.35 V). At slow the 800 MHz code is one band from the fastest (band 1), and at typical it moved from range 2 to range 3 against the table of ring-v1 (range 2, band 14, 0.8281 V), because the front end's window-gate loads and then the keepers' junctions slowed the ring. On the old code ring_drift at typical read 761.4 MHz on commit 61b5e16 (window-gate loads, no keepers) and 730.7 MHz on d5d0816 (keepers).
 
 ### Quadrature and power
 
-`benches/ring_iq.sp` takes each ring's code from the table, trims vctrl by one secant step from two short runs 0.1 V apart (25 ps steps, bounded to 0.3 V), because mismatch moves a ring by about 1.5%, and then measures five cycles at 10 ps after 16 ns. The run is void when a trimmed ring is more than 3% off its target. It prints the trim (vctrl_trim_600_mv, vctrl_trim_800_mv) with the other figures. At the three corners below the trims were 0.7 to 11.7 mV.
+`benches/ring_iq.sp` takes each ring's code from the table, trims vctrl by one secant step from two short runs 0.1 V apart (25 ps steps, bounded to 0.3 V), because mismatch moves a ring by about 1.5%, and then measures five cycles at 10 ps after 16 ns. It prints the trim (vctrl_trim_600_mv, vctrl_trim_800_mv) and the frequency of each trimmed ring against its target with the other figures. The larger of the two frequency errors is `frequency_error_pct`, whose row `ring_iq_frequency` fails beyond 3%, so a table that does not fit the netlist, or a fault that moves the ring, fails a row of its own while the quadrature error of the same run is still printed. Runs: `signoff sim signoff/joniq.toml ring_iq --corner C --samples 0` at each corner on commit c184a46.
 
 | Figure (ring_iq) | Typical | Slow | Fast |
 |---|---|---|---|
-| quad_error_deg (the larger of 600 and 800 MHz) | -2.43 | -1.64 | -3.52 |
-| quad error at 600 / 800 MHz (deg) | -2.43 / -1.89 | -1.56 / -1.64 | -3.52 / -3.49 |
-| frequency against the table's target, 600 / 800 MHz (%) | +0.11 / +0.18 | +0.11 / +0.21 | +0.06 / +0.17 |
-| ring supply at 800 MHz (mW) | 2.24 | 1.97 | 2.06 |
-| CPU time (s), the three corners together 163 s | 54 | 54 | 54 |
+| quad_error_deg (the larger of 600 and 800 MHz) | -2.50 | -1.91 | -2.96 |
+| quad error at 600 / 800 MHz (deg) | -2.50 / -1.80 | -1.70 / -1.91 | -2.96 / -2.77 |
+| frequency_error_pct, 600 / 800 MHz (%) | +0.11 / +0.16 | +0.10 / +0.21 | +0.10 / +0.22 |
+| vctrl trim, 600 / 800 MHz (mV) | 0.4 / 4.6 | 0.6 / 17.6 | 1.5 / 4.3 |
+| ring supply at 800 MHz (mW) | 2.55 | 2.06 | 2.62 |
+| CPU time (s) | 63 | 55 | 55 |
 
-With 30 mismatch samples at typical (`signoff sim signoff/joniq.toml ring_iq --corner typical --samples 30`), quad_error_deg has a mean of -2.46 deg and a standard deviation of 0.42 deg, so mean ± 3 sigma spans -3.70 to -1.21 deg (signoff's estimate of the lower end is -3.72), inside ±4 deg with 0.3 deg to spare. The samples needed trims of -165 to +85 mV, and every trimmed ring came within 1.1% of its target. The 30 samples took 29.4 CPU minutes, about a minute each.
+On ring-v1 (commit 6b96195) the same bench gave quad_error_deg of -2.43, -1.64 and -3.52 deg and a ring supply of 2.24, 1.97 and 2.06 mW. Those figures are superseded.
 
-The ring's supply at 800 MHz is read over the last 11 ns of the ring_iq run at the table's 800 MHz code, and includes the charging of every load on the outputs. The target is 2.5 mW at typical.
+SAMPLES_PARAGRAPH
 
-The quadrature error is negative at every corner, near -2 deg, and about 0.3 deg of it comes from stage 0's heads. The rest comes from unequal loads in ring_core: p3 and n3 carry the injector's output drains and 6 fF of wire that p1 and n1 do not (note on the quadrature error of the loads).
+The ring's supply at 800 MHz is read over the last 11 ns of the ring_iq run at the table's 800 MHz code, and includes the charging of every load on the outputs and the 25 uA of the keepers' reference. It is 2.55 mW at typical against the 2.5 mW target, because the 800 MHz code moved from range 2 to range 3, whose two more starve units draw about 13% more current.
+
+The quadrature error is negative at every corner, near -2 to -3 deg, and about 0.3 deg of it comes from stage 0's heads. The rest comes from unequal loads in ring_core: p3 and n3 carry the injector's output drains and 6 fF of wire that p1 and n1 do not (note on the quadrature error of the loads).
 
 ## Start-up
 
@@ -107,11 +116,13 @@ The quadrature error is negative at every corner, near -2 deg, and about 0.3 deg
 | all high (start_high) | 1 | 1 | 1 |
 | 1,0,1,0 (start_alternate) | 1 | 1 | 1 |
 
-Run: `signoff sim signoff/joniq.toml ring_start --corner typical,slow,fast` on commit 52472bb (circuit as tagged), about 45 CPU seconds a corner. The hold was also checked by an operating point with en low (note on stage 0's hold). The runs at slow-cold and fast-hot-low-supply with 30 mismatch seeds, which review D6 asks for, were not made.
+Run: `signoff sim signoff/joniq.toml ring_start --corner C` at each corner on commit 5e25392 (the circuit of c184a46, with the keepers and the window-gate loads), 46, 48 and 52 CPU s. The earlier run on commit 52472bb, before both, gave the same. The hold was also checked by an operating point with en low (note on stage 0's hold). The runs at slow-cold and fast-hot-low-supply with 30 mismatch seeds, which review D6 asks for, were not made.
 
 ## Searched quadrature
 
 `make ring-iq-search` runs `benches/ring_iq_search.sp`, which searches the codes for 600 and 800 MHz in its own run as the logic does and then measures ten cycles at 5 ps. It is the check that the table and the search agree and is not part of sign-off.
+
+The figures below are of the ring-v1 circuit and its table, and are superseded. The target was not run again on the band bank with keepers.
 
 | Figure (ring_iq_search) | Typical | Slow | Fast |
 |---|---|---|---|
