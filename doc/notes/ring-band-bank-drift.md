@@ -20,7 +20,12 @@ Each middle node keeps its keeper nfet (MK), and each bottom node gets one of it
 
 The keeper current does not come from the supply: it leaves each node through the keeper and returns through the same device at the bottom of the swing. The reference branch draws 25 uA from vdd_ring, which the ring's power figure includes.
 
-The extra junction of MKB in each off bit adds capacitance, so the ring runs about 4% slower on the same code and the band step shrinks a little. The code table was regenerated on the new bank, and the ring note has the figures.
+The extra junction of MKB in each off bit adds capacitance, so the ring runs about 4% slower on the same code and an open unit keeps more of its capacitance. The code table was regenerated on the new bank, and the ring note has the figures. Two of them got worse:
+
+- The mean band step fell by about a fifth at every corner (1.22% at typical against 1.55% before).
+- At typical the 800 MHz code moved from range 2 to range 3, and the ring's supply at 800 MHz rose to 2.55 mW against its 2.5 mW budget.
+
+Both come from the junction of MKB. Driving each switch's gate low to vkeep rather than to vss would let the switch keep its own bottom node and remove MKB. That needs a band driver in the ring whose low rail is vkeep and has not been tried.
 
 ## Result
 

@@ -100,7 +100,7 @@ Every vctrl lies between the detector's flags (0.45 and 1.35 V). At slow the 800
 
 On ring-v1 (commit 6b96195) the same bench gave quad_error_deg of -2.43, -1.64 and -3.52 deg and a ring supply of 2.24, 1.97 and 2.06 mW. Those figures are superseded.
 
-SAMPLES_PARAGRAPH
+With 30 mismatch samples at typical (`signoff sim signoff/joniq.toml ring_iq --corner typical --samples 30` on commit c184a46), quad_error_deg ranges from -3.75 to -1.87 deg with a standard deviation of 0.48 deg. signoff puts mean - 3 sigma at -3.99 deg and mean + 3 sigma at -1.08 deg, so the row `iq_error_mismatch` holds by 0.01 deg only (-3.72 deg on ring-v1, superseded). The samples needed trims of -141 to +118 mV, and every trimmed ring came within 0.6% of its target. The run took 1954 CPU s for the nominal run and the 30 samples, about a minute each.
 
 The ring's supply at 800 MHz is read over the last 11 ns of the ring_iq run at the table's 800 MHz code, and includes the charging of every load on the outputs and the 25 uA of the keepers' reference. It is 2.55 mW at typical against the 2.5 mW target, because the 800 MHz code moved from range 2 to range 3, whose two more starve units draw about 13% more current.
 
