@@ -25,7 +25,7 @@ The extra junction of MKB in each off bit adds capacitance, so the ring runs abo
 - The mean band step fell by about a fifth at every corner (1.22% at typical against 1.55% before).
 - At typical the 800 MHz code moved from range 2 to range 3, and the ring's supply at 800 MHz rose to 2.55 mW against its 2.5 mW budget.
 
-Both come from the junction of MKB. Driving each switch's gate low to vkeep rather than to vss would let the switch keep its own bottom node and remove MKB. A run outside the project's benches, with MKB removed and the open bits' gates held near vkeep by a source, gave back most of the lost speed without bringing the creep back, but it was not kept and is no figure of this note. It needs a band driver in the ring whose low rail is vkeep, which is not drawn yet.
+Both come from the junction of MKB. Driving each switch's gate low to vkeep rather than to vss would let the switch keep its own bottom node and remove MKB. A run outside the project's benches, not kept, with MKB removed and the open bits' gates held near vkeep by a source, gave back most of the lost speed without bringing the creep back. It needs a band driver in the ring whose low rail is vkeep, which is not drawn yet.
 
 ## Result
 
