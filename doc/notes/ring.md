@@ -59,7 +59,7 @@ Schematic netlists of commit c184a46 (the band bank with keepers, the front end'
 
 The band steps and fine spans come from the same runs, over every range and band at 0.4 V and 1.4 V. The fine span is the change from 0.4 V to 1.4 V as a share of the frequency at 0.4 V. It spreads by a factor of about 3 over corners, from 7% at range 3 at slow to 29% at fast, because the fine units follow their own threshold and the latch pfets fight the starved pull-down harder at fast. The loop model should take its gain from the table at each corner rather than from one number. The fast run's CPU time was lost with its timing record, and its two workers ran for 212 s of wall time.
 
-The keepers' junctions on the open bits took about a fifth off the mean band step (1.22% at typical against the plan's 1.5%), and the window-gate loads and the keepers together slowed the fastest code at slow to 844.6 MHz, 3.4 MHz short of the 848 MHz design target beside the locked 800 MHz row. The overlap and the largest step gained margin at every corner.
+The keepers' junctions on the open bits and the window-gate loads together took about a fifth off the mean band step (1.22% at typical against the plan's 1.5%) and slowed the fastest code at slow to 844.6 MHz, 3.4 MHz short of the 848 MHz design target beside the locked 800 MHz row. The overlap and the largest step gained margin at every corner.
 
 ### Code table
 
