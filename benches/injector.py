@@ -24,6 +24,7 @@ SETTLE = 18e-9            # bias and ring settle before the first reference edge
 FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
 SKIP = 1e-9               # after a clock edge, before crossings count for the phase
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
+WINDOW_MARGIN = 0.02      # cycle, switch edges beyond the window's half-supply points
 TUNING_RUNS = 4
 BAND_MOVES = 2           # band moves when v_ctrl rails, on top of the ring's table
 BAND_STEP = 0.0096        # share of the frequency a band, the ring's mean step at typical
@@ -35,6 +36,8 @@ HELD_LIMIT = 0.4          # V, larger held I is taken as saturated in the zero s
 TUNING_GAIN = 0.1         # share of the frequency per volt, first secant step only
 VCTRL_LIMITS = (0.4, 1.4)     # the ring's fine-control range
 RESET_CODE = {12: 5, 13: 4, 14: 4, 15: 3, 16: 3}
+BETA_BOUNDS = (0.118, 0.311)
+CENTRE_BOUNDS = (-0.06, 0.0)  # cycle against the p3/n3 crossing
 STEPS_PER_CYCLE = {"frequency": 50, "kick": 200}
 
 COLUMNS = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(hi_p)", "v(hi_n)", "v(ck_s)",
@@ -390,7 +393,8 @@ class Multiplier:
         shift_difference = -(lag_after - lag_before)
         if abs(lead_difference) < ERROR_UI:
             raise BenchError(f"M{self.multiplier} {crossing}: the kicks are only {lead_difference:.4f} cycle apart")
-        beta = -shift_difference / lead_difference
+        # Both lags are taken against the early kick, so its own shift and error are zero.
+        beta = measure.injection_beta(shift_difference, 0.0, lead_difference, 0.0)
         phase = numpy.linspace(-0.5, 0.5, 401)
         difference = late.current - early.current
         inside = numpy.abs(phase) < 0.3
@@ -398,9 +402,13 @@ class Multiplier:
         if area == 0:
             raise measure.MeasurementError("no held-I dependent current in the window")
         centroid = numpy.trapezoid(phase[inside] * difference[inside], phase[inside]) / area
+        window = numpy.abs(phase - late.centre) < late.width / 2 + WINDOW_MARGIN
+        outside = numpy.trapezoid(numpy.where(window, 0.0, difference), phase) * late.period
+        charge = numpy.trapezoid(difference, phase) * late.period
         slope = (late.held - early.held) / lead_difference
         return dict(beta=beta, centroid=float(centroid), slope=slope, held=(late.held, early.held),
-                    centre=(late.centre + early.centre) / 2)
+                    centre=(late.centre + early.centre) / 2, outside=float(outside),
+                    sensitivity=shift_difference / charge)
 
     def measure(self):
         frequency = self.tune()
@@ -412,6 +420,12 @@ class Multiplier:
         for crossing in ("rise", "fall"):
             results[crossing] = self.pair(line, lead, shift, crossing)
         return results
+
+
+def zero_kick(results):
+    """Phase kick of the differential charge at zero held I, from the ring's response to the kick pairs."""
+    sensitivity = numpy.mean([results[c]["sensitivity"] for c in ("rise", "fall")])
+    return float(results["static_charge_fc"] * 1e-15 * sensitivity)
 
 
 def environment():
@@ -448,14 +462,21 @@ def main():
         print(f"injector bench: multipliers must be among {sorted(RESET_CODE)}", file=sys.stderr)
         return 2
     try:
+        workers = int(os.environ.get("INJECTOR_WORKERS", "2"))
+    except ValueError:
+        workers = 0
+    if workers < 1:
+        print(f"injector bench: bad INJECTOR_WORKERS {os.environ.get('INJECTOR_WORKERS')!r}", file=sys.stderr)
+        return 2
+    try:
         setup = environment()
     except (BenchError, loopdeck.SimulationError) as error:
         print(f"injector bench failed: {error}", file=sys.stderr)
         return 1
-    # Two multipliers side by side, one ngspice process each. A multiplier that fails does not stop the
-    # other; its figures are missing and the bench exits with status 1 after printing the rest.
+    # Multipliers side by side, one ngspice process each. A multiplier that fails does not stop the
+    # others; its figures are missing and the bench exits with status 1 after printing the rest.
     results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {m: pool.submit(lambda m=m: Multiplier(setup, m).measure()) for m in multipliers}
         for m, future in futures.items():
             try:
@@ -471,11 +492,24 @@ def main():
             print(f"beta_m{m}_{crossing} = {r[crossing]['beta']:.4f}")
         print(f"centre_m{m}_cycles = {r['centre_cycles']:.4f}")
         print(f"cm_charge_m{m}_fc = {abs(r['cm_charge_fc']):.3f}")
+        print(f"zero_kick_m{m}_cycles = {zero_kick(r):.4f}")
         print(f"injection_centroid_m{m}_cycles = {(r['rise']['centroid'] + r['fall']['centroid']) / 2:.4f}")
         print(f"static_charge_m{m}_fc = {r['static_charge_fc']:.3f}")
+        print(f"outside_charge_m{m}_fc = "
+              f"{measure.largest_magnitude([r['rise']['outside'], r['fall']['outside']]) * 1e15:.3f}")
         print(f"held_zero_m{m}_v = {r['held_zero_v']:.3f}")
         print(f"held_slope_m{m}_v_per_cycle = {r['rise']['slope']:.2f}")
         print(f"window_width_m{m}_cycles = {r['window_width_cycles']:.4f}")
+
+    # WORST OF THE MULTIPLIERS RUN
+    if results:
+        done = [results[m] for m in multipliers if m in results]
+        print(f"beta_least_margin = "
+              f"{measure.least_margin([r[c]['beta'] for r in done for c in ('rise', 'fall')], *BETA_BOUNDS):.4f}")
+        print(f"centre_least_margin_cycles = "
+              f"{measure.least_margin([r['centre_cycles'] for r in done], *CENTRE_BOUNDS):.4f}")
+        print(f"cm_charge_largest_fc = {abs(measure.largest_magnitude([r['cm_charge_fc'] for r in done])):.3f}")
+        print(f"zero_kick_largest_cycles = {measure.largest_magnitude([zero_kick(r) for r in done]):.4f}")
     print(f"cpu_s = {sum(setup.cpu.values()):.0f}")
     for failure in failures:
         print(f"injector bench failed: {failure}", file=sys.stderr)

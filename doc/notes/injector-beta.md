@@ -20,9 +20,27 @@ M = 16 and M = 12 run side by side, one ngspice process each; `--multipliers` or
 4. Window centre, from the zero run: the window opens halfway between win rising and win_b falling through half supply and closes halfway between win falling and win_b rising. The centre is the mean of the two, less the nearest p3/n3 crossing, in cycles, negative before the crossing.
 5. Common-mode charge, from the zero run: the currents of the ring's zero-volt ties Vinj_p and Vinj_n, integrated over the ring cycle that holds the window (from the p3/n3 crossing before it to the one after it) less the cycle before, so the ring's own swing on the switches' junctions cancels. cm_charge is the magnitude of their mean, static_charge half their difference.
 
-Printed for each M: `beta_mM_rise`, `beta_mM_fall`, `centre_mM_cycles`, `cm_charge_mM_fc`, and as diagnostics `injection_centroid_mM_cycles` (centroid of the held-I dependent injected current within 0.3 cycle of the crossing), `static_charge_mM_fc`, `held_zero_mM_v`, `held_slope_mM_v_per_cycle` and `window_width_mM_cycles`; then `cpu_s`, the ngspice analysis time of all runs.
+6. Kick at zero held I: static_charge times the ring's sensitivity to differential charge, which each pair gives as its shift difference over the difference of the two kicks' charge in the window's cycle (the mean of the two crossings). This is the phase step that the injector alone gives the ring every period at lock.
+7. Held-I dependent charge outside the window: the difference of the two kicks' differential current over the window's ring cycle, integrated outside the window's half-supply edges widened by 0.02 cycle each side, the larger of the two crossings.
 
-The helpers `crossing_line`, `lead_over`, `phase_difference`, `window_centre` and `cycle_charge` are bench-local; they belong in `joniq.measure` once another bench needs them.
+beta comes from `measure.injection_beta`, with both lags taken against the early kick. The worst figures over the multipliers run come from `measure.least_margin` (against 0.118 to 0.311 for beta and -0.06 to 0 cycle for the centre) and `measure.largest_magnitude`.
+
+| Figure | Meaning |
+|---|---|
+| `beta_mM_rise`, `beta_mM_fall` | beta at the reset code, each crossing of I |
+| `centre_mM_cycles` | window centre less the p3/n3 crossing |
+| `cm_charge_mM_fc` | magnitude of the common-mode charge a window, held I near zero |
+| `zero_kick_mM_cycles` | phase kick of the differential charge at zero held I (6) |
+| `injection_centroid_mM_cycles` | centroid of the held-I dependent current within 0.3 cycle of the crossing |
+| `static_charge_mM_fc` | differential charge a window at zero held I |
+| `outside_charge_mM_fc` | held-I dependent charge outside the window, for kicks 0.03 cycle apart (7) |
+| `held_zero_mM_v`, `held_slope_mM_v_per_cycle` | held I at the zero run, and its slope |
+| `window_width_mM_cycles` | window width between its half-supply edges |
+| `beta_least_margin`, `centre_least_margin_cycles` | worst beta and centre over the multipliers run |
+| `cm_charge_largest_fc`, `zero_kick_largest_cycles` | largest common-mode charge and zero kick over the multipliers run |
+| `cpu_s` | ngspice analysis time of all runs |
+
+`INJECTOR_WORKERS` sets how many multipliers run side by side (one ngspice process each, 2 unless set). The helpers `crossing_line`, `lead_over`, `phase_difference`, `window_centre` and `cycle_charge` are bench-local; they belong in `joniq.measure` once another bench needs them.
 
 ## Results
 

@@ -12,7 +12,7 @@ We added a twin on each input: a second transmission gate of the same size, cloc
 | 1.45 x 1.45 | 1205.16 | 1211.40 |
 | 1.36 x 1.36 | 1205.16 | 1204.96 |
 
-All three are from `work/frontend/diag` at typical, on the schematic netlists of the first front end (a folder that is not kept). The trim was made at typical alone, and the section on corners below shows how it moves.
+All three are from an exploratory run of the injector testbench at typical on the schematic netlists of the first front end, which was not kept. These periods are superseded, because the ring and the front end around the twin have changed since. The trim was made at typical alone, and the section on corners below shows how it moves.
 
 Note that the switched capacitors still kick the ring at each ck_s edge through charge sharing and clock feedthrough. The same run shows a phase step of about 0.012 cycle at the rising edge and 0.007 cycle at the falling edge. This is a contributor to the reference spur that only the whole loop measures.
 
