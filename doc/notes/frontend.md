@@ -12,7 +12,7 @@ The window is the span in which stage 2 has crossed and stage 3 has not, in the 
 
 - n2 rising opens it. It drives an lvt nfet (W=2) at the top of a three-high pull-down; in an exploratory run at typical win_b started to fall as n2 passed about 0.75 V and crossed half supply as n2 reached about 1.3 V (window-centre note).
 - p3 rising closes it. It drives an lvt inverter (W=2 against a pfet of W=1.5) whose output p3b turns the pull-down off and the pull-up on; p3b crossed half supply about 0.03 cycle after the p3/n3 crossing in the same run.
-- pulse, the armed cycle from the pulse generator, is the third input, so no window opens in any other cycle.
+- pulse, the armed cycle from the pulse generator, is the third input, so no window opens in any other cycle. Outside the armed cycle a pfet keeper (W=0.42, gate pulse) holds the stack node under the n2 device at vdd, so no node of the stack floats (stack-node note).
 - win, one inverter after win_b, drives the nfet halves of the steering switches, and win_b drives the pfet halves.
 
 Both window edges therefore come from the ring's own crossings, one stage (T/8) apart, and only the gate delays after them set the centre. Every gate in the path sits on starve devices (W=96) on vbp and vbn_tail, which mirror the ring's starve foot with its range fingers; they are wide enough not to limit the gates, and the gate delays, about 0.065 cycle at typical and 800 MHz, do not follow the ring's period (window-centre note). Each ring output carries the same window-gate input: the real ones on n2 (through q_n) and p3 (through inj_p), and a window_load cell (lvt W=2 and pfet W=1.5 gates) on the other six, four in the front end and p1 and n1 in ring_core.
@@ -51,3 +51,5 @@ The reference passes an inv_2 and an inv_4 to become ck_s. A current-starved inv
 pulse is high for the armed ring cycle, and the window opens inside it.
 
 ## Results
+
+The injector bench's figures at the three corners, and those of `make injector-sweep` for every M, are in the injector note. The window centre is inside its bound at typical and fast but after the crossing at slow with M = 13 to 16, for the reasons in the window-centre note. beta at the reset code is above its bound at fast with M = 15 and 13 and just below it at slow with M = 15 and 13 at the falling crossing.

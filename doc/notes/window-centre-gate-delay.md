@@ -7,7 +7,7 @@ The window is meant to be centred about 0.03 cycle before the p3/n3 crossing, wi
 | M = 16 | -0.0042 | +0.0127 | -0.0288 |
 | M = 12 | -0.0200 | -0.0028 | -0.0466 |
 
-These are `signoff sim signoff/joniq.toml injector --corner C` on the schematics of commit ad88178 (typical on ad88178, slow and fast on 69c4e6b, whose schematics are the same). Slow at M = 16 misses the bound. Before the ring-v1 ring was merged, the same bench gave +0.0024 at typical with M = 16 on the schematics of 231a339, so the present ring's edges helped by about 0.007 cycle. The results of the make injector-sweep run are in the injector note.
+These figures are superseded by those in the injector note. They are `signoff sim signoff/joniq.toml injector --corner C` on the schematics of commit ad88178 (typical on ad88178, slow and fast on 69c4e6b, whose schematics are the same). Slow at M = 16 misses the bound. Before the ring-v1 ring was merged, the same bench gave +0.0024 at typical with M = 16 on the schematics of 231a339, so the present ring's edges helped by about 0.007 cycle. The results of the make injector-sweep run are in the injector note.
 
 ## Where the delay comes from
 
@@ -43,6 +43,19 @@ All exploratory, same run as above, one change at a time:
 | p3b precharged through a pfet on n2, so nothing fights its pull-down when p3 rises | -0.0007 |
 
 The starve devices do not limit the gates (twice as wide moves the centre by 0.0014 cycle), and scaling a gate with its load leaves its delay where it was. The delay is set by how far up the ring's slow edge each gate's input has to go before it turns over, and sizing moves that by no more than 0.01 cycle.
+
+## Later attempts
+
+Three more changes were tried on the ring-v1 ring with `benches/injector.py --multipliers 16`, in exploratory runs on the schematic netlists outside signoff that were not kept:
+
+| Change | Typical | Slow |
+|---|---|---|
+| none (keeper on the stack node, as committed) | -0.0042 | +0.0126 |
+| pulse device at the top of the stack, then p3b, then n2 | +0.0015 | +0.0172 |
+| pulse device at the top of the stack, then n2, then p3b | +0.0028 | not run |
+| a pfet on n3 (W=1.5) in parallel with the p3b pull-up, so n3 falling starts to close the window before p3b falls | -0.0043 | not run |
+
+A pfet on n3 turns on as n3 falls past about vdd less a threshold, well before the crossing, but at W=1.5 (the window-gate load that n3 already carries) it cannot pull win_b up against the stack until p3b has cut it, so it moved nothing. A wider one would load n3 more than the other ring outputs.
 
 ## What could
 
