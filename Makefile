@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold injector-sweep ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps injector-sweep ring-codes ring-iq-search test signoff clean
 
 all: netlist rtl
 
@@ -74,6 +74,10 @@ loop-long: all
 
 loop-hold: all
 	signoff sim signoff/joniq.toml loop_hold_$(CROSSING) --corner $(CORNER) --out build/loop-hold/$(CORNER)-$(CROSSING)
+
+# The ring in the loop deck against time after en_ring and against the largest time step
+loop-steps: all
+	signoff sim signoff/joniq.toml loop_steps --corner $(CORNER) --out build/loop-steps/$(CORNER)
 
 # INJECTOR SWEEP
 # The injector bench for every M from 16 to 12 at the three corners. Each corner runs in its own folder,

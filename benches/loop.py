@@ -41,22 +41,43 @@ SPUR_PERIODS = 8
 # takes about four steps and the largest is about half the gap. A breakpoint every T/120 keeps every
 # step at or below T/200 with about 530 points a cycle; one every T/200 would take about 880.
 SPUR_BREAKPOINTS = 120
+# Largest time step by corner, in steps a ring cycle, for every run of the bench. The schematic ring runs
+# about 1.7 MHz faster at slow with steps of T/200 than with T/50, more than the realignment holds, so the
+# slow corner runs at T/200 from its tuning to its end, and its spur periods need no breakpoints.
+STEPS_PER_CYCLE = {"typical": 50, "slow": 200, "fast": 50}
 
 # START OF THE SHORT RUN
 LOGIC_RESET = 0.8e-9       # after the burst's reset pulse
 PD_MODE = 0.9e-9           # before the burst's 26 pulses
-RELEASE = 13e-9            # pump out of reset, after the burst and ahead of the first edge
-FIRST_EDGE_GUESS = 15e-9   # the ring has run about ten cycles since en_ring rose at 2 ns
+RELEASE_LEAD = 2e-9        # pump out of reset this long before the first edge, after the burst
+# The ring's frequency still moves for a while after en_ring rises at 2 ns, so the first reference edge
+# comes no earlier than this, and the tuning runs measure the ring over the window just before it.
+RING_SETTLE = 100e-9
+TUNING_WINDOW = 20e-9
 # First guesses only: from the reference edge to the instant that the master samples, and from the
 # master's clock to that instant (the master lags the ring).
 SAMPLING_DELAY_GUESS = 0.19e-9
 APERTURE_GUESS = -0.12e-9
-PLACEMENT_RUNS = 3
 PLACEMENT_TOLERANCE = 0.01 # UI from zero
 LINEAR_FRACTION = 0.5      # of the held I's largest value, where the aperture is taken
 # The held I is about 0.55 of its largest value at a 0.03 UI error, and the ring is still monotonic
 # through 0.7 of it, where the aperture is still found.
 PLACEMENT_LINEAR = 0.7
+
+# TUNING
+# Free runs with the reference held bring v_ctrl near the target, then short loop runs from the first
+# edge tune the frequency that the ring keeps in the loop, with the sample-and-holds and the injector
+# switching. Each search is bounded by its count of runs.
+FREE_RUNS = 5
+FREE_TOLERANCE = 1e6
+LOOP_RUNS = 4
+LOOP_TOLERANCE = 0.1e6
+TUNING_PERIODS = 2
+TUNING_LINEAR_UI = 0.06    # periods that start or end beyond this give no offset
+GAIN_GUESS = 100e6         # Hz/V, until two runs measure it
+SMALLEST_STEP = 0.005      # V
+VCTRL_LIMITS = (0.4, 1.4)
+BAND_STEP = 0.01           # of the frequency, a band's step at the target
 
 # START OF THE LONG RUN
 LONG_FIRST_EDGE = 5e-9
@@ -123,21 +144,30 @@ def reference_edges(first, plan):
     return edges
 
 
-def stimulus(plan, codes, edges, tstop, saves, progress=(), fine=None, logic=True):
+def release_time(edges, tstop):
+    """The pump leaves reset RELEASE_LEAD before the first edge, or before the end of a free run."""
+    return (edges[0] if edges else tstop) - RELEASE_LEAD
+
+
+def largest_step(corner_name):
+    return UI / STEPS_PER_CYCLE.get(corner_name, 50)
+
+
+def stimulus(plan, codes, edges, tstop, saves, step, progress=(), fine=(), logic=True):
     if plan.short_start:
-        return loopdeck.Stimulus(edges, codes, tstop, release=RELEASE, logic_reset=LOGIC_RESET, pd_mode=PD_MODE,
-                                 burst=True, fine=fine, progress=list(progress), logic=logic, saves=saves,
-                                 from_rest=plan.from_rest)
+        return loopdeck.Stimulus(edges, codes, tstop, release=release_time(edges, tstop), logic_reset=LOGIC_RESET,
+                                 pd_mode=PD_MODE, burst=True, step_coarse=step, fine=list(fine),
+                                 progress=list(progress), logic=logic, saves=saves, from_rest=plan.from_rest)
     # PD mode mid-period, away from the clock edges
     pd_mode = edges[0] + (LONG_PD_MODE_PERIODS - 0.5) * loopdeck.T_REF
-    return loopdeck.Stimulus(edges, codes, tstop, pd_mode=pd_mode, fine=fine, progress=list(progress),
-                             logic=logic, saves=saves, from_rest=plan.from_rest)
+    return loopdeck.Stimulus(edges, codes, tstop, pd_mode=pd_mode, step_coarse=step, fine=list(fine),
+                             progress=list(progress), logic=logic, saves=saves, from_rest=plan.from_rest)
 
 
 def check_burst(columns, vdd, first_edge):
     """The PD filter must pulse through its N = 1 periods in the burst and be quiet by the first edge."""
     time = columns["time"]
-    burst = (time > PD_MODE) & (time < RELEASE)
+    burst = (time > PD_MODE) & (time < first_edge - RELEASE_LEAD)
     for name in ("v(pd_up)", "v(pd_dn)"):
         if numpy.interp(first_edge, time, columns[name]) > vdd / 2:
             raise loopdeck.SimulationError(f"{name} is still high at the first reference edge")
@@ -145,55 +175,201 @@ def check_burst(columns, vdd, first_edge):
         raise loopdeck.SimulationError("the PD filter made no pulse in its burst, so it never left reset")
 
 
-def place_first_edge(corner, library, codes, plan, workdir, log, free_crossings=None, logic=True):
-    """First reference edge for which the chosen crossing of I is FIRST_ERROR_UI from the sampling instant.
+# TUNING
 
-    Until the first sampling instant the ring runs free, so moving the edge moves the first error by the
-    same amount. Each run holds one edge and aims at a zero error, because the master's lag changes with
-    the held value and the loop analysis takes it near zero. A run close enough to zero gives the edge,
-    moved by FIRST_ERROR_UI. The first guess comes from the tuning run's crossings where they are given.
+@dataclass
+class Trial:
+    codes: loopdeck.Codes
+    free_hz: float               # ring running free over the window before the first edge
+    crossings: dict              # crossings of I before the first edge, by direction
+    edge: float = None           # first reference edge of a loop run
+    first_error: float = None    # UI at the first edge from the chosen crossing
+    delay: float = None          # first edge to the master's sampling instant
+    loop_hz: float = None        # frequency that the ring keeps in the loop, held I at zero
+
+
+def free_trial(corner, library, codes, plan, workdir, name, logic=True):
+    """The loop deck up to its first edge with the reference held: the ring's frequency and crossings."""
+    tstop = RING_SETTLE
+    saves = [RING_P, RING_N]
+    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, [], tstop, saves, largest_step(corner.name),
+                                                         logic=logic),
+                              title="JONIQ whole loop up to its first edge, reference held")
+    wave, _ = loopdeck.run_ngspice(deck, workdir, name)
+    columns = loopdeck.read_columns(wave, saves)
+    time = columns["time"]
+    ring = columns[RING_P] - columns[RING_N]
+    crossings = {direction: measure.crossings(time, ring, 0.0, direction) for direction in ("rise", "fall")}
+    window = crossings["rise"][crossings["rise"] > tstop - TUNING_WINDOW]
+    if window.size < 6:
+        raise loopdeck.SimulationError(f"{name}: the ring does not oscillate ({window.size} edges in the window)")
+    return Trial(codes, measure.frequency(window), crossings)
+
+
+def predicted_edge(trials, vctrl, band, direction, delay):
+    """First edge whose sampling instant falls on a crossing just before RING_SETTLE at this v_ctrl.
+
+    Until the first edge the ring runs free from en, so a given crossing moves almost linearly with
+    v_ctrl. A crossing three cycles before RING_SETTLE is taken from the two runs on the band whose v_ctrl
+    is nearest, and the instant is two cycles after it.
+    """
+    runs = sorted((trial for trial in trials if trial.codes.band == band),
+                  key=lambda trial: abs(trial.codes.vctrl - vctrl))
+    cycle = 1 / TARGET
+    first = runs[0].crossings[direction]
+    index = numpy.searchsorted(first, RING_SETTLE - 3 * cycle) - 1
+    if index < 1:
+        raise loopdeck.SimulationError("no crossing of I before the first edge")
+    crossing, frequency = first[index], runs[0].free_hz
+    others = [trial for trial in runs[1:] if trial.codes.vctrl != runs[0].codes.vctrl]
+    if others:
+        second = others[0].crossings[direction]
+        if second.size <= index:
+            raise loopdeck.SimulationError("a tuning run ends before the crossing that places the first edge")
+        change = vctrl - runs[0].codes.vctrl
+        span = others[0].codes.vctrl - runs[0].codes.vctrl
+        crossing += (second[index] - crossing) * change / span
+        frequency += (others[0].free_hz - frequency) * change / span
+    return crossing + 2 / frequency - delay
+
+
+def loop_trial(corner, library, codes, plan, edge, workdir, name, logic=True):
+    """A short loop run from the first edge: the first error, the delay to the sampling instant and, where
+    the errors stay in the held I's linear range, the frequency that the ring keeps in the loop."""
+    direction = "fall" if plan.crossing == "falling" else "rise"
+    edges = [edge + index * loopdeck.T_REF for index in range(TUNING_PERIODS + 1)]
+    tstop = edges[-1] + 2.5e-9
+    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, edges, tstop, PLACEMENT_SAVES,
+                                                         largest_step(corner.name), logic=logic),
+                              title="JONIQ whole loop, first periods")
+    wave, _ = loopdeck.run_ngspice(deck, workdir, name)
+    columns = loopdeck.read_columns(wave, PLACEMENT_SAVES)
+    if logic:
+        check_burst(columns, corner.vdd, edge)
+    time = columns["time"]
+    ring = columns[RING_P] - columns[RING_N]
+    held = columns[MASTER_P] - columns[MASTER_N]
+    clock = measure.crossings(time, columns[SAMPLING], corner.vdd / 2, "rise")
+    clock = clock[clock > edge]
+    if clock.size != len(edges):
+        raise loopdeck.SimulationError(f"{name}: {clock.size} sampling edges, {len(edges)} expected")
+    aperture = None
+    for fraction in (LINEAR_FRACTION, PLACEMENT_LINEAR):
+        try:
+            aperture = measure.sampling_aperture(time, ring, held, clock, linear_fraction=fraction, minimum=1)
+            break
+        except measure.MeasurementError:
+            continue
+    if aperture is None:
+        aperture = APERTURE_GUESS
+    sampling = clock + aperture
+    chosen = measure.crossings(time, ring, 0.0, direction)
+    free = {key: measure.crossings(time, ring, 0.0, key) for key in ("rise", "fall")}
+    free = {key: value[value < edge] for key, value in free.items()}
+    window = free["rise"][free["rise"] > edge - TUNING_WINDOW]
+    trial = Trial(codes, measure.frequency(window), free, edge=edge,
+                  first_error=(chosen[numpy.argmin(numpy.abs(chosen - sampling[0]))] - sampling[0]) / UI,
+                  delay=sampling[0] - edge)
+    errors = measure.phase_errors(measure.crossings(time, ring, 0.0, "both"), sampling, MULTIPLIER)
+    try:
+        offset = measure.offset_per_period(errors, BETA[corner.name], TUNING_LINEAR_UI)
+    except measure.MeasurementError:
+        return trial
+    # A ring that runs fast gains on the reference, so its error falls each period.
+    trial.loop_hz = (MULTIPLIER - offset) * loopdeck.F_REF
+    return trial
+
+
+def secant(points, target, gain):
+    """Next v_ctrl from the last two (v_ctrl, Hz) points, or from one point and the gain."""
+    if len(points) >= 2 and points[-1][0] != points[-2][0] and points[-1][1] != points[-2][1]:
+        (v_first, f_first), (v_last, f_last) = points[-2], points[-1]
+        gain = (f_last - f_first) / (v_last - v_first)
+    v_last, f_last = points[-1]
+    step = (target - f_last) / gain
+    if abs(step) < SMALLEST_STEP and len(points) < 2:
+        step = numpy.copysign(SMALLEST_STEP, step or 1.0)
+    return v_last + max(-0.3, min(0.3, step)), gain
+
+
+def tune_free(corner, library, target, preset, plan, workdir, log, logic=True):
+    """v_ctrl within FREE_TOLERANCE of the target on the ring running free before the first edge.
+
+    A band step is taken where v_ctrl would leave the fine control's range. Returns the runs, the last
+    on the band chosen, and the fine-control gain.
+    """
+    codes = loopdeck.Codes(preset.range_code, preset.band, preset.beta, preset.vctrl)
+    trials, gain = [], GAIN_GUESS
+    for run in range(FREE_RUNS):
+        trial = free_trial(corner, library, codes, plan, workdir, f"free_{run}", logic)
+        trials.append(trial)
+        log(f"tuning run {run + 1}, reference held: range {codes.range_code}, band {codes.band}, "
+            f"v_ctrl {codes.vctrl:.4f} V, {trial.free_hz / 1e6:.3f} MHz over the {TUNING_WINDOW * 1e9:.0f} ns "
+            f"before {RING_SETTLE * 1e9:.0f} ns")
+        on_band = [(t.codes.vctrl, t.free_hz) for t in trials if t.codes.band == codes.band]
+        if len(on_band) >= 2 and abs(trial.free_hz - target) < FREE_TOLERANCE:
+            return trials, secant(on_band, target, gain)[1]
+        vctrl, gain = secant(on_band, target, gain)
+        if not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]:
+            # A higher band is slower.
+            bands = int(round((trial.free_hz - target) / (BAND_STEP * target)))
+            bands = bands or (1 if trial.free_hz > target else -1)
+            band = min(31, max(0, codes.band + bands))
+            if band == codes.band:
+                raise loopdeck.SimulationError(f"band {band} cannot reach {target / 1e6:.1f} MHz")
+            codes = loopdeck.Codes(codes.range_code, band, codes.beta, codes.vctrl)
+            continue
+        codes = loopdeck.Codes(codes.range_code, codes.band, codes.beta, vctrl)
+    raise loopdeck.SimulationError(f"{FREE_RUNS} tuning runs with the reference held came no nearer than "
+                                   f"{(trials[-1].free_hz - target) / 1e6:+.3f} MHz")
+
+
+def tune_in_loop(corner, library, target, trials, gain, plan, workdir, log, logic=True, retune=True):
+    """v_ctrl for the target in the loop, and the first edge that puts the first error at FIRST_ERROR_UI.
+
+    Each short loop run starts on a crossing predicted from the runs before it. Its offset gives the
+    frequency that the ring keeps in the loop, and the next v_ctrl comes by secant steps on it. With
+    retune false v_ctrl stays, and the runs only place the first edge. Returns the chosen run.
     """
     direction = "fall" if plan.crossing == "falling" else "rise"
-    edge = FIRST_EDGE_GUESS
-    estimate = APERTURE_GUESS
-    if free_crossings is not None and free_crossings[direction].size:
-        chosen = free_crossings[direction]
-        crossing = chosen[numpy.argmin(numpy.abs(chosen - FIRST_EDGE_GUESS - SAMPLING_DELAY_GUESS))]
-        edge = crossing - SAMPLING_DELAY_GUESS
-    for run in range(PLACEMENT_RUNS):
-        deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, [edge], edge + 2.5e-9, PLACEMENT_SAVES,
-                                                            logic=logic),
-                                  title="JONIQ whole loop up to its first sampling instant")
-        wave, _ = loopdeck.run_ngspice(deck, workdir, f"place_{run}")
-        columns = loopdeck.read_columns(wave, PLACEMENT_SAVES)
-        if logic:
-            check_burst(columns, corner.vdd, edge)
-        time = columns["time"]
-        ring = columns[RING_P] - columns[RING_N]
-        held = columns[MASTER_P] - columns[MASTER_N]
-        clock = measure.crossings(time, columns[SAMPLING], corner.vdd / 2, "rise")
-        clock = clock[clock > edge]
-        if clock.size != 1:
-            raise loopdeck.SimulationError(f"placement run {run + 1}: {clock.size} sampling edges, one expected")
-        near_zero = False
-        for fraction in (LINEAR_FRACTION, PLACEMENT_LINEAR):
-            try:
-                estimate = measure.sampling_aperture(time, ring, held, clock, linear_fraction=fraction, minimum=1)
-            except measure.MeasurementError:
-                continue
-            near_zero = fraction == LINEAR_FRACTION
+    codes = trials[-1].codes
+    delay = SAMPLING_DELAY_GUESS
+    runs, points = [], []
+    for run in range(LOOP_RUNS):
+        edge = predicted_edge(trials + runs, codes.vctrl, codes.band, direction, delay)
+        trial = loop_trial(corner, library, codes, plan, edge, workdir, f"tune_loop_{run}", logic)
+        runs.append(trial)
+        delay = trial.delay
+        in_loop = "errors beyond the linear range" if trial.loop_hz is None else f"{trial.loop_hz / 1e6:.3f} MHz"
+        log(f"tuning run {len(trials) + run + 1}, in the loop: v_ctrl {codes.vctrl:.4f} V, first edge "
+            f"{edge * 1e9:.4f} ns, first error {trial.first_error:+.4f} UI, {in_loop}")
+        placed = abs(trial.first_error) < PLACEMENT_TOLERANCE
+        if trial.loop_hz is None:
+            continue
+        points.append((codes.vctrl, trial.loop_hz))
+        if placed and (not retune or abs(trial.loop_hz - target) < LOOP_TOLERANCE):
             break
-        chosen = measure.crossings(time, ring, 0.0, direction)
-        if chosen.size == 0:
-            raise loopdeck.SimulationError(f"placement run {run + 1}: the ring has no crossing of I")
-        instant = clock[0] + estimate
-        error = (chosen[numpy.argmin(numpy.abs(chosen - instant))] - instant) / UI
-        log(f"placement run {run + 1}: first edge {edge * 1e9:.4f} ns, error {error:+.4f} UI with the master "
-            f"sampling {estimate * 1e12:.0f} ps after its clock")
-        if near_zero and abs(error) < PLACEMENT_TOLERANCE:
-            return edge + (error - FIRST_ERROR_UI) * UI
-        edge += error * UI
-    raise loopdeck.SimulationError(f"{PLACEMENT_RUNS} placement runs never brought the first error near zero")
+        if retune:
+            vctrl, gain = secant(points, target, gain)
+            if not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]:
+                raise loopdeck.SimulationError(f"the loop needs v_ctrl {vctrl:.3f} V on band {codes.band}")
+            codes = loopdeck.Codes(codes.range_code, codes.band, codes.beta, vctrl)
+    usable = [trial for trial in runs if trial.loop_hz is not None and abs(trial.first_error) < 2 * PLACEMENT_TOLERANCE]
+    if not usable:
+        raise loopdeck.SimulationError(f"{LOOP_RUNS} short loop runs gave no first error near zero "
+                                       "with the errors in the linear range")
+    best = min(usable, key=lambda trial: abs(trial.loop_hz - target))
+    return best, gain, len(runs)
+
+
+def place_first_edge(corner, library, codes, plan, workdir, log, logic=True):
+    """First edge at the given codes, for runs that take their v_ctrl as given."""
+    trial = free_trial(corner, library, codes, plan, workdir, "free_0", logic)
+    log(f"free run: {trial.free_hz / 1e6:.3f} MHz over the {TUNING_WINDOW * 1e9:.0f} ns before "
+        f"{RING_SETTLE * 1e9:.0f} ns")
+    chosen, _, _ = tune_in_loop(corner, library, TARGET, [trial], GAIN_GUESS, plan, workdir, log, logic,
+                                retune=False)
+    return chosen
 
 
 # ANALYSIS
@@ -253,19 +429,24 @@ def judge(record, plan, vdd, multiplier=MULTIPLIER):
     return figures, []
 
 
-def run_whole(corner, library, codes, plan, workdir, log, free_crossings=None, logic=True):
-    """Place the first edge and run the loop. Returns its record and its cost."""
-    if plan.short_start:
-        first = place_first_edge(corner, library, codes, plan, workdir, log, free_crossings, logic)
-    else:
-        first = LONG_FIRST_EDGE
+def run_whole(corner, library, codes, plan, workdir, log, first=None, logic=True):
+    """Run the loop from the given first edge, placed here when none is given. Returns its record and cost."""
+    if first is None:
+        if plan.short_start:
+            chosen = place_first_edge(corner, library, codes, plan, workdir, log, logic)
+            first = chosen.edge + (chosen.first_error - FIRST_ERROR_UI) * UI
+        else:
+            first = LONG_FIRST_EDGE
     edges = reference_edges(first, plan)
     tstop = edges[-1] + 2e-9
-    fine = None
-    if plan.spur_periods:
-        fine = (edges[-plan.spur_periods - 1] - 1e-9, tstop, UI / SPUR_BREAKPOINTS)
+    step = largest_step(corner.name)
+    spur_start = edges[-plan.spur_periods - 1] - 1e-9 if plan.spur_periods else None
+    fine = []
+    if plan.spur_periods and step > UI / 200:
+        fine.append((spur_start, tstop, UI / SPUR_BREAKPOINTS))
     progress = [edge + 0.7 * loopdeck.T_REF for edge in edges[:-1]]
-    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, edges, tstop, SAVES, progress, fine, logic))
+    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, edges, tstop, SAVES, step, progress, fine,
+                                                         logic))
 
     def report(line):
         done, _, rest = line.partition(":")[2].strip().partition(" of ")
@@ -277,9 +458,12 @@ def run_whole(corner, library, codes, plan, workdir, log, free_crossings=None, l
     if plan.short_start and logic:
         check_burst(record.columns, corner.vdd, first)
     cost = {"periods": plan.periods, "sim_points": points, "loop_cpu_s": seconds}
-    if fine:
-        time = record.columns["time"]
-        inside = time[(time >= fine[0] + 1e-9) & (time <= fine[1])]
+    time = record.columns["time"]
+    looped = time[time >= first]
+    cost["points_per_cycle"] = (looped.size - 1) / ((looped[-1] - looped[0]) / UI)
+    if plan.spur_periods:
+        start = spur_start + 1e-9
+        inside = time[(time >= start) & (time <= tstop)]
         cost["spur_points_per_cycle"] = (inside.size - 1) / ((inside[-1] - inside[0]) / UI)
         cost["spur_max_step_ps"] = 1e12 * numpy.max(numpy.diff(inside))
     return record, cost
@@ -346,7 +530,9 @@ def main():
 
     # RING CODES AND V_CTRL
     tuning = {}
-    free_crossings = None
+    first = None
+    logic = not args.no_logic
+    workdir = corner.workdir / "tune"
     if args.preset:
         range_code, band, vctrl = args.preset.split(",")
         codes = loopdeck.Codes(int(range_code), int(band), BETA_CODE, float(vctrl))
@@ -355,22 +541,25 @@ def main():
         range_code, band, vctrl = loopdeck.starting_codes(corner.name)
         preset = loopdeck.Codes(range_code, band, BETA_CODE, vctrl)
         if args.long:
-            codes, frequency, gain = loopdeck.tune(corner, library, target, preset, corner.workdir / "tune", log=note,
+            codes, frequency, gain = loopdeck.tune(corner, library, target, preset, workdir, log=note,
                                                    from_rest=plan.from_rest)
+            tuning = {"free_mhz": frequency / 1e6}
         else:
-            codes, frequency, gain, free_crossings = loopdeck.fine_tune(corner, library, target, preset,
-                                                                        corner.workdir / "tune", log=note,
-                                                                        from_rest=plan.from_rest)
+            trials, gain = tune_free(corner, library, target, preset, plan, workdir, note, logic)
+            chosen, gain, loop_runs = tune_in_loop(corner, library, target, trials, gain, plan, workdir, note, logic)
+            codes = chosen.codes
+            first = chosen.edge + (chosen.first_error - FIRST_ERROR_UI) * UI
+            tuning = {"free_mhz": chosen.free_hz / 1e6, "loop_offset_mhz": (chosen.loop_hz - target) / 1e6,
+                      "tuning_runs": len(trials) + loop_runs}
         note(f"tuned: range {codes.range_code}, band {codes.band}, v_ctrl {codes.vctrl:.4f} V, "
-             f"{frequency / 1e6:.3f} MHz, gain {gain / 1e6:.1f} MHz/V")
-        tuning = {"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,
-                  "ring_gain_mhz_per_v": gain / 1e6}
+             f"gain {gain / 1e6:.1f} MHz/V")
+        tuning.update({"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,
+                       "ring_gain_mhz_per_v": gain / 1e6})
 
     # WHOLE LOOP
     note(f"loop: {plan.periods} periods, steps at edges {[index for index, _ in plan.steps]}, "
          f"{plan.spur_periods} spur periods")
-    record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, free_crossings,
-                             logic=not args.no_logic)
+    record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, first, logic)
     note(f"loop: {cost['sim_points']} time points, {cost['loop_cpu_s']:.0f} s of analysis, sampling "
          f"{record.aperture * 1e12:.0f} ps after the master's clock")
     time = record.columns["time"]

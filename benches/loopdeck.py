@@ -95,7 +95,7 @@ class Stimulus:
     burst: bool = False              # clock the PD filter through its N = 1 periods before the first edge
     enable: float = 2e-9
     step_coarse: float = 1.25e-9 / 50
-    fine: tuple = None               # (start, stop, spacing) of forced breakpoints
+    fine: list = field(default_factory=list)   # (start, stop, spacing) stretches of forced breakpoints
     progress: list = field(default_factory=list)   # times at which the run reports itself
     logic: bool = True
     saves: list = field(default_factory=list)
@@ -180,10 +180,27 @@ def reference_pwl(edges, tstop, high):
     return pwl_lines(inside + [(tstop, float(numpy.interp(tstop, times, values)))])
 
 
-def breakpoints(start, stop, spacing):
-    """A dummy source with a corner every spacing from start to stop, which bounds the time step there."""
-    count = int(numpy.ceil((stop - start) / spacing))
-    points = [(0.0, 0.0)] + [(start + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
+def breakpoints(stretches):
+    """A dummy source with a corner every spacing over each (start, stop, spacing) stretch, which bounds
+    the time step there. Where stretches overlap, the finer spacing holds."""
+    times = []
+    covered = []
+    for start, stop, spacing in sorted(stretches, key=lambda stretch: stretch[2]):
+        count = int(numpy.ceil((stop - start) / spacing))
+        for index in range(count + 1):
+            time = start + index * spacing
+            if not any(low < time < high for low, high in covered):
+                times.append(time)
+        covered.append((start, start + count * spacing))
+    closest = min(stretch[2] for stretch in stretches) / 10
+    kept = []
+    for time in sorted(times):
+        if not kept or time - kept[-1] > closest:
+            kept.append(time)
+    times = kept
+    if times and times[0] <= 0:
+        raise SimulationError("breakpoints must start after time zero")
+    points = [(0.0, 0.0)] + [(time, 1e-3 * (index % 2)) for index, time in enumerate(times)]
     return f"vbreak breaks 0 pwl(\n{pwl_lines(points)})\nrbreak breaks 0 1meg"
 
 
@@ -270,7 +287,7 @@ def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz f
         logic = logic_block(vdd, reset, pd_mode, stimulus.burst)
     else:
         logic = "vpd_up pd_up 0 0\nvpd_dn pd_dn 0 0\n"
-    fine = breakpoints(*stimulus.fine) if stimulus.fine else ""
+    fine = breakpoints(stimulus.fine) if stimulus.fine else ""
     stops, reports = progress_script(stimulus.progress, stimulus.saves)
     # Behavioural blocks have no unique operating point, so those runs start from rest with the loop
     # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
@@ -421,45 +438,6 @@ def free_run(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e
 def ring_frequency(corner, library_file, codes, workdir, name, tstop=40e-9, settle=12e-9, from_rest=False):
     """Free-running frequency of the ring inside the whole top level, reference held low."""
     return free_run(corner, library_file, codes, workdir, name, tstop, settle, from_rest)[0]
-
-
-def fine_tune(corner, library_file, target, codes, workdir, runs=4, tolerance=0.05e6, log=print,
-              from_rest=False):
-    """v_ctrl for the target on the given range and band, by secant steps from the preset v_ctrl.
-
-    Returns the codes, the frequency reached, the fine-control gain of the last two runs and the
-    crossings of I of the run nearest the target. Two runs at least, so that the gain is always measured.
-    """
-    gain_guess = 100e6
-    smallest_step = 0.01
-    vctrl = codes.vctrl
-    tried = []
-    for index in range(runs):
-        trial = Codes(codes.range_code, codes.band, codes.beta, vctrl)
-        frequency, crossings = free_run(corner, library_file, trial, workdir, f"tune_{index}", from_rest=from_rest)
-        tried.append((vctrl, frequency, crossings))
-        log(f"tuning run {index + 1}: range {codes.range_code}, band {codes.band}, v_ctrl {vctrl:.4f} V, "
-            f"{frequency / 1e6:.3f} MHz")
-        if index == runs - 1 or (len(tried) >= 2 and abs(frequency - target) < tolerance):
-            break
-        if len(tried) == 1:
-            step = (target - frequency) / gain_guess
-            step = step if abs(step) >= smallest_step else numpy.copysign(smallest_step, step or 1.0)
-        else:
-            (v_first, f_first, _), (v_last, f_last, _) = tried[-2], tried[-1]
-            if f_last == f_first:
-                raise SimulationError("v_ctrl does not move the ring")
-            step = (target - f_last) * (v_last - v_first) / (f_last - f_first)
-        vctrl += max(-0.3, min(0.3, step))
-        if not 0.3 <= vctrl <= 1.5:
-            raise SimulationError(f"range {codes.range_code}, band {codes.band} needs v_ctrl {vctrl:.3f} V "
-                                  f"for {target / 1e6:.1f} MHz, outside 0.3 to 1.5 V")
-    vctrl, frequency, crossings = min(tried, key=lambda run: abs(run[1] - target))
-    if abs(frequency - target) >= 10 * tolerance:
-        raise SimulationError(f"{runs} tuning runs came no nearer than {(frequency - target) / 1e6:+.3f} MHz")
-    (v_first, f_first, _), (v_last, f_last, _) = tried[-2], tried[-1]
-    gain = (f_last - f_first) / (v_last - v_first)
-    return Codes(codes.range_code, codes.band, codes.beta, vctrl), frequency, gain, crossings
 
 
 def tune(corner, library_file, target, start, workdir, band_steps=8, vctrl_steps=4, log=print, from_rest=False):

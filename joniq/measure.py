@@ -235,6 +235,24 @@ def drift(errors):
     return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
 
+def offset_per_period(errors, beta, within_ui=0.05):
+    """Error that the ring gains a period with the held I at zero, in UI.
+
+    Each period that starts and ends with the error within within_ui gives e[k+1] - (1 - beta) e[k], the
+    step of a first-order loop less its realignment, and the mean over those periods is returned. A ring running
+    fast gives a negative figure.
+    """
+    errors = _signal(errors, "errors", 2)
+    beta = _positive(beta, "beta")
+    within_ui = _positive(within_ui, "within_ui")
+    if beta >= 1:
+        raise MeasurementError(f"beta must be below 1, got {beta}")
+    start, end = errors[:-1], errors[1:]
+    usable = (np.abs(start) <= within_ui) & (np.abs(end) <= within_ui)
+    if not np.any(usable):
+        raise MeasurementError(f"no period starts and ends with the error within {within_ui} UI")
+    return float(np.mean(end[usable] - (1 - beta) * start[usable]))
+
 def lock_faults(cycle_counts, errors, multiplier, counted_from, window_ends, periods=10, tolerance_ui=0.05,
                 drift_ui=0.005):
     """Reasons why a run does not hold lock, none when it does.

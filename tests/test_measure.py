@@ -20,6 +20,7 @@ from joniq import (
     lock,
     lock_faults,
     model_error_pct,
+    offset_per_period,
     phase_errors,
     power_mw,
     read_wrdata,
@@ -399,6 +400,42 @@ def test_drift_of_a_line():
     assert drift([0.01, 0.013, 0.016, 0.019]) == pytest.approx(0.003)
     assert drift([0.019, 0.016, 0.013, 0.01]) == pytest.approx(-0.003)
 
+
+
+def first_order(first, beta, offset, periods):
+    errors = [first]
+    for _ in range(periods):
+        errors.append((1 - beta) * errors[-1] + offset)
+    return errors
+
+
+@pytest.mark.parametrize("offset", [0.004, -0.004, 0.0])
+@pytest.mark.parametrize("first", [0.0, -0.03, 0.02])
+def test_offset_per_period_of_a_first_order_loop(first, offset):
+    errors = first_order(first, 0.234, offset, 2)
+    assert offset_per_period(errors, 0.234) == pytest.approx(offset, abs=1e-12)
+
+
+def test_offset_per_period_needs_the_right_beta():
+    errors = first_order(-0.03, 0.234, 0.002, 2)
+    assert offset_per_period(errors, 0.117) == pytest.approx(0.002 - 0.117 * (errors[0] + errors[1]) / 2)
+    assert offset_per_period(errors, 0.117) > 0.004
+
+
+def test_offset_per_period_leaves_out_periods_that_start_outside():
+    errors = [0.01, 0.012, 0.3, 0.02, 0.03]
+    assert offset_per_period(errors, 0.2) == pytest.approx(np.mean([0.012 - 0.8 * 0.01, 0.03 - 0.8 * 0.02]))
+    assert offset_per_period(errors[:3], 0.2, within_ui=0.5) == pytest.approx(
+        np.mean([0.012 - 0.8 * 0.01, 0.3 - 0.8 * 0.012]))
+
+
+@pytest.mark.parametrize("errors, beta", [
+    ([0.1, 0.08], 0.2), ([0.01, 0.08], 0.2), ([], 0.2), ([0.01], 0.2), ([0.01, math.nan], 0.2), ([0.01, 0.02], 0.0),
+    ([0.01, 0.02], 1.0), ([0.01, 0.02], -0.2), ([0.01, 0.02], math.nan), (None, 0.2),
+])
+def test_offset_per_period_rejects(errors, beta):
+    with pytest.raises(MeasurementError):
+        offset_per_period(errors, beta)
 
 @pytest.mark.parametrize("change", [
     "equal lengths", "two more errors", "half a cycle", "nan", "empty", "start beyond", "negative start",
