@@ -293,6 +293,11 @@ def loop_deck(corner, library_file, stimulus, title="JONIQ whole loop, 800 MHz f
     # capacitor at its preset. On transistors the ring is held while en is low, so the run starts
     # from the operating point with the bias settled.
     initial = f".ic v(vctrl)={codes.vctrl:.5f}" if stimulus.from_rest else ""
+    # The PD comparator's output latch has two operating points. With the logic's bridge on pd_sign the
+    # Newton iterations flipped it until XSPICE gave up on the analog and event alternations (fast corner),
+    # so the operating point starts from pd_sign low, where the latch sits with the logic left out.
+    if stimulus.logic and not stimulus.from_rest:
+        initial = ".nodeset v(pd_sign)=0"
     control = "\n".join(
         ["set num_threads=1", f"save {saves}"] + stops
         + [f"tran {stimulus.step_coarse:.4e} {stimulus.tstop:.6e} 0 {stimulus.step_coarse:.4e}"
