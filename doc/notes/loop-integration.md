@@ -4,11 +4,11 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes 
 
 ## The short run
 
-- **Codes.** Range and band for 800 MHz come from `starting_codes` in `benches/loopdeck.py`, which reads the table `RING_800` until the ring code table replaces it. The bench then tunes v_ctrl on the ring running free in the whole top level with the reference held low, by secant steps from the preset v_ctrl (two to four runs of 40 ns, until within 50 kHz of 800 MHz). The last two runs give the fine-control gain.
-- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The tuning run's crossings of I predict the edge that puts a rising crossing at the sampling instant, and a placement run of the same deck, stopped 2.5 ns after that edge, measures the error. At most three such runs bring it within 0.01 UI of zero, where the master's lag is the one that the loop analysis takes (measurement note), and the edge is then moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI.
-- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 13 ns. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
+- **Codes and v_ctrl.** Range and band for 800 MHz come from the ring's code table (`benches/ring_codes.csv`, read through `starting_codes` in `benches/loopdeck.py`). v_ctrl is then tuned in the loop deck itself, with its loads, its logic burst and its time step, in two searches that are each bounded by a count of runs (section Tuning in the loop's own conditions below). The first runs the deck with the reference held up to the first edge at 100 ns and takes the ring's frequency over the last 20 ns, by secant steps until within 1 MHz (at most five runs, with a band step where v_ctrl would leave 0.4 to 1.4 V). The second runs the deck through two periods from the first edge and takes the frequency that the ring keeps in the loop, by secant steps until within 0.1 MHz (at most four runs).
+- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The first edge comes shortly before 100 ns, after the ring's start-up transients (below). Each short loop run of the tuning starts on a crossing of I that is predicted from the free runs, at its own v_ctrl, and measures the error at its first edge with the held I near zero, where the master's lag is the one that the loop analysis takes (measurement note). The run that the tuning keeps gives the loop's first edge, moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI. A run with a preset (`--preset`) skips the tuning and uses the same short runs at its own v_ctrl for the placement alone.
+- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 2 ns before the first edge. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
 - **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
-- **Spur.** At slow the last 8 periods run with the step bounded by the breakpoints of a dummy PWL source (below), in the same transient. The spur row is at slow only, so typical and fast run no such stretch and print no `spur_dbc`.
+- **Spur.** The slow corner runs at 200 steps a cycle from its first tuning run to its end, so its last 8 periods, which give the spur, need no breakpoints (section The ring's frequency depends on the time step). The spur row is at slow only, so typical and fast run at 50 steps a cycle and print no `spur_dbc`.
 - **Progress.** The deck stops the transient 0.7 of a period after each reference edge, echoes the period and v_ctrl, and resumes. The bench passes those lines to its standard error as they come, with each tuning and placement run. `make demo` follows the bench's log while the run goes on, since signoff keeps a bench's messages in its log.
 
 The lock rule and the settling rule are those of `joniq.measure` (measurement note): M cycles in every period from ⌈3/β⌉ on, and over the 10 periods before each step and at the end the error within ±0.05 UI with a drift below 0.005 UI a period. The error of every period is taken at the master's sampling instant from the nearest crossing of I, and cycles are counted in windows a quarter cycle after each instant. When the run is not in lock, the bench prints the reason for each fault to its standard error and prints only the figures below that do not need lock. In lock, a step that did not move the error by half its size with its sign, or a response that does not end within 20 % of the step around the error before the step, stops the bench with a non-zero status.
@@ -22,23 +22,48 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 | `first_error_ui` | always | error at the first sampling instant |
 | `beta_table` | always | β that set the run's length |
 | `range_code`, `band_code`, `tuned_vctrl_v`, `ring_gain_mhz_per_v` | always | the tuned preset and the fine-control gain |
+| `free_mhz` | after tuning | the ring's frequency over the 20 ns before the first edge, in the tuning run that was kept |
+| `loop_offset_mhz` | after tuning | the frequency that the ring keeps in the loop, less 800 MHz, in the tuning run that was kept |
+| `tuning_runs` | after tuning | free runs and short loop runs of the tuning |
 | `periods`, `sim_points`, `loop_cpu_s` | always | the loop transient's periods, time points and analysis CPU seconds |
-| `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur stretch |
-| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning, placement and loop) |
+| `points_per_cycle` | always | time points a ring cycle from the first edge to the end |
+| `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur periods |
+| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning and loop) |
 
 `model_error_pct` waits for the model, and `power_mw` for the logic's share of the power.
 
-## 200 steps a cycle without a restart
+## Tuning in the loop's own conditions
 
-A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. We put a corner every T/120, which keeps every step at or below T/200.
+The ring does not run at the same frequency in the loop as in any other deck, so v_ctrl is tuned in the loop deck itself. Three effects were seen on the schematics of commit cea3510, from `make loop-steps` (bench `loop_steps`, the loop deck up to its first edge with the reference held, at each corner's 800 MHz code from the ring's code table):
 
-We checked the spacing on short runs of the loop deck at typical with the bench of commit ef1b85f and two periods of breakpoints (runs not kept in the project). Outside the stretch the deck took 77 to 91 points a cycle with the 25 ps largest step (T/50). A corner every T/50 gave 237 points a cycle with the largest step T/94 and added about 14 s of analysis a period, and a corner every T/120 gave 532 points a cycle with the largest step T/225 and added about 61 s a period, so about 8 minutes for the 8 spur periods. The slow run prints its own `spur_points_per_cycle` and `spur_max_step_ps`.
+- The code table's 800 MHz codes run at 762.5 MHz at typical (range 2, band 14, v_ctrl 0.8281 V) and 765.1 MHz at slow (range 3, band 7, v_ctrl 0.8169 V) in the loop deck, 4 to 5 % slow. The table was generated before the front end's window-gate loads were merged. The tuning therefore starts with a free-run search that can move v_ctrl by up to 0.3 V a run and step the band.
+- The ring's frequency still rises long after en_ring. At typical it ran at 762.23 MHz from 20 to 40 ns, 762.90 MHz from 100 to 120 ns and 763.54 MHz from 380 to 400 ns, and still rose by 0.135 MHz over the last 100 ns. At slow it ran at 765.73, 767.11 and 768.35 MHz over the same windows and still rose by 0.28 MHz over the last 100 ns. No window before 400 ns is settled to 0.1 MHz at either corner.
+- The frequency depends on the time step (next section).
+
+The bench places its first edge shortly before 100 ns and measures every tuning run over the same time, the 20 ns before it. That does not remove the drift. From the window at 100 ns to the one at 380 ns the free ring rose by 0.64 MHz at typical and 1.24 MHz at slow and was still rising, while the loop runs on to about 860 ns and the realignment holds about 0.5 MHz. A later first edge would cost about 60 s of analysis for every 100 ns in every tuning run at slow and would still leave a drift, so the start-up drift must be removed in the ring and the front end, and `RING_SETTLE` in `benches/loop.py` is then set from a new `make loop-steps`.
+
+The second search runs the loop deck through two periods from the first edge, with the reference, the sample-and-holds, the injector and the logic all switching as in the loop, and with the first error near zero. Each period that starts and ends within 0.06 UI gives e[k+1] - (1 - β) e[k], the error that the ring gains in a period with the held I at zero (`offset_per_period` in the measurement package), so the frequency that the ring keeps in the loop is (M - offset) f_ref. Near zero error the result hardly depends on β, since it enters multiplied by the error. The first edge of each run is predicted from the free runs' crossings of I at its own v_ctrl (a crossing three cycles before 100 ns moves almost linearly with v_ctrl), and the delay from the edge to the sampling instant is taken from the run before, so each run also places the loop's first edge.
 
 ## The ring's frequency depends on the time step
 
-The ring running free in the whole top level at typical (range 2, band 22, v_ctrl 0.9017 V, reference held, the tuning deck with its step changed by hand, runs not kept) ran at 799.96 MHz with the 25 ps largest step (T/50), at 801.48 MHz with T/100 and at 801.85 MHz with T/200. With the T/50 step and a breakpoint every T/50 or every T/120 after 12 ns it ran at 801.97 and 802.03 MHz. The schematic ring therefore runs about 2 MHz (0.25 %) slower at 50 steps a cycle than where its frequency has converged.
+The same `make loop-steps` runs also hold the ring at its 800 MHz code with four step controls and take its frequency from 40 to 70 ns.
 
-The bench tunes v_ctrl and runs the loop at the same T/50 step, so the two agree until the spur stretch at slow. There the ring speeds up by about 2 MHz, more than the realignment holds (about 0.9 MHz at β = 0.234). A 12-period run at typical with the last 8 periods in the stretch (bench of commit 575d8aa with its plan changed by hand, not kept) showed it: the error had come in to -0.026 UI and then walked early by 0.022 UI a period through the whole stretch, while the same periods at T/50 walked 0.002 to 0.004 UI a period. At slow the stretch will therefore break the lock windows that close at the run's end, and the bench will print no spur. A consistent slow run needs the same converged step from the tuning runs to the end, for example a breakpoint every T/50 over the whole run (about 220 points a cycle, 2.2 times the analysis time of the free-running deck at T/50). We estimate that at 30 to 40 CPU minutes for the slow loop with its stretch, against the 32 planned. It has not been built or run, and the spur at slow stays open.
+| Step control | Typical (MHz) | Points a cycle | Slow (MHz) | Points a cycle |
+|---|---|---|---|---|
+| largest step T/50 | 762.51 | 83 | 765.10 | 74 |
+| largest step T/100 | 763.23 | 118 | 766.05 | 114 |
+| largest step T/200 | 763.50 | 216 | 766.38 | 215 |
+| largest step T/50, a breakpoint every T/120 | 763.61 | 531 | 766.48 | 528 |
+
+The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.10 MHz faster than at T/50 at typical and 1.38 MHz faster at slow. T/200 is 0.10 MHz below it at both corners.
+
+The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.4 MHz (0.028 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run. Typical and fast keep T/50, since no row reads a spur there.
+
+The cost was measured on the slow run below (attempt 1). A free run to 100 ns took about 16,400 points and 100 s of analysis, a short loop run about 22,900 points and 130 s, and the loop's 39 periods about 142,000 points (201 a cycle) and 840 s. The forced breakpoints every T/120 would have taken about 530 points a cycle over the 8 spur periods on top of a T/50 run.
+
+## 200 steps a cycle without a restart
+
+A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its slow run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
 
 ## Runs of the short bench
 
