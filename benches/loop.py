@@ -50,9 +50,11 @@ STEPS_PER_CYCLE = {"typical": 50, "slow": 200, "fast": 50}
 LOGIC_RESET = 0.8e-9       # after the burst's reset pulse
 PD_MODE = 0.9e-9           # before the burst's 26 pulses
 RELEASE_LEAD = 2e-9        # pump out of reset this long before the first edge, after the burst
-# The ring's frequency still moves for a while after en_ring rises at 2 ns, so the first reference edge
-# comes no earlier than this, and the tuning runs measure the ring over the window just before it.
-RING_SETTLE = 100e-9
+# The ring's frequency moves for a while after en_ring rises at 2 ns, so the first reference edge comes
+# no earlier than this, and the tuning runs measure the ring over the window just before it. make
+# loop-steps on the ring with band-bank keepers put the ring within 0.1 MHz of its 400 ns frequency from
+# 60 ns on at typical and from 40 ns on at slow.
+RING_SETTLE = 80e-9
 TUNING_WINDOW = 20e-9
 # First guesses only: from the reference edge to the instant that the master samples, and from the
 # master's clock to that instant (the master lags the ring).
