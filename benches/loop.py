@@ -30,9 +30,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16 by corner, which sets the run's length.
-# Placeholder: 0.234 at every corner until the injector bench's recorded run gives each corner's figure.
-BETA = {"typical": 0.234, "slow": 0.234, "fast": 0.234}
+# Beta at the reset code for M = 16, rising crossing of I, by corner: sets the run's length and the
+# tuning's offset. From the note Injector bench, section Results, M = 16 and 12 (signoff sim of the
+# injector bench on commit 27d3fb7, schematic).
+BETA = {"typical": 0.2442, "slow": 0.1860, "fast": 0.2627}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)

@@ -4,8 +4,8 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes 
 
 ## The short run
 
-- **Codes and v_ctrl.** Range and band for 800 MHz come from the ring's code table (`benches/ring_codes.csv`, read through `starting_codes` in `benches/loopdeck.py`). v_ctrl is then tuned in the loop deck itself, with its loads, its logic burst and its time step, in two searches that are each bounded by a count of runs (section Tuning in the loop's own conditions below). The first runs the deck with the reference held up to the first edge at 100 ns and takes the ring's frequency over the last 20 ns, by secant steps until within 1 MHz (at most five runs, with a band step where v_ctrl would leave 0.4 to 1.4 V). The second runs the deck through two periods from the first edge and takes the frequency that the ring keeps in the loop, by secant steps until within 0.1 MHz (at most four runs).
-- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The first edge comes shortly before 100 ns, after the ring's start-up transients (below). Each short loop run of the tuning starts on a crossing of I that is predicted from the free runs, at its own v_ctrl, and measures the error at its first edge with the held I near zero, where the master's lag is the one that the loop analysis takes (measurement note). The run that the tuning keeps gives the loop's first edge, moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI. A run with a preset (`--preset`) skips the tuning and uses the same short runs at its own v_ctrl for the placement alone.
+- **Codes and v_ctrl.** Range and band for 800 MHz come from the ring's code table (`benches/ring_codes.csv`, read through `starting_codes` in `benches/loopdeck.py`). v_ctrl is then tuned in the loop deck itself, with its loads, its logic burst and its time step, in two searches that are each bounded by a count of runs (section Tuning in the loop's own conditions below). The first runs the deck with the reference held up to the first edge at 80 ns and takes the ring's frequency over the last 20 ns, by secant steps until within 1 MHz (at most five runs, with a band step where v_ctrl would leave 0.4 to 1.4 V). The second runs the deck through two periods from the first edge and takes the frequency that the ring keeps in the loop, by secant steps until within 0.1 MHz (at most four runs).
+- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The first edge comes shortly before 80 ns, after the ring's start-up transients (below). Each short loop run of the tuning starts on a crossing of I that is predicted from the free runs, at its own v_ctrl, and measures the error at its first edge with the held I near zero, where the master's lag is the one that the loop analysis takes (measurement note). The run that the tuning keeps gives the loop's first edge, moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI. A run with a preset (`--preset`) skips the tuning and uses the same short runs at its own v_ctrl for the placement alone.
 - **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 2 ns before the first edge. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
 - **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
 - **Spur.** The slow corner runs at 200 steps a cycle from its first tuning run to its end, so its last 8 periods, which give the spur, need no breakpoints (section The ring's frequency depends on the time step). The spur row is at slow only, so typical and fast run at 50 steps a cycle and print no `spur_dbc`.
@@ -34,32 +34,28 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 
 ## Tuning in the loop's own conditions
 
-The ring does not run at the same frequency in the loop as in any other deck, so v_ctrl is tuned in the loop deck itself. Three effects were seen on the schematics of commit cea3510, from `make loop-steps` (bench `loop_steps`, the loop deck up to its first edge with the reference held, at each corner's 800 MHz code from the ring's code table):
+The ring does not run at the same frequency in the loop as in any other deck, so v_ctrl is tuned in the loop deck itself. Three effects decide how. The figures are from `make loop-steps` (bench `loop_steps`: the loop deck up to its first edge with the reference held, at each corner's 800 MHz code from the ring's code table, schematic), on commit cea3510 before the ring's band-bank keepers were merged and on commit 563b075 after.
 
-- The code table's 800 MHz codes run at 762.5 MHz at typical (range 2, band 14, v_ctrl 0.8281 V) and 765.1 MHz at slow (range 3, band 7, v_ctrl 0.8169 V) in the loop deck, 4 to 5 % slow. The table was generated before the front end's window-gate loads were merged. The tuning therefore starts with a free-run search that can move v_ctrl by up to 0.3 V a run and step the band.
-- The ring's frequency still rises long after en_ring. At typical it ran at 762.23 MHz from 20 to 40 ns, 762.90 MHz from 100 to 120 ns and 763.54 MHz from 380 to 400 ns, and still rose by 0.135 MHz over the last 100 ns. At slow it ran at 765.73, 767.11 and 768.35 MHz over the same windows and still rose by 0.28 MHz over the last 100 ns. No window before 400 ns is settled to 0.1 MHz at either corner.
+- The ring's frequency moves after en_ring. Before the keepers it rose from 762.23 MHz (20 to 40 ns) to 763.54 MHz (380 to 400 ns) at typical and from 765.73 to 768.35 MHz at slow, and still rose by 0.135 and 0.28 MHz over the last 100 ns. With the keepers it falls by a few hundred kilohertz in the first tens of nanoseconds and then holds: 799.91, 799.62 and 799.60 MHz over the windows at 20, 80 and 380 ns at typical, and 800.55, 800.38 and 800.35 MHz at slow. Every window from 60 ns on at typical and from 40 ns on at slow is within 0.1 MHz of the last.
+- The code table's codes are near the target in the loop deck once the table is made on the same ring (799.69 MHz at typical and 799.05 MHz at slow at T/50 on 563b075). Before, the table was 4 to 5 % slow in the loop deck (762.5 and 765.1 MHz on cea3510), because it predated the front end's window-gate loads. The free-run search below can move v_ctrl by up to 0.3 V a run and step the band, so it covers both.
 - The frequency depends on the time step (next section).
 
-The bench places its first edge shortly before 100 ns and measures every tuning run over the same time, the 20 ns before it. That does not remove the drift. From the window at 100 ns to the one at 380 ns the free ring rose by 0.64 MHz at typical and 1.24 MHz at slow and was still rising, while the loop runs on to about 860 ns and the realignment holds about 0.5 MHz. A later first edge would cost about 60 s of analysis for every 100 ns in every tuning run at slow and would still leave a drift, so the start-up drift must be removed in the ring and the front end, and `RING_SETTLE` in `benches/loop.py` is then set from a new `make loop-steps`.
-
-The second search runs the loop deck through two periods from the first edge, with the reference, the sample-and-holds, the injector and the logic all switching as in the loop, and with the first error near zero. Each period that starts and ends within 0.06 UI gives e[k+1] - (1 - β) e[k], the error that the ring gains in a period with the held I at zero (`offset_per_period` in the measurement package), so the frequency that the ring keeps in the loop is (M - offset) f_ref. Near zero error the result hardly depends on β, since it enters multiplied by the error. The first edge of each run is predicted from the free runs' crossings of I at its own v_ctrl (a crossing three cycles before 100 ns moves almost linearly with v_ctrl), and the delay from the edge to the sampling instant is taken from the run before, so each run also places the loop's first edge.
+The bench places its first edge shortly before 80 ns (`RING_SETTLE` in `benches/loop.py`), after the start-up transient, and measures every tuning run over the 20 ns before it. The first search runs the deck with the reference held to 80 ns and tunes the ring's frequency over that window, by secant steps until within 1 MHz (at most five runs). The second runs the deck through two periods from the first edge, with the reference, the sample-and-holds, the injector and the logic all switching as in the loop and with the first error near zero. Each period that starts and ends within 0.06 UI gives e[k+1] - (1 - β) e[k], the error that the ring gains in a period with the held I at zero (`offset_per_period` in the measurement package), so the frequency that the ring keeps in the loop is (M - offset) f_ref. Near zero error the result hardly depends on β, since β enters multiplied by the error. The second search takes secant steps on that frequency until within 0.1 MHz (at most four runs), and the bench prints the result as `loop_offset_mhz`. The first edge of each of these runs is predicted from the free runs' crossings of I at its own v_ctrl (a crossing three cycles before 80 ns moves almost linearly with v_ctrl), and the delay from the edge to the sampling instant is taken from the run before, so each run also places the loop's first edge.
 
 ## The ring's frequency depends on the time step
 
-The same `make loop-steps` runs also hold the ring at its 800 MHz code with four step controls and take its frequency from 40 to 70 ns.
+The same `make loop-steps` runs hold the ring at its 800 MHz code with four step controls and take its frequency from 40 to 70 ns (commit 563b075, schematic).
 
 | Step control | Typical (MHz) | Points a cycle | Slow (MHz) | Points a cycle |
 |---|---|---|---|---|
-| largest step T/50 | 762.51 | 83 | 765.10 | 74 |
-| largest step T/100 | 763.23 | 118 | 766.05 | 114 |
-| largest step T/200 | 763.50 | 216 | 766.38 | 215 |
-| largest step T/50, a breakpoint every T/120 | 763.61 | 531 | 766.48 | 528 |
+| largest step T/50 | 799.69 | 80 | 799.05 | 72 |
+| largest step T/100 | 800.53 | 112 | 800.04 | 109 |
+| largest step T/200 | 800.84 | 206 | 800.42 | 206 |
+| largest step T/50, a breakpoint every T/120 | 800.96 | 506 | SLOW_BP | SLOW_BP_POINTS |
 
-The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.10 MHz faster than at T/50 at typical and 1.38 MHz faster at slow. T/200 is 0.10 MHz below it at both corners.
+The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.27 MHz faster than at T/50 at typical and SLOW_BP_DIFF MHz faster at slow. The runs on commit cea3510 gave the same picture (1.10 and 1.38 MHz).
 
-The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.4 MHz (0.028 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run. Typical and fast keep T/50, since no row reads a spur there.
-
-The cost was measured on the slow run below (attempt 1). A free run to 100 ns took about 16,400 points and 100 s of analysis, a short loop run about 22,900 points and 130 s, and the loop's 39 periods about 142,000 points (201 a cycle) and 840 s. The forced breakpoints every T/120 would have taken about 530 points a cycle over the 8 spur periods on top of a T/50 run.
+The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.4 MHz (0.028 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run, and T/200 is within about 0.1 MHz of the converged frequency. Typical and fast keep T/50, since no row reads a spur there. The cost of the slow run is in the table of attempts below.
 
 ## 200 steps a cycle without a restart
 
