@@ -7,7 +7,7 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes 
 - **Codes and v_ctrl.** Range and band for 800 MHz come from the ring's code table (`benches/ring_codes.csv`, read through `starting_codes` in `benches/loopdeck.py`). v_ctrl is then tuned in the loop deck itself, with its loads, its logic burst and its time step, in two searches that are each bounded by a count of runs (section Tuning in the loop's own conditions below). The first runs the deck with the reference held up to the first edge at 80 ns and takes the ring's frequency over the last 20 ns, by secant steps until within 1 MHz (at most five runs, with a band step where v_ctrl would leave 0.4 to 1.4 V). The second runs the deck through two periods from the first edge and takes the frequency that the ring keeps in the loop, by secant steps until within 0.1 MHz (at most four runs).
 - **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The first edge comes shortly before 80 ns, after the ring's start-up transients (below). Each short loop run of the tuning starts on a crossing of I that is predicted from the free runs, at its own v_ctrl, and measures the error at its first edge with the held I near zero, where the master's lag is the one that the loop analysis takes (measurement note). The run that the tuning keeps gives the loop's first edge, moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI. A run with a preset (`--preset`) skips the tuning and uses the same short runs at its own v_ctrl for the placement alone.
 - **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 2 ns before the first edge. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
-- **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
+- **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench, the injector bench's β at the reset code for M = 16 at the rising crossing of I (note Injector bench, section Results): 0.2442 at typical, 0.1860 at slow and 0.2627 at fast. The runs are therefore 39, 51 and 36 periods long.
 - **Spur.** The slow corner runs at 200 steps a cycle from its first tuning run to its end, so its last 8 periods, which give the spur, need no breakpoints (section The ring's frequency depends on the time step). The spur row is at slow only, so typical and fast run at 50 steps a cycle and print no `spur_dbc`.
 - **Progress.** The deck stops the transient 0.7 of a period after each reference edge, echoes the period and v_ctrl, and resumes. The bench passes those lines to its standard error as they come, with each tuning and placement run. `make demo` follows the bench's log while the run goes on, since signoff keeps a bench's messages in its log.
 
@@ -51,19 +51,19 @@ The same `make loop-steps` runs hold the ring at its 800 MHz code with four step
 | largest step T/50 | 799.69 | 80 | 799.05 | 72 |
 | largest step T/100 | 800.53 | 112 | 800.04 | 109 |
 | largest step T/200 | 800.84 | 206 | 800.42 | 206 |
-| largest step T/50, a breakpoint every T/120 | 800.96 | 506 | SLOW_BP | SLOW_BP_POINTS |
+| largest step T/50, a breakpoint every T/120 | 800.96 | 506 | 800.53 | 505 |
 
-The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.27 MHz faster than at T/50 at typical and SLOW_BP_DIFF MHz faster at slow. The runs on commit cea3510 gave the same picture (1.10 and 1.38 MHz).
+The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.27 MHz faster than at T/50 at typical and 1.48 MHz faster at slow. The runs on commit cea3510 gave the same picture (1.10 and 1.38 MHz).
 
-The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.4 MHz (0.028 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run, and T/200 is within about 0.1 MHz of the converged frequency. Typical and fast keep T/50, since no row reads a spur there. The cost of the slow run is in the table of attempts below.
+The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.5 MHz (0.030 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run, and T/200 is 0.11 to 0.12 MHz below the converged frequency. Typical and fast keep T/50, since no row reads a spur there. The cost of the slow run is in the table of attempts below.
 
 ## 200 steps a cycle without a restart
 
 A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its slow run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
 
-## Runs of the short bench
+## Runs of the short bench before the window cut (superseded)
 
-The short bench has been run at typical only. The table is from `signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa (schematic, front end not extracted). Slow and fast have not been run with it.
+The figures of this section come from the former front end and ring and from tuning with the reference held, and are superseded by the attempts above. The short bench had then been run at typical only. The table is from `signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa (schematic, front end not extracted). Slow and fast have not been run with it.
 
 | Figure | Typical |
 |---|---|
@@ -126,6 +126,8 @@ ngspice sometimes rejects an analog step just after a logic event that Icarus ha
 The bench first counted the ring's rising crossings of I in each reference period, from one sampling instant to the next. A loop locked at the rising crossing holds that crossing at the sampling instant, so a few picoseconds either way moved it into the period before or after, and a locked loop read 15 or 17 cycles. Runs A and B of the loop bench at typical (preset range 2, band 22, v_ctrl 0.898 V; B with the PD path open) read 17 where their error passed through zero (+0.008 UI and +0.001 UI). The count now opens each window a quarter cycle after the sampling instant, where no crossing sits in either lock state. Recounted, runs A and B hold 16 in every period, and the slow run C still shows its one real slip.
 
 ## The ring runs faster in the loop than in its tuning run
+
+This section describes the former front end, whose injector left its nodes floating between windows. The bench now tunes in the loop itself (above).
 
 In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in an earlier loop run whose folder is not kept). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
 

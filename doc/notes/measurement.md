@@ -13,6 +13,7 @@ The benches measure waveforms with the Python package `joniq` (module `joniq.mea
 | `sampling_aperture(time, ring, held, clock_edges, settle=0.3 ns, span=0.3 ns, linear_fraction=0.5, minimum=3)` | s, median | where the ring passes through the value that the master holds, nearest the clock |
 | `phase_errors(crossings_of_i, reference_edges, multiplier)` | one error per reference edge (UI) | nearest crossing of I of either direction, UI = mean reference period / M, positive when the ring is late |
 | `drift(errors)` | UI a period | least-squares slope |
+| `offset_per_period(errors, beta, within_ui=0.05)` | UI a period | mean of e[k+1] - (1 - beta) e[k] over periods that start and end within `within_ui`, negative for a fast ring |
 | `lock_faults(cycle_counts, errors, multiplier, counted_from, window_ends, periods=10, tolerance_ui=0.05, drift_ui=0.005)` | list of reasons, empty in lock | see Lock below |
 | `lock(...)`, same arguments | 1 or 0 | 1 when `lock_faults` finds nothing |
 | `settle_time(times, errors, step_index, error_step, band, stop_index=None, samples_inside=3)` | s | see Settling below |
@@ -79,11 +80,11 @@ These figures come from the synthetic edge times of the pytest cases (40 referen
 
 The cases in `tests/test_measure.py` use signals with known answers, tight enough to catch a factor of 2, a swapped edge or a swapped sign, and give unequal values in both orders wherever a function picks the worst. Small garbled wrdata files written for the tests are kept in `tests/cases/`. One case runs ngspice on a 100 MHz sine and reads its wrdata file back. It fails, and never skips, where ngspice is missing.
 
-The lock cases build the record of a first-order loop (β = 0.234, 39 periods, steps of ±0.03 UI after 13 and 26 periods) and then break it: a wrong count at the first counted period, 11 periods before the end and at the end, an error beyond ±0.05 UI at the first and last edge of each window, an error walking 0.01 UI a period in each window and in both directions, slopes of ±0.0049 and ±0.0051 UI a period, and errors of 0.2 UI at edges just outside the windows, which must not count. The settling cases check the interpolated time of first-order steps at β of 0.141, 0.234 and 0.377 in both directions, a step that does not move the error, moves it the wrong way or by less than half, a drifting end and a record cut at the next step.
+The lock cases build the record of a first-order loop (β = 0.234, 39 periods, steps of ±0.03 UI after 13 and 26 periods) and then break it: a wrong count at the first counted period, 11 periods before the end and at the end, an error beyond ±0.05 UI at the first and last edge of each window, an error walking 0.01 UI a period in each window and in both directions, slopes of ±0.0049 and ±0.0051 UI a period, and errors of 0.2 UI at edges just outside the windows, which must not count. The offset cases build first-order records with offsets of +0.004, -0.004 and 0 UI a period from first errors of 0, -0.03 and +0.02 UI and read each offset back. Halving beta must move the result by the expected amount, periods with either end beyond the limit must drop out, and empty, single, NaN or out-of-range input and a beta of zero, one or below must raise. The settling cases check the interpolated time of first-order steps at β of 0.141, 0.234 and 0.377 in both directions, a step that does not move the error, moves it the wrong way or by less than half, a drifting end and a record cut at the next step.
 
 ```
 python3 -m pip install -r requirements.txt
 python3 -m pytest
 ```
 
-The run at commit cfbcc2e (pytest 9.2, numpy 2.4) gave 214 passed, 0 failed. We also applied 26 single-line changes to the new and changed functions, one at a time, in a copy of the module (a shifted lock window, a halved drift limit, a drift without its sign, the final value taken two samples early, a reversed or halved step check, the settle time taken from the wrong origin, a reversed aperture, the farthest pass, reversed count windows, swapped overlap ends, a code order in place of frequency order, a sign or a factor of 2 in beta, the best in place of the worst pick, an end-to-end drift), and each one failed at least one case. The earlier 21 changes to the other functions were applied the same way when those were written.
+The run at commit cfbcc2e (pytest 9.2, numpy 2.4) gave 214 passed, 0 failed. We also applied 26 single-line changes to the new and changed functions, one at a time, in a copy of the module (a shifted lock window, a halved drift limit, a drift without its sign, the final value taken two samples early, a reversed or halved step check, the settle time taken from the wrong origin, a reversed aperture, the farthest pass, reversed count windows, swapped overlap ends, a code order in place of frequency order, a sign or a factor of 2 in beta, the best in place of the worst pick, an end-to-end drift), and each one failed at least one case. The earlier 21 changes to the other functions were applied the same way when those were written. For `offset_per_period` seven changes were applied the same way (1 + beta for 1 - beta, beta halved, start and end swapped, a sum for the mean, either end in the limit in place of both, the end's limit dropped, the check of beta below 1 dropped), and each failed at least one of its cases.
