@@ -283,14 +283,17 @@ def loop_trial(corner, library, codes, plan, edge, workdir, name, logic=True):
     return trial
 
 
-def secant(points, target, gain):
-    """Next v_ctrl from the last two (v_ctrl, Hz) points, or from one point and the gain."""
+def secant(points, target, gain, smallest=SMALLEST_STEP):
+    """Next v_ctrl from the last two (v_ctrl, Hz) points, or from one point and the gain.
+
+    A first step is at least smallest, so that two runs always measure the gain.
+    """
     if len(points) >= 2 and points[-1][0] != points[-2][0] and points[-1][1] != points[-2][1]:
         (v_first, f_first), (v_last, f_last) = points[-2], points[-1]
         gain = (f_last - f_first) / (v_last - v_first)
     v_last, f_last = points[-1]
     step = (target - f_last) / gain
-    if abs(step) < SMALLEST_STEP and len(points) < 2:
+    if abs(step) < smallest and len(points) < 2:
         step = numpy.copysign(SMALLEST_STEP, step or 1.0)
     return v_last + max(-0.3, min(0.3, step)), gain
 
@@ -353,7 +356,8 @@ def tune_in_loop(corner, library, target, trials, gain, plan, workdir, log, logi
         if placed and (not retune or abs(trial.loop_hz - target) < LOOP_TOLERANCE):
             break
         if retune:
-            vctrl, gain = secant(points, target, gain)
+            # The free runs have measured the gain, so the first step here can be as small as it needs.
+            vctrl, gain = secant(points, target, gain, smallest=0.0)
             if not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]:
                 raise loopdeck.SimulationError(f"the loop needs v_ctrl {vctrl:.3f} V on band {codes.band}")
             codes = loopdeck.Codes(codes.range_code, codes.band, codes.beta, vctrl)
