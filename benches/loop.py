@@ -410,7 +410,11 @@ def analyse(wave, vdd, edges=None, multiplier=MULTIPLIER):
 
 
 def judge(record, plan, vdd, multiplier=MULTIPLIER):
-    """Lock and its faults, then the figures that are printed only in lock."""
+    """Lock and its faults, then the figures that are printed only in lock.
+
+    A step response that cannot give a settling time leaves settle_ns out and is listed under
+    "settle_failures", so the other figures are still printed before the bench fails.
+    """
     window_ends = [index for index, _ in plan.steps] + [record.errors.size]
     faults = measure.lock_faults(record.counts, record.errors, multiplier, plan.counted_from, window_ends,
                                  LOCK_PERIODS)
@@ -419,13 +423,19 @@ def judge(record, plan, vdd, multiplier=MULTIPLIER):
         return figures, faults
 
     if plan.steps:
-        settle = []
+        settle, failures = [], []
         for number, (index, size) in enumerate(plan.steps):
             stop = plan.steps[number + 1][0] if number + 1 < len(plan.steps) else record.errors.size
             # A later reference makes the ring early against it.
-            settle.append(measure.settle_time(record.sampling, record.errors, index, -size,
-                                              SETTLE_BAND * abs(size), stop))
-        figures["settle_ns"] = 1e9 * max(settle)
+            try:
+                settle.append(measure.settle_time(record.sampling, record.errors, index, -size,
+                                                  SETTLE_BAND * abs(size), stop))
+            except measure.MeasurementError as error:
+                failures.append(f"step of {size:+.2f} UI at edge {index}: {error}")
+        if failures:
+            figures["settle_failures"] = failures
+        else:
+            figures["settle_ns"] = 1e9 * max(settle)
 
     columns = record.columns
     if plan.spur_periods:
@@ -595,6 +605,8 @@ def main():
     for name, value in cost.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sim_cpu_s = {child_cpu_seconds():.0f}")
+    if figures.get("settle_failures"):
+        raise measure.MeasurementError("no settling time: " + "; ".join(figures["settle_failures"]))
 
 
 if __name__ == "__main__":
