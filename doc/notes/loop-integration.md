@@ -36,7 +36,7 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 
 The ring does not run at the same frequency in the loop as in any other deck, so v_ctrl is tuned in the loop deck itself. Three effects decide how. The figures are from `make loop-steps` (bench `loop_steps`: the loop deck up to its first edge with the reference held, at each corner's 800 MHz code from the ring's code table, schematic), on commit cea3510 before the ring's band-bank keepers were merged and on commit 563b075 after.
 
-- The ring's frequency moves after en_ring. Before the keepers it rose from 762.23 MHz (20 to 40 ns) to 763.54 MHz (380 to 400 ns) at typical and from 765.73 to 768.35 MHz at slow, and still rose by 0.135 and 0.28 MHz over the last 100 ns. With the keepers it falls by a few hundred kilohertz in the first tens of nanoseconds and then holds: 799.91, 799.62 and 799.60 MHz over the windows at 20, 80 and 380 ns at typical, and 800.55, 800.38 and 800.35 MHz at slow. Every window from 60 ns on at typical and from 40 ns on at slow is within 0.1 MHz of the last.
+- The ring's frequency moves after en_ring. Before the keepers it rose from 762.23 MHz (20 to 40 ns) to 763.54 MHz (380 to 400 ns) at typical and from 765.73 to 768.35 MHz at slow, and still rose by 0.135 and 0.28 MHz over the last 100 ns. With the keepers it falls by a few hundred kilohertz in the first tens of nanoseconds and then holds: 799.91, 799.62 and 799.60 MHz over the windows at 20, 80 and 380 ns at typical, and 800.55, 800.38 and 800.35 MHz at slow. Every window from 60 ns on at typical and from 40 ns on at slow is within 0.1 MHz of the last. The same bench at the three corners on commit 3ca4259, after the front end's stack-node keeper was merged, gave the same at typical and slow to within 0.03 MHz, and at fast 800.46 MHz at 20 ns, 800.13 MHz at 380 ns and every window from 40 ns on within 0.1 MHz of the last (`signoff sim signoff/joniq.toml loop_steps --corner typical,slow,fast -j 3`).
 - The code table's codes are near the target in the loop deck once the table is made on the same ring (799.69 MHz at typical and 799.05 MHz at slow at T/50 on 563b075). Before, the table was 4 to 5 % slow in the loop deck (762.5 and 765.1 MHz on cea3510), because it predated the front end's window-gate loads. The free-run search below can move v_ctrl by up to 0.3 V a run and step the band, so it covers both.
 - The frequency depends on the time step (next section).
 
@@ -60,6 +60,32 @@ The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same
 ## 200 steps a cycle without a restart
 
 A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its slow run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
+
+## Loop attempts on the ring with band-bank keepers and the front end with its stack-node keeper
+
+Each attempt is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-attempts/C-N` on the commit named, schematic, front end not extracted. All runs shared the machine with other work, so their CPU seconds read high against the earlier runs.
+
+| Attempt | Commit | Tuning: runs, v_ctrl, free, in the loop | Lock | Errors (UI): first, before step 1, before step 2, end | Drift over the last 10 periods (UI a period) | Periods, points, loop CPU s, bench CPU s |
+|---|---|---|---|---|---|---|
+| typical 1 | 6633f7c | 5 runs, range 3, band 16, 0.8890 V, 800.05 MHz free, 800.003 MHz in the loop | rule met, bench failed on settling | -0.0315, +0.0123, +0.0141, +0.0230 | -0.0018 | 39, 52,245, 824, about 1,430 (sum of the analyses) |
+| typical 2 | b96f371 | 4 runs, range 3, band 16, 0.8890 V, 800.06 MHz free, 800.011 MHz in the loop | rule met, bench failed on settling | -0.0317, +0.0111, +0.0125, +0.0200 | -0.0020 | 39, 52,224, 870, 1,422 |
+| slow 1 | 6633f7c | 5 runs, range 3, band 1, 0.8575 V, 799.991 MHz in the loop | not measured: the bench passed its 45-minute limit at period 41 of 51 | none printed | none | 51 planned, the 5 tuning runs took 942 s of analysis, no cost printed |
+| fast 1 | 3ca4259 | 5 runs, range 2, band 14, 0.8828 V, 799.34 MHz free, 799.914 MHz in the loop | 1 | -0.0223, +0.0218, +0.0218, +0.0199 | -0.0012 | 36, 53,597, 1,017, 1,701 |
+
+Typical 1 held 16 cycles in every period, and the errors stayed within ±0.05 UI with drifts of +0.0026, +0.0013 and -0.0018 UI a period over the three lock windows, so the lock rule was met. The first error of -0.0315 UI came in with a time constant of about four periods, as β = 0.24 gives, but the error did not stop at zero. It went on to +0.012 UI by the first step and kept creeping late by about 0.0006 UI a period to +0.014 UI before the second, as if the ring ran about 0.15 MHz slower than the tuning found and slowed further as the run went on. The tuning's short loop runs span 78 to 118 ns, so an effect that builds up over hundreds of nanoseconds with the reference running escapes them. The +0.03 UI step moved the error by -0.028 UI, and it came back with β of about 0.27. The -0.03 UI step moved it by +0.031 UI to +0.045 UI, and from there it came back only 0.003 UI in the first period and about 0.001 to 0.002 UI a period after, an effective β of 0.03 to 0.10. The realignment is therefore much weaker for a late ring at +0.03 to +0.045 UI than for an early one at -0.016 UI, which points at the held I or the injector's transfer leaving its linear range on that side, or at a zero of the realignment that is not at zero error. The response had not come within 0.006 UI of its value before the step by the end of the run, so `settle_ns` could not be measured and the bench failed. That bench stopped on the settling failure before it printed any figure. Since commit b96f371 it prints the other figures first and then fails.
+
+Typical 2, on the bench that prints its figures before failing, repeated typical 1 to within 0.003 UI and printed lock 1 and `analog_power_mw` 6.088, and failed on the same settling.
+
+Fast 1 locked and printed every figure: `lock` 1, `settle_ns` 92.46, `analog_power_mw` 6.414 and `loop_offset_mhz` -0.086. It showed the same pattern as typical. The error came in from -0.022 UI and went on to a static +0.022 UI, the +0.03 UI step took it to -0.008 UI and back within five periods, and the -0.03 UI step took it to +0.051 UI, from where it came back with an effective β of about 0.3 at first and 0.05 later, but within 0.006 UI of its value before the step by the end.
+
+Slow 1 was stopped by signoff when the bench passed the 45 minutes that `signoff/joniq.toml` allows it, at period 41 of 51, with four other runs of the bench and other work sharing the machine. Its five tuning runs took 942 s of analysis at T/200, and its loop reached period 41 after 28 minutes of wall time, so the slow bench needs well over the 25 CPU minutes a corner. The slow corner has no lock figure and no spur.
+
+What the attempts show:
+
+- The tuning now finds v_ctrl to within 0.1 MHz of 800 MHz in the loop at every corner, in four or five runs. In the loop the error still settles at +0.012 to +0.022 UI rather than at zero, a ring about 0.15 to 0.3 MHz slower than the short tuning runs found, and creeps later over hundreds of nanoseconds with the reference running. The free-running ring with the reference held does not drift after 60 ns (above), so the cause is in what the reference drives: the sample-and-holds, the injector's steering or its held-I dependent charge outside the window. It has not been separated.
+- The realignment is weak for a late ring beyond about +0.03 UI, so a -0.03 UI step from a static +0.012 to +0.022 UI error settles slowly. At typical it missed the settling rule, and at fast it passed it.
+- At slow the run is too long for the budget: 51 periods at β = 0.186 and T/200 throughout, with five tuning runs at T/200. Shortening it needs fewer tuning runs at slow (the free-run search could stop on either of its first two runs within 1 MHz), a larger β at slow, or a cheaper step control with the same frequency.
+
 
 ## Runs of the short bench before the window cut (superseded)
 
