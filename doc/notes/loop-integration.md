@@ -4,11 +4,11 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) closes 
 
 ## The short run
 
-- **Codes.** Range and band for 800 MHz come from `starting_codes` in `benches/loopdeck.py`, which reads the table `RING_800` until the ring code table replaces it. The bench then tunes v_ctrl on the ring running free in the whole top level with the reference held low, by secant steps from the preset v_ctrl (two to four runs of 40 ns, until within 50 kHz of 800 MHz). The last two runs give the fine-control gain.
-- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The tuning run's crossings of I predict the edge that puts a rising crossing at the sampling instant, and a placement run of the same deck, stopped 2.5 ns after that edge, measures the error. At most three such runs bring it within 0.01 UI of zero, where the master's lag is the one that the loop analysis takes (measurement note), and the edge is then moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI.
-- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 13 ns. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
-- **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench. It is 0.234 at every corner for now, a placeholder until the injector bench's recorded run gives each corner's β at M = 16, so every corner runs 39 periods.
-- **Spur.** At slow the last 8 periods run with the step bounded by the breakpoints of a dummy PWL source (below), in the same transient. The spur row is at slow only, so typical and fast run no such stretch and print no `spur_dbc`.
+- **Codes and v_ctrl.** Range and band for 800 MHz come from the ring's code table (`benches/ring_codes.csv`, read through `starting_codes` in `benches/loopdeck.py`). v_ctrl is then tuned in the loop deck itself, with its loads, its logic burst and its time step, in two searches that are each bounded by a count of runs (section Tuning in the loop's own conditions below). The first runs the deck with the reference held up to the first edge at 80 ns and takes the ring's frequency over the last 20 ns, by secant steps until within 1 MHz (at most five runs, with a band step where v_ctrl would leave 0.4 to 1.4 V). The second runs the deck through two periods from the first edge and takes the frequency that the ring keeps in the loop, by secant steps until within 0.1 MHz (at most four runs).
+- **First edge.** The ring runs free until the first sampling instant, so the first reference edge alone sets the first error. The first edge comes shortly before 80 ns, after the ring's start-up transients (below). Each short loop run of the tuning starts on a crossing of I that is predicted from the free runs, at its own v_ctrl, and measures the error at its first edge with the held I near zero, where the master's lag is the one that the loop analysis takes (measurement note). The run that the tuning keeps gives the loop's first edge, moved 0.03 UI earlier than the ring needs, for a first error of about -0.03 UI. A run with a preset (`--preset`) skips the tuning and uses the same short runs at its own v_ctrl for the placement alone.
+- **PD mode at N = 16.** `pd_filter` runs 25 periods at N = 1 after its enable and has no input to skip them. The deck clocks the filter once at 0.5 ns while its reset is low, releases the reset at 0.8 ns, enables it at 0.9 ns and clocks it through those periods with 26 more logic clock pulses between 1.1 and 11.3 ns. ck_s is still until the first reference edge, so the pump makes no step, and its reset holds v_ctrl at the preset until 2 ns before the first edge. The bench fails if the filter makes no pulse in the burst or still drives one at the first reference edge. The first reference edge then finds the filter at N = 16 with its accumulator one count from zero.
+- **Steps.** The reference moves 0.03 UI later after ⌈3/β⌉ periods and back after 2⌈3/β⌉, and the run ends after 3⌈3/β⌉ periods, each stretch at least 10 periods so that no lock window reaches back past a step. β is taken from a table by corner in the bench, the injector bench's β at the reset code for M = 16 at the rising crossing of I (note Injector bench, section Results): 0.2442 at typical, 0.1860 at slow and 0.2627 at fast. The runs are therefore 39, 51 and 36 periods long.
+- **Spur.** The slow corner runs at 200 steps a cycle from its first tuning run to its end, so its last 8 periods, which give the spur, need no breakpoints (section The ring's frequency depends on the time step). The spur row is at slow only, so typical and fast run at 50 steps a cycle and print no `spur_dbc`.
 - **Progress.** The deck stops the transient 0.7 of a period after each reference edge, echoes the period and v_ctrl, and resumes. The bench passes those lines to its standard error as they come, with each tuning and placement run. `make demo` follows the bench's log while the run goes on, since signoff keeps a bench's messages in its log.
 
 The lock rule and the settling rule are those of `joniq.measure` (measurement note): M cycles in every period from ⌈3/β⌉ on, and over the 10 periods before each step and at the end the error within ±0.05 UI with a drift below 0.005 UI a period. The error of every period is taken at the master's sampling instant from the nearest crossing of I, and cycles are counted in windows a quarter cycle after each instant. When the run is not in lock, the bench prints the reason for each fault to its standard error and prints only the figures below that do not need lock. In lock, a step that did not move the error by half its size with its sign, or a response that does not end within 20 % of the step around the error before the step, stops the bench with a non-zero status.
@@ -22,27 +22,74 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 | `first_error_ui` | always | error at the first sampling instant |
 | `beta_table` | always | β that set the run's length |
 | `range_code`, `band_code`, `tuned_vctrl_v`, `ring_gain_mhz_per_v` | always | the tuned preset and the fine-control gain |
+| `free_mhz` | after tuning | the ring's frequency over the 20 ns before the first edge, in the tuning run that was kept |
+| `loop_offset_mhz` | after tuning | the frequency that the ring keeps in the loop, less 800 MHz, in the tuning run that was kept |
+| `tuning_runs` | after tuning | free runs and short loop runs of the tuning |
 | `periods`, `sim_points`, `loop_cpu_s` | always | the loop transient's periods, time points and analysis CPU seconds |
-| `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur stretch |
-| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning, placement and loop) |
+| `points_per_cycle` | always | time points a ring cycle from the first edge to the end |
+| `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur periods |
+| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning and loop) |
 
 `model_error_pct` waits for the model, and `power_mw` for the logic's share of the power.
 
-## 200 steps a cycle without a restart
+## Tuning in the loop's own conditions
 
-A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. We put a corner every T/120, which keeps every step at or below T/200.
+The ring does not run at the same frequency in the loop as in any other deck, so v_ctrl is tuned in the loop deck itself. Three effects decide how. The figures are from `make loop-steps` (bench `loop_steps`: the loop deck up to its first edge with the reference held, at each corner's 800 MHz code from the ring's code table, schematic), on commit cea3510 before the ring's band-bank keepers were merged and on commit 563b075 after.
 
-We checked the spacing on short runs of the loop deck at typical with the bench of commit ef1b85f and two periods of breakpoints (runs not kept in the project). Outside the stretch the deck took 77 to 91 points a cycle with the 25 ps largest step (T/50). A corner every T/50 gave 237 points a cycle with the largest step T/94 and added about 14 s of analysis a period, and a corner every T/120 gave 532 points a cycle with the largest step T/225 and added about 61 s a period, so about 8 minutes for the 8 spur periods. The slow run prints its own `spur_points_per_cycle` and `spur_max_step_ps`.
+- The ring's frequency moves after en_ring. Before the keepers it rose from 762.23 MHz (20 to 40 ns) to 763.54 MHz (380 to 400 ns) at typical and from 765.73 to 768.35 MHz at slow, and still rose by 0.135 and 0.28 MHz over the last 100 ns. With the keepers it falls by a few hundred kilohertz in the first tens of nanoseconds and then holds: 799.91, 799.62 and 799.60 MHz over the windows at 20, 80 and 380 ns at typical, and 800.55, 800.38 and 800.35 MHz at slow. Every window from 60 ns on at typical and from 40 ns on at slow is within 0.1 MHz of the last. The same bench at the three corners on commit 3ca4259, after the front end's stack-node keeper was merged, gave the same at typical and slow to within 0.03 MHz, and at fast 800.46 MHz at 20 ns, 800.13 MHz at 380 ns and every window from 40 ns on within 0.1 MHz of the last (`signoff sim signoff/joniq.toml loop_steps --corner typical,slow,fast -j 3`).
+- The code table's codes are near the target in the loop deck once the table is made on the same ring (799.69 MHz at typical and 799.05 MHz at slow at T/50 on 563b075). Before, the table was 4 to 5 % slow in the loop deck (762.5 and 765.1 MHz on cea3510), because it predated the front end's window-gate loads. The free-run search below can move v_ctrl by up to 0.3 V a run and step the band, so it covers both.
+- The frequency depends on the time step (next section).
+
+The bench places its first edge shortly before 80 ns (`RING_SETTLE` in `benches/loop.py`), after the start-up transient, and measures every tuning run over the 20 ns before it. The first search runs the deck with the reference held to 80 ns and tunes the ring's frequency over that window, by secant steps until within 1 MHz (at most five runs). The second runs the deck through two periods from the first edge, with the reference, the sample-and-holds, the injector and the logic all switching as in the loop and with the first error near zero. Each period that starts and ends within 0.06 UI gives e[k+1] - (1 - β) e[k], the error that the ring gains in a period with the held I at zero (`offset_per_period` in the measurement package), so the frequency that the ring keeps in the loop is (M - offset) f_ref. Near zero error the result hardly depends on β, since β enters multiplied by the error. The second search takes secant steps on that frequency until within 0.1 MHz (at most four runs), and the bench prints the result as `loop_offset_mhz`. The first edge of each of these runs is predicted from the free runs' crossings of I at its own v_ctrl (a crossing three cycles before 80 ns moves almost linearly with v_ctrl), and the delay from the edge to the sampling instant is taken from the run before, so each run also places the loop's first edge.
 
 ## The ring's frequency depends on the time step
 
-The ring running free in the whole top level at typical (range 2, band 22, v_ctrl 0.9017 V, reference held, the tuning deck with its step changed by hand, runs not kept) ran at 799.96 MHz with the 25 ps largest step (T/50), at 801.48 MHz with T/100 and at 801.85 MHz with T/200. With the T/50 step and a breakpoint every T/50 or every T/120 after 12 ns it ran at 801.97 and 802.03 MHz. The schematic ring therefore runs about 2 MHz (0.25 %) slower at 50 steps a cycle than where its frequency has converged.
+The same `make loop-steps` runs hold the ring at its 800 MHz code with four step controls and take its frequency from 40 to 70 ns (commit 563b075, schematic).
 
-The bench tunes v_ctrl and runs the loop at the same T/50 step, so the two agree until the spur stretch at slow. There the ring speeds up by about 2 MHz, more than the realignment holds (about 0.9 MHz at β = 0.234). A 12-period run at typical with the last 8 periods in the stretch (bench of commit 575d8aa with its plan changed by hand, not kept) showed it: the error had come in to -0.026 UI and then walked early by 0.022 UI a period through the whole stretch, while the same periods at T/50 walked 0.002 to 0.004 UI a period. At slow the stretch will therefore break the lock windows that close at the run's end, and the bench will print no spur. A consistent slow run needs the same converged step from the tuning runs to the end, for example a breakpoint every T/50 over the whole run (about 220 points a cycle, 2.2 times the analysis time of the free-running deck at T/50). We estimate that at 30 to 40 CPU minutes for the slow loop with its stretch, against the 32 planned. It has not been built or run, and the spur at slow stays open.
+| Step control | Typical (MHz) | Points a cycle | Slow (MHz) | Points a cycle |
+|---|---|---|---|---|
+| largest step T/50 | 799.69 | 80 | 799.05 | 72 |
+| largest step T/100 | 800.53 | 112 | 800.04 | 109 |
+| largest step T/200 | 800.84 | 206 | 800.42 | 206 |
+| largest step T/50, a breakpoint every T/120 | 800.96 | 506 | 800.53 | 505 |
 
-## Runs of the short bench
+The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.27 MHz faster than at T/50 at typical and 1.48 MHz faster at slow. The runs on commit cea3510 gave the same picture (1.10 and 1.38 MHz).
 
-The short bench has been run at typical only. The table is from `signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa (schematic, front end not extracted). Slow and fast have not been run with it.
+The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.5 MHz (0.030 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run, and T/200 is 0.11 to 0.12 MHz below the converged frequency. Typical and fast keep T/50, since no row reads a spur there. The cost of the slow run is in the table of attempts below.
+
+## 200 steps a cycle without a restart
+
+A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its slow run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
+
+## Loop attempts on the ring with band-bank keepers and the front end with its stack-node keeper
+
+Each attempt is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-attempts/C-N` on the commit named, schematic, front end not extracted. All runs shared the machine with other work, so their CPU seconds read high against the earlier runs.
+
+| Attempt | Commit | Tuning: runs, v_ctrl, free, in the loop | Lock | Errors (UI): first, before step 1, before step 2, end | Drift over the last 10 periods (UI a period) | Periods, points, loop CPU s, bench CPU s |
+|---|---|---|---|---|---|---|
+| typical 1 | 6633f7c | 5 runs, range 3, band 16, 0.8890 V, 800.05 MHz free, 800.003 MHz in the loop | rule met, bench failed on settling | -0.0315, +0.0123, +0.0141, +0.0230 | -0.0018 | 39, 52,245, 824, about 1,430 (sum of the analyses) |
+| typical 2 | b96f371 | 4 runs, range 3, band 16, 0.8890 V, 800.06 MHz free, 800.011 MHz in the loop | rule met, bench failed on settling | -0.0317, +0.0111, +0.0125, +0.0200 | -0.0020 | 39, 52,224, 870, 1,422 |
+| slow 1 | 6633f7c | 5 runs, range 3, band 1, 0.8575 V, 799.991 MHz in the loop | not measured: the bench passed its 45-minute limit at period 41 of 51 | none printed | none | 51 planned, the 5 tuning runs took 942 s of analysis, no cost printed |
+| fast 1 | 3ca4259 | 5 runs, range 2, band 14, 0.8828 V, 799.34 MHz free, 799.914 MHz in the loop | 1 | -0.0223, +0.0218, +0.0218, +0.0199 | -0.0012 | 36, 53,597, 1,017, 1,701 |
+
+Typical 1 held 16 cycles in every period, and the errors stayed within ±0.05 UI with drifts of +0.0026, +0.0013 and -0.0018 UI a period over the three lock windows, so the lock rule was met. The first error of -0.0315 UI came in with a time constant of about four periods, as β = 0.24 gives, but the error did not stop at zero. It went on to +0.012 UI by the first step and kept creeping late by about 0.0006 UI a period to +0.014 UI before the second, as if the ring ran about 0.15 MHz slower than the tuning found and slowed further as the run went on. The tuning's short loop runs span 78 to 118 ns, so an effect that builds up over hundreds of nanoseconds with the reference running escapes them. The +0.03 UI step moved the error by -0.028 UI, and it came back with β of about 0.27. The -0.03 UI step moved it by +0.031 UI to +0.045 UI, and from there it came back only 0.003 UI in the first period and about 0.001 to 0.002 UI a period after, an effective β of 0.03 to 0.10. The realignment is therefore much weaker for a late ring at +0.03 to +0.045 UI than for an early one at -0.016 UI, which points at the held I or the injector's transfer leaving its linear range on that side, or at a zero of the realignment that is not at zero error. The response had not come within 0.006 UI of its value before the step by the end of the run, so `settle_ns` could not be measured and the bench failed. That bench stopped on the settling failure before it printed any figure. Since commit b96f371 it prints the other figures first and then fails.
+
+Typical 2, on the bench that prints its figures before failing, repeated typical 1 to within 0.003 UI and printed lock 1 and `analog_power_mw` 6.088, and failed on the same settling.
+
+Fast 1 locked and printed every figure: `lock` 1, `settle_ns` 92.46, `analog_power_mw` 6.414 and `loop_offset_mhz` -0.086. It showed the same pattern as typical. The error came in from -0.022 UI and went on to a static +0.022 UI, the +0.03 UI step took it to -0.008 UI and back within five periods, and the -0.03 UI step took it to +0.051 UI, from where it came back with an effective β of about 0.3 at first and 0.05 later, but within 0.006 UI of its value before the step by the end.
+
+Slow 1 was stopped by signoff when the bench passed the 45 minutes that `signoff/joniq.toml` allows it, at period 41 of 51, with four other runs of the bench and other work sharing the machine. Its five tuning runs took 942 s of analysis at T/200, and its loop reached period 41 after 28 minutes of wall time, so the slow bench needs well over the 25 CPU minutes a corner. The slow corner has no lock figure and no spur.
+
+What the attempts show:
+
+- The tuning now finds v_ctrl to within 0.1 MHz of 800 MHz in the loop at every corner, in four or five runs. In the loop the error still settles at +0.012 to +0.022 UI rather than at zero, a ring about 0.15 to 0.3 MHz slower than the short tuning runs found, and creeps later over hundreds of nanoseconds with the reference running. The free-running ring with the reference held does not drift after 60 ns (above), so the cause is in what the reference drives: the sample-and-holds, the injector's steering or its held-I dependent charge outside the window. It has not been separated.
+- The realignment is weak for a late ring beyond about +0.03 UI, so a -0.03 UI step from a static +0.012 to +0.022 UI error settles slowly. At typical it missed the settling rule, and at fast it passed it.
+- At slow the run is too long for the budget: 51 periods at β = 0.186 and T/200 throughout, with five tuning runs at T/200. Shortening it needs fewer tuning runs at slow (the free-run search could stop on either of its first two runs within 1 MHz), a larger β at slow, or a cheaper step control with the same frequency.
+
+
+## Runs of the short bench before the window cut (superseded)
+
+The figures of this section come from the former front end and ring and from tuning with the reference held, and are superseded by the attempts above. The short bench had then been run at typical only. The table is from `signoff sim signoff/joniq.toml loop --corner typical` on commit 575d8aa (schematic, front end not extracted). Slow and fast have not been run with it.
 
 | Figure | Typical |
 |---|---|
@@ -105,6 +152,8 @@ ngspice sometimes rejects an analog step just after a logic event that Icarus ha
 The bench first counted the ring's rising crossings of I in each reference period, from one sampling instant to the next. A loop locked at the rising crossing holds that crossing at the sampling instant, so a few picoseconds either way moved it into the period before or after, and a locked loop read 15 or 17 cycles. Runs A and B of the loop bench at typical (preset range 2, band 22, v_ctrl 0.898 V; B with the PD path open) read 17 where their error passed through zero (+0.008 UI and +0.001 UI). The count now opens each window a quarter cycle after the sampling instant, where no crossing sits in either lock state. Recounted, runs A and B hold 16 in every period, and the slow run C still shows its one real slip.
 
 ## The ring runs faster in the loop than in its tuning run
+
+This section describes the former front end, whose injector left its nodes floating between windows. The bench now tunes in the loop itself (above).
 
 In the loop the ring runs faster than in the tuning run, where the reference is held (about 0.75 MHz at typical in an earlier loop run whose folder is not kept). What part of this comes from the injector's charge at zero held I and what part from the switching of the sample-and-holds has not been separated. The realignment holds this as a static error: in run A (typical, rising crossing of I) the master's held I settled at +0.81 V and the PD path then brought it to +0.35 V over 20 periods by pumping v_ctrl down 3.2 mV. The error against the loop's own sampling instant was -0.024 UI at the end of run A (lock 1, 53,486 time points, 1,256 CPU s).
 
