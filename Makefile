@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps injector-sweep ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search test signoff clean
 
 all: netlist rtl
 
@@ -74,6 +74,10 @@ loop-long: all
 
 loop-hold: all
 	signoff sim signoff/joniq.toml loop_hold_$(CROSSING) --corner $(CORNER) --out build/loop-hold/$(CORNER)-$(CROSSING)
+
+# The short loop at slow with every run at 200 steps a cycle and spur_dbc from its last 8 periods
+loop-spur: all
+	signoff sim signoff/joniq.toml loop_spur --corner slow --out build/loop-spur
 
 # The ring in the loop deck against time after en_ring and against the largest time step
 loop-steps: all

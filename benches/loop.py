@@ -31,9 +31,9 @@ SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
 # Beta at the reset code for M = 16, rising crossing of I, by corner: sets the run's length and the
-# tuning's offset. From the note Injector bench, section Results, M = 16 and 12 (signoff sim of the
-# injector bench on commit 27d3fb7, schematic).
-BETA = {"typical": 0.2442, "slow": 0.1860, "fast": 0.2627}
+# tuning's offset. From signoff sim of the injector bench on commit 9ea9e30 (schematic, the ring with
+# band-bank keepers and its code table).
+BETA = {"typical": 0.2477, "slow": 0.1842, "fast": 0.3098}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)
@@ -42,10 +42,12 @@ SPUR_PERIODS = 8
 # takes about four steps and the largest is about half the gap. A breakpoint every T/120 keeps every
 # step at or below T/200 with about 530 points a cycle; one every T/200 would take about 880.
 SPUR_BREAKPOINTS = 120
-# Largest time step by corner, in steps a ring cycle, for every run of the bench. The schematic ring runs
-# about 1.7 MHz faster at slow with steps of T/200 than with T/50, more than the realignment holds, so the
-# slow corner runs at T/200 from its tuning to its end, and its spur periods need no breakpoints.
-STEPS_PER_CYCLE = {"typical": 50, "slow": 200, "fast": 50}
+# Largest time step, in steps a ring cycle, for every run of the bench. The schematic ring runs about
+# 1.5 MHz faster at slow with steps of T/200 than with T/50, more than the realignment holds, so a run that
+# reads the spur (--spur, and the long run) stays at T/200 from its tuning to its end at the spur corners.
+# That run takes about 55 CPU minutes at slow, so the run in signoff stays at T/50 and prints no spur.
+STEPS_PER_CYCLE = 50
+SPUR_STEPS_PER_CYCLE = 200
 
 # START OF THE SHORT RUN
 LOGIC_RESET = 0.8e-9       # after the burst's reset pulse
@@ -107,6 +109,7 @@ class Plan:
     counted_from: int            # first period that must hold M cycles
     short_start: bool = True     # PD mode at N = 16 from the start, first edge placed by the ring's phase
     spur_periods: int = 0        # last periods forced to 200 steps a cycle for the spur
+    steps_per_cycle: int = STEPS_PER_CYCLE
     crossing: str = "rising"     # crossing of I that the first error is taken from
     from_rest: bool = False      # no operating point, for behavioural blocks
 
@@ -118,9 +121,9 @@ def settle_periods(corner_name):
     return max(math.ceil(3 / BETA[corner_name]), LOCK_PERIODS)
 
 
-def short_plan(corner_name):
+def short_plan(corner_name, spur_run=False):
     settle = settle_periods(corner_name)
-    spur = SPUR_PERIODS if corner_name in SPUR_CORNERS else 0
+    spur = SPUR_PERIODS if spur_run and corner_name in SPUR_CORNERS else 0
     return Plan(3 * settle, [(settle, STEP_UI), (2 * settle, -STEP_UI)], settle, spur_periods=spur)
 
 
@@ -152,8 +155,8 @@ def release_time(edges, tstop):
     return (edges[0] if edges else tstop) - RELEASE_LEAD
 
 
-def largest_step(corner_name):
-    return UI / STEPS_PER_CYCLE.get(corner_name, 50)
+def largest_step(plan):
+    return UI / plan.steps_per_cycle
 
 
 def stimulus(plan, codes, edges, tstop, saves, step, progress=(), fine=(), logic=True):
@@ -195,7 +198,7 @@ def free_trial(corner, library, codes, plan, workdir, name, logic=True):
     """The loop deck up to its first edge with the reference held: the ring's frequency and crossings."""
     tstop = RING_SETTLE
     saves = [RING_P, RING_N]
-    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, [], tstop, saves, largest_step(corner.name),
+    deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, [], tstop, saves, largest_step(plan),
                                                          logic=logic),
                               title="JONIQ whole loop up to its first edge, reference held")
     wave, _ = loopdeck.run_ngspice(deck, workdir, name)
@@ -243,7 +246,7 @@ def loop_trial(corner, library, codes, plan, edge, workdir, name, logic=True):
     edges = [edge + index * loopdeck.T_REF for index in range(TUNING_PERIODS + 1)]
     tstop = edges[-1] + 2.5e-9
     deck = loopdeck.loop_deck(corner, library, stimulus(plan, codes, edges, tstop, PLACEMENT_SAVES,
-                                                         largest_step(corner.name), logic=logic),
+                                                         largest_step(plan), logic=logic),
                               title="JONIQ whole loop, first periods")
     wave, _ = loopdeck.run_ngspice(deck, workdir, name)
     columns = loopdeck.read_columns(wave, PLACEMENT_SAVES)
@@ -412,8 +415,9 @@ def analyse(wave, vdd, edges=None, multiplier=MULTIPLIER):
 def judge(record, plan, vdd, multiplier=MULTIPLIER):
     """Lock and its faults, then the figures that are printed only in lock.
 
-    A step response that cannot give a settling time leaves settle_ns out and is listed under
-    "settle_failures", so the other figures are still printed before the bench fails.
+    A step response that had not settled by the next step or the end of the run leaves settle_ns out and
+    is listed under "unsettled". One that cannot give a settling time at all (a step that did not move
+    the error) is listed under "settle_failures", and the bench fails once the other figures are printed.
     """
     window_ends = [index for index, _ in plan.steps] + [record.errors.size]
     faults = measure.lock_faults(record.counts, record.errors, multiplier, plan.counted_from, window_ends,
@@ -423,18 +427,23 @@ def judge(record, plan, vdd, multiplier=MULTIPLIER):
         return figures, faults
 
     if plan.steps:
-        settle, failures = [], []
+        settle, unsettled, failures = [], [], []
         for number, (index, size) in enumerate(plan.steps):
             stop = plan.steps[number + 1][0] if number + 1 < len(plan.steps) else record.errors.size
             # A later reference makes the ring early against it.
             try:
                 settle.append(measure.settle_time(record.sampling, record.errors, index, -size,
                                                   SETTLE_BAND * abs(size), stop))
+            except measure.NotSettled as error:
+                unsettled.append(f"step of {size:+.2f} UI at edge {index}: {error}")
             except measure.MeasurementError as error:
                 failures.append(f"step of {size:+.2f} UI at edge {index}: {error}")
+        figures["steps_settled"] = len(settle)
         if failures:
             figures["settle_failures"] = failures
-        else:
+        if unsettled:
+            figures["unsettled"] = unsettled
+        if not failures and not unsettled:
             figures["settle_ns"] = 1e9 * max(settle)
 
     columns = record.columns
@@ -456,7 +465,7 @@ def run_whole(corner, library, codes, plan, workdir, log, first=None, logic=True
             first = LONG_FIRST_EDGE
     edges = reference_edges(first, plan)
     tstop = edges[-1] + 2e-9
-    step = largest_step(corner.name)
+    step = largest_step(plan)
     spur_start = edges[-plan.spur_periods - 1] - 1e-9 if plan.spur_periods else None
     fine = []
     if plan.spur_periods and step > UI / 200:
@@ -499,6 +508,9 @@ def arguments():
     parser.add_argument("--long", action="store_true",
                         help="the 99-period run: band search, PD mode after 16 periods, fast PD periods, "
                              "steps, 32 spur periods at 200 steps a cycle")
+    parser.add_argument("--spur", action="store_true",
+                        help="at the spur corners, the whole run at 200 steps a cycle and spur_dbc from its "
+                             "last 8 periods")
     parser.add_argument("--hold-periods", type=int, default=0,
                         help="instead of the steps, hold this many periods and report slips")
     parser.add_argument("--crossing", choices=["rising", "falling"], default="rising",
@@ -540,8 +552,10 @@ def main():
     elif args.hold_periods:
         plan = hold_plan(corner.name, args.hold_periods, args.crossing)
     else:
-        plan = short_plan(corner.name)
+        plan = short_plan(corner.name, args.spur)
         plan.crossing = args.crossing
+    if (args.spur or args.long) and corner.name in SPUR_CORNERS:
+        plan.steps_per_cycle = SPUR_STEPS_PER_CYCLE
     plan.from_rest = bool(behavioural)
     target = TARGET + args.offset_mhz * 1e6
 
@@ -593,6 +607,10 @@ def main():
 
     # FIGURES
     print(f"lock = {figures['lock']}")
+    for line in figures.get("unsettled", []):
+        note(f"not settled: {line}")
+    if "steps_settled" in figures:
+        print(f"steps_settled = {figures['steps_settled']}")
     for name in ("settle_ns", "spur_dbc", "analog_power_mw"):
         if name in figures:
             print(f"{name} = {figures[name]:.3f}")

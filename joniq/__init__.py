@@ -1,5 +1,6 @@
 from joniq.measure import (
     MeasurementError,
+    NotSettled,
     band_overlap_pct,
     crossings,
     cycles_per_period,
@@ -23,6 +24,7 @@ from joniq.measure import (
 
 __all__ = [
     "MeasurementError",
+    "NotSettled",
     "band_overlap_pct",
     "crossings",
     "cycles_per_period",

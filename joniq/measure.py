@@ -12,6 +12,10 @@ class MeasurementError(ValueError):
     """A waveform or a figure that cannot be measured as asked."""
 
 
+class NotSettled(MeasurementError):
+    """A step response that moved as expected but had not settled by the end of its record."""
+
+
 # INPUT CHECKS
 
 def _number(value, name):
@@ -347,7 +351,7 @@ def settle_time(times, errors, step_index, error_step, band, stop_index=None, sa
     outside = np.flatnonzero(np.abs(offset) > band)
     last = outside[-1]
     if time.size - 1 - last < samples_inside:
-        raise MeasurementError(
+        raise NotSettled(
             f"the record ends {time.size - 1 - last} samples after the error was last "
             f"outside {band} of its value before the step, {samples_inside} needed")
 

@@ -8,6 +8,7 @@ import pytest
 
 from joniq import (
     MeasurementError,
+    NotSettled,
     band_overlap_pct,
     crossings,
     cycles_per_period,
@@ -534,8 +535,19 @@ def test_settle_time_fails_on_a_drifting_end():
     times, errors = step_record()
     errors[1:] += 0.0012 * np.arange(13)
     assert errors[-1] > 0.006
-    with pytest.raises(MeasurementError, match="samples after"):
+    with pytest.raises(NotSettled, match="samples after"):
         settle_time(times, errors, 1, -0.03, 0.006)
+
+
+def test_settle_time_tells_a_slow_response_from_a_missing_step():
+    times, errors = step_record()
+    assert issubclass(NotSettled, MeasurementError)
+    with pytest.raises(NotSettled):
+        settle_time(times, errors, 1, -0.03, 0.006, stop_index=4)
+    errors[1:] = -0.004
+    with pytest.raises(MeasurementError) as raised:
+        settle_time(times, errors, 1, -0.03, 0.006)
+    assert not isinstance(raised.value, NotSettled)
 
 
 def test_settle_time_needs_samples_inside_at_the_end():
