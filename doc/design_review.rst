@@ -129,9 +129,12 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - misses bandwidth at fast or slow
      - ``bandwidth_mhz`` is the exact −3 dB point. The reset code is chosen by M, the pair is
        degenerated with res_high_po, and the tail follows the ring's starve line.
-     - - Injector bench, rows ``injector_beta_*`` at M = 12 and 16, both crossings: no figure of
-         the present injector is recorded on main. Before commit 15a5134 lengthened the
-         degeneration, typical M = 12 read 0.317 (that commit's message).
+     - - Injector bench, rows ``injector_beta_*`` at the reset codes: M = 16 rising 0.2477,
+         0.1842 and 0.3098, falling 0.1903, 0.1308 and 0.3081; M = 12 rising 0.2926, 0.1888 and
+         0.2713, falling 0.3026, 0.1435 and 0.2713, all within 0.118 to 0.311 (``signoff sim signoff/joniq.toml injector --corner typical,slow,fast`` on 9ea9e30).
+       - ``make injector-sweep`` on 27d3fb7 and 463022f (note *Injector bench*): fast M = 15 and 13
+         read 0.3245 and 0.3281, and slow M = 15 and 13 at the falling crossing 0.1176 and 0.1165,
+         outside the bounds (on ``signoff/pending``).
        - ``model.bandwidth_mhz`` for every M and corner: not run. It waits for the model.
    * - D10
      - The transistor loop with its block benches was estimated at 32 CPU minutes a corner.
@@ -187,8 +190,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        range bits 0.3 µs after reset release.
      - breaks lock
      - The starve bias is not filtered. It comes from the 200 µA branch of D8.
-     - - ``bias_settle``: vbn_ring within 1 % 90, 113 and 78 ns after en, against 200 ns
-         (``signoff sim signoff/joniq.toml bias_settle --corner C`` on ring-v1, note *Bias*).
+     - - ``bias_settle``: vbn_ring within 1 % 88.2, 111.0 and 72.2 ns after en, against 200 ns
+         (``signoff sim signoff/joniq.toml bias_settle --corner C`` on 5e25392, note *Bias*).
        - The crossings and the model's cold start: not run.
    * - L1
      - The window was the high half of tap p1 after fixed gate delays. At fast it opened 0.015
@@ -200,12 +203,14 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        rising and closed by p3 rising, in the one ring cycle that pulse_gen arms (231a339). A
        window delayed from the buffered taps in pulse_gen was tried first and did not track the
        cycle (note *A window delayed from the taps did not track the cycle*).
-     - - Window centre at M = 16: −0.0042, +0.0127 and −0.0288 cycle. At M = 12: −0.0200, −0.0028
-         and −0.0466 (``signoff sim signoff/joniq.toml injector --corner C`` on ad88178 and
-         69c4e6b, note *The window cut from stage 2 and stage 3 sits at the crossing, not before
-         it*). Slow at M = 16 misses −0.06 to 0.
+     - - Window centre at M = 16: −0.0036, +0.0129 and −0.0257 cycle. At M = 12: −0.0209, −0.0031
+         and −0.0440 (``signoff sim signoff/joniq.toml injector --corner typical,slow,fast`` on 9ea9e30). Slow at M = 16 misses −0.06 to 0 (on ``signoff/pending``, three
+         attempts in the note *The window cut from stage 2 and stage 3 sits at the crossing, not
+         before it*).
        - β at the reset codes: D9.
-       - ``make injector-sweep`` over M = 12 to 16: no result recorded.
+       - ``make injector-sweep`` over M = 12 to 16 on 27d3fb7, with slow M = 15 and 13 and fast
+         M = 14 rerun on 463022f: every figure in the note *Injector bench*. The centre is late at
+         slow for M = 13 to 16.
    * - L2
      - Each injector side put 54 to 140 fC of common-mode charge on p3 and n3 every window,
        whatever the held I, because its nodes floated between windows.
@@ -213,8 +218,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - The tails run all the time. The pair is folded into pfet cascodes, so each output carries
        only the differential current, which reaches p3 and n3 in the window and circulates through
        the dump outside it (note *A steered pair put its tail current on the ring*).
-     - - Rows ``injector_cm_charge_m16`` and ``injector_cm_charge_m12``, at most 5 fC: no figure
-         of the present injector is recorded on main.
+     - - Rows ``injector_cm_charge_m16`` and ``injector_cm_charge_m12``, at most 5 fC: 0.443,
+         0.878 and 0.110 fC at M = 16, 0.372, 0.095 and 0.482 fC at M = 12 (``signoff sim signoff/joniq.toml injector --corner typical,slow,fast`` on 9ea9e30).
+       - The same runs print the held-I dependent charge outside the window, −0.6 to −1.1 fC at
+         every corner, and the phase kick of a window at zero held I, up to 0.0020 cycle at slow
+         M = 16. Both are on ``signoff/pending``.
    * - L3
      - The starve bias noise at slow was −112.8 dB/Hz at 10 kHz, mostly flicker of one mirror
        device common to all stages, worth 26 to 55 ps rms alone.
@@ -250,9 +258,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - - ``test_settle_time_fails_on_a_missing_step``,
          ``test_settle_time_fails_on_a_small_or_reversed_step`` and
          ``test_settle_time_fails_on_a_drifting_end`` (run of L4).
-       - The loop bench takes β from a table that holds 0.234 at every corner until the
-         injector's figures replace it, so every corner runs 39 periods (note *Closing the
-         loop*).
+       - ``test_settle_time_tells_a_slow_response_from_a_missing_step``: a response that has not
+         settled by the end of its record is told apart from a step that did not move the error.
+         The loop bench then prints no ``settle_ns`` and says so, and fails only on the latter.
+       - The loop bench takes β from the injector bench on 9ea9e30 (0.2477, 0.1842 and 0.3098),
+         so it runs 39, 51 and 30 periods.
    * - L6
      - Sign-off took 6,644 s, 115 minutes (local ``.ci/run`` of 52f9d41). ring_iq repeated its
        search runs (533 CPU s each, 36 runs) and the loop queued behind them.
@@ -307,8 +317,10 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        in every stage.
      - eats the power margin
      - 800 MHz on a lower band code, and enable switches in stage 0 alone (f235a14).
-     - - Ring supply at 800 MHz: 2.24, 1.97 and 2.06 mW at the table's code, range 2, band 14 at
-         typical (``signoff sim signoff/joniq.toml ring_iq --corner C`` on 6b96195, note *Ring*).
+     - - Ring supply at 800 MHz: 2.55, 2.06 and 2.62 mW at the table's code, range 3, band 16 at
+         typical (``signoff sim signoff/joniq.toml ring_iq --corner C`` on c184a46, note *Ring*).
+         Typical is over 2.5 mW since the band banks' keepers and the window loads moved the code
+         to range 3 (on ``signoff/pending``). 2.24 mW on 6b96195 is superseded.
        - ``analog_power_mw`` of the loop: not printed, because no run of the short loop bench in
          lock is recorded.
    * - L11
@@ -319,8 +331,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - One window a ring cycle. pulse_gen arms one ring cycle with two flip-flops on tap_p1, half
        a cycle before the stage-2 crossing, and the held Q still chooses the polarity (231a339,
        note *Front end and pulse generator*).
-     - - Rows ``injector_beta_m16_fall`` and ``injector_beta_m12_fall`` beside the rising ones:
-         no figure of the present front end is recorded on main (D9).
+     - - Rows ``injector_beta_m16_fall`` and ``injector_beta_m12_fall`` beside the rising ones: β
+         has the same sign at both crossings at every corner (D9).
    * - L12
      - Unstarved gates in the window path (0.22, 0.27 and 0.36 ns at fast, typical and slow)
        moved the centre by 0.13 to 0.29 cycle, and a replica without a band bank was ±14 % off
@@ -330,7 +342,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        edges, below 40 ps unstarved. The window gates sit on starve devices mirrored from the
        ring's foot, and their delays still do not follow the ring's period (note *The window cut
        from stage 2 and stage 3 sits at the crossing, not before it*).
-     - - Window centre: L1. At M = 16 it moves 0.042 cycle between fast and slow.
+     - - Window centre: L1. At M = 16 it moves 0.039 cycle between fast and slow.
        - A replica ring stage that would close the window earlier: not built.
    * - L13
      - The loop's own figures needed 51 to 77 periods, 24.5 to 30 CPU minutes a corner.
@@ -368,7 +380,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - β drifts with the window's position and is 15 % asymmetric
      - The window is centred about 0.03 cycle before the crossing, where a T/8 window sees 0.64 to
        1.0 of the peak, and the model takes g of both signs.
-     - - Window centre: L1. At typical it sits 0.004 (M = 16) and 0.020 cycle (M = 12) before
+     - - Window centre: L1. At typical it sits 0.004 (M = 16) and 0.021 cycle (M = 12) before
          the crossing, not 0.03.
        - Impulse sensitivity at slow and the fit of g at both signs: not run. They wait for the
          model.

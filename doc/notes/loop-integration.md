@@ -55,11 +55,13 @@ The same `make loop-steps` runs hold the ring at its 800 MHz code with four step
 
 The frequency converges as the square of the step, as the trapezoidal rule's phase error does. With a breakpoint every T/120 every step is below T/200, and the ring runs 1.27 MHz faster than at T/50 at typical and 1.48 MHz faster at slow. The runs on commit cea3510 gave the same picture (1.10 and 1.38 MHz).
 
-The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.5 MHz (0.030 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. We therefore run the whole slow bench, tuning included, with its largest step at T/200 (`STEPS_PER_CYCLE` in `benches/loop.py`). The spur periods then need no breakpoints and sit at the same frequency as the rest of the run, and T/200 is 0.11 to 0.12 MHz below the converged frequency. Typical and fast keep T/50, since no row reads a spur there. The cost of the slow run is in the table of attempts below.
+The spur at slow comes from the last 8 periods at 200 steps a cycle, in the same run. With the rest of the run at T/50, the ring would speed up by about 1.5 MHz (0.030 UI a period) at the start of those periods, beyond the 0.5 MHz that the realignment holds near β = 0.2, and the last lock window would fail. A run that reads the spur must therefore stay at T/200 from its tuning to its end, where T/200 is 0.11 to 0.12 MHz below the converged frequency and the spur periods need no breakpoints. At slow that run is too long for signoff: slow 1 below, at T/200 throughout, spent 942 s of analysis on its tuning and about 43 s a period on its loop, and passed the bench's 45-minute limit at period 41 of 51, against the 45 minutes that CI has for everything.
+
+We therefore split it. The loop bench in `signoff run` runs every corner at T/50 and prints no spur, so the `spur` row stays open with its reason on `signoff/pending`. The same bench with `--spur` (`make loop-spur`, bench `loop_spur` with a 120-minute limit) runs the slow corner at T/200 throughout and takes `spur_dbc` from its last 8 periods. Its recorded runs are in the table of attempts below.
 
 ## 200 steps a cycle without a restart
 
-A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its slow run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
+A PWL source with a corner every g bounds the time step, but ngspice cuts the first step after each breakpoint to a tenth of the smaller of the gap and the step before it, and then lets it double. Each gap therefore takes about four steps, and the largest is about half the gap. A corner every T/200 would take about 880 time points a cycle, far more than the spur needs. A corner every T/120 keeps every step at or below T/200 (about 530 points a cycle in the table above). The short bench no longer uses the breakpoints, because its spur run is at T/200 throughout. The 99-period `make loop-long` still forces its 32 spur periods this way at typical and fast. At slow it runs at T/200 like the short bench, but its band search (`tune` in `benches/loopdeck.py`) still runs at T/50.
 
 ## Loop attempts on the ring with band-bank keepers and the front end with its stack-node keeper
 
