@@ -51,7 +51,7 @@ def main():
     library.write_text(loopdeck.cell_library(corner.netlist.read_text()))
     range_code, band, vctrl = loopdeck.starting_codes(corner.name)
     codes = loopdeck.Codes(range_code, band, loop.BETA_CODE, vctrl)
-    steps = loop.STEPS_PER_CYCLE[corner.name]
+    steps = loop.STEPS_PER_CYCLE
     note(f"range {range_code}, band {band}, v_ctrl {vctrl:.4f} V")
 
     # AFTER EN_RING

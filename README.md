@@ -30,39 +30,43 @@ The ring, the front end, the dummy sample-and-holds and a tap buffer on every ou
 
 Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones.
 
-| Row | Limit | Typical | Slow | Fast | Source | Run |
-|---|---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 412.7 | 336.5 | 492.4 | schematic | `benches/ring.py` in `signoff run` of commit 52f9d41 (local `.ci/run` on a clean clone), loaded by two front-end instances and an inv_2 on every output |
-| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1108.6 | 883.6 | 1470.5 | schematic | same run |
-| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 8.17 | 4.68 | 10.38 | schematic | same run |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.62 | -0.52 | -0.74 | schematic | `benches/ring_iq.sp` in the same `signoff run` |
-| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | within ±4 deg, mean and 3 sigma | mean -0.85, sigma 0.24, mean ± 3 sigma -1.58 to -0.12 | | | schematic | same run, 30 samples at typical, figures taken from the samples' run logs |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1: 16 cycles in each of 98 periods, error within -0.0052 to -0.0023 UI over the last 10 | 0: the error runs through half a cycle about every 11 periods, 17 cycles in 4 of 98 periods (on `signoff/pending`) | 0: the same from the first periods, 17 cycles in 4 of 98 periods (on `signoff/pending`) | schematic | loop bench in the local `.ci/run` of 52f9d41 (`signoff run`, 99 periods from the tuned preset: PD mode after 16 periods, steps of +0.03 and -0.03 UI after 42 and 54, then 33 periods for the spur); tuned at typical to range 2, band 22, v_ctrl 0.8985 V |
-| Lock time, bandwidth, jitter, model agreement | | not built | | | model | the model is pending |
-| Reference spur (`spur`) | at most -32 dBc at slow | -32.95 dBc (typical, for reference; the row is at slow) | no figure: the loop does not hold lock at slow | | schematic, front end not extracted, 50 steps a cycle | same run |
-| Power at 800 MHz (`power`) | at most 9 mW | analog part 5.63 mW; the logic's share waits for joniq_ctrl | | | schematic | `analog_power_mw` of the same run, mean supply power over the spur window |
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.1 | 344.0 | 425.3 | `signoff sim signoff/joniq.toml ring` on c184a46 |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.6 | 844.6 | 1250.6 | same |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.09 | 20.52 | same |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -2.50 | -1.91 | -2.96 | `signoff sim signoff/joniq.toml ring_iq` on c184a46 |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.99 to -1.08 (sigma 0.48) | | | same, `--samples 30` |
+| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
+@LOOP@
+| Lock time, bandwidth, jitter, model agreement | | not built | | | the model is on `signoff/pending` |
 
-The ring rows come from the ring bench as `signoff run` ran it in a local `.ci/run` on a clean clone of commit 52f9d41. Block figures, at typical unless stated:
+Block figures:
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| Ring fine-control gain at the 800 MHz code (MHz/V) | 134.2 | 64.7 | 228.3 | tuning runs of `benches/loop.py` in the whole top level, `signoff run` in the local `.ci/run` of commit 52f9d41 |
-| Ring code and v_ctrl for 800 MHz | range 2, band 22, 0.8985 V | range 3, band 6, 0.9413 V | range 1, band 8, 0.8920 V | same |
-| PD pump step (mV, up / down) | 0.249 / -0.253 | 0.271 / -0.243 | 0.221 / -0.261 | `benches/pump.sp` on the schematics of commit 405d425, outside signoff with a header of each corner's models (detector note); the detector's devices have not changed since |
-| FD pump step (mV, up / down) | 8.43 / -8.25 | 7.62 / -7.35 | 9.29 / -9.34 | same runs |
-| Output buffer rise / fall into 300 fF (ps) | 111 / 98 | 133 / 124 | 93 / 72 | `benches/out_buffer.sp` on the schematics of commit 405d425, outside signoff (prescaler and output buffer note) |
-| Prescaler divides by 8 at 600 and 850 MHz | yes | yes | yes | `benches/prescaler.sp`, same runs |
-| Ring start-up from all-low, all-high and 1,0,1,0 | yes | | | `benches/ring_start.sp` as committed in ae5d4d8, with its earlier loads, outside signoff (ring note); not rerun since a8ed38e changed the loads to front-end instances |
-| Bias settling of vbn_ring to 1 % after en (ns) | 16.0 | | | bias note |
-| Injector beta at the reset code, M = 16, rising / falling crossing of I | 0.246 / 0.141 | 0.399 / not run | 0.212 / not run | `benches/injector.py`: typical on the front end of c65cc42 (injector note), slow and fast by `signoff sim` on 52f9d41 |
-| Injector beta at the reset code, M = 12, rising crossing | 0.188 | 0.359 | -0.166 | same |
-
+| 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8599 V | 2, 14, 0.8858 V | `make ring-codes` as committed in c184a46 |
+| Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.006 | -0.008 | -0.006 | `signoff sim signoff/joniq.toml ring_drift` on c184a46 |
+| Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` on c184a46 |
+| Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
+| vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
+| Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
+| Injector beta at the reset code, M = 16, rising and falling crossing of I (0.118 to 0.311) | 0.2477, 0.1903 | 0.1842, 0.1308 | 0.3098, 0.3081 | `signoff sim signoff/joniq.toml injector` on 9ea9e30 |
+| Injector beta at the reset code, M = 12, rising and falling | 0.2926, 0.3026 | 0.1888, 0.1435 | 0.2713, 0.2713 | same |
+| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle, -0.06 to 0) | -0.0036, -0.0209 | +0.0129 (missed), -0.0031 | -0.0257, -0.0440 | same |
+| Common-mode charge a window at zero held I, M = 16 and 12 (fC, at most 5) | 0.443, 0.372 | 0.878, 0.095 | 0.110, 0.482 | same |
+| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0010, +0.0003 | -0.0020, 0.0000 | +0.0009, +0.0016 | same |
+| PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
+| FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |
+| v_ctrl high flag, set and clear (V) | 1.3514, 1.2501 | 1.2845, 1.1876 | 1.4174, 1.3128 | `signoff sim signoff/joniq.toml vctrl_flags` on 6bdafab |
+| v_ctrl low flag, set and clear (V) | 0.4447, 0.5519 | 0.4219, 0.5244 | 0.4678, 0.5790 | same |
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
-Planted fault: `tests/faults/latch_wrong_stage.patch` wires one latch input of ring stage 2 to the wrong stage. On the former ring, in the `signoff run` of 52f9d41, it moved `iq_error` to -6.91, -4.82 and -22.08 deg at typical, slow and fast, so the fault check passed. On the redrawn ring (stage 2's latch_in_n reads p0, commit 52472bb) the fault was not caught in the CI run of 4f00db5. The faulted `ring_iq` at slow exited 1, because its ring ran 6.6 % off its code, and that run ended SIGNOFF FAIL. The other three faults of the specification are on `signoff/pending`.
+Planted fault: `tests/faults/latch_wrong_stage.patch` wires stage 2's latch_in_n to p0. In `signoff run signoff/joniq.toml --only faults` on 5e25392 it moved the quadrature error to -11.52, -7.80 and -15.38 deg at typical, slow and fast, and the ring's frequency against its table to +1.66, +3.77 and +1.12 %, so `iq_error` failed at every corner. The other three faults of the specification are on `signoff/pending`.
 
-Plots, drawn by `benches/plots.py` from the runs of 52f9d41 named above: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V, from the ring bench's table at typical) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run, schematic). `make plots` now draws typical beside slow with the code table's 600 and 800 MHz codes, and it has not been run into `doc/plots` since.
+@PLOTS@
 
 ## Running it
 
