@@ -45,7 +45,8 @@ SPUR_BREAKPOINTS = 120
 # Largest time step, in steps a ring cycle, for every run of the bench. The schematic ring runs about
 # 1.5 MHz faster at slow with steps of T/200 than with T/50, more than the realignment holds, so a run that
 # reads the spur (--spur, and the long run) stays at T/200 from its tuning to its end at the spur corners.
-# That run takes about 55 CPU minutes at slow, so the run in signoff stays at T/50 and prints no spur.
+# That run took 2,258 CPU s at slow, too long beside the rest of CI, so the run in signoff stays at T/50
+# and prints no spur; make loop-spur runs it.
 STEPS_PER_CYCLE = 50
 SPUR_STEPS_PER_CYCLE = 200
 

@@ -76,9 +76,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        - Accumulator: ``pd_filter`` and its testbench (D2).
        - Model with the detector's latency and hysteresis for β codes 0 to 7, and with a noisy PD
          sign: not run. It waits for the model.
-       - ``spur_dbc`` at slow: no figure. The loop bench prints it at slow in lock only, and no
-         slow run in lock is recorded. The −32.95 dBc at typical of the former 99-period bench
-         (52f9d41, 50 steps a cycle) is superseded.
+       - ``spur_dbc`` at slow: the loop bench in sign-off runs at 50 steps a cycle and prints no
+         spur (L14). The slow run at 200 steps a cycle is ``make loop-spur``: lock 1 and −47.72 dBc
+         from its last 8 periods, 177,481 points and 2,258 CPU s (c5cec8a).
+         The −32.95 dBc at typical of the former 99-period bench (52f9d41, 50 steps a cycle) is
+         superseded.
    * - D5
      - A 0.25 UI start saturates the injector, so a model with β wrong by a factor of 2 still
        agrees within 20 %.
@@ -141,14 +143,12 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - CI cannot finish
      - A short run with 50 steps a cycle while settling and 200 over the spur window, the logic in
        ``d_cosim``, its cost recorded. L13 later set the run to 3·⌈3/β⌉ periods.
-     - - Typical: 39 periods, 49,982 points, 643 CPU s of loop analysis and 736 in all
-         (``signoff sim signoff/joniq.toml loop --corner typical`` on 575d8aa, note *Closing the
-         loop*).
-       - CI run of 4f00db5: loop 915 CPU s at slow, 756 at fast and 58 at typical, where it
-         stopped early.
-       - 200 steps a cycle over the spur window is built (a breakpoint every T/120, 91aaa8f), and
-         no slow run through it in lock is recorded. The two-run form is not built, and no corner
-         has passed 25 minutes.
+     - - 39, 51 and 30 periods, 52,214, 59,030 and 45,546 time points, 790, 840 and 682 CPU s of
+         loop analysis and 1,233, 1,214 and 1,292 CPU s in all, tuning included (``signoff sim signoff/joniq.toml loop --corner typical,slow,fast`` on c5cec8a, note
+         *Closing the loop*).
+       - The slow run with the spur at 200 steps a cycle passed the bench's 45-minute limit at
+         period 41 of 51 (6633f7c), so it is ``make loop-spur`` (L14) and the sign-off run stays
+         at 50 steps a cycle. The two-run form is not built.
    * - D11
      - The FD budget assumed 3.0 µs and the search six windows.
      - misses lock time
@@ -272,10 +272,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        longest bench first.
      - - ``.ci/run`` prints each configuration's wall time and each bench's CPU time (86541ca).
        - CI run of 4f00db5: sign-off took 1,055 s of wall time on 8 cores and 4,644 CPU s over
-         all benches. Loop as in D10, ring 388 to 394 CPU s a corner, ring_iq 44 to 45 CPU s a
-         corner, and 30 mismatch samples of ring_iq 44 to 66 s each, about 1,600 s in all. The
-         typical loop stopped early, and the injector rows landed after that commit, so a full
-         run's time is not known.
+         all benches, ring 388 to 394 CPU s a corner, ring_iq 44 to 45 CPU s a corner, and 30
+         mismatch samples of ring_iq 44 to 66 s each, about 1,600 s in all. The typical loop
+         stopped early there.
+       - Added since: the injector bench (980 to 1,100 CPU s a corner with one worker,
+         ``signoff sim`` on 9ea9e30) and the loop of D10.
        - The front end's configuration does not exist yet. It waits for the layout.
    * - L7
      - Every schematic was written by a Python script, as a grid of devices joined by labels
@@ -296,8 +297,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        guessed codes.
      - a reader trusts cover that is not there
      - Each cell says what was run with its figure, or that it was not run.
-     - - This table. Every cell names its run or says not run, from the notes and commit
-         messages up to commit 4186712.
+     - - This table. Every cell names its run or says not run, from the notes, commit messages
+         and the runs named in it, up to commit c5cec8a.
        - The injector bench takes its codes from the table of ``make ring-codes`` and tunes
          v_ctrl itself (ad88178).
    * - L9
@@ -321,8 +322,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          typical (``signoff sim signoff/joniq.toml ring_iq --corner C`` on c184a46, note *Ring*).
          Typical is over 2.5 mW since the band banks' keepers and the window loads moved the code
          to range 3 (on ``signoff/pending``). 2.24 mW on 6b96195 is superseded.
-       - ``analog_power_mw`` of the loop: not printed, because no run of the short loop bench in
-         lock is recorded.
+       - ``analog_power_mw`` of the loop in lock: 6.088, 5.236 and 6.413 mW (``signoff sim signoff/joniq.toml loop --corner typical,slow,fast`` on c5cec8a).
    * - L11
      - A delay-and-XOR of a tap pulses on both its edges, so the loop repels at one crossing of
        I. Without the polarity flip, the arming delay crosses a window boundary at some M and
@@ -350,9 +350,10 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - The run starts in PD mode with N = 16, its first settling is the first response, and it
        lasts 3·⌈3/β⌉ periods (ef1b85f). Fast PD, cold start and search go to the model and logic
        benches.
-     - - Lock: 0 at typical, with every period at 16 cycles and the error walking early
-         (``signoff sim signoff/joniq.toml loop --corner typical`` on 575d8aa, note *Closing the
-         loop*). Slow and fast ran in the CI run of 4f00db5, and no note records their figures.
+     - - Lock: 1 at every corner, 16 cycles in every period, from first errors of −0.032, −0.035
+         and −0.024 UI (``signoff sim signoff/joniq.toml loop --corner typical,slow,fast`` on c5cec8a). The error rests 0.011 to 0.019 UI late, and after the −0.03 UI step
+         it had not settled by the end of the run at typical and slow, so ``settle_ns`` is printed
+         at fast alone (90.8 ns). Both are on ``signoff/pending``.
        - Periods, points and CPU time: D10.
    * - L14
      - A separate spur run at slow costs about 10 minutes and a second set of block benches, so
@@ -360,10 +361,13 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - CI over its budget
      - The spur comes from the last 8 periods of the same slow run, forced to 200 steps a cycle
        by the breakpoints of a dummy PWL source (91aaa8f).
-     - - Slow loop 915 CPU s in the CI run of 4f00db5. No spur figure is recorded.
-       - The ring runs about 2 MHz faster at the finer step, more than the realignment holds, so
-         the stretch is expected to break lock at slow (note *Closing the loop*). A run at the
-         finer step throughout is not built.
+     - - The ring in the loop deck runs 1.27 MHz faster at typical and 1.48 MHz faster at slow
+         with a breakpoint every T/120 than at T/50 (``make loop-steps`` on 563b075, note *Closing
+         the loop*), more than the realignment holds, so a stretch at the finer step breaks lock.
+       - A run that reads the spur stays at T/200 from its tuning to its end. At slow it takes
+         about 38 CPU minutes, so it is ``make loop-spur`` and the sign-off run prints no spur
+         (``spur`` stays on ``signoff/pending``). Its run on c5cec8a held lock and
+         gave −47.72 dBc against −32 dBc, at 201 points a cycle, 2,258 CPU s.
    * - L15
      - A level-true band step on a flag walks the band 6 to 32 steps before the FD can clear the
        flag, and ends in ``cal_fail`` on a good part.

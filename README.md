@@ -38,7 +38,9 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -2.50 | -1.91 | -2.96 | `signoff sim signoff/joniq.toml ring_iq` on c184a46 |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.99 to -1.08 (sigma 0.48) | | | same, `--samples 30` |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
-@LOOP@
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | `signoff sim signoff/joniq.toml loop` on c5cec8a: 39, 51 and 30 periods from a first error of -0.032, -0.035 and -0.024 UI, 16 cycles in every period |
+| Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
+| Power at 800 MHz (`power`) | at most 9 mW | analog part 6.088 mW, the logic's share waits for joniq_ctrl | 5.236 | 6.413 | `analog_power_mw` of the same runs, mean supply power over the last 10 periods |
 | Lock time, bandwidth, jitter, model agreement | | not built | | | the model is on `signoff/pending` |
 
 Block figures:
@@ -48,6 +50,10 @@ Block figures:
 | 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8599 V | 2, 14, 0.8858 V | `make ring-codes` as committed in c184a46 |
 | Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.006 | -0.008 | -0.006 | `signoff sim signoff/joniq.toml ring_drift` on c184a46 |
 | Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` on c184a46 |
+| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8891 V, 164.7 MHz/V | 3, 1, 0.8711 V, 97.4 MHz/V | 2, 14, 0.8829 V, 281.9 MHz/V | `signoff sim signoff/joniq.toml loop` on c5cec8a |
+| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0111, +0.0129, +0.0216 | +0.0139, +0.0166, +0.0343 | +0.0183, +0.0189, +0.0206 | same |
+| Settling after the steps (`settle_ns`, ns) | the -0.03 UI step had not settled by the end | the same | 90.8 | same (on `signoff/pending`) |
+| Loop time points and CPU s (all runs of the bench) | 52,214, 1,233 | 59,030, 1,214 | 45,546, 1,292 | same, on a machine shared with two other runs |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
@@ -66,7 +72,7 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 
 Planted fault: `tests/faults/latch_wrong_stage.patch` wires stage 2's latch_in_n to p0. In `signoff run signoff/joniq.toml --only faults` on 5e25392 it moved the quadrature error to -11.52, -7.80 and -15.38 deg at typical, slow and fast, and the ring's frequency against its table to +1.66, +3.77 and +1.12 %, so `iq_error` failed at every corner. The other three faults of the specification are on `signoff/pending`.
 
-@PLOTS@
+Plots, drawn by `benches/plots.py`: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the 600 and 800 MHz lines and the code table's codes, from `make plots`, the ring bench at typical and slow on 9ea9e30) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run of c5cec8a above, with the PD mode, the steps, the lock windows and the ±0.05 UI band).
 
 ## Running it
 
@@ -74,7 +80,7 @@ The Python packages are installed once:
 
     python3 -m pip install -r requirements.txt
 
-The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`). Its bench took 736 CPU s at typical (`signoff sim signoff/joniq.toml loop --corner typical` on 575d8aa):
+The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`). Its bench took 1,233 CPU s at typical, tuning included (`signoff sim signoff/joniq.toml loop --corner typical` on c5cec8a), and prints its tuning runs and periods as they come:
 
     make demo
 
@@ -82,20 +88,22 @@ The tests are the pytest cases of the measurement code and the ring benches' hel
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. It took 1,055 s of wall time (about 18 minutes) on 8 cores and 4,644 CPU s in the CI run of 4f00db5, where the typical loop stopped early. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. It took 1,055 s of wall time (about 18 minutes) on 8 cores and 4,644 CPU s in the CI run of 4f00db5, where the typical loop stopped early. The injector bench's rows and a loop run that tunes in the loop have been added since, and `.ci/run` prints each configuration's wall time and each bench's CPU time. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make demo` | the loop bench at typical, then the lock plot | 736 CPU s (575d8aa) |
+| `make demo` | the loop bench at typical, then the lock plot | 1,233 CPU s (c5cec8a) |
 | `make test` | pytest, then the PD filter's testbench in Icarus | not timed |
 | `make signoff` | `signoff run signoff/joniq.toml` | 1,055 s of wall time on 8 cores (4f00db5) |
-| `make plots` | the ring bench at typical and slow, then the tuning plot | 388 to 394 CPU s a corner for the ring bench (4f00db5) |
+| `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
 | `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
+| `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a) |
+| `make loop-steps CORNER=` | the ring in the loop deck against time after en_ring and against the time step | not timed as a whole (loop note) |
 | `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | not timed, not run to its end |
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
-| `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's figures kept in `build/injector-sweep` | not timed |
-| `make ring-codes` | the code search at each corner, merged into `benches/ring_codes.csv` | 19 CPU minutes for the three corners (ring-v1) |
+| `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
+| `make ring-codes` | the code search at each corner, merged into `benches/ring_codes.csv` | 287, 264 and 301 CPU s at typical, slow and fast (5e25392) |
 | `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
 
 ## Tools

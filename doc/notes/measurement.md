@@ -42,7 +42,7 @@ We take the drift as a least-squares slope, not as the largest change from one p
 
 ## Settling
 
-`settle_time` takes the step at `step_index`, the first sample after it. The final value is the error before the step, `errors[step_index - 1]`, because a first-order loop returns to the same static error after a reference phase step. The first sample after the step must move from it by at least half of `error_step` and with its sign, or the function raises. A later reference (a positive reference step) makes the ring early against it, so the loop bench passes minus the reference step. The result is the time from the first sample after the step to the last entry into the band around the final value, interpolated between samples, and the record (to `stop_index`) must end with `samples_inside` samples within the band. A record that ends drifting away from the final value therefore raises, and so does a step that never moved the error. The band must be below half the step.
+`settle_time` takes the step at `step_index`, the first sample after it. The final value is the error before the step, `errors[step_index - 1]`, because a first-order loop returns to the same static error after a reference phase step. The first sample after the step must move from it by at least half of `error_step` and with its sign, or the function raises. A later reference (a positive reference step) makes the ring early against it, so the loop bench passes minus the reference step. The result is the time from the first sample after the step to the last entry into the band around the final value, interpolated between samples, and the record (to `stop_index`) must end with `samples_inside` samples within the band. A record that ends drifting away from the final value therefore raises, and so does a step that never moved the error. The first raises `NotSettled`, a kind of `MeasurementError`, so the loop bench can report a response slower than its window without failing, while a step that never moved the error still fails the bench. The band must be below half the step.
 
 ## Sampling aperture
 
