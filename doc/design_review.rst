@@ -275,8 +275,9 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          all benches, ring 388 to 394 CPU s a corner, ring_iq 44 to 45 CPU s a corner, and 30
          mismatch samples of ring_iq 44 to 66 s each, about 1,600 s in all. The typical loop
          stopped early there.
-       - Added since: the injector bench (980 to 1,100 CPU s a corner with one worker,
-         ``signoff sim`` on 9ea9e30) and the loop of D10.
+       - ``.ci/run`` on a clean clone of 7335539 with an empty HOME: sign-off took 1,849 s of wall
+         time and 11,741 CPU s (loop 1,311 to 1,368 CPU s a corner, injector 1,063 to 1,237, ring
+         532 to 560, ring_iq 81 to 85), the whole run 31 minutes, SIGNOFF OPEN.
        - The front end's configuration does not exist yet. It waits for the layout.
    * - L7
      - Every schematic was written by a Python script, as a grid of devices joined by labels

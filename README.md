@@ -70,7 +70,7 @@ Block figures:
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
-Planted fault: `tests/faults/latch_wrong_stage.patch` wires stage 2's latch_in_n to p0. In `signoff run signoff/joniq.toml --only faults` on 5e25392 it moved the quadrature error to -11.52, -7.80 and -15.38 deg at typical, slow and fast, and the ring's frequency against its table to +1.66, +3.77 and +1.12 %, so `iq_error` failed at every corner. The other three faults of the specification are on `signoff/pending`.
+Planted fault: `tests/faults/latch_wrong_stage.patch` wires stage 2's latch_in_n to p0. In `signoff run signoff/joniq.toml --only faults` on 5e25392 it moved the quadrature error to -11.52, -7.80 and -15.38 deg at typical, slow and fast, and the ring's frequency against its table to +1.66, +3.77 and +1.12 %, so `iq_error` failed at every corner. The faults check passed again in the `.ci/run` of 7335539. The other three faults of the specification are on `signoff/pending`.
 
 Plots, drawn by `benches/plots.py`: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the 600 and 800 MHz lines and the code table's codes, from `make plots`, the ring bench at typical and slow on 9ea9e30) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run of c5cec8a above, with the PD mode, the steps, the lock windows and the ±0.05 UI band).
 
@@ -88,13 +88,13 @@ The tests are the pytest cases of the measurement code and the ring benches' hel
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. It took 1,055 s of wall time (about 18 minutes) on 8 cores and 4,644 CPU s in the CI run of 4f00db5, where the typical loop stopped early. The injector bench's rows and a loop run that tunes in the loop have been added since, and `.ci/run` prints each configuration's wall time and each bench's CPU time. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. In `.ci/run` on a clean clone of 7335539 with an empty HOME, it took 1,849 s of wall time on 8 cores and 11,741 CPU s over its benches (loop 1,311, 1,330 and 1,368 CPU s at typical, slow and fast, injector 1,063 to 1,237, ring 532 to 560, ring_iq 81 to 85 a corner), and the whole of `.ci/run` 31 minutes. It ended SIGNOFF OPEN, with the faults check passed. `.ci/run` prints each configuration's wall time and each bench's CPU time. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Target | Runs | Time |
 |---|---|---|
 | `make demo` | the loop bench at typical, then the lock plot | 1,233 CPU s (c5cec8a) |
 | `make test` | pytest, then the PD filter's testbench in Icarus | not timed |
-| `make signoff` | `signoff run signoff/joniq.toml` | 1,055 s of wall time on 8 cores (4f00db5) |
+| `make signoff` | `signoff run signoff/joniq.toml` | 1,849 s of wall time on 8 cores (`.ci/run` of 7335539) |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
 | `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
