@@ -53,7 +53,7 @@ Block figures:
 | Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8891 V, 164.7 MHz/V | 3, 1, 0.8711 V, 97.4 MHz/V | 2, 14, 0.8829 V, 281.9 MHz/V | `signoff sim signoff/joniq.toml loop` on c5cec8a |
 | Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0111, +0.0129, +0.0216 | +0.0139, +0.0166, +0.0343 | +0.0183, +0.0189, +0.0206 | same |
 | Settling after the steps (`settle_ns`, ns) | the -0.03 UI step had not settled by the end | the same | 90.8 | same (on `signoff/pending`) |
-| Loop time points and CPU s (all runs of the bench) | 52,214, 1,233 | 59,030, 1,214 | 45,546, 1,292 | same, on a machine shared with two other runs |
+| Loop time points and CPU s (all runs of the bench) | 52,214, 1,233 | 59,030, 1,214 | 45,546, 1,292 | same, on a machine shared with other runs |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
