@@ -100,7 +100,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
 | `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a) |
 | `make loop-steps CORNER=` | the ring in the loop deck against time after en_ring and against the time step | not timed as a whole (loop note) |
-| `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | not timed, not run to its end |
+| `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | 3,670 CPU s at typical (a54dce1): lock 0, the spur periods' finer step moves the ring (loop note) |
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
 | `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
 | `make ring-codes` | the code search at each corner, merged into `benches/ring_codes.csv` | 287, 264 and 301 CPU s at typical, slow and fast (5e25392) |

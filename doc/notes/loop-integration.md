@@ -120,7 +120,7 @@ These are make targets whose results are recorded here when they are run. Each g
 
 | Target | Run | Cost |
 |---|---|---|
-| `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | not run to its end yet; it was started at typical on commit ef1b85f and reached its loop transient after seven tuning runs. Its spur stretch will speed the ring up as the short run's does (above) |
+| `make loop-long CORNER=typical` | the former 99-period run: band search from the preset, first edge at 5 ns, PD mode after 16 periods with its 25 periods at N = 1, steps after 42 and 54 periods, and the last 32 periods with the step bounded for the spur, judged by the same lock rule from period 42 | run once at typical on a54dce1 (schematic): lock 0, 355,500 time points, 3,814 CPU s of loop analysis, 3,670 CPU s in all. The band search tuned range 3, band 16, 0.8870 V (800.02 MHz). The error passed 0.05 UI at period 32 during the PD pull-in and returned, and period 78 held 17 cycles. In the 32 spur periods, with a breakpoint every T/120 at typical, the error ran early by 0.020 UI a period to -0.22 UI, the ring's 1 MHz shift at the finer step (section on the time step) |
 | `make loop-hold CORNER=typical CROSSING=rising` (or `falling`) | the short start at the chosen crossing of I with the ring tuned 0.5 MHz fast, then 200 periods with no step, printing `slips` (design review D2) | not run |
 | `make swaps` | the short run at typical on the behavioural blocks, then with the transistor cells swapped in one at a time, judged by the loop bench's own analysis | not run as a whole; its first row (every cell behavioural) was run once while the script was written, and locked |
 
