@@ -237,7 +237,7 @@ def simulate(setup, name, codes, beta, edges, tstop, period, steps):
 @dataclass
 class Kick:
     edge: float
-    before: numpy.ndarray      # crossings of I between the lead-in's fall and the kick
+    before: numpy.ndarray      # crossings of I between the first period's fall and the kick
     after: numpy.ndarray       # crossings of I after the kick period's fall
     held: float
     centre: float              # window centre less the nearest p3/n3 crossing, cycles
@@ -314,7 +314,7 @@ class Multiplier:
                          ", ".join(f"band {b} {v:.3f} V {f / 1e6:.2f} MHz" for b, v, f in points))
 
     def run(self, tag, lead, line=None):
-        """A lead-in period and a kick period, both at the same lead of the ring over the reference edge."""
+        """A first period and a kick period, both at the same advance of the ring over the reference edge."""
         if line is None:
             first = SETTLE
         else:

@@ -15,8 +15,8 @@ The ring codes come from `benches/ring_codes.csv` (the ring's table for the corn
 M = 16 and M = 12 run side by side, one ngspice process each; `--multipliers` or `INJECTOR_MULTIPLIERS` picks others from 12 to 16, with reset codes 3 (M = 15, 16), 4 (M = 13, 14) and 5 (M = 12).
 
 1. Tuning. The ring runs free at 50 steps a cycle with one reference edge after 18 ns, whose ck_s edge gives the clock delay. v_ctrl moves by secant steps within 0.4 to 1.4 V, at most six runs a band, until the frequency of I is within 0.4 MHz of the target.
-2. Zero search. Each run has a lead-in reference period and a kick period, both placed at the same lead of the ring over the reference edge, so the slaves start the kick from a held value like the one at lock. The lead at which the held I at the window opening is within 0.04 V of zero is found by secant steps, at most five runs.
-3. Pairs. Two kicks 0.015 cycle either side of that zero, first at the rising crossing of I and then, half a cycle on, at the falling one. The lead difference is the difference of the edge times less the lag between the two runs' crossings of I before the kick, and the shift is the change of that lag after the kick, both from each crossing paired with the nearest crossing of the other run. beta = -(shift difference) / (lead difference). Kick runs use 200 steps a cycle.
+2. Zero search. Each run has a first reference period and a kick period, both placed at the same advance of the ring over the reference edge, so the slaves start the kick from a held value like the one at lock. The advance at which the held I at the window opening is within 0.04 V of zero is found by secant steps, at most five runs.
+3. Pairs. Two kicks 0.015 cycle either side of that zero, first at the rising crossing of I and then, half a cycle on, at the falling one. The advance difference is the difference of the edge times less the lag between the two runs' crossings of I before the kick, and the shift is the change of that lag after the kick, both from each crossing paired with the nearest crossing of the other run. beta = -(shift difference) / (advance difference). Kick runs use 200 steps a cycle.
 4. Window centre, from the zero run: the window opens halfway between win rising and win_b falling through half supply and closes halfway between win falling and win_b rising. The centre is the mean of the two, less the nearest p3/n3 crossing, in cycles, negative before the crossing.
 5. Common-mode charge, from the zero run: the currents of the ring's zero-volt ties Vinj_p and Vinj_n, integrated over the ring cycle that holds the window (from the p3/n3 crossing before it to the one after it) less the cycle before, so the ring's own swing on the switches' junctions cancels. cm_charge is the magnitude of their mean, static_charge half their difference.
 
