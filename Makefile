@@ -19,7 +19,9 @@ build/netlist/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sch design
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # RTL
-rtl: build/rtl/pd_filter.vvp build/rtl/pd_filter_tb.vvp
+RTL_CTRL := rtl/joniq_ctrl.sv rtl/joniq_count.sv rtl/joniq_sync.sv rtl/pd_filter.sv
+
+rtl: build/rtl/pd_filter.vvp build/rtl/pd_filter_tb.vvp build/rtl/joniq_ctrl.vvp
 
 build/rtl/pd_filter.vvp: rtl/pd_filter.sv
 	@mkdir -p build/rtl
@@ -28,6 +30,10 @@ build/rtl/pd_filter.vvp: rtl/pd_filter.sv
 build/rtl/pd_filter_tb.vvp: rtl/pd_filter.sv rtl/tb/pd_filter_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/joniq_ctrl.vvp: $(RTL_CTRL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s joniq_ctrl -o $@ $^
 
 # TESTS
 test: rtl
