@@ -221,6 +221,7 @@ module joniq_ctrl (
     logic       stale;                       // the open window straddles a band step
     logic [7:0] force_left;
     logic [5:0] quiet;
+    logic [5:0] pd_periods;                  // in PD, so with no quadrant change
     logic       pd_enable;
     logic       step_wanted;
     logic       step_faster;
@@ -278,6 +279,7 @@ module joniq_ctrl (
             stale          <= 1'b0;
             force_left     <= '0;
             quiet          <= '0;
+            pd_periods     <= '0;
             window_request <= 1'b0;
             en_bias        <= 1'b0;
             en_ring        <= 1'b0;
@@ -304,6 +306,11 @@ module joniq_ctrl (
                 fd_force_dn <= direction_dn;
                 force_left  <= force_left - 8'd1;
             end
+
+            if (state != PD)
+                pd_periods <= '0;
+            else if (pd_periods != 6'h3f)
+                pd_periods <= pd_periods + 6'd1;
 
             // quiet periods
             if (quadrant_change)
@@ -396,7 +403,7 @@ module joniq_ctrl (
                             state   <= PD;
                             mode_fd <= 1'b0;
                         end
-                        if (!lock && quiet >= LOCK_QUIET - 6'd1) begin
+                        if (!lock && (state == PD ? pd_periods : quiet) >= LOCK_QUIET - 6'd1) begin
                             lock <= 1'b1;
                             lol  <= 1'b0;
                         end
