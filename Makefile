@@ -21,7 +21,8 @@ build/netlist/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sch design
 # RTL
 RTL_CTRL := rtl/joniq_ctrl.sv rtl/joniq_count.sv rtl/joniq_sync.sv rtl/pd_filter.sv
 
-rtl: build/rtl/pd_filter.vvp build/rtl/pd_filter_tb.vvp build/rtl/joniq_ctrl.vvp build/rtl/joniq_ctrl_tb.vvp
+rtl: build/rtl/pd_filter.vvp build/rtl/pd_filter_tb.vvp build/rtl/joniq_ctrl.vvp build/rtl/joniq_ctrl_tb.vvp \
+	build/rtl/joniq_ctrl_reset_tb.vvp
 
 build/rtl/pd_filter.vvp: rtl/pd_filter.sv
 	@mkdir -p build/rtl
@@ -36,6 +37,10 @@ build/rtl/joniq_ctrl.vvp: $(RTL_CTRL)
 	iverilog -g2012 -Wall -s joniq_ctrl -o $@ $^
 
 build/rtl/joniq_ctrl_tb.vvp: $(RTL_CTRL) rtl/tb/joniq_ctrl_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/joniq_ctrl_reset_tb.vvp: $(RTL_CTRL) rtl/tb/joniq_ctrl_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
