@@ -44,6 +44,11 @@ build/rtl/joniq_ctrl_reset_tb.vvp: $(RTL_CTRL) rtl/tb/joniq_ctrl_reset_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# Synthesis to the kit's cells, gate-level activity in lock and report_power in OpenSTA
+.PHONY: logic-power
+logic-power:
+	$(PYTHON) benches/logic_power.py build/logic_power
+
 # TESTS
 test: rtl
 	$(PYTHON) -m pytest -q
