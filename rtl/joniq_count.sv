@@ -7,9 +7,10 @@ module joniq_count (
     input  logic       rst_n,        // clk domain, released synchronously
     input  logic       div_rst_n,    // asynchronous, for the clk_div domain
     input  logic       clk_div,
-    input  logic       start,        // opens a window when idle
+    input  logic       enable,       // low: window closed, no count pending
+    input  logic       start,        // opens a window when idle or at done
     output logic       busy,
-    output logic       done,         // one period, count valid
+    output logic       done,         // count valid in this period
     output logic [7:0] count         // 0 when the ring gave no handshake
 );
 
@@ -48,6 +49,8 @@ module joniq_count (
     joniq_sync acknowledge_sync (.clk(clk), .rst_n(rst_n), .d(window_div_last), .q(acknowledge));
 
     // WINDOW SEQUENCE
+    // done and count are combinational so that the next window and the next search code can
+    // follow at the same edge.
     typedef enum logic [1:0] {IDLE, OPEN, CLOSE} phase_t;
 
     phase_t     phase;
@@ -55,8 +58,12 @@ module joniq_count (
     logic [3:0] wait_periods;
     logic       released;                // acknowledge seen low in this window
     logic       answered;                // and then high
+    logic       settled;
 
-    assign busy = (phase != IDLE);
+    assign busy    = (phase != IDLE);
+    assign settled = (phase == CLOSE) && !acknowledge;
+    assign done    = (phase == CLOSE) && (!acknowledge || wait_periods == WAIT_LIMIT);
+    assign count   = (settled && answered) ? edges : 8'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -66,21 +73,11 @@ module joniq_count (
             wait_periods <= '0;
             released     <= 1'b0;
             answered     <= 1'b0;
-            done         <= 1'b0;
-            count        <= '0;
+        end else if (!enable) begin
+            phase  <= IDLE;
+            window <= 1'b0;
         end else begin
-            done <= 1'b0;
             case (phase)
-                IDLE: begin
-                    if (start) begin
-                        phase    <= OPEN;
-                        window   <= 1'b1;
-                        periods  <= '0;
-                        released <= 1'b0;
-                        answered <= 1'b0;
-                    end
-                end
-
                 // An acknowledge still high from a window that timed out must fall before this one
                 // counts, because edges was not cleared for it.
                 OPEN: begin
@@ -97,21 +94,25 @@ module joniq_count (
                     end
                 end
 
-                default: begin
-                    if (!acknowledge) begin
+                CLOSE: begin
+                    if (done) begin
                         phase <= IDLE;
-                        done  <= 1'b1;
-                        count <= answered ? edges : 8'd0;
-                    end else if (wait_periods == WAIT_LIMIT) begin
-                        phase <= IDLE;
-                        done  <= 1'b1;
-                        count <= 8'd0;
                     end else begin
                         answered     <= released;
                         wait_periods <= wait_periods + 4'd1;
                     end
                 end
+
+                default: ;
             endcase
+
+            if (start && (phase == IDLE || done)) begin
+                phase    <= OPEN;
+                window   <= 1'b1;
+                periods  <= '0;
+                released <= 1'b0;
+                answered <= 1'b0;
+            end
         end
     end
 

@@ -144,7 +144,9 @@ module joniq_ctrl (
     end
 
     // COUNT WINDOW
-    logic       window_request;
+    logic       window_request;              // first window after the ring starts
+    logic       window_enable;
+    logic       window_start;
     logic       window_busy;
     logic       window_done;
     logic [7:0] window_count;
@@ -154,7 +156,8 @@ module joniq_ctrl (
         .rst_n     (reset_n),
         .div_rst_n (rst_n),
         .clk_div   (clk_div),
-        .start     (window_request),
+        .enable    (window_enable),
+        .start     (window_start),
         .busy      (window_busy),
         .done      (window_done),
         .count     (window_count)
@@ -258,6 +261,15 @@ module joniq_ctrl (
     assign entering_fd     = !band_override && search_done
                              || band_override && (start_done || state == SEARCH);
     assign last_trial_kept = search_done && trial_keep;
+
+    // WINDOW CONTROL
+    // A search trial opens its window at the edge that sets its code. The first window after the
+    // ring starts waits one period for the ring.
+    assign window_enable = (state == SEARCH || state == FD || state == PD);
+    assign window_start  = window_request
+                           || (state == SEARCH && window_done && !count_zero && !band_override)
+                           || ((state == FD || state == PD) && (!window_busy || window_done)
+                               && !(window_done && !stale && count_zero));
     assign entry_known     = !band_override && (last_trial_kept || final_known);
     assign entry_low       = entry_known && (last_trial_kept ? count_low : final_off_low);
     assign entry_high      = entry_known && (last_trial_kept ? count_high : final_off_high);
@@ -367,7 +379,6 @@ module joniq_ctrl (
                                 state <= FD;
                             end else begin
                                 trial          <= trial + 3'd1;
-                                window_request <= 1'b1;
                                 if (trial == 3'd1)
                                     band <= 5'b10000;
                                 else if (trial == 3'd0)
@@ -382,10 +393,8 @@ module joniq_ctrl (
                 FD, PD: begin
                     pump_rst <= 1'b0;
 
-                    if (!window_busy && !window_request && !window_done) begin
-                        window_request <= 1'b1;
-                        stale          <= 1'b0;
-                    end
+                    if (window_start)
+                        stale <= 1'b0;
 
                     // quadrant change ends lock and PD
                     if (quadrant_change) begin
@@ -459,7 +468,7 @@ module joniq_ctrl (
                     // band step on a rail flag
                     if (step_wanted && !(window_done && !stale)) begin
                         fresh        <= 1'b0;
-                        stale        <= window_busy || window_request;
+                        stale        <= 1'b1;
                         quiet        <= '0;
                         force_left   <= '0;
                         direction_up <= 1'b0;
@@ -499,7 +508,7 @@ module joniq_ctrl (
                 mode_fd      <= 1'b1;
                 quiet        <= '0;
                 fresh        <= 1'b1;
-                stale        <= 1'b0;
+                stale        <= (state == SEARCH) && window_busy && !search_done;
                 count_off    <= entry_low || entry_high;
                 count_good   <= entry_known && !entry_low && !entry_high;
                 direction_up <= entry_low;
