@@ -431,6 +431,7 @@ module joniq_ctrl (
                             mode_fd  <= 1'b1;
                             pump_rst <= 1'b1;
                             lock     <= 1'b0;
+                            lol      <= lol || lock;
                             fd_gate_up <= 1'b0;
                             fd_gate_dn <= 1'b0;
                             force_left <= '0;

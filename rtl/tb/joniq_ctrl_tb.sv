@@ -70,9 +70,14 @@ module joniq_ctrl_tb;
         return x - $floor(x);
     endfunction
 
-    always @(posedge en_ring) ring_starts++;
+    logic   ring_stopped = 1'b0;         // stops a running ring until en_ring next rises
 
-    assign ring_running = en_ring && (ring_starts > dead_starts);
+    always @(posedge en_ring) begin
+        ring_starts++;
+        ring_stopped = 1'b0;
+    end
+
+    assign ring_running = en_ring && (ring_starts > dead_starts) && !ring_stopped;
 
     always begin
         if (ring_running)
@@ -174,6 +179,7 @@ module joniq_ctrl_tb;
     // LOCK AND STEP TRACE
     real reset_release;
     real lock_time;
+    real search_time;
     int  lol_rises = 0;
     int  band_steps = 0;
     int  closest_steps = 1000;
@@ -184,6 +190,8 @@ module joniq_ctrl_tb;
 
     always @(posedge clk) begin
         period_index++;
+        if (dut.state == 3'd2 && dut.window_done && dut.trial == 3'd6)
+            search_time = $realtime - reset_release;
         if (lock && !lock_seen) begin
             lock_seen = 1'b1;
             lock_time = $realtime - reset_release;
@@ -251,6 +259,16 @@ module joniq_ctrl_tb;
         rst_n = 1'b1;
         reset_release = $realtime;
         repeat (3) @(negedge clk);
+    endtask
+
+    task automatic wait_for_lock_in_pd(input int limit);
+        int periods;
+        periods = 0;
+        while (!(lock && !mode_fd) && periods < limit) begin
+            @(posedge clk);
+            periods++;
+        end
+        $display("  lock in PD after %0d periods", periods);
     endtask
 
     task automatic run_periods(input int periods);
@@ -324,7 +342,8 @@ module joniq_ctrl_tb;
         check(ring_range == 2'd3 && (band == 5'd15 || band == 5'd14), "search ends on range 3 band 15 or 14");
         check(final_mhz >= 787.5 && final_mhz <= 800.0 * 1.025, "search ends within -12.5 MHz to one band step");
         check(lock_seen && lock_time < 10000.0, "lock within 10 us of reset release");
-        $display("  lock after %.0f ns, %0d FD pulses, %0d forced", lock_time, fd_pulses_seen, forced_seen);
+        $display("  search ends after %.0f ns, lock after %.0f ns, %0d FD pulses, %0d forced", search_time, lock_time,
+                 fd_pulses_seen, forced_seen);
         run_periods(400);
         check(lock && lol_rises == 0, "lock held for 400 periods");
         check(!mode_fd, "PD mode in lock");
@@ -353,7 +372,7 @@ module joniq_ctrl_tb;
         show_search();
         check_search_rule();
         check(lock_seen && lock_time < 10000.0, "lock within 10 us at M = 12");
-        $display("  lock after %.0f ns", lock_time);
+        $display("  search ends after %.0f ns, lock after %.0f ns", search_time, lock_time);
         check(beta == 3'd5, "beta code 5 at M = 12");
         check(window_mismatches == 0, "every count equals the edges in its window at M = 12");
 
@@ -369,6 +388,35 @@ module joniq_ctrl_tb;
         run_periods(300);
         check(ring_starts == 2 && ring_fault && !cal_fail && !lock, "ring_fault after two zero counts");
         check(!en_ring, "ring off after ring_fault");
+
+        // RING STOPS IN LOCK
+        start_case("ring stops in lock", 20.0, 953.07, 0);
+        run_periods(700);
+        check(lock, "lock before the ring stops");
+        ring_stopped = 1'b1;
+        run_periods(150);
+        check(lol && !lock, "lol when the ring stops in lock");
+        run_periods(800);
+        check(ring_starts == 2 && lock && !ring_fault, "lock again after the restart");
+
+        // HOLD IN FD
+        start_case("hold in FD", 20.0, 953.07, 0);
+        write_register(3'd4, 8'h02);
+        run_periods(700);
+        check(lock && mode_fd, "lock held in FD mode with no PD");
+        write_register(3'd4, 8'h00);
+        run_periods(400);
+        $display("  %0d lol rises after the hold was cleared", lol_rises);
+        check(lock && !mode_fd, "lock in PD mode once the hold is cleared");
+
+        // RESTART THROUGH CONTROL
+        write_register(3'd4, 8'h01);
+        run_periods(2);
+        check(!lock && !en_ring && dut.state == 3'd0, "restart drops lock and the ring");
+        read_register(3'd4, value);
+        check(value == 8'h00, "restart bit clears itself");
+        wait_for_lock_in_pd(1000);
+        check(lock, "lock after the restart");
 
         // REFERENCE TOO SLOW FOR ANY BAND
         start_case("reference at 20 MHz", 50.0, 953.07, 0);
