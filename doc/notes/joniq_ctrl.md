@@ -1,0 +1,149 @@
+# joniq_ctrl
+
+`joniq_ctrl` is the synthesizer's logic. It runs on the 50 MHz reference, starts the bias and the ring, searches the range and band codes against a count of `clk_div` edges, and then drives the detector through FD and PD modes until lock. It keeps counting in FD and PD, so a count that drifts off 4M brings FD back, and a v_ctrl rail flag can step the band. It has eight 8-bit registers. The PD accumulator is `pd_filter` (see the PD filter note), instanced inside.
+
+The RTL is four files in `rtl/`: `joniq_ctrl.sv`, `joniq_count.sv` (the count window and its handshake), `joniq_sync.sv` (two flip-flops) and `pd_filter.sv`. Every output is a flip-flop in the clk domain and changes just after the rising edge, so the detector sees a stable value from ck_s falling onwards.
+
+## Sequence
+
+Reset is asserted asynchronously and released through two flip-flops on clk. The sequence then runs through these states, whose code is read in STATUS bits 7:5.
+
+| Code | State | What happens |
+|---|---|---|
+| 0 | START | en_bias rises at once. After 15 periods (0.3 us) en_ring rises and the search begins. |
+| 1 | RESTART | en_ring is held low for 32 periods after the first zero count, then the search begins again. |
+| 2 | SEARCH | Seven count windows, range bits then band bits, with v_ctrl held at vrst. |
+| 3 | FD | Quadrature FD with the count gate, forced FD pulses and band steps. |
+| 4 | PD | pd_filter drives pd_up and pd_dn. Lock rises here. |
+| 5 | FAIL | cal_fail. No band reaches the target. |
+| 6 | FAULT | ring_fault. A second zero count, ring off. |
+
+A band override (BAND bit 7) skips SEARCH and goes from START to FD with the register's code. A restart through CONTROL goes back to START from any state and clears every flag.
+
+### Search
+
+The first window opens one period after en_ring rises, so that the ring is running. Each later trial sets its code and opens its window at the same edge. The range bits are tried with the band bits at 10100 (band 20), and a range bit is kept when the count is at or below 4M. The band bits are then tried from the most significant, starting from band 0, and a band bit is kept when the count is at or above 4M. The search therefore ends, in the range it chose, on the slowest band whose count reaches 4M, as `benches/ring_codes.py` searches for the code table.
+
+The count of the last kept band trial is reused as the FD's first count, so no eighth window is spent. When no band bit was kept (band 0), the final code was never counted, and FD starts with the count unknown (both gates open, PD barred) until the next window.
+
+### FD and PD
+
+FD entry holds v_ctrl at vrst for one more period (pump_rst), and the count of the search sets the FD gate:
+
+- A count 2 or more below 4M opens fd_gate_up alone, 2 or more above opens fd_gate_dn alone. Either loads FD_PULSES forced pulses in that direction (fd_force_up or fd_force_dn, high for one period per pulse) and bars PD mode.
+- A count within 4M ± 1 opens both gates, and the quadrature FD acts alone.
+
+Windows then follow each other for as long as FD or PD lasts, and every count acts on the gate in the same way. The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD.
+
+`lock` rises after 32 periods in PD mode with no quadrant change and the last count within 4M ± 1. Since PD needs 16 quiet periods first, lock comes 48 quiet periods after the last quadrant change. With CONTROL bit 1 set (hold in FD) lock needs 32 quiet periods in FD. `lol` rises when, in lock, the quadrant changes, a count is 2 or more off or the ring stops. FD resumes with band and v_ctrl kept. `lol` stays high until lock rises again.
+
+The quadrant is sampled at every edge from i_sign and q_sign, which settle about 10 ns after the previous edge, so they need no synchroniser.
+
+### Band step and cal_fail
+
+A band step is taken when a synchronised v_ctrl flag is set and either the last count was 2 or more off or `lol` is high. vctrl_high steps one band faster (band − 1), vctrl_low one band slower. The step drives pump_rst for one period, clears the gate and the forced pulses, and marks the window in progress as stale. A stale window's count is ignored, so the next step can only follow a whole window counted after the step. A step is at most once a count window (36 periods).
+
+A step past band 0 or band 31 raises `cal_fail` and stops the sequence in FAIL with v_ctrl at vrst. This is how a reference too slow for any band ends: the search ends on range 0 band 31 with a count far above 4M, FD pumps v_ctrl down until vctrl_low sets, and the step past band 31 fails. The band does not cross into another range. A BAND override holds the code, so no step is taken under it.
+
+### Dead ring
+
+A window whose handshake never answers counts 0. The first zero count in SEARCH, FD or PD restarts the ring once (RESTART). A second zero count before the next reset or restart raises `ring_fault`, which is separate from `cal_fail`, and turns the ring off.
+
+## Count window and synchronisers
+
+The window is a clk-domain level, high for exactly 32 periods (640 ns). It crosses into the clk_div domain through `joniq_sync`. There the counter is cleared on the first clk_div edge that sees the synchronised window high, and counts every later edge while the window's delayed copy is high. The count is therefore the number of clk_div rising edges between the two clk edges that open and close the window. A synchroniser that resolves either way in its aperture moves either end by one edge, so a count can be 4M ± 1 in lock, which the lock rule allows.
+
+The delayed copy goes back into clk through another `joniq_sync` as the acknowledge. The count is taken once the acknowledge has risen during the window and fallen after it closed. By then the count has been still for at least two reference periods, so the 8-bit bus crosses without a synchroniser (a hold-stable transfer). A window whose acknowledge never rises counts 0 at once, and one whose acknowledge stays high 12 periods after closing counts 0. The clk_div flip-flops are reset asynchronously by rst_n and released without a synchroniser, because the window is low at every release and each of them already holds its reset value.
+
+| Event | Reference periods after the window opens |
+|---|---|
+| Window closes | 32 |
+| Acknowledge low in clk, count taken (clk_div at 100 MHz) | 36 |
+| Next window opens (tracking) or next trial code and window (search) | 36 |
+| Latest count before it reads 0 (acknowledge stuck high) | 45 |
+
+The seven search windows take 7 × 36 periods at 100 MHz, and the search ends 5.37 us after reset release in the directed testbench (0.3 us start, one period for the ring, 5.04 us of windows). The lock-time budget of 7.0 us allowed 4.5 us for the seven windows alone, so we are 0.57 us over it before FD starts.
+
+vctrl_high and vctrl_low each pass through a `joniq_sync` on clk. The logic bench can compile its own `joniq_sync` that resolves at random in its aperture.
+
+For timing, clk and clk_div are asynchronous. The paths from the clk_div counter into the clk domain are a hold-stable transfer and can be set as false paths, and the first flip-flop of each `joniq_sync` takes asynchronous data.
+
+## Registers
+
+Writes take effect at the rising edge with reg_write high. reg_rdata is registered: it shows the register at the reg_addr of the previous edge.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | MULTIPLIER | read, write | 16 | M, 12 to 16. Another value is held at the nearest end and reads back so. |
+| 1 | BETA | read, write | 0x03 | bit 7 override, bits 2:0 code. Without override the code follows M (3 for 15 and 16, 4 for 13 and 14, 5 for 12). Reads bit 7 and the code in effect. |
+| 2 | BAND | read, write | 0x00 | bit 7 override (skips the search, holds the code, no band steps), bits 6:5 range, bits 4:0 band. Reads bit 7 and the code in effect. |
+| 3 | PD_THRESHOLD | read, write | 16 | N after the first 25 PD periods. Values above 31 are held at 31, and 0 acts as 1. |
+| 4 | CONTROL | read, write | 0x00 | bit 0 restart the sequence (self-clearing, reads 0), bit 1 hold in FD (no PD mode). |
+| 5 | STATUS | read | | bit 0 lock, 1 lol, 2 cal_fail, 3 ring_fault, 4 mode_fd, 7:5 sequence state |
+| 6 | COUNT | read | 0 | the last window's count of clk_div rising edges (0 for a dead ring) |
+| 7 | FD_PULSES | read, write | 32 | forced FD pulses after a window 2 or more counts off |
+
+## Outputs by state
+
+| Output | START | RESTART | SEARCH | FD | PD | FAIL | FAULT |
+|---|---|---|---|---|---|---|---|
+| en_bias | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| en_ring | 0 | 0 | 1 | 1 | 1 | 1 | 0 |
+| ring_range, band | held | held | trial code | final code, band steps | final code | last code | last code |
+| beta | by M or BETA | same | same | same | same | same | same |
+| mode_fd | 1 | 1 | 1 | 1 | 0 | 1 | 1 |
+| fd_gate_up, fd_gate_dn | 0 | 0 | 0 | count gate | count gate | 0 | 0 |
+| fd_force_up, fd_force_dn | 0 | 0 | 0 | forced pulses | 0 | 0 | 0 |
+| pd_up, pd_dn | 0 | 0 | 0 | 0 | pd_filter | 0 | 0 |
+| pump_rst | 1 | 1 | 1 | one period at entry and at a step | 0 | 1 | 1 |
+| lock | 0 | 0 | 0 | with hold in FD | after 32 quiet PD periods | 0 | 0 |
+
+During reset every output is 0 except mode_fd and pump_rst (1) and beta (3).
+
+## Testbenches
+
+We hand-check the sequence with `rtl/tb/joniq_ctrl_tb.sv`, which closes the logic around a behavioural ring, detector and realignment written in the testbench. The ring runs at 953.07 MHz on range 3 band 0, ×1.2 a range step and 1.2% slower a band step, with 20% of its frequency per volt of v_ctrl. At that top frequency band 16 of range 3 runs at exactly 63 counts (787.5 MHz), one below 4M at M = 16. The model realigns by β = 0.23 at the nearer stable crossing of I (saturating at 0.08 cycle), makes an FD step of 3.55 mV for each single-quadrant step of Schmitt signs with a hysteresis of 0.04 of the held amplitude, a PD step of 0.25 mV, and sets the v_ctrl flags at 1.35/1.25 V and 0.45/0.55 V. The testbench counts the clk_div edges of each window itself and checks each count against it, checks every trial code and keep decision against the counts, and runs these cases:
+
+- registers after reset, the M and PD_THRESHOLD limits, the β code by M and its override;
+- M = 16: the search ends on range 3 band 15 or 14, within −12.5 MHz to one band step of 800 MHz, locks within 10 us and holds lock and PD mode for 400 periods;
+- a temperature ramp to 0.9 of the ring's frequency after lock: the band steps faster on vctrl_high at most once a window, and the loop locks again;
+- M = 12, locking within 10 us with β code 5;
+- a ring dead at its first start (one restart, then lock), a ring that never starts (ring_fault, ring off), and a ring that stops in lock (lol, one restart, lock again);
+- hold in FD (lock in FD mode, then PD once the hold is cleared) and a restart through CONTROL;
+- a 20 MHz reference, too slow for any band, ending in cal_fail;
+- a BAND override at band 12 (+30 MHz) with FD_PULSES at 26: forced pulses, then lock.
+
+`rtl/tb/joniq_ctrl_reset_tb.sv` drives every input from one LFSR (clk_div at 101.3 MHz, signs, flags and register writes) and checks all 32 output bits, reg_rdata included, for X or Z at both edges of every clk period after the release of reset. It runs 400 periods after the first release, 400 after a second reset asserted between edges, and 400 after a restart through CONTROL, passing through START, SEARCH, FD, PD and lock. It prints `unknown_outputs = N` and calls `$fatal` when N is above 0. We checked that it fails: with the reset of `band` removed from a scratch copy it counted 95 unknown bits.
+
+| Run | Result | Run time |
+|---|---|---|
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 49df406 | 48 passed, 0 failed | 0.46 s |
+| same, search end and lock at M = 16 | search ends 5.37 us, lock 8.65 us after reset release | |
+| same, at M = 12 | search ends 5.41 us, lock 6.47 us | |
+| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on 49df406 | unknown_outputs = 0 over 2,403 edges | 0.09 s |
+| `tests/faults/search_low_count.patch` applied with `patch -p1` to a copy of 49df406, same testbench | 41 passed, 7 failed: the search ends on range 3 band 17 (778 MHz) at M = 16 and on range 1 band 10 at M = 12 | 0.47 s |
+
+The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
+
+## Synthesis and power
+
+`make logic-power` runs `benches/logic_power.py`, which synthesises `joniq_ctrl` with Yosys (`rtl/power/synth.ys`, read_slang, then dfflibmap and abc to the kit's sky130_fd_sc_hd typical Liberty), simulates the gate netlist with the kit's cell models in Icarus (`rtl/power/activity_tb.sv`), and reads the netlist and the VCD into OpenSTA for `report_power` (`rtl/power/power.tcl`). The activity testbench runs the sequence with clk_div at exactly 100 MHz, so the search ends on range 3 band 31 with 64 counts, and holds the quadrant still with pd_sign from an LFSR. It writes the VCD over 125 periods (2.5 us) in lock and PD mode and fails if lock or PD mode is lost in them. Both clocks are ideal, so no clock tree is counted.
+
+| Figure | Value |
+|---|---|
+| Cells after synthesis | 855 |
+| Flip-flops (dfrtp_1 and dfstp_1) | 161 |
+| Cell area (um²) | 8,097.8 |
+| Power in lock, typical Liberty (mW) | 0.407 (sequential 0.375) |
+| Run time of `make logic-power` | 2.6 s |
+
+These figures come from `make logic-power` on 49df406, a synthesised netlist with no layout. The budget for the logic is 0.5 mW. The flip-flops take 92% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+
+## Failures met
+
+- Lock first rose 32 quiet periods after the last quadrant change, which is 16 periods into PD and still inside the first 25 periods at N = 1. In the directed testbench the N = 1 pulses carried the error from −0.053 through zero to +0.009 cycle, past the Schmitt hysteresis, and i_sign flipped 1 us after lock, raising lol. Lock now counts its 32 periods in PD mode, so it comes after the N = 1 periods.
+- pd_filter arms its 25 periods at N = 1 again at every PD entry. After the hold in FD was cleared with the loop resting 0.019 cycle late, the N = 1 pulses flipped i_sign once more (one lol) before the loop locked in PD. A quadrant change in PD therefore costs a new N = 1 phase, and a loop whose N = 1 limit cycle exceeds the hysteresis would not lock. The model bench with the measured PD step and hysteresis decides whether this matters.
+- The count is one of two values for a ring between two integers of counts, so a search expected from the frequencies alone can disagree with one from the counts. The testbench checks every decision against its counts and sets its ring so that the boundary band counts exactly 63.
+- After dfflibmap and abc, `check -assert` reported every output undriven, because the kit cells were unknown to Yosys. The script reads the Liberty with `read_liberty -lib` first.
+- A Yosys script does not expand environment variables, so `synth.ys` reads the RTL and the Liberty by relative names in the work folder, where `logic_power.py` links them.
+- abc mapped 17 gates to `lpflow_isobufsrc_1`, an isolation cell for multiple power domains. The kit's OpenROAD platform does not use lpflow cells, so abc is told the same.
