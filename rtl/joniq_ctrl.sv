@@ -39,6 +39,7 @@ module joniq_ctrl (
     localparam logic [4:0] RANGE_TRIAL_BAND = 5'd20;
     localparam logic [5:0] PD_QUIET   = 6'd16;
     localparam logic [5:0] LOCK_QUIET = 6'd32;
+    localparam logic [4:0] FAST_PERIODS = 5'd25;   // PD at N = 1 after each acquisition
 
     typedef enum logic [2:0] {
         START   = 3'd0,
@@ -225,6 +226,8 @@ module joniq_ctrl (
     logic [7:0] force_left;
     logic [5:0] quiet;
     logic [5:0] pd_periods;                  // in PD, so with no quadrant change
+    logic [4:0] fast_left;                   // PD periods left at N = 1
+    logic [4:0] pd_limit;
     logic       pd_enable;
     logic       step_wanted;
     logic       step_faster;
@@ -292,6 +295,7 @@ module joniq_ctrl (
             force_left     <= '0;
             quiet          <= '0;
             pd_periods     <= '0;
+            fast_left      <= FAST_PERIODS;
             window_request <= 1'b0;
             en_bias        <= 1'b0;
             en_ring        <= 1'b0;
@@ -318,6 +322,9 @@ module joniq_ctrl (
                 fd_force_dn <= direction_dn;
                 force_left  <= force_left - 8'd1;
             end
+
+            if (state == PD && fast_left != 5'd0)
+                fast_left <= fast_left - 5'd1;
 
             if (state != PD)
                 pd_periods <= '0;
@@ -448,6 +455,7 @@ module joniq_ctrl (
                             fd_gate_up   <= count_low;
                             fd_gate_dn   <= count_high;
                             force_left   <= fd_pulses;
+                            fast_left    <= FAST_PERIODS;
                             count_off    <= 1'b1;
                             count_good   <= 1'b0;
                             state        <= FD;
@@ -471,6 +479,7 @@ module joniq_ctrl (
                         fresh        <= 1'b0;
                         stale        <= 1'b1;
                         quiet        <= '0;
+                        fast_left    <= FAST_PERIODS;
                         force_left   <= '0;
                         direction_up <= 1'b0;
                         direction_dn <= 1'b0;
@@ -508,6 +517,7 @@ module joniq_ctrl (
                 pump_rst     <= 1'b1;
                 mode_fd      <= 1'b1;
                 quiet        <= '0;
+                fast_left    <= FAST_PERIODS;
                 fresh        <= 1'b1;
                 stale        <= (state == SEARCH) && window_busy && !search_done;
                 count_off    <= entry_low || entry_high;
@@ -542,13 +552,17 @@ module joniq_ctrl (
     end
 
     // PD PATH
-    pd_filter pd_path (
+    // N = 1 is held here rather than in pd_filter, because pd_filter arms it again at every PD
+    // entry and a quadrant change in PD would then bring back the pulses that caused it.
+    assign pd_limit = (fast_left != 5'd0) ? 5'd1 : pd_threshold;
+
+    pd_filter #(.FAST_PERIODS(5'd0)) pd_path (
         .clk       (clk),
         .rst_n     (reset_n),
         .enable    (pd_enable),
         .pd_sign   (pd_sign),
         .q_sign    (q_sign),
-        .threshold (pd_threshold),
+        .threshold (pd_limit),
         .pd_up     (pd_up),
         .pd_dn     (pd_dn)
     );

@@ -2,7 +2,9 @@
 
 `timescale 1ns/1ps
 
-module pd_filter (
+module pd_filter #(
+    parameter logic [4:0] FAST_PERIODS = 5'd25  // 0.5 us at N = 1 after enable; 0 leaves N to threshold
+) (
     input  logic       clk,        // reference, 50 MHz
     input  logic       rst_n,
     input  logic       enable,     // PD mode
@@ -12,8 +14,6 @@ module pd_filter (
     output logic       pd_up,
     output logic       pd_dn
 );
-
-    localparam logic [4:0] FAST_PERIODS = 5'd25;  // 0.5 us at N = 1
 
     // STATE
     logic signed [5:0] count;
