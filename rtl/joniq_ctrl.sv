@@ -189,26 +189,22 @@ module joniq_ctrl (
     // FLAGS AND QUADRANT
     logic       flag_high;
     logic       flag_low;
-    logic [1:0] quadrant;
-    logic [1:0] quadrant_last;
+    logic [1:0] quadrant;                    // taken at the last edge
     logic       quadrant_change;
 
     joniq_sync high_sync (.clk(clk), .rst_n(reset_n), .d(vctrl_high), .q(flag_high));
     joniq_sync low_sync  (.clk(clk), .rst_n(reset_n), .d(vctrl_low),  .q(flag_low));
 
-    // The signs settle about 10 ns after the edge and are taken at the next one, so they need
+    // The signs settle about 10 ns after the edge and are compared at the next one, so they need
     // no synchroniser.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            quadrant      <= '0;
-            quadrant_last <= '0;
-        end else begin
-            quadrant      <= {i_sign, q_sign};
-            quadrant_last <= quadrant;
-        end
+        if (!reset_n)
+            quadrant <= '0;
+        else
+            quadrant <= {i_sign, q_sign};
     end
 
-    assign quadrant_change = (quadrant != quadrant_last);
+    assign quadrant_change = ({i_sign, q_sign} != quadrant);
 
     // SEQUENCE
     logic [4:0] timer;
@@ -225,7 +221,7 @@ module joniq_ctrl (
     logic       stale;                       // the open window straddles a band step
     logic [7:0] force_left;
     logic [5:0] quiet;
-    logic [5:0] pd_periods;                  // in PD, so with no quadrant change
+    logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
     logic [4:0] fast_left;                   // PD periods left at N = 1
     logic [4:0] pd_limit;
     logic       pd_enable;
@@ -419,7 +415,8 @@ module joniq_ctrl (
                             state   <= PD;
                             mode_fd <= 1'b0;
                         end
-                        if (!lock && (state == PD ? pd_periods : quiet) >= LOCK_QUIET - 6'd1) begin
+                        if (!lock && (state == PD ? pd_periods >= LOCK_QUIET - 6'd1
+                                                  : hold_fd && quiet >= LOCK_QUIET - 6'd1)) begin
                             lock <= 1'b1;
                             lol  <= 1'b0;
                         end
