@@ -220,6 +220,7 @@ module joniq_ctrl (
     logic       fresh;                       // a window counted after the last band step
     logic       stale;                       // the open window straddles a band step
     logic [7:0] force_left;
+    logic       forced_in_window;            // forced pulses during the open window
     logic [5:0] quiet;
     logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
     logic [4:0] fast_left;                   // PD periods left at N = 1
@@ -289,6 +290,7 @@ module joniq_ctrl (
             fresh          <= 1'b0;
             stale          <= 1'b0;
             force_left     <= '0;
+            forced_in_window <= 1'b0;
             quiet          <= '0;
             pd_periods     <= '0;
             fast_left      <= FAST_PERIODS;
@@ -399,6 +401,13 @@ module joniq_ctrl (
                     if (window_start)
                         stale <= 1'b0;
 
+                    // A window that saw forced pulses counts a frequency that was still moving, so a
+                    // count off in the same direction loads no more of them.
+                    if (window_start)
+                        forced_in_window <= (force_left != 8'd0);
+                    else if (force_left != 8'd0)
+                        forced_in_window <= 1'b1;
+
                     // quadrant change ends lock and PD
                     if (quadrant_change) begin
                         state   <= FD;
@@ -451,7 +460,10 @@ module joniq_ctrl (
                             direction_dn <= count_high;
                             fd_gate_up   <= count_low;
                             fd_gate_dn   <= count_high;
-                            force_left   <= fd_pulses;
+                            if (!forced_in_window || direction_up != count_low) begin
+                                force_left       <= fd_pulses;
+                                forced_in_window <= 1'b1;
+                            end
                             fast_left    <= FAST_PERIODS;
                             count_off    <= 1'b1;
                             count_good   <= 1'b0;
@@ -524,6 +536,7 @@ module joniq_ctrl (
                 fd_gate_up   <= !entry_high;
                 fd_gate_dn   <= !entry_low;
                 force_left   <= (entry_low || entry_high) ? fd_pulses : 8'd0;
+                forced_in_window <= entry_low || entry_high;
             end
 
             if (band_override)
