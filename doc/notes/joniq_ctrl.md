@@ -33,11 +33,13 @@ FD entry holds v_ctrl at vrst for one more period (pump_rst), and the count of t
 - A count 2 or more below 4M opens fd_gate_up alone, 2 or more above opens fd_gate_dn alone. Either loads FD_PULSES forced pulses in that direction (fd_force_up or fd_force_dn, high for one period per pulse) and bars PD mode.
 - A count within 4M ± 1 opens both gates, and the quadrature FD acts alone.
 
-Windows then follow each other for as long as FD or PD lasts, and every count acts on the gate in the same way. The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD.
+Windows then follow each other for as long as FD or PD lasts, and every count acts on the gate in the same way, with one exception. A window that saw forced pulses counts a frequency that was still moving, so when it is off in the same direction as those pulses it keeps the gate and bars PD but loads no more pulses. A count off in the other direction loads them.
 
-`lock` rises after 32 periods in PD mode with no quadrant change and the last count within 4M ± 1. Since PD needs 16 quiet periods first, lock comes 48 quiet periods after the last quadrant change. With CONTROL bit 1 set (hold in FD) lock needs 32 quiet periods in FD. `lol` rises when, in lock, the quadrant changes, a count is 2 or more off or the ring stops. FD resumes with band and v_ctrl kept. `lol` stays high until lock rises again.
+The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD. The quadrant is the pair of signs at an edge compared with the pair at the edge before. The signs settle about 10 ns after the previous edge, so they need no synchroniser.
 
-The quadrant is sampled at every edge from i_sign and q_sign, which settle about 10 ns after the previous edge, so they need no synchroniser.
+PD runs at N = 1 for its first 25 periods after each acquisition and at PD_THRESHOLD after them. An acquisition is the entry into FD after the search or a band override, a band step and a count 2 or more off. The 25 periods are counted in `joniq_ctrl`, which drives pd_filter's threshold to 1 while they last, and pd_filter is instanced with its own N = 1 periods set to 0. A quadrant change in PD therefore does not bring N = 1 back.
+
+`lock` rises after 32 periods in PD mode with no quadrant change and the last count within 4M ± 1. Since PD needs 16 quiet periods first, lock comes 48 quiet periods after the last quadrant change. With CONTROL bit 1 set (hold in FD) lock needs 32 quiet periods in FD, and without it lock never rises in FD. `lol` rises when, in lock, the quadrant changes, a count is 2 or more off or the ring stops. FD resumes with band and v_ctrl kept. `lol` stays high until lock rises again.
 
 ### Band step and cal_fail
 
@@ -117,11 +119,12 @@ We hand-check the sequence with `rtl/tb/joniq_ctrl_tb.sv`, which closes the logi
 
 | Run | Result | Run time |
 |---|---|---|
-| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 49df406 | 48 passed, 0 failed | 0.46 s |
-| same, search end and lock at M = 16 | search ends 5.37 us, lock 8.65 us after reset release | |
-| same, at M = 12 | search ends 5.41 us, lock 6.47 us | |
-| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on 49df406 | unknown_outputs = 0 over 2,403 edges | 0.09 s |
-| `tests/faults/search_low_count.patch` applied with `patch -p1` to a copy of 49df406, same testbench | 41 passed, 7 failed: the search ends on range 3 band 17 (778 MHz) at M = 16 and on range 1 band 10 at M = 12 | 0.47 s |
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on a779f6f | 48 passed, 0 failed | 0.38 s |
+| same, search end and lock at M = 16 | search ends 5.37 us, lock 8.05 us after reset release | |
+| same, at M = 12 | search ends 5.41 us, lock 6.45 us | |
+| same, override at band 12 (+30 MHz) | 26 forced pulses, lock 4.29 us after reset release | |
+| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on a779f6f | unknown_outputs = 0 over 2,403 edges | 0.09 s |
+| `tests/faults/search_low_count.patch` applied with `patch -p1` to a copy of a779f6f, same testbench | 41 passed, 7 failed: the search ends on range 3 band 17 (778 MHz) at M = 16 and on range 1 band 10 at M = 12 | 0.67 s |
 
 The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
 
@@ -131,18 +134,20 @@ The lock times come from the behavioural ring of the testbench, not from the mod
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 855 |
-| Flip-flops (dfrtp_1 and dfstp_1) | 161 |
-| Cell area (um²) | 8,097.8 |
-| Power in lock, typical Liberty (mW) | 0.407 (sequential 0.375) |
-| Run time of `make logic-power` | 2.6 s |
+| Cells after synthesis | 914 |
+| Flip-flops (dfrtp_1 and dfstp_1) | 165 |
+| Cell area (um²) | 8,446.9 |
+| Power in lock, typical Liberty (mW) | 0.412 (sequential 0.381) |
+| Run time of `make logic-power` | 3.0 s |
 
-These figures come from `make logic-power` on 49df406, a synthesised netlist with no layout. The budget for the logic is 0.5 mW. The flip-flops take 92% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+These figures come from `make logic-power` on a779f6f, a synthesised netlist with no layout. The budget for the logic is 0.5 mW. The flip-flops take 92% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
 
 ## Failures met
 
 - Lock first rose 32 quiet periods after the last quadrant change, which is 16 periods into PD and still inside the first 25 periods at N = 1. In the directed testbench the N = 1 pulses carried the error from −0.053 through zero to +0.009 cycle, past the Schmitt hysteresis, and i_sign flipped 1 us after lock, raising lol. Lock now counts its 32 periods in PD mode, so it comes after the N = 1 periods.
-- pd_filter arms its 25 periods at N = 1 again at every PD entry. After the hold in FD was cleared with the loop resting 0.019 cycle late, the N = 1 pulses flipped i_sign once more (one lol) before the loop locked in PD. A quadrant change in PD therefore costs a new N = 1 phase, and a loop whose N = 1 limit cycle exceeds the hysteresis would not lock. The model bench with the measured PD step and hysteresis decides whether this matters.
+- pd_filter arms its 25 periods at N = 1 again at every PD entry. When the N = 1 pulses flipped i_sign, FD took over, PD came back 16 periods later at N = 1 again, and the loop could cycle between FD and PD without reaching lock. N = 1 is now counted in `joniq_ctrl` once for each acquisition. After the hold in FD is cleared with the loop resting 0.019 cycle late, the N = 1 pulses still flip i_sign once (one lol) before the loop locks in PD.
+- A count 2 or more off loaded a second set of forced pulses when the window after the first set was counted while those pulses were still moving the ring. In the override case at +30 MHz the testbench saw 52 forced pulses and lock at 5.91 us. A window that saw forced pulses now loads no more in the same direction, and the same case takes 26 pulses and locks at 4.29 us.
+- Lock could rise in FD on 32 quiet periods when the count that allows PD came late, and PD's first pulses then flipped i_sign. Lock now rises in FD only under the hold in FD.
 - The count is one of two values for a ring between two integers of counts, so a search expected from the frequencies alone can disagree with one from the counts. The testbench checks every decision against its counts and sets its ring so that the boundary band counts exactly 63.
 - After dfflibmap and abc, `check -assert` reported every output undriven, because the kit cells were unknown to Yosys. The script reads the Liberty with `read_liberty -lib` first.
 - A Yosys script does not expand environment variables, so `synth.ys` reads the RTL and the Liberty by relative names in the work folder, where `logic_power.py` links them.
