@@ -55,7 +55,7 @@ A window whose handshake never answers counts 0. The first zero count in SEARCH,
 
 The window is a clk-domain level, high for exactly 32 periods (640 ns). It crosses into the clk_div domain through `joniq_sync`. There the counter is cleared on the first clk_div edge that sees the synchronised window high, and counts every later edge while the window's delayed copy is high. The count is therefore the number of clk_div rising edges between the two clk edges that open and close the window. A synchroniser that resolves either way in its aperture moves either end by one edge, so a count can be 4M ± 1 in lock, which the lock rule allows.
 
-The delayed copy goes back into clk through another `joniq_sync` as the acknowledge. The count is taken once the acknowledge has risen during the window and fallen after it closed. By then the count has been still for at least two reference periods, so the 8-bit bus crosses without a synchroniser (a hold-stable transfer). A window whose acknowledge never rises counts 0 at once, and one whose acknowledge stays high 12 periods after closing counts 0. The clk_div flip-flops are reset asynchronously by rst_n and released without a synchroniser, because the window is low at every release and each of them already holds its reset value.
+The delayed copy goes back into clk through another `joniq_sync` as the acknowledge. The count is taken once the acknowledge has risen during the window and fallen after it closed. The count stopped at the clk_div edge that lowered the delayed copy, so when the clk domain reads it, two synchroniser stages later, it has been still for about two reference periods and the 8-bit bus crosses without a synchroniser (a hold-stable transfer). A window whose acknowledge never rises counts 0 at once, and one whose acknowledge stays high 12 periods after closing counts 0. The clk_div flip-flops are reset asynchronously by rst_n and released without a synchroniser, because the window is low at every release and each of them already holds its reset value.
 
 | Event | Reference periods after the window opens |
 |---|---|
