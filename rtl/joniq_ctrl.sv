@@ -204,7 +204,10 @@ module joniq_ctrl (
             quadrant <= {i_sign, q_sign};
     end
 
-    assign quadrant_change = ({i_sign, q_sign} != quadrant);
+    // In PD and in lock the held I rests at its zero crossing, where its sign is the PD dither and
+    // sampled noise can flip it, so only a change of the half-cycle (q_sign) counts there.
+    assign quadrant_change = ({i_sign, q_sign} != quadrant)
+                           && ((state != PD && !lock) || q_sign != quadrant[0]);
 
     // SEQUENCE
     logic [4:0] timer;

@@ -35,7 +35,7 @@ FD entry holds v_ctrl at vrst for one more period (pump_rst), and the count of t
 
 Windows then follow each other for as long as FD or PD lasts, and every count acts on the gate in the same way, with one exception. A window that saw forced pulses counts a frequency that was still moving, so when it is off in the same direction as those pulses it keeps the gate and bars PD but loads no more pulses. A count off in the other direction loads them.
 
-The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD. The quadrant is the pair of signs at an edge compared with the pair at the edge before. The signs settle about 10 ns after the previous edge, so they need no synchroniser.
+The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD. The quadrant is the pair of signs at an edge compared with the pair at the edge before. In PD and in lock only a change of q_sign counts, because the held I rests at its zero crossing there and its sign is the PD dither: with the Schmitt trip points at 0.002 to 0.005 cycle of error (37.6 mV over a held-I slope of 15.6 V a cycle at typical), sampled noise of a few thousandths of a cycle flips i_sign and would otherwise raise lol. A slip or a frequency beyond the realignment's capture moves the phase through a quarter cycle and changes q_sign, and the count gate catches a ring off by 2 or more counts. The signs settle about 10 ns after the previous edge, so they need no synchroniser.
 
 PD runs at N = 1 for its first 25 periods after each acquisition and at PD_THRESHOLD after them. An acquisition is the entry into FD after the search or a band override, a band step and a count 2 or more off. The 25 periods are counted in `joniq_ctrl`, which drives pd_filter's threshold to 1 while they last, and pd_filter is instanced with its own N = 1 periods set to 0. A quadrant change in PD therefore does not bring N = 1 back.
 
