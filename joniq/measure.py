@@ -360,12 +360,12 @@ def settle_time(times, errors, step_index, error_step, band, stop_index=None, sa
     return float(time[last] + fraction * (time[last + 1] - time[last]) - time[0])
 
 
-def model_error_pct(transistor_response, model_response, step, periods):
-    """Largest difference of two responses over the first periods samples, in percent of the step."""
-    transistor = _signal(transistor_response, "transistor response", 1)
-    model = _signal(model_response, "model response", 1)
+def model_error_pct(transistor_ui, model_ui, step_ui, periods):
+    """Largest difference of two responses over the first periods samples after a step, in percent of it."""
+    transistor = _signal(transistor_ui, "transistor response", 1)
+    model = _signal(model_ui, "model response", 1)
     _same_length(transistor, model, "transistor response", "model response")
-    step = _number(step, "step")
+    step = _number(step_ui, "step")
     if step == 0:
         raise MeasurementError("step must not be zero")
     periods = _count(periods, "periods")

@@ -711,6 +711,13 @@ def test_model_error_of_equal_responses_is_zero():
     ([0.0] * 12, [0.0] * 12, 0.03, 13),
     ([0.0] * 13, [0.0] * 13, 0.0, 13),
     ([0.0] * 13, [0.0] * 12 + [math.nan], 0.03, 13),
+    ([math.nan] + [0.0] * 12, [0.0] * 13, 0.03, 13),
+    (None, [0.0] * 13, 0.03, 13),
+    ([0.0] * 13, None, 0.03, 13),
+    ([0.0] * 13, [0.0] * 13, None, 13),
+    ([0.0] * 13, [0.0] * 13, math.nan, 13),
+    ([], [], 0.03, 1),
+    ([0.0] * 13, [0.0] * 13, 0.03, 0),
 ])
 def test_model_error_rejects_bad_input(transistor, model, step, periods):
     with pytest.raises(MeasurementError):

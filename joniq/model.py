@@ -1,0 +1,660 @@
+import json
+import math
+from collections import deque
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+
+MULTIPLIERS = range(12, 17)
+CODES = range(8)
+RANGES = range(4)
+BANDS = range(32)
+VCTRL_REFERENCE = 0.9        # V, where the fine-control curve is 1
+CK_S_FALL = 10e-9            # s after the reference edge, when a pump step lands
+DIVIDER = 8
+FAST_PD_PERIODS = 25
+SEARCH_TRIAL_BAND = 20       # band held while the range bits are tried
+
+
+class FitError(ValueError):
+    """A measured dict that cannot be fitted."""
+
+
+# LOOP FUNCTIONS
+
+def bandwidth_hz(beta, f_ref=F_REF):
+    """Exact -3 dB point of beta / (z - (1 - beta)) on z = exp(j 2 pi f / f_ref)."""
+    if not 0 < beta < 1:
+        raise ValueError(f"beta must lie between 0 and 1, got {beta}")
+
+    def excess(frequency):
+        z = np.exp(2j * np.pi * frequency / f_ref)
+        return abs(beta / (z - (1 - beta))) - 1 / math.sqrt(2)
+
+    nyquist = f_ref / 2
+    if excess(nyquist) > 0:
+        raise ValueError(f"beta {beta} stays above -3 dB up to half the reference frequency")
+    return float(brentq(excess, 0.0, nyquist, xtol=1e-6))
+
+
+def static_error_cycles(delta_f_hz, beta, t_ref=T_REF):
+    """Phase that the realignment holds against a ring delta_f_hz fast, in cycles, lead positive."""
+    if beta <= 0:
+        raise ValueError(f"beta must be positive, got {beta}")
+    return delta_f_hz * t_ref / beta
+
+
+def beta_law(code):
+    """Tail current over stage current at typical, the shape of beta over the tail code."""
+    return 0.126 + 0.036 * code
+
+
+def nearest_crossing(phase_cycles):
+    """Crossing of I ("rise" or "fall") nearest to a ring phase, and the error from it in cycles."""
+    half_cycles = round(2 * phase_cycles)
+    error = phase_cycles - half_cycles / 2
+    return ("rise" if half_cycles % 2 == 0 else "fall"), error
+
+
+# INPUT CHECKS
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FitError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise FitError(f"{name} is {value}")
+    return value
+
+
+def _key(table, key, where):
+    if not isinstance(table, dict):
+        raise FitError(f"{where} must be a dict, got {type(table).__name__}")
+    if key not in table:
+        raise FitError(f"{where} has no {key!r}")
+    return table[key]
+
+
+def _number(table, key, where):
+    return _finite(_key(table, key, where), f"{where}[{key!r}]")
+
+
+def _optional(table, key, where):
+    return _number(table, key, where) if key in table else None
+
+
+# PARAMETERS
+
+class Parameters:
+    """The loop's blocks at one corner, fitted to their benches."""
+
+    def __init__(self, state):
+        self.state = state
+        self.corner = state["corner"]
+        self.vdd = state["vdd"]
+        self.run = state["run"]
+        self.range_scale_hz = list(state["range_scale_hz"])
+        self.band_capacitance = state["band_capacitance"]
+        self.fine = {int(key): list(value) for key, value in state["fine"].items()}
+        self.fine_span_v = tuple(state["fine_span_v"])
+        self.fit_residual_pct = state["fit_residual_pct"]
+        self.injector = {int(key): value for key, value in state["injector"].items()}
+        self.pump = state["pump"]
+        self.schmitt = state["schmitt"]
+        self.flags = state["flags"]
+        self.pd_latency_periods = state["pd_latency_periods"]
+        self.bias_settle_s = state["bias_settle_s"]
+        self.vrst_v = state["vrst_v"]
+        self.shift_hz = state.get("shift_hz", 0.0)
+        self.assumed = list(state.get("assumed", []))
+
+    # FIT
+
+    @classmethod
+    def fit(cls, measured):
+        if not isinstance(measured, dict):
+            raise FitError("measured must be a dict")
+        corner = _key(measured, "corner", "measured")
+        run = _key(measured, "run", "measured")
+        vdd = _number(measured, "vdd", "measured")
+        assumed = []
+
+        ring = cls._fit_ring(_key(measured, "ring_points", "measured"))
+
+        injector_table = _key(measured, "injector", "measured")
+        if not isinstance(injector_table, dict):
+            raise FitError("measured['injector'] must be a dict keyed by M")
+        injector = {}
+        for name, entry in injector_table.items():
+            where = f"injector[{name!r}]"
+            try:
+                multiplier = int(name)
+            except ValueError as error:
+                raise FitError(f"{where}: the key must be a multiplier") from error
+            if multiplier not in MULTIPLIERS:
+                raise FitError(f"{where}: M must be 12 to 16")
+            code = _number(entry, "code", where)
+            if code not in CODES:
+                raise FitError(f"{where}: code {code} is not 0 to 7")
+            point = {
+                "code": int(code),
+                "beta_rise": _number(entry, "beta_rise", where),
+                "beta_fall": _number(entry, "beta_fall", where),
+                "held_slope_v_per_cycle": _number(entry, "held_slope_v_per_cycle", where),
+                "held_limit_v": _number(entry, "held_limit_v", where),
+            }
+            if point["held_slope_v_per_cycle"] <= 0 or point["held_limit_v"] <= 0:
+                raise FitError(f"{where}: held slope and limit must be positive")
+
+            zero_kick = _optional(entry, "zero_kick_cycles", where)
+            if zero_kick is None:
+                assumed.append(f"M = {multiplier}: no zero_kick_cycles, the kick at zero held I is left out")
+            point["zero_kick_cycles"] = zero_kick or 0.0
+
+            advance = _optional(entry, "shift_advance_cycles", where)
+            retard = _optional(entry, "shift_retard_cycles", where)
+            if advance is not None and retard is not None:
+                kick = _number(entry, "kick_error_cycles", where)
+                gain_advance = -advance / kick
+                gain_retard = retard / kick
+                if gain_advance + gain_retard <= 0:
+                    raise FitError(f"{where}: the shifts do not pull the ring back")
+                point["asymmetry"] = (gain_advance - gain_retard) / (gain_advance + gain_retard)
+            else:
+                assumed.append(f"M = {multiplier}: no shifts at both signs, g is taken as symmetric")
+                point["asymmetry"] = 0.0
+            injector[multiplier] = point
+        for end in (12, 16):
+            if end not in injector:
+                raise FitError(f"measured['injector'] has no {str(end)!r}")
+
+        pump = _key(measured, "pump", "measured")
+        schmitt = _key(measured, "schmitt", "measured")
+        flags = _key(measured, "flags", "measured")
+        state = dict(
+            corner=corner, vdd=vdd, run=run, **ring,
+            injector={str(key): value for key, value in sorted(injector.items())},
+            pump={key: _number(pump, key, "pump") for key in ("fd_up_v", "fd_dn_v", "pd_up_v", "pd_dn_v")},
+            schmitt={key: _number(schmitt, key, "schmitt") for key in ("trip_up_v", "trip_dn_v")},
+            flags={key: _number(flags, key, "flags")
+                   for key in ("high_set_v", "high_clear_v", "low_set_v", "low_clear_v")},
+            pd_latency_periods=int(_number(measured, "pd_latency_periods", "measured")),
+            bias_settle_s=_number(measured, "bias_settle_s", "measured"),
+            vrst_v=_number(measured, "vrst_v", "measured"),
+            shift_hz=0.0,
+            assumed=assumed,
+        )
+        if state["schmitt"]["trip_up_v"] < state["schmitt"]["trip_dn_v"]:
+            raise FitError("the Schmitt trip up lies below its trip down")
+        if state["pd_latency_periods"] < 0:
+            raise FitError("pd_latency_periods must not be negative")
+        return cls(state)
+
+    @staticmethod
+    def _fit_ring(points):
+        if not isinstance(points, list) or not points:
+            raise FitError("ring_points must be a non-empty list")
+        codes, frequencies = [], []
+        for index, point in enumerate(points):
+            where = f"ring_points[{index}]"
+            ring_range = _number(point, "range", where)
+            band = _number(point, "band", where)
+            vctrl = _number(point, "vctrl", where)
+            frequency = _number(point, "f_hz", where)
+            if ring_range not in RANGES or band not in BANDS:
+                raise FitError(f"{where}: range {ring_range} or band {band} is out of its code")
+            if frequency <= 0:
+                raise FitError(f"{where}: frequency must be positive")
+            codes.append((int(ring_range), int(band), vctrl))
+            frequencies.append(frequency)
+        codes = np.array(codes)
+        frequencies = np.array(frequencies)
+        ranges = codes[:, 0].astype(int)
+        bands = codes[:, 1]
+        vctrl = codes[:, 2]
+
+        missing = sorted(set(RANGES) - set(ranges))
+        if missing:
+            raise FitError(f"ring_points hold no point of range {missing}")
+        if np.unique(bands).size < 2:
+            raise FitError("ring_points need at least two bands")
+
+        # Each range with v_ctrl points of its own gets its own fine curve, the others
+        # take the curve of the nearest range that has one.
+        degrees = {}
+        for ring_range in RANGES:
+            levels = np.unique(vctrl[ranges == ring_range]).size
+            if levels >= 2:
+                degrees[ring_range] = min(2, levels - 1)
+        if not degrees:
+            raise FitError("ring_points need at least two levels of v_ctrl at one code")
+        owner = {r: min(degrees, key=lambda own: (abs(own - r), own)) for r in RANGES}
+
+        layout = []
+        for ring_range in sorted(degrees):
+            layout += [(ring_range, power) for power in range(1, degrees[ring_range] + 1)]
+
+        def unpack(x):
+            scale = np.exp(x[:4])
+            capacitance = x[4]
+            fine = {r: [0.0, 0.0] for r in degrees}
+            for (ring_range, power), value in zip(layout, x[5:]):
+                fine[ring_range][power - 1] = value
+            return scale, capacitance, fine
+
+        def model(x):
+            scale, capacitance, fine = unpack(x)
+            dv = vctrl - VCTRL_REFERENCE
+            curve = np.array([1 + fine[owner[r]][0] * d + fine[owner[r]][1] * d * d
+                              for r, d in zip(ranges, dv)])
+            return scale[ranges] * curve / (1 + capacitance * bands)
+
+        def residual(x):
+            value = model(x)
+            if np.any(value <= 0):
+                return np.full(value.size, 10.0)
+            return np.log(value / frequencies)
+
+        start = np.zeros(5 + len(layout))
+        for ring_range in RANGES:
+            start[ring_range] = np.log(np.median(frequencies[ranges == ring_range]))
+        start[4] = 0.01
+        result = least_squares(residual, start, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+        if not result.success:
+            raise FitError(f"the ring fit did not converge: {result.message}")
+        scale, capacitance, fine = unpack(result.x)
+        if capacitance <= -1 / 31:
+            raise FitError(f"the ring fit gives a band capacitance of {capacitance}, slower at band 0")
+        worst = float(100 * np.max(np.abs(model(result.x) / frequencies - 1)))
+        return dict(
+            range_scale_hz=[float(value) for value in scale],
+            band_capacitance=float(capacitance),
+            fine={str(r): [float(value) for value in fine[owner[r]]] for r in RANGES},
+            fine_span_v=[float(vctrl.min()), float(vctrl.max())],
+            fit_residual_pct=worst,
+        )
+
+    # STORAGE
+
+    @classmethod
+    def load(cls, path):
+        return cls(json.loads(Path(path).read_text()))
+
+    def save(self, path):
+        state = dict(self.state, shift_hz=self.shift_hz, assumed=self.assumed)
+        Path(path).write_text(json.dumps(state, indent=2) + "\n")
+
+    # RING
+
+    def frequency(self, ring_range, band, vctrl):
+        """Ring frequency in Hz at a code, with the table's shift."""
+        if ring_range not in RANGES or band not in BANDS:
+            raise ValueError(f"range {ring_range} or band {band} is out of its code")
+        # The fine curve is held flat beyond the measured v_ctrl, where a fitted
+        # quadratic would turn over.
+        dv = min(max(vctrl, self.fine_span_v[0]), self.fine_span_v[1]) - VCTRL_REFERENCE
+        first, second = self.fine[ring_range]
+        curve = 1 + first * dv + second * dv * dv
+        return self.range_scale_hz[ring_range] * curve / (1 + self.band_capacitance * band) + self.shift_hz
+
+    def gain_hz_per_v(self, ring_range, band, vctrl, dv=1e-3):
+        low = max(vctrl - dv, self.fine_span_v[0])
+        high = min(vctrl + dv, self.fine_span_v[1])
+        return (self.frequency(ring_range, band, high) - self.frequency(ring_range, band, low)) / (high - low)
+
+    def code_for(self, multiplier, vctrl=VCTRL_REFERENCE, f_ref=F_REF):
+        """(range, band) that the ring's code search finds for M times f_ref.
+
+        The range bits are tried from the MSB at band 20 and kept while the ring runs at or below the
+        target, then the band bits from the MSB at vctrl, each kept while the ring runs at or above it.
+        """
+        target = multiplier * f_ref
+        ring_range = 0
+        for bit in (1, 0):
+            trial = ring_range | (1 << bit)
+            if self.frequency(trial, SEARCH_TRIAL_BAND, vctrl) <= target:
+                ring_range = trial
+        band = 0
+        for bit in range(4, -1, -1):
+            trial = band | (1 << bit)
+            if self.frequency(ring_range, trial, vctrl) >= target:
+                band = trial
+        return ring_range, band
+
+    def vctrl_for(self, target_hz, ring_range, band):
+        """v_ctrl that puts a code on target_hz, held at the end of the fine span when it cannot."""
+        low, high = self.fine_span_v
+
+        def excess(vctrl):
+            return self.frequency(ring_range, band, vctrl) - target_hz
+
+        if excess(low) * excess(high) > 0:
+            return low if abs(excess(low)) < abs(excess(high)) else high
+        return float(brentq(excess, low, high, xtol=1e-9))
+
+    def node_capacitance(self, multiplier):
+        """Ring node capacitance of the code in use for M, against band 0."""
+        return 1 + self.band_capacitance * self.code_for(multiplier)[1]
+
+    # INJECTOR
+
+    def _between(self, multiplier):
+        """The measured multipliers either side of M and the weight of the upper one."""
+        if multiplier not in MULTIPLIERS:
+            raise ValueError(f"M must be 12 to 16, got {multiplier}")
+        nodes = sorted(self.injector)
+        if multiplier in self.injector:
+            return multiplier, multiplier, 0.0
+        lower = max(node for node in nodes if node < multiplier)
+        upper = min(node for node in nodes if node > multiplier)
+        return lower, upper, (multiplier - lower) / (upper - lower)
+
+    def _linear_in_m(self, multiplier, key):
+        lower, upper, weight = self._between(multiplier)
+        return (1 - weight) * self.injector[lower][key] + weight * self.injector[upper][key]
+
+    def beta(self, multiplier, code, crossing):
+        """Realignment beta at M, tail code and crossing of I.
+
+        Measured M take their measured beta at the measured code. Others are interpolated between the
+        measured M on either side, against the node capacitance of each M's code, or linearly in M where
+        the two codes have the same capacitance. The tail code scales beta by beta_law.
+        """
+        if code not in CODES:
+            raise ValueError(f"code must be 0 to 7, got {code}")
+        if crossing not in ("rise", "fall"):
+            raise ValueError(f"crossing must be 'rise' or 'fall', got {crossing!r}")
+        key = f"beta_{crossing}"
+
+        def normalised(node):
+            point = self.injector[node]
+            return point[key] / beta_law(point["code"])
+
+        lower, upper, weight = self._between(multiplier)
+        if lower != upper:
+            low_c, high_c = self.node_capacitance(lower), self.node_capacitance(upper)
+            if not math.isclose(low_c, high_c):
+                weight = (self.node_capacitance(multiplier) - low_c) / (high_c - low_c)
+                weight = min(max(weight, 0.0), 1.0)
+        return ((1 - weight) * normalised(lower) + weight * normalised(upper)) * beta_law(code)
+
+    def held_i(self, error_cycles, multiplier):
+        """Held I in V (differential) for the ring's phase from the rising crossing of I, in cycles.
+
+        The waveform repeats every cycle and changes sign every half cycle, and saturates towards the
+        held limit beyond about 0.08 cycle.
+        """
+        slope = self._linear_in_m(multiplier, "held_slope_v_per_cycle")
+        limit = self._linear_in_m(multiplier, "held_limit_v")
+        linear = slope * math.sin(2 * math.pi * error_cycles) / (2 * math.pi)
+        return limit * math.tanh(linear / limit)
+
+    def injection(self, error_cycles, multiplier, code, crossing):
+        """Phase g in cycles that the injector takes off the ring, for the error from the nearest crossing.
+
+        The charge follows the held I, so g saturates with it. The mean gain over both signs of the
+        error is the crossing's beta, split by the measured asymmetry.
+        """
+        slope = self._linear_in_m(multiplier, "held_slope_v_per_cycle")
+        held = self.held_i(error_cycles, multiplier) / slope
+        asymmetry = self._linear_in_m(multiplier, "asymmetry")
+        side = 1 + asymmetry if error_cycles >= 0 else 1 - asymmetry
+        return self.beta(multiplier, code, crossing) * side * held
+
+    def zero_kick(self, multiplier):
+        """Phase step in cycles that a window at zero held I gives the ring, lead positive."""
+        return self._linear_in_m(multiplier, "zero_kick_cycles")
+
+    def reset_code(self, multiplier):
+        return {16: 3, 15: 3, 14: 4, 13: 4, 12: 5}[multiplier]
+
+
+# SAMPLED LOOP
+
+@dataclass
+class Sample:
+    held_i: float            # V
+    held_q: float            # V
+    i_sign: int
+    q_sign: int
+    pd_sign: int
+    error_cycles: float      # from the nearest stable crossing, lead positive
+    crossing: str
+    quadrant: tuple
+    step: str                # "up", "down" or "" for the FD request of a single-quadrant step
+    kick_cycles: float       # phase taken off the ring by the realignment
+
+
+class Loop:
+    """The ring, front end and detector, one reference period a call of sample and advance."""
+
+    def __init__(self, parameters, multiplier, ring_range, band, beta_code, vctrl, phase_cycles=0.0,
+                 seed=None, noise_sigma_cycles=0.0, ring_alive=True, frequency_offset_hz=0.0,
+                 drift_hz_per_s=0.0, bias_settling=False, divider_cycles=DIVIDER / 2, f_ref=F_REF):
+        self.parameters = parameters
+        self.multiplier = multiplier
+        self.ring_range = ring_range
+        self.band = band
+        self.beta_code = beta_code
+        self.vctrl = min(max(vctrl, 0.0), parameters.vdd)
+        self.phase_cycles = phase_cycles           # ring phase against M times the reference, lead positive
+        self.divider_cycles = divider_cycles       # ring cycles into the divide-by-8 count
+        self.noise_sigma_cycles = noise_sigma_cycles
+        self.rng = np.random.default_rng(seed)
+        self.ring_alive = ring_alive
+        self.enabled = True
+        self.frequency_offset_hz = frequency_offset_hz
+        self.drift_hz_per_s = drift_hz_per_s
+        self.bias_settling = bias_settling
+        self.f_ref = f_ref
+        self.t_ref = 1 / f_ref
+        self.time_s = 0.0
+        self.enabled_at_s = 0.0
+        self.i_sign = None
+        self.q_sign = None
+        self.flags = {"vctrl_high": False, "vctrl_low": False}
+        self._update_flags()
+
+    @property
+    def running(self):
+        return self.ring_alive and self.enabled
+
+    def enable(self, on):
+        """en_ring: a ring restarted from its hold settles again from the bias."""
+        if on and not self.enabled:
+            self.enabled_at_s = self.time_s
+        self.enabled = on
+
+    # REFERENCE EDGE
+
+    def sample(self):
+        p = self.parameters
+        m = self.multiplier
+
+        noise = self.rng.normal(0.0, self.noise_sigma_cycles) if self.noise_sigma_cycles > 0 else 0.0
+        phase = self.phase_cycles + noise
+        held_i = p.held_i(phase, m)
+        held_q = p.held_i(phase - 0.25, m)
+        crossing, error = nearest_crossing(phase)
+
+        # SIGNS
+        old = (self.i_sign, self.q_sign)
+        self.i_sign = self._schmitt(held_i, self.i_sign)
+        self.q_sign = self._schmitt(held_q, self.q_sign)
+        pd_sign = int(held_i > 0)
+        step = quadrant_step(old, (self.i_sign, self.q_sign))
+
+        # REALIGNMENT
+        kick = 0.0
+        if self.running:
+            kick = p.injection(error, m, self.beta_code, crossing) - p.zero_kick(m)
+            self.phase_cycles -= kick
+            self.divider_cycles -= kick
+
+        return Sample(held_i, held_q, self.i_sign, self.q_sign, pd_sign, error, crossing,
+                      (self.i_sign, self.q_sign), step, kick)
+
+    def _schmitt(self, held, state):
+        if state is None:
+            return int(held > 0)
+        if held > self.parameters.schmitt["trip_up_v"]:
+            return 1
+        if held < self.parameters.schmitt["trip_dn_v"]:
+            return 0
+        return state
+
+    # FREE RUN
+
+    def advance(self, pump_steps_v=0.0, vrst=None):
+        """One period of free running. Returns the clk_div rising edges, in s from the reference edge."""
+        start = self.time_s
+        if vrst is not None:
+            segments = [(0.0, self._clamp(vrst))]
+        else:
+            segments = [(0.0, self.vctrl), (CK_S_FALL, self._clamp(self.vctrl + pump_steps_v))]
+        self.vctrl = segments[-1][1]
+        self._update_flags()
+        self.time_s = start + self.t_ref
+        if not self.running:
+            return []
+
+        bounds = [begin for begin, _ in segments[1:]] + [self.t_ref]
+        cycles = []                       # ring cycles at each segment's start
+        total = 0.0
+        for (begin, vctrl), end in zip(segments, bounds):
+            cycles.append(total)
+            total += self._cycles(start + begin, start + end, vctrl)
+
+        edges = []
+        next_edge = DIVIDER * (math.floor(self.divider_cycles / DIVIDER) + 1) - self.divider_cycles
+        for (begin, vctrl), end, before in zip(segments, bounds, cycles):
+            inside = before + self._cycles(start + begin, start + end, vctrl)
+            while next_edge <= inside:
+                edges.append(brentq(lambda t: before + self._cycles(start + begin, start + t, vctrl) - next_edge,
+                                    begin, end, xtol=1e-15))
+                next_edge += DIVIDER
+
+        self.divider_cycles += total
+        self.phase_cycles += total - self.multiplier
+        return edges
+
+    def frequency_hz(self, vctrl=None, time_s=None):
+        """Ring frequency now, or at another v_ctrl and time."""
+        vctrl = self.vctrl if vctrl is None else vctrl
+        time_s = self.time_s if time_s is None else time_s
+        table = self.parameters.frequency(self.ring_range, self.band, vctrl)
+        value = table + self.frequency_offset_hz + self.drift_hz_per_s * time_s
+        if self.bias_settling:
+            value *= 1 - math.exp(-max(time_s - self.enabled_at_s, 0.0) / self.parameters.bias_settle_s)
+        return value
+
+    def _cycles(self, begin, end, vctrl):
+        """Ring cycles from begin to end (absolute s) at a fixed v_ctrl."""
+        rate = self.parameters.frequency(self.ring_range, self.band, vctrl) + self.frequency_offset_hz
+        drift = self.drift_hz_per_s
+
+        def integral(t):
+            value = rate * t + drift * t * t / 2
+            if self.bias_settling:
+                tau = self.parameters.bias_settle_s
+                since = t - self.enabled_at_s
+                decay = math.exp(-since / tau) if since > 0 else 1.0
+                value += tau * decay * (rate + drift * t) + drift * tau * tau * decay
+            return value
+
+        if self.bias_settling:
+            begin = max(begin, self.enabled_at_s)
+            end = max(end, begin)
+        return integral(end) - integral(begin)
+
+    def _clamp(self, vctrl):
+        return min(max(vctrl, 0.0), self.parameters.vdd)
+
+    def _update_flags(self):
+        flags = self.parameters.flags
+        if self.vctrl > flags["high_set_v"]:
+            self.flags["vctrl_high"] = True
+        elif self.vctrl < flags["high_clear_v"]:
+            self.flags["vctrl_high"] = False
+        if self.vctrl < flags["low_set_v"]:
+            self.flags["vctrl_low"] = True
+        elif self.vctrl > flags["low_clear_v"]:
+            self.flags["vctrl_low"] = False
+
+
+def quadrant_step(old, new):
+    """FD request of the detector: "down" for a fast ring's step 11, 01, 00, 10, "up" for the reverse."""
+    if None in old:
+        return ""
+    i_old, q_old = old
+    i_new, q_new = new
+    if not (q_new ^ i_old) and (i_new ^ q_old):
+        return "down"
+    if (q_new ^ i_old) and not (i_new ^ q_old):
+        return "up"
+    return ""
+
+
+# PD PATH
+
+class PdFilter:
+    """Accumulator of the PD direction, one pump pulse at +-N, as in pd_filter."""
+
+    def __init__(self, threshold=16, fast_periods=FAST_PD_PERIODS):
+        self.threshold = max(threshold, 1)
+        self.fast_left = fast_periods
+        self.count = 0
+
+    def update(self, pd_sign, q_sign):
+        """+1 for an up pulse, -1 for a down pulse, 0 for none."""
+        limit = 1 if self.fast_left else self.threshold
+        self.fast_left = max(self.fast_left - 1, 0)
+        # A held I below zero at the rising crossing, or above it at the falling one, is a late ring.
+        late = pd_sign == q_sign
+        self.count += 1 if late else -1
+        if self.count >= limit:
+            self.count = 0
+            return 1
+        if self.count <= -limit:
+            self.count = 0
+            return -1
+        return 0
+
+
+def step_response(parameters, multiplier, beta_code, first_error_ui, steps_ui, periods_each, pd_threshold=16,
+                  frequency_offset_hz=0.0, fast_pd_periods=0):
+    """Error at every reference edge of the loop bench's plan, in UI, positive when the ring is late.
+
+    The ring starts on the code that the code search finds for M, tuned onto M times f_ref, with the
+    given offset, at first_error_ui from the rising crossing of I. The reference moves by each of steps_ui
+    (later positive) after every periods_each periods. The PD path runs from the start at N =
+    pd_threshold, after fast_pd_periods at N = 1, with the detector's latency. The signs follow the loop
+    bench and the measurement package (a late ring is positive), the opposite of the model's phase.
+    """
+    ring_range, band = parameters.code_for(multiplier)
+    vctrl = parameters.vctrl_for(multiplier * F_REF, ring_range, band)
+    loop = Loop(parameters, multiplier, ring_range, band, beta_code, vctrl, phase_cycles=-first_error_ui,
+                frequency_offset_hz=frequency_offset_hz)
+    pd_filter = PdFilter(pd_threshold, fast_pd_periods)
+    pulses = deque([0] * parameters.pd_latency_periods)
+    pump = parameters.pump
+
+    periods = periods_each * (len(steps_ui) + 1)
+    errors = []
+    for edge in range(periods + 1):
+        if edge and edge % periods_each == 0 and edge < periods:
+            loop.phase_cycles += steps_ui[edge // periods_each - 1]
+        sample = loop.sample()
+        errors.append(-sample.error_cycles)
+        if edge == periods:
+            break
+
+        pulses.append(pd_filter.update(sample.pd_sign, sample.q_sign))
+        pulse = pulses.popleft()
+        loop.advance(pump["pd_up_v"] if pulse > 0 else -pump["pd_dn_v"] if pulse < 0 else 0.0)
+    return np.array(errors)

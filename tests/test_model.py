@@ -1,0 +1,444 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from joniq.model import (
+    F_REF,
+    T_REF,
+    FitError,
+    Loop,
+    Parameters,
+    PdFilter,
+    bandwidth_hz,
+    beta_law,
+    nearest_crossing,
+    quadrant_step,
+    static_error_cycles,
+    step_response,
+)
+
+# SYNTHETIC CORNER
+# A ring of known form: f = scale[range] * (1 + k1 dv + k2 dv^2) / (1 + c band), dv = v_ctrl - 0.9.
+
+SCALE_HZ = [988e6 / 1.2 ** (3 - r) for r in range(4)]
+BAND_CAPACITANCE = 0.0147
+FINE = (0.12, -0.03)
+
+
+def known_frequency(ring_range, band, vctrl):
+    dv = vctrl - 0.9
+    return SCALE_HZ[ring_range] * (1 + FINE[0] * dv + FINE[1] * dv * dv) / (1 + BAND_CAPACITANCE * band)
+
+
+def ring_points():
+    points = [{"range": r, "band": b, "vctrl": 0.9, "f_hz": known_frequency(r, b, 0.9)}
+              for r in range(4) for b in (0, 8, 16, 24, 31)]
+    points += [{"range": 3, "band": 16, "vctrl": v, "f_hz": known_frequency(3, 16, v)} for v in (0.4, 1.4)]
+    return points
+
+
+def measured(**injector_16):
+    entry_16 = {"code": 3, "beta_rise": 0.2442, "beta_fall": 0.2318, "held_slope_v_per_cycle": 15.57,
+                "held_limit_v": 1.2, "zero_kick_cycles": 0.0}
+    entry_16.update(injector_16)
+    return {
+        "corner": "typical", "vdd": 1.8, "run": "synthetic corner of the model tests",
+        "ring_points": ring_points(),
+        "injector": {
+            "16": entry_16,
+            "12": {"code": 5, "beta_rise": 0.2934, "beta_fall": 0.3003, "held_slope_v_per_cycle": 13.66,
+                   "held_limit_v": 1.2, "zero_kick_cycles": 0.0},
+        },
+        "pump": {"fd_up_v": 0.00355, "fd_dn_v": 0.00354, "pd_up_v": 0.000249, "pd_dn_v": 0.000241},
+        "schmitt": {"trip_up_v": 0.0376, "trip_dn_v": -0.0376},
+        "flags": {"high_set_v": 1.3514, "high_clear_v": 1.2501, "low_set_v": 0.4447, "low_clear_v": 0.5519},
+        "pd_latency_periods": 1,
+        "bias_settle_s": 1.0e-7,
+        "vrst_v": 0.9,
+    }
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return Parameters.fit(measured())
+
+
+def locked_loop(parameters, multiplier=16, phase_cycles=0.0, **options):
+    ring_range, band = parameters.code_for(multiplier)
+    vctrl = parameters.vctrl_for(multiplier * F_REF, ring_range, band)
+    return Loop(parameters, multiplier, ring_range, band, parameters.reset_code(multiplier), vctrl,
+                phase_cycles=phase_cycles, **options)
+
+
+def run(loop, periods, pump_steps_v=0.0):
+    samples, edges = [], []
+    for _ in range(periods):
+        samples.append(loop.sample())
+        edges.append(loop.advance(pump_steps_v))
+    return samples, edges
+
+
+# BANDWIDTH AND STATIC ERROR
+
+@pytest.mark.parametrize("beta, expected_mhz", [(0.234, 2.13), (0.377, 3.84)])
+def test_bandwidth_known_values(beta, expected_mhz):
+    assert bandwidth_hz(beta) / 1e6 == pytest.approx(expected_mhz, abs=0.005)
+
+
+@pytest.mark.parametrize("beta", [0.118, 0.126, 0.2442, 0.311, 0.377])
+def test_bandwidth_against_a_grid(beta):
+    frequency = np.linspace(1.0, F_REF / 2, 2_000_001)
+    z = np.exp(2j * np.pi * frequency / F_REF)
+    magnitude = np.abs(beta / (z - (1 - beta)))
+    grid = frequency[np.argmax(magnitude < 1 / math.sqrt(2))]
+    assert bandwidth_hz(beta) == pytest.approx(grid, abs=2 * (frequency[1] - frequency[0]))
+
+
+def test_bandwidth_scales_with_reference():
+    assert bandwidth_hz(0.234, f_ref=25e6) == pytest.approx(bandwidth_hz(0.234) / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.0, -0.1])
+def test_bandwidth_rejects_beta_outside(beta):
+    with pytest.raises(ValueError):
+        bandwidth_hz(beta)
+
+
+def test_static_error_known_value():
+    assert static_error_cycles(0.5e6, 0.25) == pytest.approx(0.04)
+    assert static_error_cycles(-0.5e6, 0.25) == pytest.approx(-0.04)
+
+
+# FIT
+
+def test_fit_recovers_the_ring(parameters):
+    worst = 0.0
+    for ring_range in range(4):
+        for band in range(32):
+            for vctrl in (0.4, 0.65, 0.9, 1.15, 1.4):
+                known = known_frequency(ring_range, band, vctrl)
+                worst = max(worst, abs(parameters.frequency(ring_range, band, vctrl) / known - 1))
+    assert worst < 0.01
+    assert parameters.fit_residual_pct < 0.01
+    assert parameters.band_capacitance == pytest.approx(BAND_CAPACITANCE, rel=0.01)
+
+
+def test_fit_keeps_its_residual():
+    data = measured()
+    data["ring_points"][3]["f_hz"] *= 1.02
+    assert Parameters.fit(data).fit_residual_pct > 1.0
+
+
+def test_ring_gain_at_the_800_mhz_code(parameters):
+    expected = known_frequency(3, 16, 0.9) * FINE[0]
+    assert parameters.gain_hz_per_v(3, 16, 0.9) == pytest.approx(expected, rel=0.01)
+
+
+def test_code_search_ends_on_the_slowest_band_at_or_above_the_target(parameters):
+    for multiplier in range(12, 17):
+        target = multiplier * F_REF
+        ring_range, band = parameters.code_for(multiplier)
+        assert parameters.frequency(ring_range, band, 0.9) >= target
+        if band < 31:
+            assert parameters.frequency(ring_range, band + 1, 0.9) < target
+
+
+def test_table_shift_moves_every_code(parameters):
+    shifted = copy.deepcopy(parameters)
+    shifted.shift_hz = 5e6
+    assert shifted.frequency(2, 7, 0.8) - parameters.frequency(2, 7, 0.8) == pytest.approx(5e6)
+
+
+def test_save_and_load(parameters, tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters.save(path)
+    loaded = Parameters.load(path)
+    assert loaded.frequency(1, 9, 1.1) == parameters.frequency(1, 9, 1.1)
+    assert loaded.beta(14, 2, "fall") == parameters.beta(14, 2, "fall")
+
+
+@pytest.mark.parametrize("path", [
+    ("pump",), ("flags",), ("vrst_v",), ("ring_points",), ("injector", "12"),
+    ("injector", "16", "beta_fall"), ("injector", "16", "held_limit_v"), ("schmitt", "trip_dn_v"),
+])
+def test_fit_rejects_a_missing_key(path):
+    data = measured()
+    table = data
+    for key in path[:-1]:
+        table = table[key]
+    del table[path[-1]]
+    with pytest.raises(FitError):
+        Parameters.fit(data)
+
+
+@pytest.mark.parametrize("setter", [
+    lambda data: data["injector"]["16"].__setitem__("beta_rise", math.nan),
+    lambda data: data["ring_points"][5].__setitem__("f_hz", math.nan),
+    lambda data: data["pump"].__setitem__("pd_up_v", math.inf),
+    lambda data: data["flags"].__setitem__("low_set_v", "0.45"),
+])
+def test_fit_rejects_a_garbled_value(setter):
+    data = measured()
+    setter(data)
+    with pytest.raises(FitError):
+        Parameters.fit(data)
+
+
+def test_fit_needs_the_shift_error_with_shifts():
+    with pytest.raises(FitError):
+        Parameters.fit(measured(shift_advance_cycles=-0.0045, shift_retard_cycles=0.003))
+
+
+# BETA
+
+def test_beta_at_the_measured_codes(parameters):
+    assert parameters.beta(16, 3, "rise") == pytest.approx(0.2442)
+    assert parameters.beta(16, 3, "fall") == pytest.approx(0.2318)
+    assert parameters.beta(12, 5, "rise") == pytest.approx(0.2934)
+
+
+def test_beta_follows_the_tail_code(parameters):
+    assert parameters.beta(16, 0, "rise") == pytest.approx(0.2442 * 0.126 / 0.234)
+    assert parameters.beta(16, 7, "rise") == pytest.approx(0.2442 * 0.378 / 0.234)
+    assert beta_law(3) == pytest.approx(0.234)
+
+
+def test_beta_between_the_measured_multipliers(parameters):
+    low = 0.2934 / beta_law(5)
+    high = 0.2442 / beta_law(3)
+    for multiplier in (13, 14, 15):
+        value = parameters.beta(multiplier, 3, "rise") / beta_law(3)
+        assert min(low, high) <= value <= max(low, high)
+    assert parameters.beta(14, 3, "rise") != parameters.beta(15, 3, "rise")
+
+
+def test_beta_rejects_a_multiplier_outside(parameters):
+    with pytest.raises(ValueError):
+        parameters.beta(17, 3, "rise")
+
+
+# HELD I AND INJECTION
+
+def test_held_i_is_linear_near_zero_and_saturates(parameters):
+    assert parameters.held_i(0.001, 16) == pytest.approx(15.57 * 0.001, rel=0.01)
+    assert parameters.held_i(-0.001, 16) == pytest.approx(-15.57 * 0.001, rel=0.01)
+    assert 0.9 * 1.2 < parameters.held_i(0.2, 16) <= 1.2
+    assert parameters.held_i(0.5 + 0.001, 16) == pytest.approx(-15.57 * 0.001, rel=0.01)
+
+
+def test_injection_pulls_the_ring_back_at_both_crossings(parameters):
+    for crossing, beta in (("rise", 0.2442), ("fall", 0.2318)):
+        assert parameters.injection(0.002, 16, 3, crossing) == pytest.approx(beta * 0.002, rel=0.01)
+        assert parameters.injection(-0.002, 16, 3, crossing) == pytest.approx(-beta * 0.002, rel=0.01)
+
+
+def test_injection_holds_both_signs_of_an_asymmetric_fit():
+    kick = 0.015
+    data = measured(shift_advance_cycles=-0.30 * kick, shift_retard_cycles=0.20 * kick, kick_error_cycles=kick)
+    data["injector"]["16"]["beta_rise"] = 0.25
+    parameters = Parameters.fit(data)
+    advance = parameters.injection(0.002, 16, 3, "rise")
+    retard = parameters.injection(-0.002, 16, 3, "rise")
+    assert advance == pytest.approx(0.30 * 0.002, rel=0.01)
+    assert retard == pytest.approx(-0.20 * 0.002, rel=0.01)
+
+
+def test_injection_saturates(parameters):
+    assert parameters.injection(0.2, 16, 3, "rise") < 0.2442 * 1.2 / 15.57 * 1.001
+
+
+# LOOP
+
+def test_error_decays_as_one_less_beta(parameters):
+    loop = locked_loop(parameters, phase_cycles=0.004)
+    samples, _ = run(loop, 12)
+    errors = np.array([sample.error_cycles for sample in samples])
+    expected = 0.004 * (1 - 0.2442) ** np.arange(12)
+    assert errors == pytest.approx(expected, rel=0.01, abs=1e-7)
+
+
+def test_error_decays_at_the_falling_crossing(parameters):
+    loop = locked_loop(parameters, phase_cycles=0.5 - 0.004)
+    samples, _ = run(loop, 10)
+    assert {sample.crossing for sample in samples} == {"fall"}
+    errors = np.array([sample.error_cycles for sample in samples])
+    assert errors == pytest.approx(-0.004 * (1 - 0.2318) ** np.arange(10), rel=0.01, abs=1e-7)
+
+
+def test_static_error_of_a_fast_ring(parameters):
+    offset = 100e3
+    loop = locked_loop(parameters, frequency_offset_hz=offset)
+    samples, _ = run(loop, 80)
+    expected = static_error_cycles(offset, 0.2442)
+    assert samples[-1].error_cycles == pytest.approx(expected, rel=0.02)
+
+
+def test_signs_at_the_crossings(parameters):
+    early = locked_loop(parameters, phase_cycles=0.01).sample()
+    late = locked_loop(parameters, phase_cycles=-0.01).sample()
+    falling = locked_loop(parameters, phase_cycles=0.5 + 0.01).sample()
+    assert (early.i_sign, early.q_sign, early.pd_sign) == (1, 0, 1)
+    assert (late.i_sign, late.q_sign, late.pd_sign) == (0, 0, 0)
+    assert (falling.i_sign, falling.q_sign, falling.pd_sign) == (0, 1, 0)
+
+
+def test_schmitt_holds_within_its_trip_points(parameters):
+    loop = locked_loop(parameters, phase_cycles=0.01)
+    assert loop.sample().i_sign == 1
+    loop.phase_cycles = -0.001                 # held I -16 mV, inside the trip points
+    sample = loop.sample()
+    assert sample.i_sign == 1 and sample.pd_sign == 0
+    loop.phase_cycles = -0.004
+    assert loop.sample().i_sign == 0
+
+
+@pytest.mark.parametrize("offset_hz, step", [(12.5e6, "down"), (-12.5e6, "up")])
+def test_quadrant_steps_of_a_ring_a_count_off(parameters, offset_hz, step):
+    loop = locked_loop(parameters, frequency_offset_hz=offset_hz)
+    samples, _ = run(loop, 40)
+    steps = [sample.step for sample in samples[1:]]
+    assert steps.count(step) >= 20
+    assert not [other for other in steps if other not in (step, "")]
+
+
+def test_quadrant_step_sequence():
+    fast = [(1, 1), (0, 1), (0, 0), (1, 0), (1, 1)]
+    for old, new in zip(fast, fast[1:]):
+        assert quadrant_step(old, new) == "down"
+        assert quadrant_step(new, old) == "up"
+    assert quadrant_step((1, 1), (0, 0)) == ""
+    assert quadrant_step((1, 0), (1, 0)) == ""
+    assert quadrant_step((None, None), (1, 0)) == ""
+
+
+def test_nearest_crossing():
+    assert nearest_crossing(0.1) == ("rise", pytest.approx(0.1))
+    assert nearest_crossing(0.4) == ("fall", pytest.approx(-0.1))
+    assert nearest_crossing(-3.6) == ("fall", pytest.approx(-0.1))
+
+
+@pytest.mark.parametrize("multiplier", [12, 16])
+def test_count_window_at_the_exact_frequency(parameters, multiplier):
+    loop = locked_loop(parameters, multiplier)
+    _, edges = run(loop, 32)
+    assert sum(len(period) for period in edges) == 4 * multiplier
+
+
+@pytest.mark.parametrize("offset_hz, sign", [(12.5e6, 1), (-12.5e6, -1), (25e6, 1)])
+def test_count_window_a_count_off(parameters, offset_hz, sign):
+    loop = locked_loop(parameters, 16, frequency_offset_hz=offset_hz)
+    counts = []
+    for _ in range(4):
+        _, edges = run(loop, 32)
+        counts.append(sum(len(period) for period in edges))
+    differences = [sign * (count - 64) for count in counts]
+    assert all(difference >= 0 for difference in differences)
+    assert max(differences) >= round(abs(offset_hz) / 12.5e6)
+
+
+def test_divider_edges_lie_in_the_period(parameters):
+    loop = locked_loop(parameters, 16)
+    _, edges = run(loop, 4)
+    for period in edges:
+        assert len(period) == 2
+        assert all(0 <= time < T_REF for time in period)
+        assert period[1] - period[0] == pytest.approx(8 / (16 * F_REF), rel=1e-3)
+
+
+def test_pump_step_lands_at_ck_s_fall(parameters):
+    loop = locked_loop(parameters, 16)
+    before = loop.vctrl
+    gain = parameters.gain_hz_per_v(loop.ring_range, loop.band, before)
+    loop.sample()
+    loop.advance(0.01)
+    assert loop.vctrl == pytest.approx(before + 0.01)
+    cycles = 0.01 * gain * (T_REF - 10e-9)
+    assert loop.phase_cycles - (-loop.parameters.zero_kick(16)) == pytest.approx(cycles, rel=0.02)
+
+
+def test_vrst_and_clamp(parameters):
+    loop = locked_loop(parameters, 16)
+    loop.advance(vrst=0.9)
+    assert loop.vctrl == 0.9
+    loop.advance(5.0)
+    assert loop.vctrl == parameters.vdd
+    loop.advance(-5.0)
+    assert loop.vctrl == 0.0
+
+
+def test_flags_have_hysteresis(parameters):
+    loop = locked_loop(parameters, 16)
+    seen = []
+    for vctrl in (0.9, 1.36, 1.30, 1.24, 0.9, 0.44, 0.50, 0.56):
+        loop.advance(vrst=vctrl)
+        seen.append((loop.flags["vctrl_high"], loop.flags["vctrl_low"]))
+    assert seen == [(False, False), (True, False), (True, False), (False, False),
+                    (False, False), (False, True), (False, True), (False, False)]
+
+
+def test_dead_ring(parameters):
+    loop = locked_loop(parameters, 16, phase_cycles=0.05, ring_alive=False)
+    samples, edges = run(loop, 32)
+    assert sum(len(period) for period in edges) == 0
+    assert loop.phase_cycles == 0.05
+    assert {sample.step for sample in samples} == {""}
+
+
+def test_bias_settling_slows_the_first_periods(parameters):
+    settled = locked_loop(parameters, 16)
+    settling = locked_loop(parameters, 16, bias_settling=True)
+    _, early = run(settling, 2)
+    _, reference = run(settled, 2)
+    assert sum(map(len, early)) < sum(map(len, reference))
+    _, late = run(settling, 60)
+    assert settling.frequency_hz() == pytest.approx(16 * F_REF, rel=1e-5)
+
+
+def test_drift_moves_the_frequency(parameters):
+    loop = locked_loop(parameters, 16, drift_hz_per_s=1e12)
+    run(loop, 50)
+    assert loop.frequency_hz() - 16 * F_REF == pytest.approx(1e12 * 50 * T_REF)
+
+
+def test_noise_is_seeded(parameters):
+    first = [s.pd_sign for s in run(locked_loop(parameters, seed=3, noise_sigma_cycles=0.002), 50)[0]]
+    second = [s.pd_sign for s in run(locked_loop(parameters, seed=3, noise_sigma_cycles=0.002), 50)[0]]
+    quiet = [s.pd_sign for s in run(locked_loop(parameters), 50)[0]]
+    assert first == second
+    assert first != quiet
+
+
+# PD PATH AND STEP RESPONSE
+
+def test_pd_filter_counts_to_its_threshold():
+    late = PdFilter(threshold=16, fast_periods=0)
+    pulses = [late.update(pd_sign=0, q_sign=0) for _ in range(32)]
+    assert pulses == ([0] * 15 + [1]) * 2
+    early = PdFilter(threshold=16, fast_periods=2)
+    assert [early.update(pd_sign=1, q_sign=0) for _ in range(3)] == [-1, -1, 0]
+    falling = PdFilter(threshold=1, fast_periods=0)
+    assert falling.update(pd_sign=1, q_sign=1) == 1
+
+
+def test_step_response_decays_and_steps_with_the_bench_sign(parameters):
+    beta = parameters.beta(16, 3, "rise")
+    periods = math.ceil(3 / beta)
+    response = step_response(parameters, 16, 3, -0.005, [0.005, -0.005], periods)
+    assert response.size == 3 * periods + 1
+    assert response[0] == pytest.approx(-0.005)
+    assert response[1] == pytest.approx(-0.005 * (1 - beta), rel=0.01)
+    # A later reference makes the ring early against it.
+    assert response[periods] - response[periods - 1] == pytest.approx(-0.005, abs=0.001)
+    assert response[2 * periods] - response[2 * periods - 1] == pytest.approx(0.005, abs=0.001)
+
+
+def test_step_response_pd_path_moves_v_ctrl_against_a_late_ring(parameters):
+    slow = step_response(parameters, 16, 3, 0.0, [], 200, pd_threshold=1, frequency_offset_hz=-200e3)
+    held = step_response(parameters, 16, 3, 0.0, [], 200, pd_threshold=31, frequency_offset_hz=-200e3)
+    expected = -static_error_cycles(-200e3, parameters.beta(16, 3, "rise"))
+    # At N = 31 the first pulse comes at edge 31, after the realignment has settled.
+    assert held[30] == pytest.approx(expected, rel=0.03)
+    assert held[-1] < held[30]
+    assert abs(slow[-20:]).max() < 0.5 * abs(expected)
