@@ -112,6 +112,7 @@ class Parameters:
         self.vrst_v = state["vrst_v"]
         self.shift_hz = state.get("shift_hz", 0.0)
         self.assumed = list(state.get("assumed", []))
+        self._capacitance = {}
 
     # FIT
 
@@ -126,11 +127,39 @@ class Parameters:
 
         ring = cls._fit_ring(_key(measured, "ring_points", "measured"))
 
-        injector_table = _key(measured, "injector", "measured")
-        if not isinstance(injector_table, dict):
+        injector = cls._fit_injector(_key(measured, "injector", "measured"), assumed)
+
+        pump = _key(measured, "pump", "measured")
+        schmitt = _key(measured, "schmitt", "measured")
+        flags = _key(measured, "flags", "measured")
+        state = dict(
+            corner=corner, vdd=vdd, run=run, **ring,
+            injector={str(key): value for key, value in sorted(injector.items())},
+            pump={key: _number(pump, key, "pump") for key in ("fd_up_v", "fd_dn_v", "pd_up_v", "pd_dn_v")},
+            schmitt={key: _number(schmitt, key, "schmitt") for key in ("trip_up_v", "trip_dn_v")},
+            flags={key: _number(flags, key, "flags")
+                   for key in ("high_set_v", "high_clear_v", "low_set_v", "low_clear_v")},
+            pd_latency_periods=_number(measured, "pd_latency_periods", "measured"),
+            bias_settle_s=_number(measured, "bias_settle_s", "measured"),
+            vrst_v=_number(measured, "vrst_v", "measured"),
+            shift_hz=0.0,
+            assumed=assumed,
+        )
+        if state["schmitt"]["trip_up_v"] < state["schmitt"]["trip_dn_v"]:
+            raise FitError("the Schmitt trip up lies below its trip down")
+        if state["pd_latency_periods"] not in range(4):
+            raise FitError(f"pd_latency_periods is {state['pd_latency_periods']}, 0 to 3 whole periods expected")
+        state["pd_latency_periods"] = int(state["pd_latency_periods"])
+        if state["bias_settle_s"] <= 0:
+            raise FitError("bias_settle_s must be positive")
+        return cls(state)
+
+    @staticmethod
+    def _fit_injector(table, assumed):
+        if not isinstance(table, dict):
             raise FitError("measured['injector'] must be a dict keyed by M")
         injector = {}
-        for name, entry in injector_table.items():
+        for name, entry in table.items():
             where = f"injector[{name!r}]"
             try:
                 multiplier = int(name)
@@ -156,44 +185,28 @@ class Parameters:
                 assumed.append(f"M = {multiplier}: no zero_kick_cycles, the kick at zero held I is left out")
             point["zero_kick_cycles"] = zero_kick or 0.0
 
+            # Both shifts carry the kick at zero held I, which is taken off them before
+            # the gains of the two signs are compared.
             advance = _optional(entry, "shift_advance_cycles", where)
             retard = _optional(entry, "shift_retard_cycles", where)
             if advance is not None and retard is not None:
                 kick = _number(entry, "kick_error_cycles", where)
-                gain_advance = -advance / kick
-                gain_retard = retard / kick
-                if gain_advance + gain_retard <= 0:
-                    raise FitError(f"{where}: the shifts do not pull the ring back")
+                if kick <= 0:
+                    raise FitError(f"{where}: kick_error_cycles must be positive")
+                gain_advance = (point["zero_kick_cycles"] - advance) / kick
+                gain_retard = (retard - point["zero_kick_cycles"]) / kick
+                if gain_advance <= 0 or gain_retard <= 0:
+                    raise FitError(f"{where}: the shifts do not pull the ring back at both signs")
                 point["asymmetry"] = (gain_advance - gain_retard) / (gain_advance + gain_retard)
             else:
                 assumed.append(f"M = {multiplier}: no shifts at both signs, g is taken as symmetric")
                 point["asymmetry"] = 0.0
             injector[multiplier] = point
+
         for end in (12, 16):
             if end not in injector:
                 raise FitError(f"measured['injector'] has no {str(end)!r}")
-
-        pump = _key(measured, "pump", "measured")
-        schmitt = _key(measured, "schmitt", "measured")
-        flags = _key(measured, "flags", "measured")
-        state = dict(
-            corner=corner, vdd=vdd, run=run, **ring,
-            injector={str(key): value for key, value in sorted(injector.items())},
-            pump={key: _number(pump, key, "pump") for key in ("fd_up_v", "fd_dn_v", "pd_up_v", "pd_dn_v")},
-            schmitt={key: _number(schmitt, key, "schmitt") for key in ("trip_up_v", "trip_dn_v")},
-            flags={key: _number(flags, key, "flags")
-                   for key in ("high_set_v", "high_clear_v", "low_set_v", "low_clear_v")},
-            pd_latency_periods=int(_number(measured, "pd_latency_periods", "measured")),
-            bias_settle_s=_number(measured, "bias_settle_s", "measured"),
-            vrst_v=_number(measured, "vrst_v", "measured"),
-            shift_hz=0.0,
-            assumed=assumed,
-        )
-        if state["schmitt"]["trip_up_v"] < state["schmitt"]["trip_dn_v"]:
-            raise FitError("the Schmitt trip up lies below its trip down")
-        if state["pd_latency_periods"] < 0:
-            raise FitError("pd_latency_periods must not be negative")
-        return cls(state)
+        return injector
 
     @staticmethod
     def _fit_ring(points):
@@ -293,6 +306,9 @@ class Parameters:
 
     def frequency(self, ring_range, band, vctrl):
         """Ring frequency in Hz at a code, with the table's shift."""
+        return self._table(ring_range, band, vctrl) + self.shift_hz
+
+    def _table(self, ring_range, band, vctrl):
         if ring_range not in RANGES or band not in BANDS:
             raise ValueError(f"range {ring_range} or band {band} is out of its code")
         # The fine curve is held flat beyond the measured v_ctrl, where a fitted
@@ -300,29 +316,30 @@ class Parameters:
         dv = min(max(vctrl, self.fine_span_v[0]), self.fine_span_v[1]) - VCTRL_REFERENCE
         first, second = self.fine[ring_range]
         curve = 1 + first * dv + second * dv * dv
-        return self.range_scale_hz[ring_range] * curve / (1 + self.band_capacitance * band) + self.shift_hz
+        return self.range_scale_hz[ring_range] * curve / (1 + self.band_capacitance * band)
 
     def gain_hz_per_v(self, ring_range, band, vctrl, dv=1e-3):
         low = max(vctrl - dv, self.fine_span_v[0])
         high = min(vctrl + dv, self.fine_span_v[1])
         return (self.frequency(ring_range, band, high) - self.frequency(ring_range, band, low)) / (high - low)
 
-    def code_for(self, multiplier, vctrl=VCTRL_REFERENCE, f_ref=F_REF):
+    def code_for(self, multiplier, vctrl=VCTRL_REFERENCE, f_ref=F_REF, shifted=True):
         """(range, band) that the ring's code search finds for M times f_ref.
 
         The range bits are tried from the MSB at band 20 and kept while the ring runs at or below the
         target, then the band bits from the MSB at vctrl, each kept while the ring runs at or above it.
         """
+        frequency = self.frequency if shifted else self._table
         target = multiplier * f_ref
         ring_range = 0
         for bit in (1, 0):
             trial = ring_range | (1 << bit)
-            if self.frequency(trial, SEARCH_TRIAL_BAND, vctrl) <= target:
+            if frequency(trial, SEARCH_TRIAL_BAND, vctrl) <= target:
                 ring_range = trial
         band = 0
         for bit in range(4, -1, -1):
             trial = band | (1 << bit)
-            if self.frequency(ring_range, trial, vctrl) >= target:
+            if frequency(ring_range, trial, vctrl) >= target:
                 band = trial
         return ring_range, band
 
@@ -338,20 +355,22 @@ class Parameters:
         return float(brentq(excess, low, high, xtol=1e-9))
 
     def node_capacitance(self, multiplier):
-        """Ring node capacitance of the code in use for M, against band 0."""
-        return 1 + self.band_capacitance * self.code_for(multiplier)[1]
+        """Ring node capacitance of the code in use for M, against band 0, on the unshifted table."""
+        if multiplier not in self._capacitance:
+            band = self.code_for(multiplier, shifted=False)[1]
+            self._capacitance[multiplier] = 1 + self.band_capacitance * band
+        return self._capacitance[multiplier]
 
     # INJECTOR
 
     def _between(self, multiplier):
-        """The measured multipliers either side of M and the weight of the upper one."""
+        """The measured multipliers either side of M and the weight of the upper one, linear in M."""
         if multiplier not in MULTIPLIERS:
             raise ValueError(f"M must be 12 to 16, got {multiplier}")
-        nodes = sorted(self.injector)
         if multiplier in self.injector:
             return multiplier, multiplier, 0.0
-        lower = max(node for node in nodes if node < multiplier)
-        upper = min(node for node in nodes if node > multiplier)
+        lower = max(node for node in self.injector if node < multiplier)
+        upper = min(node for node in self.injector if node > multiplier)
         return lower, upper, (multiplier - lower) / (upper - lower)
 
     def _linear_in_m(self, multiplier, key):
@@ -361,27 +380,26 @@ class Parameters:
     def beta(self, multiplier, code, crossing):
         """Realignment beta at M, tail code and crossing of I.
 
-        Measured M take their measured beta at the measured code. Others are interpolated between the
-        measured M on either side, against the node capacitance of each M's code, or linearly in M where
-        the two codes have the same capacitance. The tail code scales beta by beta_law.
+        A measured M takes its measured beta, scaled to the code by beta_law. Between measured M, beta
+        goes as 1 / C, with C the node capacitance of each M's code, and the rest of it linearly in M.
         """
         if code not in CODES:
             raise ValueError(f"code must be 0 to 7, got {code}")
         if crossing not in ("rise", "fall"):
             raise ValueError(f"crossing must be 'rise' or 'fall', got {crossing!r}")
-        key = f"beta_{crossing}"
 
-        def normalised(node):
+        def charge_gain(node):
             point = self.injector[node]
-            return point[key] / beta_law(point["code"])
+            return point[f"beta_{crossing}"] / beta_law(point["code"]) * self.node_capacitance(node)
 
         lower, upper, weight = self._between(multiplier)
-        if lower != upper:
-            low_c, high_c = self.node_capacitance(lower), self.node_capacitance(upper)
-            if not math.isclose(low_c, high_c):
-                weight = (self.node_capacitance(multiplier) - low_c) / (high_c - low_c)
-                weight = min(max(weight, 0.0), 1.0)
-        return ((1 - weight) * normalised(lower) + weight * normalised(upper)) * beta_law(code)
+        gain = (1 - weight) * charge_gain(lower) + weight * charge_gain(upper)
+        return gain / self.node_capacitance(multiplier) * beta_law(code)
+
+    def beta_table(self):
+        """beta for every M, tail code and crossing, keyed [M][code][crossing]."""
+        return {m: {code: {crossing: self.beta(m, code, crossing) for crossing in ("rise", "fall")}
+                    for code in CODES} for m in MULTIPLIERS}
 
     def held_i(self, error_cycles, multiplier):
         """Held I in V (differential) for the ring's phase from the rising crossing of I, in cycles.
@@ -426,7 +444,7 @@ class Sample:
     error_cycles: float      # from the nearest stable crossing, lead positive
     crossing: str
     quadrant: tuple
-    step: str                # "up", "down" or "" for the FD request of a single-quadrant step
+    step: str | None         # FD request of a single-quadrant step, "up" or "down"
     kick_cycles: float       # phase taken off the ring by the realignment
 
 
@@ -590,14 +608,14 @@ class Loop:
 def quadrant_step(old, new):
     """FD request of the detector: "down" for a fast ring's step 11, 01, 00, 10, "up" for the reverse."""
     if None in old:
-        return ""
+        return None
     i_old, q_old = old
     i_new, q_new = new
     if not (q_new ^ i_old) and (i_new ^ q_old):
         return "down"
     if (q_new ^ i_old) and not (i_new ^ q_old):
         return "up"
-    return ""
+    return None
 
 
 # PD PATH

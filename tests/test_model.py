@@ -206,12 +206,22 @@ def test_beta_follows_the_tail_code(parameters):
 
 
 def test_beta_between_the_measured_multipliers(parameters):
-    low = 0.2934 / beta_law(5)
-    high = 0.2442 / beta_law(3)
+    gain_12 = 0.2934 / beta_law(5) * parameters.node_capacitance(12)
+    gain_16 = 0.2442 / beta_law(3) * parameters.node_capacitance(16)
     for multiplier in (13, 14, 15):
-        value = parameters.beta(multiplier, 3, "rise") / beta_law(3)
-        assert min(low, high) <= value <= max(low, high)
-    assert parameters.beta(14, 3, "rise") != parameters.beta(15, 3, "rise")
+        weight = (multiplier - 12) / 4
+        expected = ((1 - weight) * gain_12 + weight * gain_16) / parameters.node_capacitance(multiplier)
+        assert parameters.beta(multiplier, 4, "rise") == pytest.approx(expected * beta_law(4))
+    capacitance = [parameters.node_capacitance(multiplier) for multiplier in range(12, 17)]
+    assert len(set(capacitance)) > 1
+
+
+def test_beta_uses_a_measured_multiplier_between_the_ends():
+    data = measured()
+    data["injector"]["14"] = dict(data["injector"]["16"], code=4, beta_rise=0.2535)
+    parameters = Parameters.fit(data)
+    assert parameters.beta(14, 4, "rise") == pytest.approx(0.2535)
+    assert parameters.beta(14, 3, "rise") == pytest.approx(0.2535 * 0.234 / 0.270)
 
 
 def test_beta_rejects_a_multiplier_outside(parameters):
@@ -234,15 +244,31 @@ def test_injection_pulls_the_ring_back_at_both_crossings(parameters):
         assert parameters.injection(-0.002, 16, 3, crossing) == pytest.approx(-beta * 0.002, rel=0.01)
 
 
-def test_injection_holds_both_signs_of_an_asymmetric_fit():
+@pytest.mark.parametrize("zero_kick", [0.0, 0.0015])
+def test_injection_holds_both_signs_of_an_asymmetric_fit(zero_kick):
     kick = 0.015
-    data = measured(shift_advance_cycles=-0.30 * kick, shift_retard_cycles=0.20 * kick, kick_error_cycles=kick)
+    data = measured(shift_advance_cycles=zero_kick - 0.30 * kick, shift_retard_cycles=zero_kick + 0.20 * kick,
+                    kick_error_cycles=kick, zero_kick_cycles=zero_kick)
     data["injector"]["16"]["beta_rise"] = 0.25
     parameters = Parameters.fit(data)
     advance = parameters.injection(0.002, 16, 3, "rise")
     retard = parameters.injection(-0.002, 16, 3, "rise")
     assert advance == pytest.approx(0.30 * 0.002, rel=0.01)
     assert retard == pytest.approx(-0.20 * 0.002, rel=0.01)
+
+
+def test_zero_kick_holds_a_static_error():
+    parameters = Parameters.fit(measured(zero_kick_cycles=0.001))
+    loop = locked_loop(parameters)
+    samples, _ = run(loop, 60)
+    assert samples[-1].error_cycles == pytest.approx(0.001 / 0.2442, rel=0.02)
+
+
+def test_beta_table_covers_every_multiplier_and_code(parameters):
+    table = parameters.beta_table()
+    assert sorted(table) == [12, 13, 14, 15, 16]
+    assert all(sorted(table[m]) == list(range(8)) for m in table)
+    assert table[16][3]["fall"] == pytest.approx(0.2318)
 
 
 def test_injection_saturates(parameters):
@@ -300,7 +326,7 @@ def test_quadrant_steps_of_a_ring_a_count_off(parameters, offset_hz, step):
     samples, _ = run(loop, 40)
     steps = [sample.step for sample in samples[1:]]
     assert steps.count(step) >= 20
-    assert not [other for other in steps if other not in (step, "")]
+    assert not [other for other in steps if other not in (step, None)]
 
 
 def test_quadrant_step_sequence():
@@ -308,9 +334,9 @@ def test_quadrant_step_sequence():
     for old, new in zip(fast, fast[1:]):
         assert quadrant_step(old, new) == "down"
         assert quadrant_step(new, old) == "up"
-    assert quadrant_step((1, 1), (0, 0)) == ""
-    assert quadrant_step((1, 0), (1, 0)) == ""
-    assert quadrant_step((None, None), (1, 0)) == ""
+    assert quadrant_step((1, 1), (0, 0)) is None
+    assert quadrant_step((1, 0), (1, 0)) is None
+    assert quadrant_step((None, None), (1, 0)) is None
 
 
 def test_nearest_crossing():
@@ -383,7 +409,7 @@ def test_dead_ring(parameters):
     samples, edges = run(loop, 32)
     assert sum(len(period) for period in edges) == 0
     assert loop.phase_cycles == 0.05
-    assert {sample.step for sample in samples} == {""}
+    assert {sample.step for sample in samples} == {None}
 
 
 def test_bias_settling_slows_the_first_periods(parameters):
