@@ -532,33 +532,35 @@ class Loop:
         """One period of free running. Returns the clk_div rising edges, in s from the reference edge."""
         start = self.time_s
         if vrst is not None:
-            segments = [(0.0, self._clamp(vrst))]
-        else:
-            segments = [(0.0, self.vctrl), (CK_S_FALL, self._clamp(self.vctrl + pump_steps_v))]
-        self.vctrl = segments[-1][1]
+            self.vctrl = self._clamp(vrst)
+        before = self.vctrl
+        self.vctrl = self._clamp(self.vctrl + (pump_steps_v if vrst is None else 0.0))
         self._update_flags()
         self.time_s = start + self.t_ref
         if not self.running:
             return []
 
-        bounds = [begin for begin, _ in segments[1:]] + [self.t_ref]
-        cycles = []                       # ring cycles at each segment's start
-        total = 0.0
-        for (begin, vctrl), end in zip(segments, bounds):
-            cycles.append(total)
-            total += self._cycles(start + begin, start + end, vctrl)
+        # The pump's step lands at ck_s fall, the reset's level from the edge.
+        pieces = [(0.0, CK_S_FALL, before), (CK_S_FALL, self.t_ref, self.vctrl)]
+        edges = self._divider_edges(start, pieces)
+        cycles = sum(self._cycles(start + begin, start + end, vctrl) for begin, end, vctrl in pieces)
 
+        self.phase_cycles += cycles - self.multiplier
+        self.divider_cycles += cycles
+        return edges
+
+    def _divider_edges(self, start, pieces):
         edges = []
-        next_edge = DIVIDER * (math.floor(self.divider_cycles / DIVIDER) + 1) - self.divider_cycles
-        for (begin, vctrl), end, before in zip(segments, bounds, cycles):
-            inside = before + self._cycles(start + begin, start + end, vctrl)
-            while next_edge <= inside:
-                edges.append(brentq(lambda t: before + self._cycles(start + begin, start + t, vctrl) - next_edge,
-                                    begin, end, xtol=1e-15))
-                next_edge += DIVIDER
+        count = self.divider_cycles
+        target = DIVIDER * (math.floor(count / DIVIDER) + 1)
+        for begin, end, vctrl in pieces:
+            def reached(t):
+                return count + self._cycles(start + begin, start + t, vctrl) - target
 
-        self.divider_cycles += total
-        self.phase_cycles += total - self.multiplier
+            while reached(end) >= 0:
+                edges.append(brentq(reached, begin, end, xtol=1e-15))
+                target += DIVIDER
+            count += self._cycles(start + begin, start + end, vctrl)
         return edges
 
     def frequency_hz(self, vctrl=None, time_s=None):
@@ -645,19 +647,20 @@ class PdFilter:
 
 
 def step_response(parameters, multiplier, beta_code, first_error_ui, steps_ui, periods_each, pd_threshold=16,
-                  frequency_offset_hz=0.0, fast_pd_periods=0):
+                  frequency_offset_hz=0.0, fast_pd_periods=0, crossing="rise"):
     """Error at every reference edge of the loop bench's plan, in UI, positive when the ring is late.
 
     The ring starts on the code that the code search finds for M, tuned onto M times f_ref, with the
-    given offset, at first_error_ui from the rising crossing of I. The reference moves by each of steps_ui
+    given offset, at first_error_ui from the given crossing of I. The reference moves by each of steps_ui
     (later positive) after every periods_each periods. The PD path runs from the start at N =
     pd_threshold, after fast_pd_periods at N = 1, with the detector's latency. The signs follow the loop
     bench and the measurement package (a late ring is positive), the opposite of the model's phase.
     """
     ring_range, band = parameters.code_for(multiplier)
     vctrl = parameters.vctrl_for(multiplier * F_REF, ring_range, band)
-    loop = Loop(parameters, multiplier, ring_range, band, beta_code, vctrl, phase_cycles=-first_error_ui,
-                frequency_offset_hz=frequency_offset_hz)
+    crossing_phase = {"rise": 0.0, "fall": 0.5}[crossing]
+    loop = Loop(parameters, multiplier, ring_range, band, beta_code, vctrl,
+                phase_cycles=crossing_phase - first_error_ui, frequency_offset_hz=frequency_offset_hz)
     pd_filter = PdFilter(pd_threshold, fast_pd_periods)
     pulses = deque([0] * parameters.pd_latency_periods)
     pump = parameters.pump

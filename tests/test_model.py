@@ -468,3 +468,13 @@ def test_step_response_pd_path_moves_v_ctrl_against_a_late_ring(parameters):
     assert held[30] == pytest.approx(expected, rel=0.03)
     assert held[-1] < held[30]
     assert abs(slow[-20:]).max() < 0.5 * abs(expected)
+
+
+@pytest.mark.parametrize("crossing", ["rise", "fall"])
+def test_pd_path_holds_a_fast_ring_at_both_crossings(parameters, crossing):
+    response = step_response(parameters, 16, 3, 0.0, [], 200, pd_threshold=16, frequency_offset_hz=0.5e6,
+                             fast_pd_periods=25, crossing=crossing)
+    beta = parameters.beta(16, 3, crossing)
+    static = -static_error_cycles(0.5e6, beta)
+    assert np.all(np.abs(response) < 0.05)
+    assert abs(response[-20:]).max() < 0.5 * abs(static)
