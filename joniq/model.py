@@ -441,11 +441,11 @@ class Sample:
     i_sign: int
     q_sign: int
     pd_sign: int
-    error_cycles: float      # from the nearest stable crossing, lead positive
+    error: float             # cycles from the nearest stable crossing, lead positive
     crossing: str
     quadrant: tuple
     step: str | None         # FD request of a single-quadrant step, "up" or "down"
-    kick_cycles: float       # phase taken off the ring by the realignment
+    kick: float              # cycles taken off the ring by the realignment
 
 
 class Loop:
@@ -671,7 +671,7 @@ def step_response(parameters, multiplier, beta_code, first_error_ui, steps_ui, p
         if edge and edge % periods_each == 0 and edge < periods:
             loop.phase_cycles += steps_ui[edge // periods_each - 1]
         sample = loop.sample()
-        errors.append(-sample.error_cycles)
+        errors.append(-sample.error)
         if edge == periods:
             break
 

@@ -261,7 +261,7 @@ def test_zero_kick_holds_a_static_error():
     parameters = Parameters.fit(measured(zero_kick_cycles=0.001))
     loop = locked_loop(parameters)
     samples, _ = run(loop, 60)
-    assert samples[-1].error_cycles == pytest.approx(0.001 / 0.2442, rel=0.02)
+    assert samples[-1].error == pytest.approx(0.001 / 0.2442, rel=0.02)
 
 
 def test_beta_table_covers_every_multiplier_and_code(parameters):
@@ -280,7 +280,7 @@ def test_injection_saturates(parameters):
 def test_error_decays_as_one_less_beta(parameters):
     loop = locked_loop(parameters, phase_cycles=0.004)
     samples, _ = run(loop, 12)
-    errors = np.array([sample.error_cycles for sample in samples])
+    errors = np.array([sample.error for sample in samples])
     expected = 0.004 * (1 - 0.2442) ** np.arange(12)
     assert errors == pytest.approx(expected, rel=0.01, abs=1e-7)
 
@@ -289,7 +289,7 @@ def test_error_decays_at_the_falling_crossing(parameters):
     loop = locked_loop(parameters, phase_cycles=0.5 - 0.004)
     samples, _ = run(loop, 10)
     assert {sample.crossing for sample in samples} == {"fall"}
-    errors = np.array([sample.error_cycles for sample in samples])
+    errors = np.array([sample.error for sample in samples])
     assert errors == pytest.approx(-0.004 * (1 - 0.2318) ** np.arange(10), rel=0.01, abs=1e-7)
 
 
@@ -298,7 +298,7 @@ def test_static_error_of_a_fast_ring(parameters):
     loop = locked_loop(parameters, frequency_offset_hz=offset)
     samples, _ = run(loop, 80)
     expected = static_error_cycles(offset, 0.2442)
-    assert samples[-1].error_cycles == pytest.approx(expected, rel=0.02)
+    assert samples[-1].error == pytest.approx(expected, rel=0.02)
 
 
 def test_signs_at_the_crossings(parameters):
