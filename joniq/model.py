@@ -473,14 +473,24 @@ class Loop:
         self.t_ref = 1 / f_ref
         self.time_s = 0.0
         self.enabled_at_s = 0.0
+        self.last_cycles = 0.0                     # ring cycles in the last period, kick included
         self.i_sign = None
         self.q_sign = None
+        self._kick = 0.0
         self.flags = {"vctrl_high": False, "vctrl_low": False}
         self._update_flags()
 
     @property
     def running(self):
         return self.ring_alive and self.enabled
+
+    @property
+    def vctrl_high(self):
+        return self.flags["vctrl_high"]
+
+    @property
+    def vctrl_low(self):
+        return self.flags["vctrl_low"]
 
     def enable(self, on):
         """en_ring: a ring restarted from its hold settles again from the bias."""
@@ -509,10 +519,12 @@ class Loop:
 
         # REALIGNMENT
         kick = 0.0
+        self._kick = 0.0
         if self.running:
             kick = p.injection(error, m, self.beta_code, crossing) - p.zero_kick(m)
             self.phase_cycles -= kick
             self.divider_cycles -= kick
+            self._kick = kick
 
         return Sample(held_i, held_q, self.i_sign, self.q_sign, pd_sign, error, crossing,
                       (self.i_sign, self.q_sign), step, kick)
@@ -538,6 +550,7 @@ class Loop:
         self._update_flags()
         self.time_s = start + self.t_ref
         if not self.running:
+            self.last_cycles = 0.0
             return []
 
         # The pump's step lands at ck_s fall, the reset's level from the edge.
@@ -547,6 +560,8 @@ class Loop:
 
         self.phase_cycles += cycles - self.multiplier
         self.divider_cycles += cycles
+        self.last_cycles = cycles - self._kick
+        self._kick = 0.0
         return edges
 
     def _divider_edges(self, start, pieces):

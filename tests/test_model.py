@@ -364,6 +364,17 @@ def test_count_window_a_count_off(parameters, offset_hz, sign):
     assert max(differences) >= round(abs(offset_hz) / 12.5e6)
 
 
+def test_cycles_of_a_period(parameters):
+    loop = locked_loop(parameters, 16, phase_cycles=0.01)
+    loop.sample()
+    loop.advance()
+    assert loop.last_cycles == pytest.approx(16 - parameters.injection(0.01, 16, 3, "rise"), rel=1e-9)
+    for _ in range(20):
+        loop.sample()
+        loop.advance()
+    assert round(loop.last_cycles) == 16
+
+
 def test_divider_edges_lie_in_the_period(parameters):
     loop = locked_loop(parameters, 16)
     _, edges = run(loop, 4)
@@ -399,7 +410,7 @@ def test_flags_have_hysteresis(parameters):
     seen = []
     for vctrl in (0.9, 1.36, 1.30, 1.24, 0.9, 0.44, 0.50, 0.56):
         loop.advance(vrst=vctrl)
-        seen.append((loop.flags["vctrl_high"], loop.flags["vctrl_low"]))
+        seen.append((loop.vctrl_high, loop.vctrl_low))
     assert seen == [(False, False), (True, False), (True, False), (False, False),
                     (False, False), (False, True), (False, True), (False, False)]
 
