@@ -1,5 +1,6 @@
 import json
 import math
+import numbers
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,7 +65,7 @@ def nearest_crossing(phase_cycles):
 # INPUT CHECKS
 
 def _finite(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise FitError(f"{name} must be a number, got {value!r}")
     value = float(value)
     if not math.isfinite(value):

@@ -125,6 +125,30 @@ def test_fit_recovers_the_ring(parameters):
     assert parameters.band_capacitance == pytest.approx(BAND_CAPACITANCE, rel=0.01)
 
 
+def test_fit_from_the_least_set_of_points():
+    data = measured()
+    data["ring_points"] = [point for point in data["ring_points"] if point["band"] in (0, 16, 31)]
+    assert len(data["ring_points"]) == 14
+    parameters = Parameters.fit(data)
+    for ring_range in range(4):
+        for band in (3, 20, 29):
+            known = known_frequency(ring_range, band, 1.2)
+            assert parameters.frequency(ring_range, band, 1.2) == pytest.approx(known, rel=0.01)
+
+
+def test_fit_gives_a_range_its_own_fine_curve():
+    data = measured()
+    steeper = [{"range": 1, "band": 10, "vctrl": v,
+                "f_hz": known_frequency(1, 10, 0.9) * (1 + 0.25 * (v - 0.9))} for v in (0.4, 0.9, 1.4)]
+    data["ring_points"] += steeper
+    data["ring_points"] = [point for point in data["ring_points"]
+                           if not (point["range"] == 1 and point["band"] == 10 and point not in steeper)]
+    parameters = Parameters.fit(data)
+    assert parameters.gain_hz_per_v(1, 10, 0.9) == pytest.approx(0.25 * known_frequency(1, 10, 0.9), rel=0.02)
+    assert parameters.gain_hz_per_v(3, 16, 0.9) == pytest.approx(0.12 * known_frequency(3, 16, 0.9), rel=0.02)
+    assert parameters.gain_hz_per_v(0, 16, 0.9) / parameters.frequency(0, 16, 0.9) == pytest.approx(0.25, rel=0.02)
+
+
 def test_fit_keeps_its_residual():
     data = measured()
     data["ring_points"][3]["f_hz"] *= 1.02
