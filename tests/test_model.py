@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from joniq.measure import model_error_pct
 from joniq.model import (
     F_REF,
     T_REF,
@@ -513,3 +514,23 @@ def test_pd_path_holds_a_fast_ring_at_both_crossings(parameters, crossing):
     static = -static_error_cycles(0.5e6, beta)
     assert np.all(np.abs(response) < 0.05)
     assert abs(response[-20:]).max() < 0.5 * abs(static)
+
+
+def test_step_response_against_the_linear_loop(parameters):
+    beta = parameters.beta(16, 3, "rise")
+    periods = math.ceil(3 / beta)
+    # A threshold that is never reached leaves the realignment alone.
+    response = step_response(parameters, 16, 3, -0.03, [0.03, -0.03], periods, pd_threshold=10**6)
+    linear = np.empty_like(response)
+    error = -0.03
+    for edge in range(response.size):
+        if edge in (periods, 2 * periods):
+            error += -0.03 if edge == periods else 0.03
+        linear[edge] = error
+        error *= 1 - beta
+    for start in (periods, 2 * periods):
+        window = slice(start, start + periods)
+        assert model_error_pct(linear[window], response[window], 0.03, periods) < 5
+    halved = 0.03 * (1 - beta / 2) ** np.arange(periods)
+    assert model_error_pct(halved - 0.03, response[periods:2 * periods] - response[periods - 1], 0.03,
+                           periods) > 20
