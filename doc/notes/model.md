@@ -95,4 +95,16 @@ The table is filled from the model bench's run at each corner (`signoff sim sign
 
 ## Tests
 
-`tests/test_model.py` holds known answers: the (1 - β)^n decay at both crossings, the -3 dB points of 2.13 MHz at β = 0.234 and 3.84 MHz at 0.377 (finding D9) and against a grid of |H|, the static error Δf·T_ref/β of a fast ring and of a zero kick, g at both signs from an asymmetric fit, the fit of a known ring within 1%, the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, the FD request's direction for a fast and a slow ring, the flags' hysteresis, the PD path holding a ring 0.5 MHz fast at both crossings, and a missing key and a garbled value rejected by the fit. `tests/test_measure.py` holds the cases of `model_error_pct`, among them a response at β/2 against one at β over 3/β periods, which reads over 20% in both orders (finding D5).
+`tests/test_model.py` holds known answers on a synthetic corner of known form:
+
+- the (1 - β)^n decay at both crossings, and the step response within 5% of the linear first-order loop at a 0.03 UI step, while a halved β reads over 20%;
+- the -3 dB points of 2.13 MHz at β = 0.234 and 3.84 MHz at 0.377 (finding D9), and against a grid of |H|;
+- the static error Δf·T_ref/β of a fast ring and of a zero kick;
+- g at both signs from an asymmetric fit, with and without a zero kick in the shifts;
+- the fit of a known ring within 1%, from the least set of points too, and a range with a fine curve of its own;
+- the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, and the FD request's direction for a fast and a slow ring;
+- the flags' hysteresis, the clamp, vrst, a dead ring, bias settling, drift and seeded noise;
+- the PD path holding a ring 0.5 MHz fast at both crossings (finding D2);
+- a missing key and a garbled value rejected by the fit.
+
+`tests/test_measure.py` holds the cases of `model_error_pct`, among them a response at β/2 against one at β over 3/β periods, which reads over 20% in both orders (finding D5), and missing, short and NaN inputs, which raise.
