@@ -282,8 +282,8 @@ class Parameters:
         if not result.success:
             raise FitError(f"the ring fit did not converge: {result.message}")
         scale, capacitance, fine = unpack(result.x)
-        if capacitance <= -1 / 31:
-            raise FitError(f"the ring fit gives a band capacitance of {capacitance}, slower at band 0")
+        if capacitance <= 0:
+            raise FitError(f"the ring fit gives a band capacitance of {capacitance:.4g}, so no band is slower")
         worst = float(100 * np.max(np.abs(model(result.x) / frequencies - 1)))
         return dict(
             range_scale_hz=[float(value) for value in scale],

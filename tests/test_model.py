@@ -211,6 +211,14 @@ def test_fit_rejects_a_garbled_value(setter):
         Parameters.fit(data)
 
 
+def test_fit_rejects_bands_in_the_wrong_order():
+    data = measured()
+    for point in data["ring_points"]:
+        point["band"] = 31 - point["band"]
+    with pytest.raises(FitError):
+        Parameters.fit(data)
+
+
 def test_fit_needs_the_shift_error_with_shifts():
     with pytest.raises(FitError):
         Parameters.fit(measured(shift_advance_cycles=-0.0045, shift_retard_cycles=0.003))
