@@ -20,6 +20,7 @@ CK_S_FALL = 10e-9            # s after the reference edge, when a pump step land
 DIVIDER = 8
 FAST_PD_PERIODS = 25
 SEARCH_TRIAL_BAND = 20       # band held while the range bits are tried
+FINE_DEGREE = 3              # highest power of the fine-control curve
 
 
 class FitError(ValueError):
@@ -53,6 +54,11 @@ def static_error_cycles(delta_f_hz, beta, t_ref=T_REF):
 def beta_law(code):
     """Tail current over stage current at typical, the shape of beta over the tail code."""
     return 0.126 + 0.036 * code
+
+
+def fine_curve(coefficients, dv):
+    """1 + k1 dv + k2 dv^2 + ..., the fine control's share of the frequency, dv from 0.9 V."""
+    return 1 + sum(k * dv ** (power + 1) for power, k in enumerate(coefficients))
 
 
 def nearest_crossing(phase_cycles):
@@ -244,7 +250,7 @@ class Parameters:
         for ring_range in RANGES:
             levels = np.unique(vctrl[ranges == ring_range]).size
             if levels >= 2:
-                degrees[ring_range] = min(2, levels - 1)
+                degrees[ring_range] = min(FINE_DEGREE, levels - 1)
         if not degrees:
             raise FitError("ring_points need at least two levels of v_ctrl at one code")
         owner = {r: min(degrees, key=lambda own: (abs(own - r), own)) for r in RANGES}
@@ -256,7 +262,7 @@ class Parameters:
         def unpack(x):
             scale = np.exp(x[:4])
             capacitance = x[4]
-            fine = {r: [0.0, 0.0] for r in degrees}
+            fine = {r: [0.0] * FINE_DEGREE for r in degrees}
             for (ring_range, power), value in zip(layout, x[5:]):
                 fine[ring_range][power - 1] = value
             return scale, capacitance, fine
@@ -264,8 +270,7 @@ class Parameters:
         def model(x):
             scale, capacitance, fine = unpack(x)
             dv = vctrl - VCTRL_REFERENCE
-            curve = np.array([1 + fine[owner[r]][0] * d + fine[owner[r]][1] * d * d
-                              for r, d in zip(ranges, dv)])
+            curve = np.array([fine_curve(fine[owner[r]], d) for r, d in zip(ranges, dv)])
             return scale[ranges] * curve / (1 + capacitance * bands)
 
         def residual(x):
@@ -315,8 +320,7 @@ class Parameters:
         # The fine curve is held flat beyond the measured v_ctrl, where a fitted
         # quadratic would turn over.
         dv = min(max(vctrl, self.fine_span_v[0]), self.fine_span_v[1]) - VCTRL_REFERENCE
-        first, second = self.fine[ring_range]
-        curve = 1 + first * dv + second * dv * dv
+        curve = fine_curve(self.fine[ring_range], dv)
         return self.range_scale_hz[ring_range] * curve / (1 + self.band_capacitance * band)
 
     def gain_hz_per_v(self, ring_range, band, vctrl, dv=1e-3):

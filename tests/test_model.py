@@ -150,6 +150,22 @@ def test_fit_gives_a_range_its_own_fine_curve():
     assert parameters.gain_hz_per_v(0, 16, 0.9) / parameters.frequency(0, 16, 0.9) == pytest.approx(0.25, rel=0.02)
 
 
+def test_fit_of_a_fine_curve_with_a_threshold():
+    data = measured()
+    data["ring_points"] = [point for point in data["ring_points"] if point["vctrl"] == 0.9]
+
+    def shape(vctrl):
+        return 0.85 + 0.25 * max(vctrl - 0.45, 0.0) ** 1.5
+
+    for vctrl in np.linspace(0.4, 1.4, 9):
+        scale = shape(vctrl) / shape(0.9)
+        data["ring_points"].append({"range": 3, "band": 16, "vctrl": float(vctrl),
+                                    "f_hz": known_frequency(3, 16, 0.9) * scale})
+    parameters = Parameters.fit(data)
+    assert parameters.fit_residual_pct < 1
+    assert len(parameters.fine[3]) == 3
+
+
 def test_fit_keeps_its_residual():
     data = measured()
     data["ring_points"][3]["f_hz"] *= 1.02

@@ -17,7 +17,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Held I | h(θ) = L tanh(S sin(2πθ) / (2π L)), slope S near a crossing, saturating at the limit L beyond about 0.08 cycle |
 | Held Q | h(θ - 1/4), the held I a quarter cycle later |
 | Injection | g(e) = β (1 ± a) h(e) / S, with β of the crossing and a the asymmetry of the two signs (+ for a leading ring) |
-| Ring | F = A_r (1 + k_1 Δv + k_2 Δv²) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
+| Ring | F = A_r (1 + k_1 Δv + k_2 Δv² + k_3 Δv³) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
 | β over code | β(code) = β(measured code) · (0.126 + 0.036 code) / (0.126 + 0.036 measured code) |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
 | Static error | Δf T_ref / β |
@@ -53,7 +53,7 @@ The logic bench can also set:
 
 `Parameters.fit(measured)` takes the dict that the model bench writes at one corner. A key that the fit needs and does not find, and every value that is not a finite number, raises `FitError`.
 
-- **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
+- **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, of a degree one below its number of v_ctrl levels and at most 3, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
 - **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`.
 - **Other M.** The benches measure M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every measured M is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
 - **Pump, Schmitt, flags, latency, bias settling and vrst** are taken as measured.
