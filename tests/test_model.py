@@ -558,3 +558,11 @@ def test_step_response_against_the_linear_loop(parameters):
     halved = 0.03 * (1 - beta / 2) ** np.arange(periods)
     assert model_error_pct(halved - 0.03, response[periods:2 * periods] - response[periods - 1], 0.03,
                            periods) > 20
+
+
+@pytest.mark.parametrize("share, slips", [(0.9, False), (1.1, True)])
+def test_capture_of_the_realignment_alone(parameters, share, slips):
+    capture_hz = 0.2442 * 1.2 / 15.57 * F_REF
+    loop = locked_loop(parameters, frequency_offset_hz=share * capture_hz)
+    samples, _ = run(loop, 300)
+    assert any(sample.crossing == "fall" for sample in samples) == slips

@@ -21,6 +21,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | β over code | β(code) = β(measured code) · (0.126 + 0.036 code) / (0.126 + 0.036 measured code) |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
 | Static error | Δf T_ref / β |
+| Capture of the realignment alone | about β (L / S) f_ref, where the kick saturates |
 
 The ring's held I is periodic, so a ring that runs a count off walks through the quadrants and the realignment pushes and pulls it by turns, as the transistor loop does.
 
@@ -104,7 +105,7 @@ The table is filled from the model bench's run at each corner (`signoff sim sign
 - the fit of a known ring within 1%, from the least set of points too, and a range with a fine curve of its own;
 - the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, and the FD request's direction for a fast and a slow ring;
 - the flags' hysteresis, the clamp, vrst, a dead ring, bias settling, drift and seeded noise;
-- the PD path holding a ring 0.5 MHz fast at both crossings (finding D2);
+- the PD path holding a ring 0.5 MHz fast at both crossings (finding D2), and the realignment alone holding a ring at 0.9 of its capture and slipping at 1.1;
 - a missing key and a garbled value rejected by the fit.
 
 `tests/test_measure.py` holds the cases of `model_error_pct`, among them a response at β/2 against one at β over 3/β periods, which reads over 20% in both orders (finding D5), and missing, short and NaN inputs, which raise.
