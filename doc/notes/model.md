@@ -23,7 +23,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Static error | Δf T_ref / β |
 | Capture of the realignment alone | about β (L / S) f_ref, where the kick saturates |
 
-The ring's held I is periodic, so a ring that runs a count off walks through the quadrants and the realignment pushes and pulls it by turns, as the transistor loop does.
+The ring's held I is periodic, so a ring that runs a count off walks through the quadrants and the realignment pushes and pulls it by turns.
 
 ## Detector and logic ports
 
@@ -56,7 +56,7 @@ The logic bench can also set:
 
 - **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, of a degree one below its number of v_ctrl levels and at most 3, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
 - **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`.
-- **Other M.** The benches measure M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every measured M is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
+- **Other M.** The model bench measures the injector at M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every M that it holds is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
 - **Pump, Schmitt, flags, latency, bias settling and vrst** are taken as measured.
 
 We tried β linear in the node capacitance first. The 800 MHz and 600 MHz codes at typical sit on bands 16 and 14, almost the same capacitance, so the weight of M = 14 (band 18) came out near 2 and was clipped, and M = 13 and 14 took the wrong end's β. β as 1/C with the rest linear in M keeps the weight in M and the capacitance as a factor.
