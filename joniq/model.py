@@ -467,6 +467,8 @@ class Loop:
         self.vctrl = min(max(vctrl, 0.0), parameters.vdd)
         self.phase_cycles = phase_cycles           # ring phase against M times the reference, lead positive
         self.divider_cycles = divider_cycles       # ring cycles into the divide-by-8 count
+        self.divider_target = DIVIDER * (math.floor(divider_cycles / DIVIDER) + 1)   # count of the next edge
+        self._kick_edges = 0                       # edges that an advancing kick carried the count past
         self.noise_sigma_cycles = noise_sigma_cycles
         self.rng = np.random.default_rng(seed)
         self.ring_alive = ring_alive
@@ -531,6 +533,12 @@ class Loop:
             self.divider_cycles -= kick
             self._kick = kick
 
+            # The divider never counts an edge twice or skips one: a retard back across an edge
+            # leaves the next edge where it was due, and an advance across one gives it at the kick.
+            while self.divider_cycles >= self.divider_target:
+                self._kick_edges += 1
+                self.divider_target += DIVIDER
+
         return Sample(held_i, held_q, self.i_sign, self.q_sign, pd_sign, error, crossing,
                       (self.i_sign, self.q_sign), step, kick)
 
@@ -570,9 +578,10 @@ class Loop:
         return edges
 
     def _divider_edges(self, start, pieces):
-        edges = []
+        edges = [0.0] * self._kick_edges
+        self._kick_edges = 0
         count = self.divider_cycles
-        target = DIVIDER * (math.floor(count / DIVIDER) + 1)
+        target = self.divider_target
         for begin, end, vctrl in pieces:
             def reached(t):
                 return count + self._cycles(start + begin, start + t, vctrl) - target
@@ -581,6 +590,7 @@ class Loop:
                 edges.append(brentq(reached, begin, end, xtol=1e-15))
                 target += DIVIDER
             count += self._cycles(start + begin, start + end, vctrl)
+        self.divider_target = target
         return edges
 
     def frequency_hz(self, vctrl=None, time_s=None):

@@ -566,3 +566,21 @@ def test_capture_of_the_realignment_alone(parameters, share, slips):
     loop = locked_loop(parameters, frequency_offset_hz=share * capture_hz)
     samples, _ = run(loop, 300)
     assert any(sample.crossing == "fall" for sample in samples) == slips
+
+
+@pytest.mark.parametrize("phase_cycles", [0.03, -0.03])
+def test_kick_across_a_divider_edge(parameters, phase_cycles):
+    loop = locked_loop(parameters, 16, phase_cycles=phase_cycles)
+    kick = parameters.injection(phase_cycles, 16, 3, "rise") - parameters.zero_kick(16)
+    assert abs(kick) > 1e-4
+
+    # count just short of an edge that the kick carries it past, or just past one that it takes back
+    loop.divider_cycles = 8.0 + kick / 2
+    loop.divider_target = 8.0 if kick < 0 else 16.0
+    first = loop.divider_target
+
+    counted = 0
+    for _ in range(12):
+        loop.sample()
+        counted += len(loop.advance())
+    assert counted == math.floor((loop.divider_cycles - first) / 8) + 1

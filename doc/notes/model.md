@@ -34,7 +34,7 @@ The ring's held I is periodic, so a ring that runs a count off walks through the
 | step | "down" for a single-quadrant step of a fast ring (11, 01, 00, 10), "up" for the reverse, None otherwise |
 | error, crossing, kick | the error from the nearest crossing of I, which crossing, and the kick taken off |
 
-`advance(pump_steps_v, vrst)` returns the clk_div rising edges within the period. They come from a count of ring cycles that rises by 8 for each edge, so a window of 32 periods at exactly M times f_ref holds 4M edges. The divider starts half way through its count to keep the edges off the reference edges. v_ctrl is clamped to 0 and vdd. With vrst given, v_ctrl is held at vrst from the edge. The flags set and clear at their measured thresholds.
+`advance(pump_steps_v, vrst)` returns the clk_div rising edges within the period. They come from a count of ring cycles that rises by 8 for each edge, so a window of 32 periods at exactly M times f_ref holds 4M edges. The divider starts half way through its count to keep the edges off the reference edges. The count of the next edge is kept as state, so a kick that carries the count past an edge gives that edge at the reference edge, and a kick that takes the count back across one leaves the next edge where it was due. The first form took the next edge from the count after the kick, and the logic bench found an edge lost or repeated whenever a kick crossed a multiple of 8 (a window of 46 in lock at fast, M = 12). v_ctrl is clamped to 0 and vdd. With vrst given, v_ctrl is held at vrst from the edge. The flags set and clear at their measured thresholds.
 
 The logic bench can also set:
 
