@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo loop logic plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search test signoff clean
 
 all: netlist rtl
 
@@ -55,18 +55,26 @@ test: rtl
 	vvp -n build/rtl/pd_filter_tb.vvp
 
 # MAIN JOB
+# The model's cold start under joniq_ctrl at typical, M = 16, with its lock plot
+demo: all
+	$(PYTHON) benches/plots.py cold-start tests/cases/measured_typical.json 16 build/demo doc/plots/lock_model_typical.png
+
 # The typical loop on transistors with its lock plot; the ring's tuning curves from the ring bench.
 LOOP_RUN := build/signoff/joniq.sim.loop/spec/loop/typical
 RING_RUN := build/signoff/joniq.sim.ring/spec/ring
 CODES := $(wildcard benches/ring_codes.csv)
 
 # signoff keeps a bench's messages in its log, so the log is followed while the loop runs.
-demo: all
+loop: all
 	@rm -f $(LOOP_RUN)/command.log
 	signoff sim signoff/joniq.toml loop --corner typical & sim=$$!; \
 		tail -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null & \
 		wait $$sim
 	$(PYTHON) benches/plots.py lock $(LOOP_RUN) typical doc/plots/lock_typical.png
+
+# The logic bench: joniq_ctrl around the model, its cases and the reset test
+logic: all
+	signoff sim signoff/joniq.toml logic --corner typical
 
 plots: all
 	signoff sim signoff/joniq.toml ring --corner typical,slow -j 2

@@ -154,3 +154,236 @@ if __name__ == "__main__":
     arguments = parser.parse_args()
     if arguments.command == "write-measured":
         write_measured()
+
+
+# BENCH CASES
+# Each case is a cosim spec and a rule that reads its trace. Run lengths are in reference periods.
+
+PERIOD_US = 0.02
+LOCK_LIMIT_US = 10.0
+HELD_AFTER_LOCK = 40          # periods after lock, so at least one window is counted in lock
+COLD_PERIODS = 560            # 10 us from release with the held periods after it
+NOISE_SIGMA_CYCLES = 0.004
+NOISE_SEEDS = (1, 2, 3)
+NOISE_WINDOWS = 200
+SEARCH_END_OFFSETS_MHZ = (-12, 5, 15, 24, 30, 36)
+RAMP_US = 50.0
+EVENT_MULTIPLIER = 12         # the one typical cold start that locked on the RTL and model of this round
+
+
+def cold(name, corner, multiplier, **spec):
+    base = {"name": name, "corner": corner, "multiplier": multiplier, "max_periods": COLD_PERIODS,
+            "stop_after_lock": HELD_AFTER_LOCK}
+    base.update(spec)
+    return base
+
+
+def band_register(ring_range, band):
+    return 0x80 | (ring_range << 5) | band
+
+
+def cases(parameters):
+    """Every case of the bench, as (spec, rule, synchroniser); parameters maps each corner to model.Parameters."""
+    found = []
+    for corner in CORNERS:
+        for multiplier in MULTIPLIERS:
+            found.append((cold(f"{corner}_m{multiplier}", corner, multiplier), "lock_at_m", "fixed"))
+    for corner in CORNERS:
+        for multiplier in (12, 16):
+            for offset in SEARCH_END_OFFSETS_MHZ:
+                spec = cold(f"{corner}_m{multiplier}_search_end_{offset:+d}mhz", corner, multiplier,
+                            search_end_offset_hz=offset * 1e6)
+                found.append((spec, "lock_at_m", "fixed"))
+
+    # Every code above M f_ref (a 25 MHz reference) and every code below it (100 MHz)
+    found.append((cold("reference_too_slow", "typical", 12, frequency_scale=2.0, max_periods=1500,
+                       stop_after_flag=20), "calibration_failure", "fixed"))
+    found.append((cold("reference_too_fast", "typical", 16, frequency_scale=0.5, max_periods=1500,
+                       stop_after_flag=20), "calibration_failure", "fixed"))
+
+    found.append((cold("dead_first_window", "typical", 16, dead_starts=1, max_periods=900), "one_restart", "fixed"))
+    found.append((cold("dead_ring", "typical", 16, dead_starts=1000, max_periods=900, stop_after_flag=20),
+                  "ring_fault", "fixed"))
+
+    for seed in NOISE_SEEDS:
+        spec = cold(f"noise_seed{seed}", "typical", 16, seed=seed, noise_sigma_cycles=NOISE_SIGMA_CYCLES,
+                    stop_after_lock=NOISE_WINDOWS * 32, give_up_periods=COLD_PERIODS,
+                    max_periods=COLD_PERIODS + NOISE_WINDOWS * 32 + 1)
+        found.append((spec, "no_lol", "random"))
+
+    typical = parameters["typical"]
+    ring_range, band = typical.code_for(13)
+    for crossing, phase in (("rise", 0.0), ("fall", 0.5)):
+        spec = cold(f"crossing_{crossing}", "typical", 13, preset=[ring_range, band], preset_offset_hz=0.5e6,
+                    phase_cycles=phase, bias_settling=False, stop_after_lock=200, max_periods=COLD_PERIODS + 200,
+                    writes=[{"period": 3, "addr": 2, "data": band_register(ring_range, band)}])
+        found.append((spec, "no_lol", "fixed"))
+
+    # The cases that act on a locked loop start from the cold start at EVENT_MULTIPLIER.
+    found.append((cold("multiplier_change", "typical", EVENT_MULTIPLIER, stop_after_lock=1520, max_periods=2100,
+                       after_lock=[{"periods": 20, "addr": 0, "data": EVENT_MULTIPLIER + 1}]), "relock", "fixed"))
+
+    # F falls at the rate that takes v_ctrl from vrst to the high flag in RAMP_US, then stays
+    code = typical.code_for(EVENT_MULTIPLIER)
+    rate = typical.gain_hz_per_v(*code, VRST_V) * (FLAGS["typical"][0] - VRST_V) / RAMP_US
+    found.append((cold("temperature_ramp", "typical", EVENT_MULTIPLIER, drift_hz_per_us=rate,
+                       drift_periods=int(RAMP_US / PERIOD_US), stop_after_lock=int(RAMP_US / PERIOD_US) + 1000,
+                       max_periods=4000), "ramp", "fixed"))
+
+    found.append((cold("reset_while_locked", "typical", EVENT_MULTIPLIER, stop_after_lock=10**6, max_periods=1200,
+                       after_lock=[{"periods": 20, "reset": True}]), "clean_relock", "fixed"))
+    return found
+
+
+# RULES
+# Each rule takes the case's spec, its result and its trace rows, and returns (passed, words).
+
+def number(row, key):
+    value = row[key]
+    return None if value == "" else float(value)
+
+
+def lock_summary(spec, result, rows, multiplier, limit_us=LOCK_LIMIT_US):
+    """Whether the run locked within limit_us at exactly multiplier and held it to its end."""
+    time = result["lock_time_us"]
+    if time is None or time == float("inf") or time > limit_us:
+        return False, f"no lock within {limit_us:g} us" + (f" (lock at {time:.2f} us)" if time != float("inf") else "")
+    first = next(index for index, row in enumerate(rows) if int(row["lock"]) and float(row["time_us"]) >= 0)
+    held = rows[first:]
+    drops = sum(1 for row in held if not int(row["lock"]) or int(row["lol"]))
+    final = rows[-1]
+    cycles = number(final, "cycles")
+    count = number(final, "count")
+    target = 4 * multiplier
+    words = (f"lock at {time:.2f} us, {'no' if cycles is None else format(cycles, '.3f')} cycles in the last period, "
+             f"count {'none' if count is None else format(count, '.0f')}")
+    if drops:
+        return False, words + f", lock lost in {drops} periods after it rose"
+    if cycles is None or round(cycles) != multiplier:
+        return False, words + f", not {multiplier} cycles"
+    if count is None or abs(count - target) > 1:
+        return False, words + f", count outside {target} +- 1"
+    return True, words
+
+
+def search_end(rows):
+    for index, row in enumerate(rows):
+        if int(row["en_ring"]) and index and not int(row["pump_rst"]) and int(rows[index - 1]["pump_rst"]):
+            return f"search ended on range {row['ring_range']}, band {row['band']} at {float(row['offset_mhz']):+.1f} MHz"
+    return "no end of search seen"
+
+
+def rule_lock_at_m(spec, result, rows):
+    passed, words = lock_summary(spec, result, rows, spec["multiplier"])
+    return passed, f"{words}; {search_end(rows)}"
+
+
+def rule_calibration_failure(spec, result, rows):
+    final = rows[-1]
+    status = result["final_status"] or 0
+    locked = any(int(row["lock"]) for row in rows)
+    words = (f"ends in state {final['state']} on range {final['ring_range']}, band {final['band']}, "
+             f"v_ctrl {float(final['vctrl']):.3f} V, cal_fail {final['cal_fail']}, STATUS {status:#04x}, "
+             f"ring_fault {final['ring_fault']}, lock {'seen' if locked else 'never'}")
+    passed = int(final["cal_fail"]) == 1 and bool(status & 0x04) and not locked and not int(final["ring_fault"])
+    return passed, words
+
+
+def ring_starts(rows):
+    return sum(1 for before, row in zip(rows, rows[1:]) if int(row["en_ring"]) and not int(before["en_ring"]))
+
+
+def rule_one_restart(spec, result, rows):
+    starts = ring_starts(rows)
+    faults = any(int(row["ring_fault"]) or int(row["cal_fail"]) for row in rows)
+    passed, words = lock_summary(spec, result, rows, spec["multiplier"], limit_us=float("inf"))
+    words = f"{starts} ring starts; {words}"
+    if starts != 2:
+        return False, words + ", not exactly one restart"
+    if faults:
+        return False, words + ", ring_fault or cal_fail raised"
+    return passed, words
+
+
+def rule_ring_fault(spec, result, rows):
+    final = rows[-1]
+    status = result["final_status"] or 0
+    words = (f"{ring_starts(rows)} ring starts, ring_fault {final['ring_fault']}, cal_fail {final['cal_fail']}, "
+             f"STATUS {status:#04x}")
+    passed = int(final["ring_fault"]) == 1 and not any(int(row["cal_fail"]) for row in rows) and bool(status & 0x08)
+    return passed, words
+
+
+def rule_no_lol(spec, result, rows):
+    passed, words = lock_summary(spec, result, rows, spec["multiplier"])
+    lol = sum(1 for before, row in zip(rows, rows[1:]) if int(row["lol"]) and not int(before["lol"]))
+    first = next((index for index, row in enumerate(rows) if int(row["lock"])), len(rows))
+    periods = len(rows) - first - 1
+    words += f", {periods} periods held, {lol} rises of lol"
+    wanted = spec["stop_after_lock"]
+    if passed and periods < wanted:
+        return False, words + f", run ended before {wanted} periods"
+    return passed and lol == 0, words
+
+
+def band_steps(rows, start=0):
+    steps = []
+    for before, row in zip(rows[start:], rows[start + 1:]):
+        if (row["ring_range"], row["band"]) != (before["ring_range"], before["band"]):
+            steps.append(int(row["period"]))
+    return steps
+
+
+def rule_relock(spec, result, rows):
+    event = next((index for index, row in enumerate(rows) if int(row["multiplier"]) != spec["multiplier"]), None)
+    if event is None:
+        return False, f"no lock at M = {spec['multiplier']} within {len(rows)} periods, so M was not changed"
+    new = int(rows[-1]["multiplier"])
+    dropped = next((index for index in range(event, len(rows)) if not int(rows[index]["lock"])), None)
+    if dropped is None:
+        return False, f"M {spec['multiplier']} to {new}: lock held through the change"
+    later = rows[dropped:]
+    relock = next((row for row in later if int(row["lock"])), None)
+    if relock is None:
+        return False, f"M {spec['multiplier']} to {new}: no lock within {len(later)} periods of the change"
+    relock_us = float(relock["time_us"]) - float(rows[event]["time_us"])
+    passed, words = lock_summary(spec, dict(result, lock_time_us=relock_us), later, new, limit_us=float("inf"))
+    failed = any(int(row["cal_fail"]) for row in later)
+    words = f"M {spec['multiplier']} to {new}, timed from the write: {words}, {len(band_steps(later))} band steps"
+    return passed and not failed, words + (", cal_fail raised" if failed else "")
+
+
+def rule_ramp(spec, result, rows):
+    first = next((index for index, row in enumerate(rows) if int(row["lock"])), None)
+    if first is None:
+        return False, f"no lock within {len(rows)} periods, so the ramp did not start"
+    steps = band_steps(rows, first)
+    gaps = [later - earlier for earlier, later in zip(steps, steps[1:])]
+    failed = any(int(row["cal_fail"]) for row in rows)
+    final = rows[-1]
+    words = (f"{len(steps)} band steps at periods {steps[:8]}, least gap {min(gaps) if gaps else '-'} periods, "
+             f"lock {final['lock']} and {float(final['cycles']):.3f} cycles at the end, v_ctrl {float(final['vctrl']):.3f} V")
+    if not steps:
+        return False, words + ", no band step"
+    if gaps and min(gaps) < 32:
+        return False, words + ", two steps within one count window"
+    if failed:
+        return False, words + ", cal_fail raised"
+    count = number(final, "count")
+    ok = int(final["lock"]) and not int(final["lol"]) and round(float(final["cycles"])) == spec["multiplier"]
+    ok = ok and count is not None and abs(count - 4 * spec["multiplier"]) <= 1
+    return bool(ok), words + ("" if ok else ", not in lock at M at the end")
+
+
+def rule_clean_relock(spec, result, rows):
+    release = float(rows[-1]["release_ps"])
+    later = [row for row in rows if float(row["edge_ps"]) > release]
+    faults = any(int(row["cal_fail"]) or int(row["ring_fault"]) for row in later)
+    passed, words = lock_summary(spec, result, later, spec["multiplier"])
+    words = f"after the second release: {words}"
+    if result["unknown_outputs"]:
+        return False, words + f", unknown outputs {result['unknown_outputs']}"
+    return passed and not faults, words + (", cal_fail or ring_fault raised" if faults else "")
+
+
+RULES = {name[5:]: rule for name, rule in globals().items() if name.startswith("rule_")}

@@ -5,9 +5,12 @@
         a loop bench folder with loop.sp and loop.dat
     python3 benches/plots.py tuning TYPICAL.csv SLOW.csv OUT.png [CODES.csv]
         ring bench tables (ring_table.csv) and, where it exists, the ring code table
+    python3 benches/plots.py cold-start MEASURED.json M RUN_FOLDER OUT.png
+        joniq_ctrl against the model from reset release, with the measured dict of one corner
 """
 
 import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -138,10 +141,64 @@ def tuning_plot(typical, slow, output, codes_file=None):
     figure.savefig(output)
 
 
+COLD_START_PERIODS = 600
+
+
+def cold_start_plot(measured, multiplier, folder, output):
+    """Frequency error, v_ctrl and band of the model's cold start under joniq_ctrl, with the sequence marked."""
+    from joniq import cosim, model
+    measured = json.loads(Path(measured).read_text())
+    multiplier = int(multiplier)
+    parameters = model.Parameters.fit(measured)
+    result = cosim.cold_start(parameters, multiplier, folder, max_periods=COLD_START_PERIODS)
+    with open(result["trace"], newline="") as stream:
+        rows = [row for row in csv.DictReader(stream) if row["offset_mhz"] != ""]
+    if not rows:
+        raise SystemExit(f"{result['trace']}: the ring never ran")
+    time = numpy.array([float(row["time_us"]) for row in rows])
+    offset = numpy.array([float(row["offset_mhz"]) for row in rows])
+    vctrl = numpy.array([float(row["vctrl"]) for row in rows])
+    band = numpy.array([int(row["band"]) for row in rows])
+    ring_range = numpy.array([int(row["ring_range"]) for row in rows])
+    search = numpy.array([int(row["pump_rst"]) == 1 and int(row["mode_fd"]) == 1 for row in rows])
+    pd_mode = numpy.array([int(row["mode_fd"]) == 0 for row in rows])
+    locked = numpy.array([int(row["lock"]) == 1 for row in rows])
+    end_of_search = time[numpy.flatnonzero(search)[-1]] if search.any() else time[0]
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=SIZE, dpi=DPI,
+                                                 gridspec_kw={"height_ratios": [3, 2, 2]})
+    for axis in (top, middle, bottom):
+        axis.axvspan(time[0], end_of_search, color="0.9", label="search" if axis is top else None)
+        axis.fill_between(time, 0, 1, where=pd_mode, transform=axis.get_xaxis_transform(), color="tab:orange",
+                          alpha=0.2, linewidth=0, label="PD mode" if axis is top else None)
+        axis.fill_between(time, 0, 1, where=locked, transform=axis.get_xaxis_transform(), color="tab:green",
+                          alpha=0.3, linewidth=0, label="lock" if axis is top else None)
+        axis.grid(True, color="0.85", linewidth=0.5)
+    top.plot(time, offset, color="tab:blue", linewidth=0.8)
+    top.set_ylim(-30, 30)
+    top.set_ylabel("ring less M f_ref (MHz)", fontsize=8)
+    lock_words = f"lock at {result['lock_time_us']:.2f} us" if result["locked"] else "no lock"
+    top.set_title(f"Cold start under joniq_ctrl, model, M = {multiplier}, {measured['corner']}: {lock_words}",
+                  fontsize=10)
+    top.legend(loc="upper right", fontsize=7)
+    middle.plot(time, vctrl, color="tab:purple", linewidth=0.8)
+    middle.set_ylabel("v_ctrl (V)", fontsize=8)
+    bottom.step(time, band, where="post", color="tab:red", linewidth=0.8, label="band")
+    bottom.step(time, ring_range * 8, where="post", color="tab:gray", linewidth=0.8, label="range x 8")
+    bottom.set_ylabel("code", fontsize=8)
+    bottom.legend(loc="upper right", fontsize=7)
+    bottom.set_xlabel("time from reset release (us); FD mode between the search and PD mode")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"{output}: {lock_words}, trace {result['trace']}")
+
+
 if __name__ == "__main__":
     if len(sys.argv) >= 5 and sys.argv[1] == "lock":
         lock_plot(*sys.argv[2:5])
     elif len(sys.argv) in (5, 6) and sys.argv[1] == "tuning":
         tuning_plot(*sys.argv[2:])
+    elif len(sys.argv) == 6 and sys.argv[1] == "cold-start":
+        cold_start_plot(*sys.argv[2:])
     else:
         raise SystemExit(__doc__)

@@ -28,7 +28,7 @@ OUTPUTS = ("en_bias", "en_ring", "ring_range", "band", "beta", "mode_fd", "fd_ga
            "reg_rdata")
 TRACE_COLUMNS = ("period", "time_us", "state", "status", "count", "en_ring", "ring_range", "band", "beta", "mode_fd",
                  "fd_pulse", "pd_pulse", "pump_rst", "vctrl", "offset_mhz", "error", "quadrant", "lock", "lol",
-                 "cal_fail", "ring_fault", "cycles", "multiplier")
+                 "cal_fail", "ring_fault", "cycles", "multiplier", "edge_ps", "release_ps")
 
 
 # FREQUENCY OF THE RING AS A CASE SEES IT
@@ -257,7 +257,6 @@ class Case:
             return row
 
         # SAMPLE AND PUMP
-        before = loop.phase_cycles
         sample = loop.sample()
         up = controls["fd_force_up"] or (controls["mode_fd"] and controls["fd_gate_up"] and sample.step == "up")
         down = controls["fd_force_dn"] or (controls["mode_fd"] and controls["fd_gate_dn"] and sample.step == "down")
@@ -279,10 +278,10 @@ class Case:
         self.waveform.add(QUADRANT_PS, dut.vctrl_low, int(loop.flags["vctrl_low"]))
 
         row.update(fd_pulse=int(bool(up)) - int(bool(down)), pd_pulse=controls["pd_up"] - controls["pd_dn"],
-                   vctrl=round(loop.vctrl, 6), error=round(float(sample.error_cycles), 5),
+                   vctrl=round(loop.vctrl, 6), error=round(float(sample.error), 5),
                    quadrant=f"{sample.i_sign}{sample.q_sign}",
                    offset_mhz=round((frequency - self.multiplier * model.F_REF) / 1e6, 4),
-                   cycles=loop.phase_cycles - before + self.multiplier)
+                   cycles=loop.last_cycles)
         return row
 
 
@@ -311,10 +310,10 @@ async def run_case(dut, spec):
         await RisingEdge(dut.clk)
     await Timer(PERIOD_PS // 2, unit="ps")
     dut.rst_n.value = 1
-    release_ps = get_sim_time("ps")
+    release_ps = int(get_sim_time("ps"))
 
     first_lock = None
-    lock_events = set()
+    queue = []
     flagged = None
     status = count = None
     address = STATUS
@@ -326,7 +325,7 @@ async def run_case(dut, spec):
     for period in range(max_periods):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        edge_ps = get_sim_time("ps")
+        edge_ps = int(get_sim_time("ps"))
         controls = case.read()
         unknown |= case.unknown
         case.unknown = set()
@@ -342,7 +341,8 @@ async def run_case(dut, spec):
         if spec.get("drift_hz_per_us") and first_lock is not None and drift_start is None:
             drift_start = edge_ps
         if drift_start is not None:
-            case.parameters.drift_hz = -spec["drift_hz_per_us"] * (edge_ps - drift_start) * 1e-6
+            ramp_ps = min(edge_ps - drift_start, spec.get("drift_periods", max_periods) * PERIOD_PS)
+            case.parameters.drift_hz = -spec["drift_hz_per_us"] * ramp_ps * 1e-6
 
         row = case.period(controls)
         await Timer(1, unit="ps")
@@ -350,29 +350,33 @@ async def run_case(dut, spec):
         # REGISTER PORT AND RESET
         if reset_open:
             dut.rst_n.value = 1
-            release_ps = edge_ps + 1
+            release_ps = int(edge_ps) + 1
             reset_open = False
         if write_open:
             dut.reg_write.value = 0
             write_open = False
-        events = list(writes.get(period, []))
-        if first_lock is not None and (period - first_lock) in after_lock and period not in lock_events:
-            lock_events.add(period)
-            events += after_lock[period - first_lock]
+        queue += writes.get(period, [])
+        # each event after lock acts once, counted from the first lock of the run
+        if first_lock is not None and (period - first_lock) in after_lock:
+            queue += after_lock.pop(period - first_lock)
         address = COUNT if (period % 2 and spec.get("read_count", True)) else STATUS
-        for event in events:
-            if event.get("reset"):
-                dut.rst_n.value = 0
-                reset_open = True
-                first_lock = None
-                case.multiplier = spec["multiplier"]
-            else:
-                dut.reg_write.value = 1
-                write_open = True
-                address = event["addr"]
-                dut.reg_wdata.value = event["data"]
-                if event["addr"] == 0:
-                    case.multiplier = min(16, max(12, event["data"]))
+        if queue and queue[0].get("reset"):
+            queue.pop(0)
+            dut.rst_n.value = 0
+            reset_open = True
+            first_lock = None
+            case.multiplier = spec["multiplier"]
+            again = period + 1 + MULTIPLIER_WRITE_PERIOD
+            writes.setdefault(again, []).insert(0, {"addr": 0, "data": spec["multiplier"]})
+        elif queue and not reset_open:
+            # one register write a period
+            event = queue.pop(0)
+            dut.reg_write.value = 1
+            write_open = True
+            address = event["addr"]
+            dut.reg_wdata.value = event["data"]
+            if event["addr"] == 0:
+                case.multiplier = min(16, max(12, event["data"]))
         dut.reg_addr.value = address
 
         await case.waveform.play()
