@@ -319,7 +319,10 @@ def rule_no_lol(spec, result, rows):
     lol = sum(1 for before, row in zip(rows, rows[1:]) if int(row["lol"]) and not int(before["lol"]))
     first = next((index for index, row in enumerate(rows) if int(row["lock"])), len(rows))
     periods = len(rows) - first - 1
-    words += f", {periods} periods held, {lol} rises of lol"
+    words += f", {max(periods, 0)} periods held, {lol} rises of lol"
+    resolved = result.get("random_resolutions", {})
+    if resolved:
+        words += f", window synchroniser resolved at random {resolved.get('window_sync', 0)} times"
     wanted = spec["stop_after_lock"]
     if passed and periods < wanted:
         return False, words + f", run ended before {wanted} periods"

@@ -434,6 +434,23 @@ def summarise(case, spec, rows, unknown):
     }
 
 
+def synchroniser_counters(handle, depth=3):
+    """The metastable counters of every random synchroniser below handle (none with the fixed one)."""
+    found = []
+    if depth == 0:
+        return found
+    try:
+        children = list(handle)
+    except TypeError:
+        return found
+    for child in children:
+        if child._name == "metastable":
+            found.append(child)
+        elif "Hierarchy" in type(child).__name__:
+            found += synchroniser_counters(child, depth - 1)
+    return found
+
+
 # COCOTB TEST
 
 @cocotb.test()
@@ -442,7 +459,11 @@ async def cosim(dut):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     dut.rst_n.value = 0
     idle_inputs(dut)
+    counters = synchroniser_counters(dut)
     results = []
     for spec in plan["cases"]:
+        before = [int(counter.value) for counter in counters]
         results.append(await run_case(dut, spec))
+        results[-1]["random_resolutions"] = {counter._path.split(".")[-2]: int(counter.value) - start
+                                             for counter, start in zip(counters, before)}
     Path(plan["results"]).write_text(json.dumps(results, indent=1, default=str))
