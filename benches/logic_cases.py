@@ -166,6 +166,9 @@ COLD_PERIODS = 560            # 10 us from release with the held periods after i
 NOISE_SIGMA_CYCLES = 0.004
 NOISE_SEEDS = (1, 2, 3)
 NOISE_WINDOWS = 200
+# In lock the clk_div edges drift against clk by this much a period, as a prescaler delay that moves with
+# temperature would, so that over the 200 windows an edge crosses the synchroniser's aperture.
+DELAY_DRIFT_PS = 1.5
 SEARCH_END_OFFSETS_MHZ = (-12, 5, 15, 24, 30, 36)
 RAMP_US = 50.0
 EVENT_MULTIPLIER = 12         # the one typical cold start that locked on the RTL and model of this round
@@ -206,7 +209,8 @@ def cases(parameters):
                   "ring_fault", "fixed"))
 
     for seed in NOISE_SEEDS:
-        spec = cold(f"noise_seed{seed}", "typical", 16, seed=seed, noise_sigma_cycles=NOISE_SIGMA_CYCLES,
+        spec = cold(f"noise_seed{seed}", "typical", 16, seed=seed, noise_sigma_cycles=NOISE_SIGMA_CYCLES, aperture=True,
+                    delay_drift_ps=DELAY_DRIFT_PS,
                     stop_after_lock=NOISE_WINDOWS * 32, give_up_periods=COLD_PERIODS,
                     max_periods=COLD_PERIODS + NOISE_WINDOWS * 32 + 1)
         found.append((spec, "no_lol", "random"))
@@ -323,6 +327,8 @@ def rule_no_lol(spec, result, rows):
     resolved = result.get("random_resolutions", {})
     if resolved:
         words += f", window synchroniser resolved at random {resolved.get('window_sync', 0)} times"
+    if spec.get("aperture") and passed and not resolved.get("window_sync"):
+        return False, words + ", so its aperture was never reached"
     wanted = spec["stop_after_lock"]
     if passed and periods < wanted:
         return False, words + f", run ended before {wanted} periods"

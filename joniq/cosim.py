@@ -28,7 +28,7 @@ OUTPUTS = ("en_bias", "en_ring", "ring_range", "band", "beta", "mode_fd", "fd_ga
            "reg_rdata")
 TRACE_COLUMNS = ("period", "time_us", "state", "status", "count", "en_ring", "ring_range", "band", "beta", "mode_fd",
                  "fd_pulse", "pd_pulse", "pump_rst", "vctrl", "offset_mhz", "error", "quadrant", "lock", "lol",
-                 "cal_fail", "ring_fault", "cycles", "multiplier", "edge_ps", "release_ps")
+                 "cal_fail", "ring_fault", "cycles", "clk_div_ns", "multiplier", "edge_ps", "release_ps")
 
 
 # FREQUENCY OF THE RING AS A CASE SEES IT
@@ -205,6 +205,7 @@ class Case:
         self.starts = 0
         self.waveform = Waveform()
         self.unknown = set()
+        self.delay_ps = spec.get("prescaler_delay_ps", 0.0)
 
     def read(self):
         """Outputs that joniq_ctrl registered at the last edge; an unknown one reads as 0 and is recorded."""
@@ -224,7 +225,8 @@ class Case:
                                seed=self.spec.get("seed", 1),
                                noise_sigma_cycles=self.spec.get("noise_sigma_cycles", 0.0),
                                ring_alive=self.spec.get("dead_starts", 0) == 0,
-                               bias_settling=self.spec.get("bias_settling", True))
+                               bias_settling=self.spec.get("bias_settling", True),
+                               divider_cycles=self.spec.get("divider_cycles", model.DIVIDER / 2))
 
     def period(self, controls):
         """The model's reference period after an edge: sample, pump, run free; returns the trace fields."""
@@ -232,6 +234,7 @@ class Case:
         if controls["en_bias"] and self.loop is None:
             self.power_up(controls)
         row = {"fd_pulse": 0, "pd_pulse": 0, "error": "", "quadrant": "", "offset_mhz": "", "cycles": None,
+               "clk_div_ns": "",
                "vctrl": self.loop.vctrl if self.loop else self.vrst}
         if self.loop is None:
             return row
@@ -265,8 +268,10 @@ class Case:
         edges = loop.advance(pump, vrst=vrst)
 
         # INPUTS OF joniq_ctrl
-        delay_ps = self.spec.get("prescaler_delay_ps", 0)
+        delay_ps = self.delay_ps
         frequency = self.parameters.frequency(loop.ring_range, loop.band, loop.vctrl)
+        if edges:
+            row["clk_div_ns"] = round(edges[0] * 1e9 + delay_ps * 1e-3, 4)
         for edge in edges:
             rise = edge * 1e12 + delay_ps
             self.waveform.add(rise, dut.clk_div, 1)
@@ -344,6 +349,8 @@ async def run_case(dut, spec):
             ramp_ps = min(edge_ps - drift_start, spec.get("drift_periods", max_periods) * PERIOD_PS)
             case.parameters.drift_hz = -spec["drift_hz_per_us"] * ramp_ps * 1e-6
 
+        if first_lock is not None:
+            case.delay_ps += spec.get("delay_drift_ps", 0.0)
         row = case.period(controls)
         await Timer(1, unit="ps")
 
@@ -390,7 +397,7 @@ async def run_case(dut, spec):
             "pump_rst": controls["pump_rst"], "vctrl": row["vctrl"], "offset_mhz": row["offset_mhz"],
             "error": row["error"], "quadrant": row["quadrant"], "lock": controls["lock"], "lol": controls["lol"],
             "cal_fail": controls["cal_fail"], "ring_fault": controls["ring_fault"],
-            "cycles": round(row["cycles"], 5) if row["cycles"] is not None else "",
+            "cycles": round(row["cycles"], 5) if row["cycles"] is not None else "", "clk_div_ns": row["clk_div_ns"],
             "multiplier": case.multiplier, "edge_ps": edge_ps, "release_ps": release_ps})
 
         # STOP

@@ -126,3 +126,13 @@ def test_no_lol_needs_the_whole_hold():
     rows = trace(400, lock_from=300)
     passed, words = logic_cases.rule_no_lol({"multiplier": 16, "stop_after_lock": 200}, result(rows), rows)
     assert not passed and "ended before" in words
+
+
+def test_no_lol_needs_the_aperture_reached():
+    rows = trace(600, lock_from=100)
+    spec = {"multiplier": 16, "stop_after_lock": 200, "aperture": True}
+    missed = dict(result(rows), random_resolutions={"window_sync": 0, "high_sync": 2})
+    passed, words = logic_cases.rule_no_lol(spec, missed, rows)
+    assert not passed and "never reached" in words
+    reached = dict(result(rows), random_resolutions={"window_sync": 3})
+    assert logic_cases.rule_no_lol(spec, reached, rows)[0]

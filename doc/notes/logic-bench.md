@@ -28,7 +28,7 @@ Each case can move the ring's frequency through a wrapper of the corner's `Param
 
 Every period gives one row of a CSV trace: time from the last reset release, STATUS state bits, STATUS, COUNT, en_ring, range, band, beta, mode_fd, the FD and PD pulses, pump_rst, v_ctrl, the ring against M·50 MHz, the sampled error, the quadrant, lock, lol, cal_fail, ring_fault, the ring cycles of the period (`Loop.last_cycles`) and M. STATUS and COUNT are read on alternate periods, so each lags by up to two periods.
 
-`rtl/tb/joniq_sync_random.sv` replaces `rtl/joniq_sync.sv` where a case asks for it. Its first flop takes a random value (seeded by `+sync_seed`) when d moves within 0.1 ns before or after a clock edge, and it counts those edges. The bench prints that count for the count window's synchroniser.
+`rtl/tb/joniq_sync_random.sv` replaces `rtl/joniq_sync.sv` where a case asks for it. Its first flop takes a random value (seeded by `+sync_seed`) when d moves within 0.1 ns before or after a clock edge, and it counts those edges. The bench prints that count for the count window's synchroniser. In lock the clk_div edges sit at a fixed offset from clk, and only about one start in eight puts that offset inside the aperture. The noise cases therefore move every clk_div edge later by 1.5 ps a period from lock on, as a prescaler delay that drifts with temperature would. Over 200 windows that is 9.6 ns, about one clk_div period at 800 MHz, so an edge crosses the aperture once, and the count is changed by less than 0.01 a window.
 
 ## Measured dicts
 
@@ -50,7 +50,7 @@ Run lengths are in reference periods. A cold start runs to 40 periods after lock
 | `reference_too_fast` | typical, M = 16, every code halved | the same; the line names the state and code it ends on |
 | `dead_first_window` | typical, M = 16, ring dead at its first start | exactly one restart, then lock at M, no ring_fault or cal_fail (no time bound) |
 | `dead_ring` | typical, M = 16, ring never alive | ring_fault and STATUS bit 3 at the end, no cal_fail |
-| `noise_seedN` (3) | typical, M = 16, 0.004 cycle rms on the sampled error, seeds 1 to 3, random synchroniser | lock within 10 us, then 200 windows (6,400 periods) with no rise of lol |
+| `noise_seedN` (3) | typical, M = 16, 0.004 cycle rms on the sampled error, seeds 1 to 3, random synchroniser, clk_div drifting 1.5 ps a period in lock | lock within 10 us, then 200 windows (6,400 periods) with no rise of lol, and at least one window edge resolved at random |
 | `crossing_rise`, `crossing_fall` | typical, M = 13, BAND override to the model's code for 650 MHz, ring 0.5 MHz fast, started at the crossing | lock within 10 us, then 200 periods with no rise of lol |
 | `multiplier_change` | typical, M = 12 to 13, written 20 periods after lock | lock lost, then lock at 13 with count 52 ± 1 and no cal_fail, within 1,500 periods |
 | `temperature_ramp` | typical, M = 12, every code falling at the rate that takes v_ctrl from 0.9 V to the high flag in 50 us, for 50 us from lock | at least one band step, no two within 32 periods, no cal_fail, lock at M at the end |
