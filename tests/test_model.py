@@ -150,6 +150,22 @@ def test_fit_gives_a_range_its_own_fine_curve():
     assert parameters.gain_hz_per_v(0, 16, 0.9) / parameters.frequency(0, 16, 0.9) == pytest.approx(0.25, rel=0.02)
 
 
+def test_fit_of_a_fine_curve_with_a_threshold():
+    data = measured()
+    data["ring_points"] = [point for point in data["ring_points"] if point["vctrl"] == 0.9]
+
+    def shape(vctrl):
+        return 0.85 + 0.25 * max(vctrl - 0.45, 0.0) ** 1.5
+
+    for vctrl in np.linspace(0.4, 1.4, 9):
+        scale = shape(vctrl) / shape(0.9)
+        data["ring_points"].append({"range": 3, "band": 16, "vctrl": float(vctrl),
+                                    "f_hz": known_frequency(3, 16, 0.9) * scale})
+    parameters = Parameters.fit(data)
+    assert parameters.fit_residual_pct < 1
+    assert len(parameters.fine[3]) == 3
+
+
 def test_fit_keeps_its_residual():
     data = measured()
     data["ring_points"][3]["f_hz"] *= 1.02
@@ -207,6 +223,14 @@ def test_fit_rejects_a_missing_key(path):
 def test_fit_rejects_a_garbled_value(setter):
     data = measured()
     setter(data)
+    with pytest.raises(FitError):
+        Parameters.fit(data)
+
+
+def test_fit_rejects_bands_in_the_wrong_order():
+    data = measured()
+    for point in data["ring_points"]:
+        point["band"] = 31 - point["band"]
     with pytest.raises(FitError):
         Parameters.fit(data)
 
@@ -534,3 +558,11 @@ def test_step_response_against_the_linear_loop(parameters):
     halved = 0.03 * (1 - beta / 2) ** np.arange(periods)
     assert model_error_pct(halved - 0.03, response[periods:2 * periods] - response[periods - 1], 0.03,
                            periods) > 20
+
+
+@pytest.mark.parametrize("share, slips", [(0.9, False), (1.1, True)])
+def test_capture_of_the_realignment_alone(parameters, share, slips):
+    capture_hz = 0.2442 * 1.2 / 15.57 * F_REF
+    loop = locked_loop(parameters, frequency_offset_hz=share * capture_hz)
+    samples, _ = run(loop, 300)
+    assert any(sample.crossing == "fall" for sample in samples) == slips
