@@ -162,6 +162,7 @@ def cold_start_plot(measured, multiplier, folder, output):
     ring_range = numpy.array([int(row["ring_range"]) for row in rows])
     search = numpy.array([int(row["pump_rst"]) == 1 and int(row["mode_fd"]) == 1 for row in rows])
     pd_mode = numpy.array([int(row["mode_fd"]) == 0 for row in rows])
+    fd_mode = ~search & ~pd_mode
     locked = numpy.array([int(row["lock"]) == 1 for row in rows])
     end_of_search = time[numpy.flatnonzero(search)[-1]] if search.any() else time[0]
 
@@ -169,6 +170,8 @@ def cold_start_plot(measured, multiplier, folder, output):
                                                  gridspec_kw={"height_ratios": [3, 2, 2]})
     for axis in (top, middle, bottom):
         axis.axvspan(time[0], end_of_search, color="0.9", label="search" if axis is top else None)
+        axis.fill_between(time, 0, 1, where=fd_mode & (time > end_of_search), transform=axis.get_xaxis_transform(),
+                          color="tab:blue", alpha=0.08, linewidth=0, label="FD mode" if axis is top else None)
         axis.fill_between(time, 0, 1, where=pd_mode, transform=axis.get_xaxis_transform(), color="tab:orange",
                           alpha=0.2, linewidth=0, label="PD mode" if axis is top else None)
         axis.fill_between(time, 0, 1, where=locked, transform=axis.get_xaxis_transform(), color="tab:green",
@@ -187,7 +190,7 @@ def cold_start_plot(measured, multiplier, folder, output):
     bottom.step(time, ring_range * 8, where="post", color="tab:gray", linewidth=0.8, label="range x 8")
     bottom.set_ylabel("code", fontsize=8)
     bottom.legend(loc="upper right", fontsize=7)
-    bottom.set_xlabel("time from reset release (us); FD mode between the search and PD mode")
+    bottom.set_xlabel("time from reset release (us)")
     figure.tight_layout()
     figure.savefig(output)
     print(f"{output}: {lock_words}, trace {result['trace']}")

@@ -28,7 +28,7 @@ Each case can move the ring's frequency through a wrapper of the corner's `Param
 
 Every period gives one row of a CSV trace: time from the last reset release, STATUS state bits, STATUS, COUNT, en_ring, range, band, beta, mode_fd, the FD and PD pulses, pump_rst, v_ctrl, the ring against M·50 MHz, the sampled error, the quadrant, lock, lol, cal_fail, ring_fault, the ring cycles of the period (`Loop.last_cycles`) and M. STATUS and COUNT are read on alternate periods, so each lags by up to two periods.
 
-`rtl/tb/joniq_sync_random.sv` replaces `rtl/joniq_sync.sv` where a case asks for it. Its first flop takes a random value (seeded by `+sync_seed`) when d moves within 0.1 ns before or after a clock edge, and it counts those edges. The bench prints that count for the count window's synchroniser. In lock the clk_div edges sit at a fixed offset from clk, and only about one start in eight puts that offset inside the aperture. The noise cases therefore move every clk_div edge later by 1.5 ps a period from lock on, as a prescaler delay that drifts with temperature would. Over 200 windows that is 9.6 ns, about one clk_div period at 800 MHz, so an edge crosses the aperture once, and the count is changed by less than 0.01 a window.
+`rtl/tb/joniq_sync_random.sv` replaces `rtl/joniq_sync.sv` where a case asks for it. Its first flop takes a random value (seeded by `+sync_seed`) when d moves within 0.1 ns before or after a clock edge, and it counts those edges. The bench prints that count for the count window's synchroniser. In lock the clk_div edges sit at a fixed offset from clk, and few starts put that offset inside the aperture. The noise cases therefore move every clk_div edge later by 1.5 ps a period from lock on, as a prescaler delay that drifts with temperature would. Over 200 windows that is 9.6 ns, about one clk_div period at 800 MHz, so an edge crosses the aperture once, and the count is changed by less than 0.01 a window.
 
 ## Measured dicts
 
