@@ -130,7 +130,12 @@ def run(cases, workdir, build_dir, name="cosim", synchroniser_seed=1):
 
 
 def cold_start(parameters, multiplier, workdir, seed=1, max_periods=1000, case=None):
-    """joniq_ctrl from reset release against model.Loop; returns locked, lock_time_us, final_multiple, trace."""
+    """joniq_ctrl from reset release against model.Loop; returns locked, lock_time_us, final_multiple, trace.
+
+    The run stops 40 periods after lock first rises, or after max_periods. locked is lock without lol in
+    the last period, lock_time_us the time of the first rise (inf when it never rose), and final_multiple
+    the ring cycles of the last period with lock.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     parameter_file = workdir / "parameters.json"
@@ -268,12 +273,11 @@ class Case:
         edges = loop.advance(pump, vrst=vrst)
 
         # INPUTS OF joniq_ctrl
-        delay_ps = self.delay_ps
         frequency = self.parameters.frequency(loop.ring_range, loop.band, loop.vctrl)
         if edges:
-            row["clk_div_ns"] = round(edges[0] * 1e9 + delay_ps * 1e-3, 4)
+            row["clk_div_ns"] = round(edges[0] * 1e9 + self.delay_ps * 1e-3, 4)
         for edge in edges:
-            rise = edge * 1e12 + delay_ps
+            rise = edge * 1e12 + self.delay_ps
             self.waveform.add(rise, dut.clk_div, 1)
             self.waveform.add(rise + 4e12 / frequency, dut.clk_div, 0)
         self.waveform.add(PD_SIGN_PS, dut.pd_sign, int(sample.pd_sign))
