@@ -118,6 +118,9 @@ def main(folder):
         if result["unknown_outputs"] and rule != "clean_relock":
             passed = False
             words += f", unknown outputs {result['unknown_outputs']}"
+        if result["clk_div_edges_lost"] or result["clk_div_edges_repeated"]:
+            words += (f"; against its divider count the model lost {result['clk_div_edges_lost']} clk_div edges "
+                      f"and repeated {result['clk_div_edges_repeated']}")
         failures += not passed
         if spec["name"] == "reference_too_slow" and passed:
             calibration = 1

@@ -28,7 +28,7 @@ OUTPUTS = ("en_bias", "en_ring", "ring_range", "band", "beta", "mode_fd", "fd_ga
            "reg_rdata")
 TRACE_COLUMNS = ("period", "time_us", "state", "status", "count", "en_ring", "ring_range", "band", "beta", "mode_fd",
                  "fd_pulse", "pd_pulse", "pump_rst", "vctrl", "offset_mhz", "error", "quadrant", "lock", "lol",
-                 "cal_fail", "ring_fault", "cycles", "clk_div_ns", "multiplier", "edge_ps", "release_ps")
+                 "cal_fail", "ring_fault", "cycles", "clk_div_ns", "clk_div_edges", "multiplier", "edge_ps", "release_ps")
 
 
 # FREQUENCY OF THE RING AS A CASE SEES IT
@@ -211,6 +211,8 @@ class Case:
         self.waveform = Waveform()
         self.unknown = set()
         self.delay_ps = spec.get("prescaler_delay_ps", 0.0)
+        self.edges_lost = 0
+        self.edges_repeated = 0
 
     def read(self):
         """Outputs that joniq_ctrl registered at the last edge; an unknown one reads as 0 and is recorded."""
@@ -239,7 +241,7 @@ class Case:
         if controls["en_bias"] and self.loop is None:
             self.power_up(controls)
         row = {"fd_pulse": 0, "pd_pulse": 0, "error": "", "quadrant": "", "offset_mhz": "", "cycles": None,
-               "clk_div_ns": "",
+               "clk_div_ns": "", "clk_div_edges": "",
                "vctrl": self.loop.vctrl if self.loop else self.vrst}
         if self.loop is None:
             return row
@@ -265,12 +267,20 @@ class Case:
             return row
 
         # SAMPLE AND PUMP
+        divider = loop.divider_cycles
         sample = loop.sample()
         up = controls["fd_force_up"] or (controls["mode_fd"] and controls["fd_gate_up"] and sample.step == "up")
         down = controls["fd_force_dn"] or (controls["mode_fd"] and controls["fd_gate_dn"] and sample.step == "down")
         pump = up * self.pump["fd_up_v"] - down * self.pump["fd_dn_v"]
         pump += controls["pd_up"] * self.pump["pd_up_v"] - controls["pd_dn"] * self.pump["pd_dn_v"]
         edges = loop.advance(pump, vrst=vrst)
+
+        # A kick that carries the divider across a multiple of 8 at the edge makes the model drop or
+        # repeat an edge, so the edges are checked against the divider's own count.
+        due = math.floor(loop.divider_cycles / model.DIVIDER) - math.floor(divider / model.DIVIDER)
+        self.edges_lost += max(due - len(edges), 0)
+        self.edges_repeated += max(len(edges) - due, 0)
+        row["clk_div_edges"] = f"{len(edges)}/{due}"
 
         # INPUTS OF joniq_ctrl
         frequency = self.parameters.frequency(loop.ring_range, loop.band, loop.vctrl)
@@ -402,6 +412,7 @@ async def run_case(dut, spec):
             "error": row["error"], "quadrant": row["quadrant"], "lock": controls["lock"], "lol": controls["lol"],
             "cal_fail": controls["cal_fail"], "ring_fault": controls["ring_fault"],
             "cycles": round(row["cycles"], 5) if row["cycles"] is not None else "", "clk_div_ns": row["clk_div_ns"],
+            "clk_div_edges": row["clk_div_edges"],
             "multiplier": case.multiplier, "edge_ps": edge_ps, "release_ps": release_ps})
 
         # STOP
@@ -439,6 +450,8 @@ def summarise(case, spec, rows, unknown):
         "final_count": counts[-1] if counts else None,
         "final_status": statuses[-1] if statuses else None,
         "restarts": max(case.starts - 1, 0),
+        "clk_div_edges_lost": case.edges_lost,
+        "clk_div_edges_repeated": case.edges_repeated,
         "unknown_outputs": sorted(unknown),
         "periods": len(rows),
         "trace": str(trace),
