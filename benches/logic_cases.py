@@ -171,7 +171,7 @@ NOISE_WINDOWS = 200
 DELAY_DRIFT_PS = 1.5
 SEARCH_END_OFFSETS_MHZ = (-12, 5, 15, 24, 30, 36)
 RAMP_US = 50.0
-EVENT_MULTIPLIER = 12         # the one typical cold start that locked on the RTL and model of this round
+EVENT_MULTIPLIER = 16
 
 
 def cold(name, corner, multiplier, **spec):
@@ -223,9 +223,9 @@ def cases(parameters):
                     writes=[{"period": 3, "addr": 2, "data": band_register(ring_range, band)}])
         found.append((spec, "no_lol", "fixed"))
 
-    # The cases that act on a locked loop start from the cold start at EVENT_MULTIPLIER.
+    # The cases that act on a locked loop start from the cold start at 800 MHz.
     found.append((cold("multiplier_change", "typical", EVENT_MULTIPLIER, stop_after_lock=1520, max_periods=2100,
-                       after_lock=[{"periods": 20, "addr": 0, "data": EVENT_MULTIPLIER + 1}]), "relock", "fixed"))
+                       after_lock=[{"periods": 20, "addr": 0, "data": EVENT_MULTIPLIER - 1}]), "relock", "fixed"))
 
     # F falls at the rate that takes v_ctrl from vrst to the high flag in RAMP_US, then stays
     code = typical.code_for(EVENT_MULTIPLIER)
