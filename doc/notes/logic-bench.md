@@ -30,6 +30,8 @@ Every period gives one row of a CSV trace: time from the last reset release, STA
 
 `rtl/tb/joniq_sync_random.sv` replaces `rtl/joniq_sync.sv` where a case asks for it. Its first flop takes a random value (seeded by `+sync_seed`) when d moves within 0.1 ns before or after a clock edge, and it counts those edges. The bench prints that count for the count window's synchroniser. In lock the clk_div edges sit at a fixed offset from clk, and few starts put that offset inside the aperture. The noise cases therefore move every clk_div edge later by 1.5 ps a period from lock on, as a prescaler delay that drifts with temperature would. Over 200 windows that is 9.6 ns, about one clk_div period at 800 MHz, so an edge crosses the aperture once, and the count is changed by less than 0.01 a window.
 
+`make demo` runs `cold_start` at typical for M = 16 from `tests/cases/measured_typical.json` and draws `doc/plots/lock_model_typical.png`: the ring against M·50 MHz, v_ctrl and the codes against time, with the search, FD mode, PD mode and lock shaded. On 9ce942d it locked at 7.57 us (model) and took 8.2 s.
+
 ## Measured dicts
 
 `tests/cases/measured_{typical,slow,fast}.json` are written by `python3 benches/logic_cases.py write-measured` from figures typed into that file, and each file's `run` field names the runs. They stand until the model bench writes its own.
@@ -52,63 +54,66 @@ Run lengths are in reference periods. A cold start runs to 40 periods after lock
 | `dead_ring` | typical, M = 16, ring never alive | ring_fault and STATUS bit 3 at the end, no cal_fail |
 | `noise_seedN` (3) | typical, M = 16, 0.004 cycle rms on the sampled error, seeds 1 to 3, random synchroniser, clk_div drifting 1.5 ps a period in lock | lock within 10 us, then 200 windows (6,400 periods) with no rise of lol, and at least one window edge resolved at random |
 | `crossing_rise`, `crossing_fall` | typical, M = 13, BAND override to the model's code for 650 MHz, ring 0.5 MHz fast, started at the crossing | lock within 10 us, then 200 periods with no rise of lol |
-| `multiplier_change` | typical, M = 12 to 13, written 20 periods after lock | lock lost, then lock at 13 with count 52 ± 1 and no cal_fail, within 1,500 periods |
-| `temperature_ramp` | typical, M = 12, every code falling at the rate that takes v_ctrl from 0.9 V to the high flag in 50 us, for 50 us from lock | at least one band step, no two within 32 periods, no cal_fail, lock at M at the end |
-| `reset_while_locked` | typical, M = 12, rst_n low for one period 20 periods after lock | lock within 10 us of the second release, no cal_fail, ring_fault or unknown output |
+| `multiplier_change` | typical, M = 16 to 15, written 20 periods after lock | lock lost, then lock at 15 with count 60 ± 1 held to the end and no cal_fail, within 1,500 periods |
+| `temperature_ramp` | typical, M = 16, every code falling at the rate that takes v_ctrl from 0.9 V to the high flag in 50 us, for 50 us from lock | at least one band step, no two within 32 periods, no cal_fail, lock at M at the end |
+| `reset_while_locked` | typical, M = 16, rst_n low for one period 20 periods after lock | lock within 10 us of the second release, no cal_fail, ring_fault or unknown output |
 
-The cases that act on a locked loop start from M = 12 at typical, because that is the typical cold start that locked with the RTL and model of this round, and an event on a loop that never locked tests nothing. The noise sigma is 0.004 cycle rms until the jitter estimate gives one. A case with any unknown output after reset release fails.
+The noise sigma is 0.004 cycle rms until the jitter estimate gives one. A case with any unknown output after reset release fails.
+
+Each period the harness also checks the model's clk_div edges against its divider count (`Loop.divider_cycles` before the sample and after the free run). A case line names any edge that the model lost or repeated.
 
 `calibration_failure_reported` is 1 when `reference_too_slow` passes. `unknown_outputs` is what `rtl/tb/joniq_ctrl_reset_tb.sv` prints, and the bench checks that its exit status agrees. The bench exits non-zero when an input file is missing, the RTL or the reset test does not compile, a simulation ends without results, or a line it reads cannot be parsed. A failed case only counts in `failures`.
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on 5c64f18 (model, RTL of 61f6a0c): failures 49 of 63, unknown_outputs 0, calibration_failure_reported 1, 38,247 reference periods, cpu_s 33.5, 20.6 s of wall time with two Icarus runs side by side. Every case below is a listed miss unless it gives a lock time.
+`signoff sim signoff/joniq.toml logic --corner typical` on 9ce942d (model of d74e816, joniq_ctrl of 4a988e8): failures 4 of 63, unknown_outputs 0, calibration_failure_reported 1, 51,809 reference periods, cpu_s 52.1, 32.6 s of wall time with two Icarus runs side by side. All figures are from the model.
 
-Cold starts:
+Cold starts, lock time from reset release (us):
 
 | M | typical | slow | fast |
 |---|---|---|---|
-| 12 | 6.95 us | miss, lock at 9.75 us lost after 33 periods | miss, no lock |
-| 13 | miss, no lock | miss, lock at 9.69 us lost after 38 periods | 8.73 us |
-| 14 | miss, no lock | 9.11 us | miss, lock at 6.81 us lost after 40 periods |
-| 15 | miss, no lock | miss, lock at 8.05 us lost after 7 periods | miss, no lock |
-| 16 | miss, no lock | miss, lock at 9.01 us lost after 21 periods | miss, no lock |
+| 12 | 7.71 | 6.37 | miss: lock at 6.99, lost 28 periods later on a count of 46 |
+| 13 | 7.71 | 8.13 | 7.19 |
+| 14 | 6.35 | 8.47 | 6.55 |
+| 15 | 6.73 | 7.41 | 6.77 |
+| 16 | 7.57 | 8.73 | miss: no lock within 10 us |
 
-Placed search ends, with the offset where the search actually ended:
+Placed search ends, lock time (us) and, in brackets, the offset where the search ended (MHz):
 
 | Corner, M | −12 MHz | +5 MHz | +15 MHz | +24 MHz | +30 MHz | +36 MHz |
 |---|---|---|---|---|---|---|
-| typical, 12 | 7.59 us (ended −4.1) | 7.45 us (+5.0) | miss (+14.6) | miss (+23.6) | miss (+29.6) | miss (+35.6) |
-| typical, 16 | miss (−1.7) | miss (+4.4) | miss (+14.4) | miss (+23.4) | miss (+29.4) | miss (+35.4) |
-| slow, 12 | 8.73 us (+4.7) | 8.57 us (+5.0) | miss, lock at 9.09 us lost after 26 periods (+15.0) | miss (+23.8) | miss (+29.8) | miss (+35.8) |
-| slow, 16 | miss (+2.9) | 7.79 us (+4.7) | miss (+14.7) | miss (+23.7) | miss (+29.7) | miss (+35.7) |
-| fast, 12 | miss (−1.1) | miss, lock at 10.49 us (+5.0) | miss (+14.3) | miss (+23.3) | miss (+29.3) | miss (+35.3) |
-| fast, 16 | miss (+3.1) | miss (+5.0) | miss (+14.1) | miss (+23.1) | miss (+29.1) | miss (+35.1) |
+| typical, 12 | 7.33 (−4.6) | 7.41 (+5.0) | 6.93 (+14.6) | 8.19 (+23.6) | 8.23 (+29.6) | 9.39 (+35.6) |
+| typical, 16 | 7.03 (−2.3) | 6.95 (+5.0) | 7.65 (+14.4) | 7.57 (+23.4) | 7.75 (+29.4) | 7.91 (+35.4) |
+| slow, 12 | 8.39 (−3.8) | 9.01 (+5.0) | 9.33 (+14.8) | 9.73 (+23.8) | 9.45 (+29.8) | miss: lock at 10.93 (+35.8) |
+| slow, 16 | 8.29 (+2.9) | 7.59 (+4.7) | 8.67 (+14.7) | 8.99 (+23.7) | 9.29 (+29.7) | 9.67 (+35.7) |
+| fast, 12 | 6.43 (−1.1) | 6.89 (+5.0) | 7.69 (+14.3) | miss: lock at 10.59 (+23.3) | 8.07 (+29.3) | 7.71 (+35.3) |
+| fast, 16 | 6.67 (−3.6) | 6.79 (+4.1) | 6.97 (+14.1) | 7.39 (+23.1) | 7.09 (+29.1) | 7.63 (+35.1) |
 
-The band placed at −12 MHz read 4M − 1 in every run, so the search kept the next faster band. The −12 MHz start was therefore not reached.
+The band placed at −12 MHz read 4M − 1 in every run, so the search kept the next faster band and the −12 MHz start was not reached.
 
 | Case | Result |
 |---|---|
 | `reference_too_slow` | pass: cal_fail in state 5 (FAIL) on range 0, band 31, STATUS 0xb4, no lock |
 | `reference_too_fast` | pass: cal_fail in state 5 on range 3, band 0, STATUS 0xb4, no lock |
-| `dead_first_window` | miss: one restart as required, then no lock in 900 periods |
+| `dead_first_window` | pass: one restart, lock at 7.95 us |
 | `dead_ring` | pass: ring_fault after two starts, STATUS 0xd8, no cal_fail |
-| `noise_seed1` to `3` | miss: no lock within 10 us at 0.004 cycle rms |
-| `crossing_rise`, `crossing_fall` | miss: lock at 1.13 us, lol 8 periods later |
-| `multiplier_change` | pass: lock at M = 13, 14.28 us after the write, 2 band steps |
-| `temperature_ramp` | pass: 3 band steps, 368 periods apart at least, lock at 12 at the end, v_ctrl 1.233 V |
-| `reset_while_locked` | pass: lock 7.66 us after the second release |
+| `noise_seed1` to `3` | pass: lock at 7.57 us, 6,400 periods with no lol, the window synchroniser resolved 8 edges at random in each |
+| `crossing_rise`, `crossing_fall` | pass: lock at 1.73 us, 200 periods with no lol |
+| `multiplier_change` | pass: lock at M = 15, 4.02 us after the write, no band step |
+| `temperature_ramp` | pass: 4 band steps, 344 periods apart at least, lock at 16 at the end, v_ctrl 1.249 V |
+| `reset_while_locked` | pass: lock 7.58 us after the second release |
 
-Almost every miss is one limit cycle near lock. The traces show it at every corner:
+The four misses:
 
-- At lock the error rests near the crossing of I, where the held I is within the Schmitt trip (±37.6 mV at typical, ±0.0024 cycle at 15.57 V/cycle). One PD step (0.249 mV, 40 kHz at 162 MHz/V) moves the static error by about 0.0034 cycle at beta 0.24, more than that half-width. The fast PD periods (N = 1) overshoot zero by one to two steps with the PD path's period of latency, so i_sign flips and the quadrant change ends PD mode (crossing_rise: error from +0.0014 to −0.0039 cycle in 6 periods, lol at 1.29 us).
-- In FD mode with the count within 4M ± 1 both gates are open, so each flip of i_sign is a single-quadrant step and gives an FD pulse (3.55 mV, 0.58 MHz), and the flip back gives the opposite one. With the zero kick of −0.0016 cycle and a residual offset, the error relaxes past the trip again after 11 to 13 periods (typical_m16), so 16 quiet periods never come.
-- The filter of `joniq_ctrl` restarts its 25 periods at N = 1 at every entry to PD mode, so each entry overshoots again.
+- `fast_m16` stays in FD mode. The FD step at fast is 3.40 mV, 0.95 MHz at the fitted gain of 278 MHz/V, and near lock each flip of i_sign gives a pulse that throws the ring past the realignment's hold, so i_sign flips back within 3 periods (87 FD pulses in the last 260 periods, the ring between −0.58 and +0.70 MHz). PD mode is never reached.
+- `fast_m12` locked at 6.99 us and read a count of 46 in lock, which raised lol and forced 32 FD pulses. The model lost 2 clk_div edges in that window: its kick at the reference edge carried the divider across a multiple of 8, and `advance` then returned no edge for it. In the same run the clk_div edges sat within 10 ps of the clk edges.
+- `slow_m12_search_end_+36mhz` and `fast_m12_search_end_+24mhz` locked, at 10.93 and 10.59 us, after the 10 us limit.
 
-The noise cases miss for a related reason: 0.004 cycle rms on the error is 62 mV rms of held I against the 37.6 mV trip, so the quadrant changes within a few periods. The random synchroniser resolved none of the count window's edges at random in these runs, because the loop never locked and few windows were counted.
+The same run shows the model repeating an edge where the kick moves the divider back across a multiple of 8 (13 in `typical_m16_search_end_+30mhz`, 23 in `slow_m16_search_end_+24mhz`, 1 each in `slow_m12_search_end_+15mhz` and `temperature_ramp`). In `typical_m16_search_end_+30mhz` the repeated edges fell within 2 ps of the edge before, so `joniq_ctrl` saw one rising edge each time, and the cases with repeated edges passed.
 
 ## Failures met
 
 - The first cold starts at M = 12 to 15 all ended on counts of 64. The harness never wrote MULTIPLIER, so `joniq_ctrl` searched for its reset value of 16. M is now written 3 periods after every reset release.
 - The crossing cases wrote BAND and MULTIPLIER in the same period, and the second write replaced the first, so the count was held against 64 and the FD pumped a 650 MHz ring to the rail. The register port now takes one write a period from a queue.
 - An event timed from lock fired again at every later lock, so `reset_while_locked` reset the loop every 8 us. Each event now acts once.
+- On the joniq_ctrl of 61f6a0c, 49 of the 63 cases missed. Near lock the PD path's bang-bang steps (0.0034 cycle of static error each at typical) carried the error across the Schmitt trip of i_sign (±0.0024 cycle), and every flip ended PD mode or lock. joniq_ctrl of 4a988e8 counts only a change of q_sign as a quadrant change in PD mode and in lock, and runs N = 1 once an acquisition, which left the 4 misses above.
