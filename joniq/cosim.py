@@ -23,6 +23,8 @@ MULTIPLIER_WRITE_PERIOD = 3
 
 STATUS = 5
 COUNT = 6
+FD_PULSES = 7
+COUNT_HZ = 12.5e6          # one count of the window, f_ref / 4
 OUTPUTS = ("en_bias", "en_ring", "ring_range", "band", "beta", "mode_fd", "fd_gate_up", "fd_gate_dn",
            "fd_force_up", "fd_force_dn", "pd_up", "pd_dn", "pump_rst", "lock", "lol", "cal_fail", "ring_fault",
            "reg_rdata")
@@ -304,6 +306,13 @@ class Case:
         return row
 
 
+def forced_pulses(parameters, multiplier, pump, vrst):
+    """FD_PULSES for a corner: the FD pulses worth one count at the FD step on the code for M."""
+    ring_range, band = parameters.code_for(multiplier)
+    step_hz = 0.5 * (pump["fd_up_v"] + pump["fd_dn_v"]) * parameters.gain_hz_per_v(ring_range, band, vrst)
+    return max(1, min(255, round(COUNT_HZ / step_hz)))
+
+
 def idle_inputs(dut):
     for name in ("clk_div", "i_sign", "q_sign", "pd_sign", "vctrl_high", "vctrl_low", "reg_write"):
         getattr(dut, name).value = 0
@@ -316,6 +325,10 @@ async def run_case(dut, spec):
     max_periods = spec.get("max_periods", 1000)
     # M goes into its register while the sequence waits for the bias
     writes = {MULTIPLIER_WRITE_PERIOD: [{"addr": 0, "data": spec["multiplier"]}]}
+
+    # FD_PULSES is set for the corner's FD step, as the part's software sets it
+    pulses = spec.get("fd_pulses") or forced_pulses(case.corner, spec["multiplier"], case.pump, case.vrst)
+    writes[MULTIPLIER_WRITE_PERIOD].append({"addr": FD_PULSES, "data": pulses})
     for event in spec.get("writes", []):
         writes.setdefault(event["period"], []).append(event)
     after_lock = {}

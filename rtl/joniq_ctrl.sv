@@ -209,6 +209,19 @@ module joniq_ctrl (
     assign quadrant_change = ({i_sign, q_sign} != quadrant)
                            && ((state != PD && !lock) || q_sign != quadrant[0]);
 
+    // FD STEPS
+    // The detector's own rule for a single-quadrant step, from the quadrant at the last edge and the
+    // signs now. A step against the one before means that the realignment holds the ring at a crossing
+    // of I and the FD pulses only swing it about lock.
+    logic       step_up;
+    logic       step_dn;
+    logic [1:0] last_step;                   // 01 up, 10 down, 00 none since FD began
+    logic       reversal;
+
+    assign step_dn  = !(q_sign ^ quadrant[1]) && (i_sign ^ quadrant[0]);
+    assign step_up  = (q_sign ^ quadrant[1]) && !(i_sign ^ quadrant[0]);
+    assign reversal = (step_up && last_step == 2'b10) || (step_dn && last_step == 2'b01);
+
     // SEQUENCE
     logic [4:0] timer;
     logic       restarted;                   // the one ring restart is used
@@ -258,6 +271,17 @@ module joniq_ctrl (
     // FD ENTRY
     // The last trial's own count is used when it kept its bit, because final_* are only written
     // at that same edge.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            last_step <= 2'b00;
+        else if (state != FD || force_left != 8'd0)
+            last_step <= 2'b00;
+        else if (step_up)
+            last_step <= 2'b01;
+        else if (step_dn)
+            last_step <= 2'b10;
+    end
+
     assign start_done      = (state == START || state == RESTART)
                              && timer == ((state == START) ? START_PERIODS - 5'd1 : RESTART_PERIODS);
     assign search_done     = (state == SEARCH) && window_done && !count_zero && trial == 3'd6;
@@ -432,6 +456,12 @@ module joniq_ctrl (
                             lock <= 1'b1;
                             lol  <= 1'b0;
                         end
+                    end
+                    // FD swinging about lock hands over to PD, whose steps are 30 times finer
+                    if (state == FD && !hold_fd && reversal && count_good && force_left == 8'd0
+                        && !(window_done && !stale)) begin
+                        state   <= PD;
+                        mode_fd <= 1'b0;
                     end
                     if (state == PD && hold_fd) begin
                         state   <= FD;

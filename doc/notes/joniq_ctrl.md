@@ -37,6 +37,10 @@ Windows then follow each other for as long as FD or PD lasts, and every count ac
 
 The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD. The quadrant is the pair of signs at an edge compared with the pair at the edge before. In PD and in lock only a change of q_sign counts, because the held I rests at its zero crossing there and its sign is the PD dither: with the Schmitt trip points at 0.002 to 0.005 cycle of error (37.6 mV over a held-I slope of 15.6 V a cycle at typical), sampled noise of a few thousandths of a cycle flips i_sign and would otherwise raise lol. A slip or a frequency beyond the realignment's capture moves the phase through a quarter cycle and changes q_sign, and the count gate catches a ring off by 2 or more counts. The signs settle about 10 ns after the previous edge, so they need no synchroniser.
 
+FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
+
+FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 36 and 13 at typical, slow and fast for M = 16) because the reset value of 32 is 2.5 counts at fast.
+
 PD runs at N = 1 for its first 25 periods after each acquisition and at PD_THRESHOLD after them. An acquisition is the entry into FD after the search or a band override, a band step and a count 2 or more off. The 25 periods are counted in `joniq_ctrl`, which drives pd_filter's threshold to 1 while they last, and pd_filter is instanced with its own N = 1 periods set to 0. A quadrant change in PD therefore does not bring N = 1 back.
 
 `lock` rises after 32 periods in PD mode with no quadrant change and the last count within 4M ± 1. Since PD needs 16 quiet periods first, lock comes 48 quiet periods after the last quadrant change. With CONTROL bit 1 set (hold in FD) lock needs 32 quiet periods in FD, and without it lock never rises in FD. `lol` rises when, in lock, the quadrant changes, a count is 2 or more off or the ring stops. FD resumes with band and v_ctrl kept. `lol` stays high until lock rises again.
@@ -149,6 +153,8 @@ These figures come from `make logic-power` on a779f6f, a synthesised netlist wit
 - A count 2 or more off loaded a second set of forced pulses when the window after the first set was counted while those pulses were still moving the ring. In the override case at +30 MHz the testbench saw 52 forced pulses and lock at 5.91 us. A window that saw forced pulses now loads no more in the same direction, and the same case takes 26 pulses and locks at 4.29 us.
 - Lock could rise in FD on 32 quiet periods when the count that allows PD came late, and PD's first pulses then flipped i_sign. Lock now rises in FD only under the hold in FD.
 - The count is one of two values for a ring between two integers of counts, so a search expected from the frequencies alone can disagree with one from the counts. The testbench checks every decision against its counts and sets its ring so that the boundary band counts exactly 63.
+- Counting only q_sign changes in FD as well, once the count is within 4M ± 1, let fast_m16 reach PD, but at slow it entered PD at −1.07 MHz, beyond the realignment's capture of about 0.74 MHz, where the phase turned so slowly that q_sign held for 16 periods. Lock rose at 8.23 us and was lost 39 periods later (logic bench on dea3173 with that change). The reversal rule above replaced it.
+- Forced pulses in proportion to the count's error (FD_PULSES for each count beyond the first) made slow M = 12 with the search ending 36 MHz fast lock at 10.09 us instead of 9.89 us, because the larger bursts overshot and were corrected a window later, so the burst stays at FD_PULSES.
 - After dfflibmap and abc, `check -assert` reported every output undriven, because the kit cells were unknown to Yosys. The script reads the Liberty with `read_liberty -lib` first.
 - A Yosys script does not expand environment variables, so `synth.ys` reads the RTL and the Liberty by relative names in the work folder, where `logic_power.py` links them.
 - abc mapped 17 gates to `lpflow_isobufsrc_1`, an isolation cell for multiple power domains. The kit's OpenROAD platform does not use lpflow cells, so abc is told the same.
