@@ -39,7 +39,7 @@ The FD changes to PD after 16 periods with no quadrant change, with the last cou
 
 FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
 
-FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 36 and 13 at typical, slow and fast for M = 16) because the reset value of 32 is 2.5 counts at fast.
+FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 38 and 13 at typical, slow and fast for M = 16, and 29, 50 and 18 for M = 12, from the committed measured dicts) because the reset value of 32 is 2.5 counts at fast.
 
 PD runs at N = 1 for its first 25 periods after each acquisition and at PD_THRESHOLD after them. An acquisition is the entry into FD after the search or a band override, a band step and a count 2 or more off. The 25 periods are counted in `joniq_ctrl`, which drives pd_filter's threshold to 1 while they last, and pd_filter is instanced with its own N = 1 periods set to 0. A quadrant change in PD therefore does not bring N = 1 back.
 
