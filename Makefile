@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search phase-noise test signoff clean
 
 all: netlist rtl
 
@@ -117,6 +117,14 @@ ring-iq-search: netlist
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all
 	$(PYTHON) benches/swaps.py build/swaps
+
+# PHASE NOISE
+# The jitter bench at slow, then phase noise by source from the curves it wrote
+JITTER_RUN := build/signoff/joniq.sim.jitter/spec/jitter/slow
+
+phase-noise: all
+	signoff sim signoff/joniq.toml jitter --corner slow
+	$(PYTHON) benches/jitter.py --plot $(JITTER_RUN)/phase_noise_slow.csv doc/plots/phase_noise_slow.png
 
 # SIGN-OFF
 signoff: all

@@ -3,8 +3,8 @@ import argparse
 import csv
 import math
 import re
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,10 +21,9 @@ from joniq import measure  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 BAND_HZ = (10e3, 25e6)
-OFFSETS = numpy.geomspace(BAND_HZ[0], BAND_HZ[1], 400)     # bins reach past both ends
+OFFSETS = numpy.geomspace(BAND_HZ[0], BAND_HZ[1], 400)
 SOURCES = ["ring", "starve_bias", "front_end", "pulse_gen", "pd_wander", "reference"]
 EDGE = 100e-12
-BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY RUN
 KICK_CHARGE = 1.5e-15        # C, differential: into p3 and out of n3
@@ -607,7 +606,12 @@ def read_spectrum(path):
     lines = Path(path).read_text().splitlines()
     if len(lines) < 3 or lines[0].split()[:2] != ["frequency", "onoise_spectrum"]:
         raise JitterError(f"{path}: not a noise spectrum")
-    rows = numpy.array([[float(cell) for cell in line.split()[:2]] for line in lines[1:] if line.strip()])
+    try:
+        rows = numpy.array([[float(cell) for cell in line.split()[:2]] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise JitterError(f"{path}: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != 2:
+        raise JitterError(f"{path}: a line holds fewer than two numbers")
     frequency, amplitude = rows[:, 0], rows[:, 1]
     return check_spectrum(frequency, amplitude ** 2, str(path))
 
@@ -784,6 +788,14 @@ def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
     # crystal reference, an assumed flat budget line
     curves["reference"] = numpy.full(at.size, (REFERENCE_JITTER_S * frequency_hz) ** 2 / (BAND_HZ[1] - BAND_HZ[0]))
 
+    line_noise = [white_level(*spectra["bias"], offset) * relative_gain ** 2 for offset in (10e3, 1e6)]
+    own_noise = [white_level(starve_frequency, starve_density, offset) / current ** 2 for offset in (10e3, 1e6)]
+    free_ring = numpy.interp(1e6, at, ring_free + free_phase(at, kick["starve_gain_hz_per_v"] ** 2 * bias))
+    details.update(starve_line_10khz_db_hz=10 * math.log10(line_noise[0]),
+                   starve_line_1mhz_db_hz=10 * math.log10(line_noise[1]),
+                   starve_own_10khz_db_hz=10 * math.log10(own_noise[0]),
+                   starve_own_1mhz_db_hz=10 * math.log10(own_noise[1]),
+                   free_ring_1mhz_dbc_hz=float(phase_noise_dbc(free_ring)))
     details.update(isf_rms_cycles_per_fc=float(numpy.sqrt(numpy.mean(profile ** 2))) * 1e-15,
                    isf_mean_cycles_per_fc=mean_sensitivity * 1e-15,
                    isf_peak_cycles_per_fc=float(profile[numpy.argmax(numpy.abs(profile))]) * 1e-15,
@@ -804,6 +816,13 @@ def write_curves(path, at, curves):
             writer.writerow(row + [f"{phase_noise_dbc(total[index]):.3f}"])
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=print, beta=None):
     """Integrated jitter by source at one corner, from the kick run and the noise run."""
     name = corner.name if hasattr(corner, "name") else str(corner)
@@ -819,8 +838,9 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     loop = loop_figures(name, parameters, multiplier, codes, beta)
     frequency_hz = multiplier * F_REF
 
+    started = cpu_seconds()
     wave, kick_log = loopdeck.run_ngspice(kick_deck(setup, 1 / frequency_hz), workdir, "jitter_kicks")
-    _, kick_seconds = loopdeck.simulation_cost(kick_log)
+    kick_seconds = cpu_seconds() - started
     columns = measure.read_wrdata(wave, TRAN_COLUMNS + ["v(ckb_load)", "v(ck_load)"])
     kick = measure_kick_run(columns, setup, 1 / frequency_hz)
     log(f"jitter: kick run {kick_seconds:.0f} CPU s, ring at {kick['frequency'] / 1e6:.2f} MHz, "
@@ -831,13 +851,14 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     deck, names = noise_deck(setup, kick)
     deck = deck.replace("{noise_dir}", str(noise_dir)).replace(
         ".endc", "wrdata {wave_file} onoise_spectrum\n.endc")
+    noise_started = cpu_seconds()
     _, noise_log = loopdeck.run_ngspice(deck, workdir, "jitter_noise")
+    noise_seconds = cpu_seconds() - noise_started
     spectra = {analysis: read_spectrum(noise_dir / f"{analysis}.dat") for analysis in names}
     points = read_operating_points(noise_log)
     missing = [key for key in list(kick["gates"]) + ["starve", "starve_step", "sh_gain"] if key not in points]
     if missing:
         raise JitterError("the noise run printed no operating point for " + ", ".join(missing))
-    noise_seconds = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", noise_log))
 
     curves, details = phase_curves(kick, spectra, points, loop, frequency_hz)
     by_source = {source: rms_jitter_s(OFFSETS, curves[source], frequency_hz) * 1e12 for source in SOURCES}
@@ -848,6 +869,7 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     details.update(beta=loop.beta, pd_step_khz=loop.pd_step_hz / 1e3, held_slope_v_per_cycle=loop.held_slope,
                    ring_mhz=kick["frequency"] / 1e6, core_mw=kick["core_mw"], ring_mw=kick["ring_mw"],
                    pulse_gen_mw=kick["pulse_gen_mw"], kick_cpu_s=kick_seconds, noise_cpu_s=noise_seconds,
+                   cpu_s=cpu_seconds() - started,
                    fit_residual_cycles=kick["fit_residual_cycles"], loop_source=loop.source)
     return {"jitter_ps": total, "by_source_ps": by_source, "power_mw": power,
             "fom_db": fom_db(total * 1e-12, power), "curves": str(curves_path), "details": details}

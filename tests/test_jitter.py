@@ -201,7 +201,7 @@ def test_garbled_noise_file_fails(tmp_path):
     with pytest.raises(jitter.JitterError):
         jitter.read_spectrum(path)
     path.write_text(" frequency onoise_spectrum\n 1e3 1e-9\n 1e4 abc\n 1e5 1e-9\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(jitter.JitterError):
         jitter.read_spectrum(path)
 
 
