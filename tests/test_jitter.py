@@ -238,3 +238,41 @@ def test_a_tone_keeps_its_power_on_the_offset_grid():
     wander = 2e-3 * numpy.sin(2 * math.pi * 1.3e6 * periods / F_REF)
     carried = jitter.banded(*jitter.sequence_density(wander), jitter.OFFSETS)
     assert jitter.band_power(jitter.OFFSETS, carried) == pytest.approx(2e-6, rel=0.05)
+
+
+# LOOP FIGURES FROM THE MODEL
+
+class FakeParameters:
+    pump = {"fd_up_v": 3.6e-3, "fd_dn_v": 3.6e-3, "pd_up_v": 0.3e-3, "pd_dn_v": 0.2e-3}
+    pd_latency_periods = 1
+    injector = {16: {"held_slope_v_per_cycle": 12.0, "centre_cycles": -0.01}}
+
+    def reset_code(self, multiplier):
+        return 3
+
+    def beta(self, multiplier, code, crossing):
+        return {"rise": 0.2, "fall": 0.15}[crossing]
+
+    def gain_hz_per_v(self, ring_range, band, vctrl):
+        return 100e6
+
+
+def test_loop_figures_from_parameters():
+    figures = jitter.loop_figures("slow", FakeParameters(), 16, (3, 1, 0.86))
+    assert figures.beta == pytest.approx(0.15)
+    assert figures.pd_step_hz == pytest.approx(25e3)
+    assert figures.held_slope == pytest.approx(12.0)
+    assert figures.centre == pytest.approx(-0.01)
+
+
+def test_loop_figures_without_a_pump_fail():
+    parameters = FakeParameters()
+    parameters.pump = {"fd_up_v": 3.6e-3}
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_figures("slow", parameters, 16, (3, 1, 0.86))
+
+
+def test_loop_figures_by_default_take_the_lower_crossing():
+    assert jitter.loop_figures("slow", None, 16, (3, 1, 0.86)).beta == pytest.approx(0.1372)
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_figures("nokit", None, 16, (3, 1, 0.86))
