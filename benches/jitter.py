@@ -5,6 +5,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,9 +39,13 @@ STEP_SETTLE = 3e-9
 STEP_WINDOW = 6e-9
 
 # NOISE RUN
-STATES = 16                  # bias points of stage 3 over one cycle
+STATES = 32                  # bias points of stage 3 over one cycle
 NOISE_SWEEP = (1e3, 2e10, 10)    # start, stop, points a decade
 SH_LOAD = 6e-15              # wire load on each held output, as ring_core
+# Stage devices whose flicker is read one by one; the foot's devices go through the ring's gain instead
+STAGE_DEVICES = {"xmpp": "pfet", "xmlpp": "pfet", "xmnp": "nfet", "xmlnp": "nfet", "xmpn": "pfet", "xmlpn": "pfet",
+                 "xmnn": "nfet", "xmlnn": "nfet", "xmholdp": "pfet", "xmdump": "pfet", "xmholdn": "nfet",
+                 "xmdumn": "nfet"}
 
 # LOOP AND BUDGETS
 MULTIPLIER = 16
@@ -239,7 +244,11 @@ def kick_shifts(series, kicks, period_guess, recovery=KICK_RECOVERY):
     period = float(solution[len(names)])
     residual = numpy.array(times) - matrix @ solution
     delays = solution[len(names) + 2:]
-    return -delays / period, period, float(numpy.std(residual) / period)
+    shifts = -delays / period
+    scatter = float(numpy.std(residual) / period)
+    if scatter > 0.1 * numpy.sqrt(numpy.mean(shifts ** 2)):
+        raise JitterError(f"the crossings scatter by {scatter:.2e} cycle about the fit, too much beside the shifts")
+    return shifts, period, scatter
 
 
 def kick_phases(kicks, reference_rises, period):
@@ -505,19 +514,6 @@ def noise_deck(setup, kick):
     half = vdd / 2
     lines, analyses = [], []
 
-    # ring stage 3 at its bias points
-    for index, state in enumerate(kick["states"]):
-        name = f"state{index}"
-        lines.append(f"""vin_p_{name} in_p_{name} 0 dc {state['p2']:.6f} ac 1
-vin_n_{name} in_n_{name} 0 dc {state['n2']:.6f}
-vhold_p_{name} out_p_{name} 0 dc {state['p3']:.6f}
-vhold_n_{name} out_n_{name} 0 dc {state['n3']:.6f}
-x{name} vdd 0 vdd 0 vbn_fixed vctrl range1 range0 in_p_{name} in_n_{name} out_p_{name} out_n_{name}
-+ out_n_{name} out_p_{name} vdd vdd ring_stage
-hp_{name} sense_{name} mid_{name} vhold_p_{name} 0.5
-hn_{name} mid_{name} 0 vhold_n_{name} -0.5""")
-        analyses.append((name, f"v(sense_{name})", f"vin_p_{name}"))
-
     # starve foot of one stage, both halves sinking into held outputs
     lines.append(f"""vstarve_gate vbn_starve 0 dc {kick['vbn_ring_v']:.6f} ac 1
 vfoot_p foot_p 0 dc {half:.6f}
@@ -602,18 +598,80 @@ vbn_fixed vbn_fixed 0 dc {kick['vbn_ring_v']:.6f}
 """, [name for name, _, _ in analyses]
 
 
-def read_spectrum(path):
+def state_deck(setup, kick, index):
+    """Stage 3 held at one bias point of its cycle, with each device's share of the noise kept.
+
+    Each state has a deck of its own: the shares of every device in a deck stay in memory, which
+    reached 11 GB with all 32 states in one deck.
+    """
+    vdd = setup.vdd
+    _, _, vctrl = setup.codes
+    state = kick["states"][index]
+    shares = "".join(f" onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8" for device, kind in STAGE_DEVICES.items())
+    return f"""* ring stage 3 held at bias point {index} of {STATES} over its cycle
+.include {setup.header}
+.include {setup.library}
+
+vdd vdd 0 {vdd}
+vctrl vctrl 0 {vctrl:.6f}
+vbn_fixed vbn_fixed 0 dc {kick['vbn_ring_v']:.6f}
+{code_sources(setup)}
+vin_p in_p 0 dc {state['p2']:.6f} ac 1
+vin_n in_n 0 dc {state['n2']:.6f}
+vhold_p out_p 0 dc {state['p3']:.6f}
+vhold_n out_n 0 dc {state['n3']:.6f}
+xstage vdd 0 vdd 0 vbn_fixed vctrl range1 range0 in_p in_n out_p out_n out_n out_p vdd vdd ring_stage
+hp sense mid vhold_p 0.5
+hn mid 0 vhold_n -0.5
+
+* The default sparse solver is kept on purpose, because KLU breaks .noise.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+noise v(sense) vin_p {sweep()} 1
+setplot previous
+wrdata {{wave_file}} onoise_spectrum{shares}
+.endc
+.end
+"""
+
+
+def read_noise(path):
+    """Densities (squared) of every column of a noise file, by column name, with the frequency."""
     lines = Path(path).read_text().splitlines()
-    if len(lines) < 3 or lines[0].split()[:2] != ["frequency", "onoise_spectrum"]:
+    header = lines[0].split() if lines else []
+    if len(lines) < 3 or header[:2] != ["frequency", "onoise_spectrum"]:
         raise JitterError(f"{path}: not a noise spectrum")
     try:
-        rows = numpy.array([[float(cell) for cell in line.split()[:2]] for line in lines[1:] if line.strip()])
+        rows = numpy.array([[float(cell) for cell in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
         raise JitterError(f"{path}: {error}") from error
-    if rows.ndim != 2 or rows.shape[1] != 2:
-        raise JitterError(f"{path}: a line holds fewer than two numbers")
-    frequency, amplitude = rows[:, 0], rows[:, 1]
-    return check_spectrum(frequency, amplitude ** 2, str(path))
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise JitterError(f"{path}: a line does not hold one number for each of {len(header)} columns")
+    frequency = rows[:, 0]
+    columns = {}
+    for index, name in enumerate(header[1:], start=1):
+        columns[name] = check_spectrum(frequency, rows[:, index] ** 2, f"{path} {name}")[1]
+    return frequency, columns
+
+
+def read_spectrum(path):
+    frequency, columns = read_noise(path)
+    return frequency, columns["onoise_spectrum"]
+
+
+def device_spectra(path):
+    """Each stage device's share of a state's noise, by device."""
+    frequency, columns = read_noise(path)
+    shares = {}
+    for device, kind in STAGE_DEVICES.items():
+        name = f"onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8"
+        if name not in columns:
+            raise JitterError(f"{path}: no column for {device}")
+        shares[device] = columns[name]
+    return frequency, shares
 
 
 def read_operating_points(log):
@@ -732,7 +790,7 @@ def gate_timing(spectrum, current, edge_s, at):
     return sampled_density(frequency, density, at, window_s=edge_s) * (edge_s / current) ** 2
 
 
-def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
+def phase_curves(kick, spectra, devices, points, loop, frequency_hz, at=OFFSETS):
     """Output phase density (cycles^2/Hz) of each source on the offset grid."""
     curves, details = {}, {}
     high = high_pass(at, loop.beta)
@@ -743,11 +801,20 @@ def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
     state_phase = (numpy.arange(STATES) + 0.5) / STATES
     state_sensitivity = numpy.interp(state_phase, grid, profile, period=1.0)
     white = numpy.array([white_level(*spectra[f"state{index}"], frequency_hz) for index in range(STATES)])
-    flicker = numpy.array([numpy.maximum(interpolate(*spectra[f"state{index}"], at) - white[index], 0.0)
-                           for index in range(STATES)])
     mean_sensitivity = float(numpy.mean(profile))
     ring_white = 4 * numpy.mean(state_sensitivity ** 2 * white) * numpy.ones(at.size)
-    ring_flicker = 4 * mean_sensitivity ** 2 * numpy.mean(flicker, axis=0)
+
+    # A device's flicker is one slow current whose gain into the stage's outputs changes over the cycle,
+    # so it moves the phase by the cycle's mean of the sensitivity times that gain.
+    ring_flicker = numpy.zeros(at.size)
+    for device in STAGE_DEVICES:
+        coherent = numpy.zeros(at.size)
+        for index in range(STATES):
+            frequency, shares = devices[f"state{index}"]
+            share = shares[device]
+            excess = numpy.maximum(interpolate(frequency, share, at) - white_level(frequency, share, frequency_hz), 0.0)
+            coherent += state_sensitivity[index] * numpy.sqrt(excess) / STATES
+        ring_flicker += 4 * coherent ** 2
 
     # each stage's own starve units, as frequency noise through the ring's gain from vbn_ring
     starve_frequency, starve_density = spectra["starve"]
@@ -852,15 +919,25 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     deck = deck.replace("{noise_dir}", str(noise_dir)).replace(
         ".endc", "wrdata {wave_file} onoise_spectrum\n.endc")
     noise_started = cpu_seconds()
-    _, noise_log = loopdeck.run_ngspice(deck, workdir, "jitter_noise")
+    # two ngspice processes at a time: the other circuits, then the states
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        others = pool.submit(loopdeck.run_ngspice, deck, workdir, "jitter_noise")
+        states = [pool.submit(loopdeck.run_ngspice, state_deck(setup, kick, index), noise_dir, f"state{index}")
+                  for index in range(STATES)]
+        _, noise_log = others.result()
+        state_files = [future.result()[0] for future in states]
     noise_seconds = cpu_seconds() - noise_started
     spectra = {analysis: read_spectrum(noise_dir / f"{analysis}.dat") for analysis in names}
+    devices = {}
+    for index, path in enumerate(state_files):
+        spectra[f"state{index}"] = read_spectrum(path)
+        devices[f"state{index}"] = device_spectra(path)
     points = read_operating_points(noise_log)
     missing = [key for key in list(kick["gates"]) + ["starve", "starve_step", "sh_gain"] if key not in points]
     if missing:
         raise JitterError("the noise run printed no operating point for " + ", ".join(missing))
 
-    curves, details = phase_curves(kick, spectra, points, loop, frequency_hz)
+    curves, details = phase_curves(kick, spectra, devices, points, loop, frequency_hz)
     by_source = {source: rms_jitter_s(OFFSETS, curves[source], frequency_hz) * 1e12 for source in SOURCES}
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
     power = kick["core_mw"] + kick["pulse_gen_mw"] + sum(BUDGET_MW.values())

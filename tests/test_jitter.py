@@ -276,3 +276,25 @@ def test_loop_figures_by_default_take_the_lower_crossing():
     assert jitter.loop_figures("slow", None, 16, (3, 1, 0.86)).beta == pytest.approx(0.1372)
     with pytest.raises(jitter.JitterError):
         jitter.loop_figures("nokit", None, 16, (3, 1, 0.86))
+
+
+def test_loop_figures_from_the_fitted_model():
+    from joniq.model import Parameters
+    from test_model import BAND_CAPACITANCE, FINE, SCALE_HZ, measured
+
+    figures = jitter.loop_figures("typical", Parameters.fit(measured()), 16, (3, 16, 0.8866))
+    dv = 0.8866 - 0.9
+    gain = SCALE_HZ[3] * (FINE[0] + 2 * FINE[1] * dv) / (1 + BAND_CAPACITANCE * 16)
+    assert figures.beta == pytest.approx(0.2318, rel=1e-6)
+    assert figures.pd_step_hz == pytest.approx(0.245e-3 * gain, rel=1e-3)
+    assert figures.held_slope == pytest.approx(15.57)
+    assert figures.centre == pytest.approx(jitter.DEFAULT_CENTRE["typical"])
+
+
+def test_crossings_that_scatter_more_than_the_shifts_fail():
+    series, kicks = synthetic_run([0.001, -0.001, 0.0015])
+    generator = numpy.random.default_rng(3)
+    for name in series:
+        series[name] = series[name] + generator.normal(0.0, 0.002 * 1.25e-9, series[name].size)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_shifts(series, kicks, 1.25e-9)
