@@ -49,6 +49,7 @@ STAGE_DEVICES = {"xmpp": "pfet", "xmlpp": "pfet", "xmnp": "nfet", "xmlnp": "nfet
 
 # LOOP AND BUDGETS
 MULTIPLIER = 16
+RESET_CODE = {12: 5, 13: 4, 14: 4, 15: 3, 16: 3}
 PD_THRESHOLD = 16
 PD_PERIODS = 40000
 PD_DISCARD = 8000
@@ -281,7 +282,7 @@ class Setup:
     library: Path
     workdir: Path
     codes: tuple                 # range, band, v_ctrl of the 800 MHz code
-    beta_code: int = 3
+    beta_code: int
 
 
 def code_sources(setup):
@@ -893,7 +894,7 @@ def cpu_seconds():
 def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=print, beta=None):
     """Integrated jitter by source at one corner, from the kick run and the noise run."""
     name = corner.name if hasattr(corner, "name") else str(corner)
-    if multiplier not in range(12, 17):
+    if multiplier not in RESET_CODE:
         raise JitterError(f"M must be 12 to 16, got {multiplier}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -901,7 +902,8 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
         codes = ring_codes.codes(name, 50 * multiplier)
     except (KeyError, ValueError) as error:
         raise JitterError(f"no ring code for {name} at {50 * multiplier} MHz: {error}") from error
-    setup = Setup(name, float(corner.vdd), Path(corner.header), Path(library), workdir, codes)
+    setup = Setup(name, float(corner.vdd), Path(corner.header), Path(library), workdir, codes,
+                  RESET_CODE[multiplier])
     loop = loop_figures(name, parameters, multiplier, codes, beta)
     frequency_hz = multiplier * F_REF
 
