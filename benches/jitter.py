@@ -309,7 +309,7 @@ def plan(period):
 
 
 TRAN_COLUMNS = ["v(p0)", "v(n0)", "v(p1)", "v(n1)", "v(p2)", "v(n2)", "v(p3)", "v(n3)",
-                "v(xpulse.net1)", "v(ck_pulse)", "v(ref)", "v(xcore.xring.x3.foot)", "v(vbn_ring)",
+                "v(xpulse.net1)", "v(ck_pulse)", "v(ref)", "v(vbn_ring)",
                 "v(hi_p)", "v(hi_n)", "vdd#branch", "vdd_pulse#branch", "v.xcore.xring.vsupply#branch"]
 
 
@@ -363,12 +363,12 @@ vref_source ref_source 0 pwl(
 {loopdeck.pwl_lines(reference_points)})
 rref ref_source ref 50
 xpulse vdd_pulse 0 ref vbn_pulse tap_p1 ck_pulse pulse_out strobe_out pulse_gen
-* Each sample-and-hold's clock input is a kit inv_1; the first of the four drives a copy of its ck inverter.
+* Each sample-and-hold's clock input is a kit inv_1. The first of the four drives a copy of its ck inverter.
 xload_ck1 ck_pulse 0 0 vdd_load vdd_load ckb_load sky130_fd_sc_hd__inv_1
-xload_ck2 ckb_load 0 0 vdd_load vdd_load ck_load sky130_fd_sc_hd__inv_1
+xcopy_ck ckb_load 0 0 vdd_load vdd_load ck_load sky130_fd_sc_hd__inv_1
+xload_ck2 ck_pulse 0 0 vdd_load vdd_load load_ck2 sky130_fd_sc_hd__inv_1
 xload_ck3 ck_pulse 0 0 vdd_load vdd_load load_ck3 sky130_fd_sc_hd__inv_1
 xload_ck4 ck_pulse 0 0 vdd_load vdd_load load_ck4 sky130_fd_sc_hd__inv_1
-xload_ck5 ck_pulse 0 0 vdd_load vdd_load load_ck5 sky130_fd_sc_hd__inv_1
 cload_ckb ckb_load 0 5f
 cload_ck ck_load 0 5f
 cw_ck_pulse ck_pulse 0 13f
@@ -380,7 +380,6 @@ xload_strobe strobe_out 0 0 vdd_load vdd_load load_strobe sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}
-rusage trantime
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -456,13 +455,8 @@ def measure_kick_run(columns, setup, period_guess):
     state_times = start + (numpy.arange(STATES) + 0.5) / STATES * period
     states = [{node: value_at(columns, f"v({node})", moment) for node in ("p2", "n2", "p3", "n3")}
               for moment in state_times]
-    cycle = (time >= start) & (time <= start + period)
-    foot = float(numpy.mean(columns["v(xcore.xring.x3.foot)"][cycle]))
-    stage3_rise = start
     i_rise = series["0rise"][series["0rise"] > start][0]
-    slope = (value_at(columns, "v(p0)", i_rise + 2e-12) - value_at(columns, "v(n0)", i_rise + 2e-12)
-             - value_at(columns, "v(p0)", i_rise - 2e-12) + value_at(columns, "v(n0)", i_rise - 2e-12)) / 4e-12
-    window_open = series["2fall"][series["2fall"] < stage3_rise]
+    window_open = series["2fall"][series["2fall"] < start]
     if window_open.size == 0:
         raise JitterError("no stage-2 crossing before the stage-3 crossing")
 
@@ -491,18 +485,17 @@ def measure_kick_run(columns, setup, period_guess):
     return {
         "phases": phases, "sensitivity": sensitivity, "period": period, "frequency": frequency,
         "fit_residual_cycles": residual, "starve_gain_hz_per_v": starve_gain, "states": states,
-        "foot_v": foot, "vbn_ring_v": value_at(columns, "v(vbn_ring)", start),
+        "vbn_ring_v": value_at(columns, "v(vbn_ring)", start),
         "held_common_v": 0.5 * (value_at(columns, "v(hi_p)", start) + value_at(columns, "v(hi_n)", start)),
         "i_crossing_v": value_at(columns, "v(p0)", i_rise),
-        "stage3_crossing_v": value_at(columns, "v(p3)", stage3_rise),
-        "i_slope_v_per_cycle": slope * period, "window_cycles": (stage3_rise - window_open[-1]) / period,
+        "stage3_crossing_v": value_at(columns, "v(p3)", start), "window_cycles": (start - window_open[-1]) / period,
         "gates": gates, "core_mw": core_mw, "ring_mw": ring_mw, "pulse_gen_mw": pulse_mw,
     }
 
 
-# NOISE RUN
-# One deck holds every circuit at its bias point, each on its own ideal sources, and runs one .noise
-# for each. Current noise is read through zero-volt holds and noiseless transresistances of 1 ohm.
+# NOISE RUNS
+# Each circuit sits at its bias point on its own ideal sources, with one .noise each. Current noise is
+# read through zero-volt holds and noiseless transresistances of 1 ohm.
 
 def sweep():
     start, stop, points = NOISE_SWEEP
