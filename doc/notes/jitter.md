@@ -43,7 +43,7 @@ The total is the root sum of squares. `power_mw` is the supply power of the bias
 
 ## Results
 
-`make phase-noise` on f2d887b (`signoff sim signoff/joniq.toml jitter --corner slow`, then `doc/plots/phase_noise_slow.png` from its curves), and `signoff sim signoff/joniq.toml jitter --corner typical` and `--corner fast` on the same commit. Every figure is a model estimate from the noise and sensitivities of the schematic, with the front end not extracted.
+`make phase-noise` on f2d887b (`signoff sim signoff/joniq.toml jitter --corner slow`, then `doc/plots/phase_noise_slow.png` from its curves), and `signoff sim signoff/joniq.toml jitter --corner typical` and `--corner fast` on the same commit. `make phase-noise` on fce15dd, whose deck differs only in names, printed the same figures at slow. Every figure is a model estimate from the noise and sensitivities of the schematic, with the front end not extracted.
 
 | Source (ps rms, 10 kHz to 25 MHz) | Budget at slow | Slow | Typical | Fast |
 |---|---|---|---|---|
@@ -69,11 +69,11 @@ The total is the root sum of squares. `power_mw` is the supply power of the bias
 | Power: bias and ring core, ring alone, pulse generator (mW) | 3.997, 2.057, 0.042 | 4.729, 2.548, 0.047 | 4.927, 2.616, 0.052 |
 | power_mw with the budgets of the other blocks | 5.939 | 6.676 | 6.879 |
 | fom_db (stretch row -212) | -217.23 | -212.39 | -206.52 |
-| CPU s: kick run, noise runs, whole bench | 235, 12, 248 | 290, 10, 301 | 241, 16, 257 |
+| CPU s: kick run, noise runs, whole bench | 235, 12, 248 (fce15dd: 290, 13, 304) | 290, 10, 301 | 241, 16, 257 |
 
 At slow the estimate is 5.6 ps against the 15 ps row, and each source is within its budget line. The starve line is the largest source: the bias cell's flicker on vbn_ring times the ring's gain from vbn_ring. That gain is three times larger at typical than at slow and eight times larger at fast, so typical (9.3 ps) and fast (18.0 ps) come out worse than slow, although the row is stated at slow alone. The ring's own devices give about a third of their budget. Most of it is the flicker of the inverters and latches, each weighted by the sensitivity in its own part of the cycle: the bench of ffe4379, which took that flicker through the plain mean of s(x), printed 1.721 ps for the ring line at slow. The front end and pulse generator give a few hundredths of a picosecond, because the loop passes only beta/(2 - beta) of a white sampled noise. The peak of s(x) lies 0.05 cycle before the p3/n3 crossing at slow, against 0.035 cycle and 1.05e-3 cycle/fC in the 2 fC sweep at typical of the architecture's Loop section.
 
-The CPU time of the whole bench is about 4 minutes at slow, within the 8 minutes that the model bench allows it, with at most two ngspice processes at a time.
+The whole bench took 4.1 and 5.1 CPU minutes in the two slow runs on a machine shared with other runs, within the 8 minutes that the model bench allows it, with at most two ngspice processes at a time.
 
 The starve line's relative current noise above depends on the stage's current change per volt of vbn_ring, which the noise run takes with the outputs at half supply. It reads 6 dB above the -134.5 dB/Hz of the bias bench, whose starve units sit near triode with 0.1 V across them. The jitter figure does not use this number. It takes the ring's own gain from vbn_ring, measured in the kick run.
 
