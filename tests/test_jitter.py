@@ -37,7 +37,7 @@ def test_high_pass_slope_and_corner():
     beta = 0.234
     low = 1e3
     assert jitter.high_pass(low, beta) == pytest.approx((2 * math.pi * low / (beta * F_REF)) ** 2, rel=1e-3)
-    # low pass and high pass add to one at every offset only in power at the corner, where both are 1/2
+    # the low pass is 3 dB down where cos(2 pi f / f_ref) = 1 - beta^2 / (2 (1 - beta))
     corner = F_REF * math.acos(1 - beta ** 2 / (2 * (1 - beta))) / (2 * math.pi)
     assert jitter.low_pass(corner, beta) == pytest.approx(0.5, rel=1e-6)
 
