@@ -15,7 +15,7 @@ The deck holds the bias cell and `ring_core` from the top level, so the ring car
 
 The fit's rms residual was 5.1e-5 cycle at slow, against kicks that move the ring by up to 0.002 cycle. The bench fails when the residual exceeds a tenth of the kicks' rms shift.
 
-A trial run outside the bench, at slow on the same netlists with kicks of 0.75 fC at the same times, gave an rms of s(x) of 7.15e-4 cycle/fC against 6.94e-4 with 1.5 fC. Single points differed by up to 3.6e-4 cycle/fC in both directions with no trend over the cycle, which is the scatter of one kick's shift at 200 steps a cycle, so the 1.5 fC kicks are taken as linear. The scatter adds about 1% to the rms of s(x).
+A trial run outside the bench, at slow on the same netlists with kicks of 0.75 fC at the same times, gave an rms of s(x) of 7.15e-4 cycle/fC against 6.94e-4 with 1.5 fC. Single points differed by up to 3.6e-4 cycle/fC in both directions with no trend over the cycle, which is the scatter of one kick's shift at 200 steps a cycle, so the 1.5 fC kicks are taken as linear. With the 1.5 fC kicks that scatter is about 5e-5 cycle/fC rms and adds about 0.2% to the rms of s(x).
 
 ## Noise run
 
