@@ -89,12 +89,12 @@ The starve line's relative current noise above depends on the stage's current ch
 - Timing noise of the window edges is left out. At zero held I the window moves only the static charge of about 2 fC a window, which gives a phase kick of about 0.002 cycle (injector note), and a shift of the window by a picosecond changes that by about 1% at the slope of s(x).
 - Noise on v_ctrl (10 pF, pump idle), on the reference's 50 ohm source and in the detector's PD comparator is left out.
 - The sample-and-holds' clocking power is not in the kick run, where ck_s is held low, and the detector, prescaler and output buffer are at their budgets.
-- The PD wander is a noiseless limit cycle. With noise the bang-bang path linearises (design review D4), which the model bench's runs with a noisy PD sign address.
+- The PD wander is a noiseless limit cycle. With noise the bang-bang path linearises (design review D4), and this bench runs no case with a noisy PD sign.
 
 ## Failures met
 
 - The first noise deck aborted with "Noise input source has no AC value". Every source that a `.noise` names as its input now has `ac 1`, and the sample-and-holds have their own supply and bias cell, so the `.ac` for the buffer's gain sees only its own input.
-- The spectrum plot of each `.noise` did not have the number that a count of analyses predicts, because ngspice numbers plots by type across op, ac and noise. The deck now writes each spectrum after `setplot previous`.
+- The spectrum plot of the first `.noise` was not named noise1, as a count of the analyses had predicted, and the deck wrote nothing. The deck now writes each spectrum after `setplot previous`, which steps back from the integrated plot that `.noise` leaves current.
 - The limit cycle's tones lost most of their power when the periodogram was interpolated in log-log between grid points (0.66 ps against 1.76 ps at slow). The spectrum is now carried onto the grid as bin sums and integrated bin by bin.
-- With all 32 states in one deck and each device's share kept, ngspice held 11.5 GB (64 states ran out of memory), because it keeps the share of every device in the deck for every analysis. Each state now has a deck of its own, and the noise runs take about 16 CPU s and 240 MB in all.
+- With all 32 states in one deck and each device's share kept, ngspice held 11.5 GB, and with 64 states it neared its data limit and lost analyses, because it keeps the share of every device in the deck for every analysis. Each state now has a deck of its own, and the noise runs took about 16 CPU s with no process above 240 MB.
 - A trial kick run that started kicking 5 ns after enable had a fit residual of 2e-3 cycle, as large as the shifts, because the ring was still settling. Kicks now start after 20 ns.
