@@ -17,12 +17,13 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Held I | h(θ) = L tanh(S sin(2πθ) / (2π L)), slope S near a crossing, saturating at the limit L beyond about 0.08 cycle |
 | Held Q | h(θ - 1/4), the held I a quarter cycle later |
 | Injection | g(e) = β (1 ± a) h(e) / S, with β of the crossing and a the asymmetry of the two signs (+ for a leading ring) |
-| Ring | F = A_r (1 + k_1 Δv + k_2 Δv²) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
+| Ring | F = A_r (1 + k_1 Δv + k_2 Δv² + k_3 Δv³) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
 | β over code | β(code) = β(measured code) · (0.126 + 0.036 code) / (0.126 + 0.036 measured code) |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
 | Static error | Δf T_ref / β |
+| Capture of the realignment alone | about β (L / S) f_ref, where the kick saturates |
 
-The ring's held I is periodic, so a ring that runs a count off walks through the quadrants and the realignment pushes and pulls it by turns, as the transistor loop does.
+The ring's held I is periodic, so a ring that runs a count off walks through the quadrants and the realignment pushes and pulls it by turns.
 
 ## Detector and logic ports
 
@@ -53,9 +54,9 @@ The logic bench can also set:
 
 `Parameters.fit(measured)` takes the dict that the model bench writes at one corner. A key that the fit needs and does not find, and every value that is not a finite number, raises `FitError`.
 
-- **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
+- **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, of a degree one below its number of v_ctrl levels and at most 3, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
 - **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`.
-- **Other M.** The benches measure M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every measured M is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
+- **Other M.** The model bench measures the injector at M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every M that it holds is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
 - **Pump, Schmitt, flags, latency, bias settling and vrst** are taken as measured.
 
 We tried β linear in the node capacitance first. The 800 MHz and 600 MHz codes at typical sit on bands 16 and 14, almost the same capacitance, so the weight of M = 14 (band 18) came out near 2 and was clipped, and M = 13 and 14 took the wrong end's β. β as 1/C with the rest linear in M keeps the weight in M and the capacitance as a factor.
@@ -104,7 +105,7 @@ The table is filled from the model bench's run at each corner (`signoff sim sign
 - the fit of a known ring within 1%, from the least set of points too, and a range with a fine curve of its own;
 - the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, and the FD request's direction for a fast and a slow ring;
 - the flags' hysteresis, the clamp, vrst, a dead ring, bias settling, drift and seeded noise;
-- the PD path holding a ring 0.5 MHz fast at both crossings (finding D2);
+- the PD path holding a ring 0.5 MHz fast at both crossings (finding D2), and the realignment alone holding a ring at 0.9 of its capture and slipping at 1.1;
 - a missing key and a garbled value rejected by the fit.
 
 `tests/test_measure.py` holds the cases of `model_error_pct`, among them a response at β/2 against one at β over 3/β periods, which reads over 20% in both orders (finding D5), and missing, short and NaN inputs, which raise.
