@@ -40,7 +40,7 @@ BETA_BOUNDS = (0.118, 0.311)
 CENTRE_BOUNDS = (-0.06, 0.0)  # cycle against the p3/n3 crossing
 STEPS_PER_CYCLE = {"frequency": 50, "kick": 200}
 
-COLUMNS = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(hi_p)", "v(hi_n)", "v(ck_s)",
+COLUMNS = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(hi_p)", "v(hi_n)", "v(hq_p)", "v(hq_n)", "v(ck_s)",
            "v(xcore.xfrontend.x_inj.win)", "v(xcore.xfrontend.x_inj.win_b)",
            "v.xcore.xring.vinj_p#branch", "v.xcore.xring.vinj_n#branch"]
 
@@ -240,6 +240,7 @@ class Kick:
     before: numpy.ndarray      # crossings of I between the first period's fall and the kick
     after: numpy.ndarray       # crossings of I after the kick period's fall
     held: float
+    held_q: float              # held Q at the same instant, a quarter cycle from the zero of I
     centre: float              # window centre less the nearest p3/n3 crossing, cycles
     width: float
     charge_p: float
@@ -340,6 +341,7 @@ class Multiplier:
                                                columns["v(xcore.xfrontend.x_inj.win_b)"], vdd / 2, edge, stage3)
         opening = nearest - 0.5 * period
         held = numpy.interp(opening, time, columns["v(hi_p)"] - columns["v(hi_n)"])
+        held_q = numpy.interp(opening, time, columns["v(hq_p)"] - columns["v(hq_n)"])
         # Charge over the ring cycle that holds the window, less the cycle before, so the ring's own swing
         # on the switch junctions cancels.
         index = int(numpy.searchsorted(stage3, nearest))
@@ -353,7 +355,7 @@ class Multiplier:
         grid = nearest + numpy.linspace(-0.5, 0.5, 401) * period
         differential = (numpy.interp(grid, time, columns["v.xcore.xring.vinj_p#branch"]) -
                         numpy.interp(grid, time, columns["v.xcore.xring.vinj_n#branch"])) / 2
-        return Kick(edge, before, after, float(held), (centre - nearest) / period, width / period,
+        return Kick(edge, before, after, float(held), float(held_q), (centre - nearest) / period, width / period,
                     charge["p"], charge["n"], differential, period), (free, lead_in)
 
     def zero(self):
@@ -382,8 +384,11 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
                          ", ".join(f"{x:+.4f} cycle {v:+.3f} V" for x, v in tried))
 
-    def pair(self, line, lead, shift, crossing):
-        """beta and the centroid of the held-I dependent current from kicks either side of the zero."""
+    def pair(self, line, lead, shift, crossing, zero=None):
+        """beta and the centroid of the held-I dependent current from kicks either side of the zero.
+
+        With the zero run given (rising crossing), each kick's own phase move against it is returned too,
+        as g at both signs of the error."""
         offset = 0.0 if crossing == "rise" else 0.5
         late, _ = self.run(f"{crossing}_late", lead - shift + offset + ERROR_UI, line)
         early, _ = self.run(f"{crossing}_early", lead - shift + offset - ERROR_UI, line)
@@ -406,9 +411,12 @@ class Multiplier:
         outside = numpy.trapezoid(numpy.where(window, 0.0, difference), phase) * late.period
         charge = numpy.trapezoid(difference, phase) * late.period
         slope = (late.held - early.held) / lead_difference
-        return dict(beta=beta, centroid=float(centroid), slope=slope, held=(late.held, early.held),
-                    centre=(late.centre + early.centre) / 2, outside=float(outside),
-                    sensitivity=shift_difference / charge)
+        result = dict(beta=beta, centroid=float(centroid), slope=slope, held=(late.held, early.held),
+                      centre=(late.centre + early.centre) / 2, outside=float(outside),
+                      sensitivity=shift_difference / charge)
+        if zero is not None:
+            result["moves"] = {name: move_against(kick, zero) for name, kick in (("late", late), ("early", early))}
+        return result
 
     def measure(self):
         frequency = self.tune()
@@ -416,10 +424,34 @@ class Multiplier:
         results = {"frequency_mhz": frequency / 1e6, "held_zero_v": zero.held,
                    "cm_charge_fc": (zero.charge_p + zero.charge_n) / 2 * 1e15,
                    "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
-                   "window_width_cycles": zero.width, "centre_cycles": zero.centre}
+                   "window_width_cycles": zero.width, "centre_cycles": zero.centre,
+                   "held_limit_v": abs(zero.held_q)}
         for crossing in ("rise", "fall"):
-            results[crossing] = self.pair(line, lead, shift, crossing)
+            results[crossing] = self.pair(line, lead, shift, crossing, zero if crossing == "rise" else None)
         return results
+
+
+def move_against(kick, zero):
+    """The ring's advance over the zero run at the kick edge, and the phase that the kick moved it by
+    against the zero run's own kick, both in cycles (positive: the ring ahead, moved ahead)."""
+    lag_before = phase_difference(kick.before[-6:], zero.before, kick.period)
+    lag_after = phase_difference(kick.after, zero.after, kick.period)
+    return (kick.edge - zero.edge) / kick.period - lag_before, -(lag_after - lag_before)
+
+
+def injection_both_signs(results):
+    """Phase moved by the rising-crossing kicks with the ring ahead and behind by the same error.
+
+    The two kicks sit at slightly different errors, so each move is scaled to their mean error,
+    which the injector's response is linear enough over."""
+    moves = results["rise"]["moves"]
+    (advance_late, move_late), (advance_early, move_early) = moves["late"], moves["early"]
+    if advance_late <= 0 or advance_early >= 0:
+        raise measure.MeasurementError(
+            f"the kicks are not either side of the zero run ({advance_late:+.4f}, {advance_early:+.4f} cycle)")
+    error = (advance_late - advance_early) / 2
+    return {"kick_error_cycles": error, "shift_advance_cycles": move_late * error / advance_late,
+            "shift_retard_cycles": move_early * error / -advance_early}
 
 
 def zero_kick(results):
@@ -448,6 +480,48 @@ def environment():
     return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), header, library, workdir)
 
 
+def measure_all(setup, multipliers, workers):
+    """Every multiplier side by side, one ngspice process each. A multiplier that fails does not stop the
+    others; its figures are missing and its reason is in the list of failures."""
+    results, failures = {}, []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {m: pool.submit(lambda m=m: Multiplier(setup, m).measure()) for m in multipliers}
+        for m, future in futures.items():
+            try:
+                results[m] = future.result()
+            except (BenchError, loopdeck.SimulationError, measure.MeasurementError) as error:
+                failures.append(f"M{m}: {error}" if not str(error).startswith(f"M{m}") else str(error))
+    return results, failures
+
+
+def figures(results, multipliers):
+    """The bench's figures by name, in print order, for the multipliers that finished."""
+    lines = []
+    for m in multipliers:
+        if m not in results:
+            continue
+        r = results[m]
+        for crossing in ("rise", "fall"):
+            lines.append((f"beta_m{m}_{crossing}", f"{r[crossing]['beta']:.4f}"))
+        lines.append((f"centre_m{m}_cycles", f"{r['centre_cycles']:.4f}"))
+        lines.append((f"cm_charge_m{m}_fc", f"{abs(r['cm_charge_fc']):.3f}"))
+        lines.append((f"zero_kick_m{m}_cycles", f"{zero_kick(r):.4f}"))
+        lines.append((f"injection_centroid_m{m}_cycles",
+                      f"{(r['rise']['centroid'] + r['fall']['centroid']) / 2:.4f}"))
+        lines.append((f"static_charge_m{m}_fc", f"{r['static_charge_fc']:.3f}"))
+        lines.append((f"outside_charge_m{m}_fc",
+                      f"{measure.largest_magnitude([r['rise']['outside'], r['fall']['outside']]) * 1e15:.3f}"))
+        lines.append((f"held_zero_m{m}_v", f"{r['held_zero_v']:.3f}"))
+        lines.append((f"held_slope_m{m}_v_per_cycle", f"{r['rise']['slope']:.2f}"))
+        lines.append((f"held_limit_m{m}_v", f"{r['held_limit_v']:.3f}"))
+        both = injection_both_signs(r)
+        lines.append((f"shift_advance_m{m}_cycles", f"{both['shift_advance_cycles']:.4f}"))
+        lines.append((f"shift_retard_m{m}_cycles", f"{both['shift_retard_cycles']:.4f}"))
+        lines.append((f"kick_error_m{m}_cycles", f"{both['kick_error_cycles']:.4f}"))
+        lines.append((f"window_width_m{m}_cycles", f"{r['window_width_cycles']:.4f}"))
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser(description="beta, window centre and common-mode charge of the injector")
     parser.add_argument("--multipliers", default=os.environ.get("INJECTOR_MULTIPLIERS", "16,12"),
@@ -473,33 +547,14 @@ def main():
     except (BenchError, loopdeck.SimulationError) as error:
         print(f"injector bench failed: {error}", file=sys.stderr)
         return 1
-    # Multipliers side by side, one ngspice process each. A multiplier that fails does not stop the
-    # others; its figures are missing and the bench exits with status 1 after printing the rest.
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {m: pool.submit(lambda m=m: Multiplier(setup, m).measure()) for m in multipliers}
-        for m, future in futures.items():
-            try:
-                results[m] = future.result()
-            except (BenchError, loopdeck.SimulationError, measure.MeasurementError) as error:
-                failures.append(f"M{m}: {error}" if not str(error).startswith(f"M{m}") else str(error))
-
-    for m in multipliers:
-        if m not in results:
-            continue
-        r = results[m]
-        for crossing in ("rise", "fall"):
-            print(f"beta_m{m}_{crossing} = {r[crossing]['beta']:.4f}")
-        print(f"centre_m{m}_cycles = {r['centre_cycles']:.4f}")
-        print(f"cm_charge_m{m}_fc = {abs(r['cm_charge_fc']):.3f}")
-        print(f"zero_kick_m{m}_cycles = {zero_kick(r):.4f}")
-        print(f"injection_centroid_m{m}_cycles = {(r['rise']['centroid'] + r['fall']['centroid']) / 2:.4f}")
-        print(f"static_charge_m{m}_fc = {r['static_charge_fc']:.3f}")
-        print(f"outside_charge_m{m}_fc = "
-              f"{measure.largest_magnitude([r['rise']['outside'], r['fall']['outside']]) * 1e15:.3f}")
-        print(f"held_zero_m{m}_v = {r['held_zero_v']:.3f}")
-        print(f"held_slope_m{m}_v_per_cycle = {r['rise']['slope']:.2f}")
-        print(f"window_width_m{m}_cycles = {r['window_width_cycles']:.4f}")
+    results, failures = measure_all(setup, multipliers, workers)
+    try:
+        lines = figures(results, multipliers)
+    except measure.MeasurementError as error:
+        lines = []
+        failures.append(str(error))
+    for name, value in lines:
+        print(f"{name} = {value}")
 
     # WORST OF THE MULTIPLIERS RUN
     if results:
