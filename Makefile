@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search test signoff clean
+.PHONY: all netlist rtl demo plots blocks swaps loop-long loop-hold loop-steps loop-spur injector-sweep ring-codes ring-iq-search model-parameters test signoff clean
 
 all: netlist rtl
 
@@ -113,6 +113,18 @@ ring-codes: netlist
 
 ring-iq-search: netlist
 	for corner in typical slow fast; do signoff sim signoff/joniq.toml ring_iq_search --corner $$corner || exit 1; done
+
+# MODEL PARAMETERS
+# The model bench at each corner, one after the other. Each measured.json becomes the committed test input
+# of its corner once it holds every key; an incomplete one is not copied, and the target then fails.
+MODEL_RUN := build/model-parameters
+
+model-parameters: all
+	status=0; for corner in typical slow fast; do \
+		signoff sim signoff/joniq.toml model --corner $$corner --out $(MODEL_RUN)/$$corner || status=1; \
+		$(PYTHON) benches/model.py --copy-measured $(MODEL_RUN)/$$corner/spec/model/$$corner/measured.json \
+			tests/cases/measured_$$corner.json || status=1; \
+	done; exit $$status
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

@@ -23,6 +23,9 @@ EDGE = 100e-12
 SETTLE = 18e-9            # bias and ring settle before the first reference edge
 FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
 SKIP = 1e-9               # after a clock edge, before crossings count for the phase
+FREE_START = 6e-9         # free-running crossings that place the first edge, before any run's fine stretch
+FREE_END = 14e-9
+FINE_LEAD = 2e-9          # kick runs take their fine step from this long before the first edge
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
 WINDOW_MARGIN = 0.02      # cycle, switch edges beyond the window's half-supply points
 TUNING_RUNS = 6            # secant runs a band; the ring flattens near the top of v_ctrl at slow
@@ -160,7 +163,7 @@ def ring_core_only():
     return blocks["ring_core"]
 
 
-def deck(setup, codes, beta, edges, tstop, period, steps):
+def deck(setup, codes, beta, edges, tstop, period, steps, fine_start=None):
     range_code, band, vctrl = codes
     vdd = setup.vdd
     levels = {f"range{bit}": (range_code >> bit) & 1 for bit in range(2)}
@@ -173,6 +176,12 @@ def deck(setup, codes, beta, edges, tstop, period, steps):
     points.append((max(tstop, points[-1][0] + EDGE), 0.0))
     reference = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     step = period / steps
+    fine = ""
+    if fine_start is not None:
+        # Start-up runs at the frequency runs' step, the same in every run up to fine_start, and the
+        # breakpoints of a dummy source force the fine step from there on.
+        fine = loopdeck.breakpoints([(fine_start, tstop, step)])
+        step = period / STEPS_PER_CYCLE["frequency"]
     return f"""* injector beta, window and common-mode charge, {len(edges)} reference edges
 .include {setup.header}
 .include {setup.library}
@@ -207,6 +216,9 @@ cw_pulse pulse 0 6f
 cw_strobe strobe 0 8f
 cw_vbn vbn 0 10f
 
+** time step
+{fine}
+
 .control
 set num_threads=1
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
@@ -220,8 +232,9 @@ rusage trantime
 """
 
 
-def simulate(setup, name, codes, beta, edges, tstop, period, steps):
-    wave, log = loopdeck.run_ngspice(deck(setup, codes, beta, edges, tstop, period, steps), setup.workdir, name)
+def simulate(setup, name, codes, beta, edges, tstop, period, steps, fine_start=None):
+    wave, log = loopdeck.run_ngspice(deck(setup, codes, beta, edges, tstop, period, steps, fine_start),
+                                     setup.workdir, name)
     seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+]+)", log)
     if not seconds:
         raise BenchError(f"{name}: ngspice printed no analysis time")
@@ -236,9 +249,10 @@ def simulate(setup, name, codes, beta, edges, tstop, period, steps):
 
 @dataclass
 class Kick:
+    lead_in: float             # the reference edge before the kick
     edge: float
-    before: numpy.ndarray      # crossings of I between the first period's fall and the kick
-    after: numpy.ndarray       # crossings of I after the kick period's fall
+    before: numpy.ndarray      # crossings of I between the previous period's fall and the kick
+    after: numpy.ndarray       # crossings of I from the kick period's fall to the next edge
     held: float
     held_q: float              # held Q at the same instant, a quarter cycle from the zero of I
     centre: float              # window centre less the nearest p3/n3 crossing, cycles
@@ -288,6 +302,8 @@ class Multiplier:
             if clock.size != 1:
                 raise BenchError(f"M{self.multiplier}: {clock.size} clock edges after the probe edge")
             self.clock_delay = clock[0] - probe
+            every = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
+            self.free_line = crossing_line(every[(every > FREE_START) & (every < FREE_END)])
             tried.append((vctrl, frequency))
             points.append((band, vctrl, frequency))
             if abs(frequency - target) < FREQUENCY_TOLERANCE:
@@ -314,28 +330,30 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: no v_ctrl gives {target / 1e6:.0f} MHz, tried " +
                          ", ".join(f"band {b} {v:.3f} V {f / 1e6:.2f} MHz" for b, v, f in points))
 
-    def run(self, tag, lead, line=None):
-        """A first period and a kick period, both at the same advance of the ring over the reference edge."""
-        if line is None:
-            first = SETTLE
-        else:
-            period, offset = line
-            first = offset + numpy.ceil((SETTLE - offset) / period) * period + lead * period
+    def run(self, tag, lead, line, shift=None):
+        """A first period and a kick period, both at the same advance of the ring over the reference edge.
+
+        With the first period's shift given, a third edge follows a period and half a ring cycle later,
+        which kicks at the falling crossing of I."""
+        period, offset = line
+        first = offset + numpy.ceil((SETTLE - offset) / period) * period + lead * period
         edges = [first, first + T_REF]
+        if shift is not None:
+            edges.append(edges[-1] + T_REF + (0.5 - shift) * self.period)
         tstop = edges[-1] + T_REF / 2 + 8e-9
         columns = simulate(self.setup, self.name(tag), self.codes, self.beta, edges, tstop, self.period,
-                           STEPS_PER_CYCLE["kick"])
-        return self.kick(columns, edges)
+                           STEPS_PER_CYCLE["kick"], first - FINE_LEAD)
+        return [self.kick(columns, edges, index) for index in range(1, len(edges))]
 
-    def kick(self, columns, edges):
+    def kick(self, columns, edges, position):
         vdd = self.setup.vdd
         time = columns["time"]
         rises = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
         stage3 = measure.crossings(time, columns["v(p3)"] - columns["v(n3)"], 0.0, "both")
-        lead_in, edge = edges
-        free = rises[(rises > 6e-9) & (rises < lead_in)]
+        lead_in, edge = edges[position - 1], edges[position]
+        following = edges[position + 1] if position + 1 < len(edges) else numpy.inf
         before = rises[(rises > lead_in + T_REF / 2 + SKIP) & (rises < edge)]
-        after = rises[rises > edge + T_REF / 2 + SKIP]
+        after = rises[(rises > edge + T_REF / 2 + SKIP) & (rises < following)]
         period = crossing_line(before)[0]
         centre, nearest, width = window_centre(time, columns["v(xcore.xfrontend.x_inj.win)"],
                                                columns["v(xcore.xfrontend.x_inj.win_b)"], vdd / 2, edge, stage3)
@@ -355,19 +373,21 @@ class Multiplier:
         grid = nearest + numpy.linspace(-0.5, 0.5, 401) * period
         differential = (numpy.interp(grid, time, columns["v.xcore.xring.vinj_p#branch"]) -
                         numpy.interp(grid, time, columns["v.xcore.xring.vinj_n#branch"])) / 2
-        return Kick(edge, before, after, float(held), float(held_q), (centre - nearest) / period, width / period,
-                    charge["p"], charge["n"], differential, period), (free, lead_in)
+        return Kick(lead_in, edge, before, after, float(held), float(held_q), (centre - nearest) / period,
+                    width / period, charge["p"], charge["n"], differential, period)
 
     def zero(self):
-        """Lead at which the held I at the kick edge is near zero, with the shift of one period measured."""
-        kick, (free, _) = self.run("zero0", None)
-        line = crossing_line(free)
+        """Lead at which the held I at the kick edge is near zero, with the shift of one period measured.
+
+        The first edge is placed on the free-running crossings of the last tuning run, which every kick
+        run repeats up to its fine stretch."""
+        line = self.free_line
         lead = -(self.clock_delay - 20e-12) / self.period
         shift = 0.0
         tried = []
         for run in range(1, ZERO_RUNS + 1):
-            kick, (_, lead_in) = self.run(f"zero{run}", lead - shift, line)
-            lead_in_lead = lead_over(lead_in, line)
+            (kick,) = self.run(f"zero{run}", lead - shift, line)
+            lead_in_lead = lead_over(kick.lead_in, line)
             kick_lead = lead_over(kick.edge, crossing_line(kick.before))
             shift = kick_lead - lead_in_lead
             tried.append((kick_lead, kick.held))
@@ -384,14 +404,18 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
                          ", ".join(f"{x:+.4f} cycle {v:+.3f} V" for x, v in tried))
 
-    def pair(self, line, lead, shift, crossing, zero=None):
+    def pairs(self, line, lead, shift, zero):
+        """Kicks either side of the zero at both crossings of I, from two runs of three edges."""
+        late = self.run("late", lead - shift + ERROR_UI, line, shift)
+        early = self.run("early", lead - shift - ERROR_UI, line, shift)
+        return {crossing: self.pair(late[index], early[index], crossing, zero if crossing == "rise" else None)
+                for index, crossing in enumerate(("rise", "fall"))}
+
+    def pair(self, late, early, crossing, zero=None):
         """beta and the centroid of the held-I dependent current from kicks either side of the zero.
 
         With the zero run given (rising crossing), each kick's own phase move against it is returned too,
         as g at both signs of the error."""
-        offset = 0.0 if crossing == "rise" else 0.5
-        late, _ = self.run(f"{crossing}_late", lead - shift + offset + ERROR_UI, line)
-        early, _ = self.run(f"{crossing}_early", lead - shift + offset - ERROR_UI, line)
         lag_before = phase_difference(late.before[-6:], early.before, late.period)
         lag_after = phase_difference(late.after, early.after, late.period)
         lead_difference = (late.edge - early.edge) / late.period - lag_before
@@ -426,8 +450,7 @@ class Multiplier:
                    "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
                    "window_width_cycles": zero.width, "centre_cycles": zero.centre,
                    "held_limit_v": abs(zero.held_q)}
-        for crossing in ("rise", "fall"):
-            results[crossing] = self.pair(line, lead, shift, crossing, zero if crossing == "rise" else None)
+        results.update(self.pairs(line, lead, shift, zero))
         return results
 
 
@@ -439,19 +462,19 @@ def move_against(kick, zero):
     return (kick.edge - zero.edge) / kick.period - lag_before, -(lag_after - lag_before)
 
 
-def injection_both_signs(results):
+def injection_both_signs(moves, static_kick):
     """Phase moved by the rising-crossing kicks with the ring ahead and behind by the same error.
 
-    The two kicks sit at slightly different errors, so each move is scaled to their mean error,
-    which the injector's response is linear enough over."""
-    moves = results["rise"]["moves"]
+    Each move is taken against the zero run, whose own kick is the static kick of a window at zero held I,
+    so that kick is added back. The two kicks sit at slightly different errors, so each move is scaled to
+    their mean error, which the injector's response is linear enough over."""
     (advance_late, move_late), (advance_early, move_early) = moves["late"], moves["early"]
     if advance_late <= 0 or advance_early >= 0:
         raise measure.MeasurementError(
             f"the kicks are not either side of the zero run ({advance_late:+.4f}, {advance_early:+.4f} cycle)")
     error = (advance_late - advance_early) / 2
-    return {"kick_error_cycles": error, "shift_advance_cycles": move_late * error / advance_late,
-            "shift_retard_cycles": move_early * error / -advance_early}
+    return {"kick_error_cycles": error, "shift_advance_cycles": static_kick + move_late * error / advance_late,
+            "shift_retard_cycles": static_kick + move_early * error / -advance_early}
 
 
 def zero_kick(results):
@@ -514,7 +537,7 @@ def figures(results, multipliers):
         lines.append((f"held_zero_m{m}_v", f"{r['held_zero_v']:.3f}"))
         lines.append((f"held_slope_m{m}_v_per_cycle", f"{r['rise']['slope']:.2f}"))
         lines.append((f"held_limit_m{m}_v", f"{r['held_limit_v']:.3f}"))
-        both = injection_both_signs(r)
+        both = injection_both_signs(r['rise']['moves'], zero_kick(r))
         lines.append((f"shift_advance_m{m}_cycles", f"{both['shift_advance_cycles']:.4f}"))
         lines.append((f"shift_retard_m{m}_cycles", f"{both['shift_retard_cycles']:.4f}"))
         lines.append((f"kick_error_m{m}_cycles", f"{both['kick_error_cycles']:.4f}"))

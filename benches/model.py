@@ -35,7 +35,7 @@ JITTER_CORNERS = ("slow",)     # the jitter row is stated at slow; elsewhere it 
 # RING POINTS
 RING_BANDS = (0, 16, 31)
 RING_VCTRL = 0.9
-FINE_VCTRL = (0.4, 0.65, 0.9, 1.15, 1.4)
+FINE_VCTRL = (0.4, 0.525, 0.65, 0.775, 0.9, 1.025, 1.15, 1.275, 1.4)
 RING_WARM_UP = 16e-9
 RANGE_SETTLE = 10e-9           # vbn_ring recovers from the starve fingers switching
 BAND_SETTLE = 5e-9
@@ -117,7 +117,7 @@ def part_injector(arguments, environment):
 
 
 def injector_entry(multiplier, results):
-    both = injector.injection_both_signs(results)
+    both = injector.injection_both_signs(results["rise"]["moves"], injector.zero_kick(results))
     return {
         "code": injector.RESET_CODE[multiplier],
         "beta_rise": results["rise"]["beta"],

@@ -19,27 +19,27 @@ SPEC.loader.exec_module(bench)
 # INJECTION AT BOTH SIGNS
 
 def kicks(late, early):
-    return {"rise": {"moves": {"late": late, "early": early}}}
+    return {"late": late, "early": early}
 
 
 def test_both_signs_scaled_to_the_mean_error():
-    both = injector.injection_both_signs(kicks((0.016, -0.004), (-0.014, 0.003)))
+    both = injector.injection_both_signs(kicks((0.016, -0.004), (-0.014, 0.003)), 0.0)
     assert both["kick_error_cycles"] == pytest.approx(0.015)
     assert both["shift_advance_cycles"] == pytest.approx(-0.004 * 0.015 / 0.016)
     assert both["shift_retard_cycles"] == pytest.approx(0.003 * 0.015 / 0.014)
 
 
-def test_both_signs_keep_their_own_magnitudes():
-    both = injector.injection_both_signs(kicks((0.015, -0.0045), (-0.015, 0.0030)))
-    assert both["shift_advance_cycles"] == pytest.approx(-0.0045)
-    assert both["shift_retard_cycles"] == pytest.approx(0.0030)
+def test_both_signs_keep_their_own_magnitudes_and_the_static_kick():
+    both = injector.injection_both_signs(kicks((0.015, -0.0045), (-0.015, 0.0030)), 0.001)
+    assert both["shift_advance_cycles"] == pytest.approx(-0.0035)
+    assert both["shift_retard_cycles"] == pytest.approx(0.0040)
 
 
 def test_both_signs_reject_kicks_on_one_side():
     with pytest.raises(MeasurementError):
-        injector.injection_both_signs(kicks((-0.015, 0.004), (0.015, -0.004)))
+        injector.injection_both_signs(kicks((-0.015, 0.004), (0.015, -0.004)), 0.0)
     with pytest.raises(MeasurementError):
-        injector.injection_both_signs(kicks((0.015, -0.004), (0.001, 0.0)))
+        injector.injection_both_signs(kicks((0.015, -0.004), (0.001, 0.0)), 0.0)
 
 
 # DECK OUTPUT
