@@ -23,9 +23,8 @@ EDGE = 100e-12
 SETTLE = 18e-9            # bias and ring settle before the first reference edge
 FIT_WINDOW = 8e-9         # free-running crossings that give the frequency
 SKIP = 1e-9               # after a clock edge, before crossings count for the phase
-FREE_START = 6e-9         # free-running crossings that place the first edge, before any run's fine stretch
-FREE_END = 14e-9
-FINE_LEAD = 2e-9          # kick runs take their fine step from this long before the first edge
+FREE_START = 6e-9         # free-running crossings that place the first edge
+FREE_END = 14e-9          # before the earliest first edge
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
 WINDOW_MARGIN = 0.02      # cycle, switch edges beyond the window's half-supply points
 TUNING_RUNS = 6            # secant runs a band; the ring flattens near the top of v_ctrl at slow
@@ -163,7 +162,7 @@ def ring_core_only():
     return blocks["ring_core"]
 
 
-def deck(setup, codes, beta, edges, tstop, period, steps, fine_start=None):
+def deck(setup, codes, beta, edges, tstop, period, steps):
     range_code, band, vctrl = codes
     vdd = setup.vdd
     levels = {f"range{bit}": (range_code >> bit) & 1 for bit in range(2)}
@@ -176,12 +175,6 @@ def deck(setup, codes, beta, edges, tstop, period, steps, fine_start=None):
     points.append((max(tstop, points[-1][0] + EDGE), 0.0))
     reference = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     step = period / steps
-    fine = ""
-    if fine_start is not None:
-        # Start-up runs at the frequency runs' step, the same in every run up to fine_start, and the
-        # breakpoints of a dummy source force the fine step from there on.
-        fine = loopdeck.breakpoints([(fine_start, tstop, step)])
-        step = period / STEPS_PER_CYCLE["frequency"]
     return f"""* injector beta, window and common-mode charge, {len(edges)} reference edges
 .include {setup.header}
 .include {setup.library}
@@ -216,9 +209,6 @@ cw_pulse pulse 0 6f
 cw_strobe strobe 0 8f
 cw_vbn vbn 0 10f
 
-** time step
-{fine}
-
 .control
 set num_threads=1
 tran {step:.4e} {tstop:.4e} 0 {step:.4e}
@@ -232,9 +222,8 @@ rusage trantime
 """
 
 
-def simulate(setup, name, codes, beta, edges, tstop, period, steps, fine_start=None):
-    wave, log = loopdeck.run_ngspice(deck(setup, codes, beta, edges, tstop, period, steps, fine_start),
-                                     setup.workdir, name)
+def simulate(setup, name, codes, beta, edges, tstop, period, steps):
+    wave, log = loopdeck.run_ngspice(deck(setup, codes, beta, edges, tstop, period, steps), setup.workdir, name)
     seconds = re.search(r"Transient analysis time\s*=\s*([0-9.eE+]+)", log)
     if not seconds:
         raise BenchError(f"{name}: ngspice printed no analysis time")
@@ -251,6 +240,7 @@ def simulate(setup, name, codes, beta, edges, tstop, period, steps, fine_start=N
 class Kick:
     lead_in: float             # the reference edge before the kick
     edge: float
+    free: numpy.ndarray        # crossings of I before the run's first edge
     before: numpy.ndarray      # crossings of I between the previous period's fall and the kick
     after: numpy.ndarray       # crossings of I from the kick period's fall to the next edge
     held: float
@@ -342,7 +332,7 @@ class Multiplier:
             edges.append(edges[-1] + T_REF + (0.5 - shift) * self.period)
         tstop = edges[-1] + T_REF / 2 + 8e-9
         columns = simulate(self.setup, self.name(tag), self.codes, self.beta, edges, tstop, self.period,
-                           STEPS_PER_CYCLE["kick"], first - FINE_LEAD)
+                           STEPS_PER_CYCLE["kick"])
         return [self.kick(columns, edges, index) for index in range(1, len(edges))]
 
     def kick(self, columns, edges, position):
@@ -352,6 +342,7 @@ class Multiplier:
         stage3 = measure.crossings(time, columns["v(p3)"] - columns["v(n3)"], 0.0, "both")
         lead_in, edge = edges[position - 1], edges[position]
         following = edges[position + 1] if position + 1 < len(edges) else numpy.inf
+        free = rises[(rises > FREE_START) & (rises < edges[0])]
         before = rises[(rises > lead_in + T_REF / 2 + SKIP) & (rises < edge)]
         after = rises[(rises > edge + T_REF / 2 + SKIP) & (rises < following)]
         period = crossing_line(before)[0]
@@ -373,20 +364,22 @@ class Multiplier:
         grid = nearest + numpy.linspace(-0.5, 0.5, 401) * period
         differential = (numpy.interp(grid, time, columns["v.xcore.xring.vinj_p#branch"]) -
                         numpy.interp(grid, time, columns["v.xcore.xring.vinj_n#branch"])) / 2
-        return Kick(lead_in, edge, before, after, float(held), float(held_q), (centre - nearest) / period,
+        return Kick(lead_in, edge, free, before, after, float(held), float(held_q), (centre - nearest) / period,
                     width / period, charge["p"], charge["n"], differential, period)
 
     def zero(self):
         """Lead at which the held I at the kick edge is near zero, with the shift of one period measured.
 
-        The first edge is placed on the free-running crossings of the last tuning run, which every kick
-        run repeats up to its fine stretch."""
+        The first run is placed on the free-running crossings of the last tuning run. Those ran at the
+        coarser step of the frequency runs, so the kick runs' own crossings before the first edge, the same
+        in every kick run, place the later runs."""
         line = self.free_line
         lead = -(self.clock_delay - 20e-12) / self.period
         shift = 0.0
         tried = []
         for run in range(1, ZERO_RUNS + 1):
             (kick,) = self.run(f"zero{run}", lead - shift, line)
+            line = crossing_line(kick.free)
             lead_in_lead = lead_over(kick.lead_in, line)
             kick_lead = lead_over(kick.edge, crossing_line(kick.before))
             shift = kick_lead - lead_in_lead
