@@ -6,10 +6,16 @@ variables, and --behavioural swaps cells for the models in benches/behavioural/b
 """
 
 import argparse
+import csv
+import json
 import math
 import os
+import re
 import resource
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,7 +24,10 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import injector
 import loopdeck
+import model as model_bench
+import ring
 from joniq import measure
 
 MULTIPLIER = 16
@@ -115,15 +124,19 @@ class Plan:
     from_rest: bool = False      # no operating point, for behavioural blocks
 
 
-def settle_periods(corner_name):
-    """ceil(3 / beta), and never fewer periods than a lock window, so no window reaches back past a step."""
+def table_beta(corner_name):
     if corner_name not in BETA:
         raise loopdeck.SimulationError(f"no beta for corner {corner_name}")
-    return max(math.ceil(3 / BETA[corner_name]), LOCK_PERIODS)
+    return BETA[corner_name]
 
 
-def short_plan(corner_name, spur_run=False):
-    settle = settle_periods(corner_name)
+def settle_periods(beta):
+    """ceil(3 / beta), and never fewer periods than a lock window, so no window reaches back past a step."""
+    return max(math.ceil(3 / beta), LOCK_PERIODS)
+
+
+def short_plan(corner_name, spur_run=False, beta=None):
+    settle = settle_periods(table_beta(corner_name) if beta is None else beta)
     spur = SPUR_PERIODS if spur_run and corner_name in SPUR_CORNERS else 0
     return Plan(3 * settle, [(settle, STEP_UI), (2 * settle, -STEP_UI)], settle, spur_periods=spur)
 
@@ -136,7 +149,7 @@ def long_plan():
 
 
 def hold_plan(corner_name, hold_periods, crossing):
-    settle = settle_periods(corner_name)
+    settle = settle_periods(table_beta(corner_name))
     return Plan(settle + hold_periods, [], settle, crossing=crossing)
 
 
@@ -496,6 +509,153 @@ def run_whole(corner, library, codes, plan, workdir, log, first=None, logic=True
     return record, cost
 
 
+# BLOCK MEASUREMENTS
+# The model is fitted to the model bench's own block runs, made here at this corner one ngspice process at
+# a time beside the loop's runs. What the step response at M = 16 reads runs first, and the rest only
+# completes the fit.
+
+LOGIC_POWER = loopdeck.ROOT / "benches" / "logic_power.py"
+
+
+def measure_injector(corner, workdir, multiplier, log):
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = corner.netlist.read_text()
+    core = injector.ring_core_only()
+    library = workdir / "injector_cells.spice"
+    library.write_text(text + "\n" + core + "\n" + injector.kit_cells(text + core))
+    setup = injector.Setup(corner.name, corner.vdd, corner.header, library, workdir)
+    results = injector.Multiplier(setup, multiplier).measure()
+    log(f"injector at M = {multiplier}: beta {results['rise']['beta']:.4f} at the rising crossing of I, "
+        f"{results['fall']['beta']:.4f} at the falling one")
+    return {"results": results}
+
+
+def block_deck(corner, workdir, name, log):
+    workdir.mkdir(parents=True, exist_ok=True)
+    library = workdir / "deck_cells.spice"
+    model_bench.deck_library(corner.netlist.read_text(), library)
+    figures = model_bench.run_deck(name, corner.header, library, workdir)
+    log(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in figures.items()))
+    return figures
+
+
+def ring_points(corner, workdir, log):
+    segments, code = model_bench.ring_plan(corner.name)
+    table = ring.simulate(workdir, "ring_points", corner.header, corner.netlist, ring.kit_cells(corner.netlist),
+                          segments, model_bench.RING_STEP, corner.vdd)
+    log(f"ring points: {len(table)} codes")
+    return {"points": [{"range": r, "band": b, "vctrl": v, "f_hz": f} for (r, b, v), f in table.items()],
+            "code_800": list(code)}
+
+
+def submit_blocks(pool, corner, workdir):
+    """Every block run of the model bench, in the order that the pool runs them, keyed as its parts."""
+    futures = {"injector_m16": pool.submit(measure_injector, corner, workdir / "injector_m16", 16, note)}
+    for name in model_bench.DECKS:
+        futures[name] = pool.submit(block_deck, corner, workdir, name, note)
+    futures["ring"] = pool.submit(ring_points, corner, workdir / "ring", note)
+    for multiplier in model_bench.MEASURED_MULTIPLIERS:
+        if multiplier != MULTIPLIER:
+            futures[f"injector_m{multiplier}"] = pool.submit(measure_injector, corner,
+                                                             workdir / f"injector_m{multiplier}", multiplier, note)
+    return futures
+
+
+def collect(futures, failures):
+    """The parts as the model bench keeps them; a part that failed has no data."""
+    parts = {}
+    for name, future in futures.items():
+        data, error = None, ""
+        try:
+            data = future.result()
+        except (injector.BenchError, ring.BenchError, model_bench.BenchError, loopdeck.SimulationError,
+                measure.MeasurementError) as failure:
+            error = f"{name}: {failure}"
+            failures.append(error)
+        parts[name] = model_bench.Part(name, 0 if data is not None else 1, 0.0, 0.0, data, error)
+    return parts
+
+
+# MODEL
+
+def model_response(measured, offset_hz, record, plan, log):
+    from joniq import model
+
+    parameters = model.Parameters.fit(measured)
+    for line in parameters.assumed:
+        log(f"model fit: {line}")
+    ring_range, band = parameters.code_for(MULTIPLIER)
+    vctrl = parameters.vctrl_for(TARGET, ring_range, band)
+    log(f"model: range {ring_range}, band {band}, v_ctrl {vctrl:.4f} V, gain "
+        f"{parameters.gain_hz_per_v(ring_range, band, vctrl) / 1e6:.1f} MHz/V, ring fit within "
+        f"{parameters.fit_residual_pct:.2f} %, loop offset {offset_hz / 1e3:+.1f} kHz")
+    crossing = "fall" if plan.crossing == "falling" else "rise"
+    response = model.step_response(parameters, MULTIPLIER, BETA_CODE, float(record.errors[0]),
+                                   [size for _, size in plan.steps], plan.counted_from,
+                                   pd_threshold=16, frequency_offset_hz=offset_hz, crossing=crossing)
+    response = numpy.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < plan.periods:
+        raise measure.MeasurementError(f"the model gave {response.size} errors for {plan.periods} periods")
+    return response[:record.errors.size]
+
+
+def step_window(errors, index, periods):
+    """The response to a step: the errors of the periods after it, less the error just before it."""
+    return errors[index:index + periods] - errors[index - 1]
+
+
+def response_beta(response):
+    """Least-squares beta of a decaying response, from r[k + 1] = (1 - beta) r[k]."""
+    first, second = response[:-1], response[1:]
+    return float(1 - numpy.dot(first, second) / numpy.dot(first, first))
+
+
+def compare(record, response, plan):
+    """model_error_pct of each step and the beta that each response shows."""
+    figures, table = {}, []
+    periods = plan.counted_from
+    for (index, size), name in zip(plan.steps, ("up", "down")):
+        transistor = step_window(record.errors, index, periods)
+        modelled = step_window(response, index, periods)
+        figures[f"model_error_{name}_pct"] = measure.model_error_pct(transistor, modelled, size, periods)
+        figures[f"response_beta_{name}"] = response_beta(transistor)
+        figures[f"model_beta_{name}"] = response_beta(modelled)
+        table += [(name, k, transistor[k], modelled[k]) for k in range(periods)]
+    figures["model_error_pct"] = max(figures["model_error_up_pct"], figures["model_error_down_pct"])
+    return figures, table
+
+
+def write_responses(path, record, response, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["edge", "transistor_ui", "model_ui"])
+        for index, (transistor, modelled) in enumerate(zip(record.errors, response)):
+            writer.writerow([index, f"{transistor:.5f}", f"{modelled:.5f}"])
+    with open(path.with_name("step_responses.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["step", "period", "transistor_ui", "model_ui"])
+        for name, period, transistor, modelled in table:
+            writer.writerow([name, period, f"{transistor:.5f}", f"{modelled:.5f}"])
+
+
+# LOGIC POWER
+
+def logic_power(corner, log):
+    """logic_power_mw of the synthesised joniq_ctrl, from its own script in a folder of its own."""
+    if not LOGIC_POWER.exists():
+        raise loopdeck.SimulationError(f"{LOGIC_POWER.name} is missing")
+    workdir = corner.workdir / "logic_power"
+    workdir.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, str(LOGIC_POWER), str(workdir)], cwd=loopdeck.ROOT,
+                          env=dict(os.environ, TMPDIR="/tmp"), capture_output=True, text=True)
+    (workdir / "logic_power.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^logic_power_mw = (\S+)\s*$", done.stdout, flags=re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise loopdeck.SimulationError(f"{LOGIC_POWER.name} exited {done.returncode} with "
+                                       f"{len(found)} logic_power_mw lines")
+    return float(found[0])
+
+
 # BENCH
 
 def arguments():
@@ -542,6 +702,7 @@ def note(text):
 
 
 def main():
+    started = time.monotonic()
     args = arguments()
     corner = corner_from(args)
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -559,6 +720,15 @@ def main():
         plan.steps_per_cycle = SPUR_STEPS_PER_CYCLE
     plan.from_rest = bool(behavioural)
     target = TARGET + args.offset_mhz * 1e6
+
+    # BLOCKS FOR THE MODEL
+    # The short run with its two steps is compared with the model, fitted to block benches that run
+    # beside the loop. The run's length still comes from the beta table, because the injector ends
+    # after the tuning and waiting for it would cost the slow corner its time budget.
+    compared = plan.short_start and bool(plan.steps) and not args.preset and not behavioural
+    failures = []
+    pool = ThreadPoolExecutor(max_workers=1)
+    futures = submit_blocks(pool, corner, corner.workdir / "blocks") if compared else {}
 
     # RING CODES AND V_CTRL
     tuning = {}
@@ -594,9 +764,8 @@ def main():
     record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, first, logic)
     note(f"loop: {cost['sim_points']} time points, {cost['loop_cpu_s']:.0f} s of analysis, sampling "
          f"{record.aperture * 1e12:.0f} ps after the master's clock")
-    time = record.columns["time"]
     for index, count in enumerate(record.counts):
-        vctrl = numpy.interp(record.sampling[index], time, record.columns["v(vctrl)"])
+        vctrl = numpy.interp(record.sampling[index], record.columns["time"], record.columns["v(vctrl)"])
         note(f"period {index}: {record.sampling[index] * 1e9:8.2f} ns, {count} cycles, "
              f"error {record.errors[index]:+.4f} UI, v_ctrl {vctrl:.4f} V")
     note(f"edge {record.errors.size - 1}: error {record.errors[-1]:+.4f} UI")
@@ -605,6 +774,36 @@ def main():
         note(f"no lock: {fault}")
     if plan.short_start and abs(record.errors[0] - FIRST_ERROR_UI) > 0.01:
         note(f"first error {record.errors[0]:+.4f} UI, not near {FIRST_ERROR_UI} UI")
+
+    # MODEL AGREEMENT
+    parts = collect(futures, failures)
+    pool.shutdown()
+    injector_results = parts["injector_m16"].data["results"] if parts.get("injector_m16", None) and \
+        parts["injector_m16"].data else None
+    if injector_results is not None and plan.short_start:
+        crossing = "fall" if plan.crossing == "falling" else "rise"
+        if settle_periods(injector_results[crossing]["beta"]) != plan.counted_from:
+            note(f"the injector's beta {injector_results[crossing]['beta']:.4f} would set "
+                 f"{settle_periods(injector_results[crossing]['beta'])} periods a step, the table's "
+                 f"{table_beta(corner.name):.4f} set {plan.counted_from}")
+    comparison = {}
+    if compared and figures["lock"]:
+        measured = model_bench.measured_dict(corner, parts)
+        (corner.workdir / "model_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
+        try:
+            response = model_response(measured, chosen.loop_hz - target, record, plan, note)
+            comparison, table = compare(record, response, plan)
+            write_responses(corner.workdir / "loop_responses.csv", record, response, table)
+        except (ImportError, AttributeError, TypeError, KeyError, ValueError) as error:
+            note(f"no model_error_pct, the model could not be fitted or run: {type(error).__name__}: {error}")
+
+    # LOGIC POWER
+    logic_mw = None
+    if plan.short_start and figures["lock"] and "analog_power_mw" in figures and logic and not behavioural:
+        try:
+            logic_mw = logic_power(corner, note)
+        except loopdeck.SimulationError as error:
+            note(f"no logic_power_mw, so power_mw is not printed: {error}")
 
     # FIGURES
     print(f"lock = {figures['lock']}")
@@ -615,6 +814,22 @@ def main():
     for name in ("settle_ns", "spur_dbc", "analog_power_mw"):
         if name in figures:
             print(f"{name} = {figures[name]:.3f}")
+    if logic_mw is not None:
+        print(f"logic_power_mw = {logic_mw:.3f}")
+        print(f"power_mw = {figures['analog_power_mw'] + logic_mw:.3f}")
+    for name in ("model_error_pct", "model_error_up_pct", "model_error_down_pct"):
+        if name in comparison:
+            print(f"{name} = {comparison[name]:.2f}")
+    for name in ("response_beta_up", "response_beta_down", "model_beta_up", "model_beta_down"):
+        if name in comparison:
+            print(f"{name} = {comparison[name]:.4f}")
+    if injector_results is not None:
+        print(f"loop_beta_rise = {injector_results['rise']['beta']:.4f}")
+        print(f"loop_beta_fall = {injector_results['fall']['beta']:.4f}")
+        print(f"loop_held_slope_v_per_cycle = {injector_results['rise']['slope']:.2f}")
+    if parts.get("pump") and parts["pump"].data:
+        print(f"loop_pd_step_up_mv = {parts['pump'].data['pd_step_up_mv']:.4f}")
+        print(f"loop_pd_step_dn_mv = {parts['pump'].data['pd_step_dn_mv']:.4f}")
     if args.hold_periods:
         print(f"slips = {int(numpy.sum(record.counts[plan.counted_from:] != MULTIPLIER))}")
     print(f"first_error_ui = {record.errors[0]:.4f}")
@@ -624,8 +839,11 @@ def main():
     for name, value in cost.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sim_cpu_s = {child_cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     if figures.get("settle_failures"):
-        raise measure.MeasurementError("no settling time: " + "; ".join(figures["settle_failures"]))
+        failures.append("no settling time: " + "; ".join(figures["settle_failures"]))
+    if failures:
+        raise measure.MeasurementError("; ".join(failures))
 
 
 if __name__ == "__main__":

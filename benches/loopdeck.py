@@ -361,10 +361,11 @@ def reversals(log):
     return sum(1 for line in log.splitlines() if benign_reversal(line))
 
 
-def run_ngspice(deck_text, workdir, name, limit=6000, progress=None):
+def run_ngspice(deck_text, workdir, name, limit=6000, progress=None, waveform=True):
     """Run one deck in workdir; return the waveform file and the log. Any error voids the run.
 
-    Lines that the deck echoes as "progress: ..." go to progress as they come.
+    Lines that the deck echoes as "progress: ..." go to progress as they come. A deck that only prints
+    its figures is run with waveform false and returns no file.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -398,9 +399,9 @@ def run_ngspice(deck_text, workdir, name, limit=6000, progress=None):
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|aborted", line, re.I)
            and "no error" not in line.lower() and not benign_reversal(line)]
-    if process.returncode != 0 or bad or not wave.exists():
+    if process.returncode != 0 or bad or (waveform and not wave.exists()):
         raise SimulationError(f"{deck}: ngspice failed ({process.returncode}): " + "; ".join(bad[:5]))
-    return wave, log
+    return (wave if waveform else None), log
 
 
 def simulation_cost(log):
