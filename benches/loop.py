@@ -39,9 +39,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16, rising crossing of I, by corner: sets the run's length and the
-# tuning's offset. From signoff sim of the injector bench on commit 9ea9e30 (schematic, the ring with
-# band-bank keepers and its code table).
+# Beta at the reset code for M = 16, rising crossing of I, by corner, from signoff sim of the injector
+# bench on commit 9ea9e30 (schematic, the ring with band-bank keepers and its code table). It sets the
+# tuning's offset, and the run's length where the bench makes no injector run of its own (long, hold,
+# preset and behavioural runs) or that run fails.
 BETA = {"typical": 0.2477, "slow": 0.1842, "fast": 0.3098}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
@@ -612,16 +613,21 @@ def response_beta(response):
 
 def compare(record, response, plan):
     """model_error_pct of each step and the beta that each response shows."""
-    figures, table = {}, []
+    figures, table, absolute = {}, [], []
     periods = plan.counted_from
     for (index, size), name in zip(plan.steps, ("up", "down")):
         transistor = step_window(record.errors, index, periods)
         modelled = step_window(response, index, periods)
         figures[f"model_error_{name}_pct"] = measure.model_error_pct(transistor, modelled, size, periods)
+        absolute.append(measure.model_error_pct(record.errors[index:index + periods],
+                                                response[index:index + periods], size, periods))
         figures[f"response_beta_{name}"] = response_beta(transistor)
         figures[f"model_beta_{name}"] = response_beta(modelled)
         table += [(name, k, transistor[k], modelled[k]) for k in range(periods)]
     figures["model_error_pct"] = max(figures["model_error_up_pct"], figures["model_error_down_pct"])
+    # The same without taking off each response's error before the step, so that it also holds the
+    # difference of the two static errors.
+    figures["model_error_absolute_pct"] = max(absolute)
     return figures, table
 
 
@@ -722,9 +728,8 @@ def main():
     target = TARGET + args.offset_mhz * 1e6
 
     # BLOCKS FOR THE MODEL
-    # The short run with its two steps is compared with the model, fitted to block benches that run
-    # beside the loop. The run's length still comes from the beta table, because the injector ends
-    # after the tuning and waiting for it would cost the slow corner its time budget.
+    # The short run with its two steps is compared with the model, fitted to block runs made beside the
+    # loop. The injector at M = 16 runs first and sets the run's length.
     compared = plan.short_start and bool(plan.steps) and not args.preset and not behavioural
     failures = []
     pool = ThreadPoolExecutor(max_workers=1)
@@ -758,6 +763,24 @@ def main():
         tuning.update({"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,
                        "ring_gain_mhz_per_v": gain / 1e6})
 
+    # RUN LENGTH
+    plan_beta = table_beta(corner.name) if plan.short_start else math.nan
+    parts = {}
+    if compared:
+        parts.update(collect({"injector_m16": futures.pop("injector_m16")}, failures))
+        if parts["injector_m16"].data is None:
+            note(f"no injector run at M = {MULTIPLIER}, so the run's length comes from the beta table")
+        else:
+            crossing = "fall" if plan.crossing == "falling" else "rise"
+            measured_beta = parts["injector_m16"].data["results"][crossing]["beta"]
+            if injector.BETA_BOUNDS[0] <= measured_beta <= injector.BETA_BOUNDS[1]:
+                plan_beta = measured_beta
+            else:
+                note(f"beta {measured_beta:.4f} at M = {MULTIPLIER} is outside {injector.BETA_BOUNDS}, so the "
+                     "run's length comes from the beta table")
+        resized = short_plan(corner.name, beta=plan_beta)
+        plan.periods, plan.steps, plan.counted_from = resized.periods, resized.steps, resized.counted_from
+
     # WHOLE LOOP
     note(f"loop: {plan.periods} periods, steps at edges {[index for index, _ in plan.steps]}, "
          f"{plan.spur_periods} spur periods")
@@ -776,19 +799,14 @@ def main():
         note(f"first error {record.errors[0]:+.4f} UI, not near {FIRST_ERROR_UI} UI")
 
     # MODEL AGREEMENT
-    parts = collect(futures, failures)
+    parts.update(collect(futures, failures))
     pool.shutdown()
-    injector_results = parts["injector_m16"].data["results"] if parts.get("injector_m16", None) and \
-        parts["injector_m16"].data else None
-    if injector_results is not None and plan.short_start:
-        crossing = "fall" if plan.crossing == "falling" else "rise"
-        if settle_periods(injector_results[crossing]["beta"]) != plan.counted_from:
-            note(f"the injector's beta {injector_results[crossing]['beta']:.4f} would set "
-                 f"{settle_periods(injector_results[crossing]['beta'])} periods a step, the table's "
-                 f"{table_beta(corner.name):.4f} set {plan.counted_from}")
+    injector_results = parts["injector_m16"].data["results"] if compared and parts["injector_m16"].data else None
     comparison = {}
     if compared and figures["lock"]:
         measured = model_bench.measured_dict(corner, parts)
+        measured["run"] = (f"benches/loop.py at {corner.name} on the schematic netlists, the model bench's block "
+                           f"runs, commit {model_bench.commit()}")
         (corner.workdir / "model_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
         try:
             response = model_response(measured, chosen.loop_hz - target, record, plan, note)
@@ -817,7 +835,7 @@ def main():
     if logic_mw is not None:
         print(f"logic_power_mw = {logic_mw:.3f}")
         print(f"power_mw = {figures['analog_power_mw'] + logic_mw:.3f}")
-    for name in ("model_error_pct", "model_error_up_pct", "model_error_down_pct"):
+    for name in ("model_error_pct", "model_error_up_pct", "model_error_down_pct", "model_error_absolute_pct"):
         if name in comparison:
             print(f"{name} = {comparison[name]:.2f}")
     for name in ("response_beta_up", "response_beta_down", "model_beta_up", "model_beta_down"):
@@ -834,6 +852,8 @@ def main():
         print(f"slips = {int(numpy.sum(record.counts[plan.counted_from:] != MULTIPLIER))}")
     print(f"first_error_ui = {record.errors[0]:.4f}")
     print(f"beta_table = {BETA.get(corner.name, math.nan):.3f}")
+    if plan.short_start:
+        print(f"beta_plan = {plan_beta:.4f}")
     for name, value in tuning.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in cost.items():

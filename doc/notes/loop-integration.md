@@ -19,6 +19,10 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 | `settle_ns` | in lock | the slower of the two steps, into ±20 % of the step around the error before it |
 | `spur_dbc` | in lock, at slow | largest tone within 50 MHz of the carrier, from `out` over the last 8 periods |
 | `analog_power_mw` | in lock | mean supply power over the last 10 periods, at the 800 MHz code, without the logic |
+| `logic_power_mw`, `power_mw` | in lock | the synthesised joniq_ctrl's power from `benches/logic_power.py`, and the sum with `analog_power_mw` |
+| `model_error_pct` | in lock | the larger of `model_error_up_pct` and `model_error_down_pct`, the model's agreement with the two step responses (loop model-agreement note) |
+| `model_error_absolute_pct`, `response_beta_*`, `model_beta_*` | in lock | the same comparison without taking off the error before each step, and the β that each response shows |
+| `loop_beta_rise`, `loop_beta_fall`, `loop_held_slope_v_per_cycle`, `loop_pd_step_up_mv`, `loop_pd_step_dn_mv` | when measured | the injector at M = 16 and the pump, from the block runs beside the loop |
 | `first_error_ui` | always | error at the first sampling instant |
 | `beta_table` | always | β that set the run's length |
 | `range_code`, `band_code`, `tuned_vctrl_v`, `ring_gain_mhz_per_v` | always | the tuned preset and the fine-control gain |
@@ -28,9 +32,8 @@ The lock rule and the settling rule are those of `joniq.measure` (measurement no
 | `periods`, `sim_points`, `loop_cpu_s` | always | the loop transient's periods, time points and analysis CPU seconds |
 | `points_per_cycle` | always | time points a ring cycle from the first edge to the end |
 | `spur_points_per_cycle`, `spur_max_step_ps` | at slow | time points a ring cycle and the largest step over the spur periods |
-| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning and loop) |
-
-`model_error_pct` waits for the model, and `power_mw` for the logic's share of the power.
+| `sim_cpu_s` | always | CPU seconds of every ngspice run of the bench (tuning, block runs and loop) and of the logic's power script |
+| `wall_s` | always | the bench's wall time |
 
 ## Tuning in the loop's own conditions
 
