@@ -80,12 +80,17 @@ Each attempt is `signoff sim signoff/joniq.toml loop --corner C --out build/loop
 | slow 2 | c5cec8a, T/50 | 4 runs, range 3, band 1, 0.8711 V, 800.11 MHz free, 799.977 MHz in the loop | 1 | -0.0354, +0.0139, +0.0166, +0.0343 | -0.0007 | 51, 59,030, 840, 1,214 |
 | fast 2 | c5cec8a | 5 runs, range 2, band 14, 0.8829 V, 799.39 MHz free, 799.949 MHz in the loop | 1 | -0.0236, +0.0183, +0.0189, +0.0206 | -0.0020 | 30, 45,546, 682, 1,292 |
 | slow spur 1 | c5cec8a, `make loop-spur`, T/200 | 4 runs, range 3, band 1, 0.8573 V, 800.14 MHz free, 799.972 MHz in the loop | 1 | -0.0344, +0.0136, +0.0158, +0.0341 | -0.0006 | 51, 177,481, 1,576, 2,258 |
+| typical 4 | 187eeb1, with the model bench's block runs | 4 runs, range 3, band 16, 0.8891 V, 800.06 MHz free, 800.019 MHz in the loop | 1 | -0.0316, +0.0111, +0.0129, +0.0202 | -0.0020 | 39, 52,214, 981, 2,752 |
+| slow 3 | 187eeb1, the same | 4 runs, range 3, band 1, 0.8711 V, 800.11 MHz free, 799.977 MHz in the loop | 1 | -0.0354, +0.0139, +0.0166, +0.0333 | -0.0007 | 51, 59,030, 943, 2,527 |
+| fast 3 | 187eeb1, the same | 5 runs, range 2, band 14, 0.8829 V, 799.39 MHz free, 799.949 MHz in the loop | 1 | -0.0236, +0.0183, +0.0189, +0.0204 | -0.0020 | 30, 45,546, 1,064, 3,327 |
 
 Typical 1 held 16 cycles in every period, and the errors stayed within ±0.05 UI with drifts of +0.0026, +0.0013 and -0.0018 UI a period over the three lock windows, so the lock rule was met. The first error of -0.0315 UI came in with a time constant of about four periods, as β = 0.24 gives, but the error did not stop at zero. It went on to +0.012 UI by the first step and kept creeping late by about 0.0006 UI a period to +0.014 UI before the second, as if the ring ran about 0.15 MHz slower than the tuning found and slowed further as the run went on. The tuning's short loop runs span 78 to 118 ns, so an effect that builds up over hundreds of nanoseconds with the reference running escapes them. The +0.03 UI step moved the error by -0.028 UI, and it came back with β of about 0.27. The -0.03 UI step moved it by +0.031 UI to +0.045 UI, and from there it came back only 0.003 UI in the first period and about 0.001 to 0.002 UI a period after, an effective β of 0.03 to 0.10. The realignment is therefore much weaker for a late ring at +0.03 to +0.045 UI than for an early one at -0.016 UI, which points at the held I or the injector's transfer leaving its linear range on that side, or at a zero of the realignment that is not at zero error. The response had not come within 0.006 UI of its value before the step by the end of the run, so `settle_ns` could not be measured and the bench failed. That bench stopped on the settling failure before it printed any figure. Since commit b96f371 it prints the other figures first and then fails.
 
 Typical 2, on the bench that prints its figures before failing, repeated typical 1 to within 0.003 UI and printed lock 1 and `analog_power_mw` 6.088, and failed on the same settling.
 
 Typical 3, slow 2 and fast 2 are the bench as `signoff run` now runs it: every corner at T/50, β from the injector bench on 9ea9e30 (0.2477, 0.1842 and 0.3098, so 39, 51 and 30 periods), and a step response that has not settled by the end of its window reported as such without failing the bench. All three hold lock. Typical and slow show the pattern of typical 1: the error comes in from about -0.03 UI, overshoots to a static +0.011 to +0.017 UI that creeps later by about 0.0005 UI a period, and after the -0.03 UI step it comes back only 0.001 to 0.003 UI a period from +0.043 and +0.047 UI, so neither gives `settle_ns`. They printed `analog_power_mw` 6.088 and 5.236. Fast 2 repeats fast 1: `settle_ns` 90.82 and `analog_power_mw` 6.413. The three ran side by side with the spur run on the shared machine.
+
+Typical 4, slow 3 and fast 3 are the bench with the model bench's block runs beside the loop and the model's step responses, one corner at a time on a loaded machine (loop model-agreement note). Their loops repeat typical 3, slow 2 and fast 2 to within 0.0015 UI, and their bench CPU seconds include about 1,250 to 1,570 s of block runs. They printed `model_error_pct` 37.32, 57.38 and 11.03 and `power_mw` 6.506, 5.654 and 6.831.
 
 Slow spur 1 is `make loop-spur` on the same commit: the slow run at T/200 from its tuning to its end, 201 points a cycle over the spur periods with a largest step of 6.25 ps. It held lock with the errors of slow 2 to within 0.002 UI, so the finer step moved nothing but the cost, and printed `spur_dbc` -47.72 against the -32 dBc row (schematic, front end not extracted) and `analog_power_mw` 5.232. It took 2,258 CPU s, 1,576 of them in the loop, which is too long to sit beside the rest of CI's 45 minutes.
 

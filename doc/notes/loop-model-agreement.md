@@ -1,0 +1,121 @@
+# Model agreement of the loop bench
+
+The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) compares the whole transistor loop with the sampled model (`joniq/model.py`) on the same plan, at the same corner, in the same run. The transistor side is the short run of the loop note: M = 16, PD mode with N = 16 from the first edge, a first error of about -0.03 UI, then reference steps of +0.03 and -0.03 UI, each stretch ⌈3/β⌉ periods long. The model side is `model.step_response` on that plan, fitted to block runs that the bench makes itself at that corner.
+
+## Block runs beside the loop
+
+The bench makes the model bench's own block measurements (`benches/model.py`), one ngspice process at a time in a worker thread, while its tuning and loop transient run in the main thread. The parts that the step response at M = 16 reads come first.
+
+| Order | Part | What the model takes from it |
+|---|---|---|
+| 1 | injector at M = 16 (`injector.Multiplier`) | β at both crossings of I, the held I's slope and limit, the zero kick, the shifts at both signs of the error |
+| 2 | `pump.sp` | PD and FD pump steps |
+| 3 | `comparators.sp` | Schmitt trip points, and a PD latency of one period where the comparator resolves in time |
+| 4 | `vctrl_flags.sp` | v_ctrl flag thresholds |
+| 5 | `bias_settle.sp` | bias settling time |
+| 6 | ring points (`ring_plan` of the model bench) | every range at bands 0, 16 and 31, and v_ctrl from 0.4 to 1.4 V at the 800 MHz code |
+| 7 | injector at M = 12 | the other end of the fit in M |
+
+Parts 3 to 7 do not bear on the step response at M = 16, but `Parameters.fit` needs them. The dict is built by the model bench's `measured_dict`, so both benches fit the same quantities by the same method. The bench writes it as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`. The model's ring carries the frequency offset that the loop's own tuning runs found (`loop_offset_mhz`, the frequency that the ring keeps in the loop less 800 MHz).
+
+The bench waits for the injector at M = 16 before the loop transient. At typical and fast it ended first (402 and 575 s of analysis against 464 and 691 for the tuning), and at slow the loop waited 2.4 minutes for it (488 s against 340). Its β at the run's crossing sets ⌈3/β⌉ and is printed as `beta_plan`, unless it lies outside the injector's bounds of 0.118 to 0.311. At fast it read 0.3112, so the table's 0.3098 set the length (10 periods a step with either). The β table in the bench now serves only where the bench makes no injector run (the long, hold, preset and behavioural runs) or where that run fails. The other parts end while the loop transient runs, so the bench holds two ngspice processes for most of its time.
+
+## A lean fit that could not run
+
+The bench was first written to measure only what the step response at M = 16 reads (the injector at M = 16, the pump, and the ring's gain and offset from the loop's own tuning runs). `Parameters.fit` cannot take that dict, because it needs every range of the ring, the injector at M = 12, the Schmitt and flag thresholds, the PD latency and the bias settling time, whatever the model is then asked, and it raises without them (a dict without the injector at M = 12 gave `FitError: measured['injector'] has no '12'`). The bench therefore makes all of the model bench's block runs, at the cost below. A fit that took only the keys that a step response at one M reads would cut that cost by 650 to 800 CPU s a corner.
+
+## The comparison
+
+Each step response is the error at the ⌈3/β⌉ edges from the step on, less the error at the edge just before the step. `model_error_pct` is the largest difference between the transistor and model responses, in percent of the 0.03 UI step, the larger of the two steps. The row `model_agreement` holds it to 20 %. Taking off the error before the step keeps the static error out of the step response, because the transistor loop rests at +0.011 to +0.017 UI (`loop_static_error` on the pending list) and the model does not always follow it. `model_error_absolute_pct` is the same comparison without that subtraction.
+
+`response_beta_up` and `response_beta_down` are the least-squares β of each transistor response from r[k+1] = (1 - β) r[k] over its ⌈3/β⌉ samples, and `model_beta_*` the same for the model. They show where the two part. No pytest case holds this arithmetic yet.
+
+The model figures are printed only in lock. A block part that fails leaves the model figures out and fails the bench after the other figures are printed. A model that cannot be fitted or run leaves them out with the reason on the standard error.
+
+## Power
+
+`power_mw` is `analog_power_mw` (mean supply power over the last 10 periods of the transistor loop) plus `logic_power_mw`, which `benches/logic_power.py` gives from Yosys and OpenSTA at the activity of a locked loop. The bench runs it at the end of every corner that locks. The script reads the kit's typical library (tt, 1.80 V, 25 C), so the logic figure is the same at every corner. The row `power` reads typical alone.
+
+## Results
+
+Each run is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-agreement/C` on commit 187eeb1 (schematic netlists, front end not extracted), one corner at a time on a machine shared with other work.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| `lock` | 1 | 1 | 1 |
+| `model_error_pct` (limit 20 %) | 37.32 | 57.38 | 11.03 |
+| `model_error_up_pct`, `model_error_down_pct` | 8.22, 37.32 | 6.41, 57.38 | 11.03, 8.34 |
+| `model_error_absolute_pct` | 69.96 | 71.90 | 76.56 |
+| β of the transistor response, +0.03 and -0.03 UI step | 0.292, 0.077 | 0.208, 0.035 | 0.374, 0.301 |
+| β of the model response, same steps | 0.260, 0.168 | 0.202, 0.145 | 0.300, 0.256 |
+| Injector β at M = 16, rising and falling crossing (`loop_beta_rise`, `loop_beta_fall`) | 0.2452, 0.1669 | 0.1837, 0.1069 | 0.3112, 0.3347 |
+| Held I slope (V/cycle) and limit (V), M = 16 | 16.22, 0.792 | 13.79, 0.844 | 11.04, 0.725 |
+| Zero kick at M = 16 (cycle) | -0.0010 | -0.0019 | +0.0011 |
+| Error before the +0.03 and -0.03 UI steps, transistor (UI) | +0.0111, +0.0129 | +0.0139, +0.0166 | +0.0183, +0.0189 |
+| The same, model (UI) | +0.0015, +0.0031 | +0.0115, +0.0123 | -0.0014, +0.0009 |
+| `loop_offset_mhz` | +0.0187 | -0.0234 | -0.0512 |
+| `analog_power_mw`, `logic_power_mw`, `power_mw` | 6.088, 0.418, 6.506 | 5.236, 0.418, 5.654 | 6.413, 0.418, 6.831 |
+| Periods, `sim_points`, `loop_cpu_s` | 39, 52,214, 981 | 51, 59,030, 943 | 30, 45,546, 1,064 |
+| `sim_cpu_s` (every simulation of the bench), `wall_s` | 2,752, 1,480 | 2,527, 1,460 | 3,327, 1,820 |
+
+The three loops repeat the attempts of the loop note on commit c5cec8a (typical 3, slow 2 and fast 2) to within 0.0015 UI at every edge that note lists, so the block runs beside them changed nothing in the transistor run. The `power` row (9 mW at typical) is met at 6.506 mW. `model_agreement` is met at fast and missed at typical and slow.
+
+## Step responses
+
+Each table gives the response (the error less the error before the step, UI) at the edges after the step.
+
+Typical, +0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | -0.0288 | -0.0199 | -0.0149 | -0.0104 | -0.0070 | -0.0062 | -0.0040 | -0.0019 | -0.0008 | +0.0002 | +0.0008 | +0.0014 | +0.0018 |
+| Model | -0.0297 | -0.0224 | -0.0166 | -0.0121 | -0.0087 | -0.0062 | -0.0043 | -0.0030 | -0.0019 | -0.0012 | -0.0003 | +0.0008 | +0.0017 |
+
+Typical, -0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | +0.0302 | +0.0274 | +0.0261 | +0.0252 | +0.0249 | +0.0231 | +0.0208 | +0.0193 | +0.0171 | +0.0152 | +0.0129 | +0.0110 | +0.0087 |
+| Model | +0.0307 | +0.0254 | +0.0210 | +0.0173 | +0.0143 | +0.0119 | +0.0100 | +0.0084 | +0.0072 | +0.0063 | +0.0055 | +0.0049 | +0.0045 |
+
+Slow, +0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | -0.0293 | -0.0222 | -0.0178 | -0.0145 | -0.0132 | -0.0105 | -0.0079 | -0.0060 | -0.0043 | -0.0030 | -0.0017 | -0.0008 | +0.0001 | +0.0012 | +0.0017 | +0.0019 | +0.0027 |
+| Model | -0.0296 | -0.0239 | -0.0192 | -0.0153 | -0.0122 | -0.0096 | -0.0076 | -0.0058 | -0.0044 | -0.0033 | -0.0023 | -0.0015 | -0.0009 | -0.0003 | +0.0001 | +0.0005 | +0.0008 |
+
+Slow, -0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | +0.0305 | +0.0275 | +0.0271 | +0.0264 | +0.0258 | +0.0252 | +0.0246 | +0.0240 | +0.0233 | +0.0225 | +0.0217 | +0.0210 | +0.0203 | +0.0196 | +0.0191 | +0.0183 | +0.0176 |
+| Model | +0.0302 | +0.0262 | +0.0225 | +0.0194 | +0.0166 | +0.0142 | +0.0122 | +0.0103 | +0.0084 | +0.0068 | +0.0054 | +0.0043 | +0.0034 | +0.0026 | +0.0019 | +0.0014 | +0.0009 |
+
+Fast, +0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | -0.0291 | -0.0179 | -0.0116 | -0.0070 | -0.0061 | -0.0035 | -0.0011 | +0.0002 | +0.0004 | +0.0006 |
+| Model | -0.0297 | -0.0212 | -0.0148 | -0.0102 | -0.0069 | -0.0046 | -0.0029 | -0.0011 | +0.0009 | +0.0022 |
+
+Fast, -0.03 UI step:
+
+| Period | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistor | +0.0301 | +0.0210 | +0.0149 | +0.0099 | +0.0072 | +0.0050 | +0.0035 | +0.0024 | +0.0020 | +0.0016 |
+| Model | +0.0309 | +0.0227 | +0.0166 | +0.0123 | +0.0093 | +0.0073 | +0.0059 | +0.0049 | +0.0043 | +0.0038 |
+
+## Where the two responses part
+
+- After the +0.03 UI step the ring is early, and the error comes back from about -0.017 UI through zero. There the transistor loop shows β of 0.29, 0.21 and 0.37 at typical, slow and fast against the injector's 0.245, 0.184 and 0.311 at the rising crossing, and the model follows it within 8.2, 6.4 and 11.0 % of the step. At fast the transistor comes back faster than the model, which sets the fast figure.
+- After the -0.03 UI step the ring is late, and the error starts at +0.043, +0.047 and +0.049 UI, because the loop already rests late by its static error. At fast the transistor still shows β of 0.30 there and the model 0.26, so they agree within 8.3 %. At typical and slow the transistor shows only 0.077 and 0.035, a third and a fifth of the injector's β, while the model gives 0.168 and 0.145. The responses part from the first period after the step, and the difference grows until late in the window, which sets `model_error_pct`.
+- The model's realignment at that error is the injector's β times its asymmetry and the held I's saturation. The injector bench takes β and the shifts from kicks at ±0.015 cycle, and the model saturates the held I towards the held Q's level (0.79 V at typical). At +0.043 UI with a slope of 16.2 V/cycle that keeps about 0.8 of the linear gain, so the model cannot fall to the transistor's third. What weakens the transistor's realignment at typical and slow lies beyond the error that the injector bench kicks at, in the injector pair or the held I's path to it, and no block bench measures it yet.
+- The static error adds to this. The transistor loop rests about 0.01 UI later than the model at typical and 0.019 UI later at fast, so its -0.03 UI step starts further into the weak region. At slow the model's zero kick of -0.0019 cycle puts the model's rest within 0.004 UI of the transistor's, and the down step still parts by 57 %, so the rest point is not the main cause.
+- In the first period at typical and slow the transistor error hardly moves (-0.0316 to -0.0312 UI, -0.0354 to -0.0359 UI), as if the first reference edge made no realignment, while the model corrects at once. At fast it moves from -0.0236 to -0.0168 UI. That period lies before the steps and is not compared.
+
+The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 %, and stays on the pending list with these figures. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
+
+## Cost
+
+The block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
