@@ -241,8 +241,8 @@ class Kick:
     lead_in: float             # the reference edge before the kick
     edge: float
     free: numpy.ndarray        # crossings of I before the run's first edge
-    before: numpy.ndarray      # crossings of I between the previous period's fall and the kick
-    after: numpy.ndarray       # crossings of I from the kick period's fall to the next edge
+    before: numpy.ndarray      # crossings of I between the first period's fall and the kick
+    after: numpy.ndarray       # crossings of I after the kick period's fall
     held: float
     held_q: float              # held Q at the same instant, a quarter cycle from the zero of I
     centre: float              # window centre less the nearest p3/n3 crossing, cycles
@@ -320,31 +320,25 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: no v_ctrl gives {target / 1e6:.0f} MHz, tried " +
                          ", ".join(f"band {b} {v:.3f} V {f / 1e6:.2f} MHz" for b, v, f in points))
 
-    def run(self, tag, lead, line, shift=None):
-        """A first period and a kick period, both at the same advance of the ring over the reference edge.
-
-        With the first period's shift given, a third edge follows a period and half a ring cycle later,
-        which kicks at the falling crossing of I."""
+    def run(self, tag, lead, line):
+        """A first period and a kick period, both at the same advance of the ring over the reference edge."""
         period, offset = line
         first = offset + numpy.ceil((SETTLE - offset) / period) * period + lead * period
         edges = [first, first + T_REF]
-        if shift is not None:
-            edges.append(edges[-1] + T_REF + (0.5 - shift) * self.period)
         tstop = edges[-1] + T_REF / 2 + 8e-9
         columns = simulate(self.setup, self.name(tag), self.codes, self.beta, edges, tstop, self.period,
                            STEPS_PER_CYCLE["kick"])
-        return [self.kick(columns, edges, index) for index in range(1, len(edges))]
+        return self.kick(columns, edges)
 
-    def kick(self, columns, edges, position):
+    def kick(self, columns, edges):
         vdd = self.setup.vdd
         time = columns["time"]
         rises = measure.crossings(time, columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
         stage3 = measure.crossings(time, columns["v(p3)"] - columns["v(n3)"], 0.0, "both")
-        lead_in, edge = edges[position - 1], edges[position]
-        following = edges[position + 1] if position + 1 < len(edges) else numpy.inf
-        free = rises[(rises > FREE_START) & (rises < edges[0])]
+        lead_in, edge = edges
+        free = rises[(rises > FREE_START) & (rises < lead_in)]
         before = rises[(rises > lead_in + T_REF / 2 + SKIP) & (rises < edge)]
-        after = rises[(rises > edge + T_REF / 2 + SKIP) & (rises < following)]
+        after = rises[rises > edge + T_REF / 2 + SKIP]
         period = crossing_line(before)[0]
         centre, nearest, width = window_centre(time, columns["v(xcore.xfrontend.x_inj.win)"],
                                                columns["v(xcore.xfrontend.x_inj.win_b)"], vdd / 2, edge, stage3)
@@ -378,12 +372,14 @@ class Multiplier:
         shift = 0.0
         tried = []
         for run in range(1, ZERO_RUNS + 1):
-            (kick,) = self.run(f"zero{run}", lead - shift, line)
+            kick = self.run(f"zero{run}", lead - shift, line)
             line = crossing_line(kick.free)
             lead_in_lead = lead_over(kick.lead_in, line)
             kick_lead = lead_over(kick.edge, crossing_line(kick.before))
             shift = kick_lead - lead_in_lead
             tried.append((kick_lead, kick.held))
+            print(f"M{self.multiplier} zero run {run}: lead {kick_lead:+.4f} cycle, held I {kick.held:+.3f} V",
+                  file=sys.stderr, flush=True)
             if abs(kick.held) < HELD_TOLERANCE:
                 return line, lead, shift, kick
             slope = HELD_SLOPE
@@ -397,18 +393,14 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
                          ", ".join(f"{x:+.4f} cycle {v:+.3f} V" for x, v in tried))
 
-    def pairs(self, line, lead, shift, zero):
-        """Kicks either side of the zero at both crossings of I, from two runs of three edges."""
-        late = self.run("late", lead - shift + ERROR_UI, line, shift)
-        early = self.run("early", lead - shift - ERROR_UI, line, shift)
-        return {crossing: self.pair(late[index], early[index], crossing, zero if crossing == "rise" else None)
-                for index, crossing in enumerate(("rise", "fall"))}
-
-    def pair(self, late, early, crossing, zero=None):
+    def pair(self, line, lead, shift, crossing, zero=None):
         """beta and the centroid of the held-I dependent current from kicks either side of the zero.
 
         With the zero run given (rising crossing), each kick's own phase move against it is returned too,
         as g at both signs of the error."""
+        offset = 0.0 if crossing == "rise" else 0.5
+        late = self.run(f"{crossing}_late", lead - shift + offset + ERROR_UI, line)
+        early = self.run(f"{crossing}_early", lead - shift + offset - ERROR_UI, line)
         lag_before = phase_difference(late.before[-6:], early.before, late.period)
         lag_after = phase_difference(late.after, early.after, late.period)
         lead_difference = (late.edge - early.edge) / late.period - lag_before
@@ -443,7 +435,8 @@ class Multiplier:
                    "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
                    "window_width_cycles": zero.width, "centre_cycles": zero.centre,
                    "held_limit_v": abs(zero.held_q)}
-        results.update(self.pairs(line, lead, shift, zero))
+        for crossing in ("rise", "fall"):
+            results[crossing] = self.pair(line, lead, shift, crossing, zero if crossing == "rise" else None)
         return results
 
 

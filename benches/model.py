@@ -84,10 +84,12 @@ def run_part(workdir, name, arguments):
     output = workdir / f"part_{name}.json"
     output.unlink(missing_ok=True)
     start = time.monotonic()
+    # The cold start's cocotb test module is imported by the Python inside Icarus, which sees only PYTHONPATH.
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
     with open(log, "w") as handle:
         process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--part", name,
                                     "--output", str(output), *arguments],
-                                   cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+                                   cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - start
