@@ -28,7 +28,7 @@ OUTPUTS = ("en_bias", "en_ring", "ring_range", "band", "beta", "mode_fd", "fd_ga
            "reg_rdata")
 TRACE_COLUMNS = ("period", "time_us", "state", "status", "count", "en_ring", "ring_range", "band", "beta", "mode_fd",
                  "fd_pulse", "pd_pulse", "pump_rst", "vctrl", "offset_mhz", "error", "quadrant", "lock", "lol",
-                 "cal_fail", "ring_fault", "cycles", "multiplier")
+                 "cal_fail", "ring_fault", "cycles", "clk_div_ns", "multiplier", "edge_ps", "release_ps")
 
 
 # FREQUENCY OF THE RING AS A CASE SEES IT
@@ -130,7 +130,12 @@ def run(cases, workdir, build_dir, name="cosim", synchroniser_seed=1):
 
 
 def cold_start(parameters, multiplier, workdir, seed=1, max_periods=1000, case=None):
-    """joniq_ctrl from reset release against model.Loop; returns locked, lock_time_us, final_multiple, trace."""
+    """joniq_ctrl from reset release against model.Loop; returns locked, lock_time_us, final_multiple, trace.
+
+    The run stops 40 periods after lock first rises, or after max_periods. locked is lock without lol in
+    the last period, lock_time_us the time of the first rise (inf when it never rose), and final_multiple
+    the ring cycles of the last period with lock.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     parameter_file = workdir / "parameters.json"
@@ -205,6 +210,7 @@ class Case:
         self.starts = 0
         self.waveform = Waveform()
         self.unknown = set()
+        self.delay_ps = spec.get("prescaler_delay_ps", 0.0)
 
     def read(self):
         """Outputs that joniq_ctrl registered at the last edge; an unknown one reads as 0 and is recorded."""
@@ -224,7 +230,8 @@ class Case:
                                seed=self.spec.get("seed", 1),
                                noise_sigma_cycles=self.spec.get("noise_sigma_cycles", 0.0),
                                ring_alive=self.spec.get("dead_starts", 0) == 0,
-                               bias_settling=self.spec.get("bias_settling", True))
+                               bias_settling=self.spec.get("bias_settling", True),
+                               divider_cycles=self.spec.get("divider_cycles", model.DIVIDER / 2))
 
     def period(self, controls):
         """The model's reference period after an edge: sample, pump, run free; returns the trace fields."""
@@ -232,6 +239,7 @@ class Case:
         if controls["en_bias"] and self.loop is None:
             self.power_up(controls)
         row = {"fd_pulse": 0, "pd_pulse": 0, "error": "", "quadrant": "", "offset_mhz": "", "cycles": None,
+               "clk_div_ns": "",
                "vctrl": self.loop.vctrl if self.loop else self.vrst}
         if self.loop is None:
             return row
@@ -257,7 +265,6 @@ class Case:
             return row
 
         # SAMPLE AND PUMP
-        before = loop.phase_cycles
         sample = loop.sample()
         up = controls["fd_force_up"] or (controls["mode_fd"] and controls["fd_gate_up"] and sample.step == "up")
         down = controls["fd_force_dn"] or (controls["mode_fd"] and controls["fd_gate_dn"] and sample.step == "down")
@@ -266,10 +273,11 @@ class Case:
         edges = loop.advance(pump, vrst=vrst)
 
         # INPUTS OF joniq_ctrl
-        delay_ps = self.spec.get("prescaler_delay_ps", 0)
         frequency = self.parameters.frequency(loop.ring_range, loop.band, loop.vctrl)
+        if edges:
+            row["clk_div_ns"] = round(edges[0] * 1e9 + self.delay_ps * 1e-3, 4)
         for edge in edges:
-            rise = edge * 1e12 + delay_ps
+            rise = edge * 1e12 + self.delay_ps
             self.waveform.add(rise, dut.clk_div, 1)
             self.waveform.add(rise + 4e12 / frequency, dut.clk_div, 0)
         self.waveform.add(PD_SIGN_PS, dut.pd_sign, int(sample.pd_sign))
@@ -279,10 +287,10 @@ class Case:
         self.waveform.add(QUADRANT_PS, dut.vctrl_low, int(loop.flags["vctrl_low"]))
 
         row.update(fd_pulse=int(bool(up)) - int(bool(down)), pd_pulse=controls["pd_up"] - controls["pd_dn"],
-                   vctrl=round(loop.vctrl, 6), error=round(float(sample.error_cycles), 5),
+                   vctrl=round(loop.vctrl, 6), error=round(float(sample.error), 5),
                    quadrant=f"{sample.i_sign}{sample.q_sign}",
                    offset_mhz=round((frequency - self.multiplier * model.F_REF) / 1e6, 4),
-                   cycles=loop.phase_cycles - before + self.multiplier)
+                   cycles=loop.last_cycles)
         return row
 
 
@@ -311,10 +319,10 @@ async def run_case(dut, spec):
         await RisingEdge(dut.clk)
     await Timer(PERIOD_PS // 2, unit="ps")
     dut.rst_n.value = 1
-    release_ps = get_sim_time("ps")
+    release_ps = int(get_sim_time("ps"))
 
     first_lock = None
-    lock_events = set()
+    queue = []
     flagged = None
     status = count = None
     address = STATUS
@@ -326,7 +334,7 @@ async def run_case(dut, spec):
     for period in range(max_periods):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        edge_ps = get_sim_time("ps")
+        edge_ps = int(get_sim_time("ps"))
         controls = case.read()
         unknown |= case.unknown
         case.unknown = set()
@@ -342,37 +350,44 @@ async def run_case(dut, spec):
         if spec.get("drift_hz_per_us") and first_lock is not None and drift_start is None:
             drift_start = edge_ps
         if drift_start is not None:
-            case.parameters.drift_hz = -spec["drift_hz_per_us"] * (edge_ps - drift_start) * 1e-6
+            ramp_ps = min(edge_ps - drift_start, spec.get("drift_periods", max_periods) * PERIOD_PS)
+            case.parameters.drift_hz = -spec["drift_hz_per_us"] * ramp_ps * 1e-6
 
+        if first_lock is not None:
+            case.delay_ps += spec.get("delay_drift_ps", 0.0)
         row = case.period(controls)
         await Timer(1, unit="ps")
 
         # REGISTER PORT AND RESET
         if reset_open:
             dut.rst_n.value = 1
-            release_ps = edge_ps + 1
+            release_ps = int(edge_ps) + 1
             reset_open = False
         if write_open:
             dut.reg_write.value = 0
             write_open = False
-        events = list(writes.get(period, []))
-        if first_lock is not None and (period - first_lock) in after_lock and period not in lock_events:
-            lock_events.add(period)
-            events += after_lock[period - first_lock]
+        queue += writes.get(period, [])
+        # each event after lock acts once, counted from the first lock of the run
+        if first_lock is not None and (period - first_lock) in after_lock:
+            queue += after_lock.pop(period - first_lock)
         address = COUNT if (period % 2 and spec.get("read_count", True)) else STATUS
-        for event in events:
-            if event.get("reset"):
-                dut.rst_n.value = 0
-                reset_open = True
-                first_lock = None
-                case.multiplier = spec["multiplier"]
-            else:
-                dut.reg_write.value = 1
-                write_open = True
-                address = event["addr"]
-                dut.reg_wdata.value = event["data"]
-                if event["addr"] == 0:
-                    case.multiplier = min(16, max(12, event["data"]))
+        if queue and queue[0].get("reset"):
+            queue.pop(0)
+            dut.rst_n.value = 0
+            reset_open = True
+            first_lock = None
+            case.multiplier = spec["multiplier"]
+            again = period + 1 + MULTIPLIER_WRITE_PERIOD
+            writes.setdefault(again, []).insert(0, {"addr": 0, "data": spec["multiplier"]})
+        elif queue and not reset_open:
+            # one register write a period
+            event = queue.pop(0)
+            dut.reg_write.value = 1
+            write_open = True
+            address = event["addr"]
+            dut.reg_wdata.value = event["data"]
+            if event["addr"] == 0:
+                case.multiplier = min(16, max(12, event["data"]))
         dut.reg_addr.value = address
 
         await case.waveform.play()
@@ -386,7 +401,7 @@ async def run_case(dut, spec):
             "pump_rst": controls["pump_rst"], "vctrl": row["vctrl"], "offset_mhz": row["offset_mhz"],
             "error": row["error"], "quadrant": row["quadrant"], "lock": controls["lock"], "lol": controls["lol"],
             "cal_fail": controls["cal_fail"], "ring_fault": controls["ring_fault"],
-            "cycles": round(row["cycles"], 5) if row["cycles"] is not None else "",
+            "cycles": round(row["cycles"], 5) if row["cycles"] is not None else "", "clk_div_ns": row["clk_div_ns"],
             "multiplier": case.multiplier, "edge_ps": edge_ps, "release_ps": release_ps})
 
         # STOP
@@ -430,6 +445,23 @@ def summarise(case, spec, rows, unknown):
     }
 
 
+def synchroniser_counters(handle, depth=3):
+    """The metastable counters of every random synchroniser below handle (none with the fixed one)."""
+    found = []
+    if depth == 0:
+        return found
+    try:
+        children = list(handle)
+    except TypeError:
+        return found
+    for child in children:
+        if child._name == "metastable":
+            found.append(child)
+        elif "Hierarchy" in type(child).__name__:
+            found += synchroniser_counters(child, depth - 1)
+    return found
+
+
 # COCOTB TEST
 
 @cocotb.test()
@@ -438,7 +470,11 @@ async def cosim(dut):
     Clock(dut.clk, PERIOD_PS, unit="ps").start()
     dut.rst_n.value = 0
     idle_inputs(dut)
+    counters = synchroniser_counters(dut)
     results = []
     for spec in plan["cases"]:
+        before = [int(counter.value) for counter in counters]
         results.append(await run_case(dut, spec))
+        results[-1]["random_resolutions"] = {counter._path.split(".")[-2]: int(counter.value) - start
+                                             for counter, start in zip(counters, before)}
     Path(plan["results"]).write_text(json.dumps(results, indent=1, default=str))

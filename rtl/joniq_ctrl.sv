@@ -39,6 +39,7 @@ module joniq_ctrl (
     localparam logic [4:0] RANGE_TRIAL_BAND = 5'd20;
     localparam logic [5:0] PD_QUIET   = 6'd16;
     localparam logic [5:0] LOCK_QUIET = 6'd32;
+    localparam logic [4:0] FAST_PERIODS = 5'd25;   // PD at N = 1 after each acquisition
 
     typedef enum logic [2:0] {
         START   = 3'd0,
@@ -144,7 +145,9 @@ module joniq_ctrl (
     end
 
     // COUNT WINDOW
-    logic       window_request;
+    logic       window_request;              // first window after the ring starts
+    logic       window_enable;
+    logic       window_start;
     logic       window_busy;
     logic       window_done;
     logic [7:0] window_count;
@@ -154,7 +157,8 @@ module joniq_ctrl (
         .rst_n     (reset_n),
         .div_rst_n (rst_n),
         .clk_div   (clk_div),
-        .start     (window_request),
+        .enable    (window_enable),
+        .start     (window_start),
         .busy      (window_busy),
         .done      (window_done),
         .count     (window_count)
@@ -185,26 +189,25 @@ module joniq_ctrl (
     // FLAGS AND QUADRANT
     logic       flag_high;
     logic       flag_low;
-    logic [1:0] quadrant;
-    logic [1:0] quadrant_last;
+    logic [1:0] quadrant;                    // taken at the last edge
     logic       quadrant_change;
 
     joniq_sync high_sync (.clk(clk), .rst_n(reset_n), .d(vctrl_high), .q(flag_high));
     joniq_sync low_sync  (.clk(clk), .rst_n(reset_n), .d(vctrl_low),  .q(flag_low));
 
-    // The signs settle about 10 ns after the edge and are taken at the next one, so they need
+    // The signs settle about 10 ns after the edge and are compared at the next one, so they need
     // no synchroniser.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            quadrant      <= '0;
-            quadrant_last <= '0;
-        end else begin
-            quadrant      <= {i_sign, q_sign};
-            quadrant_last <= quadrant;
-        end
+        if (!reset_n)
+            quadrant <= '0;
+        else
+            quadrant <= {i_sign, q_sign};
     end
 
-    assign quadrant_change = (quadrant != quadrant_last);
+    // In PD and in lock the held I rests at its zero crossing, where its sign is the PD dither and
+    // sampled noise can flip it, so only a change of the half-cycle (q_sign) counts there.
+    assign quadrant_change = ({i_sign, q_sign} != quadrant)
+                           && ((state != PD && !lock) || q_sign != quadrant[0]);
 
     // SEQUENCE
     logic [4:0] timer;
@@ -220,8 +223,11 @@ module joniq_ctrl (
     logic       fresh;                       // a window counted after the last band step
     logic       stale;                       // the open window straddles a band step
     logic [7:0] force_left;
+    logic       forced_in_window;            // forced pulses during the open window
     logic [5:0] quiet;
-    logic [5:0] pd_periods;                  // in PD, so with no quadrant change
+    logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
+    logic [4:0] fast_left;                   // PD periods left at N = 1
+    logic [4:0] pd_limit;
     logic       pd_enable;
     logic       step_wanted;
     logic       step_faster;
@@ -258,6 +264,15 @@ module joniq_ctrl (
     assign entering_fd     = !band_override && search_done
                              || band_override && (start_done || state == SEARCH);
     assign last_trial_kept = search_done && trial_keep;
+
+    // WINDOW CONTROL
+    // A search trial opens its window at the edge that sets its code. The first window after the
+    // ring starts waits one period for the ring.
+    assign window_enable = (state == SEARCH || state == FD || state == PD);
+    assign window_start  = window_request
+                           || (state == SEARCH && window_done && !count_zero && !band_override)
+                           || ((state == FD || state == PD) && (!window_busy || window_done)
+                               && !(window_done && !stale && count_zero));
     assign entry_known     = !band_override && (last_trial_kept || final_known);
     assign entry_low       = entry_known && (last_trial_kept ? count_low : final_off_low);
     assign entry_high      = entry_known && (last_trial_kept ? count_high : final_off_high);
@@ -278,8 +293,10 @@ module joniq_ctrl (
             fresh          <= 1'b0;
             stale          <= 1'b0;
             force_left     <= '0;
+            forced_in_window <= 1'b0;
             quiet          <= '0;
             pd_periods     <= '0;
+            fast_left      <= FAST_PERIODS;
             window_request <= 1'b0;
             en_bias        <= 1'b0;
             en_ring        <= 1'b0;
@@ -306,6 +323,9 @@ module joniq_ctrl (
                 fd_force_dn <= direction_dn;
                 force_left  <= force_left - 8'd1;
             end
+
+            if (state == PD && fast_left != 5'd0)
+                fast_left <= fast_left - 5'd1;
 
             if (state != PD)
                 pd_periods <= '0;
@@ -367,7 +387,6 @@ module joniq_ctrl (
                                 state <= FD;
                             end else begin
                                 trial          <= trial + 3'd1;
-                                window_request <= 1'b1;
                                 if (trial == 3'd1)
                                     band <= 5'b10000;
                                 else if (trial == 3'd0)
@@ -382,10 +401,15 @@ module joniq_ctrl (
                 FD, PD: begin
                     pump_rst <= 1'b0;
 
-                    if (!window_busy && !window_request && !window_done) begin
-                        window_request <= 1'b1;
-                        stale          <= 1'b0;
-                    end
+                    if (window_start)
+                        stale <= 1'b0;
+
+                    // A window that saw forced pulses counts a frequency that was still moving, so a
+                    // count off in the same direction loads no more of them.
+                    if (window_start)
+                        forced_in_window <= (force_left != 8'd0);
+                    else if (force_left != 8'd0)
+                        forced_in_window <= 1'b1;
 
                     // quadrant change ends lock and PD
                     if (quadrant_change) begin
@@ -403,7 +427,8 @@ module joniq_ctrl (
                             state   <= PD;
                             mode_fd <= 1'b0;
                         end
-                        if (!lock && (state == PD ? pd_periods : quiet) >= LOCK_QUIET - 6'd1) begin
+                        if (!lock && (state == PD ? pd_periods >= LOCK_QUIET - 6'd1
+                                                  : hold_fd && quiet >= LOCK_QUIET - 6'd1)) begin
                             lock <= 1'b1;
                             lol  <= 1'b0;
                         end
@@ -422,6 +447,7 @@ module joniq_ctrl (
                             mode_fd  <= 1'b1;
                             pump_rst <= 1'b1;
                             lock     <= 1'b0;
+                            lol      <= lol || lock;
                             fd_gate_up <= 1'b0;
                             fd_gate_dn <= 1'b0;
                             force_left <= '0;
@@ -437,7 +463,11 @@ module joniq_ctrl (
                             direction_dn <= count_high;
                             fd_gate_up   <= count_low;
                             fd_gate_dn   <= count_high;
-                            force_left   <= fd_pulses;
+                            if (!forced_in_window || direction_up != count_low) begin
+                                force_left       <= fd_pulses;
+                                forced_in_window <= 1'b1;
+                            end
+                            fast_left    <= FAST_PERIODS;
                             count_off    <= 1'b1;
                             count_good   <= 1'b0;
                             state        <= FD;
@@ -459,8 +489,9 @@ module joniq_ctrl (
                     // band step on a rail flag
                     if (step_wanted && !(window_done && !stale)) begin
                         fresh        <= 1'b0;
-                        stale        <= window_busy || window_request;
+                        stale        <= 1'b1;
                         quiet        <= '0;
+                        fast_left    <= FAST_PERIODS;
                         force_left   <= '0;
                         direction_up <= 1'b0;
                         direction_dn <= 1'b0;
@@ -498,8 +529,9 @@ module joniq_ctrl (
                 pump_rst     <= 1'b1;
                 mode_fd      <= 1'b1;
                 quiet        <= '0;
+                fast_left    <= FAST_PERIODS;
                 fresh        <= 1'b1;
-                stale        <= 1'b0;
+                stale        <= (state == SEARCH) && window_busy && !search_done;
                 count_off    <= entry_low || entry_high;
                 count_good   <= entry_known && !entry_low && !entry_high;
                 direction_up <= entry_low;
@@ -507,6 +539,7 @@ module joniq_ctrl (
                 fd_gate_up   <= !entry_high;
                 fd_gate_dn   <= !entry_low;
                 force_left   <= (entry_low || entry_high) ? fd_pulses : 8'd0;
+                forced_in_window <= entry_low || entry_high;
             end
 
             if (band_override)
@@ -532,13 +565,17 @@ module joniq_ctrl (
     end
 
     // PD PATH
-    pd_filter pd_path (
+    // N = 1 is held here rather than in pd_filter, because pd_filter arms it again at every PD
+    // entry and a quadrant change in PD would then bring back the pulses that caused it.
+    assign pd_limit = (fast_left != 5'd0) ? 5'd1 : pd_threshold;
+
+    pd_filter #(.FAST_PERIODS(5'd0)) pd_path (
         .clk       (clk),
         .rst_n     (reset_n),
         .enable    (pd_enable),
         .pd_sign   (pd_sign),
         .q_sign    (q_sign),
-        .threshold (pd_threshold),
+        .threshold (pd_limit),
         .pd_up     (pd_up),
         .pd_dn     (pd_dn)
     );
