@@ -43,9 +43,10 @@ RING_MEASURE = 8e-9            # three cycles or more down to 340 MHz
 RING_STEP = 18e-12             # 50 steps a cycle at 1.1 GHz, near the fastest point of any corner
 
 # BLOCK DECKS
-# The signoff decks of the detector and bias, run here with the corner's header as signoff runs them.
+# The detector and bias decks with the corner's header, as signoff runs them. The pump steps come from a
+# shorter copy of the pump bench, with its four pulses 40 ns apart.
 DECKS = {
-    "pump": ("benches/pump.sp", ["pd_step_up_mv", "pd_step_dn_mv", "fd_step_up_mv", "fd_step_dn_mv"]),
+    "pump": ("benches/model_pump.sp", ["pd_step_up_mv", "pd_step_dn_mv", "fd_step_up_mv", "fd_step_dn_mv"]),
     "comparators": ("benches/comparators.sp", ["schmitt_trip_up_mv", "schmitt_trip_dn_mv", "pd_delay_ps",
                                                "pd_sign_errors"]),
     "vctrl_flags": ("benches/vctrl_flags.sp", ["high_set_v", "high_clear_v", "low_set_v", "low_clear_v"]),
