@@ -122,15 +122,34 @@ def test_copy_refuses_an_incomplete_dict(tmp_path):
     assert not (tmp_path / "case.json").exists()
 
 
-def test_copy_names_its_generator_first(tmp_path):
+def complete(tmp_path, failures=None):
     measured = bench.measured_dict(corner(), parts())
     measured["injector"] = {"16": {"code": 3}, "12": {"code": 5}}
     source = tmp_path / "measured.json"
     source.write_text(json.dumps(measured))
-    bench.copy_measured(source, tmp_path / "case.json")
+    if failures is not None:
+        (tmp_path / bench.FAILURES).write_text(failures)
+    return measured, source
+
+
+def test_copy_names_its_generator_first(tmp_path):
+    measured, source = complete(tmp_path, "")
+    assert bench.copy_measured(source, tmp_path / "case.json") == []
     copied = json.loads((tmp_path / "case.json").read_text())
     assert list(copied)[0] == "generated"
     assert copied["pump"] == measured["pump"]
+
+
+def test_copy_passes_on_the_failures_of_the_run(tmp_path):
+    _, source = complete(tmp_path, "cold start at M = 13 did not lock within 1000 periods\n")
+    assert bench.copy_measured(source, tmp_path / "case.json") == [
+        "cold start at M = 13 did not lock within 1000 periods"]
+
+
+def test_copy_refuses_a_run_that_did_not_finish(tmp_path):
+    _, source = complete(tmp_path)
+    with pytest.raises(bench.BenchError):
+        bench.copy_measured(source, tmp_path / "case.json")
 
 
 # RING PLAN
