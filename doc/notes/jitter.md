@@ -15,6 +15,8 @@ The deck holds the bias cell and `ring_core` from the top level, so the ring car
 
 The fit's rms residual was 5.1e-5 cycle at slow, against kicks that move the ring by up to 0.002 cycle. The bench fails when the residual exceeds a tenth of the kicks' rms shift.
 
+A trial run outside the bench, at slow on the same netlists with kicks of 0.75 fC at the same times, gave an rms of s(x) of 7.15e-4 cycle/fC against 6.94e-4 with 1.5 fC. Single points differed by up to 3.6e-4 cycle/fC in both directions with no trend over the cycle, which is the scatter of one kick's shift at 200 steps a cycle, so the 1.5 fC kicks are taken as linear. With the 1.5 fC kicks that scatter is about 5e-5 cycle/fC rms and adds about 0.2% to the rms of s(x).
+
 ## Noise run
 
 Each circuit sits on its own ideal sources at the bias points of the kick run, and each analysis is one `.noise` with the default solver, because KLU breaks `.noise`. Current noise is read through zero-volt holds and noiseless 1 ohm transresistances. Each ring state is a deck of its own, which also keeps every device's share of the noise, and one more deck holds the other circuits. Two ngspice processes run at a time.
@@ -43,7 +45,7 @@ The total is the root sum of squares. `power_mw` is the supply power of the bias
 
 ## Results
 
-`make phase-noise` on f2d887b (`signoff sim signoff/joniq.toml jitter --corner slow`, then `doc/plots/phase_noise_slow.png` from its curves), and `signoff sim signoff/joniq.toml jitter --corner typical` and `--corner fast` on the same commit. Every figure is a model estimate from the noise and sensitivities of the schematic, with the front end not extracted.
+`make phase-noise` on f2d887b (`signoff sim signoff/joniq.toml jitter --corner slow`, then `doc/plots/phase_noise_slow.png` from its curves), and `signoff sim signoff/joniq.toml jitter --corner typical` and `--corner fast` on the same commit. `make phase-noise` on fce15dd, whose deck differs only in names, printed the same figures at slow. Every figure is a model estimate from the noise and sensitivities of the schematic, with the front end not extracted.
 
 | Source (ps rms, 10 kHz to 25 MHz) | Budget at slow | Slow | Typical | Fast |
 |---|---|---|---|---|
@@ -69,11 +71,11 @@ The total is the root sum of squares. `power_mw` is the supply power of the bias
 | Power: bias and ring core, ring alone, pulse generator (mW) | 3.997, 2.057, 0.042 | 4.729, 2.548, 0.047 | 4.927, 2.616, 0.052 |
 | power_mw with the budgets of the other blocks | 5.939 | 6.676 | 6.879 |
 | fom_db (stretch row -212) | -217.23 | -212.39 | -206.52 |
-| CPU s: kick run, noise runs, whole bench | 235, 12, 248 | 290, 10, 301 | 241, 16, 257 |
+| CPU s: kick run, noise runs, whole bench | 235, 12, 248 (fce15dd: 290, 13, 304) | 290, 10, 301 | 241, 16, 257 |
 
 At slow the estimate is 5.6 ps against the 15 ps row, and each source is within its budget line. The starve line is the largest source: the bias cell's flicker on vbn_ring times the ring's gain from vbn_ring. That gain is three times larger at typical than at slow and eight times larger at fast, so typical (9.3 ps) and fast (18.0 ps) come out worse than slow, although the row is stated at slow alone. The ring's own devices give about a third of their budget. Most of it is the flicker of the inverters and latches, each weighted by the sensitivity in its own part of the cycle: the bench of ffe4379, which took that flicker through the plain mean of s(x), printed 1.721 ps for the ring line at slow. The front end and pulse generator give a few hundredths of a picosecond, because the loop passes only beta/(2 - beta) of a white sampled noise. The peak of s(x) lies 0.05 cycle before the p3/n3 crossing at slow, against 0.035 cycle and 1.05e-3 cycle/fC in the 2 fC sweep at typical of the architecture's Loop section.
 
-The CPU time of the whole bench is about 4 minutes at slow, within the 8 minutes that the model bench allows it, with at most two ngspice processes at a time.
+The whole bench took 4.1 and 5.1 CPU minutes in the two slow runs on a machine shared with other runs, within the 8 minutes that the model bench allows it, with at most two ngspice processes at a time.
 
 The starve line's relative current noise above depends on the stage's current change per volt of vbn_ring, which the noise run takes with the outputs at half supply. It reads 6 dB above the -134.5 dB/Hz of the bias bench, whose starve units sit near triode with 0.1 V across them. The jitter figure does not use this number. It takes the ring's own gain from vbn_ring, measured in the kick run.
 
@@ -87,12 +89,12 @@ The starve line's relative current noise above depends on the stage's current ch
 - Timing noise of the window edges is left out. At zero held I the window moves only the static charge of about 2 fC a window, which gives a phase kick of about 0.002 cycle (injector note), and a shift of the window by a picosecond changes that by about 1% at the slope of s(x).
 - Noise on v_ctrl (10 pF, pump idle), on the reference's 50 ohm source and in the detector's PD comparator is left out.
 - The sample-and-holds' clocking power is not in the kick run, where ck_s is held low, and the detector, prescaler and output buffer are at their budgets.
-- The PD wander is a noiseless limit cycle. With noise the bang-bang path linearises (design review D4), which the model bench's runs with a noisy PD sign address.
+- The PD wander is a noiseless limit cycle. With noise the bang-bang path linearises (design review D4), and this bench runs no case with a noisy PD sign.
 
 ## Failures met
 
 - The first noise deck aborted with "Noise input source has no AC value". Every source that a `.noise` names as its input now has `ac 1`, and the sample-and-holds have their own supply and bias cell, so the `.ac` for the buffer's gain sees only its own input.
-- The spectrum plot of each `.noise` did not have the number that a count of analyses predicts, because ngspice numbers plots by type across op, ac and noise. The deck now writes each spectrum after `setplot previous`.
+- The spectrum plot of the first `.noise` was not named noise1, as a count of the analyses had predicted, and the deck wrote nothing. The deck now writes each spectrum after `setplot previous`, which steps back from the integrated plot that `.noise` leaves current.
 - The limit cycle's tones lost most of their power when the periodogram was interpolated in log-log between grid points (0.66 ps against 1.76 ps at slow). The spectrum is now carried onto the grid as bin sums and integrated bin by bin.
-- With all 32 states in one deck and each device's share kept, ngspice held 11.5 GB (64 states ran out of memory), because it keeps the share of every device in the deck for every analysis. Each state now has a deck of its own, and the noise runs take about 16 CPU s and 240 MB in all.
+- With all 32 states in one deck and each device's share kept, ngspice held 11.5 GB, and with 64 states it neared its data limit and lost analyses, because it keeps the share of every device in the deck for every analysis. Each state now has a deck of its own, and the noise runs took about 16 CPU s with no process above 240 MB.
 - A trial kick run that started kicking 5 ns after enable had a fit residual of 2e-3 cycle, as large as the shifts, because the ring was still settling. Kicks now start after 20 ns.
