@@ -3,6 +3,7 @@ import argparse
 import csv
 import math
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -21,10 +22,9 @@ from joniq import measure  # noqa: E402
 F_REF = 50e6
 T_REF = 1 / F_REF
 BAND_HZ = (10e3, 25e6)
-OFFSETS = numpy.geomspace(BAND_HZ[0], BAND_HZ[1], 400)     # bins reach past both ends
+OFFSETS = numpy.geomspace(BAND_HZ[0], BAND_HZ[1], 400)
 SOURCES = ["ring", "starve_bias", "front_end", "pulse_gen", "pd_wander", "reference"]
 EDGE = 100e-12
-BOLTZMANN = 1.380649e-23
 
 # IMPULSE SENSITIVITY RUN
 KICK_CHARGE = 1.5e-15        # C, differential: into p3 and out of n3
@@ -39,12 +39,17 @@ STEP_SETTLE = 3e-9
 STEP_WINDOW = 6e-9
 
 # NOISE RUN
-STATES = 16                  # bias points of stage 3 over one cycle
+STATES = 32                  # bias points of stage 3 over one cycle
 NOISE_SWEEP = (1e3, 2e10, 10)    # start, stop, points a decade
 SH_LOAD = 6e-15              # wire load on each held output, as ring_core
+# Stage devices whose flicker is read one by one; the foot's devices go through the ring's gain instead
+STAGE_DEVICES = {"xmpp": "pfet", "xmlpp": "pfet", "xmnp": "nfet", "xmlnp": "nfet", "xmpn": "pfet", "xmlpn": "pfet",
+                 "xmnn": "nfet", "xmlnn": "nfet", "xmholdp": "pfet", "xmdump": "pfet", "xmholdn": "nfet",
+                 "xmdumn": "nfet"}
 
 # LOOP AND BUDGETS
 MULTIPLIER = 16
+RESET_CODE = {12: 5, 13: 4, 14: 4, 15: 3, 16: 3}
 PD_THRESHOLD = 16
 PD_PERIODS = 40000
 PD_DISCARD = 8000
@@ -240,7 +245,11 @@ def kick_shifts(series, kicks, period_guess, recovery=KICK_RECOVERY):
     period = float(solution[len(names)])
     residual = numpy.array(times) - matrix @ solution
     delays = solution[len(names) + 2:]
-    return -delays / period, period, float(numpy.std(residual) / period)
+    shifts = -delays / period
+    scatter = float(numpy.std(residual) / period)
+    if scatter > 0.1 * numpy.sqrt(numpy.mean(shifts ** 2)):
+        raise JitterError(f"the crossings scatter by {scatter:.2e} cycle about the fit, too much beside the shifts")
+    return shifts, period, scatter
 
 
 def kick_phases(kicks, reference_rises, period):
@@ -273,7 +282,7 @@ class Setup:
     library: Path
     workdir: Path
     codes: tuple                 # range, band, v_ctrl of the 800 MHz code
-    beta_code: int = 3
+    beta_code: int
 
 
 def code_sources(setup):
@@ -300,7 +309,7 @@ def plan(period):
 
 
 TRAN_COLUMNS = ["v(p0)", "v(n0)", "v(p1)", "v(n1)", "v(p2)", "v(n2)", "v(p3)", "v(n3)",
-                "v(xpulse.net1)", "v(ck_pulse)", "v(ref)", "v(xcore.xring.x3.foot)", "v(vbn_ring)",
+                "v(xpulse.net1)", "v(ck_pulse)", "v(ref)", "v(vbn_ring)",
                 "v(hi_p)", "v(hi_n)", "vdd#branch", "vdd_pulse#branch", "v.xcore.xring.vsupply#branch"]
 
 
@@ -354,12 +363,12 @@ vref_source ref_source 0 pwl(
 {loopdeck.pwl_lines(reference_points)})
 rref ref_source ref 50
 xpulse vdd_pulse 0 ref vbn_pulse tap_p1 ck_pulse pulse_out strobe_out pulse_gen
-* Each sample-and-hold's clock input is a kit inv_1; the first of the four drives a copy of its ck inverter.
+* Each sample-and-hold's clock input is a kit inv_1. The first of the four drives a copy of its ck inverter.
 xload_ck1 ck_pulse 0 0 vdd_load vdd_load ckb_load sky130_fd_sc_hd__inv_1
-xload_ck2 ckb_load 0 0 vdd_load vdd_load ck_load sky130_fd_sc_hd__inv_1
+xcopy_ck ckb_load 0 0 vdd_load vdd_load ck_load sky130_fd_sc_hd__inv_1
+xload_ck2 ck_pulse 0 0 vdd_load vdd_load load_ck2 sky130_fd_sc_hd__inv_1
 xload_ck3 ck_pulse 0 0 vdd_load vdd_load load_ck3 sky130_fd_sc_hd__inv_1
 xload_ck4 ck_pulse 0 0 vdd_load vdd_load load_ck4 sky130_fd_sc_hd__inv_1
-xload_ck5 ck_pulse 0 0 vdd_load vdd_load load_ck5 sky130_fd_sc_hd__inv_1
 cload_ckb ckb_load 0 5f
 cload_ck ck_load 0 5f
 cw_ck_pulse ck_pulse 0 13f
@@ -371,7 +380,6 @@ xload_strobe strobe_out 0 0 vdd_load vdd_load load_strobe sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 tran {time_step:.4e} {stop:.6e} 0 {time_step:.4e}
-rusage trantime
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -447,13 +455,8 @@ def measure_kick_run(columns, setup, period_guess):
     state_times = start + (numpy.arange(STATES) + 0.5) / STATES * period
     states = [{node: value_at(columns, f"v({node})", moment) for node in ("p2", "n2", "p3", "n3")}
               for moment in state_times]
-    cycle = (time >= start) & (time <= start + period)
-    foot = float(numpy.mean(columns["v(xcore.xring.x3.foot)"][cycle]))
-    stage3_rise = start
     i_rise = series["0rise"][series["0rise"] > start][0]
-    slope = (value_at(columns, "v(p0)", i_rise + 2e-12) - value_at(columns, "v(n0)", i_rise + 2e-12)
-             - value_at(columns, "v(p0)", i_rise - 2e-12) + value_at(columns, "v(n0)", i_rise - 2e-12)) / 4e-12
-    window_open = series["2fall"][series["2fall"] < stage3_rise]
+    window_open = series["2fall"][series["2fall"] < start]
     if window_open.size == 0:
         raise JitterError("no stage-2 crossing before the stage-3 crossing")
 
@@ -482,18 +485,17 @@ def measure_kick_run(columns, setup, period_guess):
     return {
         "phases": phases, "sensitivity": sensitivity, "period": period, "frequency": frequency,
         "fit_residual_cycles": residual, "starve_gain_hz_per_v": starve_gain, "states": states,
-        "foot_v": foot, "vbn_ring_v": value_at(columns, "v(vbn_ring)", start),
+        "vbn_ring_v": value_at(columns, "v(vbn_ring)", start),
         "held_common_v": 0.5 * (value_at(columns, "v(hi_p)", start) + value_at(columns, "v(hi_n)", start)),
         "i_crossing_v": value_at(columns, "v(p0)", i_rise),
-        "stage3_crossing_v": value_at(columns, "v(p3)", stage3_rise),
-        "i_slope_v_per_cycle": slope * period, "window_cycles": (stage3_rise - window_open[-1]) / period,
+        "stage3_crossing_v": value_at(columns, "v(p3)", start), "window_cycles": (start - window_open[-1]) / period,
         "gates": gates, "core_mw": core_mw, "ring_mw": ring_mw, "pulse_gen_mw": pulse_mw,
     }
 
 
-# NOISE RUN
-# One deck holds every circuit at its bias point, each on its own ideal sources, and runs one .noise
-# for each. Current noise is read through zero-volt holds and noiseless transresistances of 1 ohm.
+# NOISE RUNS
+# Each circuit sits at its bias point on its own ideal sources, with one .noise each. Current noise is
+# read through zero-volt holds and noiseless transresistances of 1 ohm.
 
 def sweep():
     start, stop, points = NOISE_SWEEP
@@ -505,19 +507,6 @@ def noise_deck(setup, kick):
     _, _, vctrl = setup.codes
     half = vdd / 2
     lines, analyses = [], []
-
-    # ring stage 3 at its bias points
-    for index, state in enumerate(kick["states"]):
-        name = f"state{index}"
-        lines.append(f"""vin_p_{name} in_p_{name} 0 dc {state['p2']:.6f} ac 1
-vin_n_{name} in_n_{name} 0 dc {state['n2']:.6f}
-vhold_p_{name} out_p_{name} 0 dc {state['p3']:.6f}
-vhold_n_{name} out_n_{name} 0 dc {state['n3']:.6f}
-x{name} vdd 0 vdd 0 vbn_fixed vctrl range1 range0 in_p_{name} in_n_{name} out_p_{name} out_n_{name}
-+ out_n_{name} out_p_{name} vdd vdd ring_stage
-hp_{name} sense_{name} mid_{name} vhold_p_{name} 0.5
-hn_{name} mid_{name} 0 vhold_n_{name} -0.5""")
-        analyses.append((name, f"v(sense_{name})", f"vin_p_{name}"))
 
     # starve foot of one stage, both halves sinking into held outputs
     lines.append(f"""vstarve_gate vbn_starve 0 dc {kick['vbn_ring_v']:.6f} ac 1
@@ -603,13 +592,80 @@ vbn_fixed vbn_fixed 0 dc {kick['vbn_ring_v']:.6f}
 """, [name for name, _, _ in analyses]
 
 
-def read_spectrum(path):
+def state_deck(setup, kick, index):
+    """Stage 3 held at one bias point of its cycle, with each device's share of the noise kept.
+
+    Each state has a deck of its own: the shares of every device in a deck stay in memory, which
+    reached 11 GB with all 32 states in one deck.
+    """
+    vdd = setup.vdd
+    _, _, vctrl = setup.codes
+    state = kick["states"][index]
+    shares = "".join(f" onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8" for device, kind in STAGE_DEVICES.items())
+    return f"""* ring stage 3 held at bias point {index} of {STATES} over its cycle
+.include {setup.header}
+.include {setup.library}
+
+vdd vdd 0 {vdd}
+vctrl vctrl 0 {vctrl:.6f}
+vbn_fixed vbn_fixed 0 dc {kick['vbn_ring_v']:.6f}
+{code_sources(setup)}
+vin_p in_p 0 dc {state['p2']:.6f} ac 1
+vin_n in_n 0 dc {state['n2']:.6f}
+vhold_p out_p 0 dc {state['p3']:.6f}
+vhold_n out_n 0 dc {state['n3']:.6f}
+xstage vdd 0 vdd 0 vbn_fixed vctrl range1 range0 in_p in_n out_p out_n out_n out_p vdd vdd ring_stage
+hp sense mid vhold_p 0.5
+hn mid 0 vhold_n -0.5
+
+* The default sparse solver is kept on purpose, because KLU breaks .noise.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+noise v(sense) vin_p {sweep()} 1
+setplot previous
+wrdata {{wave_file}} onoise_spectrum{shares}
+.endc
+.end
+"""
+
+
+def read_noise(path):
+    """Densities (squared) of every column of a noise file, by column name, with the frequency."""
     lines = Path(path).read_text().splitlines()
-    if len(lines) < 3 or lines[0].split()[:2] != ["frequency", "onoise_spectrum"]:
+    header = lines[0].split() if lines else []
+    if len(lines) < 3 or header[:2] != ["frequency", "onoise_spectrum"]:
         raise JitterError(f"{path}: not a noise spectrum")
-    rows = numpy.array([[float(cell) for cell in line.split()[:2]] for line in lines[1:] if line.strip()])
-    frequency, amplitude = rows[:, 0], rows[:, 1]
-    return check_spectrum(frequency, amplitude ** 2, str(path))
+    try:
+        rows = numpy.array([[float(cell) for cell in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise JitterError(f"{path}: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise JitterError(f"{path}: a line does not hold one number for each of {len(header)} columns")
+    frequency = rows[:, 0]
+    columns = {}
+    for index, name in enumerate(header[1:], start=1):
+        columns[name] = check_spectrum(frequency, rows[:, index] ** 2, f"{path} {name}")[1]
+    return frequency, columns
+
+
+def read_spectrum(path):
+    frequency, columns = read_noise(path)
+    return frequency, columns["onoise_spectrum"]
+
+
+def device_spectra(path):
+    """Each stage device's share of a state's noise, by device."""
+    frequency, columns = read_noise(path)
+    shares = {}
+    for device, kind in STAGE_DEVICES.items():
+        name = f"onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8"
+        if name not in columns:
+            raise JitterError(f"{path}: no column for {device}")
+        shares[device] = columns[name]
+    return frequency, shares
 
 
 def read_operating_points(log):
@@ -728,7 +784,7 @@ def gate_timing(spectrum, current, edge_s, at):
     return sampled_density(frequency, density, at, window_s=edge_s) * (edge_s / current) ** 2
 
 
-def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
+def phase_curves(kick, spectra, devices, points, loop, frequency_hz, at=OFFSETS):
     """Output phase density (cycles^2/Hz) of each source on the offset grid."""
     curves, details = {}, {}
     high = high_pass(at, loop.beta)
@@ -739,11 +795,20 @@ def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
     state_phase = (numpy.arange(STATES) + 0.5) / STATES
     state_sensitivity = numpy.interp(state_phase, grid, profile, period=1.0)
     white = numpy.array([white_level(*spectra[f"state{index}"], frequency_hz) for index in range(STATES)])
-    flicker = numpy.array([numpy.maximum(interpolate(*spectra[f"state{index}"], at) - white[index], 0.0)
-                           for index in range(STATES)])
     mean_sensitivity = float(numpy.mean(profile))
     ring_white = 4 * numpy.mean(state_sensitivity ** 2 * white) * numpy.ones(at.size)
-    ring_flicker = 4 * mean_sensitivity ** 2 * numpy.mean(flicker, axis=0)
+
+    # A device's flicker is one slow current whose gain into the stage's outputs changes over the cycle,
+    # so it moves the phase by the cycle's mean of the sensitivity times that gain.
+    ring_flicker = numpy.zeros(at.size)
+    for device in STAGE_DEVICES:
+        coherent = numpy.zeros(at.size)
+        for index in range(STATES):
+            frequency, shares = devices[f"state{index}"]
+            share = shares[device]
+            excess = numpy.maximum(interpolate(frequency, share, at) - white_level(frequency, share, frequency_hz), 0.0)
+            coherent += state_sensitivity[index] * numpy.sqrt(excess) / STATES
+        ring_flicker += 4 * coherent ** 2
 
     # each stage's own starve units, as frequency noise through the ring's gain from vbn_ring
     starve_frequency, starve_density = spectra["starve"]
@@ -784,6 +849,14 @@ def phase_curves(kick, spectra, points, loop, frequency_hz, at=OFFSETS):
     # crystal reference, an assumed flat budget line
     curves["reference"] = numpy.full(at.size, (REFERENCE_JITTER_S * frequency_hz) ** 2 / (BAND_HZ[1] - BAND_HZ[0]))
 
+    line_noise = [white_level(*spectra["bias"], offset) * relative_gain ** 2 for offset in (10e3, 1e6)]
+    own_noise = [white_level(starve_frequency, starve_density, offset) / current ** 2 for offset in (10e3, 1e6)]
+    free_ring = numpy.interp(1e6, at, ring_free + free_phase(at, kick["starve_gain_hz_per_v"] ** 2 * bias))
+    details.update(starve_line_10khz_db_hz=10 * math.log10(line_noise[0]),
+                   starve_line_1mhz_db_hz=10 * math.log10(line_noise[1]),
+                   starve_own_10khz_db_hz=10 * math.log10(own_noise[0]),
+                   starve_own_1mhz_db_hz=10 * math.log10(own_noise[1]),
+                   free_ring_1mhz_dbc_hz=float(phase_noise_dbc(free_ring)))
     details.update(isf_rms_cycles_per_fc=float(numpy.sqrt(numpy.mean(profile ** 2))) * 1e-15,
                    isf_mean_cycles_per_fc=mean_sensitivity * 1e-15,
                    isf_peak_cycles_per_fc=float(profile[numpy.argmax(numpy.abs(profile))]) * 1e-15,
@@ -804,10 +877,17 @@ def write_curves(path, at, curves):
             writer.writerow(row + [f"{phase_noise_dbc(total[index]):.3f}"])
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=print, beta=None):
     """Integrated jitter by source at one corner, from the kick run and the noise run."""
     name = corner.name if hasattr(corner, "name") else str(corner)
-    if multiplier not in range(12, 17):
+    if multiplier not in RESET_CODE:
         raise JitterError(f"M must be 12 to 16, got {multiplier}")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -815,12 +895,14 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
         codes = ring_codes.codes(name, 50 * multiplier)
     except (KeyError, ValueError) as error:
         raise JitterError(f"no ring code for {name} at {50 * multiplier} MHz: {error}") from error
-    setup = Setup(name, float(corner.vdd), Path(corner.header), Path(library), workdir, codes)
+    setup = Setup(name, float(corner.vdd), Path(corner.header), Path(library), workdir, codes,
+                  RESET_CODE[multiplier])
     loop = loop_figures(name, parameters, multiplier, codes, beta)
     frequency_hz = multiplier * F_REF
 
+    started = cpu_seconds()
     wave, kick_log = loopdeck.run_ngspice(kick_deck(setup, 1 / frequency_hz), workdir, "jitter_kicks")
-    _, kick_seconds = loopdeck.simulation_cost(kick_log)
+    kick_seconds = cpu_seconds() - started
     columns = measure.read_wrdata(wave, TRAN_COLUMNS + ["v(ckb_load)", "v(ck_load)"])
     kick = measure_kick_run(columns, setup, 1 / frequency_hz)
     log(f"jitter: kick run {kick_seconds:.0f} CPU s, ring at {kick['frequency'] / 1e6:.2f} MHz, "
@@ -831,15 +913,26 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     deck, names = noise_deck(setup, kick)
     deck = deck.replace("{noise_dir}", str(noise_dir)).replace(
         ".endc", "wrdata {wave_file} onoise_spectrum\n.endc")
-    _, noise_log = loopdeck.run_ngspice(deck, workdir, "jitter_noise")
+    noise_started = cpu_seconds()
+    # two ngspice processes at a time: the other circuits, then the states
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        others = pool.submit(loopdeck.run_ngspice, deck, workdir, "jitter_noise")
+        states = [pool.submit(loopdeck.run_ngspice, state_deck(setup, kick, index), noise_dir, f"state{index}")
+                  for index in range(STATES)]
+        _, noise_log = others.result()
+        state_files = [future.result()[0] for future in states]
+    noise_seconds = cpu_seconds() - noise_started
     spectra = {analysis: read_spectrum(noise_dir / f"{analysis}.dat") for analysis in names}
+    devices = {}
+    for index, path in enumerate(state_files):
+        spectra[f"state{index}"] = read_spectrum(path)
+        devices[f"state{index}"] = device_spectra(path)
     points = read_operating_points(noise_log)
     missing = [key for key in list(kick["gates"]) + ["starve", "starve_step", "sh_gain"] if key not in points]
     if missing:
         raise JitterError("the noise run printed no operating point for " + ", ".join(missing))
-    noise_seconds = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", noise_log))
 
-    curves, details = phase_curves(kick, spectra, points, loop, frequency_hz)
+    curves, details = phase_curves(kick, spectra, devices, points, loop, frequency_hz)
     by_source = {source: rms_jitter_s(OFFSETS, curves[source], frequency_hz) * 1e12 for source in SOURCES}
     total = math.sqrt(sum(value ** 2 for value in by_source.values()))
     power = kick["core_mw"] + kick["pulse_gen_mw"] + sum(BUDGET_MW.values())
@@ -848,6 +941,7 @@ def estimate(corner, library, workdir, parameters, multiplier=MULTIPLIER, log=pr
     details.update(beta=loop.beta, pd_step_khz=loop.pd_step_hz / 1e3, held_slope_v_per_cycle=loop.held_slope,
                    ring_mhz=kick["frequency"] / 1e6, core_mw=kick["core_mw"], ring_mw=kick["ring_mw"],
                    pulse_gen_mw=kick["pulse_gen_mw"], kick_cpu_s=kick_seconds, noise_cpu_s=noise_seconds,
+                   cpu_s=cpu_seconds() - started,
                    fit_residual_cycles=kick["fit_residual_cycles"], loop_source=loop.source)
     return {"jitter_ps": total, "by_source_ps": by_source, "power_mw": power,
             "fom_db": fom_db(total * 1e-12, power), "curves": str(curves_path), "details": details}

@@ -37,7 +37,7 @@ def test_high_pass_slope_and_corner():
     beta = 0.234
     low = 1e3
     assert jitter.high_pass(low, beta) == pytest.approx((2 * math.pi * low / (beta * F_REF)) ** 2, rel=1e-3)
-    # low pass and high pass add to one at every offset only in power at the corner, where both are 1/2
+    # the low pass is 3 dB down where cos(2 pi f / f_ref) = 1 - beta^2 / (2 (1 - beta))
     corner = F_REF * math.acos(1 - beta ** 2 / (2 * (1 - beta))) / (2 * math.pi)
     assert jitter.low_pass(corner, beta) == pytest.approx(0.5, rel=1e-6)
 
@@ -201,7 +201,7 @@ def test_garbled_noise_file_fails(tmp_path):
     with pytest.raises(jitter.JitterError):
         jitter.read_spectrum(path)
     path.write_text(" frequency onoise_spectrum\n 1e3 1e-9\n 1e4 abc\n 1e5 1e-9\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(jitter.JitterError):
         jitter.read_spectrum(path)
 
 
@@ -238,3 +238,63 @@ def test_a_tone_keeps_its_power_on_the_offset_grid():
     wander = 2e-3 * numpy.sin(2 * math.pi * 1.3e6 * periods / F_REF)
     carried = jitter.banded(*jitter.sequence_density(wander), jitter.OFFSETS)
     assert jitter.band_power(jitter.OFFSETS, carried) == pytest.approx(2e-6, rel=0.05)
+
+
+# LOOP FIGURES FROM THE MODEL
+
+class FakeParameters:
+    pump = {"fd_up_v": 3.6e-3, "fd_dn_v": 3.6e-3, "pd_up_v": 0.3e-3, "pd_dn_v": 0.2e-3}
+    pd_latency_periods = 1
+    injector = {16: {"held_slope_v_per_cycle": 12.0, "centre_cycles": -0.01}}
+
+    def reset_code(self, multiplier):
+        return 3
+
+    def beta(self, multiplier, code, crossing):
+        return {"rise": 0.2, "fall": 0.15}[crossing]
+
+    def gain_hz_per_v(self, ring_range, band, vctrl):
+        return 100e6
+
+
+def test_loop_figures_from_parameters():
+    figures = jitter.loop_figures("slow", FakeParameters(), 16, (3, 1, 0.86))
+    assert figures.beta == pytest.approx(0.15)
+    assert figures.pd_step_hz == pytest.approx(25e3)
+    assert figures.held_slope == pytest.approx(12.0)
+    assert figures.centre == pytest.approx(-0.01)
+
+
+def test_loop_figures_without_a_pump_fail():
+    parameters = FakeParameters()
+    parameters.pump = {"fd_up_v": 3.6e-3}
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_figures("slow", parameters, 16, (3, 1, 0.86))
+
+
+def test_loop_figures_by_default_take_the_lower_crossing():
+    assert jitter.loop_figures("slow", None, 16, (3, 1, 0.86)).beta == pytest.approx(0.1372)
+    with pytest.raises(jitter.JitterError):
+        jitter.loop_figures("nokit", None, 16, (3, 1, 0.86))
+
+
+def test_loop_figures_from_the_fitted_model():
+    from joniq.model import Parameters
+    from test_model import BAND_CAPACITANCE, FINE, SCALE_HZ, measured
+
+    figures = jitter.loop_figures("typical", Parameters.fit(measured()), 16, (3, 16, 0.8866))
+    dv = 0.8866 - 0.9
+    gain = SCALE_HZ[3] * (FINE[0] + 2 * FINE[1] * dv) / (1 + BAND_CAPACITANCE * 16)
+    assert figures.beta == pytest.approx(0.2318, rel=1e-6)
+    assert figures.pd_step_hz == pytest.approx(0.245e-3 * gain, rel=1e-3)
+    assert figures.held_slope == pytest.approx(15.57)
+    assert figures.centre == pytest.approx(jitter.DEFAULT_CENTRE["typical"])
+
+
+def test_crossings_that_scatter_more_than_the_shifts_fail():
+    series, kicks = synthetic_run([0.001, -0.001, 0.0015])
+    generator = numpy.random.default_rng(3)
+    for name in series:
+        series[name] = series[name] + generator.normal(0.0, 0.002 * 1.25e-9, series[name].size)
+    with pytest.raises(jitter.JitterError):
+        jitter.kick_shifts(series, kicks, 1.25e-9)
