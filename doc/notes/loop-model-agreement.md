@@ -9,14 +9,14 @@ The bench makes the model bench's own block measurements (`benches/model.py`), o
 | Order | Part | What the model takes from it |
 |---|---|---|
 | 1 | injector at M = 16 (`injector.Multiplier`) | β at both crossings of I, the held I's slope and limit, the zero kick, the shifts at both signs of the error |
-| 2 | `pump.sp` | PD and FD pump steps |
+| 2 | the model bench's pump deck | PD and FD pump steps |
 | 3 | `comparators.sp` | Schmitt trip points, and a PD latency of one period where the comparator resolves in time |
 | 4 | `vctrl_flags.sp` | v_ctrl flag thresholds |
 | 5 | `bias_settle.sp` | bias settling time |
 | 6 | ring points (`ring_plan` of the model bench) | every range at bands 0, 16 and 31, and v_ctrl from 0.4 to 1.4 V at the 800 MHz code |
 | 7 | injector at M = 12 | the other end of the fit in M |
 
-Parts 3 to 7 do not bear on the step response at M = 16, but `Parameters.fit` needs them. The dict is built by the model bench's `measured_dict`, so both benches fit the same quantities by the same method. The bench writes it as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`. The model's ring carries the frequency offset that the loop's own tuning runs found (`loop_offset_mhz`, the frequency that the ring keeps in the loop less 800 MHz).
+The pump deck was `pump.sp` itself on commit 187eeb1, which made the runs below, and is the model bench's shorter copy of it (`model_pump.sp`) since the model bench changed to it. Parts 3 to 7 do not bear on the step response at M = 16, but `Parameters.fit` needs them. The dict is built by the model bench's `measured_dict`, so both benches fit the same quantities by the same method. The bench writes it as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`. The model's ring carries the frequency offset that the loop's own tuning runs found (`loop_offset_mhz`, the frequency that the ring keeps in the loop less 800 MHz).
 
 The bench waits for the injector at M = 16 before the loop transient. At typical and fast it ended first (402 and 575 s of analysis against 464 and 691 for the tuning), and at slow the loop waited 2.4 minutes for it (488 s against 340). Its β at the run's crossing sets ⌈3/β⌉ and is printed as `beta_plan`, unless it lies outside the injector's bounds of 0.118 to 0.311. At fast it read 0.3112, so the table's 0.3098 set the length (10 periods a step with either). The β table in the bench now serves only where the bench makes no injector run (the long, hold, preset and behavioural runs) or where that run fails. The other parts end while the loop transient runs, so the bench holds two ngspice processes for most of its time.
 
@@ -26,7 +26,7 @@ The bench was first written to measure only what the step response at M = 16 rea
 
 ## The comparison
 
-Each step response is the error at the ⌈3/β⌉ edges from the step on, less the error at the edge just before the step. `model_error_pct` is the largest difference between the transistor and model responses, in percent of the 0.03 UI step, the larger of the two steps. The row `model_agreement` holds it to 20 %. Taking off the error before the step keeps the static error out of the step response, because the transistor loop rests at +0.011 to +0.017 UI (`loop_static_error` on the pending list) and the model does not always follow it. `model_error_absolute_pct` is the same comparison without that subtraction.
+Each step response is the error at the ⌈3/β⌉ edges from the step on, less the error at the edge just before the step. `model_error_pct` is the largest difference between the transistor and model responses, in percent of the 0.03 UI step, the larger of the two steps. The row `model_agreement` holds it to 20 %. Taking off the error before the step keeps the static error out of the step response, because the transistor loop rests at +0.011 to +0.019 UI (`loop_static_error` on the pending list) and the model does not always follow it. `model_error_absolute_pct` is the same comparison without that subtraction.
 
 `response_beta_up` and `response_beta_down` are the least-squares β of each transistor response from r[k+1] = (1 - β) r[k] over its ⌈3/β⌉ samples, and `model_beta_*` the same for the model. They show where the two part. No pytest case holds this arithmetic yet.
 
