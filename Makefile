@@ -6,7 +6,7 @@ CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
 .PHONY: all netlist rtl demo loop logic logic-power plots phase-noise blocks swaps loop-long loop-hold loop-steps loop-spur \
-	injector-sweep ring-codes ring-iq-search test signoff clean
+	injector-sweep model-parameters ring-codes ring-iq-search test signoff clean
 
 all: netlist rtl
 
@@ -142,6 +142,22 @@ ring-codes: netlist
 
 ring-iq-search: netlist
 	for corner in typical slow fast; do signoff sim signoff/joniq.toml ring_iq_search --corner $$corner || exit 1; done
+
+# MODEL PARAMETERS
+# The model bench at each corner, one after the other. Each measured.json becomes the test input of its
+# corner once it holds every key. signoff prints its verdict on the model rows, and a missed row does not
+# stop the copy, because a corner whose bandwidth misses its row still gives the parameters that the logic
+# bench must run on. The target fails when a measured.json is incomplete or its bench recorded a failure.
+MODEL_RUN := build/model-parameters
+
+.PHONY: model-parameters
+
+model-parameters: all
+	status=0; for corner in typical slow fast; do \
+		signoff sim signoff/joniq.toml model --corner $$corner --out $(MODEL_RUN)/$$corner; \
+		$(PYTHON) benches/model.py --copy-measured $(MODEL_RUN)/$$corner/spec/model/$$corner/measured.json \
+			tests/cases/measured_$$corner.json || status=1; \
+	done; exit $$status
 
 # BEHAVIOURAL LOOP AND SWAPS
 swaps: all

@@ -6,10 +6,16 @@ variables, and --behavioural swaps cells for the models in benches/behavioural/b
 """
 
 import argparse
+import csv
+import json
 import math
 import os
+import re
 import resource
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,7 +24,10 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import injector
 import loopdeck
+import model as model_bench
+import ring
 from joniq import measure
 
 MULTIPLIER = 16
@@ -30,9 +39,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16, rising crossing of I, by corner: sets the run's length and the
-# tuning's offset. From signoff sim of the injector bench on commit 9ea9e30 (schematic, the ring with
-# band-bank keepers and its code table).
+# Beta at the reset code for M = 16, rising crossing of I, by corner, from signoff sim of the injector
+# bench on commit 9ea9e30 (schematic, the ring with band-bank keepers and its code table). It sets the
+# tuning's offset, and the run's length where the bench makes no injector run of its own (long, hold,
+# preset and behavioural runs) or that run fails.
 BETA = {"typical": 0.2477, "slow": 0.1842, "fast": 0.3098}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
@@ -115,15 +125,19 @@ class Plan:
     from_rest: bool = False      # no operating point, for behavioural blocks
 
 
-def settle_periods(corner_name):
-    """ceil(3 / beta), and never fewer periods than a lock window, so no window reaches back past a step."""
+def table_beta(corner_name):
     if corner_name not in BETA:
         raise loopdeck.SimulationError(f"no beta for corner {corner_name}")
-    return max(math.ceil(3 / BETA[corner_name]), LOCK_PERIODS)
+    return BETA[corner_name]
 
 
-def short_plan(corner_name, spur_run=False):
-    settle = settle_periods(corner_name)
+def settle_periods(beta):
+    """ceil(3 / beta), and never fewer periods than a lock window, so no window reaches back past a step."""
+    return max(math.ceil(3 / beta), LOCK_PERIODS)
+
+
+def short_plan(corner_name, spur_run=False, beta=None):
+    settle = settle_periods(table_beta(corner_name) if beta is None else beta)
     spur = SPUR_PERIODS if spur_run and corner_name in SPUR_CORNERS else 0
     return Plan(3 * settle, [(settle, STEP_UI), (2 * settle, -STEP_UI)], settle, spur_periods=spur)
 
@@ -136,7 +150,7 @@ def long_plan():
 
 
 def hold_plan(corner_name, hold_periods, crossing):
-    settle = settle_periods(corner_name)
+    settle = settle_periods(table_beta(corner_name))
     return Plan(settle + hold_periods, [], settle, crossing=crossing)
 
 
@@ -496,6 +510,158 @@ def run_whole(corner, library, codes, plan, workdir, log, first=None, logic=True
     return record, cost
 
 
+# BLOCK MEASUREMENTS
+# The model is fitted to the model bench's own block runs, made here at this corner one ngspice process at
+# a time beside the loop's runs. What the step response at M = 16 reads runs first, and the rest only
+# completes the fit.
+
+LOGIC_POWER = loopdeck.ROOT / "benches" / "logic_power.py"
+
+
+def measure_injector(corner, workdir, multiplier, log):
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = corner.netlist.read_text()
+    core = injector.ring_core_only()
+    library = workdir / "injector_cells.spice"
+    library.write_text(text + "\n" + core + "\n" + injector.kit_cells(text + core))
+    setup = injector.Setup(corner.name, corner.vdd, corner.header, library, workdir)
+    results = injector.Multiplier(setup, multiplier).measure()
+    log(f"injector at M = {multiplier}: beta {results['rise']['beta']:.4f} at the rising crossing of I, "
+        f"{results['fall']['beta']:.4f} at the falling one")
+    return {"results": results}
+
+
+def block_deck(corner, workdir, name, log):
+    workdir.mkdir(parents=True, exist_ok=True)
+    library = workdir / "deck_cells.spice"
+    model_bench.deck_library(corner.netlist.read_text(), library)
+    figures = model_bench.run_deck(name, corner.header, library, workdir)
+    log(f"{name}: " + ", ".join(f"{key} {value:g}" for key, value in figures.items()))
+    return figures
+
+
+def ring_points(corner, workdir, log):
+    segments, code = model_bench.ring_plan(corner.name)
+    table = ring.simulate(workdir, "ring_points", corner.header, corner.netlist, ring.kit_cells(corner.netlist),
+                          segments, model_bench.RING_STEP, corner.vdd)
+    log(f"ring points: {len(table)} codes")
+    return {"points": [{"range": r, "band": b, "vctrl": v, "f_hz": f} for (r, b, v), f in table.items()],
+            "code_800": list(code)}
+
+
+def submit_blocks(pool, corner, workdir):
+    """Every block run of the model bench, in the order that the pool runs them, keyed as its parts."""
+    futures = {"injector_m16": pool.submit(measure_injector, corner, workdir / "injector_m16", 16, note)}
+    for name in model_bench.DECKS:
+        futures[name] = pool.submit(block_deck, corner, workdir, name, note)
+    futures["ring"] = pool.submit(ring_points, corner, workdir / "ring", note)
+    for multiplier in model_bench.MEASURED_MULTIPLIERS:
+        if multiplier != MULTIPLIER:
+            futures[f"injector_m{multiplier}"] = pool.submit(measure_injector, corner,
+                                                             workdir / f"injector_m{multiplier}", multiplier, note)
+    return futures
+
+
+def collect(futures, failures):
+    """The parts as the model bench keeps them; a part that failed has no data."""
+    parts = {}
+    for name, future in futures.items():
+        data, error = None, ""
+        try:
+            data = future.result()
+        except (injector.BenchError, ring.BenchError, model_bench.BenchError, loopdeck.SimulationError,
+                measure.MeasurementError) as failure:
+            error = f"{name}: {failure}"
+            failures.append(error)
+        parts[name] = model_bench.Part(name, 0 if data is not None else 1, 0.0, 0.0, data, error)
+    return parts
+
+
+# MODEL
+
+def model_response(measured, offset_hz, record, plan, log):
+    from joniq import model
+
+    parameters = model.Parameters.fit(measured)
+    for line in parameters.assumed:
+        log(f"model fit: {line}")
+    ring_range, band = parameters.code_for(MULTIPLIER)
+    vctrl = parameters.vctrl_for(TARGET, ring_range, band)
+    log(f"model: range {ring_range}, band {band}, v_ctrl {vctrl:.4f} V, gain "
+        f"{parameters.gain_hz_per_v(ring_range, band, vctrl) / 1e6:.1f} MHz/V, ring fit within "
+        f"{parameters.fit_residual_pct:.2f} %, loop offset {offset_hz / 1e3:+.1f} kHz")
+    crossing = "fall" if plan.crossing == "falling" else "rise"
+    response = model.step_response(parameters, MULTIPLIER, BETA_CODE, float(record.errors[0]),
+                                   [size for _, size in plan.steps], plan.counted_from,
+                                   pd_threshold=16, frequency_offset_hz=offset_hz, crossing=crossing)
+    response = numpy.asarray(response, dtype=float)
+    if response.ndim != 1 or response.size < plan.periods:
+        raise measure.MeasurementError(f"the model gave {response.size} errors for {plan.periods} periods")
+    return response[:record.errors.size]
+
+
+def step_window(errors, index, periods):
+    """The response to a step: the errors of the periods after it, less the error just before it."""
+    return errors[index:index + periods] - errors[index - 1]
+
+
+def response_beta(response):
+    """Least-squares beta of a decaying response, from r[k + 1] = (1 - beta) r[k]."""
+    first, second = response[:-1], response[1:]
+    return float(1 - numpy.dot(first, second) / numpy.dot(first, first))
+
+
+def compare(record, response, plan):
+    """model_error_pct of each step and the beta that each response shows."""
+    figures, table, absolute = {}, [], []
+    periods = plan.counted_from
+    for (index, size), name in zip(plan.steps, ("up", "down")):
+        transistor = step_window(record.errors, index, periods)
+        modelled = step_window(response, index, periods)
+        figures[f"model_error_{name}_pct"] = measure.model_error_pct(transistor, modelled, size, periods)
+        absolute.append(measure.model_error_pct(record.errors[index:index + periods],
+                                                response[index:index + periods], size, periods))
+        figures[f"response_beta_{name}"] = response_beta(transistor)
+        figures[f"model_beta_{name}"] = response_beta(modelled)
+        table += [(name, k, transistor[k], modelled[k]) for k in range(periods)]
+    figures["model_error_pct"] = max(figures["model_error_up_pct"], figures["model_error_down_pct"])
+    # The same without taking off each response's error before the step, so that it also holds the
+    # difference of the two static errors.
+    figures["model_error_absolute_pct"] = max(absolute)
+    return figures, table
+
+
+def write_responses(path, record, response, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["edge", "transistor_ui", "model_ui"])
+        for index, (transistor, modelled) in enumerate(zip(record.errors, response)):
+            writer.writerow([index, f"{transistor:.5f}", f"{modelled:.5f}"])
+    with open(path.with_name("step_responses.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["step", "period", "transistor_ui", "model_ui"])
+        for name, period, transistor, modelled in table:
+            writer.writerow([name, period, f"{transistor:.5f}", f"{modelled:.5f}"])
+
+
+# LOGIC POWER
+
+def logic_power(corner, log):
+    """logic_power_mw of the synthesised joniq_ctrl, from its own script in a folder of its own."""
+    if not LOGIC_POWER.exists():
+        raise loopdeck.SimulationError(f"{LOGIC_POWER.name} is missing")
+    workdir = corner.workdir / "logic_power"
+    workdir.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([sys.executable, str(LOGIC_POWER), str(workdir)], cwd=loopdeck.ROOT,
+                          env=dict(os.environ, TMPDIR="/tmp"), capture_output=True, text=True)
+    (workdir / "logic_power.log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"^logic_power_mw = (\S+)\s*$", done.stdout, flags=re.M)
+    if done.returncode != 0 or len(found) != 1:
+        raise loopdeck.SimulationError(f"{LOGIC_POWER.name} exited {done.returncode} with "
+                                       f"{len(found)} logic_power_mw lines")
+    return float(found[0])
+
+
 # BENCH
 
 def arguments():
@@ -542,6 +708,7 @@ def note(text):
 
 
 def main():
+    started = time.monotonic()
     args = arguments()
     corner = corner_from(args)
     corner.workdir.mkdir(parents=True, exist_ok=True)
@@ -559,6 +726,14 @@ def main():
         plan.steps_per_cycle = SPUR_STEPS_PER_CYCLE
     plan.from_rest = bool(behavioural)
     target = TARGET + args.offset_mhz * 1e6
+
+    # BLOCKS FOR THE MODEL
+    # The short run with its two steps is compared with the model, fitted to block runs made beside the
+    # loop. The injector at M = 16 runs first and sets the run's length.
+    compared = plan.short_start and bool(plan.steps) and not args.preset and not behavioural
+    failures = []
+    pool = ThreadPoolExecutor(max_workers=1)
+    futures = submit_blocks(pool, corner, corner.workdir / "blocks") if compared else {}
 
     # RING CODES AND V_CTRL
     tuning = {}
@@ -588,15 +763,32 @@ def main():
         tuning.update({"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,
                        "ring_gain_mhz_per_v": gain / 1e6})
 
+    # RUN LENGTH
+    plan_beta = table_beta(corner.name) if plan.short_start else math.nan
+    parts = {}
+    if compared:
+        parts.update(collect({"injector_m16": futures.pop("injector_m16")}, failures))
+        if parts["injector_m16"].data is None:
+            note(f"no injector run at M = {MULTIPLIER}, so the run's length comes from the beta table")
+        else:
+            crossing = "fall" if plan.crossing == "falling" else "rise"
+            measured_beta = parts["injector_m16"].data["results"][crossing]["beta"]
+            if injector.BETA_BOUNDS[0] <= measured_beta <= injector.BETA_BOUNDS[1]:
+                plan_beta = measured_beta
+            else:
+                note(f"beta {measured_beta:.4f} at M = {MULTIPLIER} is outside {injector.BETA_BOUNDS}, so the "
+                     "run's length comes from the beta table")
+        resized = short_plan(corner.name, beta=plan_beta)
+        plan.periods, plan.steps, plan.counted_from = resized.periods, resized.steps, resized.counted_from
+
     # WHOLE LOOP
     note(f"loop: {plan.periods} periods, steps at edges {[index for index, _ in plan.steps]}, "
          f"{plan.spur_periods} spur periods")
     record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, first, logic)
     note(f"loop: {cost['sim_points']} time points, {cost['loop_cpu_s']:.0f} s of analysis, sampling "
          f"{record.aperture * 1e12:.0f} ps after the master's clock")
-    time = record.columns["time"]
     for index, count in enumerate(record.counts):
-        vctrl = numpy.interp(record.sampling[index], time, record.columns["v(vctrl)"])
+        vctrl = numpy.interp(record.sampling[index], record.columns["time"], record.columns["v(vctrl)"])
         note(f"period {index}: {record.sampling[index] * 1e9:8.2f} ns, {count} cycles, "
              f"error {record.errors[index]:+.4f} UI, v_ctrl {vctrl:.4f} V")
     note(f"edge {record.errors.size - 1}: error {record.errors[-1]:+.4f} UI")
@@ -605,6 +797,31 @@ def main():
         note(f"no lock: {fault}")
     if plan.short_start and abs(record.errors[0] - FIRST_ERROR_UI) > 0.01:
         note(f"first error {record.errors[0]:+.4f} UI, not near {FIRST_ERROR_UI} UI")
+
+    # MODEL AGREEMENT
+    parts.update(collect(futures, failures))
+    pool.shutdown()
+    injector_results = parts["injector_m16"].data["results"] if compared and parts["injector_m16"].data else None
+    comparison = {}
+    if compared and figures["lock"]:
+        measured = model_bench.measured_dict(corner, parts)
+        measured["run"] = (f"benches/loop.py at {corner.name} on the schematic netlists, the model bench's block "
+                           f"runs, commit {model_bench.commit()}")
+        (corner.workdir / "model_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
+        try:
+            response = model_response(measured, chosen.loop_hz - target, record, plan, note)
+            comparison, table = compare(record, response, plan)
+            write_responses(corner.workdir / "loop_responses.csv", record, response, table)
+        except (ImportError, AttributeError, TypeError, KeyError, ValueError) as error:
+            note(f"no model_error_pct, the model could not be fitted or run: {type(error).__name__}: {error}")
+
+    # LOGIC POWER
+    logic_mw = None
+    if plan.short_start and figures["lock"] and "analog_power_mw" in figures and logic and not behavioural:
+        try:
+            logic_mw = logic_power(corner, note)
+        except loopdeck.SimulationError as error:
+            note(f"no logic_power_mw, so power_mw is not printed: {error}")
 
     # FIGURES
     print(f"lock = {figures['lock']}")
@@ -615,17 +832,38 @@ def main():
     for name in ("settle_ns", "spur_dbc", "analog_power_mw"):
         if name in figures:
             print(f"{name} = {figures[name]:.3f}")
+    if logic_mw is not None:
+        print(f"logic_power_mw = {logic_mw:.3f}")
+        print(f"power_mw = {figures['analog_power_mw'] + logic_mw:.3f}")
+    for name in ("model_error_pct", "model_error_up_pct", "model_error_down_pct", "model_error_absolute_pct"):
+        if name in comparison:
+            print(f"{name} = {comparison[name]:.2f}")
+    for name in ("response_beta_up", "response_beta_down", "model_beta_up", "model_beta_down"):
+        if name in comparison:
+            print(f"{name} = {comparison[name]:.4f}")
+    if injector_results is not None:
+        print(f"loop_beta_rise = {injector_results['rise']['beta']:.4f}")
+        print(f"loop_beta_fall = {injector_results['fall']['beta']:.4f}")
+        print(f"loop_held_slope_v_per_cycle = {injector_results['rise']['slope']:.2f}")
+    if parts.get("pump") and parts["pump"].data:
+        print(f"loop_pd_step_up_mv = {parts['pump'].data['pd_step_up_mv']:.4f}")
+        print(f"loop_pd_step_dn_mv = {parts['pump'].data['pd_step_dn_mv']:.4f}")
     if args.hold_periods:
         print(f"slips = {int(numpy.sum(record.counts[plan.counted_from:] != MULTIPLIER))}")
     print(f"first_error_ui = {record.errors[0]:.4f}")
     print(f"beta_table = {BETA.get(corner.name, math.nan):.3f}")
+    if plan.short_start:
+        print(f"beta_plan = {plan_beta:.4f}")
     for name, value in tuning.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     for name, value in cost.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"sim_cpu_s = {child_cpu_seconds():.0f}")
+    print(f"wall_s = {time.monotonic() - started:.0f}")
     if figures.get("settle_failures"):
-        raise measure.MeasurementError("no settling time: " + "; ".join(figures["settle_failures"]))
+        failures.append("no settling time: " + "; ".join(figures["settle_failures"]))
+    if failures:
+        raise measure.MeasurementError("; ".join(failures))
 
 
 if __name__ == "__main__":
