@@ -51,6 +51,8 @@ The jitter estimate runs at slow alone, where its row is stated. At typical and 
 
 Schematic netlists, `make model-parameters` on commit 36aa833, which ran `signoff sim signoff/joniq.toml model --corner CORNER --out build/model-parameters/CORNER` at typical, slow and fast in turn. The block figures are from the schematic, and bandwidth, lock time and jitter are model figures fitted to them. The machine was shared with other runs (load 7 to 8 on 8 cores), so the CPU times are high by an unknown share. The target then also counted signoff's verdict, so it ended with status 1 on the fast corner's missed row, and it wrote no `failures.txt`, which the target now reads. The test inputs in `tests/cases` were left as they were, the dicts typed in from recorded figures, and the three measured dicts of this run stay in its run folders.
 
+The target's present commands for one corner were rerun at typical on commit c4ab55b. Every figure came out as in the table, the bench wrote an empty `failures.txt`, and the copy ended with status 0 (1,497 CPU s and 608 s of wall time). signoff itself ended with status 1 there, because `--corner typical` holds the jitter and fom rows at typical as well, where the bench makes no jitter estimate, and this is why the target does not count signoff's status.
+
 Model figures:
 
 | Figure | Typical | Slow | Fast |
