@@ -92,7 +92,7 @@ Block figures that the fit takes:
 | Low flag set and clear (V) | 0.4447, 0.5518 | 0.4219, 0.5244 | 0.4678, 0.5790 |
 | vbn_ring settled to 1% after en (ns) | 88.17 | 110.97 | 72.83 |
 
-The pump, comparator, flag and settling figures agree with those of the detector note and the README within one unit of their last digit, the pump's shorter copy included. The injector bench itself (`signoff sim signoff/joniq.toml injector --corner typical` on 1872bfe, the schematics of this run) gave β of 0.2477 and 0.1903 at M = 16 and 0.2926 and 0.3026 at M = 12. The model bench's zero search ends on another zero run, with its held I also within 0.04 V of zero, so its pairs sit at slightly different errors, and β differs by up to 0.0024 at the rising crossing and 0.0052 at the falling one. The window centre at slow with M = 16 still lies after the crossing, as on the pending list.
+The pump, comparator, flag and settling figures agree with those of the detector note and the README within one unit of their last digit, the pump's shorter copy included. The injector bench itself (`signoff sim signoff/joniq.toml injector --corner typical` on 1872bfe, the schematics of this run) gave β of 0.2477 and 0.1903 at M = 16 and 0.2926 and 0.3026 at M = 12. The model bench's zero search ends on another zero run, with its held I also within 0.04 V of zero, so its pairs sit at slightly different errors, and β differs by up to 0.0024 at the rising crossing and 0.0052 at the falling one. The injector bench, which now shares this method, printed the same figures at typical on commit c4ab55b (`signoff sim signoff/joniq.toml injector --corner typical`, 1,013 CPU s of analysis and 9.2 minutes of wall time), and every injector row was met there. The window centre at slow with M = 16 still lies after the crossing, as on the pending list.
 
 ## Planted fault
 
