@@ -128,7 +128,6 @@ We hand-check the sequence with `rtl/tb/joniq_ctrl_tb.sv`, which closes the logi
 | same, at M = 12 | search ends 5.41 us, lock 6.45 us | |
 | same, override at band 12 (+30 MHz) | 26 forced pulses, lock 4.29 us after reset release | |
 | `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on a779f6f | unknown_outputs = 0 over 2,403 edges | 0.09 s |
-| `tests/faults/search_low_count.patch` applied with `patch -p1` to a copy of a779f6f, same testbench | 41 passed, 7 failed: the search ends on range 3 band 17 (778 MHz) at M = 16 and on range 1 band 10 at M = 12 | 0.67 s |
 
 The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
 
@@ -158,3 +157,7 @@ These figures come from `make logic-power` on a779f6f, a synthesised netlist wit
 - After dfflibmap and abc, `check -assert` reported every output undriven, because the kit cells were unknown to Yosys. The script reads the Liberty with `read_liberty -lib` first.
 - A Yosys script does not expand environment variables, so `synth.ys` reads the RTL and the Liberty by relative names in the work folder, where `logic_power.py` links them.
 - abc mapped 17 gates to `lpflow_isobufsrc_1`, an isolation cell for multiple power domains. The kit's OpenROAD platform does not use lpflow cells, so abc is told the same.
+
+## Planted fault
+
+`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.
