@@ -34,82 +34,52 @@ Every period gives one row of a CSV trace: time from the last reset release, STA
 
 ## Measured dicts
 
-`tests/cases/measured_{typical,slow,fast}.json` are written by `python3 benches/logic_cases.py write-measured` from figures typed into that file, and each file's `run` field names the runs. They stand until the model bench writes its own.
+`tests/cases/measured_{typical,slow,fast}.json` are the model bench's own measured dicts, copied by `make model-parameters` (`benches/model.py --copy-measured`), each with a `generated` key and a `run` field naming its run: typical from the model bench on c4ab55b, slow and fast from `signoff sim signoff/joniq.toml model --corner slow|fast` on 1adb549, all on the schematic netlists. They replaced the dicts first typed in from recorded runs (`python3 benches/logic_cases.py write-measured`, kept for reference), which held a wider fine span and a steadier gain below v_ctrl 0.9 V than the ring measures.
 
-- Ring points are not measured at the codes that the fit needs. A fit of range scales, one band capacitance and a shared quadratic fine curve to the code table in `benches/ring_codes.csv`, f_low and f_high and the mean band step of the ring bench, and the loop bench's tuning gain gives every range at bands 0, 8, 16, 24 and 31 and v_ctrl 0.4, 0.9 and 1.4 V. The slow table has no code on range 1, so its range 1 keeps the typical ratio to range 0. The fit holds the code table within 0.5% and the gain within 0.1%. The fine span it gives at range 3 (24% at typical) is wider than the ring bench's 11.6 to 17.1%, because the loop's gain near 0.89 V and the span cannot both be met by one quadratic, and the gain was kept.
-- The injector figures are those of `make injector-sweep` on 27d3fb7 and the three multipliers rerun on 463022f. No bench prints the held I's limit, so it is the held slope over 0.05 cycle, the linear span in the loop note. The shifts at both signs are absent, so the model takes g as symmetric.
-- Pump steps, Schmitt trips and flags come from the detector note (6bdafab), and the bias settling from `bias_settle` (5e25392, the time to 1%, which the model takes as a time constant).
-
-## Cases
-
-Run lengths are in reference periods. A cold start runs to 40 periods after lock, so that a window is counted in lock, or to 560 periods (10 us with those 40).
-
-| Case | Setup | Pass rule |
-|---|---|---|
-| `CORNER_mM` (15) | every M at each corner | lock within 10 us of reset release, held to the end, M cycles in the last period, last count within 4M ± 1 |
-| `CORNER_mM_search_end_±XMHz` (36) | M = 12 and 16, search end placed at −12, +5, +15, +24, +30 and +36 MHz | as above |
-| `reference_too_slow` | typical, M = 12, every code doubled | cal_fail and STATUS bit 2 at the end, never lock, no ring_fault |
-| `reference_too_fast` | typical, M = 16, every code halved | the same; the line names the state and code it ends on |
-| `dead_first_window` | typical, M = 16, ring dead at its first start | exactly one restart, then lock at M, no ring_fault or cal_fail (no time bound) |
-| `dead_ring` | typical, M = 16, ring never alive | ring_fault and STATUS bit 3 at the end, no cal_fail |
-| `noise_seedN` (3) | typical, M = 16, 0.004 cycle rms on the sampled error, seeds 1 to 3, random synchroniser, clk_div drifting 1.5 ps a period in lock | lock within 10 us, then 200 windows (6,400 periods) with no rise of lol, and at least one window edge resolved at random |
-| `crossing_rise`, `crossing_fall` | typical, M = 13, BAND override to the model's code for 650 MHz, ring 0.5 MHz fast, started at the crossing | lock within 10 us, then 200 periods with no rise of lol |
-| `multiplier_change` | typical, M = 16 to 15, written 20 periods after lock | lock lost, then lock at 15 with count 60 ± 1 held to the end and no cal_fail, within 1,500 periods |
-| `temperature_ramp` | typical, M = 16, every code falling at the rate that takes v_ctrl from 0.9 V to the high flag in 50 us, for 50 us from lock | at least one band step, no two within 32 periods, no cal_fail, lock at M at the end |
-| `reset_while_locked` | typical, M = 16, rst_n low for one period 20 periods after lock | lock within 10 us of the second release, no cal_fail, ring_fault or unknown output |
-
-The noise sigma is 0.004 cycle rms until the jitter estimate gives one. A case with any unknown output after reset release fails.
-
-Each period the harness also checks the model's clk_div edges against its divider count (`Loop.divider_cycles` before the sample and after the free run). A case line names any edge that the model lost or repeated.
-
-`calibration_failure_reported` is 1 when `reference_too_slow` passes. `unknown_outputs` is what `rtl/tb/joniq_ctrl_reset_tb.sv` prints, and the bench checks that its exit status agrees. The bench exits non-zero when an input file is missing, the RTL or the reset test does not compile, a simulation ends without results, or a line it reads cannot be parsed. A failed case only counts in `failures`.
+The harness writes FD_PULSES in every case, after MULTIPLIER, as the pulses worth one count at the corner's FD step on the code for M (`cosim.forced_pulses`): 22, 38 and 13 at typical, slow and fast for M = 16 with the typed-in dicts. The reset value of 32 is 2.5 counts at fast.
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on 9ce942d (model of d74e816, joniq_ctrl of 4a988e8): failures 4 of 63, unknown_outputs 0, calibration_failure_reported 1, 51,809 reference periods, cpu_s 52.1, 32.6 s of wall time with two Icarus runs side by side. All figures are from the model.
+`signoff sim signoff/joniq.toml logic --corner typical` on 6ed086a (the model bench's dicts): failures 10 of 63, unknown_outputs 0, calibration_failure_reported 1, 52,224 reference periods, cpu_s 51.8, 29 s of wall time. All figures are from the model.
 
-Cold starts, lock time from reset release (us):
+Cold starts, lock time from reset release (us), every one at exactly M:
 
 | M | typical | slow | fast |
 |---|---|---|---|
-| 12 | 7.71 | 6.37 | miss: lock at 6.99, lost 28 periods later on a count of 46 |
-| 13 | 7.71 | 8.13 | 7.19 |
-| 14 | 6.35 | 8.47 | 6.55 |
-| 15 | 6.73 | 7.41 | 6.77 |
-| 16 | 7.57 | 8.73 | miss: no lock within 10 us |
+| 12 | 6.35 | 8.85 | 6.37 |
+| 13 | 7.15 | 9.65 | 6.35 |
+| 14 | 7.01 | 8.17 | 6.57 |
+| 15 | 6.35 | 6.35 | 8.05 |
+| 16 | 6.37 | 7.63 | 6.81 |
 
 Placed search ends, lock time (us) and, in brackets, the offset where the search ended (MHz):
 
 | Corner, M | −12 MHz | +5 MHz | +15 MHz | +24 MHz | +30 MHz | +36 MHz |
 |---|---|---|---|---|---|---|
-| typical, 12 | 7.33 (−4.6) | 7.41 (+5.0) | 6.93 (+14.6) | 8.19 (+23.6) | 8.23 (+29.6) | 9.39 (+35.6) |
-| typical, 16 | 7.03 (−2.3) | 6.95 (+5.0) | 7.65 (+14.4) | 7.57 (+23.4) | 7.75 (+29.4) | 7.91 (+35.4) |
-| slow, 12 | 8.39 (−3.8) | 9.01 (+5.0) | 9.33 (+14.8) | 9.73 (+23.8) | 9.45 (+29.8) | miss: lock at 10.93 (+35.8) |
-| slow, 16 | 8.29 (+2.9) | 7.59 (+4.7) | 8.67 (+14.7) | 8.99 (+23.7) | 9.29 (+29.7) | 9.67 (+35.7) |
-| fast, 12 | 6.43 (−1.1) | 6.89 (+5.0) | 7.69 (+14.3) | miss: lock at 10.59 (+23.3) | 8.07 (+29.3) | 7.71 (+35.3) |
-| fast, 16 | 6.67 (−3.6) | 6.79 (+4.1) | 6.97 (+14.1) | 7.39 (+23.1) | 7.09 (+29.1) | 7.63 (+35.1) |
+| typical, 12 | 7.15 (−4.5) | 7.31 (+5.0) | 7.69 (+14.6) | 9.37 (+23.6) | miss (+29.6) | miss (+35.6) |
+| typical, 16 | 6.99 (−2.3) | 7.23 (+5.0) | 7.95 (+14.5) | 8.19 (+23.5) | 9.13 (+29.5) | miss: 10.79 (+35.5) |
+| slow, 12 | 8.71 (+5.1) | 8.35 (+4.8) | miss: 10.23 (+14.8) | miss (+23.8) | miss (+29.8) | miss (+35.8) |
+| slow, 16 | 7.37 (+3.0) | 7.97 (+5.0) | 9.01 (+14.7) | miss: 10.53 (+23.7) | miss (+29.7) | miss (+35.7) |
+| fast, 12 | 7.39 (−11.3) | 7.17 (+5.0) | 7.49 (+14.3) | 8.09 (+23.3) | 7.97 (+29.3) | 9.03 (+35.3) |
+| fast, 16 | 6.67 (+2.1) | 6.77 (+5.0) | 7.07 (+14.1) | 7.57 (+23.1) | 7.83 (+29.1) | 8.39 (+35.1) |
 
-The band placed at −12 MHz read 4M − 1 in every run, so the search kept the next faster band and the −12 MHz start was not reached.
+A band placed at −12 MHz mostly read 4M − 1, so the search kept the next faster band and the −12 MHz start was reached only at fast, M = 12.
 
 | Case | Result |
 |---|---|
 | `reference_too_slow` | pass: cal_fail in state 5 (FAIL) on range 0, band 31, STATUS 0xb4, no lock |
 | `reference_too_fast` | pass: cal_fail in state 5 on range 3, band 0, STATUS 0xb4, no lock |
-| `dead_first_window` | pass: one restart, lock at 7.95 us |
+| `dead_first_window` | pass: one restart, lock at 7.69 us |
 | `dead_ring` | pass: ring_fault after two starts, STATUS 0xd8, no cal_fail |
-| `noise_seed1` to `3` | pass: lock at 7.57 us, 6,400 periods with no lol, the window synchroniser resolved 8 edges at random in each |
+| `noise_seed1` to `3` | pass: lock at 6.37 us, 6,400 periods with no lol, the window synchroniser resolved 7 or 8 edges at random in each |
 | `crossing_rise`, `crossing_fall` | pass: lock at 1.73 us, 200 periods with no lol |
-| `multiplier_change` | pass: lock at M = 15, 4.02 us after the write, no band step |
-| `temperature_ramp` | pass: 4 band steps, 344 periods apart at least, lock at 16 at the end, v_ctrl 1.249 V |
-| `reset_while_locked` | pass: lock 7.58 us after the second release |
+| `multiplier_change` | pass: lock at M = 15, 19.80 us after the write, with 2 band steps |
+| `temperature_ramp` | pass: 2 band steps, 417 periods apart, lock at 16 at the end, v_ctrl 1.234 V |
+| `reset_while_locked` | pass: lock 7.72 us after the second release |
 
-The four misses:
+The ten misses are all placed search ends 15 MHz or more fast, at slow for both M and at typical for M = 12 and 16 at +30 MHz and beyond. v_ctrl must then fall from vrst (0.9 V) by up to 0.4 V, and the measured fine curve flattens there: at typical the gain near 0.55 V is about 45 MHz/V against 165 MHz/V at 0.89 V, so an FD pulse moves the ring about 0.16 MHz and the last few MHz take over 3 us. The forced pulses act only while the count is 2 or more off. The measured offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written. An FD step that follows the ring's gain, or a search at a v_ctrl with more gain below it, would be the fix, and neither is built.
 
-- `fast_m16` stays in FD mode. The FD step at fast is 3.40 mV, 0.95 MHz at the fitted gain of 278 MHz/V, and near lock each flip of i_sign gives a pulse that throws the ring past the realignment's hold, so i_sign flips back within 3 periods (87 FD pulses in the last 260 periods, the ring between −0.58 and +0.70 MHz). PD mode is never reached.
-- `fast_m12` locked at 6.99 us and read a count of 46 in lock, which raised lol and forced 32 FD pulses. The model lost 2 clk_div edges in that window: its kick at the reference edge carried the divider across a multiple of 8, and `advance` then returned no edge for it. In the same run the clk_div edges sat within 10 ps of the clk edges.
-- `slow_m12_search_end_+36mhz` and `fast_m12_search_end_+24mhz` locked, at 10.93 and 10.59 us, after the 10 us limit.
-
-The same run shows the model repeating an edge where the kick moves the divider back across a multiple of 8 (13 in `typical_m16_search_end_+30mhz`, 23 in `slow_m16_search_end_+24mhz`, 1 each in `slow_m12_search_end_+15mhz` and `temperature_ramp`). In `typical_m16_search_end_+30mhz` the repeated edges fell within 2 ps of the edge before, so `joniq_ctrl` saw one rising edge each time, and the cases with repeated edges passed.
+The earlier run on 9ce942d with the typed-in dicts missed 4 cases, whose causes were mended: a model that lost or repeated a clk_div edge when the kick carried its count across a multiple of 8 (the model now keeps the next edge as state), and an FD that swung about lock at fast (joniq_ctrl now hands over to PD on an FD step against the one before). With both mends and the typed-in dicts the bench missed none (`python3 benches/logic.py` on 1581699).
 
 ## Failures met
 
