@@ -65,23 +65,22 @@ The sweep of every M (injector note, section Every M) shows the limit of any int
 
 ## Parameters by corner
 
-The table is filled from the model bench's run at each corner (`signoff sim signoff/joniq.toml model`). It has not run yet, so the cells are empty.
+The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: typical from `benches/model.py` on c4ab55b, slow and fast from `signoff sim signoff/joniq.toml model --corner slow|fast` on 1adb549, all on the schematic netlists. The figures below are the fit's, read back with `Parameters` on 6ed086a.
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring fit, largest residual (%) | | | |
-| Band capacitance c | | | |
-| Range steps A_r+1 / A_r | | | |
-| Ring gain at the 800 MHz code (MHz/V) | | | |
-| β at the reset code, M = 16, rise and fall | | | |
-| β at the reset code, M = 12, rise and fall | | | |
-| β at the reset code, M = 13 to 15 (interpolated) | | | |
-| Bandwidth at the reset code, every M (MHz) | | | |
-| Held slope (V/cycle) and limit (V), M = 16 | | | |
-| Asymmetry a, M = 16 | | | |
-| Zero kick, M = 16 (cycle) | | | |
-| PD and FD steps (mV) | | | |
-| Assumed (from `Parameters.assumed`) | | | |
+| Ring fit, largest residual (%) | 0.76 | 1.39 | 0.64 |
+| Band capacitance c | 0.0149 | 0.0186 | 0.0106 |
+| Range steps A_r+1 / A_r | 1.214, 1.235, 1.107 | 1.164, 1.162, 1.066 | 1.224, 1.271, 1.137 |
+| Code for M = 16 and ring gain there at 0.9 V (MHz/V) | 3, 16, 153.6 | 3, 1, 87.5 | 2, 14, 277.2 |
+| β at the reset code, M = 16, rise and fall | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111, 0.3089 |
+| β at the reset code, M = 12, rise and fall | 0.2919, 0.3036 | 0.1900, 0.1469 | 0.2698, 0.2713 |
+| β at the reset code, M = 13 to 15 (interpolated), rise | 0.2907, 0.2609, 0.2473 | 0.1805, 0.1896, 0.1764 | 0.2844, 0.3383, 0.3298 |
+| Bandwidth at the reset code, every M and crossing (MHz) | 1.635 to 2.911 | 1.081 to 1.683 | 2.523 to 3.334 |
+| Held slope (V/cycle) and limit (V), M = 16 | 16.22, 0.792 | 13.79, 0.844 | 11.04, 0.725 |
+| Zero kick, M = 16 (cycle) | -0.0011 | -0.0020 | +0.0010 |
+| PD and FD steps up (mV) | 0.249, 3.55 | 0.271, 3.61 | 0.221, 3.40 |
+| Assumed (from `Parameters.assumed`) | nothing | nothing | nothing |
 
 ## What the model leaves out
 
