@@ -27,7 +27,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import injector
 import loopdeck
 import model as model_bench
-import ring
 from joniq import measure
 
 MULTIPLIER = 16
@@ -511,9 +510,9 @@ def run_whole(corner, library, codes, plan, workdir, log, first=None, logic=True
 
 
 # BLOCK MEASUREMENTS
-# The model is fitted to the model bench's own block runs, made here at this corner one ngspice process at
-# a time beside the loop's runs. What the step response at M = 16 reads runs first, and the rest only
-# completes the fit.
+# The model's step response at M = 16 is fitted to the model bench's own runs of the blocks that it reads,
+# made here at this corner one ngspice process at a time beside the loop's runs. The ring comes from the
+# loop's own tuning runs.
 
 LOGIC_POWER = loopdeck.ROOT / "benches" / "logic_power.py"
 
@@ -540,25 +539,20 @@ def block_deck(corner, workdir, name, log):
     return figures
 
 
-def ring_points(corner, workdir, log):
-    segments, code = model_bench.ring_plan(corner.name)
-    table = ring.simulate(workdir, "ring_points", corner.header, corner.netlist, ring.kit_cells(corner.netlist),
-                          segments, model_bench.RING_STEP, corner.vdd)
-    log(f"ring points: {len(table)} codes")
-    return {"points": [{"range": r, "band": b, "vctrl": v, "f_hz": f} for (r, b, v), f in table.items()],
-            "code_800": list(code)}
+# The comparators deck runs too, because the PD latency of one period is stated only where its PD comparator
+# decides in time.
+STEP_DECKS = ("pump", "comparators")
+NOT_RUN = ("ring", "vctrl_flags", "bias_settle") + tuple(f"injector_m{multiplier}"
+                                                       for multiplier in model_bench.MEASURED_MULTIPLIERS
+                                                       if multiplier != MULTIPLIER)
 
 
 def submit_blocks(pool, corner, workdir):
-    """Every block run of the model bench, in the order that the pool runs them, keyed as its parts."""
-    futures = {"injector_m16": pool.submit(measure_injector, corner, workdir / "injector_m16", 16, note)}
-    for name in model_bench.DECKS:
+    """The block runs of the step response, in the order that the pool runs them, keyed as the model
+    bench's parts."""
+    futures = {"injector_m16": pool.submit(measure_injector, corner, workdir / "injector_m16", MULTIPLIER, note)}
+    for name in STEP_DECKS:
         futures[name] = pool.submit(block_deck, corner, workdir, name, note)
-    futures["ring"] = pool.submit(ring_points, corner, workdir / "ring", note)
-    for multiplier in model_bench.MEASURED_MULTIPLIERS:
-        if multiplier != MULTIPLIER:
-            futures[f"injector_m{multiplier}"] = pool.submit(measure_injector, corner,
-                                                             workdir / f"injector_m{multiplier}", multiplier, note)
     return futures
 
 
@@ -569,7 +563,7 @@ def collect(futures, failures):
         data, error = None, ""
         try:
             data = future.result()
-        except (injector.BenchError, ring.BenchError, model_bench.BenchError, loopdeck.SimulationError,
+        except (injector.BenchError, model_bench.BenchError, loopdeck.SimulationError,
                 measure.MeasurementError) as failure:
             error = f"{name}: {failure}"
             failures.append(error)
@@ -579,17 +573,28 @@ def collect(futures, failures):
 
 # MODEL
 
+def lean_measured(corner, parts, codes, loop_hz, gain):
+    """The model bench's measured dict of the parts run here, with the ring's tuned point and gain."""
+    skipped = {name: model_bench.Part(name, 1, 0.0, 0.0, None, "not run by the loop bench") for name in NOT_RUN}
+    measured = model_bench.measured_dict(corner, dict(parts, **skipped))
+    measured["run"] = (f"benches/loop.py at {corner.name} on the schematic netlists, the model bench's block runs "
+                       f"at M = {MULTIPLIER} and the loop's tuning runs, commit {model_bench.commit()}")
+    measured["ring_tuned"] = {"range": codes.range_code, "band": codes.band, "vctrl": codes.vctrl, "f_hz": loop_hz,
+                              "gain_hz_per_v": gain}
+    return measured
+
+
 def model_response(measured, offset_hz, record, plan, log):
     from joniq import model
 
-    parameters = model.Parameters.fit(measured)
+    parameters = model.Parameters.fit_step(measured, MULTIPLIER)
     for line in parameters.assumed:
         log(f"model fit: {line}")
     ring_range, band = parameters.code_for(MULTIPLIER)
     vctrl = parameters.vctrl_for(TARGET, ring_range, band)
     log(f"model: range {ring_range}, band {band}, v_ctrl {vctrl:.4f} V, gain "
-        f"{parameters.gain_hz_per_v(ring_range, band, vctrl) / 1e6:.1f} MHz/V, ring fit within "
-        f"{parameters.fit_residual_pct:.2f} %, loop offset {offset_hz / 1e3:+.1f} kHz")
+        f"{parameters.gain_hz_per_v(ring_range, band, vctrl) / 1e6:.1f} MHz/V from the tuning, "
+        f"loop offset {offset_hz / 1e3:+.1f} kHz")
     crossing = "fall" if plan.crossing == "falling" else "rise"
     response = model.step_response(parameters, MULTIPLIER, BETA_CODE, float(record.errors[0]),
                                    [size for _, size in plan.steps], plan.counted_from,
@@ -728,8 +733,9 @@ def main():
     target = TARGET + args.offset_mhz * 1e6
 
     # BLOCKS FOR THE MODEL
-    # The short run with its two steps is compared with the model, fitted to block runs made beside the
-    # loop. The injector at M = 16 runs first and sets the run's length.
+    # The short run with its two steps is compared with the model, fitted to the block runs that its step
+    # response at M = 16 reads, made beside the loop. The injector at M = 16 runs first and sets the run's
+    # length.
     compared = plan.short_start and bool(plan.steps) and not args.preset and not behavioural
     failures = []
     pool = ThreadPoolExecutor(max_workers=1)
@@ -804,9 +810,7 @@ def main():
     injector_results = parts["injector_m16"].data["results"] if compared and parts["injector_m16"].data else None
     comparison = {}
     if compared and figures["lock"]:
-        measured = model_bench.measured_dict(corner, parts)
-        measured["run"] = (f"benches/loop.py at {corner.name} on the schematic netlists, the model bench's block "
-                           f"runs, commit {model_bench.commit()}")
+        measured = lean_measured(corner, parts, codes, chosen.loop_hz, gain)
         (corner.workdir / "model_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
         try:
             response = model_response(measured, chosen.loop_hz - target, record, plan, note)

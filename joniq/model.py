@@ -105,18 +105,20 @@ class Parameters:
         self.corner = state["corner"]
         self.vdd = state["vdd"]
         self.run = state["run"]
-        self.range_scale_hz = list(state["range_scale_hz"])
-        self.band_capacitance = state["band_capacitance"]
-        self.fine = {int(key): list(value) for key, value in state["fine"].items()}
+        self.tuned = state.get("tuned")             # lean fit: the ring as a line at one code
+        if self.tuned is None:
+            self.range_scale_hz = list(state["range_scale_hz"])
+            self.band_capacitance = state["band_capacitance"]
+            self.fine = {int(key): list(value) for key, value in state["fine"].items()}
+            self.fit_residual_pct = state["fit_residual_pct"]
         self.fine_span_v = tuple(state["fine_span_v"])
-        self.fit_residual_pct = state["fit_residual_pct"]
         self.injector = {int(key): value for key, value in state["injector"].items()}
         self.pump = state["pump"]
         self.schmitt = state["schmitt"]
-        self.flags = state["flags"]
+        self.flags = state.get("flags")
         self.pd_latency_periods = state["pd_latency_periods"]
-        self.bias_settle_s = state["bias_settle_s"]
-        self.vrst_v = state["vrst_v"]
+        self.bias_settle_s = state.get("bias_settle_s")
+        self.vrst_v = state.get("vrst_v")
         self.shift_hz = state.get("shift_hz", 0.0)
         self.assumed = list(state.get("assumed", []))
         self._capacitance = {}
@@ -161,8 +163,61 @@ class Parameters:
             raise FitError("bias_settle_s must be positive")
         return cls(state)
 
+    @classmethod
+    def fit_step(cls, measured, multiplier=16):
+        """Parameters for step_response at one M, from that M's injector, the PD pump steps, the PD
+        latency and the ring's tuned point and gain (ring_tuned: range, band, vctrl, f_hz, gain_hz_per_v).
+
+        The ring is a line through the tuned point, so these parameters serve only the one code near its
+        v_ctrl. Without Schmitt trips the signs are taken at zero held I. That gives the same response
+        as the full fit while the held Q stays beyond the trips, as it does within about 0.2 cycle of lock.
+        """
+        if not isinstance(measured, dict):
+            raise FitError("measured must be a dict")
+        if multiplier not in MULTIPLIERS:
+            raise FitError(f"M must be 12 to 16, got {multiplier}")
+        corner = _key(measured, "corner", "measured")
+        run = _key(measured, "run", "measured")
+        vdd = _number(measured, "vdd", "measured")
+        assumed = []
+
+        # INJECTOR AT THIS M
+        table = _key(measured, "injector", "measured")
+        entry = _key(table, str(multiplier), "measured['injector']")
+        injector = cls._fit_injector({str(multiplier): entry}, assumed, ends=(multiplier,))
+
+        # RING AT ITS TUNED CODE
+        tuned = _key(measured, "ring_tuned", "measured")
+        line = {key: _number(tuned, key, "ring_tuned") for key in ("range", "band", "vctrl", "f_hz", "gain_hz_per_v")}
+        if line["range"] not in RANGES or line["band"] not in BANDS:
+            raise FitError(f"ring_tuned: range {line['range']} or band {line['band']} is out of its code")
+        if line["f_hz"] <= 0 or line["gain_hz_per_v"] <= 0:
+            raise FitError("ring_tuned: frequency and gain must be positive")
+        line.update(multiplier=multiplier, range=int(line["range"]), band=int(line["band"]))
+
+        # PD PATH
+        pump = _key(measured, "pump", "measured")
+        pump = {key: _number(pump, key, "pump") for key in ("pd_up_v", "pd_dn_v")}
+        latency = _number(measured, "pd_latency_periods", "measured")
+        if latency not in range(4):
+            raise FitError(f"pd_latency_periods is {latency}, 0 to 3 whole periods expected")
+        if "schmitt" in measured:
+            schmitt = {key: _number(measured["schmitt"], key, "schmitt") for key in ("trip_up_v", "trip_dn_v")}
+            if schmitt["trip_up_v"] < schmitt["trip_dn_v"]:
+                raise FitError("the Schmitt trip up lies below its trip down")
+        else:
+            schmitt = {"trip_up_v": 0.0, "trip_dn_v": 0.0}
+            assumed.append("no Schmitt trips, the signs are taken at zero held I and Q")
+
+        state = dict(
+            corner=corner, vdd=vdd, run=run, tuned=line, fine_span_v=[0.0, vdd],
+            injector={str(key): value for key, value in injector.items()},
+            pump=pump, schmitt=schmitt, pd_latency_periods=int(latency), shift_hz=0.0, assumed=assumed,
+        )
+        return cls(state)
+
     @staticmethod
-    def _fit_injector(table, assumed):
+    def _fit_injector(table, assumed, ends=(12, 16)):
         if not isinstance(table, dict):
             raise FitError("measured['injector'] must be a dict keyed by M")
         injector = {}
@@ -210,7 +265,7 @@ class Parameters:
                 point["asymmetry"] = 0.0
             injector[multiplier] = point
 
-        for end in (12, 16):
+        for end in ends:
             if end not in injector:
                 raise FitError(f"measured['injector'] has no {str(end)!r}")
         return injector
@@ -317,6 +372,11 @@ class Parameters:
     def _table(self, ring_range, band, vctrl):
         if ring_range not in RANGES or band not in BANDS:
             raise ValueError(f"range {ring_range} or band {band} is out of its code")
+        if self.tuned is not None:
+            line = self.tuned
+            if (ring_range, band) != (line["range"], line["band"]):
+                raise ValueError(f"a lean fit holds the ring at range {line['range']}, band {line['band']} alone")
+            return line["f_hz"] + line["gain_hz_per_v"] * (vctrl - line["vctrl"])
         # The fine curve is held flat beyond the measured v_ctrl, where a fitted
         # quadratic would turn over.
         dv = min(max(vctrl, self.fine_span_v[0]), self.fine_span_v[1]) - VCTRL_REFERENCE
@@ -334,6 +394,10 @@ class Parameters:
         The range bits are tried from the MSB at band 20 and kept while the ring runs at or below the
         target, then the band bits from the MSB at vctrl, each kept while the ring runs at or above it.
         """
+        if self.tuned is not None:
+            if multiplier != self.tuned["multiplier"]:
+                raise ValueError(f"a lean fit holds the code for M = {self.tuned['multiplier']} alone")
+            return self.tuned["range"], self.tuned["band"]
         frequency = self.frequency if shifted else self._table
         target = multiplier * f_ref
         ring_range = 0
@@ -361,6 +425,10 @@ class Parameters:
 
     def node_capacitance(self, multiplier):
         """Ring node capacitance of the code in use for M, against band 0, on the unshifted table."""
+        if self.tuned is not None:
+            # One M and one code, so the capacitance cancels in beta.
+            self.code_for(multiplier)
+            return 1.0
         if multiplier not in self._capacitance:
             band = self.code_for(multiplier, shifted=False)[1]
             self._capacitance[multiplier] = 1 + self.band_capacitance * band
@@ -374,6 +442,8 @@ class Parameters:
             raise ValueError(f"M must be 12 to 16, got {multiplier}")
         if multiplier in self.injector:
             return multiplier, multiplier, 0.0
+        if not any(node < multiplier for node in self.injector) or not any(node > multiplier for node in self.injector):
+            raise ValueError(f"no injector measured on both sides of M = {multiplier}")
         lower = max(node for node in self.injector if node < multiplier)
         upper = min(node for node in self.injector if node > multiplier)
         return lower, upper, (multiplier - lower) / (upper - lower)
@@ -476,6 +546,8 @@ class Loop:
         self.frequency_offset_hz = frequency_offset_hz
         self.drift_hz_per_s = drift_hz_per_s
         self.bias_settling = bias_settling
+        if bias_settling and parameters.bias_settle_s is None:
+            raise ValueError("these parameters hold no bias settling time")
         self.f_ref = f_ref
         self.t_ref = 1 / f_ref
         self.time_s = 0.0
@@ -627,6 +699,9 @@ class Loop:
 
     def _update_flags(self):
         flags = self.parameters.flags
+        # A lean fit has no flag thresholds, and the step response never reads the flags.
+        if flags is None:
+            return
         if self.vctrl > flags["high_set_v"]:
             self.flags["vctrl_high"] = True
         elif self.vctrl < flags["high_clear_v"]:

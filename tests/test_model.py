@@ -1,5 +1,7 @@
 import copy
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -584,3 +586,98 @@ def test_kick_across_a_divider_edge(parameters, phase_cycles):
         loop.sample()
         counted += len(loop.advance())
     assert counted == math.floor((loop.divider_cycles - first) / 8) + 1
+
+
+# LEAN FIT FOR THE STEP RESPONSE
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def typical_fits(schmitt=True):
+    """The full fit of the typical case, and a lean fit of its M = 16 data with the ring as a line at the
+    full fit's own code, v_ctrl and gain."""
+    measured = json.loads((CASES / "measured_typical.json").read_text())
+    full = Parameters.fit(measured)
+    ring_range, band = full.code_for(16)
+    vctrl = full.vctrl_for(16 * F_REF, ring_range, band)
+    lean = {
+        "corner": measured["corner"], "vdd": measured["vdd"], "run": "M = 16 parts of measured_typical.json",
+        "injector": {"16": measured["injector"]["16"]},
+        "pump": {key: measured["pump"][key] for key in ("pd_up_v", "pd_dn_v")},
+        "pd_latency_periods": measured["pd_latency_periods"],
+        "ring_tuned": {"range": ring_range, "band": band, "vctrl": vctrl, "f_hz": full.frequency(ring_range, band, vctrl),
+                       "gain_hz_per_v": full.gain_hz_per_v(ring_range, band, vctrl)},
+    }
+    if schmitt:
+        lean["schmitt"] = measured["schmitt"]
+    return full, lean
+
+
+def loop_bench_response(parameters, offset_hz, crossing="rise", pump_scale=1.0):
+    if pump_scale != 1.0:
+        parameters.pump = {key: value * pump_scale for key, value in parameters.pump.items()}
+    return step_response(parameters, 16, 3, -0.03, [0.03, -0.03], 13, pd_threshold=16,
+                         frequency_offset_hz=offset_hz, crossing=crossing)
+
+
+@pytest.mark.parametrize("schmitt", [True, False])
+@pytest.mark.parametrize("crossing", ["rise", "fall"])
+@pytest.mark.parametrize("offset_hz", [0.0, 18.7e3])
+def test_lean_fit_gives_the_full_step_response(schmitt, crossing, offset_hz):
+    # No pump pulse fires at these offsets, so the ring's curve beyond the tuned point never enters.
+    full, lean = typical_fits(schmitt)
+    expected = loop_bench_response(full, offset_hz, crossing)
+    got = loop_bench_response(Parameters.fit_step(lean), offset_hz, crossing)
+    assert got.shape == expected.shape
+    np.testing.assert_allclose(got, expected, rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize("offset_hz", [-51.2e3, 100e3])
+def test_lean_fit_with_pump_pulses(offset_hz):
+    # Pump pulses move v_ctrl off the tuned point, where the lean ring is a line and the full fit's is
+    # its fitted curve. The difference must stay below 0.01 % of the 0.03 UI step, the last digit that
+    # model_error_pct prints.
+    full, lean = typical_fits()
+    expected = loop_bench_response(full, offset_hz)
+    got = loop_bench_response(Parameters.fit_step(lean), offset_hz)
+    np.testing.assert_allclose(got, expected, rtol=0, atol=3e-6)
+    doubled = loop_bench_response(Parameters.fit_step(lean), offset_hz, pump_scale=2.0)
+    assert np.max(np.abs(doubled - got)) > 1e-4
+
+
+@pytest.mark.parametrize("path", [
+    ("pump",), ("pump", "pd_up_v"), ("pump", "pd_dn_v"), ("injector", "16"), ("injector",), ("ring_tuned",),
+    ("ring_tuned", "gain_hz_per_v"), ("pd_latency_periods",),
+])
+def test_lean_fit_rejects_a_missing_key(path):
+    _, lean = typical_fits()
+    table = lean
+    for key in path[:-1]:
+        table = table[key]
+    del table[path[-1]]
+    with pytest.raises(FitError):
+        Parameters.fit_step(lean)
+
+
+def test_lean_fit_ignores_what_it_does_not_need():
+    measured = json.loads((CASES / "measured_typical.json").read_text())
+    _, lean = typical_fits()
+    parameters = Parameters.fit_step(dict(measured, ring_tuned=lean["ring_tuned"]))
+    assert sorted(parameters.injector) == [16]
+    assert parameters.flags is None
+
+
+def test_lean_fit_holds_one_code_and_one_multiplier():
+    _, lean = typical_fits()
+    parameters = Parameters.fit_step(lean)
+    tuned = lean["ring_tuned"]
+    assert parameters.code_for(16) == (tuned["range"], tuned["band"])
+    assert parameters.gain_hz_per_v(tuned["range"], tuned["band"], tuned["vctrl"]) == pytest.approx(tuned["gain_hz_per_v"])
+    with pytest.raises(ValueError):
+        parameters.code_for(15)
+    with pytest.raises(ValueError):
+        parameters.beta(14, 3, "rise")
+    with pytest.raises(ValueError):
+        parameters.frequency(tuned["range"], tuned["band"] + 1, tuned["vctrl"])
+    with pytest.raises(ValueError):
+        Loop(parameters, 16, tuned["range"], tuned["band"], 3, tuned["vctrl"], bias_settling=True)
