@@ -4,25 +4,31 @@ The loop bench (`benches/loop.py`, bench `loop` of `signoff/joniq.toml`) compare
 
 ## Block runs beside the loop
 
-The bench makes the model bench's own block measurements (`benches/model.py`), one ngspice process at a time in a worker thread, while its tuning and loop transient run in the main thread. The parts that the step response at M = 16 reads come first.
+The bench makes only the block runs that the model's step response at M = 16 reads, one ngspice process at a time in a worker thread, while its tuning and loop transient run in the main thread. The runs are those of the model bench (`benches/model.py`), so both benches measure the same quantities by the same method.
 
 | Order | Part | What the model takes from it |
 |---|---|---|
 | 1 | injector at M = 16 (`injector.Multiplier`) | β at both crossings of I, the held I's slope and limit, the zero kick, the shifts at both signs of the error |
-| 2 | the model bench's pump deck | PD and FD pump steps |
-| 3 | `comparators.sp` | Schmitt trip points, and a PD latency of one period where the comparator resolves in time |
-| 4 | `vctrl_flags.sp` | v_ctrl flag thresholds |
-| 5 | `bias_settle.sp` | bias settling time |
-| 6 | ring points (`ring_plan` of the model bench) | every range at bands 0, 16 and 31, and v_ctrl from 0.4 to 1.4 V at the 800 MHz code |
-| 7 | injector at M = 12 | the other end of the fit in M |
+| 2 | the model bench's pump deck (`model_pump.sp`) | PD pump steps |
+| 3 | `comparators.sp` | Schmitt trip points, and a PD latency of one period where the PD comparator decides in time |
+| - | the loop's own tuning runs | range, band and v_ctrl of the tuned code, the frequency that the ring keeps in the loop there, and the fine-control gain |
 
-The pump deck was `pump.sp` itself on commit 187eeb1, which made the runs below, and is the model bench's shorter copy of it (`model_pump.sp`) since the model bench changed to it. Parts 3 to 7 do not bear on the step response at M = 16, but `Parameters.fit` needs them. The dict is built by the model bench's `measured_dict`, so both benches fit the same quantities by the same method. The bench writes it as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`. The model's ring carries the frequency offset that the loop's own tuning runs found (`loop_offset_mhz`, the frequency that the ring keeps in the loop less 800 MHz).
+The comparators deck stays because the model bench states the PD latency of one period only where that deck shows the PD comparator deciding in time. The ring points, the v_ctrl flags, the bias settling and the injector at M = 12 are not run, because the step response at M = 16 reads none of them. The bench writes the dict as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`.
 
-The bench waits for the injector at M = 16 before the loop transient. At typical and fast it ended first (402 and 575 s of analysis against 464 and 691 for the tuning), and at slow the loop waited 2.4 minutes for it (488 s against 340). Its β at the run's crossing sets ⌈3/β⌉ and is printed as `beta_plan`, unless it lies outside the injector's bounds of 0.118 to 0.311. At fast it read 0.3112, so the table's 0.3098 set the length (10 periods a step with either). The β table in the bench now serves only where the bench makes no injector run (the long, hold, preset and behavioural runs) or where that run fails. The other parts end while the loop transient runs, so the bench holds two ngspice processes for most of its time.
+The bench waits for the injector at M = 16 before the loop transient, because its β at the run's crossing sets ⌈3/β⌉. It is printed as `beta_plan`, unless it lies outside the injector's bounds of 0.118 to 0.311, where the bench's β table sets the length. That table also serves where the bench makes no injector run (the long, hold, preset and behavioural runs) or where that run fails. The pump and comparator decks end while the loop transient runs.
 
-## A lean fit that could not run
+## The lean fit
 
-The bench was first written to measure only what the step response at M = 16 reads (the injector at M = 16, the pump, and the ring's gain and offset from the loop's own tuning runs). `Parameters.fit` cannot take that dict, because it needs every range of the ring, the injector at M = 12, the Schmitt and flag thresholds, the PD latency and the bias settling time, whatever the model is then asked, and it raises without them (a dict without the injector at M = 12 gave `FitError: measured['injector'] has no '12'`). The bench therefore makes all of the model bench's block runs, at the cost below. A fit that took only the keys that a step response at one M reads would cut that cost by 650 to 800 CPU s a corner.
+`Parameters.fit_step(measured, 16)` builds the model for a step response at one M. It needs the injector entry of that M, the PD pump steps (`pd_up_v`, `pd_dn_v`), `pd_latency_periods` and `ring_tuned` (range, band, v_ctrl, frequency and gain at the tuned code), and raises `FitError` when one of them is missing. The Schmitt trips are taken where the dict has them. Every other key is ignored. The ring is a line through the tuned point with the tuning's gain, so the parameters answer only for that code and that M, and a call for another code, another M or the bias settling raises.
+
+The step response reads the ring only through the code, the gain and the loop offset, because the model's v_ctrl is set so that the ring runs at exactly 800 MHz plus the offset. The tests in `tests/test_model.py` build both fits from `tests/cases/measured_typical.json`, the lean one with the full fit's own code and gain:
+
+- Where no PD pump pulse fires in the run (offsets of 0 and +18.7 kHz), both give the same response within 1e-9 UI at either crossing, with and without the Schmitt trips.
+- Where pump pulses fire (offsets of -51.2 and +100 kHz), the two differ by less than 1e-6 UI, because the lean ring is a line and the full fit's is its fitted curve. The test holds this below 3e-6 UI, 0.01 % of the step.
+
+The bench was first written with such a dict and `Parameters.fit`, which raised on it (`FitError: measured['injector'] has no '12'`), so up to 187eeb1 it made every block run of the model bench. `fit_step` replaced that.
+
+In the bench the gain comes from the loop's tuning runs, not from a fit to ring points, and the two differ (164.7 MHz/V from the tuning at typical against 153.5 MHz/V from the ring-point fit on 187eeb1). The gain changes the response only once a pump pulse has moved v_ctrl, so a figure can move where a pulse lands inside a compared window.
 
 ## The comparison
 
@@ -36,9 +42,9 @@ The model figures are printed only in lock. A block part that fails leaves the m
 
 `power_mw` is `analog_power_mw` (mean supply power over the last 10 periods of the transistor loop) plus `logic_power_mw`, which `benches/logic_power.py` gives from Yosys and OpenSTA at the activity of a locked loop. The bench runs it at the end of every corner that locks. The script reads the kit's typical library (tt, 1.80 V, 25 C), so the logic figure is the same at every corner. The row `power` reads typical alone.
 
-## Results
+## Results with the full fit
 
-Each run is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-agreement/C` on commit 187eeb1 (schematic netlists, front end not extracted), one corner at a time on a machine shared with other work.
+Each run is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-agreement/C` on commit 187eeb1 (schematic netlists, front end not extracted), one corner at a time on a machine shared with other work. The bench then made every block run of the model bench and fitted the model with `Parameters.fit`.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -60,9 +66,35 @@ Each run is `signoff sim signoff/joniq.toml loop --corner C --out build/loop-agr
 
 The three loops repeat the attempts of the loop note on commit c5cec8a (typical 3, slow 2 and fast 2) to within 0.0015 UI at every edge that note lists, so the block runs beside them changed nothing in the transistor run. The `power` row (9 mW at typical) is met at 6.506 mW. `model_agreement` is met at fast and missed at typical and slow.
 
+## Results with the lean fit
+
+The run is `signoff sim signoff/joniq.toml loop --corner typical --out build/lean-typical` on commit 5dea90b (schematic netlists, front end not extracted), with the block runs of the table above and `Parameters.fit_step`. Between 187eeb1 and 5dea90b the injector bench went back to kicking each crossing in its own pair of runs, the pump deck became the model bench's shorter copy, and the logic changed, so the block figures and `logic_power_mw` are not those of 187eeb1.
+
+| Figure | Typical, 187eeb1, full fit | Typical, 5dea90b, lean fit |
+|---|---|---|
+| `lock` | 1 | 1 |
+| `model_error_pct` (limit 20 %) | 37.32 | 42.85 |
+| `model_error_up_pct`, `model_error_down_pct` | 8.22, 37.32 | 8.14, 42.85 |
+| `model_error_absolute_pct` | 69.96 | 79.65 |
+| β of the transistor response, +0.03 and -0.03 UI step | 0.2922, 0.0765 | 0.2922, 0.0765 |
+| β of the model response, same steps | 0.2596, 0.1681 | 0.2602, 0.1918 |
+| `loop_beta_rise`, `loop_beta_fall` | 0.2452, 0.1669 | 0.2453, 0.1851 |
+| Zero kick at M = 16 (cycle) | -0.00099 | -0.00106 |
+| `loop_held_slope_v_per_cycle` | 16.22 | 16.22 |
+| `loop_pd_step_up_mv`, `loop_pd_step_dn_mv` | 0.2487, -0.2405 | 0.2488, -0.2404 |
+| Tuned code, v_ctrl, `ring_gain_mhz_per_v`, `loop_offset_mhz` | 3/16, 0.8891 V, 164.66, +0.0187 | 3/16, 0.8891 V, 164.66, +0.0187 |
+| `analog_power_mw`, `logic_power_mw`, `power_mw` | 6.088, 0.418, 6.506 | 6.088, 0.412, 6.500 |
+| Periods, `sim_points`, `loop_cpu_s` | 39, 52,214, 981 | 39, 52,214, 934 |
+| Injector at M = 16, tuning runs (s of analysis) | 402, 464 | 607, 538 |
+| `sim_cpu_s`, `wall_s` | 2,752, 1,480 | 2,263, 1,581 |
+
+The transistor loop is the same run as on 187eeb1. Its errors in `loop_responses.csv` agree at every edge to the five decimals written, and so do the transistor β. The model figures moved, and the lean fit is not the cause. The injector run at M = 16 gave a zero kick of -0.00106 cycle against -0.00099 on 187eeb1. We refitted the two runs' `model_measured.json` with `joniq/model.py` at 5dea90b in a short Python session, which is not a make target. The full fit of the 187eeb1 dict gives 37.31 % as it stands and 43.7 % with only its zero kick set to -0.00106 cycle. The lean fit of the 187eeb1 dict with the tuning's gain gives 36.89 %, and that of the 5dea90b dict gives 42.84 % with either gain (164.7 or 153.5 MHz/V). In the model of the 187eeb1 dict the PD filter sends two pump pulses, at edges 21 and 37, one inside each compared window. In that of the 5dea90b dict it sends none, because the other zero kick moves the model's rest and with it the count of the filter's accumulator. The pulses move the model's response by up to 0.002 UI at the end of each window, so `model_error_pct` at typical depends on the zero kick far beyond its size.
+
+The lean run took 489 CPU s less than the full-fit run on 187eeb1, although its injector run at M = 16 took 205 s more analysis than then, because of the extra kick runs. Its wall time was 101 s longer. The tuning ended at 11:21:16 and the injector at 11:22:24, so the loop transient waited 68 s for it, and the machine was shared with the model bench's runs of other worktrees.
+
 ## Step responses
 
-Each table gives the response (the error less the error before the step, UI) at the edges after the step.
+Each table gives the response (the error less the error before the step, UI) at the edges after the step, from the full-fit runs on 187eeb1. The lean run on 5dea90b has the same transistor rows at typical, and its model rows are below them.
 
 Typical, +0.03 UI step:
 
@@ -70,6 +102,7 @@ Typical, +0.03 UI step:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Transistor | -0.0288 | -0.0199 | -0.0149 | -0.0104 | -0.0070 | -0.0062 | -0.0040 | -0.0019 | -0.0008 | +0.0002 | +0.0008 | +0.0014 | +0.0018 |
 | Model | -0.0297 | -0.0224 | -0.0166 | -0.0121 | -0.0087 | -0.0062 | -0.0043 | -0.0030 | -0.0019 | -0.0012 | -0.0003 | +0.0008 | +0.0017 |
+| Model, lean run | -0.0297 | -0.0224 | -0.0166 | -0.0121 | -0.0087 | -0.0062 | -0.0043 | -0.0030 | -0.0019 | -0.0012 | -0.0006 | -0.0002 | +0.0001 |
 
 Typical, -0.03 UI step:
 
@@ -77,6 +110,7 @@ Typical, -0.03 UI step:
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Transistor | +0.0302 | +0.0274 | +0.0261 | +0.0252 | +0.0249 | +0.0231 | +0.0208 | +0.0193 | +0.0171 | +0.0152 | +0.0129 | +0.0110 | +0.0087 |
 | Model | +0.0307 | +0.0254 | +0.0210 | +0.0173 | +0.0143 | +0.0119 | +0.0100 | +0.0084 | +0.0072 | +0.0063 | +0.0055 | +0.0049 | +0.0045 |
+| Model, lean run | +0.0303 | +0.0246 | +0.0198 | +0.0159 | +0.0127 | +0.0102 | +0.0082 | +0.0066 | +0.0054 | +0.0045 | +0.0037 | +0.0032 | +0.0027 |
 
 Slow, +0.03 UI step:
 
@@ -114,8 +148,10 @@ Fast, -0.03 UI step:
 - The static error adds to this. The transistor loop rests about 0.01 UI later than the model at typical and 0.019 UI later at fast, so its -0.03 UI step starts further into the weak region. At slow the model's zero kick of -0.0019 cycle puts the model's rest within 0.004 UI of the transistor's, and the down step still parts by 57 %, so the rest point is not the main cause.
 - In the first period at typical and slow the transistor error hardly moves (-0.0316 to -0.0312 UI, -0.0354 to -0.0359 UI), as if the first reference edge made no realignment, while the model corrects at once. At fast it moves from -0.0236 to -0.0168 UI. That period lies before the steps and is not compared.
 
-The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 %, and stays on the pending list with these figures. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
+The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 % on 187eeb1 and 42.85 % at typical on 5dea90b, and stays on the pending list. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
 
 ## Cost
 
-The block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
+On 187eeb1, with every block run of the model bench, the block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
+
+With the lean block runs (5dea90b) the block runs added 791 CPU s at typical by the same count, of which the injector at M = 16 took 607 s of analysis. The bench still holds two ngspice processes until the comparators deck ends, early in the loop transient, and one from then on.
