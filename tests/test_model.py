@@ -629,7 +629,8 @@ def test_lean_fit_gives_the_full_step_response(schmitt, crossing, offset_hz):
     expected = loop_bench_response(full, offset_hz, crossing)
     got = loop_bench_response(Parameters.fit_step(lean), offset_hz, crossing)
     assert got.shape == expected.shape
-    np.testing.assert_allclose(got, expected, rtol=0, atol=1e-9)
+    # the tuned v_ctrl comes from a root search to 1e-9 V, which leaves about 1e-9 UI in the response
+    np.testing.assert_allclose(got, expected, rtol=0, atol=1e-8)
 
 
 @pytest.mark.parametrize("offset_hz", [-51.2e3, 100e3])
