@@ -624,13 +624,14 @@ def loop_bench_response(parameters, offset_hz, crossing="rise", pump_scale=1.0):
 @pytest.mark.parametrize("crossing", ["rise", "fall"])
 @pytest.mark.parametrize("offset_hz", [0.0, 18.7e3])
 def test_lean_fit_gives_the_full_step_response(schmitt, crossing, offset_hz):
-    # No pump pulse fires at these offsets, so the ring's curve beyond the tuned point never enters.
+    # Where a pump pulse fires, v_ctrl leaves the tuned point, where the lean ring is a line and the full
+    # fit's is its curve, so the two may part by up to 0.01 % of the 0.03 UI step, the last digit that
+    # model_error_pct prints.
     full, lean = typical_fits(schmitt)
     expected = loop_bench_response(full, offset_hz, crossing)
     got = loop_bench_response(Parameters.fit_step(lean), offset_hz, crossing)
     assert got.shape == expected.shape
-    # the tuned v_ctrl comes from a root search to 1e-9 V, which leaves about 1e-9 UI in the response
-    np.testing.assert_allclose(got, expected, rtol=0, atol=1e-8)
+    np.testing.assert_allclose(got, expected, rtol=0, atol=3e-6)
 
 
 @pytest.mark.parametrize("offset_hz", [-51.2e3, 100e3])
