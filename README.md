@@ -21,14 +21,16 @@ JONIQ is an 800 MHz fabric clock generator for the network-on-chip of a SKY130 p
             10 pF, v_ctrl flags)
              ▲ mode_fd, fd gates,  │ i_sign, q_sign, pd_sign,
              │ pd_up/pd_dn, rst    ▼ vctrl_high, vctrl_low
-         joniq_ctrl (SystemVerilog), of which only the PD filter is built
+         joniq_ctrl (SystemVerilog): start-up, band search, count gate, FD and PD, lock, registers
 ```
+
+The logic `joniq_ctrl` runs on the reference. After reset it enables the bias and the ring, searches the two range bits and then the five band bits with windows of 32 reference periods that count `clk_div` against 4M, and hands over to the quadrature FD with v_ctrl at vrst. The counter keeps running: a window 2 or more counts off sets the FD direction and forces FD pulses worth one count. FD hands over to the PD path after 16 quiet periods, or at the first FD step against the one before. `lock` rises after 32 PD periods with no change of the half-cycle and a count within 4M ± 1. A v_ctrl flag with the count off, or with `lol`, steps one band a count window, and `cal_fail` is raised only when the end of the band table is passed. The sampled z-domain model `joniq/model.py` carries the loop equation e(n+1) = e(n) − g(h(e(n))) + (f(n) − M·f_ref)·T_ref, fitted at each corner to the block benches that the model bench runs itself.
 
 The ring, the front end, the dummy sample-and-holds and a tap buffer on every output form one subcircuit, `ring_core`, so every ring output carries the same load and the ring benches instance the same core as the top level. The front end cuts the injection window from the ring's own stage-2 and stage-3 crossings, and `pulse_gen` arms one ring cycle of it from the buffered tap `tap_p1` once the held values have settled. The injector's tails run all the time, and its output reaches p3 and n3 only inside the window. The blocks after the ring read the buffered taps.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones.
+Every transistor figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Model figures come from `joniq/model.py` fitted to block benches that the same bench ran at that corner, with `joniq_ctrl` in Icarus where the sequence acts. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -38,10 +40,21 @@ Every figure below comes from the schematic netlists (no block is drawn yet), si
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -2.50 | -1.91 | -2.96 | `signoff sim signoff/joniq.toml ring_iq` on c184a46 |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.99 to -1.08 (sigma 0.48) | | | same, `--samples 30` |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | `signoff sim signoff/joniq.toml loop` on c5cec8a: 39, 51 and 30 periods from a first error of -0.032, -0.035 and -0.024 UI, 16 cycles in every period |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | `signoff sim signoff/joniq.toml loop` on 187eeb1: 39, 51 and 30 periods, 16 cycles in every period |
+| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 37.32 (42.85 with the lean fit on 5dea90b) | 57.38 | 11.03 | same, model fitted in the loop bench; the -0.03 UI step parts, the +0.03 UI step agrees within 6 to 11 % (on `signoff/pending`) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
-| Power at 800 MHz (`power`) | at most 9 mW | analog part 6.088 mW, the logic's share waits for joniq_ctrl | 5.236 | 6.413 | `analog_power_mw` of the same runs, mean supply power over the last 10 periods |
-| Lock time, bandwidth, jitter, model agreement | | not built | | | the model is on `signoff/pending` |
+| Power at 800 MHz (`power`) | at most 9 mW | 6.506 (analog 6.088 + logic 0.418) | 5.654 | 6.831 | loop bench on 187eeb1: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.15 | 9.65 | 8.05 | `signoff sim signoff/joniq.toml model`, typical on c4ab55b, slow and fast on 1adb549: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
+| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.635 to 2.911 | 1.081 to 1.683 | 2.523 to 3.334 (missed at M = 16, 15, 14) | same; M = 13 to 15 interpolated (on `signoff/pending`) |
+| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.789 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
+| Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -217.01 | | same, with the planned power of the detector, prescaler and output buffer |
+| Logic bench around the model (`logic_bench`) | 0 failed | 10 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 6ed086a: the misses are searches placed 15 MHz or more fast (on `signoff/pending`) |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
+| Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
+| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111 (missed), 0.3089 | model bench as above |
+| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2919, 0.3036 | 0.1900, 0.1469 | 0.2698, 0.2713 | same |
+| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0210 | +0.0129 (missed), -0.0032 | -0.0257, -0.0442 | same |
+| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 0.443, 0.407 | 0.860, 0.079 | 0.118, 0.555 | same |
 
 Block figures:
 
@@ -58,11 +71,7 @@ Block figures:
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
-| Injector beta at the reset code, M = 16, rising and falling crossing of I (0.118 to 0.311) | 0.2477, 0.1903 | 0.1842, 0.1308 | 0.3098, 0.3081 | `signoff sim signoff/joniq.toml injector` on 9ea9e30 |
-| Injector beta at the reset code, M = 12, rising and falling | 0.2926, 0.3026 | 0.1888, 0.1435 | 0.2713, 0.2713 | same |
-| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle, -0.06 to 0) | -0.0036, -0.0209 | +0.0129 (missed), -0.0031 | -0.0257, -0.0440 | same |
-| Common-mode charge a window at zero held I, M = 16 and 12 (fC, at most 5) | 0.443, 0.372 | 0.878, 0.095 | 0.110, 0.482 | same |
-| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0010, +0.0003 | -0.0020, 0.0000 | +0.0009, +0.0016 | same |
+| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0010, +0.0003 | -0.0020, 0.0000 | +0.0009, +0.0016 | `signoff sim signoff/joniq.toml injector` on 9ea9e30 |
 | PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
 | FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |
 | v_ctrl high flag, set and clear (V) | 1.3514, 1.2501 | 1.2845, 1.1876 | 1.4174, 1.3128 | `signoff sim signoff/joniq.toml vctrl_flags` on 6bdafab |
@@ -70,9 +79,17 @@ Block figures:
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
-Planted fault: `tests/faults/latch_wrong_stage.patch` wires stage 2's latch_in_n to p0. In `signoff run signoff/joniq.toml --only faults` on 5e25392 it moved the quadrature error to -11.52, -7.80 and -15.38 deg at typical, slow and fast, and the ring's frequency against its table to +1.66, +3.77 and +1.12 %, so `iq_error` failed at every corner. The faults check passed again in the `.ci/run` of 7335539. The other three faults of the specification are on `signoff/pending`.
+Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` in `signoff/joniq.toml`):
 
-Plots, drawn by `benches/plots.py`: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the 600 and 800 MHz lines and the code table's codes, from `make plots`, the ring bench at typical and slow on 9ea9e30) and `doc/plots/lock_typical.png` (the error at each sampling instant and v_ctrl in the typical loop run of c5cec8a above, with the PD mode, the steps, the lock windows and the ±0.05 UI band).
+| Patch | Slip | Row that catches it | Seen |
+|---|---|---|---|
+| `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -11.52, -7.80 and -15.38 deg (`signoff run signoff/joniq.toml --only faults` on 5e25392) |
+| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | beta 0.3463 at M = 16 and bandwidth up to 6.357 MHz (model bench on a patched copy of 66e1687) |
+| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (logic bench on a patched copy of 1581699) |
+
+The fault in the drawn front end waits for its layout.
+
+Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
 
 ## Running it
 
@@ -80,25 +97,34 @@ The Python packages are installed once:
 
     python3 -m pip install -r requirements.txt
 
-The main job closes the whole loop on transistors at typical, with the PD filter co-simulated in Icarus, and draws the lock transient (`doc/plots/lock_typical.png`). Its bench took 1,233 CPU s at typical, tuning included (`signoff sim signoff/joniq.toml loop --corner typical` on c5cec8a), and prints its tuning runs and periods as they come:
+The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.37 us with the model bench's measured dict):
 
     make demo
 
-The tests are the pytest cases of the measurement code and the ring benches' helpers, and the PD filter's self-checking testbench:
+The whole transistor loop at typical, with the PD filter co-simulated in Icarus, the injector at M = 16 and the pump measured beside it, the model's step responses and the lock plot:
+
+    make loop
+
+The tests are the pytest cases of the measurement code, the model, the jitter shaping and the co-simulation harness, and the PD filter's self-checking testbench:
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. In `.ci/run` on a clean clone of 7335539 with an empty HOME, it took 1,849 s of wall time on 8 cores and 11,741 CPU s over its benches (loop 1,311, 1,330 and 1,368 CPU s at typical, slow and fast, injector 1,063 to 1,237, ring 532 to 560, ring_iq 81 to 85 a corner), and the whole of `.ci/run` 31 minutes. It ended SIGNOFF OPEN, with the faults check passed. `.ci/run` prints each configuration's wall time and each bench's CPU time. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time.
 
 | Target | Runs | Time |
 |---|---|---|
-| `make demo` | the loop bench at typical, then the lock plot | 1,233 CPU s (c5cec8a) |
+| `make demo` | the model's cold start at typical, M = 16, with joniq_ctrl, and its plot | 8 s |
+| `make loop` | the loop bench at typical, then the lock plot | 2,263 CPU s, 1,581 s of wall time (5dea90b, shared machine) |
+| `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 52 CPU s (6ed086a) |
+| `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
+| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | 1,332, 2,023 and 1,799 CPU s (c4ab55b, 1adb549) |
+| `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |
 | `make test` | pytest, then the PD filter's testbench in Icarus | not timed |
-| `make signoff` | `signoff run signoff/joniq.toml` | 1,849 s of wall time on 8 cores (`.ci/run` of 7335539) |
+| `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
 | `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
-| `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a) |
+| `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a), before the block runs were added beside the loop |
 | `make loop-steps CORNER=` | the ring in the loop deck against time after en_ring and against the time step | not timed as a whole (loop note) |
 | `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | 3,670 CPU s at typical (a54dce1): lock 0, the spur periods' finer step moves the ring (loop note) |
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
@@ -113,10 +139,10 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | netlists of the cells (`make netlist`) |
-| Icarus Verilog 13 | the PD filter, alone and inside ngspice |
-| Yosys | synthesis check of the RTL |
+| Icarus Verilog 13 | joniq_ctrl and the PD filter, alone, inside ngspice and under cocotb |
+| Yosys and OpenSTA | joniq_ctrl synthesised to sky130_fd_sc_hd and its power at a locked activity |
 | sky130A under `$PDK_ROOT` | models and standard cells |
-| Python 3 with numpy, matplotlib and pytest | benches, measurement code and plots (`requirements.txt`) |
+| Python 3 with numpy, scipy, matplotlib, pytest and cocotb | benches, the model, measurement code, the logic bench and plots (`requirements.txt`) |
 
 `.ci/run` installs the Python packages, builds the netlists and the RTL, runs `make test` and then `signoff run` on each configuration in `signoff/`. It prints each configuration's wall time and the CPU time of each bench at each corner.
 
@@ -145,6 +171,21 @@ The top level `design/joniq.spice` holds the analog blocks. The logic `joniq_ctr
 | pd_sign | out | ref | PD comparator, 1 when the held I is above zero at the strobe |
 | vctrl_high | out | async | set above 0.750 vdd (1.35 V), cleared below 0.694 vdd (1.25 V) |
 | vctrl_low | out | async | set below 0.250 vdd (0.45 V), cleared above 0.306 vdd (0.55 V) |
+
+## joniq_ctrl
+
+`rtl/joniq_ctrl.sv` runs on the reference clock and counts `clk_div` through a synchronised window. It reads clk_div, i_sign, q_sign, pd_sign, vctrl_high and vctrl_low, and drives en_bias, en_ring, range, band, beta, mode_fd, the FD gates, the forced FD pulses (fd_force_up, fd_force_dn, which the transistor detector has no input for yet), pd_up, pd_dn, rst of the pump, lock, lol, cal_fail and ring_fault. Its registers are 8 bits wide. Writes take effect at the rising edge with reg_write high, and reg_rdata shows the register at the reg_addr of the previous edge.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | MULTIPLIER | read, write | 16 | M, 12 to 16; another value is held at the nearest end |
+| 1 | BETA | read, write | 0x03 | bit 7 override, bits 2:0 code; without override the code follows M (3 for 15 and 16, 4 for 13 and 14, 5 for 12) |
+| 2 | BAND | read, write | 0x00 | bit 7 override (skips the search and the band steps), bits 6:5 range, bits 4:0 band |
+| 3 | PD_THRESHOLD | read, write | 16 | N after the first 25 PD periods |
+| 4 | CONTROL | read, write | 0x00 | bit 0 restart the sequence (self-clearing), bit 1 hold in FD |
+| 5 | STATUS | read | | bit 0 lock, 1 lol, 2 cal_fail, 3 ring_fault, 4 mode_fd, 7:5 sequence state |
+| 6 | COUNT | read | 0 | the last window's count of clk_div rising edges |
+| 7 | FD_PULSES | read, write | 32 | forced FD pulses after a window 2 or more counts off; software writes the pulses worth one count at the part's FD step |
 
 ## Documents
 
