@@ -13,9 +13,12 @@ of the specification was eased.
 
 The last column names the bench or test that covers each finding, with its present figure and the
 run that made it, or says "not run". Every simulated figure is from the schematic netlists, because
-no block is drawn yet. A check that waits for a part not yet built names that part: the z-domain
-model, the logic ``joniq_ctrl`` (of which only the PD filter exists) or the front end's layout.
-Notes are cited by their titles. Typical, slow and fast are given in that order.
+no block is drawn yet. Bandwidth, lock time and the jitter estimate are model figures, from the
+sampled model ``joniq/model.py`` fitted by the model bench to its own schematic runs (typical on
+c4ab55b, slow and fast on 1adb549). The logic bench runs ``joniq_ctrl`` in Icarus around that model,
+so its figures are model figures too. A check that waits for a part not yet built names that part,
+most often the front end's layout. Notes are cited by their titles. Typical, slow and fast are given
+in that order.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +41,15 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        reaches.
      - - Largest band step 1.97, 2.46 and 1.81 % (``signoff sim signoff/joniq.toml ring --corner
          C`` on ring-v1, 532c078, note *Ring*).
-       - Logic bench around the model with band tables shifted so that the search ends at −12 to
-         +36 MHz, for M = 12 and 16: not run. It waits for ``joniq_ctrl`` and the model.
+       - Logic bench with the search placed at −12, +5, +15, +24, +30 and +36 MHz for M = 12 and
+         16 at each corner (``signoff sim signoff/joniq.toml logic`` on 6ed086a, model, note
+         *Logic bench*). 26 of 36 lock within 10 µs. The 10 misses all start 15 MHz or more fast
+         (slow M = 12 from +15 MHz, slow M = 16 from +24 MHz, typical M = 12 from +30 MHz, typical
+         M = 16 at +36 MHz) and are on ``signoff/pending``.
+       - A band placed at −12 MHz reads 4M − 1, so the search keeps the next faster band, except
+         at fast with M = 12.
+       - Every M locks at every corner from its own search (D11). A reference too slow and one too
+         fast both end in ``cal_fail``, and ``calibration_failure_reported`` is 1 (same run).
    * - D2
      - The ring realigns at both zero crossings of I. A PD that takes the sign of I alone pumps
        the wrong way at the falling crossing and loses lock in about half of all acquisitions.
@@ -52,16 +62,23 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        - The 200-period holds at each crossing with the ring 0.5 MHz fast (``make loop-hold
          CROSSING=rising`` and ``falling``): not run. ``signoff/pending`` puts them at about 1.5
          CPU hours each.
-       - The same holds on the model: not run. They wait for the model.
+       - The same holds on the model at typical with M = 13: cases ``crossing_rise`` and
+         ``crossing_fall`` of the logic bench on 6ed086a lock at 1.73 µs and hold 200 periods with
+         no ``lol`` (model).
    * - D3
      - With sampled noise or comparator hysteresis "16 periods with I alternating" never happens,
        and a window edge in the synchroniser's aperture raises ``lol`` every 1.3 µs.
      - breaks lock
      - ``lock`` after 32 periods with no quadrant change and a count within 4M ± 1. ``lol`` on a
        quadrant change or a count 2 or more off, keeping band and v_ctrl.
-     - - Logic bench with sampled noise at the estimated σ over several seeds and a synchroniser
-         that resolves at random, no ``lol`` in 200 locked windows: not run. It waits for
-         ``joniq_ctrl`` and the model.
+     - - Logic bench with sampled noise of 0.004 cycle rms (about the jitter estimate's 5.8 ps at
+         800 MHz) and a synchroniser that resolves at random: 6,400 locked periods (200 windows)
+         with no ``lol`` at each of 3 seeds (``signoff sim signoff/joniq.toml logic`` on 6ed086a,
+         model, note *Logic bench*).
+       - Only a change of q_sign counts as a quadrant change in PD and in lock, because i_sign
+         dithers at the crossing there. FD hands over to PD on an FD step against the one before,
+         because at fast one FD step of about 1 MHz swings the ring about lock (note
+         *joniq_ctrl*).
    * - D4
      - A PD sign registered one period late with a 100 kHz step sets up a 12-period limit cycle
        near −30 dBc, and the linearised bang-bang loop peaks.
@@ -74,8 +91,10 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        - PD step up 0.249, 0.271 and 0.221 mV (``signoff sim signoff/joniq.toml pump --corner
          C`` on 6bdafab, same note).
        - Accumulator: ``pd_filter`` and its testbench (D2).
-       - Model with the detector's latency and hysteresis for β codes 0 to 7, and with a noisy PD
-         sign: not run. It waits for the model.
+       - The PD wander of the jitter estimate, a noiseless limit cycle at the measured latency of
+         one period: 1.536 ps at slow (model bench on 1adb549, model, L3).
+       - Model with a noisy PD sign at 0.5, 1 and 2 σ for the peaking, and the limit-cycle tone for
+         β codes 0 to 7: not run (on ``signoff/pending``).
        - ``spur_dbc`` at slow: the loop bench in sign-off runs at 50 steps a cycle and prints no
          spur (L14). The slow run at 200 steps a cycle is ``make loop-spur``: lock 1 and −47.72 dBc
          from its last 8 periods, 177,481 points and 2,258 CPU s (c5cec8a).
@@ -87,8 +106,13 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - agreement row cannot fail
      - Model and transistors are compared on reference steps of +0.03 and −0.03 UI from lock over
        3/β periods. A 0.4 UI start stays only as a capture check.
-     - - The loop bench applies both steps (note *Closing the loop*). ``model_error_pct`` waits
-         for the model.
+     - - The loop bench applies both steps, measures β at M = 16 and the pump beside the loop and
+         fits the model. ``model_error_pct`` 37.32, 57.38 and 11.03 % on 187eeb1 with the full fit,
+         42.85 % at typical on 5dea90b with the lean fit (``signoff sim signoff/joniq.toml loop
+         --corner C``, schematic against model, note *Model agreement of the loop bench*).
+       - The +0.03 UI step agrees within 6 to 11 %. After the −0.03 UI step the transistor loop
+         shows β of 0.077 and 0.035 at typical and slow against the model's 0.168 and 0.145, so
+         the row is missed there (on ``signoff/pending``).
        - ``test_model_error_catches_beta_halved`` reads over 20 % for a β-halved response in both
          orders at β of 0.126, 0.234 and 0.377 (synthetic responses). ``python3 -m pytest`` on
          cfbcc2e gave 214 passed (note *Measurement package*).
@@ -103,9 +127,9 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          corners (``signoff sim signoff/joniq.toml ring_start --corner typical,slow,fast`` on
          52472bb, note *Ring*).
        - Start-up at slow-cold and fast-hot-low-supply, matched and with 30 mismatch seeds: not
-         run.
-       - The restart, ``ring_fault`` and the logic case with a dead ring: not run. They wait for
-         ``joniq_ctrl``.
+         run (on ``signoff/pending``).
+       - Logic bench on 6ed086a (model): a ring dead for the first window restarts once and locks
+         at 7.69 µs, and a ring dead for good raises ``ring_fault`` with no ``cal_fail``.
    * - D7
      - The beta-multiplier starve current spans 0.63 to 1.76 of typical over the corner
        crossings, more than one band bank covers.
@@ -124,20 +148,28 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - The starve bias comes from a 200 µA branch at low gm/I, without a slow filter.
      - - ``bias_noise`` at slow: −134.5 dB/Hz at 10 kHz and −143.0 dB/Hz at 1 MHz
          (``signoff sim signoff/joniq.toml bias_noise --corner slow`` on ring-v1, note *Bias*).
-       - Carrying it into ``model.jitter_ps``: not run. It waits for the model.
+       - In the jitter estimate the starve bias gives 4.634 ps of 5.789 ps at slow (model bench on
+         1adb549, model, L3).
    * - D9
      - The bandwidth row needs β within 0.118 to 0.311, and β moves with M, corner and the
        injector's gm.
      - misses bandwidth at fast or slow
      - ``bandwidth_mhz`` is the exact −3 dB point. The reset code is chosen by M, the pair is
        degenerated with res_high_po, and the tail follows the ring's starve line.
-     - - Injector bench, rows ``injector_beta_*`` at the reset codes: M = 16 rising 0.2477,
-         0.1842 and 0.3098, falling 0.1903, 0.1308 and 0.3081; M = 12 rising 0.2926, 0.1888 and
-         0.2713, falling 0.3026, 0.1435 and 0.2713, all within 0.118 to 0.311 (``signoff sim signoff/joniq.toml injector --corner typical,slow,fast`` on 9ea9e30).
+     - - β at the reset codes from the model bench (``signoff sim signoff/joniq.toml model
+         --corner C``, typical on c4ab55b, slow and fast on 1adb549, note *Model bench*). M = 16
+         rising 0.2453, 0.1837 and 0.3111, falling 0.1851, 0.1286 and 0.3089. M = 12 rising 0.2919,
+         0.1900 and 0.2698, falling 0.3036, 0.1469 and 0.2713. Fast M = 16 rising is above 0.311
+         (on ``signoff/pending``). M = 13 to 15 are interpolated, not measured.
        - ``make injector-sweep`` on 27d3fb7 and 463022f (note *Injector bench*): fast M = 15 and 13
          read 0.3245 and 0.3281, and slow M = 15 and 13 at the falling crossing 0.1176 and 0.1165,
          outside the bounds (on ``signoff/pending``).
-       - ``model.bandwidth_mhz`` for every M and corner: not run. It waits for the model.
+       - ``bandwidth_mhz`` at the reset code, every M and both crossings: 1.635 to 2.911, 1.081 to
+         1.683 and 2.523 to 3.334 MHz (same runs, model). Fast misses 3 MHz at M = 16 rising
+         (3.001 MHz) and at the interpolated M = 15 and 14 (on ``signoff/pending``).
+       - Planted fault with the injector's degeneration resistor bypassed: at typical the
+         bandwidth leaves 1 to 3 MHz, up to 6.357 MHz (model bench on a patched copy of 66e1687,
+         note *Model bench*). Not run at slow or fast.
    * - D10
      - The transistor loop with its block benches was estimated at 32 CPU minutes a corner.
      - CI cannot finish
@@ -153,8 +185,13 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - The FD budget assumed 3.0 µs and the search six windows.
      - misses lock time
      - Seven search windows, FD started in the count's direction, a 7.0 µs budget.
-     - - ``model.lock_time_us`` for every M and corner: not run. It waits for the model and
-         ``joniq_ctrl``.
+     - - Lock time for every M: 6.35 to 7.15, 6.35 to 9.65 and 6.35 to 8.05 µs, with
+         ``joniq_ctrl`` in Icarus against the model and the bias settling included (cold starts of
+         the logic bench on 6ed086a, model). The model bench's ``lock_time_us`` (runs of D9) is
+         the same at typical and slow and reaches 8.25 µs at fast, M = 15.
+       - The seven search windows end 5.37 µs after reset release, 0.57 µs over the 4.5 µs
+         budgeted for them (``make rtl``, then ``vvp -n build/rtl/joniq_ctrl_tb.vvp`` on a779f6f,
+         the testbench's behavioural ring, note *joniq_ctrl*).
        - The note *Detector* estimates the FD pull-in from 12.5 MHz at about 1.4, 2.8 and 0.8 µs
          from a continuous approximation, not a run, against 1.5 µs in the budget.
    * - R1
@@ -174,8 +211,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        count in the count's direction and bars PD mode.
      - - The note *Detector* gives 26, 53 and 16 pulses for one count, from the FD step of the
          ``pump`` runs on 6bdafab and the ring gain of the former ring (52f9d41).
-       - The forced pulses and their logic case: not run. They wait for ``joniq_ctrl`` and the
-         model.
+       - ``joniq_ctrl`` forces FD_PULSES pulses after each window 2 or more counts off and bars PD
+         (note *joniq_ctrl*). In the logic bench on 6ed086a a change of M from 16 to 15 relocks
+         (model).
+       - The transistor detector has no input for forced pulses, so the transistor loop cannot
+         make them (on ``signoff/pending``).
    * - R3
      - After a temperature drift the loop sits at a v_ctrl rail beyond capture with the count
        still within 4M ± 1, so no band step follows and the clock slips without ``cal_fail``.
@@ -183,8 +223,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - v_ctrl high and low flags from the detector, and one band step on a flag with the count
        still off or with ``lol`` raised (L15).
      - - Flags: L9.
-       - The band step and the case of a temperature ramp: not run. They wait for ``joniq_ctrl``
-         and the model.
+       - The band step and the logic bench's temperature ramp: L15.
    * - R4
      - A bias filtered below the loop bandwidth is still settling when the search decides the
        range bits 0.3 µs after reset release.
@@ -192,7 +231,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - The starve bias is not filtered. It comes from the 200 µA branch of D8.
      - - ``bias_settle``: vbn_ring within 1 % 88.2, 111.0 and 72.2 ns after en, against 200 ns
          (``signoff sim signoff/joniq.toml bias_settle --corner C`` on 5e25392, note *Bias*).
-       - The crossings and the model's cold start: not run.
+       - The model's cold starts include the measured settling (D11).
+       - The crossings: not run.
    * - L1
      - The window was the high half of tap p1 after fixed gate delays. At fast it opened 0.015
        cycle before the p3/n3 crossing at M = 16 and 0.098 cycle before it at M = 12. The charge
@@ -233,7 +273,12 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          signoff/joniq.toml bias_noise --corner C`` on ring-v1, note *Bias*). The target is set
          at slow.
        - vbn_ring settling: R4.
-       - Jitter estimate by source: not run. It waits for the model.
+       - Jitter estimate at slow: 5.789 ps (ring 2.945, starve bias 4.634, front end 0.091, pulse
+         generator 0.029, PD wander 1.536, reference 1.000 assumed) and ``fom_db`` −217.01 dB
+         (``signoff sim signoff/joniq.toml model --corner slow`` on 1adb549, model, note *Model
+         bench*). Not run with the model at typical and fast. The jitter bench alone, with
+         recorded β, gave 9.3 and 18.0 ps there (f2d887b, note *Jitter estimate*), where the row
+         is not stated.
    * - L4
      - ``loop.lock`` read the last 10 periods only, so a slip 11 periods before the end, or an
        error walking 0.01 UI a period through the ±0.05 UI band, read as lock. Spur, settle and
@@ -261,8 +306,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        - ``test_settle_time_tells_a_slow_response_from_a_missing_step``: a response that has not
          settled by the end of its record is told apart from a step that did not move the error.
          The loop bench then prints no ``settle_ns`` and says so, and fails only on the latter.
-       - The loop bench takes β from the injector bench on 9ea9e30 (0.2477, 0.1842 and 0.3098),
-         so it runs 39, 51 and 30 periods.
+       - The loop bench measures β at M = 16 beside the loop (rising 0.2452, 0.1837 and 0.3112 on
+         187eeb1) and runs 39, 51 and 30 periods.
    * - L6
      - Sign-off took 6,644 s, 115 minutes (local ``.ci/run`` of 52f9d41). ring_iq repeated its
        search runs (533 CPU s each, 36 runs) and the loop queued behind them.
@@ -298,8 +343,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        guessed codes.
      - a reader trusts cover that is not there
      - Each cell says what was run with its figure, or that it was not run.
-     - - This table. Every cell names its run or says not run, from the notes, commit messages
-         and the runs named in it, up to commit c5cec8a.
+     - - This table. Every cell names its run or says not run, from the notes, commit messages,
+         ``signoff/pending`` and the runs named in it, up to commit 857e687.
        - The injector bench takes its codes from the table of ``make ring-codes`` and tunes
          v_ctrl itself (ad88178).
    * - L9
@@ -313,7 +358,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          *Detector*).
        - Slow and cold, fast and hot at 1.71 V, and 30 mismatch samples (9af327a) are in the same
          note. Passives against transistors: not run.
-       - Logic case with a temperature ramp: not run. It waits for ``joniq_ctrl`` and the model.
+       - Logic case with a temperature ramp: L15.
    * - L10
      - The ring drew 3.14 mW at 800 MHz on band 26, against 2.5 mW, with series enable switches
        in every stage.
@@ -324,6 +369,9 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          Typical is over 2.5 mW since the band banks' keepers and the window loads moved the code
          to range 3 (on ``signoff/pending``). 2.24 mW on 6b96195 is superseded.
        - ``analog_power_mw`` of the loop in lock: 6.088, 5.236 and 6.413 mW (``signoff sim signoff/joniq.toml loop --corner typical,slow,fast`` on c5cec8a).
+       - ``power_mw`` 6.506 mW at typical, analog 6.088 mW and logic 0.418 mW from Yosys and
+         OpenSTA at a locked activity (loop bench on 187eeb1, schematic and synthesised netlist,
+         note *Model agreement of the loop bench*).
    * - L11
      - A delay-and-XOR of a tap pulses on both its edges, so the loop repels at one crossing of
        I. Without the polarity flip, the arming delay crosses a window boundary at some M and
@@ -356,6 +404,7 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
          it had not settled by the end of the run at typical and slow, so ``settle_ns`` is printed
          at fast alone (90.8 ns). Both are on ``signoff/pending``.
        - Periods, points and CPU time: D10.
+       - Cold start and search run in the model and logic benches (D1, D11).
    * - L14
      - A separate spur run at slow costs about 10 minutes and a second set of block benches, so
        slow passes 30 minutes.
@@ -376,8 +425,11 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
      - One band step a count window, acting on a window counted after the step, v_ctrl to vrst
        for one period, and flags with hysteresis.
      - - Flag hysteresis 97.0 to 111.1 mV over the corners (runs of L9).
-       - The band step and the logic case with a temperature ramp to a rail: not run. They wait
-         for ``joniq_ctrl`` and the model.
+       - Logic bench case ``temperature_ramp`` on 6ed086a (model): the band steps twice, 417
+         periods apart, and the loop relocks with no ``cal_fail``.
+       - Planted fault, a band step that needs the count off and ``lol`` together:
+         ``calibration_failure_reported`` 0 (``python3 benches/logic.py`` on a patched copy of
+         1581699, note *joniq_ctrl*).
    * - L16
      - 2 fC kicks on stage 3 of the landed ring at typical put the sensitivity's peak 0.035 cycle
        before each p3/n3 crossing. A T/8 window centred on the crossing sees 0.47 to 0.94 of the
@@ -387,5 +439,8 @@ Notes are cited by their titles. Typical, slow and fast are given in that order.
        1.0 of the peak, and the model takes g of both signs.
      - - Window centre: L1. At typical it sits 0.004 (M = 16) and 0.021 cycle (M = 12) before
          the crossing, not 0.03.
-       - Impulse sensitivity at slow and the fit of g at both signs: not run. They wait for the
-         model.
+       - Impulse sensitivity at slow: its peak lies 0.05 cycle before the p3/n3 crossing
+         (``make phase-noise`` on f2d887b, note *Jitter estimate*).
+       - g of both signs is fitted from the phase moved ahead and behind at M = 16 and 12 (model
+         bench, runs of D9). At typical and M = 16 that is −0.0049 and +0.0023 cycle at an error of
+         0.0145 cycle.
