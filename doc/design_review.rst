@@ -187,8 +187,8 @@ in that order.
      - Seven search windows, FD started in the count's direction, a 7.0 µs budget.
      - - Lock time for every M: 6.35 to 7.15, 6.35 to 9.65 and 6.35 to 8.05 µs, with
          ``joniq_ctrl`` in Icarus against the model and the bias settling included (cold starts of
-         the logic bench on 6ed086a, model). The model bench's ``lock_time_us`` (runs of D9) is
-         the same at typical and slow and reaches 8.25 µs at fast, M = 15.
+         the logic bench on 6ed086a, model). The model bench's ``lock_time_us`` (runs of D9) gives
+         the same figures, the worst 8.05 µs at fast for M = 15.
        - The seven search windows end 5.37 µs after reset release, 0.57 µs over the 4.5 µs
          budgeted for them (``make rtl``, then ``vvp -n build/rtl/joniq_ctrl_tb.vvp`` on a779f6f,
          the testbench's behavioural ring, note *joniq_ctrl*).
