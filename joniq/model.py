@@ -169,8 +169,8 @@ class Parameters:
         latency and the ring's tuned point and gain (ring_tuned: range, band, vctrl, f_hz, gain_hz_per_v).
 
         The ring is a line through the tuned point, so these parameters serve only the one code near its
-        v_ctrl. Without Schmitt trips the signs are taken at zero held I. That gives the same response
-        as the full fit while the held Q stays beyond the trips, as it does within about 0.2 cycle of lock.
+        v_ctrl. Without Schmitt trips the signs are taken at zero held I, which gives the same response as
+        the full fit while the held Q stays beyond the trips, as it does near lock.
         """
         if not isinstance(measured, dict):
             raise FitError("measured must be a dict")
@@ -442,7 +442,7 @@ class Parameters:
             raise ValueError(f"M must be 12 to 16, got {multiplier}")
         if multiplier in self.injector:
             return multiplier, multiplier, 0.0
-        if not any(node < multiplier for node in self.injector) or not any(node > multiplier for node in self.injector):
+        if not (min(self.injector) < multiplier < max(self.injector)):
             raise ValueError(f"no injector measured on both sides of M = {multiplier}")
         lower = max(node for node in self.injector if node < multiplier)
         upper = min(node for node in self.injector if node > multiplier)

@@ -605,7 +605,8 @@ def typical_fits(schmitt=True):
         "injector": {"16": measured["injector"]["16"]},
         "pump": {key: measured["pump"][key] for key in ("pd_up_v", "pd_dn_v")},
         "pd_latency_periods": measured["pd_latency_periods"],
-        "ring_tuned": {"range": ring_range, "band": band, "vctrl": vctrl, "f_hz": full.frequency(ring_range, band, vctrl),
+        "ring_tuned": {"range": ring_range, "band": band, "vctrl": vctrl,
+                       "f_hz": full.frequency(ring_range, band, vctrl),
                        "gain_hz_per_v": full.gain_hz_per_v(ring_range, band, vctrl)},
     }
     if schmitt:
@@ -672,7 +673,8 @@ def test_lean_fit_holds_one_code_and_one_multiplier():
     parameters = Parameters.fit_step(lean)
     tuned = lean["ring_tuned"]
     assert parameters.code_for(16) == (tuned["range"], tuned["band"])
-    assert parameters.gain_hz_per_v(tuned["range"], tuned["band"], tuned["vctrl"]) == pytest.approx(tuned["gain_hz_per_v"])
+    gain = parameters.gain_hz_per_v(tuned["range"], tuned["band"], tuned["vctrl"])
+    assert gain == pytest.approx(tuned["gain_hz_per_v"])
     with pytest.raises(ValueError):
         parameters.code_for(15)
     with pytest.raises(ValueError):

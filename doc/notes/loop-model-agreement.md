@@ -90,7 +90,28 @@ The run is `signoff sim signoff/joniq.toml loop --corner typical --out build/lea
 
 The transistor loop is the same run as on 187eeb1. Its errors in `loop_responses.csv` agree at every edge to the five decimals written, and so do the transistor β. The model figures moved, and the lean fit is not the cause. The injector run at M = 16 gave a zero kick of -0.00106 cycle against -0.00099 on 187eeb1. We refitted the two runs' `model_measured.json` with `joniq/model.py` at 5dea90b in a short Python session, which is not a make target. The full fit of the 187eeb1 dict gives 37.31 % as it stands and 43.7 % with only its zero kick set to -0.00106 cycle. The lean fit of the 187eeb1 dict with the tuning's gain gives 36.89 %, and that of the 5dea90b dict gives 42.84 % with either gain (164.7 or 153.5 MHz/V). In the model of the 187eeb1 dict the PD filter sends two pump pulses, at edges 21 and 37, one inside each compared window. In that of the 5dea90b dict it sends none, because the other zero kick moves the model's rest and with it the count of the filter's accumulator. The pulses move the model's response by up to 0.002 UI at the end of each window, so `model_error_pct` at typical depends on the zero kick far beyond its size.
 
-The lean run took 489 CPU s less than the full-fit run on 187eeb1, although its injector run at M = 16 took 205 s more analysis than then, because of the extra kick runs. Its wall time was 101 s longer. The tuning ended at 11:21:16 and the injector at 11:22:24, so the loop transient waited 68 s for it, and the machine was shared with the model bench's runs of other worktrees.
+At slow the run is `signoff sim signoff/joniq.toml loop --corner slow --out build/lean-slow` with the same code (started on commit 6f48222, which adds only this note to 5dea90b). Its transistor errors again equal those of the 187eeb1 run at every edge to the five decimals written, and the model's response lies within 0.0003 UI of that run's.
+
+| Figure | Slow, 187eeb1, full fit | Slow, 6f48222, lean fit |
+|---|---|---|
+| `lock` | 1 | 1 |
+| `model_error_pct` (limit 20 %) | 57.38 | 58.20 |
+| `model_error_up_pct`, `model_error_down_pct` | 6.41, 57.38 | 6.40, 58.20 |
+| `model_error_absolute_pct` | 71.90 | 72.65 |
+| β of the transistor response, +0.03 and -0.03 UI step | 0.208, 0.035 | 0.2083, 0.0351 |
+| β of the model response, same steps | 0.202, 0.145 | 0.2016, 0.1457 |
+| `loop_beta_rise`, `loop_beta_fall` | 0.1837, 0.1069 | 0.1837, 0.1286 |
+| Zero kick at M = 16 (cycle) | -0.0019 | -0.00195 |
+| `loop_pd_step_up_mv`, `loop_pd_step_dn_mv` | | 0.2710, -0.2329 |
+| Tuned code, v_ctrl, `ring_gain_mhz_per_v`, `loop_offset_mhz` | | 3/1, 0.8711 V, 97.43, -0.0234 |
+| `analog_power_mw`, `logic_power_mw`, `power_mw` | 5.236, 0.418, 5.654 | 5.236, 0.412, 5.648 |
+| Periods, `sim_points`, `loop_cpu_s` | 51, 59,030, 943 | 51, 59,030, 1,201 |
+| Injector at M = 16, tuning runs (s of analysis) | | 652, 349 |
+| `sim_cpu_s`, `wall_s` | 2,527, 1,460 | 2,322, 1,882 |
+
+The tuning ended at 11:44:26 and the injector at M = 16 at 11:49:27, so at slow the loop transient waited five minutes for it. The transient's 1,201 s of analysis against 943 s on 187eeb1 for the same 59,030 points show how much slower the shared machine ran.
+
+At typical the lean run took 489 CPU s less than the full-fit run on 187eeb1, although its injector run at M = 16 took 205 s more analysis than then, because of the extra kick runs. Its wall time was 101 s longer. The tuning ended at 11:21:16 and the injector at 11:22:24, so the loop transient waited 68 s for it, and the machine was shared with the model bench's runs of other worktrees. At slow the lean run took 205 CPU s less, with 258 s more in the loop transient.
 
 ## Step responses
 
@@ -148,10 +169,10 @@ Fast, -0.03 UI step:
 - The static error adds to this. The transistor loop rests about 0.01 UI later than the model at typical and 0.019 UI later at fast, so its -0.03 UI step starts further into the weak region. At slow the model's zero kick of -0.0019 cycle puts the model's rest within 0.004 UI of the transistor's, and the down step still parts by 57 %, so the rest point is not the main cause.
 - In the first period at typical and slow the transistor error hardly moves (-0.0316 to -0.0312 UI, -0.0354 to -0.0359 UI), as if the first reference edge made no realignment, while the model corrects at once. At fast it moves from -0.0236 to -0.0168 UI. That period lies before the steps and is not compared.
 
-The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 % on 187eeb1 and 42.85 % at typical on 5dea90b, and stays on the pending list. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
+The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 % on 187eeb1 and 42.85 and 58.20 % with the lean fit, and stays on the pending list. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
 
 ## Cost
 
 On 187eeb1, with every block run of the model bench, the block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
 
-With the lean block runs (5dea90b) the block runs added 791 CPU s at typical by the same count, of which the injector at M = 16 took 607 s of analysis. The bench still holds two ngspice processes until the comparators deck ends, early in the loop transient, and one from then on.
+With the lean block runs the block runs added 791 and 772 CPU s at typical and slow by the same count, of which the injector at M = 16 took 607 and 652 s of analysis. At slow the bench's wall time of 1,882 s is over 25 minutes, because the loop waits for the injector and the transient itself ran slower than on 187eeb1. The bench still holds two ngspice processes until the comparators deck ends, early in the loop transient, and one from then on.
