@@ -41,7 +41,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.99 to -1.08 (sigma 0.48) | | | same, `--samples 30` |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | `signoff sim signoff/joniq.toml loop` on 187eeb1: 39, 51 and 30 periods, 16 cycles in every period |
-| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 37.32 (42.85 with the lean fit on 5dea90b) | 57.38 | 11.03 | same, model fitted in the loop bench; the -0.03 UI step parts, the +0.03 UI step agrees within 6 to 11 % (on `signoff/pending`) |
+| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 42.85 (37.32 on 187eeb1) | 58.20 (57.38 on 187eeb1) | 11.03 (187eeb1) | loop bench on 5dea90b (typical) and 6f48222 (slow) with the lean fit, model fitted in the same bench; the -0.03 UI step parts, the +0.03 UI step agrees within 6 to 11 % (on `signoff/pending`) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
 | Power at 800 MHz (`power`) | at most 9 mW | 6.506 (analog 6.088 + logic 0.418) | 5.654 | 6.831 | loop bench on 187eeb1: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
 | Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.15 | 9.65 | 8.05 | `signoff sim signoff/joniq.toml model`, typical on c4ab55b, slow and fast on 1adb549: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
