@@ -109,7 +109,7 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. In `.ci/run` on a clean clone of a85ec9d with an empty HOME, its spec check took 3,015 s on 8 cores and ended OPEN with every failing item on the pending list. That is over the 45 minutes planned for the whole of CI, because the loop and model benches run their own ngspice processes beside each other in one worker each (`ci_time` on the pending list). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time.
 
 | Target | Runs | Time |
 |---|---|---|
