@@ -393,14 +393,16 @@ class Multiplier:
         raise BenchError(f"M{self.multiplier}: the held I found no zero, " +
                          ", ".join(f"{x:+.4f} cycle {v:+.3f} V" for x, v in tried))
 
-    def pair(self, line, lead, shift, crossing, zero=None):
+    def kick_leads(self, lead, shift, crossing):
+        """Advances of the late and early kicks either side of the zero at one crossing of I."""
+        offset = 0.0 if crossing == "rise" else 0.5
+        return {"late": lead - shift + offset + ERROR_UI, "early": lead - shift + offset - ERROR_UI}
+
+    def pair(self, late, early, crossing, zero=None):
         """beta and the centroid of the held-I dependent current from kicks either side of the zero.
 
         With the zero run given (rising crossing), each kick's own phase move against it is returned too,
         as g at both signs of the error."""
-        offset = 0.0 if crossing == "rise" else 0.5
-        late = self.run(f"{crossing}_late", lead - shift + offset + ERROR_UI, line)
-        early = self.run(f"{crossing}_early", lead - shift + offset - ERROR_UI, line)
         lag_before = phase_difference(late.before[-6:], early.before, late.period)
         lag_after = phase_difference(late.after, early.after, late.period)
         lead_difference = (late.edge - early.edge) / late.period - lag_before
@@ -427,7 +429,7 @@ class Multiplier:
             result["moves"] = {name: move_against(kick, zero) for name, kick in (("late", late), ("early", early))}
         return result
 
-    def measure(self):
+    def measure(self, crossings=("rise", "fall")):
         frequency = self.tune()
         line, lead, shift, zero = self.zero()
         results = {"frequency_mhz": frequency / 1e6, "held_zero_v": zero.held,
@@ -435,8 +437,15 @@ class Multiplier:
                    "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
                    "window_width_cycles": zero.width, "centre_cycles": zero.centre,
                    "held_limit_v": abs(zero.held_q)}
-        for crossing in ("rise", "fall"):
-            results[crossing] = self.pair(line, lead, shift, crossing, zero if crossing == "rise" else None)
+        # The four kick runs are independent, so they run side by side.
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            kicks = {(crossing, side): pool.submit(self.run, f"{crossing}_{side}", advance, line)
+                     for crossing in crossings
+                     for side, advance in self.kick_leads(lead, shift, crossing).items()}
+            kicks = {key: future.result() for key, future in kicks.items()}
+        for crossing in crossings:
+            results[crossing] = self.pair(kicks[crossing, "late"], kicks[crossing, "early"], crossing,
+                                          zero if crossing == "rise" else None)
         return results
 
 

@@ -27,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import injector
 import loopdeck
 import model as model_bench
-from joniq import measure
+from joniq import measure, slots
 
 MULTIPLIER = 16
 TARGET = MULTIPLIER * loopdeck.F_REF
@@ -734,12 +734,16 @@ def main():
 
     # BLOCKS FOR THE MODEL
     # The short run with its two steps is compared with the model, fitted to the block runs that its step
-    # response at M = 16 reads, made beside the loop. The injector at M = 16 runs first and sets the run's
-    # length.
+    # response at M = 16 reads, made beside the loop.
     compared = plan.short_start and bool(plan.steps) and not args.preset and not behavioural
     failures = []
-    pool = ThreadPoolExecutor(max_workers=1)
+    pool = ThreadPoolExecutor(max_workers=len(STEP_DECKS) + 1)
     futures = submit_blocks(pool, corner, corner.workdir / "blocks") if compared else {}
+
+    # The tuning runs and the transient are the longest chain of a whole sign-off run, so they hold a
+    # slot kept for them from the first tuning run to the end of the transient.
+    chain = slots.slot("loop")
+    chain.__enter__()
 
     # RING CODES AND V_CTRL
     tuning = {}
@@ -769,28 +773,15 @@ def main():
         tuning.update({"range_code": codes.range_code, "band_code": codes.band, "tuned_vctrl_v": codes.vctrl,
                        "ring_gain_mhz_per_v": gain / 1e6})
 
-    # RUN LENGTH
-    plan_beta = table_beta(corner.name) if plan.short_start else math.nan
-    parts = {}
-    if compared:
-        parts.update(collect({"injector_m16": futures.pop("injector_m16")}, failures))
-        if parts["injector_m16"].data is None:
-            note(f"no injector run at M = {MULTIPLIER}, so the run's length comes from the beta table")
-        else:
-            crossing = "fall" if plan.crossing == "falling" else "rise"
-            measured_beta = parts["injector_m16"].data["results"][crossing]["beta"]
-            if injector.BETA_BOUNDS[0] <= measured_beta <= injector.BETA_BOUNDS[1]:
-                plan_beta = measured_beta
-            else:
-                note(f"beta {measured_beta:.4f} at M = {MULTIPLIER} is outside {injector.BETA_BOUNDS}, so the "
-                     "run's length comes from the beta table")
-        resized = short_plan(corner.name, beta=plan_beta)
-        plan.periods, plan.steps, plan.counted_from = resized.periods, resized.steps, resized.counted_from
-
     # WHOLE LOOP
+    # The run's length comes from the beta table, so the transient need not wait for the injector runs.
+    plan_beta = table_beta(corner.name) if plan.short_start else math.nan
     note(f"loop: {plan.periods} periods, steps at edges {[index for index, _ in plan.steps]}, "
          f"{plan.spur_periods} spur periods")
-    record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, first, logic)
+    try:
+        record, cost = run_whole(corner, library, codes, plan, corner.workdir, note, first, logic)
+    finally:
+        chain.__exit__(None, None, None)
     note(f"loop: {cost['sim_points']} time points, {cost['loop_cpu_s']:.0f} s of analysis, sampling "
          f"{record.aperture * 1e12:.0f} ps after the master's clock")
     for index, count in enumerate(record.counts):
@@ -805,7 +796,7 @@ def main():
         note(f"first error {record.errors[0]:+.4f} UI, not near {FIRST_ERROR_UI} UI")
 
     # MODEL AGREEMENT
-    parts.update(collect(futures, failures))
+    parts = collect(futures, failures)
     pool.shutdown()
     injector_results = parts["injector_m16"].data["results"] if compared and parts["injector_m16"].data else None
     comparison = {}

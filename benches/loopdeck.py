@@ -13,7 +13,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from joniq import measure  # noqa: E402
+from joniq import measure, slots  # noqa: E402
 import ring_codes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -379,19 +379,20 @@ def run_ngspice(deck_text, workdir, name, limit=6000, progress=None, waveform=Tr
     command = ["ngspice", "-b", str(deck)]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", "-eL"] + command
-    process = subprocess.Popen(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True, errors="replace")
-    timer = threading.Timer(limit, process.kill)
-    timer.start()
-    lines = []
-    try:
-        for line in process.stdout:
-            lines.append(line)
-            if progress and line.startswith("progress:"):
-                progress(line.strip())
-        process.wait()
-    finally:
-        timer.cancel()
+    with slots.slot():
+        process = subprocess.Popen(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True, errors="replace")
+        timer = threading.Timer(limit, process.kill)
+        timer.start()
+        lines = []
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if progress and line.startswith("progress:"):
+                    progress(line.strip())
+            process.wait()
+        finally:
+            timer.cancel()
     log = "".join(lines)
     (workdir / f"{name}.log").write_text(log)
     if process.returncode < 0:

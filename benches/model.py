@@ -20,12 +20,12 @@ import injector  # noqa: E402
 import loopdeck  # noqa: E402
 import ring  # noqa: E402
 import ring_codes  # noqa: E402
-from joniq import measure  # noqa: E402
+from joniq import measure, slots  # noqa: E402
 
 MULTIPLIERS = (16, 15, 14, 13, 12)
 MEASURED_MULTIPLIERS = (16, 12)
 CROSSINGS = ("rise", "fall")
-WORKERS = 3                    # ngspice processes at once
+WORKERS = 8                    # parts at once; the machine-wide slots hold ngspice to one a core
 COLD_START_PERIODS = 1000
 COLD_START_SEED = 1
 JITTER_CORNERS = ("slow",)     # the jitter row is stated at slow; elsewhere it would only add CPU time
@@ -183,7 +183,7 @@ def run_deck(name, header, library, workdir):
     folder.mkdir(parents=True, exist_ok=True)
     text = f"{lines[0]}\n.include {header}\n.include {library}\n{body}\n"
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
+    with open(folder / "run.log", "w") as log, slots.slot():
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     output = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:

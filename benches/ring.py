@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from joniq import slots  # noqa: E402
 from joniq.measure import MeasurementError, band_overlap_pct, crossings, read_wrdata  # noqa: E402
 
 TOP = ROOT / "design" / "joniq.spice"
@@ -146,7 +147,7 @@ def simulate(folder, name, header, netlist, kit, segments, step, vdd):
     wave = folder / f"{name}.dat"
     wave.unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck(header, netlist, kit, segments, step, stop, vdd, wave))
-    with open(folder / f"{name}.log", "w") as log:
+    with open(folder / f"{name}.log", "w") as log, slots.slot():
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0 or "error" in text.lower():
