@@ -229,6 +229,8 @@ module joniq_ctrl (
     logic       final_known;                 // a kept band trial gave the final count
     logic       final_off_low;
     logic       final_off_high;
+    logic       slower_known;                // the band below the final one was counted
+    logic       slower_off_low;              // and was 2 or more below 4M
     logic       direction_up;                // count gate, contrary pulses blocked
     logic       direction_dn;
     logic       count_off;                   // last fresh window 2 or more counts off
@@ -251,6 +253,9 @@ module joniq_ctrl (
     logic       search_done;
     logic       entering_fd;
     logic       last_trial_kept;
+    logic       base_low;
+    logic       base_high;
+    logic       slower_entry;                // search ended far fast, FD starts one band slower
     logic       entry_known;
     logic       entry_low;
     logic       entry_high;
@@ -298,8 +303,15 @@ module joniq_ctrl (
                            || ((state == FD || state == PD) && (!window_busy || window_done)
                                && !(window_done && !stale && count_zero));
     assign entry_known     = !band_override && (last_trial_kept || final_known);
-    assign entry_low       = entry_known && (last_trial_kept ? count_low : final_off_low);
-    assign entry_high      = entry_known && (last_trial_kept ? count_high : final_off_high);
+    assign base_low        = entry_known && (last_trial_kept ? count_low : final_off_low);
+    assign base_high       = entry_known && (last_trial_kept ? count_high : final_off_high);
+
+    // The fine curve flattens below vrst and has the wider reach above it, so a search that ends 2 or
+    // more counts fast hands FD the next slower band. That band is always the last failed band trial,
+    // so its count is already known and no window is spent.
+    assign slower_entry    = search_done && base_high && (!trial_keep || slower_known);
+    assign entry_low       = slower_entry ? (trial_keep ? slower_off_low : count_low) : base_low;
+    assign entry_high      = !slower_entry && base_high;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -310,6 +322,8 @@ module joniq_ctrl (
             final_known    <= 1'b0;
             final_off_low  <= 1'b0;
             final_off_high <= 1'b0;
+            slower_known   <= 1'b0;
+            slower_off_low <= 1'b0;
             direction_up   <= 1'b0;
             direction_dn   <= 1'b0;
             count_off      <= 1'b0;
@@ -377,6 +391,7 @@ module joniq_ctrl (
                             state          <= SEARCH;
                             trial          <= '0;
                             final_known    <= 1'b0;
+                            slower_known   <= 1'b0;
                             ring_range     <= 2'b10;
                             band           <= RANGE_TRIAL_BAND;
                             window_request <= 1'b1;
@@ -406,7 +421,13 @@ module joniq_ctrl (
                                 final_off_low  <= count_low;
                                 final_off_high <= count_high;
                             end
+                            if (trial >= 3'd2 && !trial_keep) begin
+                                slower_known   <= 1'b1;
+                                slower_off_low <= count_low;
+                            end
                             {ring_range, band} <= trial_kept;
+                            if (slower_entry)
+                                band <= trial_kept[4:0] + 5'd1;
                             if (trial == 3'd6) begin
                                 state <= FD;
                             end else begin
