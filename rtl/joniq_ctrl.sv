@@ -239,6 +239,15 @@ module joniq_ctrl (
     logic       stale;                       // the open window straddles a band step
     logic [7:0] force_left;
     logic       forced_in_window;            // forced pulses during the open window
+    logic       fd_step;                     // an FD step that the gates let through
+    logic [3:0] gain_timer;                  // periods of the open gain interval
+    logic [4:0] steps_now;                   // FD steps in the open gain interval
+    logic [4:0] steps_before;                // FD steps in the interval before
+    logic       before_clean;                // the interval before was wholly in FD, no forced pulse
+    logic [1:0] fd_weight;                   // extra pulses after each FD step
+    logic [1:0] extra_left;
+    logic       extra_up;
+    logic       band_step;
     logic [5:0] quiet;
     logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
     logic [4:0] fast_left;                   // PD periods left at N = 1
@@ -360,7 +369,13 @@ module joniq_ctrl (
                 fd_force_up <= direction_up;
                 fd_force_dn <= direction_dn;
                 force_left  <= force_left - 8'd1;
+            end else if (extra_left != 2'd0) begin
+                fd_force_up <= extra_up;
+                fd_force_dn <= !extra_up;
+                extra_left  <= extra_left - 2'd1;
             end
+            if (state != FD)
+                extra_left <= '0;
 
             if (state == PD && fast_left != 5'd0)
                 fast_left <= fast_left - 5'd1;
@@ -456,6 +471,12 @@ module joniq_ctrl (
                     else if (force_left != 8'd0)
                         forced_in_window <= 1'b1;
 
+                    // extra pulses follow each FD step where the fine curve is flat
+                    if (fd_step && fd_weight != 2'd0 && force_left == 8'd0) begin
+                        extra_left <= fd_weight;
+                        extra_up   <= step_up;
+                    end
+
                     // quadrant change ends lock and PD
                     if (quadrant_change) begin
                         state   <= FD;
@@ -467,7 +488,8 @@ module joniq_ctrl (
                     end
 
                     // PD and lock on quiet periods
-                    if (!quadrant_change && count_good && force_left == 8'd0 && !(window_done && !stale)) begin
+                    if (!quadrant_change && count_good && force_left == 8'd0 && extra_left == 2'd0
+                        && !(window_done && !stale)) begin
                         if (state == FD && !hold_fd && quiet >= PD_QUIET - 6'd1) begin
                             state   <= PD;
                             mode_fd <= 1'b0;
@@ -480,7 +502,7 @@ module joniq_ctrl (
                     end
                     // FD swinging about lock hands over to PD, whose steps are 30 times finer
                     if (state == FD && !hold_fd && reversal && count_good && force_left == 8'd0
-                        && !(window_done && !stale)) begin
+                        && extra_left == 2'd0 && !(window_done && !stale)) begin
                         state   <= PD;
                         mode_fd <= 1'b0;
                     end
@@ -611,6 +633,47 @@ module joniq_ctrl (
                 lol         <= 1'b0;
                 cal_fail    <= 1'b0;
                 ring_fault  <= 1'b0;
+            end
+        end
+    end
+
+    // FD GAIN
+    // One FD step a period is a ring f_ref / 4 off, so the steps in an interval of 16 periods
+    // measure the offset, and their fall from one interval to the next shows what each pulse moves
+    // the ring. The fall is slow where the fine curve is flat, and each step then gets up to three
+    // extra pulses. An interval counts only when it holds no forced pulse, and the weight starts at
+    // none at every acquisition, band step and return to FD.
+    assign fd_step   = (state == FD) && (step_up && fd_gate_up || step_dn && fd_gate_dn);
+    assign band_step = (state == FD || state == PD) && step_wanted && !(window_done && !stale);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            gain_timer   <= '0;
+            steps_now    <= '0;
+            steps_before <= '0;
+            before_clean <= 1'b0;
+            fd_weight    <= '0;
+        end else if (state != FD || entering_fd || band_step || force_left != 8'd0) begin
+            gain_timer   <= '0;
+            steps_now    <= '0;
+            before_clean <= 1'b0;
+            if (state != FD || entering_fd || band_step)
+                fd_weight <= '0;
+        end else begin
+            gain_timer <= gain_timer + 4'd1;
+            if (fd_step && steps_now != 5'd31)
+                steps_now <= steps_now + 5'd1;
+
+            if (gain_timer == 4'd15) begin
+                steps_now    <= '0;
+                steps_before <= steps_now;
+                before_clean <= 1'b1;
+                if (before_clean && steps_before >= 5'd3) begin
+                    if (steps_now * 5 > steps_before * 3 && fd_weight != 2'd3)
+                        fd_weight <= fd_weight + 2'd1;
+                    else if (steps_now * 10 < steps_before * 3 && fd_weight != 2'd0)
+                        fd_weight <= fd_weight - 2'd1;
+                end
             end
         end
     end
