@@ -287,16 +287,20 @@ module joniq_ctrl_tb;
     endtask
 
     // Each trial keeps its bit by the rule of its kind, so every trial code and the final code
-    // follow from the counts.
+    // follow from the counts. A final count 2 or more above 4M hands FD the next slower band.
     task automatic check_search_rule();
         int target;
         int range_code;
         int band_code;
         int trial;
+        int kept_count;
+        bit band_failed;
         bit codes_right;
         target = 4 * multiplier;
         range_code = 0;
         band_code = 0;
+        kept_count = 0;
+        band_failed = 1'b0;
         codes_right = 1'b1;
         for (int k = 0; k < trials && k < 7; k++) begin
             if (k < 2) begin
@@ -306,9 +310,16 @@ module joniq_ctrl_tb;
             end else begin
                 trial = band_code | (1 << (6 - k));
                 if (trial_code[k] != (range_code << 5 | trial)) codes_right = 1'b0;
-                if (trial_count[k] >= target) band_code = trial;
+                if (trial_count[k] >= target) begin
+                    band_code = trial;
+                    kept_count = trial_count[k];
+                end else begin
+                    band_failed = 1'b1;
+                end
             end
         end
+        if (band_failed && kept_count >= target + 2)
+            band_code = band_code + 1;
         check(trials == 7, "seven search windows");
         check(codes_right, "trial codes follow the earlier counts");
         check((range_code << 5 | band_code) == {ring_range, band}, "search code follows the counts");
