@@ -26,6 +26,8 @@ The first window opens one period after en_ring rises, so that the ring is runni
 
 The count of the last kept band trial is reused as the FD's first count, so no eighth window is spent. When no band bit was kept (band 0), the final code was never counted, and FD starts with the count unknown (both gates open, PD barred) until the next window.
 
+A search that ends with a count 2 or more above 4M hands FD the next slower band instead. The fine curve flattens below vrst (in the model's fit to the model bench's ring points, 154 MHz/V at 0.9 V and about 45 MHz/V near 0.55 V at typical, M = 16), so a ring that must be pulled down by two counts or more spends most of its FD time where each pulse moves it least. The next slower band is always the last band trial that failed, because the search ends on the slowest band that reaches 4M. Its count at vrst is therefore known, and FD starts from it (gate up when that count is 2 or more below 4M, with forced pulses) with no extra window. After a search that kept every band bit (band 31) no slower band exists, and the rule does not act.
+
 ### FD and PD
 
 FD entry holds v_ctrl at vrst for one more period (pump_rst), and the count of the search sets the FD gate:
@@ -38,6 +40,8 @@ Windows then follow each other for as long as FD or PD lasts, and every count ac
 The FD changes to PD after 16 periods with no quadrant change, with the last count within 4M ± 1, no forced pulse left and CONTROL bit 1 clear. A quadrant change in PD, or a count 2 or more off, returns to FD. The quadrant is the pair of signs at an edge compared with the pair at the edge before. In PD and in lock only a change of q_sign counts, because the held I rests at its zero crossing there and its sign is the PD dither: with the Schmitt trip points at 0.002 to 0.005 cycle of error (37.6 mV over a held-I slope of 15.6 V a cycle at typical), sampled noise of a few thousandths of a cycle flips i_sign and would otherwise raise lol. A slip or a frequency beyond the realignment's capture moves the phase through a quarter cycle and changes q_sign, and the count gate catches a ring off by 2 or more counts. The signs settle about 10 ns after the previous edge, so they need no synchroniser.
 
 FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
+
+Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.58 MHz (typical at vrst) leaves about 0.48 of the steps for the next interval, and one of 0.15 MHz (typical near 0.55 V, slow near 0.65 V) about 0.83. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
 
 FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 38 and 13 at typical, slow and fast for M = 16, and 29, 50 and 18 for M = 12, from the committed measured dicts) because the reset value of 32 is 2.5 counts at fast.
 
@@ -123,13 +127,13 @@ We hand-check the sequence with `rtl/tb/joniq_ctrl_tb.sv`, which closes the logi
 
 | Run | Result | Run time |
 |---|---|---|
-| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on a779f6f | 48 passed, 0 failed | 0.38 s |
-| same, search end and lock at M = 16 | search ends 5.37 us, lock 8.05 us after reset release | |
-| same, at M = 12 | search ends 5.41 us, lock 6.45 us | |
-| same, override at band 12 (+30 MHz) | 26 forced pulses, lock 4.29 us after reset release | |
-| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on a779f6f | unknown_outputs = 0 over 2,403 edges | 0.09 s |
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on a449c6c | 48 passed, 0 failed | 0.36 s |
+| same, search end and lock at M = 16 | search ends 5.37 us, lock 7.21 us after reset release | |
+| same, at M = 12 | search ends 5.41 us, lock 6.13 us | |
+| same, override at band 12 (+30 MHz) | 26 forced pulses, lock 3.45 us after reset release | |
+| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on a449c6c | unknown_outputs = 0 over 2,403 edges | 0.09 s |
 
-The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
+The same figures came from the testbench on 513bb2d, before the slower band and the FD weight, so neither acts in these cases. The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row. The testbench's ring steps 1.2% a band, so no search in it ends 2 or more counts fast, and the hand-over to the slower band is run only in the logic bench. The search check in the testbench expects it all the same.
 
 ## Synthesis and power
 
@@ -137,13 +141,26 @@ The lock times come from the behavioural ring of the testbench, not from the mod
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 914 |
-| Flip-flops (dfrtp_1 and dfstp_1) | 165 |
-| Cell area (um²) | 8,446.9 |
-| Power in lock, typical Liberty (mW) | 0.412 (sequential 0.381) |
-| Run time of `make logic-power` | 3.0 s |
+| Cells after synthesis | 1,104 |
+| Flip-flops (dfrtp_1 and dfstp_1) | 186 |
+| Cell area (um²) | 10,003.3 |
+| Power in lock, typical Liberty (mW) | 0.465 (sequential 0.434) |
+| Run time of `make logic-power` | 2.7 s |
 
-These figures come from `make logic-power` on a779f6f, a synthesised netlist with no layout. The budget for the logic is 0.5 mW. The flip-flops take 92% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+These figures come from `make logic-power` on a449c6c, a synthesised netlist with no layout. The same target gave 0.416 mW (167 flip-flops) on 513bb2d and 0.421 mW (169) on 06d3f19, with the slower band alone, so the FD weight's 17 flip-flops cost 0.044 mW. The budget for the logic is 0.5 mW. The flip-flops take 93% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+
+## Placed search ends
+
+The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz on each corner's measured table (logic bench note), and the ends placed 15 MHz or more fast were its misses. We made six attempts on them. Each was run with `signoff sim signoff/joniq.toml logic --corner typical` on the model bench's measured dicts, and every figure below is from the model.
+
+1. Only a change of q_sign counted as a quadrant change in FD as well, once the count was within 4M ± 1. fast_m16 then reached PD, but at slow the loop entered PD at −1.07 MHz, beyond the realignment's capture of about 0.74 MHz, where the phase turned so slowly that q_sign held for 16 periods. Lock rose at 8.23 us and was lost 39 periods later (logic bench on dea3173 with that change). Rejected, and replaced by attempt 4.
+2. Forced pulses in proportion to the count's error (FD_PULSES for each count beyond the first). Slow M = 12 with the search ending 36 MHz fast locked at 10.09 us instead of 9.89 us, because the larger bursts overshot and were corrected a window later. Rejected, and the burst stays at FD_PULSES.
+3. FD_PULSES written for each corner's FD step (section FD and PD). Kept.
+4. The hand-over from FD to PD on an FD step against the one before (section FD and PD). Kept. With attempts 3 and 4 the bench missed 10 of 63 on 6ed086a, and the same 10 with the same lock times on 513bb2d (cpu_s 32.3).
+5. The next slower band after a search that ends 2 or more counts fast (section Search). On 06d3f19 the bench missed 6 of 63 (cpu_s 34.2). Typical M = 12 at +30 and +36 MHz, typical M = 16 at +36 MHz and slow M = 16 at +24 MHz started on the band 20 MHz slow and locked at 8.65, 8.51, 8.35 and 9.73 us. Typical M = 12 at +15 MHz read a final count of 4M + 2 and took the slower band too, locking at 8.33 us instead of 7.69 us. The misses left were slow M = 12 at +15 MHz (lock at 10.23 us, a count of 4M + 1, so the band was kept), slow M = 12 at +24, +30 and +36 MHz (no lock), and slow M = 16 at +30 and +36 MHz (10.07 and 10.39 us). Kept.
+6. An FD step that follows the ring's gain (the FD weight, section FD and PD). The first form compared the FD steps of one count window with the next, over pairs of whole windows with no forced pulse. Run on 06d3f19 with that form in the working tree (it was not committed), the bench missed 5 of 63. Only slow M = 12 at +15 MHz was mended (9.39 us), because the first clean pair of windows after the forced pulses closed about 3 us after FD entry, too late to raise the weight. The committed form counts over its own intervals of 16 periods. On eb0aece the bench missed 3 of 63 (cpu_s 31.1). Slow M = 16 at +30 and +36 MHz locked at 9.09 and 8.77 us, slow M = 12 at +15 MHz at 8.23 us, and the slow cold starts at M = 12 and 13 at 8.17 and 7.73 us instead of 8.85 and 9.65 us. Kept.
+
+The three misses left, slow M = 12 at +24, +30 and +36 MHz, are beyond any logic in the model. The placement puts the band at +23.8 MHz or more and the next slower one at −19.8 MHz, while the fine curve fitted at slow reaches 21 MHz below vrst and 19 MHz above it on these codes. With the cases' shifts no range and band reaches 600 MHz at any v_ctrl from 0 to 1.71 V, in a sweep of every code in 1 mV steps through `cosim.place_search_end` and `cosim.CaseParameters` on the fitted slow parameters of eb0aece (a Python sweep that is not committed). The runs end in FD on band 20 with v_ctrl at 1.37 to 1.39 V, the ring 1.1 to 1.3 MHz slow and a count of 4M, so no band step is taken. Note that these offsets exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
 
 ## Failures met
 
@@ -152,12 +169,10 @@ These figures come from `make logic-power` on a779f6f, a synthesised netlist wit
 - A count 2 or more off loaded a second set of forced pulses when the window after the first set was counted while those pulses were still moving the ring. In the override case at +30 MHz the testbench saw 52 forced pulses and lock at 5.91 us. A window that saw forced pulses now loads no more in the same direction, and the same case takes 26 pulses and locks at 4.29 us.
 - Lock could rise in FD on 32 quiet periods when the count that allows PD came late, and PD's first pulses then flipped i_sign. Lock now rises in FD only under the hold in FD.
 - The count is one of two values for a ring between two integers of counts, so a search expected from the frequencies alone can disagree with one from the counts. The testbench checks every decision against its counts and sets its ring so that the boundary band counts exactly 63.
-- Counting only q_sign changes in FD as well, once the count is within 4M ± 1, let fast_m16 reach PD, but at slow it entered PD at −1.07 MHz, beyond the realignment's capture of about 0.74 MHz, where the phase turned so slowly that q_sign held for 16 periods. Lock rose at 8.23 us and was lost 39 periods later (logic bench on dea3173 with that change). The reversal rule above replaced it.
-- Forced pulses in proportion to the count's error (FD_PULSES for each count beyond the first) made slow M = 12 with the search ending 36 MHz fast lock at 10.09 us instead of 9.89 us, because the larger bursts overshot and were corrected a window later, so the burst stays at FD_PULSES.
 - After dfflibmap and abc, `check -assert` reported every output undriven, because the kit cells were unknown to Yosys. The script reads the Liberty with `read_liberty -lib` first.
 - A Yosys script does not expand environment variables, so `synth.ys` reads the RTL and the Liberty by relative names in the work folder, where `logic_power.py` links them.
 - abc mapped 17 gates to `lpflow_isobufsrc_1`, an isolation cell for multiple power domains. The kit's OpenROAD platform does not use lpflow cells, so abc is told the same.
 
 ## Planted fault
 
-`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.
+`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. On a patched copy of eb0aece it printed calibration_failure_reported = 0 and 7 failed cases (the 3 unpatched misses, both references, multiplier_change and temperature_ramp), in 18 s of wall time. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.

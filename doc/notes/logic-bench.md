@@ -40,28 +40,28 @@ The harness writes FD_PULSES in every case, after MULTIPLIER, as the pulses wort
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on 6ed086a (the model bench's dicts): failures 10 of 63, unknown_outputs 0, calibration_failure_reported 1, 52,224 reference periods, cpu_s 51.8, 29 s of wall time. All figures are from the model.
+`signoff sim signoff/joniq.toml logic --corner typical` on eb0aece (the model bench's dicts): failures 3 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,898 reference periods, cpu_s 31.1, 19 s of wall time. All figures are from the model. The same run on 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, missed 10 (joniq_ctrl note, section Placed search ends).
 
 Cold starts, lock time from reset release (us), every one at exactly M:
 
 | M | typical | slow | fast |
 |---|---|---|---|
-| 12 | 6.35 | 8.85 | 6.37 |
-| 13 | 7.15 | 9.65 | 6.35 |
+| 12 | 6.35 | 8.17 | 6.37 |
+| 13 | 7.15 | 7.73 | 6.35 |
 | 14 | 7.01 | 8.17 | 6.57 |
 | 15 | 6.35 | 6.35 | 8.05 |
-| 16 | 6.37 | 7.63 | 6.81 |
+| 16 | 6.37 | 7.67 | 6.81 |
 
-Placed search ends, lock time (us) and, in brackets, the offset where the search ended (MHz):
+Placed search ends, lock time (us) and, in brackets, the ring's offset on the code that FD started from (MHz). An offset near −20 MHz is the next slower band, taken after a final count 2 or more above 4M.
 
 | Corner, M | −12 MHz | +5 MHz | +15 MHz | +24 MHz | +30 MHz | +36 MHz |
 |---|---|---|---|---|---|---|
-| typical, 12 | 7.15 (−4.5) | 7.31 (+5.0) | 7.69 (+14.6) | 9.37 (+23.6) | miss (+29.6) | miss (+35.6) |
-| typical, 16 | 6.99 (−2.3) | 7.23 (+5.0) | 7.95 (+14.5) | 8.19 (+23.5) | 9.13 (+29.5) | miss: 10.79 (+35.5) |
-| slow, 12 | 8.71 (+5.1) | 8.35 (+4.8) | miss: 10.23 (+14.8) | miss (+23.8) | miss (+29.8) | miss (+35.8) |
-| slow, 16 | 7.37 (+3.0) | 7.97 (+5.0) | 9.01 (+14.7) | miss: 10.53 (+23.7) | miss (+29.7) | miss (+35.7) |
-| fast, 12 | 7.39 (−11.3) | 7.17 (+5.0) | 7.49 (+14.3) | 8.09 (+23.3) | 7.97 (+29.3) | 9.03 (+35.3) |
-| fast, 16 | 6.67 (+2.1) | 6.77 (+5.0) | 7.07 (+14.1) | 7.57 (+23.1) | 7.83 (+29.1) | 8.39 (+35.1) |
+| typical, 12 | 7.15 (−4.5) | 7.33 (+5.0) | 8.35 (−19.6) | 8.17 (−20.0) | 7.75 (−20.0) | 8.75 (−19.6) |
+| typical, 16 | 6.99 (−2.3) | 7.23 (+5.0) | 7.95 (+14.5) | 7.63 (−19.5) | 7.67 (−19.5) | 8.35 (−19.5) |
+| slow, 12 | 7.41 (+5.1) | 7.65 (+4.8) | 8.23 (+14.8) | miss (−19.8) | miss (−19.8) | miss (−19.8) |
+| slow, 16 | 7.37 (+3.0) | 8.31 (+5.0) | 8.33 (+14.7) | 8.89 (−19.7) | 9.09 (−19.7) | 8.77 (−19.7) |
+| fast, 12 | 7.39 (−11.3) | 7.17 (+5.0) | 7.49 (+14.3) | 7.05 (−20.0) | 7.15 (−19.3) | 7.33 (−19.3) |
+| fast, 16 | 6.67 (+2.1) | 6.77 (+5.0) | 7.07 (+14.1) | 7.05 (−19.1) | 7.05 (−19.1) | 6.93 (−19.1) |
 
 A band placed at −12 MHz mostly read 4M − 1, so the search kept the next faster band and the −12 MHz start was reached only at fast, M = 12.
 
@@ -73,11 +73,11 @@ A band placed at −12 MHz mostly read 4M − 1, so the search kept the next fas
 | `dead_ring` | pass: ring_fault after two starts, STATUS 0xd8, no cal_fail |
 | `noise_seed1` to `3` | pass: lock at 6.37 us, 6,400 periods with no lol, the window synchroniser resolved 7 or 8 edges at random in each |
 | `crossing_rise`, `crossing_fall` | pass: lock at 1.73 us, 200 periods with no lol |
-| `multiplier_change` | pass: lock at M = 15, 19.80 us after the write, with 2 band steps |
-| `temperature_ramp` | pass: 2 band steps, 417 periods apart, lock at 16 at the end, v_ctrl 1.234 V |
+| `multiplier_change` | pass: lock at M = 15, 17.96 us after the write, with 2 band steps |
+| `temperature_ramp` | pass: 2 band steps, 387 periods apart, lock at 16 at the end, v_ctrl 1.234 V |
 | `reset_while_locked` | pass: lock 7.72 us after the second release |
 
-The ten misses are all placed search ends 15 MHz or more fast, at slow for both M and at typical for M = 12 and 16 at +30 MHz and beyond. v_ctrl must then fall from vrst (0.9 V) by up to 0.4 V, and the measured fine curve flattens there: at typical the gain near 0.55 V is about 45 MHz/V against 165 MHz/V at 0.89 V, so an FD pulse moves the ring about 0.16 MHz and the last few MHz take over 3 us. The forced pulses act only while the count is 2 or more off. The measured offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written. An FD step that follows the ring's gain, or a search at a v_ctrl with more gain below it, would be the fix, and neither is built.
+The three misses are slow M = 12 with the search placed 24, 30 and 36 MHz fast. No code reaches 600 MHz there: the placement leaves the band 23.8 MHz or more fast and the next slower one 19.8 MHz slow, and the fine curve fitted at slow reaches 21 MHz below vrst and 19 MHz above it on these codes. The runs end in FD on the slower band with v_ctrl near 1.38 V and the ring 1.1 to 1.3 MHz slow. The measured offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written and these three stay listed as misses.
 
 The earlier run on 9ce942d with the typed-in dicts missed 4 cases, whose causes were mended: a model that lost or repeated a clk_div edge when the kick carried its count across a multiple of 8 (the model now keeps the next edge as state), and an FD that swung about lock at fast (joniq_ctrl now hands over to PD on an FD step against the one before). With both mends and the typed-in dicts the bench missed none (`python3 benches/logic.py` on 1581699).
 
