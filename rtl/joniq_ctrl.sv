@@ -369,7 +369,7 @@ module joniq_ctrl (
                 fd_force_up <= direction_up;
                 fd_force_dn <= direction_dn;
                 force_left  <= force_left - 8'd1;
-            end else if (extra_left != 2'd0) begin
+            end else if (extra_left != 2'd0 && state == FD) begin
                 fd_force_up <= extra_up;
                 fd_force_dn <= !extra_up;
                 extra_left  <= extra_left - 2'd1;
