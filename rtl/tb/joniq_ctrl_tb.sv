@@ -44,6 +44,8 @@ module joniq_ctrl_tb;
     real    ring_top     = 953.07;    // MHz
     real    ring_gain    = 0.2;      // share of the frequency per volt of v_ctrl
     real    ring_drift   = 1.0;
+    real    gap_factor   = 1.0;      // extra factor on every band from gap_band down
+    int     gap_band     = 32;
     real    vctrl        = 0.9;
     real    phase        = 0.4;      // ring cycles against the reference, mod 1
     real    held_i;
@@ -61,9 +63,13 @@ module joniq_ctrl_tb;
     localparam real HYSTERESIS  = 0.04;     // Schmitt trip on the normalised held I and Q
     localparam real CK_S_FALL   = 10.0;     // ns after the reference edge
 
+    function automatic real band_mhz();
+        return ring_top * (1.2 ** (real'(ring_range) - 3.0)) * (1.012 ** (-real'(band)))
+               * ((band >= gap_band) ? gap_factor : 1.0);
+    endfunction
+
     function automatic real ring_mhz();
-        return ring_top * ring_drift * (1.2 ** (real'(ring_range) - 3.0)) * (1.012 ** (-real'(band)))
-               * (1.0 + ring_gain * (vctrl - VRST));
+        return band_mhz() * ring_drift * (1.0 + ring_gain * (vctrl - VRST));
     endfunction
 
     function automatic real wrap(input real x);
@@ -99,6 +105,13 @@ module joniq_ctrl_tb;
 
     int fd_pulses_seen = 0;
     int forced_seen = 0;
+    int forced_outside_fd = 0;
+    int weight_seen = 0;
+
+    always @(posedge clk) begin
+        if ((fd_force_up || fd_force_dn) && !mode_fd) forced_outside_fd++;
+        if (dut.fd_weight > weight_seen) weight_seen = dut.fd_weight;
+    end
 
     always @(posedge clk) begin
         logic i_old, q_old, i_new, q_new, up, down;
@@ -243,6 +256,9 @@ module joniq_ctrl_tb;
         ref_period  = period;
         ring_top    = top;
         ring_drift  = 1.0;
+        ring_gain   = 0.2;
+        gap_factor  = 1.0;
+        gap_band    = 32;
         dead_starts = dead;
         ring_starts = 0;
         vctrl       = VRST;
@@ -255,6 +271,7 @@ module joniq_ctrl_tb;
         window_mismatches = 0;
         fd_pulses_seen = 0;
         forced_seen = 0;
+        weight_seen = 0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         reset_release = $realtime;
@@ -278,7 +295,7 @@ module joniq_ctrl_tb;
     real final_mhz;
 
     task automatic show_search();
-        final_mhz = ring_top * (1.2 ** (real'(ring_range) - 3.0)) * (1.012 ** (-real'(band)));
+        final_mhz = band_mhz();
         for (int k = 0; k < trials; k++)
             $display("  trial %0d: range %0d band %0d count %0d", k, trial_code[k] >> 5, trial_code[k] & 31,
                      trial_count[k]);
@@ -446,6 +463,33 @@ module joniq_ctrl_tb;
         check(forced_seen > 0, "forced pulses after a count 2 or more off");
         check(lock, "lock at the override code");
 
+        // SEARCH ENDING FAR FAST
+        // Band 15 of range 3 runs 30 MHz fast and every slower band is 5 % lower, so band 16 is 20 MHz slow.
+        start_case("search ending 30 MHz fast, slower band 20 MHz slow", 20.0, 830.0 * (1.012 ** 15), 0);
+        gap_factor = 0.951;
+        gap_band   = 16;
+        run_periods(700);
+        show_search();
+        check_search_rule();
+        check(trial_count[6] >= 66, "band 15 counts 4M + 2 or more");
+        check(ring_range == 2'd3 && band == 5'd16, "FD starts on the slower band 16");
+        check(lock_seen && lock_time < 10000.0, "lock within 10 us from the slower band");
+        $display("  search ends after %.0f ns, lock after %.0f ns, %0d FD pulses, %0d forced", search_time, lock_time,
+                 fd_pulses_seen, forced_seen);
+
+        // FLAT FINE CURVE
+        // A fine gain of 4 % a volt makes each FD step about 0.11 MHz, so the FD weight must rise.
+        start_case("override 10 MHz fast on a flat fine curve", 20.0, 810.0 * (1.012 ** 12), 0);
+        ring_gain = 0.04;
+        write_register(3'd2, 8'h80 | {2'd3, 5'd12});
+        write_register(3'd7, 8'd26);
+        run_periods(1500);
+        $display("  vctrl %.3f V, ring %.2f MHz, %0d FD pulses, %0d extra, weight up to %0d, lock after %.0f ns",
+                 vctrl, ring_mhz(), fd_pulses_seen, forced_seen, weight_seen, lock_time);
+        check(weight_seen > 0 && forced_seen > 0, "extra FD pulses where the fine curve is flat");
+        check(lock && lock_time < 10000.0, "lock within 10 us on the flat fine curve");
+
+        check(forced_outside_fd == 0, "forced and extra pulses only in FD mode");
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)
             $fatal(1, "joniq_ctrl_tb failed");
