@@ -48,7 +48,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.635 to 2.911 | 1.081 to 1.683 | 2.523 to 3.334 (missed at M = 16, 15, 14) | same; M = 13 to 15 interpolated (on `signoff/pending`) |
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.789 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -217.01 | | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 3 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on eb0aece: the misses are slow M = 12 with the search placed 24, 30 and 36 MHz fast, where no code reaches 600 MHz in the model (joniq_ctrl note) |
+| Logic bench around the model (`logic_bench`) | 0 failed | 3 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 19ea81a: the misses are slow M = 12 with the search placed 24, 30 and 36 MHz fast, where no code reaches 600 MHz in the model (joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
 | Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111 (missed), 0.3089 | model bench as above |
@@ -115,7 +115,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 |---|---|---|
 | `make demo` | the model's cold start at typical, M = 16, with joniq_ctrl, and its plot | 8 s |
 | `make loop` | the loop bench at typical, then the lock plot | 2,263 CPU s, 1,581 s of wall time (5dea90b, shared machine) |
-| `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on eb0aece) |
+| `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 27 CPU s (the logic bench in signoff sim on 19ea81a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
 | `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | 1,332, 2,023 and 1,799 CPU s (c4ab55b, 1adb549) |
 | `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |

@@ -121,19 +121,25 @@ We hand-check the sequence with `rtl/tb/joniq_ctrl_tb.sv`, which closes the logi
 - a ring dead at its first start (one restart, then lock), a ring that never starts (ring_fault, ring off), and a ring that stops in lock (lol, one restart, lock again);
 - hold in FD (lock in FD mode, then PD once the hold is cleared) and a restart through CONTROL;
 - a 20 MHz reference, too slow for any band, ending in cal_fail;
-- a BAND override at band 12 (+30 MHz) with FD_PULSES at 26: forced pulses, then lock.
+- a BAND override at band 12 (+30 MHz) with FD_PULSES at 26: forced pulses, then lock;
+- a search that ends 30 MHz fast on band 15 of range 3, with every slower band 5% lower so that band 16 runs 20 MHz slow: FD starts on band 16 and locks within 10 us;
+- a BAND override 10 MHz fast with a fine gain of 4% a volt, so that an FD step moves the ring about 0.11 MHz: the FD weight rises, extra pulses go out and the loop locks within 10 us.
+
+Through every case the testbench also checks that fd_force_up and fd_force_dn are never high outside FD mode.
 
 `rtl/tb/joniq_ctrl_reset_tb.sv` drives every input from one LFSR (clk_div at 101.3 MHz, signs, flags and register writes) and checks all 32 output bits, reg_rdata included, for X or Z at both edges of every clk period after the release of reset. It runs 400 periods after the first release, 400 after a second reset asserted between edges, and 400 after a restart through CONTROL, passing through START, SEARCH, FD, PD and lock. It prints `unknown_outputs = N` and calls `$fatal` when N is above 0. We checked that it fails: with the reset of `band` removed from a scratch copy it counted 95 unknown bits.
 
 | Run | Result | Run time |
 |---|---|---|
-| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on a449c6c | 48 passed, 0 failed | 0.36 s |
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 19ea81a | 57 passed, 0 failed | 0.4 s |
 | same, search end and lock at M = 16 | search ends 5.37 us, lock 7.21 us after reset release | |
 | same, at M = 12 | search ends 5.41 us, lock 6.13 us | |
 | same, override at band 12 (+30 MHz) | 26 forced pulses, lock 3.45 us after reset release | |
-| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on a449c6c | unknown_outputs = 0 over 2,403 edges | 0.09 s |
+| same, search ending 30 MHz fast | band 15 counts 67, FD from band 16 (count 63), lock 7.39 us | |
+| same, override on the flat fine curve | weight up to 3, 35 extra pulses, lock 3.71 us | |
+| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on 19ea81a | unknown_outputs = 0 over 2,403 edges | 0.09 s |
 
-The same figures came from the testbench on 513bb2d, before the slower band and the FD weight, so neither acts in these cases. The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row. The testbench's ring steps 1.2% a band, so no search in it ends 2 or more counts fast, and the hand-over to the slower band is run only in the logic bench. The search check in the testbench expects it all the same.
+The first three cases gave the same figures on 513bb2d, before the slower band and the FD weight. On a scratch copy of 19ea81a whose FD weight never rises, the flat fine curve locked at 7.39 us and failed its check, and the search ending 30 MHz fast locked at 8.01 us. The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
 
 ## Synthesis and power
 
@@ -141,13 +147,13 @@ The same figures came from the testbench on 513bb2d, before the slower band and 
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 1,104 |
+| Cells after synthesis | 1,087 |
 | Flip-flops (dfrtp_1 and dfstp_1) | 186 |
-| Cell area (um²) | 10,003.3 |
-| Power in lock, typical Liberty (mW) | 0.465 (sequential 0.434) |
-| Run time of `make logic-power` | 2.7 s |
+| Cell area (um²) | 9,958.3 |
+| Power in lock, typical Liberty (mW) | 0.465 (sequential 0.433) |
+| Run time of `make logic-power` | 2.4 s |
 
-These figures come from `make logic-power` on a449c6c, a synthesised netlist with no layout. The same target gave 0.416 mW (167 flip-flops) on 513bb2d and 0.421 mW (169) on 06d3f19, with the slower band alone, so the FD weight's 17 flip-flops cost 0.044 mW. The budget for the logic is 0.5 mW. The flip-flops take 93% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+These figures come from `make logic-power` on 19ea81a, a synthesised netlist with no layout. The same target gave 0.416 mW (167 flip-flops) on 513bb2d and 0.421 mW (169) on 06d3f19, with the slower band alone, so the FD weight's 17 flip-flops cost 0.044 mW. The budget for the logic is 0.5 mW. The flip-flops take 93% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
 
 ## Placed search ends
 
@@ -158,7 +164,7 @@ The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz
 3. FD_PULSES written for each corner's FD step (section FD and PD). Kept.
 4. The hand-over from FD to PD on an FD step against the one before (section FD and PD). Kept. With attempts 3 and 4 the bench missed 10 of 63 on 6ed086a, and the same 10 with the same lock times on 513bb2d (cpu_s 32.3).
 5. The next slower band after a search that ends 2 or more counts fast (section Search). On 06d3f19 the bench missed 6 of 63 (cpu_s 34.2). Typical M = 12 at +30 and +36 MHz, typical M = 16 at +36 MHz and slow M = 16 at +24 MHz started on the band 20 MHz slow and locked at 8.65, 8.51, 8.35 and 9.73 us. Typical M = 12 at +15 MHz read a final count of 4M + 2 and took the slower band too, locking at 8.33 us instead of 7.69 us. The misses left were slow M = 12 at +15 MHz (lock at 10.23 us, a count of 4M + 1, so the band was kept), slow M = 12 at +24, +30 and +36 MHz (no lock), and slow M = 16 at +30 and +36 MHz (10.07 and 10.39 us). Kept.
-6. An FD step that follows the ring's gain (the FD weight, section FD and PD). The first form compared the FD steps of one count window with the next, over pairs of whole windows with no forced pulse. Run on 06d3f19 with that form in the working tree (it was not committed), the bench missed 5 of 63. Only slow M = 12 at +15 MHz was mended (9.39 us), because the first clean pair of windows after the forced pulses closed about 3 us after FD entry, too late to raise the weight. The committed form counts over its own intervals of 16 periods. On eb0aece the bench missed 3 of 63 (cpu_s 31.1). Slow M = 16 at +30 and +36 MHz locked at 9.09 and 8.77 us, slow M = 12 at +15 MHz at 8.23 us, and the slow cold starts at M = 12 and 13 at 8.17 and 7.73 us instead of 8.85 and 9.65 us. Kept.
+6. An FD step that follows the ring's gain (the FD weight, section FD and PD). The first form compared the FD steps of one count window with the next, over pairs of whole windows with no forced pulse. Run on 06d3f19 with that form in the working tree (it was not committed), the bench missed 5 of 63. Only slow M = 12 at +15 MHz was mended (9.39 us), because the first clean pair of windows after the forced pulses closed about 3 us after FD entry, too late to raise the weight. The committed form counts over its own intervals of 16 periods. On eb0aece the bench missed 3 of 63 (cpu_s 31.1). Slow M = 16 at +30 and +36 MHz locked at 9.09 and 8.77 us, slow M = 12 at +15 MHz at 8.23 us, and the slow cold starts at M = 12 and 13 at 8.17 and 7.73 us instead of 8.85 and 9.65 us. Kept. The directed testbench then found that the FD step which hands over to PD loaded extra pulses, one of which went out in PD mode. Extra pulses now fire only in FD (d732694), and the bench on 19ea81a gave the same 3 misses and the same lock times (cpu_s 26.6).
 
 The three misses left, slow M = 12 at +24, +30 and +36 MHz, are beyond any logic in the model. The placement puts the band at +23.8 MHz or more and the next slower one at −19.8 MHz, while the fine curve fitted at slow reaches 21 MHz below vrst and 19 MHz above it on these codes. With the cases' shifts no range and band reaches 600 MHz at any v_ctrl from 0 to 1.71 V, in a sweep of every code in 1 mV steps through `cosim.place_search_end` and `cosim.CaseParameters` on the fitted slow parameters of eb0aece (a Python sweep that is not committed). The runs end in FD on band 20 with v_ctrl at 1.37 to 1.39 V, the ring 1.1 to 1.3 MHz slow and a count of 4M, so no band step is taken. Note that these offsets exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
 
@@ -175,4 +181,4 @@ The three misses left, slow M = 12 at +24, +30 and +36 MHz, are beyond any logic
 
 ## Planted fault
 
-`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. On a patched copy of eb0aece it printed calibration_failure_reported = 0 and 7 failed cases (the 3 unpatched misses, both references, multiplier_change and temperature_ramp), in 18 s of wall time. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.
+`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. On a patched copy of 19ea81a it printed calibration_failure_reported = 0 and 7 failed cases (the 3 unpatched misses, both references, multiplier_change and temperature_ramp), in 22 s of wall time. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.

@@ -40,7 +40,7 @@ The harness writes FD_PULSES in every case, after MULTIPLIER, as the pulses wort
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on eb0aece (the model bench's dicts): failures 3 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,898 reference periods, cpu_s 31.1, 19 s of wall time. All figures are from the model. The same run on 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, missed 10 (joniq_ctrl note, section Placed search ends).
+`signoff sim signoff/joniq.toml logic --corner typical` on 19ea81a (the model bench's dicts): failures 3 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,898 reference periods, cpu_s 26.6, 17 s of wall time. All figures are from the model. The same run on 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, missed 10 (joniq_ctrl note, section Placed search ends).
 
 Cold starts, lock time from reset release (us), every one at exactly M:
 
