@@ -131,7 +131,7 @@ Through every case the testbench also checks that fd_force_up and fd_force_dn ar
 
 | Run | Result | Run time |
 |---|---|---|
-| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 19ea81a | 57 passed, 0 failed | 0.4 s |
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 19ea81a | 57 passed, 0 failed | 0.50 s |
 | same, search end and lock at M = 16 | search ends 5.37 us, lock 7.21 us after reset release | |
 | same, at M = 12 | search ends 5.41 us, lock 6.13 us | |
 | same, override at band 12 (+30 MHz) | 26 forced pulses, lock 3.45 us after reset release | |
