@@ -54,6 +54,8 @@ logic-power:
 test: rtl
 	$(PYTHON) -m pytest -q
 	vvp -n build/rtl/pd_filter_tb.vvp
+	vvp -n build/rtl/joniq_ctrl_tb.vvp
+	vvp -n build/rtl/joniq_ctrl_reset_tb.vvp
 
 # MAIN JOB
 # The model's cold start under joniq_ctrl at typical, M = 16, with its lock plot

@@ -105,7 +105,7 @@ The whole transistor loop at typical, with the PD filter co-simulated in Icarus,
 
     make loop
 
-The tests are the pytest cases of the measurement code, the model, the jitter shaping and the co-simulation harness, and the PD filter's self-checking testbench:
+The tests are the pytest cases of the measurement code, the model, the jitter shaping and the co-simulation harness, the self-checking testbenches of the PD filter and joniq_ctrl, and joniq_ctrl's reset test:
 
     make test
 
@@ -119,7 +119,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
 | `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | 1,332, 2,023 and 1,799 CPU s (c4ab55b, 1adb549) |
 | `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |
-| `make test` | pytest, then the PD filter's testbench in Icarus | not timed |
+| `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
 | `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
