@@ -315,9 +315,9 @@ module joniq_ctrl (
     assign base_low        = entry_known && (last_trial_kept ? count_low : final_off_low);
     assign base_high       = entry_known && (last_trial_kept ? count_high : final_off_high);
 
-    // The fine curve flattens below vrst and has the wider reach above it, so a search that ends 2 or
-    // more counts fast hands FD the next slower band. That band is always the last failed band trial,
-    // so its count is already known and no window is spent.
+    // The fine curve flattens below vrst, so a search that ends 2 or more counts fast hands FD the
+    // next slower band. That band is always the last failed band trial, so its count is already known
+    // and no window is spent.
     assign slower_entry    = search_done && base_high && (!trial_keep || slower_known);
     assign entry_low       = slower_entry ? (trial_keep ? slower_off_low : count_low) : base_low;
     assign entry_high      = !slower_entry && base_high;
