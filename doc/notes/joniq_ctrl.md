@@ -41,7 +41,7 @@ The FD changes to PD after 16 periods with no quadrant change, with the last cou
 
 FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
 
-Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.58 MHz (typical at vrst) leaves about 0.48 of the steps for the next interval, and one of 0.15 MHz (typical near 0.55 V, slow near 0.65 V) about 0.83. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
+Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.55 MHz (typical at vrst, M = 16) leaves about 0.49 of the steps for the next interval, and one of 0.16 MHz (typical near 0.55 V, slow near 0.65 V) about 0.81. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
 
 FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 38 and 13 at typical, slow and fast for M = 16, and 29, 50 and 18 for M = 12, from the committed measured dicts) because the reset value of 32 is 2.5 counts at fast.
 
