@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import numbers
@@ -20,7 +21,7 @@ CK_S_FALL = 10e-9            # s after the reference edge, when a pump step land
 DIVIDER = 8
 FAST_PD_PERIODS = 25
 SEARCH_TRIAL_BAND = 20       # band held while the range bits are tried
-FINE_DEGREE = 3              # highest power of the fine-control curve
+FINE_MERGE_V = 0.025         # V, fine-control points closer than this are taken as one
 
 
 class FitError(ValueError):
@@ -56,9 +57,81 @@ def beta_law(code):
     return 0.126 + 0.036 * code
 
 
-def fine_curve(coefficients, dv):
-    """1 + k1 dv + k2 dv^2 + ..., the fine control's share of the frequency, dv from 0.9 V."""
-    return 1 + sum(k * dv ** (power + 1) for power, k in enumerate(coefficients))
+# FINE CURVE
+
+def monotone_slopes(x, y):
+    """Slopes at the points of the PCHIP curve through them (Fritsch and Carlson).
+
+    An inner slope is zero where the secants either side differ in sign or one is flat, else their harmonic
+    mean weighted by the intervals. An end slope is the three-point one, set to zero where it opposes the
+    end secant and limited to three times that secant where the two end secants differ in sign.
+    """
+    h = np.diff(np.asarray(x, dtype=float))
+    secant = np.diff(np.asarray(y, dtype=float)) / h
+    if secant.size == 1:
+        return [float(secant[0])] * 2
+
+    slopes = [0.0] * (secant.size + 1)
+    for k in range(1, secant.size):
+        if secant[k - 1] * secant[k] > 0:
+            w1 = 2 * h[k] + h[k - 1]
+            w2 = h[k] + 2 * h[k - 1]
+            slopes[k] = float((w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k]))
+
+    def end(h0, h1, m0, m1):
+        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        if np.sign(slope) != np.sign(m0):
+            return 0.0
+        if np.sign(m0) != np.sign(m1) and abs(slope) > 3 * abs(m0):
+            return float(3 * m0)
+        return float(slope)
+
+    slopes[0] = end(h[0], h[1], secant[0], secant[1])
+    slopes[-1] = end(h[-1], h[-2], secant[-1], secant[-2])
+    return slopes
+
+
+class FineCurve:
+    """The fine control's share of the ring frequency: the PCHIP curve through measured ratios, flat
+    beyond the first and last point."""
+
+    def __init__(self, vctrl, ratio):
+        if len(vctrl) < 2 or len(vctrl) != len(ratio) or np.any(np.diff(vctrl) <= 0):
+            raise FitError("a fine curve needs two or more points in rising v_ctrl")
+        self.vctrl = [float(value) for value in vctrl]
+        self.ratio = [float(value) for value in ratio]
+        self.slopes = monotone_slopes(self.vctrl, self.ratio)
+
+    @classmethod
+    def through(cls, vctrl, frequency, reference=VCTRL_REFERENCE):
+        """The curve through measured frequencies, divided by its own value at the reference v_ctrl."""
+        centre = cls(vctrl, frequency)(reference)
+        return cls(vctrl, [value / centre for value in frequency])
+
+    def state(self):
+        return {"vctrl": self.vctrl, "ratio": self.ratio}
+
+    def _interval(self, vctrl):
+        k = min(max(bisect.bisect_right(self.vctrl, vctrl) - 1, 0), len(self.vctrl) - 2)
+        h = self.vctrl[k + 1] - self.vctrl[k]
+        return k, h, (vctrl - self.vctrl[k]) / h
+
+    def __call__(self, vctrl):
+        vctrl = min(max(vctrl, self.vctrl[0]), self.vctrl[-1])
+        k, h, t = self._interval(vctrl)
+        y0, y1 = self.ratio[k], self.ratio[k + 1]
+        d0, d1 = h * self.slopes[k], h * self.slopes[k + 1]
+        return ((2 * t**3 - 3 * t**2 + 1) * y0 + (t**3 - 2 * t**2 + t) * d0
+                + (3 * t**2 - 2 * t**3) * y1 + (t**3 - t**2) * d1)
+
+    def gain(self, vctrl):
+        """Slope of the ratio per volt, zero beyond the points."""
+        if not self.vctrl[0] <= vctrl <= self.vctrl[-1]:
+            return 0.0
+        k, h, t = self._interval(vctrl)
+        y0, y1 = self.ratio[k], self.ratio[k + 1]
+        d0, d1 = h * self.slopes[k], h * self.slopes[k + 1]
+        return ((6 * t**2 - 6 * t) * (y0 - y1) + (3 * t**2 - 4 * t + 1) * d0 + (3 * t**2 - 2 * t) * d1) / h
 
 
 def nearest_crossing(phase_cycles):
@@ -109,7 +182,7 @@ class Parameters:
         if self.tuned is None:
             self.range_scale_hz = list(state["range_scale_hz"])
             self.band_capacitance = state["band_capacitance"]
-            self.fine = {int(key): list(value) for key, value in state["fine"].items()}
+            self.fine = {int(key): FineCurve(value["vctrl"], value["ratio"]) for key, value in state["fine"].items()}
             self.fit_residual_pct = state["fit_residual_pct"]
         self.fine_span_v = tuple(state["fine_span_v"])
         self.injector = {int(key): value for key, value in state["injector"].items()}
@@ -299,34 +372,36 @@ class Parameters:
         if np.unique(bands).size < 2:
             raise FitError("ring_points need at least two bands")
 
-        # Each range with v_ctrl points of its own gets its own fine curve, the others
-        # take the curve of the nearest range that has one.
-        degrees = {}
+        # FINE CURVES
+        # Each range with v_ctrl points of its own takes the curve through those of its code with the most
+        # levels, and the other ranges take the curve of the nearest range that has one. Points closer than
+        # FINE_MERGE_V are merged into their mean, because the gain across a few mV comes from a difference
+        # of about 2 MHz, and two segments of the bench's transient can part by 0.5 MHz.
+        curves = {}
         for ring_range in RANGES:
-            levels = np.unique(vctrl[ranges == ring_range]).size
-            if levels >= 2:
-                degrees[ring_range] = min(FINE_DEGREE, levels - 1)
-        if not degrees:
+            own = ranges == ring_range
+            levels = {band: np.unique(vctrl[own & (bands == band)]) for band in np.unique(bands[own])}
+            band = max(levels, key=lambda key: (levels[key].size, -key))
+            chosen = own & (bands == band)
+            groups = []
+            for level in levels[band]:
+                mean = float(np.mean(frequencies[chosen & (vctrl == level)]))
+                if groups and level - groups[-1][-1][0] < FINE_MERGE_V:
+                    groups[-1].append((level, mean))
+                else:
+                    groups.append([(level, mean)])
+            if len(groups) < 2:
+                continue
+            knots = [np.mean(group, axis=0) for group in groups]
+            curves[ring_range] = FineCurve.through([v for v, _ in knots], [f for _, f in knots])
+        if not curves:
             raise FitError("ring_points need at least two levels of v_ctrl at one code")
-        owner = {r: min(degrees, key=lambda own: (abs(own - r), own)) for r in RANGES}
+        owner = {r: min(curves, key=lambda own: (abs(own - r), own)) for r in RANGES}
+        curve = np.array([curves[owner[r]](v) for r, v in zip(ranges, vctrl)])
 
-        layout = []
-        for ring_range in sorted(degrees):
-            layout += [(ring_range, power) for power in range(1, degrees[ring_range] + 1)]
-
-        def unpack(x):
-            scale = np.exp(x[:4])
-            capacitance = x[4]
-            fine = {r: [0.0] * FINE_DEGREE for r in degrees}
-            for (ring_range, power), value in zip(layout, x[5:]):
-                fine[ring_range][power - 1] = value
-            return scale, capacitance, fine
-
+        # RANGE SCALES AND BAND CAPACITANCE
         def model(x):
-            scale, capacitance, fine = unpack(x)
-            dv = vctrl - VCTRL_REFERENCE
-            curve = np.array([fine_curve(fine[owner[r]], d) for r, d in zip(ranges, dv)])
-            return scale[ranges] * curve / (1 + capacitance * bands)
+            return np.exp(x[ranges]) * curve / (1 + x[4] * bands)
 
         def residual(x):
             value = model(x)
@@ -334,21 +409,21 @@ class Parameters:
                 return np.full(value.size, 10.0)
             return np.log(value / frequencies)
 
-        start = np.zeros(5 + len(layout))
+        start = np.zeros(5)
         for ring_range in RANGES:
             start[ring_range] = np.log(np.median(frequencies[ranges == ring_range]))
         start[4] = 0.01
         result = least_squares(residual, start, xtol=1e-12, ftol=1e-12, gtol=1e-12)
         if not result.success:
             raise FitError(f"the ring fit did not converge: {result.message}")
-        scale, capacitance, fine = unpack(result.x)
+        capacitance = result.x[4]
         if capacitance <= 0:
             raise FitError(f"the ring fit gives a band capacitance of {capacitance:.4g}, so no band is slower")
         worst = float(100 * np.max(np.abs(model(result.x) / frequencies - 1)))
         return dict(
-            range_scale_hz=[float(value) for value in scale],
+            range_scale_hz=[float(value) for value in np.exp(result.x[:4])],
             band_capacitance=float(capacitance),
-            fine={str(r): [float(value) for value in fine[owner[r]]] for r in RANGES},
+            fine={str(r): curves[owner[r]].state() for r in RANGES},
             fine_span_v=[float(vctrl.min()), float(vctrl.max())],
             fit_residual_pct=worst,
         )
@@ -377,16 +452,16 @@ class Parameters:
             if (ring_range, band) != (line["range"], line["band"]):
                 raise ValueError(f"a lean fit holds the ring at range {line['range']}, band {line['band']} alone")
             return line["f_hz"] + line["gain_hz_per_v"] * (vctrl - line["vctrl"])
-        # The fine curve is held flat beyond the measured v_ctrl, where a fitted
-        # quadratic would turn over.
-        dv = min(max(vctrl, self.fine_span_v[0]), self.fine_span_v[1]) - VCTRL_REFERENCE
-        curve = fine_curve(self.fine[ring_range], dv)
+        curve = self.fine[ring_range](vctrl)
         return self.range_scale_hz[ring_range] * curve / (1 + self.band_capacitance * band)
 
-    def gain_hz_per_v(self, ring_range, band, vctrl, dv=1e-3):
-        low = max(vctrl - dv, self.fine_span_v[0])
-        high = min(vctrl + dv, self.fine_span_v[1])
-        return (self.frequency(ring_range, band, high) - self.frequency(ring_range, band, low)) / (high - low)
+    def gain_hz_per_v(self, ring_range, band, vctrl):
+        """Slope of the ring frequency with v_ctrl at a code, zero beyond the measured v_ctrl."""
+        self._table(ring_range, band, vctrl)        # rejects a code out of range or off a lean fit
+        if self.tuned is not None:
+            return self.tuned["gain_hz_per_v"]
+        gain = self.fine[ring_range].gain(vctrl)
+        return self.range_scale_hz[ring_range] * gain / (1 + self.band_capacitance * band)
 
     def code_for(self, multiplier, vctrl=VCTRL_REFERENCE, f_ref=F_REF, shifted=True):
         """(range, band) that the ring's code search finds for M times f_ref.

@@ -5,17 +5,20 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 
 from joniq.measure import model_error_pct
 from joniq.model import (
     F_REF,
     T_REF,
+    FineCurve,
     FitError,
     Loop,
     Parameters,
     PdFilter,
     bandwidth_hz,
     beta_law,
+    monotone_slopes,
     nearest_crossing,
     quadrant_step,
     static_error_cycles,
@@ -28,6 +31,7 @@ from joniq.model import (
 SCALE_HZ = [988e6 / 1.2 ** (3 - r) for r in range(4)]
 BAND_CAPACITANCE = 0.0147
 FINE = (0.12, -0.03)
+FINE_VCTRL = (0.4, 0.525, 0.65, 0.775, 0.9, 1.025, 1.15, 1.275, 1.4)   # the model bench's fine sweep
 
 
 def known_frequency(ring_range, band, vctrl):
@@ -38,7 +42,7 @@ def known_frequency(ring_range, band, vctrl):
 def ring_points():
     points = [{"range": r, "band": b, "vctrl": 0.9, "f_hz": known_frequency(r, b, 0.9)}
               for r in range(4) for b in (0, 8, 16, 24, 31)]
-    points += [{"range": 3, "band": 16, "vctrl": v, "f_hz": known_frequency(3, 16, v)} for v in (0.4, 1.4)]
+    points += [{"range": 3, "band": 16, "vctrl": v, "f_hz": known_frequency(3, 16, v)} for v in FINE_VCTRL if v != 0.9]
     return points
 
 
@@ -130,7 +134,8 @@ def test_fit_recovers_the_ring(parameters):
 
 def test_fit_from_the_least_set_of_points():
     data = measured()
-    data["ring_points"] = [point for point in data["ring_points"] if point["band"] in (0, 16, 31)]
+    data["ring_points"] = [point for point in data["ring_points"]
+                           if point["band"] in (0, 16, 31) and point["vctrl"] in (0.4, 0.9, 1.4)]
     assert len(data["ring_points"]) == 14
     parameters = Parameters.fit(data)
     for ring_range in range(4):
@@ -165,7 +170,88 @@ def test_fit_of_a_fine_curve_with_a_threshold():
                                     "f_hz": known_frequency(3, 16, 0.9) * scale})
     parameters = Parameters.fit(data)
     assert parameters.fit_residual_pct < 1
-    assert len(parameters.fine[3]) == 3
+    assert min(parameters.gain_hz_per_v(3, 16, v) for v in np.linspace(0.0, 1.8, 1801)) >= 0
+
+
+# FINE CURVE
+
+def test_monotone_slopes_known_values():
+    assert monotone_slopes([0.0, 1.0, 2.0], [0.0, 1.0, 3.0]) == pytest.approx([0.5, 4 / 3, 2.5])
+    assert monotone_slopes([0.0, 1.0, 2.0], [0.0, 1.0, 0.0])[1] == 0.0
+    assert monotone_slopes([0.0, 2.0], [1.0, 2.0]) == pytest.approx([0.5, 0.5])
+
+
+def test_monotone_slopes_match_scipy_pchip():
+    x = [0.4, 0.525, 0.65, 0.775, 0.8599, 0.9, 1.025, 1.15, 1.275, 1.4]
+    y = [777.7, 777.9, 781.4, 790.6, 798.8, 802.6, 813.1, 821.0, 826.8, 831.3]
+    expected = PchipInterpolator(x, y).derivative()(x)
+    assert monotone_slopes(x, y) == pytest.approx(expected, rel=1e-12)
+
+
+def test_fine_curve_passes_through_its_points_and_is_flat_beyond():
+    vctrl = [0.4, 0.65, 0.9, 1.15, 1.4]
+    ratio = [0.95, 0.955, 1.0, 1.02, 1.021]
+    curve = FineCurve(vctrl, ratio)
+    assert [curve(v) for v in vctrl] == pytest.approx(ratio, rel=1e-15)
+    assert curve(0.1) == curve(0.4)
+    assert curve(1.7) == curve(1.4)
+    assert curve.gain(0.2) == 0.0 and curve.gain(1.6) == 0.0
+
+
+def test_fine_curve_of_rising_points_never_turns_back():
+    vctrl = [0.4, 0.525, 0.65, 0.775, 0.9, 1.025, 1.15, 1.275, 1.4]
+    ratio = [0.9690, 0.9692, 0.9736, 0.9850, 1.0, 1.0130, 1.0228, 1.0301, 1.0357]
+    curve = FineCurve(vctrl, ratio)
+    grid = np.linspace(0.0, 1.8, 3601)
+    values = [curve(v) for v in grid]
+    assert min(curve.gain(v) for v in grid) >= 0
+    assert np.all(np.diff(values) >= 0)
+    assert min(values) == ratio[0] and max(values) == ratio[-1]
+
+
+def test_fine_curve_of_a_line_is_the_line():
+    curve = FineCurve.through([0.4, 0.7, 0.9, 1.4], [700e6, 730e6, 750e6, 800e6])
+    for v in np.linspace(0.4, 1.4, 11):
+        assert curve(v) == pytest.approx(1 + 100 / 750 * (v - 0.9), rel=1e-12)
+        assert curve.gain(v) == pytest.approx(100e6 / 750e6, rel=1e-12)
+
+
+def test_fine_curve_gain_is_the_slope_of_its_value():
+    curve = FineCurve([0.4, 0.65, 0.9, 1.15, 1.4], [0.95, 0.96, 1.0, 1.03, 1.04])
+    for v in (0.45, 0.7, 0.88, 1.2, 1.39):
+        assert curve.gain(v) == pytest.approx((curve(v + 1e-6) - curve(v - 1e-6)) / 2e-6, rel=1e-6)
+
+
+def test_fine_curve_is_one_at_the_reference():
+    curve = FineCurve.through([0.4, 0.8, 1.0, 1.4], [760e6, 790e6, 812e6, 830e6])
+    assert curve(0.9) == pytest.approx(1.0, rel=1e-15)
+
+
+def test_fine_curve_rejects_too_few_or_unsorted_points():
+    with pytest.raises(FitError):
+        FineCurve([0.9], [1.0])
+    with pytest.raises(FitError):
+        FineCurve([0.9, 0.4], [1.0, 0.9])
+
+
+def test_fit_merges_fine_points_a_few_mv_apart():
+    data = measured()
+    data["ring_points"].append({"range": 3, "band": 16, "vctrl": 0.8866,
+                                "f_hz": known_frequency(3, 16, 0.8866) - 0.5e6})
+    curve = Parameters.fit(data).fine[3]
+    assert curve.vctrl == pytest.approx([0.4, 0.525, 0.65, 0.775, 0.8933, 1.025, 1.15, 1.275, 1.4])
+
+
+def test_fit_of_the_slow_corner_follows_its_fine_points():
+    measured_slow = json.loads((Path(__file__).resolve().parent / "cases" / "measured_slow.json").read_text())
+    parameters = Parameters.fit(measured_slow)
+    fine = [point for point in measured_slow["ring_points"] if (point["range"], point["band"]) == (3, 1)]
+    assert len(fine) == 10
+    centre = next(point["f_hz"] for point in fine if point["vctrl"] == 0.9)
+    for point in fine:
+        ratio = parameters.frequency(3, 1, point["vctrl"]) / parameters.frequency(3, 1, 0.9)
+        assert ratio == pytest.approx(point["f_hz"] / centre, rel=1e-12)
+    assert min(parameters.gain_hz_per_v(3, 1, v) for v in np.linspace(0.0, 1.8, 1801)) >= 0
 
 
 def test_fit_keeps_its_residual():
