@@ -26,7 +26,7 @@ The first window opens one period after en_ring rises, so that the ring is runni
 
 The count of the last kept band trial is reused as the FD's first count, so no eighth window is spent. When no band bit was kept (band 0), the final code was never counted, and FD starts with the count unknown (both gates open, PD barred) until the next window.
 
-A search that ends with a count 2 or more above 4M hands FD the next slower band instead. The fine curve flattens below vrst (in the model's fit to the model bench's ring points, 154 MHz/V at 0.9 V and about 45 MHz/V near 0.55 V at typical, M = 16), so a ring that must be pulled down by two counts or more spends most of its FD time where each pulse moves it least. The next slower band is always the last band trial that failed, because the search ends on the slowest band that reaches 4M. Its count at vrst is therefore known, and FD starts from it (gate up when that count is 2 or more below 4M, with forced pulses) with no extra window. After a search that kept every band bit (band 31) no slower band exists, and the rule does not act.
+A search that ends with a count 2 or more above 4M hands FD the next slower band instead. The fine curve flattens below vrst (in the model's fit to the model bench's ring points on a7b3272, 162 MHz/V at 0.9 V and about 18 MHz/V at 0.55 V at typical, M = 16), so a ring that must be pulled down by two counts or more spends most of its FD time where each pulse moves it least. The next slower band is always the last band trial that failed, because the search ends on the slowest band that reaches 4M. Its count at vrst is therefore known, and FD starts from it (gate up when that count is 2 or more below 4M, with forced pulses) with no extra window. After a search that kept every band bit (band 31) no slower band exists, and the rule does not act.
 
 ### FD and PD
 
@@ -41,7 +41,7 @@ The FD changes to PD after 16 periods with no quadrant change, with the last cou
 
 FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
 
-Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.55 MHz (typical at vrst, M = 16) leaves about 0.49 of the steps for the next interval, and one of 0.16 MHz (typical near 0.55 V, slow near 0.65 V) about 0.81. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
+Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.58 MHz (typical at vrst, M = 16) leaves about 0.48 of the steps for the next interval, and one of 0.16 MHz (typical near 0.62 V, slow near 0.65 V) about 0.81. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
 
 FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 38 and 13 at typical, slow and fast for M = 16, and 29, 50 and 18 for M = 12, from the committed measured dicts) because the reset value of 32 is 2.5 counts at fast.
 
@@ -157,7 +157,7 @@ These figures come from `make logic-power` on 19ea81a, a synthesised netlist wit
 
 ## Placed search ends
 
-The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz on each corner's measured table (logic bench note), and the ends placed 15 MHz or more fast were its misses. We made six attempts on them. Each was run with `signoff sim signoff/joniq.toml logic --corner typical` on the model bench's measured dicts, and every figure below is from the model.
+The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz on each corner's measured table (logic bench note), and the ends placed 15 MHz or more fast were its misses. We made seven attempts on them. Each was run with `signoff sim signoff/joniq.toml logic --corner typical` on the model bench's measured dicts, and every figure below is from the model.
 
 1. Only a change of q_sign counted as a quadrant change in FD as well, once the count was within 4M ± 1. fast_m16 then reached PD, but at slow the loop entered PD at −1.07 MHz, beyond the realignment's capture of about 0.74 MHz, where the phase turned so slowly that q_sign held for 16 periods. Lock rose at 8.23 us and was lost 39 periods later (logic bench on dea3173 with that change). Rejected, and replaced by attempt 4.
 2. Forced pulses in proportion to the count's error (FD_PULSES for each count beyond the first). Slow M = 12 with the search ending 36 MHz fast locked at 10.09 us instead of 9.89 us, because the larger bursts overshot and were corrected a window later. Rejected, and the burst stays at FD_PULSES.
@@ -165,8 +165,9 @@ The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz
 4. The hand-over from FD to PD on an FD step against the one before (section FD and PD). Kept. With attempts 3 and 4 the bench missed 10 of 63 on 6ed086a, and the same 10 with the same lock times on 513bb2d (cpu_s 32.3).
 5. The next slower band after a search that ends 2 or more counts fast (section Search). On 06d3f19 the bench missed 6 of 63 (cpu_s 34.2). Typical M = 12 at +30 and +36 MHz, typical M = 16 at +36 MHz and slow M = 16 at +24 MHz started on the band 20 MHz slow and locked at 8.65, 8.51, 8.35 and 9.73 us. Typical M = 12 at +15 MHz read a final count of 4M + 2 and took the slower band too, locking at 8.33 us instead of 7.69 us. The misses left were slow M = 12 at +15 MHz (lock at 10.23 us, a count of 4M + 1, so the band was kept), slow M = 12 at +24, +30 and +36 MHz (no lock), and slow M = 16 at +30 and +36 MHz (10.07 and 10.39 us). Kept.
 6. An FD step that follows the ring's gain (the FD weight, section FD and PD). The first form compared the FD steps of one count window with the next, over pairs of whole windows with no forced pulse. Run on 06d3f19 with that form in the working tree (it was not committed), the bench missed 5 of 63. Only slow M = 12 at +15 MHz was mended (9.39 us), because the first clean pair of windows after the forced pulses closed about 3 us after FD entry, too late to raise the weight. The committed form counts over its own intervals of 16 periods. On eb0aece the bench missed 3 of 63 (cpu_s 31.1). Slow M = 16 at +30 and +36 MHz locked at 9.09 and 8.77 us, slow M = 12 at +15 MHz at 8.23 us, and the slow cold starts at M = 12 and 13 at 8.17 and 7.73 us instead of 8.85 and 9.65 us. Kept. The directed testbench then found that the FD step which hands over to PD loaded extra pulses, one of which went out in PD mode. Extra pulses now fire only in FD (d732694), and the bench on 19ea81a gave the same 3 misses and the same lock times (cpu_s 26.6).
+7. A fine curve that follows the measured points (model note, section Fine curve). The three misses left by attempt 6, slow M = 12 at +24, +30 and +36 MHz, ended in FD on band 20 with v_ctrl at 1.37 to 1.39 V, where the model's cubic fine curve turned back above about 1.3 V at slow (-22 MHz/V at 1.4 V), so FD pulses pushed the ring the wrong way. The fine curve is now a monotone PCHIP through the ring points, which at slow reaches 25.0 MHz below vrst and 28.7 MHz above it on the 800 MHz code, as the points do. The logic is unchanged. On a7b3272 the bench missed 1 of 63 (cpu_s 33.8), against 3 of 63 on a29efcb (cpu_s 28.5). Slow M = 12 at +24 and +30 MHz locked at 9.45 and 9.85 us, and every other case passed. Of the 56 lock times that both runs print, 49 moved by less than 0.6 us, and the most was multiplier_change, 17.96 us before and 15.78 us after (logic bench note, section Results). Kept.
 
-The three misses left, slow M = 12 at +24, +30 and +36 MHz, are beyond any logic in the model. The placement puts the band at +23.8 MHz or more and the next slower one at −19.8 MHz, while the fine curve fitted at slow reaches 21 MHz below vrst and 19 MHz above it on these codes. With the cases' shifts no range and band reaches 600 MHz at any v_ctrl from 0 to 1.71 V, in a sweep of every code in 1 mV steps through `cosim.place_search_end` and `cosim.CaseParameters` on the fitted slow parameters of eb0aece (a Python sweep that is not committed). The runs end in FD on band 20 with v_ctrl at 1.37 to 1.39 V, the ring 1.1 to 1.3 MHz slow and a count of 4M, so no band step is taken. Note that these offsets exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
+The miss left is slow M = 12 at +36 MHz, which locks at 10.47 us against the 10 us of its rule. The search takes 5.4 us and ends on band 20 at -19.5 MHz, and FD then takes v_ctrl from 0.91 to 1.31 V in 3.2 us. The case needs 1.346 V on the fitted slow table with its placement, above the slow vctrl_high set point of 1.285 V, where band 20 gains about 26 MHz/V and an FD step moves the ring about 0.10 MHz. FD hands over to PD with the ring 0.93 MHz slow, beyond the realignment's capture of about 0.74 MHz, so the phase slips through a quadrant, and FD comes back twice (at 8.69 and 9.31 us) before PD holds the ring at 0.56 MHz slow and lock rises. The phase slips again on the next edge, lol rises three periods after lock, and with vctrl_high set the band steps to band 19, 36 MHz fast. The +24 and +30 MHz cases end in lock at v_ctrl 1.334 and 1.341 V, also above the flag's set point, and their runs end 41 periods after lock. Note that the offsets of these cases exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
 
 ## Failures met
 

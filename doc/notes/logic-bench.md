@@ -40,28 +40,28 @@ The harness writes FD_PULSES in every case, after MULTIPLIER, as the pulses wort
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on 19ea81a (the model bench's dicts): failures 3 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,898 reference periods, cpu_s 26.6, 17 s of wall time. All figures are from the model. The same run on 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, missed 10 (joniq_ctrl note, section Placed search ends).
+`signoff sim signoff/joniq.toml logic --corner typical` on a7b3272 (the model bench's dicts): failures 1 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,625 reference periods, cpu_s 33.8, 30 s of wall time, while the model bench ran beside it. All figures are from the model. The same run on a29efcb, before the fine curve followed the measured points, missed 3 (cpu_s 28.5), with the figures of 19ea81a. On 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, it missed 10 (joniq_ctrl note, section Placed search ends).
 
 Cold starts, lock time from reset release (us), every one at exactly M:
 
 | M | typical | slow | fast |
 |---|---|---|---|
-| 12 | 6.35 | 8.17 | 6.37 |
-| 13 | 7.15 | 7.73 | 6.35 |
-| 14 | 7.01 | 8.17 | 6.57 |
-| 15 | 6.35 | 6.35 | 8.05 |
-| 16 | 6.37 | 7.67 | 6.81 |
+| 12 | 6.35 | 7.81 | 6.37 |
+| 13 | 7.23 | 6.37 | 6.35 |
+| 14 | 7.37 | 7.67 | 6.57 |
+| 15 | 7.59 | 6.77 | 7.93 |
+| 16 | 6.21 | 7.37 | 6.57 |
 
 Placed search ends, lock time (us) and, in brackets, the ring's offset on the code that FD started from (MHz). An offset near −20 MHz is the next slower band, taken after a final count 2 or more above 4M.
 
 | Corner, M | −12 MHz | +5 MHz | +15 MHz | +24 MHz | +30 MHz | +36 MHz |
 |---|---|---|---|---|---|---|
-| typical, 12 | 7.15 (−4.5) | 7.33 (+5.0) | 8.35 (−19.6) | 8.17 (−20.0) | 7.75 (−20.0) | 8.75 (−19.6) |
-| typical, 16 | 6.99 (−2.3) | 7.23 (+5.0) | 7.95 (+14.5) | 7.63 (−19.5) | 7.67 (−19.5) | 8.35 (−19.5) |
-| slow, 12 | 7.41 (+5.1) | 7.65 (+4.8) | 8.23 (+14.8) | miss (−19.8) | miss (−19.8) | miss (−19.8) |
-| slow, 16 | 7.37 (+3.0) | 8.31 (+5.0) | 8.33 (+14.7) | 8.89 (−19.7) | 9.09 (−19.7) | 8.77 (−19.7) |
-| fast, 12 | 7.39 (−11.3) | 7.17 (+5.0) | 7.49 (+14.3) | 7.05 (−20.0) | 7.15 (−19.3) | 7.33 (−19.3) |
-| fast, 16 | 6.67 (+2.1) | 6.77 (+5.0) | 7.07 (+14.1) | 7.05 (−19.1) | 7.05 (−19.1) | 6.93 (−19.1) |
+| typical, 12 | 7.19 (−4.5) | 7.21 (+5.0) | 7.75 (−19.6) | 7.91 (−20.0) | 7.57 (−20.0) | 7.93 (−20.0) |
+| typical, 16 | 7.07 (−2.3) | 7.25 (+4.4) | 7.57 (+15.0) | 7.71 (−19.4) | 7.71 (−19.4) | 8.01 (−19.4) |
+| slow, 12 | 7.57 (+5.1) | 7.89 (+4.7) | 8.09 (+14.7) | 9.45 (−19.8) | 9.85 (−19.8) | miss, 10.47 (−19.8) |
+| slow, 16 | 7.11 (+2.6) | 7.35 (+4.7) | 7.65 (+14.7) | 8.69 (−19.7) | 8.71 (−19.7) | 8.73 (−19.7) |
+| fast, 12 | 7.01 (−11.3) | 7.29 (+5.0) | 7.53 (+14.3) | 7.09 (−19.3) | 7.33 (−19.3) | 7.15 (−19.3) |
+| fast, 16 | 6.69 (+2.1) | 6.77 (+5.0) | 7.11 (+14.0) | 7.37 (−19.0) | 7.33 (−19.0) | 7.03 (−19.0) |
 
 A band placed at −12 MHz mostly read 4M − 1, so the search kept the next faster band and the −12 MHz start was reached only at fast, M = 12.
 
@@ -69,15 +69,15 @@ A band placed at −12 MHz mostly read 4M − 1, so the search kept the next fas
 |---|---|
 | `reference_too_slow` | pass: cal_fail in state 5 (FAIL) on range 0, band 31, STATUS 0xb4, no lock |
 | `reference_too_fast` | pass: cal_fail in state 5 on range 3, band 0, STATUS 0xb4, no lock |
-| `dead_first_window` | pass: one restart, lock at 7.69 us |
+| `dead_first_window` | pass: one restart, lock at 7.53 us |
 | `dead_ring` | pass: ring_fault after two starts, STATUS 0xd8, no cal_fail |
-| `noise_seed1` to `3` | pass: lock at 6.37 us, 6,400 periods with no lol, the window synchroniser resolved 7 or 8 edges at random in each |
+| `noise_seed1` to `3` | pass: lock at 6.57 to 6.61 us, 6,400 periods with no lol, the window synchroniser resolved 6 or 7 edges at random in each |
 | `crossing_rise`, `crossing_fall` | pass: lock at 1.73 us, 200 periods with no lol |
-| `multiplier_change` | pass: lock at M = 15, 17.96 us after the write, with 2 band steps |
-| `temperature_ramp` | pass: 2 band steps, 387 periods apart, lock at 16 at the end, v_ctrl 1.234 V |
-| `reset_while_locked` | pass: lock 7.72 us after the second release |
+| `multiplier_change` | pass: lock at M = 15, 15.78 us after the write, with 2 band steps |
+| `temperature_ramp` | pass: 2 band steps, 348 periods apart, lock at 16 at the end, v_ctrl 1.290 V |
+| `reset_while_locked` | pass: lock 6.54 us after the second release |
 
-The three misses are slow M = 12 with the search placed 24, 30 and 36 MHz fast. No code reaches 600 MHz there: the placement leaves the band 23.8 MHz or more fast and the next slower one 19.8 MHz slow, and the fine curve fitted at slow reaches 21 MHz below vrst and 19 MHz above it on these codes. The runs end in FD on the slower band with v_ctrl near 1.38 V and the ring 1.1 to 1.3 MHz slow. The measured offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written and these three stay listed as misses.
+The miss is slow M = 12 with the search placed 36 MHz fast. The placement leaves the band 23.8 MHz or more fast and the next slower one 19.8 MHz slow, and the slower band reaches 600 MHz only at 1.346 V, above the slow vctrl_high set point, where an FD step moves it about 0.10 MHz. Lock rises at 10.47 us, past the 10 us of the rule, and is lost three periods later (joniq_ctrl note, section Placed search ends). The cases at +24 and +30 MHz lock at 9.45 and 9.85 us on the same band. These offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written and this one stays listed as a miss.
 
 The earlier run on 9ce942d with the typed-in dicts missed 4 cases, whose causes were mended: a model that lost or repeated a clk_div edge when the kick carried its count across a multiple of 8 (the model now keeps the next edge as state), and an FD that swung about lock at fast (joniq_ctrl now hands over to PD on an FD step against the one before). With both mends and the typed-in dicts the bench missed none (`python3 benches/logic.py` on 1581699).
 

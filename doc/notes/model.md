@@ -17,7 +17,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Held I | h(θ) = L tanh(S sin(2πθ) / (2π L)), slope S near a crossing, saturating at the limit L beyond about 0.08 cycle |
 | Held Q | h(θ - 1/4), the held I a quarter cycle later |
 | Injection | g(e) = β (1 ± a) h(e) / S, with β of the crossing and a the asymmetry of the two signs (+ for a leading ring) |
-| Ring | F = A_r (1 + k_1 Δv + k_2 Δv² + k_3 Δv³) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
+| Ring | F = A_r P_r(v_ctrl) / (1 + c·band), plus the table's shift, with P_r the fine curve of range r (1 at 0.9 V) |
 | β over code | β(code) = β(measured code) · (0.126 + 0.036 code) / (0.126 + 0.036 measured code) |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
 | Static error | Δf T_ref / β |
@@ -54,7 +54,7 @@ The logic bench can also set:
 
 `Parameters.fit(measured)` takes the dict that the model bench writes at one corner. A key that the fit needs and does not find, and every value that is not a finite number, raises `FitError`.
 
-- **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, of a degree one below its number of v_ctrl levels and at most 3, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
+- **Ring.** The fine curves are taken from the points first (section Fine curve), and A_r and c are then fitted to every ring point by least squares on the logarithm of the frequency. The largest residual is kept as `fit_residual_pct`.
 - **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`.
 - **Other M.** The model bench measures the injector at M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every M that it holds is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
 - **Pump, Schmitt, flags, latency, bias settling and vrst** are taken as measured.
@@ -63,16 +63,48 @@ We tried β linear in the node capacitance first. The 800 MHz and 600 MHz codes 
 
 The sweep of every M (injector note, section Every M) shows the limit of any interpolation. At fast, M = 15 and 13 lie above both M = 16 and 12, which nothing between the two ends can give. The model bench should therefore pass every M that it measures, and a row read from M = 13 to 15 must say whether β was measured or interpolated.
 
+## Fine curve
+
+A range with points at two or more v_ctrl gets its own fine curve, and the other ranges take the curve of the nearest range that has one. The points are those of the range's code with the most v_ctrl levels, which is the 800 MHz code of the model bench's fine sweep. P_r is the monotone piecewise-cubic Hermite interpolation (PCHIP, Fritsch and Carlson) of their frequencies, divided by its value at 0.9 V and held flat beyond the first and last point:
+
+    P(v) = h00(t) y_k + h10(t) (v_k+1 - v_k) d_k + h01(t) y_k+1 + h11(t) (v_k+1 - v_k) d_k+1,   t = (v - v_k) / (v_k+1 - v_k)
+
+with the cubic Hermite basis h and the slopes d of `monotone_slopes`. An inner slope is the weighted harmonic mean of the secants either side, or zero where they differ in sign, so the curve passes through every point and never turns back between points that rise. The ring's gain is the derivative of the same cubic, and it is zero beyond the points.
+
+Points closer than 25 mV (`FINE_MERGE_V`) are merged into their mean v_ctrl and frequency first. At typical the 0.9 V point of the 800 MHz code is the range sweep's, taken in another segment of the bench's transient, and it lies 0.51 MHz above the line through the fine sweep's points at 0.8866 and 1.025 V on either side. Taken as two points (run in the working tree of a29efcb with the curve but not the merge, not committed), they gave 211 MHz/V at the tuned v_ctrl against about 160 MHz/V beside it, and the lean fit's step response parted from the full fit's by 4.0e-6 UI at the falling crossing with the ring 18.7 kHz off, beyond the 3e-6 that its test allows. Merged, the two give one point at 0.8933 V and 161 MHz/V at the tuned v_ctrl. At fast both points come from the fine sweep and lie on the line of their neighbours, and at slow the tuned point is 40 mV from 0.9 V and is kept.
+
+### Why not a cubic
+
+The first form was a cubic in v_ctrl - 0.9 V for each range, fitted in log frequency together with A_r and c. The measured fine control is flat below about 0.55 V and bends over above 1.1 V, which a cubic cannot follow, so the fitted curve turned back inside the measured span. Its gain went below zero under about 0.5 V at typical and fast (-70 MHz/V at 0.4 V at typical, M = 16) and above about 1.3 V at slow (-22 MHz/V at 1.4 V), and at slow it reached only -21 and +19 MHz from 0.9 V at the ends, where the points give -25 and +29 MHz. Where the gain is negative, an FD pulse moves the ring the wrong way. The logic bench's cases slow M = 12 with the search placed +24, +30 and +36 MHz fast ended in FD on band 20 with v_ctrl at 1.37 to 1.39 V (joniq_ctrl note, section Placed search ends).
+
+### Results
+
+Fitted by `Parameters.fit` on a7b3272 to the model bench's measured dicts in `tests/cases`. All figures are from the model.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring fit, largest residual, cubic on a29efcb (%) | 0.756 | 1.388 | 0.643 |
+| Ring fit, largest residual, PCHIP on a7b3272 (%) | 0.839 | 1.396 | 0.270 |
+| Code for M = 16 | 3, 16 | 3, 1 | 2, 14 |
+| Gain there at 0.4, 0.9 and 1.4 V, cubic (MHz/V) | -70.1, 153.6, 30.5 | -11.3, 87.5, -21.9 | -126.3, 277.2, 297.0 |
+| Gain there at 0.4, 0.9 and 1.4 V, PCHIP (MHz/V) | 0.0, 162.1, 57.5 | 0.0, 91.1, 30.7 | 0.0, 286.1, 256.9 |
+| Least gain from 0 to 1.8 V, every range at bands 0, 16 and 31, PCHIP (MHz/V) | 0.0 | 0.0 | 0.0 |
+| Frequency at 0.4 and 1.4 V less that at 0.9 V, PCHIP (MHz) | -37.6, +59.1 | -25.0, +28.7 | -56.1, +157.3 |
+
+The gain at 0.4 V is zero because the points there are flat (777.72 and 777.89 MHz at 0.4 and 0.525 V at slow), and the end slope is set to zero where the three-point slope opposes the end secant.
+
+`signoff sim signoff/joniq.toml logic --corner typical` missed 1 of 63 on a7b3272 (cpu_s 33.8), against 3 of 63 on a29efcb (cpu_s 28.5). The joniq_ctrl note (section Placed search ends, attempt 7) and the logic bench note have the cases.
+
 ## Parameters by corner
 
-The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: typical from `benches/model.py` on c4ab55b, slow and fast from `signoff sim signoff/joniq.toml model --corner slow|fast` on 1adb549, all on the schematic netlists. The figures below are the fit's, read back with `Parameters` on 6ed086a.
+The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: typical from `benches/model.py` on c4ab55b, slow and fast from `signoff sim signoff/joniq.toml model --corner slow|fast` on 1adb549, all on the schematic netlists. The figures below are the fit's, read back with `Parameters` on 6ed086a, and the ring's rows on a7b3272, with the fine curve as PCHIP.
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| Ring fit, largest residual (%) | 0.76 | 1.39 | 0.64 |
+| Ring fit, largest residual (%) | 0.84 | 1.40 | 0.27 |
 | Band capacitance c | 0.0149 | 0.0186 | 0.0106 |
-| Range steps A_r+1 / A_r | 1.214, 1.235, 1.107 | 1.164, 1.162, 1.066 | 1.224, 1.271, 1.137 |
-| Code for M = 16 and ring gain there at 0.9 V (MHz/V) | 3, 16, 153.6 | 3, 1, 87.5 | 2, 14, 277.2 |
+| Range steps A_r+1 / A_r | 1.214, 1.235, 1.108 | 1.164, 1.162, 1.065 | 1.224, 1.270, 1.138 |
+| Code for M = 16 and ring gain there at 0.9 V (MHz/V) | 3, 16, 162.1 | 3, 1, 91.1 | 2, 14, 286.1 |
 | β at the reset code, M = 16, rise and fall | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111, 0.3089 |
 | β at the reset code, M = 12, rise and fall | 0.2919, 0.3036 | 0.1900, 0.1469 | 0.2698, 0.2713 |
 | β at the reset code, M = 13 to 15 (interpolated), rise | 0.2907, 0.2609, 0.2473 | 0.1805, 0.1896, 0.1764 | 0.2844, 0.3383, 0.3298 |
@@ -102,6 +134,8 @@ The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.
 - the static error Δf·T_ref/β of a fast ring and of a zero kick;
 - g at both signs from an asymmetric fit, with and without a zero kick in the shifts;
 - the fit of a known ring within 1%, from the least set of points too, and a range with a fine curve of its own;
+- the PCHIP slopes of three points by hand (0.5, 4/3 and 2.5) and against scipy's `PchipInterpolator`, a zero slope at a peak, a line kept as the line, a gain that is the slope of the curve, 1 at 0.9 V, the curve through its points and flat beyond them, and rising points that give no negative gain from 0 to 1.8 V;
+- points 13 mV apart merged, and the slow corner's fit passing through the ratios of its ten fine points with no negative gain;
 - the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, and the FD request's direction for a fast and a slow ring;
 - the flags' hysteresis, the clamp, vrst, a dead ring, bias settling, drift and seeded noise;
 - the PD path holding a ring 0.5 MHz fast at both crossings (finding D2), and the realignment alone holding a ring at 0.9 of its capture and slipping at 1.1;
