@@ -95,6 +95,18 @@ The gain at 0.4 V is zero because the points there are flat (777.72 and 777.89 M
 
 `signoff sim signoff/joniq.toml logic --corner typical` missed 1 of 63 on a7b3272 (cpu_s 33.8), against 3 of 63 on a29efcb (cpu_s 28.5). The joniq_ctrl note (section Placed search ends, attempt 7) and the logic bench note have the cases.
 
+`signoff sim signoff/joniq.toml model --corner slow` ran on 3dcd76c, whose model is that of a7b3272 (1,280 CPU s, 641 s of wall time, on the schematic netlists). Its measured dict came out equal to `tests/cases/measured_slow.json` in every figure. The block figures are from the schematic and the rest are model figures. For the cubic we fitted the same dict with the model of a29efcb and ran `cosim.cold_start` on it as the bench does (a Python script that is not committed).
+
+| Figure at slow | Cubic, a29efcb | PCHIP, bench on 3dcd76c |
+|---|---|---|
+| ring_fit_residual_pct | 1.388 | 1.396 |
+| bandwidth_mhz, every M and crossing | 1.081 to 1.683 | 1.081 to 1.683 |
+| lock_time_us, M = 12, 13, 14, 15, 16 | 8.17, 7.73, 8.17, 6.35, 7.67 | 7.81, 6.37, 7.67, 6.77, 7.37 |
+| Ring gain at the 800 MHz code, 0.8599 V (MHz/V) | 87.2 | 96.7 |
+| jitter_ps, and its PD wander part | not run | 5.836, 1.704 |
+
+The bandwidth reads β alone and did not move. The PD step in Hz follows the ring's gain at the code table's v_ctrl, which the points put at 96 to 97 MHz/V (their secants either side of 0.8599 V) and the cubic at 87 MHz/V, so the PD wander rose from the 1.536 ps and the jitter from the 5.789 ps of the model bench note's results, which were fitted with the cubic. signoff ended with status 1 on the injector_centre_m16 row, which is missed at slow and listed as pending.
+
 ## Parameters by corner
 
 The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: typical from `benches/model.py` on c4ab55b, slow and fast from `signoff sim signoff/joniq.toml model --corner slow|fast` on 1adb549, all on the schematic netlists. The figures below are the fit's, read back with `Parameters` on 6ed086a, and the ring's rows on a7b3272, with the fine curve as PCHIP.
