@@ -248,6 +248,7 @@ module joniq_ctrl (
     logic [1:0] extra_left;
     logic       extra_up;
     logic       band_step;
+    logic       count_missed;                // a fresh window 2 or more counts off in FD or PD
     logic [5:0] quiet;
     logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
     logic [4:0] fast_left;                   // PD periods left at N = 1
@@ -642,9 +643,13 @@ module joniq_ctrl (
     // measure the offset, and their fall from one interval to the next shows what each pulse moves
     // the ring. The fall is slow where the fine curve is flat, and each step then gets up to three
     // extra pulses. An interval counts only when it holds no forced pulse, and the weight starts at
-    // none at every acquisition, band step and return to FD.
-    assign fd_step   = (state == FD) && (step_up && fd_gate_up || step_dn && fd_gate_dn);
-    assign band_step = (state == FD || state == PD) && step_wanted && !(window_done && !stale);
+    // none at FD entry, at a band step and at a count 2 or more off in PD.
+    // Before lock the weight is kept through PD and back into FD. PD moves v_ctrl too little to change
+    // the gain there, and a ring handed over just beyond the realignment's capture on a flat curve
+    // slips back into FD, where one step must then carry it into the capture.
+    assign fd_step      = (state == FD) && (step_up && fd_gate_up || step_dn && fd_gate_dn);
+    assign band_step    = (state == FD || state == PD) && step_wanted && !(window_done && !stale);
+    assign count_missed = (state == FD || state == PD) && window_done && !stale && (count_low || count_high);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -657,7 +662,7 @@ module joniq_ctrl (
             gain_timer   <= '0;
             steps_now    <= '0;
             before_clean <= 1'b0;
-            if (state != FD || entering_fd || band_step)
+            if (!(state == FD || state == PD) || entering_fd || band_step || count_missed || lock)
                 fd_weight <= '0;
         end else begin
             gain_timer <= gain_timer + 4'd1;
