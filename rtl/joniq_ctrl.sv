@@ -252,7 +252,6 @@ module joniq_ctrl (
     logic [5:0] quiet;
     logic [5:0] pd_periods;                  // in PD at N = PD_THRESHOLD, so with no quadrant change
     logic [4:0] fast_left;                   // PD periods left at N = 1
-    logic [1:0] fast_stretch;                // PD periods of each fast_left count
     logic [4:0] pd_limit;
     logic       pd_enable;
     logic       step_wanted;
@@ -346,7 +345,6 @@ module joniq_ctrl (
             quiet          <= '0;
             pd_periods     <= '0;
             fast_left      <= FAST_PERIODS;
-            fast_stretch   <= '0;
             window_request <= 1'b0;
             en_bias        <= 1'b0;
             en_ring        <= 1'b0;
@@ -380,15 +378,8 @@ module joniq_ctrl (
             if (state != FD)
                 extra_left <= '0;
 
-            // N = 1 lasts longer on a flat fine curve, where each PD pulse moves the ring least
-            if (state == PD && fast_left != 5'd0) begin
-                if (fast_stretch >= fd_weight) begin
-                    fast_left    <= fast_left - 5'd1;
-                    fast_stretch <= '0;
-                end else begin
-                    fast_stretch <= fast_stretch + 2'd1;
-                end
-            end
+            if (state == PD && fast_left != 5'd0)
+                fast_left <= fast_left - 5'd1;
 
             if (state != PD)
                 pd_periods <= '0;
