@@ -24,7 +24,7 @@ JONIQ is an 800 MHz fabric clock generator for the network-on-chip of a SKY130 p
          joniq_ctrl (SystemVerilog): start-up, band search, count gate, FD and PD, lock, registers
 ```
 
-The logic `joniq_ctrl` runs on the reference. After reset it enables the bias and the ring, searches the two range bits and then the five band bits with windows of 32 reference periods that count `clk_div` against 4M, and hands over to the quadrature FD with v_ctrl at vrst. A search that ends 2 or more counts fast hands FD the next slower band, because the fine curve flattens below vrst. The counter keeps running: a window 2 or more counts off sets the FD direction and forces FD pulses worth one count. Each FD step carries up to three extra pulses where the fall of the FD step rate from one 16-period interval to the next shows a flat fine curve. FD hands over to the PD path after 16 quiet periods, or at the first FD step against the one before. `lock` rises after 32 PD periods with no change of the half-cycle and a count within 4M ± 1. A v_ctrl flag with the count off, or with `lol`, steps one band a count window, and `cal_fail` is raised only when the end of the band table is passed. The sampled z-domain model `joniq/model.py` carries the loop equation e(n+1) = e(n) − g(h(e(n))) + (f(n) − M·f_ref)·T_ref, fitted at each corner to the block benches that the model bench runs itself.
+The logic `joniq_ctrl` runs on the reference. After reset it enables the bias and the ring, searches the two range bits and then the five band bits with windows of 32 reference periods that count `clk_div` against 4M, and hands over to the quadrature FD with v_ctrl at vrst. A search that ends 2 or more counts fast hands FD the next slower band, because the fine curve flattens below vrst. The counter keeps running: a window 2 or more counts off sets the FD direction and forces FD pulses worth one count. Each FD step carries up to three extra pulses where the fall of the FD step rate from one 16-period interval to the next shows a flat fine curve, and this weight is kept through PD until lock, so a slip before lock is answered by a full step. FD hands over to the PD path after 16 quiet periods, or at the first FD step against the one before. `lock` rises after 32 PD periods with no change of the half-cycle and a count within 4M ± 1. A v_ctrl flag with the count off, or with `lol`, steps one band a count window, and `cal_fail` is raised only when the end of the band table is passed. The sampled z-domain model `joniq/model.py` carries the loop equation e(n+1) = e(n) − g(h(e(n))) + (f(n) − M·f_ref)·T_ref, fitted at each corner to the block benches that the model bench runs itself.
 
 The ring, the front end, the dummy sample-and-holds and a tap buffer on every output form one subcircuit, `ring_core`, so every ring output carries the same load and the ring benches instance the same core as the top level. The front end cuts the injection window from the ring's own stage-2 and stage-3 crossings, and `pulse_gen` arms one ring cycle of it from the buffered tap `tap_p1` once the held values have settled. The injector's tails run all the time, and its output reaches p3 and n3 only inside the window. The blocks after the ring read the buffered taps.
 
@@ -48,7 +48,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.635 to 2.911 | 1.081 to 1.683 | 2.523 to 3.334 (missed at M = 16, 15, 14) | same; M = 13 to 15 interpolated (on `signoff/pending`) |
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.789 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -217.01 | | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 3 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 19ea81a: the misses are slow M = 12 with the search placed 24, 30 and 36 MHz fast, where no code reaches 600 MHz in the model (joniq_ctrl note) |
+| Logic bench around the model (`logic_bench`) | 0 failed | 0 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 76c871a: the last miss on fdb61c8, slow M = 12 with the search placed 36 MHz fast, now locks at 9.83 us with a small margin in lock (joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
 | Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111 (missed), 0.3089 | model bench as above |
@@ -85,7 +85,7 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 |---|---|---|---|
 | `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -11.52, -7.80 and -15.38 deg (`signoff run signoff/joniq.toml --only faults` on 5e25392) |
 | `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | beta 0.3463 at M = 16 and bandwidth up to 6.357 MHz (model bench on a patched copy of 66e1687) |
-| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (logic bench on a patched copy of 1581699) |
+| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (logic bench on patched copies of 1581699 and 76c871a) |
 
 The fault in the drawn front end waits for its layout.
 
@@ -115,7 +115,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 |---|---|---|
 | `make demo` | the model's cold start at typical, M = 16, with joniq_ctrl, and its plot | 8 s |
 | `make loop` | the loop bench at typical, then the lock plot | 2,263 CPU s, 1,581 s of wall time (5dea90b, shared machine) |
-| `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 27 CPU s (the logic bench in signoff sim on 19ea81a) |
+| `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
 | `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | 1,332, 2,023 and 1,799 CPU s (c4ab55b, 1adb549) |
 | `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |

@@ -41,7 +41,7 @@ The FD changes to PD after 16 periods with no quadrant change, with the last cou
 
 FD also changes to PD on the first single-quadrant step against the step before it, with the last count within 4M ± 1 and no forced pulse left. Such a reversal means that the realignment holds the ring at a crossing of I and the FD pulses only swing it about lock. At fast one FD step is about 1 MHz, whose static error of about 0.045 cycle is ten times the Schmitt trip, so every FD pulse flips i_sign and the next pulses the other way. The 16 quiet periods then never come, and the ring stays in FD (the logic bench's case fast_m16). A ring beyond the realignment's capture turns through the quadrants one way, so it makes no reversal. The step is taken by the detector's own rule from the quadrant at the last edge and the signs now.
 
-Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.58 MHz (typical at vrst, M = 16) leaves about 0.48 of the steps for the next interval, and one of 0.16 MHz (typical near 0.62 V, slow near 0.65 V) about 0.81. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at every acquisition, band step and PD entry, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse.
+Each FD step that the gates let through can carry up to three extra pulses in its own direction, on fd_force_up or fd_force_dn in the periods after it. The number follows the ring's gain. In FD with no forced pulse, the steps are counted over intervals of 16 periods. A ring Δf off makes about 64·Δf/f_ref steps in an interval, so the steps measure the offset, and their fall from one interval to the next shows what each pulse moved the ring. A pulse that moves the ring 0.58 MHz (typical at vrst, M = 16) leaves about 0.48 of the steps for the next interval, and one of 0.16 MHz (typical near 0.62 V, slow near 0.65 V) about 0.81. The weight rises by one when an interval keeps more than 3/5 of the steps of the one before, which held at least 3, and drops by one when it keeps less than 3/10. It therefore rises while a step moves the ring less than about 0.4 MHz and drops when it moves it more than about 0.94 MHz. The weight is cleared at FD entry from the search or a band override, at a band step, at a count 2 or more off in PD and at lock, an interval with forced pulses starts the count again, and PD is entered only after the last extra pulse. Before lock the weight is kept through PD and back into FD. PD moves v_ctrl by about 0.25 mV a pulse and leaves the gain as it was, and a ring that was handed over just beyond the realignment's capture slips back into FD, where its next step must carry it into the capture.
 
 FD_PULSES must hold the pulses worth one count (12.5 MHz) at the part's FD step. The logic bench writes it for each corner's parameters (22, 38 and 13 at typical, slow and fast for M = 16, and 29, 50 and 18 for M = 12, from the committed measured dicts) because the reset value of 32 is 2.5 counts at fast.
 
@@ -131,15 +131,15 @@ Through every case the testbench also checks that fd_force_up and fd_force_dn ar
 
 | Run | Result | Run time |
 |---|---|---|
-| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 19ea81a | 57 passed, 0 failed | 0.50 s |
+| `make rtl`, then `vvp -n build/rtl/joniq_ctrl_tb.vvp` on 76c871a | 57 passed, 0 failed | 0.51 s |
 | same, search end and lock at M = 16 | search ends 5.37 us, lock 7.21 us after reset release | |
 | same, at M = 12 | search ends 5.41 us, lock 6.13 us | |
 | same, override at band 12 (+30 MHz) | 26 forced pulses, lock 3.45 us after reset release | |
-| same, search ending 30 MHz fast | band 15 counts 67, FD from band 16 (count 63), lock 7.39 us | |
-| same, override on the flat fine curve | weight up to 3, 35 extra pulses, lock 3.71 us | |
-| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on 19ea81a | unknown_outputs = 0 over 2,403 edges | 0.09 s |
+| same, search ending 30 MHz fast | band 15 counts 67, FD from band 16 (count 63), 27 FD pulses, lock 7.29 us | |
+| same, override on the flat fine curve | weight up to 3, 38 extra pulses, lock 3.71 us | |
+| `vvp -n build/rtl/joniq_ctrl_reset_tb.vvp` on 76c871a | unknown_outputs = 0 over 2,403 edges | 0.09 s |
 
-The first three cases gave the same figures on 513bb2d, before the slower band and the FD weight. On a scratch copy of 19ea81a whose FD weight never rises, the flat fine curve locked at 7.39 us and failed its check, and the search ending 30 MHz fast locked at 8.01 us. The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
+The first three cases gave the same figures on 513bb2d, before the slower band and the FD weight. On 19ea81a, before the FD weight was kept through PD, the search ending 30 MHz fast locked at 7.39 us after 30 FD pulses, and the flat fine curve took 35 extra pulses. On a scratch copy of 19ea81a whose FD weight never rises, the flat fine curve locked at 7.39 us and failed its check, and the search ending 30 MHz fast locked at 8.01 us. The lock times come from the behavioural ring of the testbench, not from the model. The model bench reports lock time against the specification's row.
 
 ## Synthesis and power
 
@@ -147,17 +147,17 @@ The first three cases gave the same figures on 513bb2d, before the slower band a
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis | 1,087 |
+| Cells after synthesis | 1,110 |
 | Flip-flops (dfrtp_1 and dfstp_1) | 186 |
-| Cell area (um²) | 9,958.3 |
-| Power in lock, typical Liberty (mW) | 0.465 (sequential 0.433) |
-| Run time of `make logic-power` | 2.4 s |
+| Cell area (um²) | 9,990.8 |
+| Power in lock, typical Liberty (mW) | 0.463 (sequential 0.433) |
+| Run time of `make logic-power` | 2.7 s |
 
-These figures come from `make logic-power` on 19ea81a, a synthesised netlist with no layout. The same target gave 0.416 mW (167 flip-flops) on 513bb2d and 0.421 mW (169) on 06d3f19, with the slower band alone, so the FD weight's 17 flip-flops cost 0.044 mW. The budget for the logic is 0.5 mW. The flip-flops take 93% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
+These figures come from `make logic-power` on 5c30917 (the logic of 76c871a), a synthesised netlist with no layout. On fdb61c8 the same target gave 1,087 cells, 9,958.3 um² and 0.465 mW, so keeping the FD weight through PD costs logic but no flip-flop. The same target gave 0.416 mW (167 flip-flops) on 513bb2d and 0.421 mW (169) on 06d3f19, with the slower band alone, so the FD weight's 17 flip-flops cost 0.044 mW. The budget for the logic is 0.5 mW. The flip-flops take 93% of the power, most of it in their clock pins, at about 2.2 uW each on clk and 4.2 uW on clk_div, so we cut flip-flops rather than logic when power is short.
 
 ## Placed search ends
 
-The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz on each corner's measured table (logic bench note), and the ends placed 15 MHz or more fast were its misses. We made seven attempts on them. Each was run with `signoff sim signoff/joniq.toml logic --corner typical` on the model bench's measured dicts, and every figure below is from the model.
+The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz on each corner's measured table (logic bench note), and the ends placed 15 MHz or more fast were its misses. We made nine attempts on them. Each was run with `signoff sim signoff/joniq.toml logic --corner typical` on the model bench's measured dicts, and every figure below is from the model.
 
 1. Only a change of q_sign counted as a quadrant change in FD as well, once the count was within 4M ± 1. fast_m16 then reached PD, but at slow the loop entered PD at −1.07 MHz, beyond the realignment's capture of about 0.74 MHz, where the phase turned so slowly that q_sign held for 16 periods. Lock rose at 8.23 us and was lost 39 periods later (logic bench on dea3173 with that change). Rejected, and replaced by attempt 4.
 2. Forced pulses in proportion to the count's error (FD_PULSES for each count beyond the first). Slow M = 12 with the search ending 36 MHz fast locked at 10.09 us instead of 9.89 us, because the larger bursts overshot and were corrected a window later. Rejected, and the burst stays at FD_PULSES.
@@ -166,8 +166,10 @@ The logic bench places the end of the search from −12 to +36 MHz off M·50 MHz
 5. The next slower band after a search that ends 2 or more counts fast (section Search). On 06d3f19 the bench missed 6 of 63 (cpu_s 34.2). Typical M = 12 at +30 and +36 MHz, typical M = 16 at +36 MHz and slow M = 16 at +24 MHz started on the band 20 MHz slow and locked at 8.65, 8.51, 8.35 and 9.73 us. Typical M = 12 at +15 MHz read a final count of 4M + 2 and took the slower band too, locking at 8.33 us instead of 7.69 us. The misses left were slow M = 12 at +15 MHz (lock at 10.23 us, a count of 4M + 1, so the band was kept), slow M = 12 at +24, +30 and +36 MHz (no lock), and slow M = 16 at +30 and +36 MHz (10.07 and 10.39 us). Kept.
 6. An FD step that follows the ring's gain (the FD weight, section FD and PD). The first form compared the FD steps of one count window with the next, over pairs of whole windows with no forced pulse. Run on 06d3f19 with that form in the working tree (it was not committed), the bench missed 5 of 63. Only slow M = 12 at +15 MHz was mended (9.39 us), because the first clean pair of windows after the forced pulses closed about 3 us after FD entry, too late to raise the weight. The committed form counts over its own intervals of 16 periods. On eb0aece the bench missed 3 of 63 (cpu_s 31.1). Slow M = 16 at +30 and +36 MHz locked at 9.09 and 8.77 us, slow M = 12 at +15 MHz at 8.23 us, and the slow cold starts at M = 12 and 13 at 8.17 and 7.73 us instead of 8.85 and 9.65 us. Kept. The directed testbench then found that the FD step which hands over to PD loaded extra pulses, one of which went out in PD mode. Extra pulses now fire only in FD (d732694), and the bench on 19ea81a gave the same 3 misses and the same lock times (cpu_s 26.6).
 7. A fine curve that follows the measured points (model note, section Fine curve). The three misses left by attempt 6, slow M = 12 at +24, +30 and +36 MHz, ended in FD on band 20 with v_ctrl at 1.37 to 1.39 V, where the model's cubic fine curve turned back above about 1.3 V at slow (-22 MHz/V at 1.4 V), so FD pulses pushed the ring the wrong way. The fine curve is now a monotone PCHIP through the ring points, which at slow reaches 25.0 MHz below vrst and 28.7 MHz above it on the 800 MHz code, as the points do. The logic is unchanged. On a7b3272 the bench missed 1 of 63 (cpu_s 33.8), against 3 of 63 on a29efcb (cpu_s 28.5). Slow M = 12 at +24 and +30 MHz locked at 9.45 and 9.85 us, and every other case passed. Of the 56 lock times that both runs print, 49 moved by less than 0.6 us, and the most was multiplier_change, 17.96 us before and 15.78 us after (logic bench note, section Results). Kept.
+8. The FD weight kept through PD until lock (section FD and PD). The weight was cleared at every PD entry, so a ring handed over just beyond the realignment's capture slipped back into FD with no weight, and on band 20 at slow its next step moved it only about 0.10 MHz. With the weight kept, the bench on 76c871a missed none of 63 (cpu_s 30.9, against 27.5 for the same run on fdb61c8). Slow M = 12 at +36 MHz still entered PD at 8.61 us with the ring 0.93 MHz slow and slipped at 8.69 us, but FD's next step at 8.85 us carried three extra pulses and took the ring to 0.51 MHz slow. PD followed at 9.19 us and lock rose at 9.83 us instead of 10.47 us, with v_ctrl at 1.333 V and the ring 0.36 MHz slow. Every other lock time was unchanged. The slow cold start at M = 12 locked at the same 7.81 us, but its largest error in lock fell from 0.142 to 0.002 cycle. Kept.
+9. PD at N = 1 for longer on a flat fine curve. Each of the 25 periods at N = 1 after an acquisition was stretched to 1 + weight PD periods, because at weight 3 one PD pulse moves the ring on band 20 at slow by only about 0.008 MHz and 25 of them null less than the 0.5 MHz that attempt 8 leaves. On 3ce84b8 the bench missed none of 63 (cpu_s 28.9), with every lock time as on 76c871a. The +36 MHz case locked at 9.83 us with the ring 0.28 MHz slow instead of 0.36 MHz, and its largest error in lock fell from 0.222 to 0.185 cycle. No failure was lowered, so it was not kept and 5c30917 takes it back out. We also tried a final push on scratch copies of 76c871a, which were not committed. It sent the weight's pulses in the direction of the last FD step, either at the end of the 16 quiet periods or halfway through them. Both forms lowered the error in lock, but the first delayed PD by the pulses, and with the second PD was still entered beyond the capture and the ring slipped once more. Each moved the +36 MHz case past 10 us.
 
-The miss left is slow M = 12 at +36 MHz, which locks at 10.47 us against the 10 us of its rule. The search takes 5.4 us and ends on band 20 at -19.5 MHz, and FD then takes v_ctrl from 0.91 to 1.31 V in 3.2 us. The case needs 1.346 V on the fitted slow table with its placement, above the slow vctrl_high set point of 1.285 V, where band 20 gains about 26 MHz/V and an FD step moves the ring about 0.10 MHz. FD hands over to PD with the ring 0.93 MHz slow, beyond the realignment's capture of about 0.74 MHz, so the phase slips through a quadrant, and FD comes back twice (at 8.69 and 9.31 us) before PD holds the ring at 0.56 MHz slow and lock rises. The phase slips again on the next edge, lol rises three periods after lock, and with vctrl_high set the band steps to band 19, 36 MHz fast. The +24 and +30 MHz cases end in lock at v_ctrl 1.334 and 1.341 V, also above the flag's set point, and their runs end 41 periods after lock. Note that the offsets of these cases exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
+Slow M = 12 at +36 MHz now locks 0.17 us inside its limit. The search takes 5.4 us and ends on band 20 at -19.8 MHz, and the case needs v_ctrl at 1.346 V on that band, above the slow vctrl_high set point of 1.285 V. The band gains about 29 MHz/V at 1.31 V, where one FD pulse moves the ring about 0.10 MHz. In the model at slow, M = 12, the largest realignment kick less the zero kick holds a ring that runs slow by up to about 0.42 MHz at the rising crossing and 0.31 MHz at the falling one (`Parameters.injection` on the measured slow dict). PD is still entered with the ring beyond that, so the case leans on PD to pull the ring in after lock, and in the 40 periods that it holds lock the error reaches -0.222 cycle, 0.028 cycle from the quadrant's edge. A slip there would raise lol, and with vctrl_high set the band would step to band 19, 36 MHz fast, as before attempt 8. The +24 and +30 MHz cases lock at 9.45 and 9.85 us, also above the flag's set point (1.333 and 1.340 V). Note that the offsets of these cases exceed the largest band step of any corner (1.96 % at slow, about 12 MHz at 600 MHz), so a search on the measured ring ends at most about one count fast.
 
 ## Failures met
 
@@ -182,4 +184,4 @@ The miss left is slow M = 12 at +36 MHz, which locks at 10.47 us against the 10 
 
 ## Planted fault
 
-`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. On a patched copy of 19ea81a it printed calibration_failure_reported = 0 and 7 failed cases (the 3 unpatched misses, both references, multiplier_change and temperature_ramp), in 22 s of wall time. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.
+`tests/faults/band_step_needs_lol.patch` asks for the count still off and lol together before a band step on a v_ctrl flag, where either should do. A ring that has never locked then never steps a band, and a reference that no band reaches never raises cal_fail. The logic bench (`python3 benches/logic.py` on a patched copy of 1581699 with the model bench's measured dicts) printed calibration_failure_reported = 0 and 14 failed cases, both references out of reach ending in FD with v_ctrl at a rail, so the calibration_failure row catches it. On a patched copy of 19ea81a it printed calibration_failure_reported = 0 and 7 failed cases (the 3 unpatched misses, both references, multiplier_change and temperature_ramp), in 22 s of wall time. On a patched copy of 76c871a, whose hunk sits one line lower, it printed calibration_failure_reported = 0 and 4 failed cases (both references, multiplier_change and temperature_ramp), in 21 s of wall time. An earlier fault, the search keeping a bit on a count of 4M - 1, moved the logic bench's failures from 0 to 6 with the typed-in dicts. With the model bench's dicts the unpatched bench already misses 10 shifted-table cases, so a fault on that row could not show, and the patch was dropped.

@@ -40,7 +40,7 @@ The harness writes FD_PULSES in every case, after MULTIPLIER, as the pulses wort
 
 ## Results
 
-`signoff sim signoff/joniq.toml logic --corner typical` on a7b3272 (the model bench's dicts): failures 1 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,625 reference periods, cpu_s 33.8, 30 s of wall time, while the model bench ran beside it. All figures are from the model. The same run on a29efcb, before the fine curve followed the measured points, missed 3 (cpu_s 28.5), with the figures of 19ea81a. On 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, it missed 10 (joniq_ctrl note, section Placed search ends).
+`signoff sim signoff/joniq.toml logic --corner typical` on 76c871a (the model bench's dicts): failures 0 of 63, unknown_outputs 0, calibration_failure_reported 1, 50,597 reference periods, cpu_s 30.9, 19 s of wall time. All figures are from the model. The same run on fdb61c8, before the FD weight was kept through PD, missed 1 (cpu_s 27.5), slow M = 12 at +36 MHz, and gave every other lock time below. On a7b3272 it missed the same case (cpu_s 33.8). The same run on a29efcb, before the fine curve followed the measured points, missed 3 (cpu_s 28.5), with the figures of 19ea81a. On 6ed086a, before the slower band and the FD weight of `joniq_ctrl`, it missed 10 (joniq_ctrl note, section Placed search ends).
 
 Cold starts, lock time from reset release (us), every one at exactly M:
 
@@ -58,7 +58,7 @@ Placed search ends, lock time (us) and, in brackets, the ring's offset on the co
 |---|---|---|---|---|---|---|
 | typical, 12 | 7.19 (−4.5) | 7.21 (+5.0) | 7.75 (−19.6) | 7.91 (−20.0) | 7.57 (−20.0) | 7.93 (−20.0) |
 | typical, 16 | 7.07 (−2.3) | 7.25 (+4.4) | 7.57 (+15.0) | 7.71 (−19.4) | 7.71 (−19.4) | 8.01 (−19.4) |
-| slow, 12 | 7.57 (+5.1) | 7.89 (+4.7) | 8.09 (+14.7) | 9.45 (−19.8) | 9.85 (−19.8) | miss, 10.47 (−19.8) |
+| slow, 12 | 7.57 (+5.1) | 7.89 (+4.7) | 8.09 (+14.7) | 9.45 (−19.8) | 9.85 (−19.8) | 9.83 (−19.8) |
 | slow, 16 | 7.11 (+2.6) | 7.35 (+4.7) | 7.65 (+14.7) | 8.69 (−19.7) | 8.71 (−19.7) | 8.73 (−19.7) |
 | fast, 12 | 7.01 (−11.3) | 7.29 (+5.0) | 7.53 (+14.3) | 7.09 (−19.3) | 7.33 (−19.3) | 7.15 (−19.3) |
 | fast, 16 | 6.69 (+2.1) | 6.77 (+5.0) | 7.11 (+14.0) | 7.37 (−19.0) | 7.33 (−19.0) | 7.03 (−19.0) |
@@ -74,10 +74,10 @@ A band placed at −12 MHz mostly read 4M − 1, so the search kept the next fas
 | `noise_seed1` to `3` | pass: lock at 6.57 to 6.61 us, 6,400 periods with no lol, the window synchroniser resolved 6 or 7 edges at random in each |
 | `crossing_rise`, `crossing_fall` | pass: lock at 1.73 us, 200 periods with no lol |
 | `multiplier_change` | pass: lock at M = 15, 15.78 us after the write, with 2 band steps |
-| `temperature_ramp` | pass: 2 band steps, 348 periods apart, lock at 16 at the end, v_ctrl 1.290 V |
+| `temperature_ramp` | pass: 2 band steps, 336 periods apart, lock at 16 at the end, v_ctrl 1.289 V |
 | `reset_while_locked` | pass: lock 6.54 us after the second release |
 
-The miss is slow M = 12 with the search placed 36 MHz fast. The placement leaves the band 23.8 MHz or more fast and the next slower one 19.8 MHz slow, and the slower band reaches 600 MHz only at 1.346 V, above the slow vctrl_high set point, where an FD step moves it about 0.10 MHz. Lock rises at 10.47 us, past the 10 us of the rule, and is lost three periods later (joniq_ctrl note, section Placed search ends). The cases at +24 and +30 MHz lock at 9.45 and 9.85 us on the same band. These offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written and this one stays listed as a miss.
+Slow M = 12 with the search placed 36 MHz fast was the last miss. The placement leaves the band 23.8 MHz or more fast and the next slower one 19.8 MHz slow, and the slower band reaches 600 MHz only at 1.346 V, above the slow vctrl_high set point, where an FD step moves it about 0.10 MHz. On fdb61c8 lock rose at 10.47 us, past the 10 us of the rule, and was lost three periods later. With the FD weight kept through PD, the one slip before lock is followed by an FD step with three extra pulses, and lock rises at 9.83 us (joniq_ctrl note, section Placed search ends). The case still enters PD with the ring 0.51 MHz slow, beyond the realignment's capture there, and its error in lock reaches -0.222 cycle within the 40 periods that it holds, so its margin is small. The cases at +24 and +30 MHz lock at 9.45 and 9.85 us on the same band. These offsets are beyond the largest band step of any corner (1.96 % at slow, 16 MHz at 800 MHz), since the cases place the search end as the design review's worst case did before the range bits, but the cases stay as written.
 
 The earlier run on 9ce942d with the typed-in dicts missed 4 cases, whose causes were mended: a model that lost or repeated a clk_div edge when the kick carried its count across a multiple of 8 (the model now keeps the next edge as state), and an FD that swung about lock at fast (joniq_ctrl now hands over to PD on an FD step against the one before). With both mends and the typed-in dicts the bench missed none (`python3 benches/logic.py` on 1581699).
 
