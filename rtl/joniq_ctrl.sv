@@ -341,6 +341,8 @@ module joniq_ctrl (
             fresh          <= 1'b0;
             stale          <= 1'b0;
             force_left     <= '0;
+            extra_left     <= '0;
+            extra_up       <= 1'b0;
             forced_in_window <= 1'b0;
             quiet          <= '0;
             pd_periods     <= '0;
