@@ -26,6 +26,8 @@ SKIP = 1e-9               # after a clock edge, before crossings count for the p
 FREE_START = 6e-9         # free-running crossings that place the first edge
 FREE_END = 14e-9          # before the earliest first edge
 ERROR_UI = 0.015          # phase error either side of the zero of the held I
+# The loop's late ring after its -0.03 UI step reaches 0.043 to 0.049 cycle, beyond the pairs.
+CURVE_ERRORS = (-0.05, -0.03, 0.03)   # cycle from the zero at the rising crossing
 WINDOW_MARGIN = 0.02      # cycle, switch edges beyond the window's half-supply points
 TUNING_RUNS = 6            # secant runs a band; the ring flattens near the top of v_ctrl at slow
 BAND_MOVES = 2           # band moves when v_ctrl rails, on top of the ring's table
@@ -429,7 +431,12 @@ class Multiplier:
             result["moves"] = {name: move_against(kick, zero) for name, kick in (("late", late), ("early", early))}
         return result
 
-    def measure(self, crossings=("rise", "fall")):
+    def curve_leads(self, lead, shift, errors):
+        """Advances of the extra kicks at the rising crossing, keyed by run tag."""
+        return {f"{'ahead' if error > 0 else 'behind'}{round(abs(error) * 1000):03d}": lead - shift + error
+                for error in errors}
+
+    def measure(self, crossings=("rise", "fall"), curve_errors=()):
         frequency = self.tune()
         line, lead, shift, zero = self.zero()
         results = {"frequency_mhz": frequency / 1e6, "held_zero_v": zero.held,
@@ -437,15 +444,19 @@ class Multiplier:
                    "static_charge_fc": (zero.charge_p - zero.charge_n) / 2 * 1e15,
                    "window_width_cycles": zero.width, "centre_cycles": zero.centre,
                    "held_limit_v": abs(zero.held_q)}
-        # The four kick runs are independent, so they run side by side.
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            kicks = {(crossing, side): pool.submit(self.run, f"{crossing}_{side}", advance, line)
-                     for crossing in crossings
-                     for side, advance in self.kick_leads(lead, shift, crossing).items()}
+        # The kick runs are independent, so they run side by side.
+        runs = {(crossing, side): advance for crossing in crossings
+                for side, advance in self.kick_leads(lead, shift, crossing).items()}
+        extra = self.curve_leads(lead, shift, curve_errors) if "rise" in crossings else {}
+        runs.update({("rise", tag): advance for tag, advance in extra.items()})
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            kicks = {key: pool.submit(self.run, f"{key[0]}_{key[1]}", advance, line) for key, advance in runs.items()}
             kicks = {key: future.result() for key, future in kicks.items()}
         for crossing in crossings:
             results[crossing] = self.pair(kicks[crossing, "late"], kicks[crossing, "early"], crossing,
                                           zero if crossing == "rise" else None)
+        if extra:
+            results["rise"]["moves"].update({tag: move_against(kicks["rise", tag], zero) for tag in extra})
         return results
 
 
@@ -470,6 +481,15 @@ def injection_both_signs(moves, static_kick):
     error = (advance_late - advance_early) / 2
     return {"kick_error_cycles": error, "shift_advance_cycles": static_kick + move_late * error / advance_late,
             "shift_retard_cycles": static_kick + move_early * error / -advance_early}
+
+
+def kick_curve(moves):
+    """g against the error at the rising crossing, as [error, g] pairs in cycles sorted by error.
+
+    Each kick run's move is taken against the zero run, so g is the phase that the window takes off the
+    ring beyond what it takes at zero held I, the model's g (lead positive, g positive for a ring pulled
+    back)."""
+    return sorted([float(advance), float(-move)] for advance, move in moves.values())
 
 
 def zero_kick(results):

@@ -524,9 +524,11 @@ def measure_injector(corner, workdir, multiplier, log):
     library = workdir / "injector_cells.spice"
     library.write_text(text + "\n" + core + "\n" + injector.kit_cells(text + core))
     setup = injector.Setup(corner.name, corner.vdd, corner.header, library, workdir)
-    results = injector.Multiplier(setup, multiplier).measure()
+    results = injector.Multiplier(setup, multiplier).measure(curve_errors=injector.CURVE_ERRORS)
     log(f"injector at M = {multiplier}: beta {results['rise']['beta']:.4f} at the rising crossing of I, "
         f"{results['fall']['beta']:.4f} at the falling one")
+    log(f"injector at M = {multiplier}, g at the rising crossing: " +
+        ", ".join(f"{error:+.4f} cycle {kick:+.5f}" for error, kick in injector.kick_curve(results["rise"]["moves"])))
     return {"results": results}
 
 
@@ -581,6 +583,12 @@ def lean_measured(corner, parts, codes, loop_hz, gain):
                        f"at M = {MULTIPLIER} and the loop's tuning runs, commit {model_bench.commit()}")
     measured["ring_tuned"] = {"range": codes.range_code, "band": codes.band, "vctrl": codes.vctrl, "f_hz": loop_hz,
                               "gain_hz_per_v": gain}
+
+    # INJECTOR G AT LARGER ERRORS
+    injector_part = parts.get(f"injector_m{MULTIPLIER}")
+    entry = measured.get("injector", {}).get(str(MULTIPLIER))
+    if injector_part is not None and injector_part.data and entry is not None:
+        entry["kick_curve"] = injector.kick_curve(injector_part.data["results"]["rise"]["moves"])
     return measured
 
 

@@ -263,12 +263,38 @@ class Parameters:
             else:
                 assumed.append(f"M = {multiplier}: no shifts at both signs, g is taken as symmetric")
                 point["asymmetry"] = 0.0
+
+            if "kick_curve" in entry:
+                point["kick_curve"] = Parameters._fit_curve(entry["kick_curve"], where)
             injector[multiplier] = point
 
         for end in ends:
             if end not in injector:
                 raise FitError(f"measured['injector'] has no {str(end)!r}")
         return injector
+
+    @staticmethod
+    def _fit_curve(curve, where):
+        """Measured (error, g) pairs of the rising crossing, sorted, with g = 0 at zero error added."""
+        if not isinstance(curve, list) or len(curve) < 2:
+            raise FitError(f"{where}: kick_curve must be a list of at least two (error, g) pairs")
+        points = []
+        for index, pair in enumerate(curve):
+            if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+                raise FitError(f"{where}: kick_curve[{index}] must be an (error, g) pair")
+            error = _finite(pair[0], f"{where} kick_curve[{index}] error")
+            kick = _finite(pair[1], f"{where} kick_curve[{index}] g")
+            if error == 0:
+                raise FitError(f"{where}: kick_curve[{index}] lies at zero error, where g is zero by definition")
+            points.append([error, kick])
+        points.append([0.0, 0.0])
+        points.sort()
+        errors = [error for error, _ in points]
+        if len(set(errors)) < len(errors):
+            raise FitError(f"{where}: kick_curve holds two points at the same error")
+        if errors[0] >= 0 or errors[-1] <= 0:
+            raise FitError(f"{where}: kick_curve needs a point at each sign of the error")
+        return points
 
     @staticmethod
     def _fit_ring(points):
@@ -490,9 +516,26 @@ class Parameters:
     def injection(self, error_cycles, multiplier, code, crossing):
         """Phase g in cycles that the injector takes off the ring, for the error from the nearest crossing.
 
-        The charge follows the held I, so g saturates with it. The mean gain over both signs of the
-        error is the crossing's beta, split by the measured asymmetry.
+        Where the injector bench measured g at several errors (kick_curve, rising crossing, at its code), g
+        is the straight line between the measured points, scaled to the code and crossing by their beta.
+        Beyond the outer points, and for a multiplier without a curve, g follows the held I: the charge
+        follows it, so g saturates with it, and the mean gain over both signs of the error is the
+        crossing's beta, split by the measured asymmetry. Beyond a curve that form is scaled to meet the
+        outer point.
         """
+        held_form = self._held_injection(error_cycles, multiplier, code, crossing)
+        point = self.injector.get(multiplier)
+        if point is None or "kick_curve" not in point:
+            return held_form
+
+        errors, kicks = zip(*point["kick_curve"])
+        scale = self.beta(multiplier, code, crossing) / self.beta(multiplier, point["code"], "rise")
+        if errors[0] <= error_cycles <= errors[-1]:
+            return scale * float(np.interp(error_cycles, errors, kicks))
+        end = 0 if error_cycles < errors[0] else -1
+        return held_form * scale * kicks[end] / self._held_injection(errors[end], multiplier, code, crossing)
+
+    def _held_injection(self, error_cycles, multiplier, code, crossing):
         slope = self._linear_in_m(multiplier, "held_slope_v_per_cycle")
         held = self.held_i(error_cycles, multiplier) / slope
         asymmetry = self._linear_in_m(multiplier, "asymmetry")

@@ -326,6 +326,67 @@ def test_injection_saturates(parameters):
     assert parameters.injection(0.2, 16, 3, "rise") < 0.2442 * 1.2 / 15.57 * 1.001
 
 
+# MEASURED G
+
+CURVE = [[-0.05, -0.004], [-0.03, -0.004], [-0.015, -0.003], [0.015, 0.004], [0.03, 0.006]]
+
+
+@pytest.fixture(scope="module")
+def curved():
+    return Parameters.fit(measured(kick_curve=CURVE))
+
+
+@pytest.mark.parametrize("error, expected", [
+    (-0.05, -0.004), (-0.04, -0.004), (-0.0225, -0.0035), (-0.0075, -0.0015), (0.0, 0.0), (0.0075, 0.002),
+    (0.0225, 0.005), (0.03, 0.006),
+])
+def test_injection_follows_the_measured_curve(curved, error, expected):
+    assert curved.injection(error, 16, 3, "rise") == pytest.approx(expected, abs=1e-12)
+
+
+def test_measured_curve_scales_to_the_crossing_and_code(curved):
+    assert curved.injection(-0.04, 16, 3, "fall") == pytest.approx(-0.004 * 0.2318 / 0.2442)
+    assert curved.injection(0.0225, 16, 5, "rise") == pytest.approx(0.005 * beta_law(5) / beta_law(3))
+
+
+def test_measured_curve_meets_the_held_form_beyond_its_ends(curved, parameters):
+    # Beyond the outer points g keeps the held I's shape, scaled to meet the outer point.
+    for error, end, kick in ((-0.08, -0.05, -0.004), (0.06, 0.03, 0.006)):
+        shape = parameters.injection(error, 16, 3, "rise") / parameters.injection(end, 16, 3, "rise")
+        assert curved.injection(error, 16, 3, "rise") == pytest.approx(kick * shape)
+    assert curved.injection(-0.05 - 1e-9, 16, 3, "rise") == pytest.approx(-0.004, rel=1e-6)
+
+
+def test_measured_curve_only_at_its_own_multiplier(curved, parameters):
+    assert curved.injection(-0.04, 14, 4, "rise") == parameters.injection(-0.04, 14, 4, "rise")
+
+
+def test_flat_curve_takes_a_late_ring_back_by_a_fixed_step(curved):
+    # With g flat at 0.004 cycle from -0.05 to -0.03, and no zero kick or offset, a ring 0.045 cycle late
+    # comes back by exactly 0.004 cycle a period until it passes -0.03 cycle.
+    loop = locked_loop(curved, phase_cycles=-0.045)
+    samples, _ = run(loop, 5)
+    errors = [sample.error for sample in samples]
+    np.testing.assert_allclose(errors[:5], [-0.045, -0.041, -0.037, -0.033, -0.029], atol=1e-9)
+
+
+@pytest.mark.parametrize("curve", [
+    [[-0.03, -0.004]], [[0.015, 0.004], [0.03, 0.006]], [[-0.03, -0.004], [-0.03, -0.005], [0.03, 0.006]],
+    [[0.0, 0.0], [-0.03, -0.004], [0.03, 0.006]], [[-0.03, "x"], [0.03, 0.006]], [[-0.03], [0.03, 0.006]],
+    "curve",
+])
+def test_fit_rejects_a_bad_curve(curve):
+    with pytest.raises(FitError):
+        Parameters.fit(measured(kick_curve=curve))
+
+
+def test_lean_fit_takes_the_curve():
+    _, lean = typical_fits()
+    lean["injector"]["16"]["kick_curve"] = CURVE
+    parameters = Parameters.fit_step(lean)
+    assert parameters.injection(-0.04, 16, 3, "rise") == pytest.approx(-0.004)
+
+
 # LOOP
 
 def test_error_decays_as_one_less_beta(parameters):
