@@ -206,6 +206,7 @@ class Trial:
     first_error: float = None    # UI at the first edge from the chosen crossing
     delay: float = None          # first edge to the master's sampling instant
     loop_hz: float = None        # frequency that the ring keeps in the loop, held I at zero
+    errors: numpy.ndarray = None # UI at every edge of a loop run
 
 
 def free_trial(corner, library, codes, plan, workdir, name, logic=True):
@@ -291,6 +292,7 @@ def loop_trial(corner, library, codes, plan, edge, workdir, name, logic=True):
                   first_error=(chosen[numpy.argmin(numpy.abs(chosen - sampling[0]))] - sampling[0]) / UI,
                   delay=sampling[0] - edge)
     errors = measure.phase_errors(measure.crossings(time, ring, 0.0, "both"), sampling, MULTIPLIER)
+    trial.errors = numpy.asarray(errors, dtype=float)
     try:
         offset = measure.offset_per_period(errors, BETA[corner.name], TUNING_LINEAR_UI)
     except measure.MeasurementError:
@@ -575,14 +577,16 @@ def collect(futures, failures):
 
 # MODEL
 
-def lean_measured(corner, parts, codes, loop_hz, gain):
-    """The model bench's measured dict of the parts run here, with the ring's tuned point and gain."""
+def lean_measured(corner, parts, codes, trial, gain):
+    """The model bench's measured dict of the parts run here, with the ring's tuned point and gain, and the
+    errors of the chosen short loop run, which give the model its frequency in the loop."""
     skipped = {name: model_bench.Part(name, 1, 0.0, 0.0, None, "not run by the loop bench") for name in NOT_RUN}
     measured = model_bench.measured_dict(corner, dict(parts, **skipped))
     measured["run"] = (f"benches/loop.py at {corner.name} on the schematic netlists, the model bench's block runs "
                        f"at M = {MULTIPLIER} and the loop's tuning runs, commit {model_bench.commit()}")
-    measured["ring_tuned"] = {"range": codes.range_code, "band": codes.band, "vctrl": codes.vctrl, "f_hz": loop_hz,
-                              "gain_hz_per_v": gain}
+    measured["ring_tuned"] = {"range": codes.range_code, "band": codes.band, "vctrl": codes.vctrl,
+                              "f_hz": trial.loop_hz, "gain_hz_per_v": gain,
+                              "loop_errors_ui": [float(error) for error in trial.errors]}
 
     # INJECTOR G AT LARGER ERRORS
     injector_part = parts.get(f"injector_m{MULTIPLIER}")
@@ -592,7 +596,7 @@ def lean_measured(corner, parts, codes, loop_hz, gain):
     return measured
 
 
-def model_response(measured, offset_hz, record, plan, log):
+def model_response(measured, record, plan, log):
     from joniq import model
 
     parameters = model.Parameters.fit_step(measured, MULTIPLIER)
@@ -600,10 +604,13 @@ def model_response(measured, offset_hz, record, plan, log):
         log(f"model fit: {line}")
     ring_range, band = parameters.code_for(MULTIPLIER)
     vctrl = parameters.vctrl_for(TARGET, ring_range, band)
+    crossing = "fall" if plan.crossing == "falling" else "rise"
+    tuned = measured["ring_tuned"]
+    offset_hz = parameters.loop_offset_hz(tuned["loop_errors_ui"], MULTIPLIER, BETA_CODE, crossing)
     log(f"model: range {ring_range}, band {band}, v_ctrl {vctrl:.4f} V, gain "
         f"{parameters.gain_hz_per_v(ring_range, band, vctrl) / 1e6:.1f} MHz/V from the tuning, "
-        f"loop offset {offset_hz / 1e3:+.1f} kHz")
-    crossing = "fall" if plan.crossing == "falling" else "rise"
+        f"loop offset {offset_hz / 1e3:+.1f} kHz from the last period of the chosen tuning run "
+        f"({(tuned['f_hz'] - TARGET) / 1e3:+.1f} kHz over both)")
     response = model.step_response(parameters, MULTIPLIER, BETA_CODE, float(record.errors[0]),
                                    [size for _, size in plan.steps], plan.counted_from,
                                    pd_threshold=16, frequency_offset_hz=offset_hz, crossing=crossing)
@@ -809,10 +816,10 @@ def main():
     injector_results = parts["injector_m16"].data["results"] if compared and parts["injector_m16"].data else None
     comparison = {}
     if compared and figures["lock"]:
-        measured = lean_measured(corner, parts, codes, chosen.loop_hz, gain)
+        measured = lean_measured(corner, parts, codes, chosen, gain)
         (corner.workdir / "model_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
         try:
-            response = model_response(measured, chosen.loop_hz - target, record, plan, note)
+            response = model_response(measured, record, plan, note)
             comparison, table = compare(record, response, plan)
             write_responses(corner.workdir / "loop_responses.csv", record, response, table)
         except (ImportError, AttributeError, TypeError, KeyError, ValueError) as error:

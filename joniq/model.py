@@ -542,6 +542,19 @@ class Parameters:
         side = 1 + asymmetry if error_cycles >= 0 else 1 - asymmetry
         return self.beta(multiplier, code, crossing) * side * held
 
+    def loop_offset_hz(self, errors_ui, multiplier, code, crossing):
+        """Ring frequency against M times f_ref in a short loop run, from the errors at its edges (UI, a
+        late ring positive, as the loop bench measures them).
+
+        Only the last period is used, because the realignment at a run's first edge acts on the held I
+        left from before the run. With θ = -error, θ_n+1 = θ_n - g(θ_n) + k_0 + Δf T_ref gives Δf.
+        """
+        if len(errors_ui) < 3:
+            raise ValueError(f"a loop run of {len(errors_ui)} edges, at least 3 needed")
+        before, after = -float(errors_ui[-2]), -float(errors_ui[-1])
+        gained = after - before + self.injection(before, multiplier, code, crossing) - self.zero_kick(multiplier)
+        return gained * F_REF
+
     def zero_kick(self, multiplier):
         """Phase step in cycles that a window at zero held I gives the ring, lead positive."""
         return self._linear_in_m(multiplier, "zero_kick_cycles")

@@ -387,6 +387,31 @@ def test_lean_fit_takes_the_curve():
     assert parameters.injection(-0.04, 16, 3, "rise") == pytest.approx(-0.004)
 
 
+@pytest.mark.parametrize("offset_hz", [-106e3, 0.0, 40e3])
+@pytest.mark.parametrize("zero_kick", [0.0, -0.00106])
+def test_loop_offset_from_the_last_period_of_a_short_run(offset_hz, zero_kick):
+    # A first period with a kick of its own, as from a held I left from before the run, must not move
+    # the figure, so the run is disturbed there.
+    data = measured(kick_curve=CURVE, zero_kick_cycles=zero_kick)
+    parameters = Parameters.fit(data)
+    loop = locked_loop(parameters, phase_cycles=-0.0005, frequency_offset_hz=offset_hz)
+    errors = []
+    for edge in range(3):
+        errors.append(-loop.sample().error)
+        if edge == 0:
+            loop.phase_cycles += 0.004
+        loop.advance()
+    assert parameters.loop_offset_hz(errors, 16, 3, "rise") == pytest.approx(offset_hz, abs=1e-3)
+
+
+def test_loop_offset_known_value(curved):
+    # theta goes from +0.004 to -0.001 cycle: g(0.004) = 0.004 * 0.004 / 0.015 from the curve, no zero kick.
+    gained = -0.001 - 0.004 + 0.004 * 0.004 / 0.015
+    assert curved.loop_offset_hz([0.0, -0.004, 0.001], 16, 3, "rise") == pytest.approx(gained * F_REF)
+    with pytest.raises(ValueError):
+        curved.loop_offset_hz([0.0, -0.004], 16, 3, "rise")
+
+
 # LOOP
 
 def test_error_decays_as_one_less_beta(parameters):
