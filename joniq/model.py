@@ -546,8 +546,8 @@ class Parameters:
         """Ring frequency against M times f_ref in a short loop run, from the errors at its edges (UI, a
         late ring positive, as the loop bench measures them).
 
-        Only the last period is used, because the realignment at a run's first edge acts on the held I
-        left from before the run. With θ = -error, θ_n+1 = θ_n - g(θ_n) + k_0 + Δf T_ref gives Δf.
+        Only the last period is used, because the realignment at a run's first edge does not follow its
+        error. With θ = -error, θ_n+1 = θ_n - g(θ_n) + k_0 + Δf T_ref gives Δf.
         """
         if len(errors_ui) < 3:
             raise ValueError(f"a loop run of {len(errors_ui)} edges, at least 3 needed")

@@ -390,8 +390,7 @@ def test_lean_fit_takes_the_curve():
 @pytest.mark.parametrize("offset_hz", [-106e3, 0.0, 40e3])
 @pytest.mark.parametrize("zero_kick", [0.0, -0.00106])
 def test_loop_offset_from_the_last_period_of_a_short_run(offset_hz, zero_kick):
-    # A first period with a kick of its own, as from a held I left from before the run, must not move
-    # the figure, so the run is disturbed there.
+    # A kick of its own in the first period must not move the figure, so the run is disturbed there.
     data = measured(kick_curve=CURVE, zero_kick_cycles=zero_kick)
     parameters = Parameters.fit(data)
     loop = locked_loop(parameters, phase_cycles=-0.0005, frequency_offset_hz=offset_hz)
