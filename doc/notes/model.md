@@ -17,6 +17,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Held I | h(θ) = L tanh(S sin(2πθ) / (2π L)), slope S near a crossing, saturating at the limit L beyond about 0.08 cycle |
 | Held Q | h(θ - 1/4), the held I a quarter cycle later |
 | Injection | g(e) = β (1 ± a) h(e) / S, with β of the crossing and a the asymmetry of the two signs (+ for a leading ring) |
+| Injection, measured | where the injector bench gives g at several errors (`kick_curve`), g is the straight line between those points, with g(0) = 0, scaled to the code and crossing by β; beyond the outer points the form above is scaled to meet them |
 | Ring | F = A_r (1 + k_1 Δv + k_2 Δv² + k_3 Δv³) / (1 + c·band), Δv = v_ctrl - 0.9 V, plus the table's shift |
 | β over code | β(code) = β(measured code) · (0.126 + 0.036 code) / (0.126 + 0.036 measured code) |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
@@ -48,6 +49,8 @@ The logic bench can also set:
 
 `PdFilter` follows `pd_filter`: the direction is up when pd_sign equals q_sign, the accumulator sends one pulse at ±N, and N is 1 for its first periods. A decision reaches the pump `pd_latency_periods` after its sample, so a latency of 1 is the filter's own register.
 
+`Parameters.loop_offset_hz` gives the ring's frequency offset in the loop from the errors at the edges of a short loop run, such as the loop bench's tuning runs. It takes the last period alone, θ_n+1 - θ_n + g(θ_n) - k_0, so the g and zero kick that the model applies are taken out of the figure once, and the first period, whose realignment does not follow its error, is left out.
+
 `step_response` runs the loop bench's plan. The ring starts on the code that the ring's code search finds for M, tuned onto M·50 MHz with the given offset, with its first error at `first_error_ui` and the PD path at N = `pd_threshold`. After every `periods_each` periods the reference moves by the next step. It returns the error at every edge, one more than the periods. Note that its sign follows the loop bench and `measure.phase_errors` (a late ring is positive, a later reference makes the ring early), which is the opposite of θ. `measure.model_error_pct` then compares it with the transistor response over the first 3/β periods after each step.
 
 ## Fit
@@ -55,7 +58,7 @@ The logic bench can also set:
 `Parameters.fit(measured)` takes the dict that the model bench writes at one corner. A key that the fit needs and does not find, and every value that is not a finite number, raises `FitError`.
 
 - **Ring.** F is fitted to every ring point by least squares on the logarithm of the frequency. A range with points at two or more v_ctrl gets its own fine curve, of a degree one below its number of v_ctrl levels and at most 3, and the other ranges take the curve of the nearest range that has one. The fine curve is held flat outside the measured v_ctrl. The largest residual is kept as `fit_residual_pct`.
-- **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`.
+- **Injector.** Each measured M keeps its reset code, β at both crossings, held slope and held limit. When the bench gives the shifts at both signs, the zero kick is taken off both and their ratio gives the asymmetry a. Without them g is symmetric, and without `zero_kick_cycles` the zero kick is left out. Both choices are listed in `Parameters.assumed`. An entry may also hold `kick_curve`, the (error, g) pairs of kicks at the rising crossing measured against the bench's zero run. The fit needs a point at each sign of the error, no point at zero and no two at the same error. The model bench's dicts hold no curve, so the model bench, the logic bench and the tests' measured dicts run on the held-I form.
 - **Other M.** The model bench measures the injector at M = 12 and 16 at every corner, so M = 13 to 15 are interpolated, not measured, unless the dict holds them too (then every M that it holds is used). β goes as 1/C, with C = 1 + c·band of the code that the code search finds for each M, and the rest of β linearly in M. The held slope, held limit, asymmetry and zero kick are taken linearly in M.
 - **Pump, Schmitt, flags, latency, bias settling and vrst** are taken as measured.
 
@@ -101,6 +104,8 @@ The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.
 - the -3 dB points of 2.13 MHz at β = 0.234 and 3.84 MHz at 0.377 (finding D9), and against a grid of |H|;
 - the static error Δf·T_ref/β of a fast ring and of a zero kick;
 - g at both signs from an asymmetric fit, with and without a zero kick in the shifts;
+- g from a measured curve at its points and between them, scaled to the falling crossing and another code, meeting the held-I form beyond its ends, unused at another M, a ring 0.045 cycle late taken back by exactly 0.004 cycle a period on a flat part, and bad curves rejected;
+- the loop offset from the last period of a three-edge run with a disturbed first period, at three offsets with and without a zero kick, and one value by hand;
 - the fit of a known ring within 1%, from the least set of points too, and a range with a fine curve of its own;
 - the clk_div count of 4M at the exact frequency and off by a count or more at 12.5 MHz, and the FD request's direction for a fast and a slow ring;
 - the flags' hysteresis, the clamp, vrst, a dead ring, bias settling, drift and seeded noise;
