@@ -8,7 +8,7 @@ The bench makes only the block runs that the model's step response at M = 16 rea
 
 | Order | Part | What the model takes from it |
 |---|---|---|
-| 1 | injector at M = 16 (`injector.Multiplier`) | β at both crossings of I, the held I's slope and limit, the zero kick, the shifts at both signs of the error |
+| 1 | injector at M = 16 (`injector.Multiplier`) | β at both crossings of I, the held I's slope and limit, the zero kick, the shifts at both signs of the error, and g at three more errors at the rising crossing (attempt 2) |
 | 2 | the model bench's pump deck (`model_pump.sp`) | PD pump steps |
 | 3 | `comparators.sp` | Schmitt trip points, and a PD latency of one period where the PD comparator decides in time |
 | - | the loop's own tuning runs | range, band and v_ctrl of the tuned code, the frequency that the ring keeps in the loop there, and the fine-control gain |
@@ -27,6 +27,8 @@ The step response reads the ring only through the code, the gain and the loop of
 - Where pump pulses fire (offsets of -51.2 and +100 kHz), the two differ by less than 1e-6 UI, because the lean ring is a line and the full fit's is its fitted curve. The test holds this below 3e-6 UI, 0.01 % of the step.
 
 The bench was first written with such a dict and `Parameters.fit`, which raised on it (`FitError: measured['injector'] has no '12'`), so up to 187eeb1 it made every block run of the model bench. `fit_step` replaced that.
+
+Since attempt 3 the bench adds the errors at the three edges of the chosen short tuning run to `ring_tuned` (`loop_errors_ui`), and the step response's loop offset comes from their last period through `Parameters.loop_offset_hz`, not from the tuning's own `loop_offset_mhz`.
 
 In the bench the gain comes from the loop's tuning runs, not from a fit to ring points, and the two differ (164.7 MHz/V from the tuning at typical against 153.5 MHz/V from the ring-point fit on 187eeb1). The gain changes the response only once a pump pulse has moved v_ctrl, so a figure can move where a pulse lands inside a compared window.
 
@@ -169,10 +171,91 @@ Fast, -0.03 UI step:
 - The static error adds to this. The transistor loop rests about 0.01 UI later than the model at typical and 0.019 UI later at fast, so its -0.03 UI step starts further into the weak region. At slow the model's zero kick of -0.0019 cycle puts the model's rest within 0.004 UI of the transistor's, and the down step still parts by 57 %, so the rest point is not the main cause.
 - In the first period at typical and slow the transistor error hardly moves (-0.0316 to -0.0312 UI, -0.0354 to -0.0359 UI), as if the first reference edge made no realignment, while the model corrects at once. At fast it moves from -0.0236 to -0.0168 UI. That period lies before the steps and is not compared.
 
-The model was not changed to fit these responses, and the circuits were not changed. The row stays unmet at typical and slow, with 37.32 and 57.38 % on 187eeb1 and 42.85 and 58.20 % with the lean fit, and stays on the pending list. What would close it is a block measurement of g at the errors that a late ring reaches after the step (kicks at 0.03 to 0.05 cycle either side of the zero), carried into the model's g, and the static error of the loop itself (`loop_static_error`).
+Up to the lean fit the model was not changed to fit these responses, and the circuits were not changed. The row stayed unmet at typical and slow, with 37.32 and 57.38 % on 187eeb1 and 42.85 and 58.20 % with the lean fit. What this pointed to was a block measurement of g at the errors that a late ring reaches after the step, carried into the model's g, and the static error of the loop itself (`loop_static_error`). Attempts 2 and 3 below take these in turn.
+
+## Attempt 2: g measured at larger errors
+
+The injector bench measured g only at about ±0.015 cycle from the zero of the held I, so the model's g beyond that was the held-I form, which keeps about 0.8 of the linear gain at 0.043 UI. In the loop bench the injector run at M = 16 now makes three more kick runs at the rising crossing, at -0.05, -0.03 and +0.03 cycle from the zero run's advance, beside the four kick runs of the pairs (`injector.CURVE_ERRORS`). Each run's move against the zero run is the model's g at that run's advance, the same arithmetic that gives the shifts at both signs. `injector.kick_curve` lists the five points with both kicks of the rising pair, and `lean_measured` puts them in the dict as `kick_curve` of the M = 16 entry. The model takes g as the line between those points where the error lies between the outer ones (model note, section Loop equation). The model bench runs none of the extra kicks, so its dicts and the logic bench keep the held-I form.
+
+The runs are `JONIQ_SLOTS=/tmp/joniq-slots-agree JONIQ_CORES=2 signoff sim signoff/joniq.toml loop --corner C --out build/agree/C` for typical and slow, started side by side on commit 1cbaf24 (schematic netlists, front end not extracted). The bench imports `joniq/model.py` only when it fits the model, at the end of the run, and by then the worktree held commit c5c7da1, whose g and fit are those of 1cbaf24 with `loop_offset_hz` added and not called.
+
+g against the error at the rising crossing (cycles, a leading ring positive, g positive where the ring is pulled back), from the M = 16 injector run in each loop bench:
+
+| Corner | Error | -0.0519 / -0.0508 | -0.0318 / -0.0304 | -0.0170 / -0.0151 | +0.0121 / +0.0145 | +0.0251 / +0.0279 |
+|---|---|---|---|---|---|---|
+| Typical | g | -0.00452 | -0.00447 | -0.00390 | +0.00322 | +0.00542 |
+| Slow | g | -0.00368 | -0.00349 | -0.00269 | +0.00274 | +0.00424 |
+
+The first error of each column is typical's, the second slow's. With the ring late, g stops growing beyond about 0.02 cycle: at typical it is 0.0039 cycle at 0.017 cycle late and 0.0045 at 0.032 and 0.052 cycle late, and at slow it goes from 0.0027 to 0.0037 over 0.015 to 0.051 cycle. The held-I form with the pairs' β and asymmetry gives 0.0078 cycle at 0.043 cycle late at typical and 0.0070 at 0.047 cycle late at slow, 1.7 and 1.9 times the measurement. With the ring ahead g still rises by 0.0022 and 0.0015 cycle between the two points. This is the weak late side that the loop showed after its -0.03 UI step, now measured on the injector alone.
+
+| Figure | Typical, lean fit, 5dea90b | Typical, attempt 2, 1cbaf24 | Slow, lean fit, 6f48222 | Slow, attempt 2, 1cbaf24 |
+|---|---|---|---|---|
+| `model_error_pct` (limit 20 %) | 42.85 | 37.70 | 58.20 | 28.95 |
+| `model_error_up_pct`, `model_error_down_pct` | 8.14, 42.85 | 10.47, 37.70 | 6.40, 58.20 | 6.20, 28.95 |
+| `model_error_absolute_pct` | 79.65 | 74.70 | 72.65 | 43.78 |
+| β of the transistor response, +0.03 and -0.03 UI step | 0.2922, 0.0765 | 0.2922, 0.0765 | 0.2083, 0.0351 | 0.2083, 0.0351 |
+| β of the model response, same steps | 0.2602, 0.1918 | 0.2443, 0.1543 | 0.2016, 0.1457 | 0.2014, 0.0582 |
+| `loop_beta_rise`, `loop_beta_fall` | 0.2453, 0.1851 | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.1837, 0.1286 |
+| `loop_offset_mhz` | +0.0187 | +0.0187 | -0.0234 | -0.0234 |
+| `loop_cpu_s`, `sim_cpu_s`, `wall_s` | 934, 2,263, 1,581 | 771, 1,786, 1,300 | 1,201, 2,322, 1,882 | 871, 1,906, 1,241 |
+
+The transistor errors in `loop_responses.csv` equal those of the lean runs at every edge to the five decimals written, so the extra kick runs changed nothing in the loop. The down step now parts by 37.70 % at typical and 28.95 % at slow. The model's late ring still comes back faster than the transistor's, by about 0.002 UI a period over the first five periods at typical, and the model rests at +0.0018 UI before the step where the transistor rests at +0.0129 UI. At zero error the model's ring falls behind by the zero kick less the tuning's loop offset, 0.0007 cycle a period at typical, while the transistor loop loses about 0.003 cycle a period there (attempt 3). With g flat on the late side, what brings the ring back is g less that loss, so the figure follows the loss almost one for one. The row stays missed after attempt 2.
+
+## Attempt 3: the loop offset from the last tuning period
+
+Up to attempt 2 the model took its ring frequency in the loop from the tuning's `loop_offset_mhz`, which `measure.offset_per_period` gives as the mean of e[k+1] - (1 - β) e[k] over both periods of the chosen short tuning run, with the β table. The model then takes the zero kick off θ every period as well. Two things are wrong with that for the step response:
+
+- The first period of a short run does not realign as its error says. In the chosen tuning run the errors at the three edges were +0.00048, -0.00364 and +0.00051 UI at typical and -0.00199, -0.00408 and +0.00007 UI at slow. The ring moved ahead by 0.0041 and 0.0021 UI in the first period, and fell behind by 0.0042 and 0.0041 UI in the second at about the same error. The long run shows the same in its first period (-0.0316 to -0.0312 UI at typical, section Where the two responses part). What the first edge acts on is not measured here.
+- The offset of a loop run already holds the zero kick, because the window at that edge makes it, so the model counted it twice.
+
+`Parameters.loop_offset_hz` now takes the last period alone and solves the model's own equation for Δf, with the measured g of attempt 2 and the zero kick taken off (model note, section PD path and step response). `lean_measured` writes the three errors into `ring_tuned`, and `model_response` uses that offset. The tuning itself, its `loop_offset_mhz` and the compared run are as before. The offset still comes from the loop's tuning runs, as `ring_tuned` did since the lean fit, and not from the compared run.
+
+The runs are `JONIQ_SLOTS=/tmp/joniq-slots-agree JONIQ_CORES=2 signoff sim signoff/joniq.toml loop --corner C --out build/agree3/C` for typical and slow, started side by side on commit f20fec8 (schematic netlists, front end not extracted; the note changes since then touch no code).
+
+| Figure | Typical, attempt 2, 1cbaf24 | Typical, attempt 3, f20fec8 | Slow, attempt 2, 1cbaf24 | Slow, attempt 3, f20fec8 |
+|---|---|---|---|---|
+| `model_error_pct` (limit 20 %) | 37.70 | 11.68 | 28.95 | 8.17 |
+| `model_error_up_pct`, `model_error_down_pct` | 10.47, 37.70 | 7.56, 11.68 | 6.20, 28.95 | 4.59, 8.17 |
+| `model_error_absolute_pct` | 74.70 | 10.43 | 43.78 | 13.69 |
+| β of the transistor response, +0.03 and -0.03 UI step | 0.2922, 0.0765 | 0.2922, 0.0765 | 0.2083, 0.0351 | 0.2083, 0.0351 |
+| β of the model response, same steps | 0.2443, 0.1543 | 0.2619, 0.0609 | 0.2014, 0.0582 | 0.2036, 0.0295 |
+| Model's loop offset (kHz) | +18.7 | -106.2 | -23.4 | -71.1 |
+| Zero kick at M = 16 (cycle) | -0.00106 | -0.00106 | -0.00195 | -0.00195 |
+| Model's loss at zero error, zero kick less loop offset (cycle a period) | 0.0007 | 0.0032 | 0.0024 | 0.0034 |
+| Error before the +0.03 and -0.03 UI steps, transistor (UI) | +0.0111, +0.0129 | +0.0111, +0.0129 | +0.0139, +0.0166 | +0.0139, +0.0166 |
+| The same, model (UI) | +0.0016, +0.0018 | +0.0119, +0.0125 | +0.0114, +0.0122 | +0.0166, +0.0183 |
+| `loop_cpu_s`, `sim_cpu_s`, `wall_s` | 771, 1,786, 1,300 | 741, 1,803, 1,233 | 871, 1,906, 1,241 | 774, 1,834, 1,079 |
+
+The transistor errors again equal those of attempt 2 at every edge to the five decimals written. `model_agreement` is met at typical and slow, with 11.68 and 8.17 %. The model now rests where the transistor loop does, within 0.0008 UI at typical and 0.0027 UI at slow, so the static error that `loop_static_error` lists is the one that g and a loss of about 0.003 cycle a period give. The tuning's `loop_offset_mhz` (+18.7 and -23.4 kHz) is thus 125 and 48 kHz faster than the ring runs in the loop, and v_ctrl is tuned on it.
+
+The largest differences are now late in the down step's window at typical (0.0035 UI at period 12, 11.68 %) and in the first periods of the down step at slow (0.0025 UI at period 1, 8.17 %). The offset rests on one tuning period, whose errors are read to about 1e-5 UI, so a change of 0.0001 UI in them moves the offset by 5 kHz.
+
+Step responses of attempt 3 (the error less the error before the step, UI):
+
+| Typical | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| +0.03 UI, transistor | -0.0288 | -0.0199 | -0.0149 | -0.0104 | -0.0070 | -0.0062 | -0.0040 | -0.0019 | -0.0008 | +0.0002 | +0.0008 | +0.0014 | +0.0018 |
+| +0.03 UI, model | -0.0296 | -0.0222 | -0.0163 | -0.0119 | -0.0087 | -0.0063 | -0.0044 | -0.0029 | -0.0018 | -0.0009 | -0.0003 | +0.0002 | +0.0006 |
+| -0.03 UI, transistor | +0.0302 | +0.0274 | +0.0261 | +0.0252 | +0.0249 | +0.0231 | +0.0208 | +0.0193 | +0.0171 | +0.0152 | +0.0129 | +0.0110 | +0.0087 |
+| -0.03 UI, model | +0.0303 | +0.0290 | +0.0277 | +0.0264 | +0.0251 | +0.0238 | +0.0225 | +0.0212 | +0.0199 | +0.0182 | +0.0161 | +0.0141 | +0.0122 |
+
+| Slow | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| +0.03 UI, transistor | -0.0293 | -0.0222 | -0.0178 | -0.0145 | -0.0132 | -0.0105 | -0.0079 | -0.0060 | -0.0043 | -0.0030 | -0.0017 | -0.0008 | +0.0001 | +0.0012 | +0.0017 | +0.0019 | +0.0027 |
+| +0.03 UI, model | -0.0294 | -0.0236 | -0.0189 | -0.0151 | -0.0120 | -0.0095 | -0.0074 | -0.0056 | -0.0042 | -0.0031 | -0.0021 | -0.0013 | -0.0007 | -0.0000 | +0.0006 | +0.0012 | +0.0017 |
+| -0.03 UI, transistor | +0.0305 | +0.0275 | +0.0271 | +0.0264 | +0.0258 | +0.0252 | +0.0246 | +0.0240 | +0.0233 | +0.0225 | +0.0217 | +0.0210 | +0.0203 | +0.0196 | +0.0191 | +0.0183 | +0.0177 |
+| -0.03 UI, model | +0.0305 | +0.0300 | +0.0291 | +0.0283 | +0.0275 | +0.0268 | +0.0260 | +0.0252 | +0.0244 | +0.0237 | +0.0229 | +0.0222 | +0.0214 | +0.0207 | +0.0200 | +0.0193 | +0.0185 |
+
+What stays open:
+
+- Fast was not run with attempts 2 and 3 by the time of the runs above (see the fast run below, where it is recorded).
+- The first edge of a loop run does not realign as its error says, and no block run measures why.
+- The injector bench itself (`signoff sim signoff/joniq.toml injector`) and the model bench make no kicks beyond ±0.015 cycle, so their dicts and the logic bench keep the held-I form, which overstates g for a ring more than about 0.02 cycle late.
 
 ## Cost
 
 On 187eeb1, with every block run of the model bench, the block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
 
 With the lean block runs the block runs added 791 and 772 CPU s at typical and slow by the same count, of which the injector at M = 16 took 607 and 652 s of analysis. At slow the bench's wall time of 1,882 s is over 25 minutes, because the loop waits for the injector and the transient itself ran slower than on 187eeb1. The bench still holds two ngspice processes until the comparators deck ends, early in the loop transient, and one from then on.
+
+With the three extra kick runs of attempt 2 the block runs added 660 and 753 CPU s at typical and slow on 1cbaf24, and 707 and 780 s on f20fec8, by the same count, of which the three extra kicks took 163 to 194 s of analysis. Those runs held at most three ngspice processes between the two corners (`JONIQ_CORES=2`), on a machine shared with other work, and each bench's wall time stayed within 1,079 to 1,300 s.
