@@ -246,9 +246,28 @@ Step responses of attempt 3 (the error less the error before the step, UI):
 | -0.03 UI, transistor | +0.0305 | +0.0275 | +0.0271 | +0.0264 | +0.0258 | +0.0252 | +0.0246 | +0.0240 | +0.0233 | +0.0225 | +0.0217 | +0.0210 | +0.0203 | +0.0196 | +0.0191 | +0.0183 | +0.0177 |
 | -0.03 UI, model | +0.0305 | +0.0300 | +0.0291 | +0.0283 | +0.0275 | +0.0268 | +0.0260 | +0.0252 | +0.0244 | +0.0237 | +0.0229 | +0.0222 | +0.0214 | +0.0207 | +0.0200 | +0.0193 | +0.0185 |
 
+At fast the run is `JONIQ_SLOTS=/tmp/joniq-slots-agree JONIQ_CORES=2 signoff sim signoff/joniq.toml loop --corner fast --out build/agree3/fast` on commit f20fec8, alone. Its transistor errors equal those of the run on a85ec9d that gave 10.94 % at every edge to the five decimals written.
+
+| Figure | Fast, attempt 3, f20fec8 |
+|---|---|
+| g at -0.0544, -0.0336, -0.0182, +0.0128 and +0.0262 cycle (cycle) | -0.01247, -0.01066, -0.00584, +0.00379, +0.00789 |
+| `model_error_pct` (limit 20 %) | 7.48 |
+| `model_error_up_pct`, `model_error_down_pct` | 7.48, 6.59 |
+| `model_error_absolute_pct` | 30.75 |
+| β of the transistor and model responses, +0.03 UI step | 0.3735, 0.3304 |
+| The same, -0.03 UI step | 0.3014, 0.2686 |
+| Tuning errors at the three edges of the chosen run (UI) | +0.00074, -0.00143, +0.00300 |
+| Model's loop offset and the tuning's `loop_offset_mhz` (kHz) | -251.3, -51.2 |
+| Zero kick at M = 16 (cycle) | +0.00102 |
+| Error before the +0.03 and -0.03 UI steps, transistor and model (UI) | +0.0183 and +0.0113, +0.0189 and +0.0115 |
+| `loop_cpu_s`, `sim_cpu_s`, `wall_s` | 1,616, 3,943, 2,564 |
+
+At fast g does not flatten on the late side: it is 0.0125 cycle at 0.054 cycle late, 0.23 times the error. The row is met at fast with 7.48 %, against 10.94 % on a85ec9d. The model rests 0.007 UI earlier than the transistor loop there, so the absolute comparison still parts by 30.75 %. The machine was loaded during this run, and the loop transient took 1,616 s of analysis against 1,000 s for the same 45,546 points on a85ec9d.
+
+`model_agreement` is met at every corner with attempts 2 and 3 (11.68, 8.17 and 7.48 % at typical, slow and fast).
+
 What stays open:
 
-- Fast was not run with attempts 2 and 3 by the time of the runs above (see the fast run below, where it is recorded).
 - The first edge of a loop run does not realign as its error says, and no block run measures why.
 - The injector bench itself (`signoff sim signoff/joniq.toml injector`) and the model bench make no kicks beyond ±0.015 cycle, so their dicts and the logic bench keep the held-I form, which overstates g for a ring more than about 0.02 cycle late.
 
@@ -258,4 +277,4 @@ On 187eeb1, with every block run of the model bench, the block runs added 1,307,
 
 With the lean block runs the block runs added 791 and 772 CPU s at typical and slow by the same count, of which the injector at M = 16 took 607 and 652 s of analysis. At slow the bench's wall time of 1,882 s is over 25 minutes, because the loop waits for the injector and the transient itself ran slower than on 187eeb1. The bench still holds two ngspice processes until the comparators deck ends, early in the loop transient, and one from then on.
 
-With the three extra kick runs of attempt 2 the block runs added 660 and 753 CPU s at typical and slow on 1cbaf24, and 707 and 780 s on f20fec8, by the same count, of which the three extra kicks took 163 to 194 s of analysis. Those runs held at most three ngspice processes between the two corners (`JONIQ_CORES=2`), on a machine shared with other work, and each bench's wall time stayed within 1,079 to 1,300 s.
+With the three extra kick runs of attempt 2 the block runs added 660 and 753 CPU s at typical and slow on 1cbaf24, and 707 and 780 s on f20fec8, by the same count, of which the three extra kicks took 163 to 194 s of analysis. Those runs held at most three ngspice processes between the two corners (`JONIQ_CORES=2`), on a machine shared with other work, and each bench's wall time stayed within 1,079 to 1,300 s. At fast on f20fec8, alone, the block runs added 1,453 CPU s (3,943 less 1,616 of loop transient and 874 of tuning), of which the three extra kicks took 445 s of analysis, and the bench's wall time was 2,564 s, over 25 minutes, on a loaded machine.
