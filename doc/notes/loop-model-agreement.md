@@ -15,7 +15,7 @@ The bench makes only the block runs that the model's step response at M = 16 rea
 
 The comparators deck stays because the model bench states the PD latency of one period only where that deck shows the PD comparator deciding in time. The ring points, the v_ctrl flags, the bias settling and the injector at M = 12 are not run, because the step response at M = 16 reads none of them. The bench writes the dict as `model_measured.json` in its run folder, with the responses in `loop_responses.csv` and `step_responses.csv`.
 
-The bench waits for the injector at M = 16 before the loop transient, because its β at the run's crossing sets ⌈3/β⌉. It is printed as `beta_plan`, unless it lies outside the injector's bounds of 0.118 to 0.311, where the bench's β table sets the length. That table also serves where the bench makes no injector run (the long, hold, preset and behavioural runs) or where that run fails. The pump and comparator decks end while the loop transient runs.
+Since 1fb070e the bench's β table sets ⌈3/β⌉ (printed as `beta_plan`), so the loop transient no longer waits for the injector at M = 16, and every block run ends while the tuning runs or the loop transient run. Up to then the injector's β at the run's crossing set the length, and the loop transient waited for it.
 
 ## The lean fit
 
