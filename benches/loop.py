@@ -38,11 +38,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16, rising crossing of I, by corner, from signoff sim of the injector
-# bench on commit 9ea9e30 (schematic, the ring with band-bank keepers and its code table). It sets the
-# tuning's offset, and the run's length where the bench makes no injector run of its own (long, hold,
-# preset and behavioural runs) or that run fails.
-BETA = {"typical": 0.2477, "slow": 0.1842, "fast": 0.3098}
+# Beta at the reset code for M = 16, rising crossing of I, by corner, from the model bench's injector runs in
+# signoff sim on commit 363f13e (schematic, the injector with its fold in saturation). It sets the run's
+# length and the tuning's offset, so the transient need not wait for the bench's own injector run.
+BETA = {"typical": 0.1778, "slow": 0.1299, "fast": 0.1935}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)
