@@ -25,15 +25,15 @@ The injector is a degenerated lvt pair folded into pfet cascodes.
 |---|---|---|
 | Pair, nfet_01v8_lvt | W=1 L=0.15 a half unit | weak inversion, so the resistors set the transconductance |
 | Tail, nfet_01v8 from vbn_tail | W=1.4 L=1 a half unit, about 10 uA at range 2 (typical) | sets how much held I the pair takes before it saturates |
-| Degeneration, res_high_po W=0.35 | 74.6 um a half unit at range 0, with 373 um (range[0]) and 149 um (range[1]) switched in parallel | conductance steps of 1/5 and 1/2, as the ring's foot adds 2 and 5 starve units to its 10 |
+| Degeneration, res_high_po W=0.35 | 220 um a half unit at range 0, with 1099 um (range[0]) and 440 um (range[1]) switched in parallel | conductance steps of 1/5 and 1/2, as the ring's foot adds 2 and 5 starve units to its 10 |
 | Code slices | 7 (base), 2, 4, 8 half units | beta = 0.126 + 0.036 code at the reset code's ratio |
-| Fold sources, pfet | W=8 L=0.5 from a half-width replica of one side's tail DAC | twice the tail current at any code, under 0.4 V of drop |
-| Cascodes, pfet | W=3 L=0.15, two per side, gate vc | hold the pair's drains near 1.45 V whatever the ring node does |
-| Crossed mirrors, nfet | W=1 L=1 | each output sinks the other side's half fold current |
+| Fold sources, pfet | W=64 L=0.5, mirrored 4 to 1 from a diode of W=16 on a half-width replica of one side's tail DAC | twice the tail current at any code, in saturation with about 0.4 V at slow |
+| Cascodes, pfet | W=12 L=0.15, two per side, gate vc from 3 uA into an lvt diode of W=40 | about 60 uA each; hold the pair's drains near 1.3 V at slow whatever the ring node does |
+| Crossed mirrors, nfet | W=4 L=1 | each output sinks the other side's half fold current; the diode sits near the output's voltage, so little common mode reaches the outputs |
 | Steering switches | W=0.84 transmission gates to p3/n3, W=0.42 gate shorting the two outputs | the outputs reach the ring only in the window |
 | Dump | self-biased W=1/W=0.42 L=1 inverter on 3 x 3 um of MIM, 83 kOhm to each output | keeps the outputs near the ring's crossing voltage between windows |
 
-Each side's fold current splits between two equal cascodes. One feeds its own output, the other feeds a diode whose mirror sinks the same current from the other output. Each output therefore carries half the difference of the two fold currents, which is the pair's differential current, and no common mode whatever the tail or the code. Between windows the two outputs are shorted together, so the differential current circulates between them and the pair's nodes never float. The tail DAC mirrors a replica of the ring's starve foot: tenth-size copies of the ring's degenerated starve unit (nfet W=0.5 L=2 over 240 squares of res_high_po, 2.5 uA each), 10 always on, 2 on range[0] and 5 on range[1], as in the ring. The replica's 37.5 uA at range 2 enters a pfet diode of four, and one pfet of the same size passes a quarter of it, about 9 uA at typical, into the tail diode. The tail therefore follows the ring's range current, and the degeneration is switched by the same range bits, so the injector's transconductance follows it too. The held Q still chooses the polarity: a comparator on hq drives two pairs of transmission gates that pass the held I straight when Q is low and crossed when it is high.
+Each side's fold current splits between two equal cascodes. One feeds its own output, the other feeds a diode whose mirror sinks the same current from the other output. Each output therefore carries half the difference of the two fold currents, which is the pair's differential current, and no common mode whatever the tail or the code. Between windows the two outputs are shorted together, so the differential current circulates between them and the pair's nodes never float. The tail DAC mirrors a replica of the ring's starve foot: tenth-size copies of the ring's degenerated starve unit (nfet W=0.5 L=2 over 240 squares of res_high_po, 2.5 uA each), 10 always on, 2 on range[0] and 5 on range[1], as in the ring. The replica's 37.5 uA at range 2 enters a pfet diode of four, and one pfet of the same size passes a quarter of it, about 9 uA at typical, into the tail diode. The tail therefore follows the ring's range current, and the degeneration is switched by the same range bits, so the injector's transconductance follows it too. The fold must stay in saturation at slow. With a fold reference too small for its current, the fold sources sat in triode, each cascode carried only the few uA left over from the pair, and the gain and beta followed that remainder instead of the resistors (injector beta corners note). The held Q still chooses the polarity: a comparator on hq drives two pairs of transmission gates that pass the held I straight when Q is low and crossed when it is high.
 
 ## Pulse generator
 
@@ -52,4 +52,4 @@ pulse is high for the armed ring cycle, and the window opens inside it.
 
 ## Results
 
-The injector bench's figures at the three corners, and those of `make injector-sweep` for every M, are in the injector note. The window centre is inside its bound at typical and fast but after the crossing at slow with M = 13 to 16, for the reasons in the window-centre note. beta at the reset code is above its bound at fast with M = 15 and 13 and just below it at slow with M = 15 and 13 at the falling crossing.
+The injector bench's figures at the three corners, and those of `make injector-sweep` for every M, are in the injector note. The window centre is inside its bound at typical and fast but after the crossing at slow with M = 13 to 16, for the reasons in the window-centre note. With the fold resized, beta at the reset code lies between 0.1299 and 0.2267 at every M and corner run, and its spread over the corners at one M fell from about 3 to 1 to at most 1.51 to 1 (injector beta corners note).

@@ -131,3 +131,5 @@ Over every M and corner, three things miss their bounds:
 - beta at the reset code is above 0.311 at fast with M = 15 (0.3245 and 0.3166) and M = 13 (0.3281 and 0.3244), and below 0.118 at slow with M = 15 and M = 13 at the falling crossing (0.1176 and 0.1165). The reset codes by M (3 for M = 15 and 16, 4 for M = 13 and 14, 5 for M = 12) do not hold beta inside its bound at every M and corner, although M = 16 and 12 are inside it.
 - The window centre is after the crossing at slow with M = 16 (+0.0129), 15 (+0.0094), 14 (+0.0056) and 13 (+0.0019). It moves by 0.042 to 0.044 cycle from slow to fast at M = 16 and 12 (window-centre note).
 - The kick at zero held I reaches 0.0025 to 0.0027 cycle at fast with M = 12 and 14.
+
+These runs predate the band bank's keepers and the code table of c184a46. The injector's fold was later resized so that the resistors set its gain, and the figures of the resized injector are in the injector beta corners note.
