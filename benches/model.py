@@ -422,7 +422,15 @@ def main():
         show("beta_fit_residual", beta_misfit, 4)
         for m in MULTIPLIERS:
             for crossing in CROSSINGS:
-                bandwidth = model.bandwidth_hz(parameters.beta(m, injector.RESET_CODE[m], crossing)) / 1e6
+                beta = parameters.beta(m, injector.RESET_CODE[m], crossing)
+                if 2 / (1 + math.sqrt(2)) <= beta < 2:
+                    # Past beta = 2 / (1 + sqrt 2) the response stays above -3 dB up to half the reference,
+                    # so its -3 dB point lies beyond that, and half the reference is printed as a lower bound.
+                    bandwidth = model.F_REF / 2e6
+                    print(f"beta {beta:.4f} at M = {m}, {crossing} crossing: no -3 dB point below "
+                          f"{bandwidth:.0f} MHz, which is printed as a lower bound", file=sys.stderr)
+                else:
+                    bandwidth = model.bandwidth_hz(beta) / 1e6
                 show(f"bandwidth_m{m}_{crossing}_mhz", bandwidth, 3)
                 show("bandwidth_mhz", bandwidth, 3)
     except Exception as error:            # a missing key, a failed fit or no model at all

@@ -34,27 +34,27 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.1 | 344.0 | 425.3 | `signoff sim signoff/joniq.toml ring` on c184a46 |
-| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.6 | 844.6 | 1250.6 | same |
-| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.09 | 20.52 | same |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -2.50 | -1.91 | -2.96 | `signoff sim signoff/joniq.toml ring_iq` on c184a46 |
-| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.99 to -1.08 (sigma 0.48) | | | same, `--samples 30` |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of 4ca5623 (the CI run below) |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.61 | 844.55 | 1250.14 | same |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.08 | 20.53 | same |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -2.51 | -1.92 | -2.96 | same |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 | | | same |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | `signoff sim signoff/joniq.toml loop` on 187eeb1: 39, 51 and 30 periods, 16 cycles in every period |
-| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 42.85 (37.32 on 187eeb1) | 58.20 (57.38 on 187eeb1) | 11.03 (187eeb1) | loop bench on 5dea90b (typical) and 6f48222 (slow) with the lean fit, model fitted in the same bench; the -0.03 UI step parts, the +0.03 UI step agrees within 6 to 11 % (on `signoff/pending`) |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | same: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
+| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.47 | 5.28 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
-| Power at 800 MHz (`power`) | at most 9 mW | 6.506 (analog 6.088 + logic 0.418) | 5.654 | 6.831 | loop bench on 187eeb1: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
-| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.15 | 9.65 | 8.05 | `signoff sim signoff/joniq.toml model`, typical on c4ab55b, slow and fast on 1adb549: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
-| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.635 to 2.911 | 1.081 to 1.683 | 2.523 to 3.334 (missed at M = 16, 15, 14) | same; M = 13 to 15 interpolated (on `signoff/pending`) |
-| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.789 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
-| Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -217.01 | | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 0 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 76c871a: the last miss on fdb61c8, slow M = 12 with the search placed 36 MHz fast, now locks at 9.83 us with a small margin in lock (joniq_ctrl note) |
+| Power at 800 MHz (`power`) | at most 9 mW | 6.958 (analog 6.494 + logic 0.464) | 6.076 | 7.152 | same: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 8.01 | 7.53 | 7.49 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
+| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.554 to 2.057 | 1.109 to 1.938 | 1.505 to 1.945 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
+| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.794 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
+| Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -216.74 | | same, with the planned power of the detector, prescaler and output buffer |
+| Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same: slow M = 12 with the search placed 36 MHz fast locks at 10.45 us on the measured dicts of 363f13e (0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
-| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.2453, 0.1851 | 0.1837, 0.1286 | 0.3111 (missed), 0.3089 | model bench as above |
-| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2919, 0.3036 | 0.1900, 0.1469 | 0.2698, 0.2713 | same |
-| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0210 | +0.0129 (missed), -0.0032 | -0.0257, -0.0442 | same |
-| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 0.443, 0.407 | 0.860, 0.079 | 0.118, 0.555 | same |
+| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1299, 0.1359 | 0.1935, 0.1962 | same, the model bench's injector runs |
+| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2104, 0.2267 | 0.2006, 0.2152 | 0.1719, 0.1751 | same |
+| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0204 | +0.0129 (missed), -0.0033 | -0.0252, -0.0428 | same |
+| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 1.083, 0.285 | 1.472, 1.146 | 0.361, 0.573 | same |
 
 Block figures:
 
@@ -63,15 +63,15 @@ Block figures:
 | 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8599 V | 2, 14, 0.8858 V | `make ring-codes` as committed in c184a46 |
 | Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.006 | -0.008 | -0.006 | `signoff sim signoff/joniq.toml ring_drift` on c184a46 |
 | Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` on c184a46 |
-| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8891 V, 164.7 MHz/V | 3, 1, 0.8711 V, 97.4 MHz/V | 2, 14, 0.8829 V, 281.9 MHz/V | `signoff sim signoff/joniq.toml loop` on c5cec8a |
-| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0111, +0.0129, +0.0216 | +0.0139, +0.0166, +0.0343 | +0.0183, +0.0189, +0.0206 | same |
-| Settling after the steps (`settle_ns`, ns) | the -0.03 UI step had not settled by the end | the same | 90.8 | same (on `signoff/pending`) |
-| Loop time points and CPU s (all runs of the bench) | 52,214, 1,233 | 59,030, 1,214 | 45,546, 1,292 | same, on a machine shared with other runs |
+| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 98.0 MHz/V | 2, 14, 0.8826 V, 283.3 MHz/V | the CI run on 4ca5623 |
+| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | same (on `signoff/pending`) |
+| Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
+| Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
-| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0010, +0.0003 | -0.0020, 0.0000 | +0.0009, +0.0016 | `signoff sim signoff/joniq.toml injector` on 9ea9e30 |
+| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0015, +0.0006 | -0.0027, -0.0010 | +0.0015, +0.0025 | the model bench in the same run |
 | PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
 | FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |
 | v_ctrl high flag, set and clear (V) | 1.3514, 1.2501 | 1.2845, 1.1876 | 1.4174, 1.3128 | `signoff sim signoff/joniq.toml vctrl_flags` on 6bdafab |
