@@ -156,28 +156,30 @@ in that order.
      - misses bandwidth at fast or slow
      - ``bandwidth_mhz`` is the exact −3 dB point. The reset code is chosen by M, the pair is
        degenerated with res_high_po, and the tail follows the ring's starve line.
-     - - β at the reset codes from the model bench (``signoff sim signoff/joniq.toml model
-         --corner C``, typical on c4ab55b, slow and fast on 1adb549, note *Model bench*). M = 16
-         rising 0.2453, 0.1837 and 0.3111, falling 0.1851, 0.1286 and 0.3089. M = 12 rising 0.2919,
-         0.1900 and 0.2698, falling 0.3036, 0.1469 and 0.2713. Fast M = 16 rising is above 0.311
-         (on ``signoff/pending``). M = 13 to 15 are interpolated, not measured.
-       - ``make injector-sweep`` on 27d3fb7 and 463022f (note *Injector bench*): fast M = 15 and 13
-         read 0.3245 and 0.3281, and slow M = 15 and 13 at the falling crossing 0.1176 and 0.1165,
-         outside the bounds (on ``signoff/pending``).
-       - ``bandwidth_mhz`` at the reset code, every M and both crossings: 1.635 to 2.911, 1.081 to
-         1.683 and 2.523 to 3.334 MHz (same runs, model). Fast misses 3 MHz at M = 16 rising
-         (3.001 MHz) and at the interpolated M = 15 and 14 (on ``signoff/pending``).
-       - Planted fault with the injector's degeneration resistor bypassed: at typical the
-         bandwidth leaves 1 to 3 MHz, up to 6.357 MHz (model bench on a patched copy of 66e1687,
-         note *Model bench*). Not run at slow or fast.
+     - - The spread over the corners came from the injector's fold, whose sources ran in triode, so
+         the gain followed the cascode current left over by the pair (about 5 to 1 from slow to fast)
+         and not the degeneration. With the fold in saturation and the resistors setting the gain,
+         β at the reset codes from the model bench (``signoff run`` in ``.ci/run`` on a clean clone
+         of 4ca5623, note *Injector beta over the corners*) is at M = 16 rising 0.1778, 0.1299 and
+         0.1935, falling 0.1769, 0.1359 and 0.1962, and at M = 12 rising 0.2104, 0.2006 and 0.1719,
+         falling 0.2267, 0.2152 and 0.1751. The injector bench gives 0.1460 to 0.1798 at slow for
+         M = 15 to 13 on 7a03538. The model bench still interpolates M = 13 to 15 (on
+         ``signoff/pending``).
+       - ``bandwidth_mhz`` at the reset code, every M and both crossings: 1.554 to 2.057, 1.109 to
+         1.938 and 1.505 to 1.945 MHz (same run, model).
+       - Planted fault with the injector's degeneration resistor bypassed: β at typical rises to 0.77
+         to 0.95 and the model bench prints the bandwidth as at least 25 MHz (``signoff run
+         signoff/joniq.toml --only faults``, see the README's faults table). Not run at slow or fast.
    * - D10
      - The transistor loop with its block benches was estimated at 32 CPU minutes a corner.
      - CI cannot finish
      - A short run with 50 steps a cycle while settling and 200 over the spur window, the logic in
        ``d_cosim``, its cost recorded. L13 later set the run to 3·⌈3/β⌉ periods.
-     - - 39, 51 and 30 periods, 52,214, 59,030 and 45,546 time points, 790, 840 and 682 CPU s of
-         loop analysis and 1,233, 1,214 and 1,292 CPU s in all, tuning included (``signoff sim signoff/joniq.toml loop --corner typical,slow,fast`` on c5cec8a, note
-         *Closing the loop*).
+     - - 51, 72 and 48 periods at β of 0.1778, 0.1299 and 0.1935, 66,776, 81,489 and 69,627 time
+         points, 4,357, 4,685 and 4,982 CPU s and 3,102, 3,355 and 3,559 s of wall time for the bench
+         with its tuning and block runs, in a whole sign-off run (``signoff run`` in ``.ci/run`` on a
+         clean clone of 4ca5623, note *Sign-off run time*). That run took 71 minutes, over the 45
+         planned (on ``signoff/pending``).
        - The slow run with the spur at 200 steps a cycle passed the bench's 45-minute limit at
          period 41 of 51 (6633f7c), so it is ``make loop-spur`` (L14) and the sign-off run stays
          at 50 steps a cycle. The two-run form is not built.
@@ -185,10 +187,9 @@ in that order.
      - The FD budget assumed 3.0 µs and the search six windows.
      - misses lock time
      - Seven search windows, FD started in the count's direction, a 7.0 µs budget.
-     - - Lock time for every M: 6.35 to 7.15, 6.35 to 9.65 and 6.35 to 8.05 µs, with
-         ``joniq_ctrl`` in Icarus against the model and the bias settling included (cold starts of
-         the logic bench on 6ed086a, model). The model bench's ``lock_time_us`` (runs of D9) gives
-         the same figures, the worst 8.05 µs at fast for M = 15.
+     - - Lock time for every M: 6.35 to 8.01, 6.37 to 7.53 and 6.35 to 7.49 µs, with
+         ``joniq_ctrl`` in Icarus against the model and the bias settling included (model bench in
+         ``signoff run`` in ``.ci/run`` on a clean clone of 4ca5623, model).
        - The seven search windows end 5.37 µs after reset release, 0.57 µs over the 4.5 µs
          budgeted for them (``make rtl``, then ``vvp -n build/rtl/joniq_ctrl_tb.vvp`` on a779f6f,
          the testbench's behavioural ring, note *joniq_ctrl*).

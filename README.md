@@ -109,15 +109,15 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. In `.ci/run` on a clean clone of a85ec9d with an empty HOME, its spec check took 3,015 s on 8 cores and ended OPEN with every failing item on the pending list. That is over the 45 minutes planned for the whole of CI, because the loop and model benches run their own ngspice processes beside each other in one worker each (`ci_time` on the pending list). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of 4ca5623 with an empty HOME, `signoff run` took 4,258 s (71 minutes), of which the spec check took 3,674 s and ended OPEN with every failing item on the pending list. That is over the 45 minutes planned for the whole of CI (`ci_time` on the pending list), because the loop at slow now runs 72 periods. Its faults check failed there, because the model bench ended its fit on the injector fault's beta; the model bench now prints a bound for it, and the faults check is in the faults table below.
 
 | Target | Runs | Time |
 |---|---|---|
 | `make demo` | the model's cold start at typical, M = 16, with joniq_ctrl, and its plot | 8 s |
-| `make loop` | the loop bench at typical, then the lock plot | 2,263 CPU s, 1,581 s of wall time (5dea90b, shared machine) |
+| `make loop` | the loop bench at typical, then the lock plot | 1,700 CPU s, 1,213 s of wall time (1fb070e, before the injector's fold was resized; 4,357 CPU s in the whole CI run on 4ca5623) |
 | `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
-| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | 1,332, 2,023 and 1,799 CPU s (c4ab55b, 1adb549) |
+| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` come from the model bench in signoff sim on 363f13e (about 1,300 to 2,500 CPU s a corner on a shared machine) |
 | `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |

@@ -6,7 +6,7 @@ A whole `signoff run` puts every bench run into one pool of eight workers, in th
 
 - On a clean clone of 3bbd130, the loop benches, the model bench at slow and fast and the ring bench at typical and slow ran past their time-outs.
 - With the time-outs tripled (a85ec9d), the run passed but took 61 minutes, of which the spec check took 3,015 s and the faults 636 s. The benches' CPU time added up to 20,419 s.
-- Sharing a core costs CPU time, not only wall time. In that run the model bench's injector runs at typical took 1,453 CPU s. On the idle machine eight copies of one injector kick run side by side took 48 to 57 s each against 54 s for one alone, so about 1,000 CPU s of the 1,453 was the runs themselves.
+- Sharing a core costs CPU time, not only wall time. In that run the model bench at typical took 1,987 CPU s. Alone on the machine (`signoff sim signoff/joniq.toml model --corner typical` on 1fb070e, at most four ngspice processes of its own) the same bench took 1,130 CPU s, and the loop bench at typical 1,700 CPU s and 1,213 s of wall time against 2,610 CPU s in the whole run, and its figures (lock, model_error_pct 42.85 %, power_mw 6.504) were those of the whole run.
 - The loop bench waited for its own injector run before its transient, because the injector's beta set the run's length. At slow it waited eight minutes.
 
 ## Fix
@@ -17,3 +17,14 @@ A whole `signoff run` puts every bench run into one pool of eight workers, in th
 - Signoff runs its own decks (ring_iq and its 30 mismatch samples) outside the slots, so the machine can still run a few processes more than it has cores once those start.
 
 The figures of every bench are unchanged by this, because each ngspice run is the same deck whatever runs beside it.
+
+## The first whole run with the slots
+
+`.ci/run` on a clean clone of 4ca5623, with an empty HOME, took 71 minutes: 4,258 s of `signoff run`, of which the spec check took 3,674 s and the faults 583 s. The benches' CPU time added up to 28,431 s. Every row failing in the spec check was on the pending list, and the faults check failed (below).
+
+- Between a85ec9d and 4ca5623 the injector's fold was put in saturation (injector-beta-corners note). Beta at M = 16 fell to 0.178, 0.130 and 0.194 at typical, slow and fast, so the loop runs 3·⌈3/β⌉ = 51, 72 and 48 periods instead of 39, 51 and 30. The loop benches took 3,102, 3,355 and 3,559 s of wall time, and the slow one set the end of the spec check.
+- The slots held the machine at eight ngspice processes, but each loop transient then ran about 30 s a reference period, against 18 s in the loop bench at typical on a lightly loaded machine. Eight decks of about 600 MB each share the caches and the memory bandwidth, which we take to be the cause without having measured it, so a slot of its own does not give a loop the speed it has on a quiet machine.
+- The model benches' injector runs waited for shared slots behind the loops' own injector runs and the ring benches, and the model benches took 2,960, 3,477 and 3,253 s of wall time.
+- The injector fault's beta of 0.77 to 0.95 is past 2/(1 + √2), where β/(z - (1 - β)) stays above -3 dB up to half the reference, so `model.bandwidth_hz` raised and the model bench ended its fit with an error. signoff counts an error as no row moving from pass to fail, so the fault was not caught. The model bench now prints half the reference (25 MHz) as a lower bound of that bandwidth, with a note on the standard error.
+
+What would bring a whole run within 45 minutes is a shorter critical path for the loop: the specification's two-run form for a corner over 30 minutes (a behavioural settling run and ten transistor periods started in lock), or the loop's three responses run side by side from the same tuned start. Neither is built, and the CI time stays on the pending list (`ci_time`).

@@ -271,6 +271,22 @@ What stays open:
 - The first edge of a loop run does not realign as its error says, and no block run measures why.
 - The injector bench itself (`signoff sim signoff/joniq.toml injector`) and the model bench make no kicks beyond ±0.015 cycle, so their dicts and the logic bench keep the held-I form, which overstates g for a ring more than about 0.02 cycle late.
 
+## With the injector's fold in saturation
+
+The injector was then changed so that its degeneration sets the gain at every corner (injector-beta-corners note), and β at M = 16 became 0.1778, 0.1299 and 0.1935 at typical, slow and fast. The loop bench's β table follows it, so the runs are 51, 72 and 48 periods. In `signoff run` in `.ci/run` on a clean clone of 4ca5623 (schematic, model fitted in the same bench with attempts 2 and 3):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| `lock` | 1 | 1 | 1 |
+| `model_error_pct` (limit 20 %) | 6.83 | 9.47 | 5.28 |
+| `model_error_up_pct`, `model_error_down_pct` | 6.83, 6.06 | 5.85, 9.47 | 5.28, 4.53 |
+| `settle_ns` | 138.2 | 177.5 | 127.8 |
+| Error before the +0.03 and -0.03 UI steps, transistor (UI) | +0.0148, +0.0160 | +0.0175, +0.0161 | +0.0266, +0.0267 |
+| The same, model (UI) | +0.0183, +0.0186 | +0.0222, +0.0201 | +0.0186, +0.0183 |
+| `power_mw` | 6.958 | 6.076 | 7.152 |
+
+The -0.03 UI step now settles at every corner, so `settle_ns` is printed at all three.
+
 ## Cost
 
 On 187eeb1, with every block run of the model bench, the block runs added 1,307, 1,244 and 1,572 CPU s at typical, slow and fast to the bench (`sim_cpu_s` less the tuning and loop analyses), of which the two injector runs took 821, 765 and 1,016 s and the decks and ring points the rest. The bench's wall time was 1,480 s at typical and 1,460 s at slow, within 25 minutes, because the block runs end while the loop transient runs. At fast it was 1,820 s, over the 25 minutes. Its main thread alone spent 1,755 s in five tuning runs and the loop transient, whose 1,064 s of analysis compare with 682 s for the same transient at fast 2 of the loop note, so the machine ran slower than then. The block runs there ended five minutes before the loop did. Since the bench holds two ngspice processes for most of its run, the three corners were run one after the other.
