@@ -84,7 +84,7 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 | Patch | Slip | Row that catches it | Seen |
 |---|---|---|---|
 | `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -15.37 deg at fast, all three corners outside ±4 deg (faults check of the CI run on 4ca5623) |
-| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | beta 0.70 to 0.95 at M = 16 and 12, bandwidth 11.1 MHz to at least 25 MHz, where the response stays above -3 dB up to half the reference (`signoff sim signoff/joniq.toml model --corner typical` on a patched clone of 9a937a4); in the CI run on 4ca5623 the model bench ended its fit there with an error, so the faults check failed, and 43f6b2b prints the bound |
+| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | beta 0.70 to 0.95 at M = 16 and 12, bandwidth 11.1 MHz to at least 25 MHz, where the response stays above -3 dB up to half the reference (`signoff sim signoff/joniq.toml model --corner typical` on a patched clone of 43f6b2b); in the CI run on 4ca5623 the model bench ended its fit there with an error, so the faults check failed, and 43f6b2b prints the bound |
 | `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (faults check of the CI run on 4ca5623) |
 
 The fault in the drawn front end waits for its layout.
