@@ -167,9 +167,10 @@ in that order.
          ``signoff/pending``).
        - ``bandwidth_mhz`` at the reset code, every M and both crossings: 1.554 to 2.057, 1.109 to
          1.938 and 1.505 to 1.945 MHz (same run, model).
-       - Planted fault with the injector's degeneration resistor bypassed: β at typical rises to 0.77
-         to 0.95 and the model bench prints the bandwidth as at least 25 MHz (``signoff run
-         signoff/joniq.toml --only faults``, see the README's faults table). Not run at slow or fast.
+       - Planted fault with the injector's degeneration resistor bypassed: β at typical rises to 0.70
+         to 0.95 and the bandwidth to 11.1 MHz and beyond, printed as at least 25 MHz where the
+         response stays above -3 dB up to half the reference (``signoff sim signoff/joniq.toml model
+         --corner typical`` on a patched clone of 43f6b2b). Not run at slow or fast.
    * - D10
      - The transistor loop with its block benches was estimated at 32 CPU minutes a corner.
      - CI cannot finish
