@@ -97,7 +97,7 @@ The Python packages are installed once:
 
     python3 -m pip install -r requirements.txt
 
-The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.37 us with the model bench's measured dict):
+The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.53 us with the model bench's measured dict of 363f13e):
 
     make demo
 
