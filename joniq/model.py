@@ -187,7 +187,7 @@ class Parameters:
         self.fine_span_v = tuple(state["fine_span_v"])
         self.injector = {int(key): value for key, value in state["injector"].items()}
         self.pump = state["pump"]
-        self.schmitt = state["schmitt"]
+        self.trips = state["schmitt"]
         self.flags = state.get("flags")
         self.pd_latency_periods = state["pd_latency_periods"]
         self.bias_settle_s = state.get("bias_settle_s")
@@ -748,9 +748,9 @@ class Loop:
     def _schmitt(self, held, state):
         if state is None:
             return int(held > 0)
-        if held > self.parameters.schmitt["trip_up_v"]:
+        if held > self.parameters.trips["trip_up_v"]:
             return 1
-        if held < self.parameters.schmitt["trip_dn_v"]:
+        if held < self.parameters.trips["trip_dn_v"]:
             return 0
         return state
 

@@ -19,7 +19,7 @@ These replace the sweep of 27d3fb7 in the injector note, which ran on the ring b
 
 Two things set it.
 
-- At slow the falling crossing is weak. The bench places the falling kicks half a cycle after the rising zero, and at slow the held I at the window then sits at -0.03 and +0.38 V (M = 13) instead of about zero, because the window opens 1.9 ns after ck_s at that crossing against 2.7 ns at the rising one, before the slave has settled from the lead-in period's value. The charge in the window against the held I falls from 13.7 fC/V at the rising pair to 8.6 fC/V at the falling pair, so the injector compresses beyond about 0.2 V of held I.
+- At slow the falling crossing is weak. The bench places the falling kicks half a cycle after the rising zero, and at slow the held I at the window then sits at -0.03 and +0.38 V (M = 13) instead of about zero, because the window opens 1.9 ns after ck_s at that crossing against 2.7 ns at the rising one, before the slave has settled from the first period's value. The charge in the window against the held I falls from 13.7 fC/V at the rising pair to 8.6 fC/V at the falling pair, so the injector compresses beyond about 0.2 V of held I.
 - The injector's transconductance was not set by its degeneration. The fold reference diode (pfet W=2 L=0.5) was too small for half a side's tail, so the fold sources (W=8) sat in triode with Vds of 0.31 to 0.40 V against a Vdsat of 0.46 to 0.59 V and gave only a little more than the pair's own current. Each cascode was left with the difference, and the cascodes' gm and the fold sources' low output resistance shared the signal. That difference moves strongly with the corner:
 
 | DC transfer, base (513bb2d) | Slow, range 3, code 4 | Typical, range 2, code 3 | Fast, range 1, code 4 |
@@ -94,5 +94,5 @@ The other rows of the injector moved as follows:
 
 ## What is left
 
-- The bench's falling pair is placed half a cycle after the rising zero, and its lead-in period leaves the slave far from the held value of the kick (about 0.4 to 0.7 V at slow), so the falling kicks sit at a mean held I of about +0.17 V at slow. With the fold in saturation the injector is linear enough that this no longer matters, but the falling pair is still not measured about its own zero.
+- The bench's falling pair is placed half a cycle after the rising zero, and its first period leaves the slave far from the held value of the kick (about 0.4 to 0.7 V at slow), so the falling kicks sit at a mean held I of about +0.17 V at slow. With the fold in saturation the injector is linear enough that this no longer matters, but the falling pair is still not measured about its own zero.
 - Fast M = 13 and 12 were not run on 7a03538. Attempt 2 gave 0.2061 at fast M = 13, and attempt 3 raised beta by 2 to 7 % where both were run.
