@@ -166,12 +166,14 @@ swaps: all
 	$(PYTHON) benches/swaps.py build/swaps
 
 # PHASE NOISE
-# The jitter bench at slow, then phase noise by source from the curves it wrote
-JITTER_RUN := build/signoff/joniq.sim.jitter/spec/jitter/slow
+# The jitter bench at one corner (slow unless CORNER is given), then phase noise by source from its curves
+NOISE_CORNER := $(if $(filter command line,$(origin CORNER)),$(CORNER),slow)
+JITTER_RUN = build/signoff/joniq.sim.jitter/spec/jitter/$(NOISE_CORNER)
 
 phase-noise: all
-	signoff sim signoff/joniq.toml jitter --corner slow
-	$(PYTHON) benches/jitter.py --plot $(JITTER_RUN)/phase_noise_slow.csv doc/plots/phase_noise_slow.png
+	signoff sim signoff/joniq.toml jitter --corner $(NOISE_CORNER)
+	$(PYTHON) benches/jitter.py --plot $(JITTER_RUN)/phase_noise_$(NOISE_CORNER).csv \
+		doc/plots/phase_noise_$(NOISE_CORNER).png $(NOISE_CORNER)
 
 # SIGN-OFF
 signoff: all

@@ -981,7 +981,7 @@ def plot(curves_csv, png, corner="slow"):
 def main():
     parser = argparse.ArgumentParser(description="integrated jitter by source at one corner, 10 kHz to 25 MHz")
     parser.add_argument("--beta", type=float, help="beta at the reset code for M = 16 (the injector note's by default)")
-    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="draw a curves file and exit")
+    parser.add_argument("--plot", nargs=3, metavar=("CSV", "PNG", "CORNER"), help="draw a curves file and exit")
     arguments = parser.parse_args()
     if arguments.plot:
         try:

@@ -28,7 +28,7 @@ CROSSINGS = ("rise", "fall")
 WORKERS = 8                    # parts at once; the machine-wide slots hold ngspice to one a core
 COLD_START_PERIODS = 1000
 COLD_START_SEED = 1
-JITTER_CORNERS = ("slow",)     # the jitter row is stated at slow; elsewhere it would only add CPU time
+JITTER_CORNERS = ("typical", "slow", "fast")   # a part must meet the jitter row wherever it runs
 
 # RING POINTS
 RING_BANDS = (0, 16, 31)
