@@ -6,7 +6,7 @@ CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
 .PHONY: all netlist rtl demo loop logic logic-power plots phase-noise blocks swaps loop-long loop-hold loop-steps loop-spur \
-	injector-sweep model-parameters ring-codes ring-iq-search test signoff clean
+	injector-sweep model-parameters ring-codes ring-iq-search crossings test signoff clean
 
 all: netlist rtl
 
@@ -174,6 +174,13 @@ phase-noise: all
 	signoff sim signoff/joniq.toml jitter --corner $(NOISE_CORNER)
 	$(PYTHON) benches/jitter.py --plot $(JITTER_RUN)/phase_noise_$(NOISE_CORNER).csv \
 		doc/plots/phase_noise_$(NOISE_CORNER).png $(NOISE_CORNER)
+
+# CROSSINGS
+# Each block's shortest bench once at slow and cold (1.71 and 1.89 V), fast and hot at 1.71 V, and the
+# passives against the transistors, every run in its own folder under build/crossings with signoff's
+# output beside it. A run that fails is listed in build/crossings/status.txt and fails the target.
+crossings: all
+	$(PYTHON) benches/crossings.py build/crossings
 
 # SIGN-OFF
 signoff: all
