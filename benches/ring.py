@@ -25,6 +25,7 @@ STEPS_PER_CYCLE = 50
 # vbn_ring takes about 15 ns to recover from the kick of the ring's start, so every run warms up first.
 WARM_UP = 16e-9
 PROBE_SEGMENT = 9e-9       # a cycle in its last two thirds down to 170 MHz
+PROBE_TRIES = 3            # 9, 18 and 36 ns segments, down to 42 MHz
 PROBE_STEP = 25e-12
 # Bands are visited in Gray code, so one bit changes at a time. A bit that opens leaves its MIMs on a
 # floating node that takes about two cycles to pump up to its working level.
@@ -36,6 +37,10 @@ MARGIN = 1.1               # room for a period longer than the estimate
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class TooFewCrossings(MeasurementError):
     pass
 
 
@@ -135,7 +140,7 @@ def frequency_in_window(rises, start, stop, least_cycles):
     """Mean frequency from the rising crossings of I inside [start, stop]."""
     inside = rises[(rises >= start) & (rises <= stop)]
     if inside.size < least_cycles + 1:
-        raise MeasurementError(
+        raise TooFewCrossings(
             f"{inside.size} rising crossings of I from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
             f"{least_cycles + 1} needed")
     return (inside.size - 1) / (inside[-1] - inside[0])
@@ -152,6 +157,11 @@ def simulate(folder, name, header, netlist, kit, segments, step, vdd):
     text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0 or "error" in text.lower():
         raise BenchError(f"ngspice failed in {folder}/{name}.log")
+    return segment_frequencies(wave, segments)
+
+
+def segment_frequencies(wave, segments):
+    """Frequency of every measured segment from the rising crossings of I in a wrdata file."""
     columns = read_wrdata(wave, ["v(p0)", "v(n0)"])
     rises = crossings(columns["time"], columns["v(p0)"] - columns["v(n0)"], 0.0, "rise")
     return {segment.code: frequency_in_window(rises, segment.start + segment.settle,
@@ -159,14 +169,32 @@ def simulate(folder, name, header, netlist, kit, segments, step, vdd):
             for segment in segments if segment.settle is not None}
 
 
-def probe_segments(range_code):
+def probe_segments(range_code, length=PROBE_SEGMENT):
     codes = [(0, VCTRL_LOW), (31, VCTRL_LOW), (31, VCTRL_HIGH), (0, VCTRL_HIGH)]
     segments = [Segment(range_code, 0, VCTRL_LOW, 0.0, WARM_UP)]
     for band, vctrl in codes:
         # The probe only sizes the table's segments, so one cycle in the last two thirds will do.
         segments.append(Segment(range_code, band, vctrl, segments[-1].start + segments[-1].length,
-                                PROBE_SEGMENT, PROBE_SEGMENT / 3, least_cycles=1))
+                                length, length / 3, least_cycles=1))
     return segments
+
+
+def probe(run, range_code):
+    """Probed frequencies of one range from run(segments).
+
+    A probe that sees too few crossings of I runs again with segments twice as long, so a slow corner
+    costs longer probes and the common case costs nothing. After PROBE_TRIES runs the range fails.
+    """
+    length = PROBE_SEGMENT
+    for _ in range(PROBE_TRIES):
+        try:
+            return run(probe_segments(range_code, length))
+        except TooFewCrossings as error:
+            shortfall = error
+            length *= 2
+    longest = length / 2
+    raise MeasurementError(f"range {range_code} is below {1.5 / longest / 1e6:.0f} MHz, the slowest ring "
+                           f"that the probe's {longest * 1e9:.0f} ns segments measure: {shortfall}")
 
 
 def period_estimate(probe, range_code, band, vctrl):
@@ -202,9 +230,14 @@ def main_segments(probe, range_code):
 
 def measure_range(work, header, netlist, kit, vdd, range_code):
     folder = work / f"range{range_code}"
-    probe = simulate(folder, "probe", header, netlist, kit, probe_segments(range_code), PROBE_STEP, vdd)
-    step = 1 / max(probe.values()) / STEPS_PER_CYCLE
-    return simulate(folder, "table", header, netlist, kit, main_segments(probe, range_code), step, vdd)
+
+    def run(segments):
+        name = f"probe_{segments[1].length * 1e9:.0f}ns"
+        return simulate(folder, name, header, netlist, kit, segments, PROBE_STEP, vdd)
+
+    probed = probe(run, range_code)
+    step = 1 / max(probed.values()) / STEPS_PER_CYCLE
+    return simulate(folder, "table", header, netlist, kit, main_segments(probed, range_code), step, vdd)
 
 
 # FIGURES

@@ -37,6 +37,112 @@ def test_frequency_in_window_too_few_cycles():
         ring.frequency_in_window(rises, 0, 4e-9, 3)
 
 
+# PROBE
+
+def write_ring_wave(path, segments, frequencies, points_per_ns=200):
+    """I of a ring whose frequency steps to frequencies[code] at each segment's start, phase continuous."""
+    stop = segments[-1].start + segments[-1].length
+    time = np.linspace(0, stop, int(stop * 1e9 * points_per_ns) + 1)
+    frequency = np.full(time.size, frequencies[segments[0].code])
+    for segment in segments[1:]:
+        frequency[time >= segment.start] = frequencies[segment.code]
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+    swing = 0.5 * np.sin(2 * np.pi * phase + 0.3)
+    rows = [f"{t:.12e} {0.9 + v:.9e} {0.9 - v:.9e}" for t, v in zip(time, swing)]
+    path.write_text("time v(p0) v(n0)\n" + "\n".join(rows) + "\n")
+
+
+class WaveRing:
+    """A probe run on a written waveform, with the frequency of each code given in Hz."""
+
+    def __init__(self, folder, low_band0, low_band31, high_band31, high_band0):
+        self.folder = folder
+        self.lengths = []
+        self.frequencies = {
+            (0, 0, ring.VCTRL_LOW): low_band0, (0, 31, ring.VCTRL_LOW): low_band31,
+            (0, 31, ring.VCTRL_HIGH): high_band31, (0, 0, ring.VCTRL_HIGH): high_band0}
+
+    def __call__(self, segments):
+        self.lengths.append(segments[1].length)
+        wave = self.folder / f"probe{len(self.lengths)}.dat"
+        write_ring_wave(wave, segments, self.frequencies)
+        return ring.segment_frequencies(wave, segments)
+
+
+def test_probe_of_a_fast_range_runs_once(tmp_path):
+    run = WaveRing(tmp_path, 900e6, 520e6, 560e6, 980e6)
+    probed = ring.probe(run, 0)
+    assert run.lengths == [pytest.approx(ring.PROBE_SEGMENT)]
+    for code, frequency in run.frequencies.items():
+        assert probed[code] == pytest.approx(frequency, rel=1e-3)
+
+
+def test_probe_lengthens_its_segments_for_a_slow_range(tmp_path):
+    # 90 MHz shows at most one rising crossing in the 6 ns window of a 9 ns segment, and at least two in
+    # the 24 ns window of a 36 ns segment.
+    run = WaveRing(tmp_path, 150e6, 90e6, 100e6, 170e6)
+    probed = ring.probe(run, 0)
+    assert run.lengths[0] == pytest.approx(ring.PROBE_SEGMENT)
+    assert 2 <= len(run.lengths) <= ring.PROBE_TRIES
+    assert run.lengths[1] == pytest.approx(2 * ring.PROBE_SEGMENT)
+    for code, frequency in run.frequencies.items():
+        assert probed[code] == pytest.approx(frequency, rel=1e-3)
+
+
+def test_probe_fails_below_its_longest_segment(tmp_path):
+    run = WaveRing(tmp_path, 150e6, 30e6, 35e6, 170e6)
+    with pytest.raises(MeasurementError, match="range 0 is below 42 MHz"):
+        ring.probe(run, 0)
+    assert run.lengths == pytest.approx([ring.PROBE_SEGMENT * 2 ** k for k in range(ring.PROBE_TRIES)])
+
+
+def garble(text, how):
+    lines = text.splitlines()
+    middle = len(lines) // 2
+    if how == "text cell":
+        lines[middle] = lines[middle].replace(lines[middle].split()[1], "0.9x")
+    elif how == "short row":
+        lines[middle] = " ".join(lines[middle].split()[:2])
+    elif how == "not finite":
+        lines[middle] = lines[middle].replace(lines[middle].split()[2], "nan")
+    elif how == "no I column":
+        lines[0] = "time v(p1) v(n0)"
+    elif how == "empty":
+        lines = []
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("how", ["text cell", "short row", "not finite", "no I column", "empty", "missing"])
+def test_probe_fails_at_once_on_a_garbled_or_missing_wave(tmp_path, how):
+    good = WaveRing(tmp_path, 150e6, 90e6, 100e6, 170e6)
+    lengths = []
+
+    def run(segments):
+        lengths.append(segments[1].length)
+        wave = tmp_path / "probe.dat"
+        write_ring_wave(wave, segments, good.frequencies)
+        if how == "missing":
+            wave.unlink()
+        else:
+            wave.write_text(garble(wave.read_text(), how))
+        return ring.segment_frequencies(wave, segments)
+
+    with pytest.raises(MeasurementError) as error:
+        ring.probe(run, 0)
+    assert not isinstance(error.value, ring.TooFewCrossings)
+    assert len(lengths) == 1
+
+
+def test_probe_segments_keep_their_window_share():
+    segments = ring.probe_segments(2, 4 * ring.PROBE_SEGMENT)
+    assert segments[0].length == ring.WARM_UP and segments[0].settle is None
+    for before, after in zip(segments, segments[1:]):
+        assert after.start == pytest.approx(before.start + before.length)
+        assert after.length == pytest.approx(4 * ring.PROBE_SEGMENT)
+        assert after.settle == pytest.approx(after.length / 3)
+        assert after.range_code == 2
+
+
 def test_overlap_of_even_bands():
     # Neighbouring bands: 1.08 (1 - 0.015 (k + 1)) / (1 - 0.015 k) - 1, least at the slowest pair.
     expected = 100 * (1.08 * (1 - 0.015 * 31) / (1 - 0.015 * 30) - 1)
