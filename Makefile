@@ -131,16 +131,28 @@ injector-sweep: all
 	done; exit $$status
 
 # RING CODES AND SEARCHED QUADRATURE
-# The code table is searched at each corner as the logic searches, then merged with its deck parameters.
-CODE_RUN = build/signoff/joniq.sim.ring_codes/spec/ring_codes
+# The code table is searched as the logic searches, at the three corners side by side, each at its own
+# temperature. POINTS adds crossings as corner:temp or corner:temp:vdd, e.g. POINTS="slow:-40 fast:100:1.71",
+# whose rows follow the corners' in the table. Each point runs in its own folder under build/ring_codes.
+POINTS ?=
+CODE_RUN := build/ring_codes
 
 ring-codes: netlist
-	@rm -rf build/ring_codes && mkdir -p build/ring_codes
-	for corner in typical slow fast; do \
-	  signoff sim signoff/joniq.toml ring_codes --corner $$corner || exit 1; \
-	  cp $(CODE_RUN)/$$corner/ring_codes.csv build/ring_codes/$$corner.csv || exit 1; \
-	done
-	$(PYTHON) benches/ring_codes.py write build/ring_codes/typical.csv build/ring_codes/slow.csv build/ring_codes/fast.csv
+	@rm -rf $(CODE_RUN) && mkdir -p $(CODE_RUN)
+	pids=""; for point in typical slow fast $(POINTS); do \
+	  corner=$${point%%:*}; at=""; \
+	  case $$point in *:*) rest=$${point#*:}; at="--at temp=$${rest%%:*}"; \
+	    case $$rest in *:*) at="$$at --at vdd=$${rest#*:}";; esac;; esac; \
+	  name=$$(echo $$point | tr ':' '_'); \
+	  signoff sim signoff/joniq.toml ring_codes --corner $$corner $$at --out $(CODE_RUN)/$$name \
+	    > $(CODE_RUN)/$$name.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	files=""; for point in typical slow fast $(POINTS); do \
+	  name=$$(echo $$point | tr ':' '_'); cat $(CODE_RUN)/$$name.txt; \
+	  files="$$files $$(ls $(CODE_RUN)/$$name/spec/ring_codes/*/ring_codes.csv)" || status=1; \
+	done; \
+	[ $$status -eq 0 ] && $(PYTHON) benches/ring_codes.py write $$files
 
 ring-iq-search: netlist
 	for corner in typical slow fast; do signoff sim signoff/joniq.toml ring_iq_search --corner $$corner || exit 1; done

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import json
 import sys
 from pathlib import Path
@@ -9,6 +8,9 @@ import numpy
 from scipy.optimize import least_squares
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import ring_codes as code_table  # noqa: E402
+
 ROOT = HERE.parent
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("typical", "slow", "fast")
@@ -70,9 +72,10 @@ RUN = ("typed in from schematic runs: ring points from the fit in benches/logic_
 # RING POINTS
 
 def ring_codes():
-    lines = [line for line in (HERE / "ring_codes.csv").read_text().splitlines() if not line.startswith("#")]
-    return [(row["corner"], int(row["range"]), int(row["band"]), float(row["vctrl_v"]), float(row["target_mhz"]))
-            for row in csv.DictReader(lines)]
+    """(corner, range, band, vctrl, target) of the code table at each corner's own temperature."""
+    return [(corner, range_code, band, vctrl, float(target))
+            for (corner, temp_c, target), (range_code, band, vctrl) in code_table.read_table().items()
+            if temp_c == code_table.own_temperature(corner)]
 
 
 def ring_curve(x, ring_range, band, vctrl):

@@ -24,6 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop
 import loopdeck
+import ring_codes
 from joniq import measure
 
 SIZE = (6.4, 4.4)
@@ -98,11 +99,13 @@ def read_table(path):
 
 
 def chosen_codes(corner, codes_file):
-    """(range, band, target MHz) chosen at a corner, from the code table or else the 800 MHz preset."""
+    """(range, band, target MHz) chosen at a corner's own temperature, from the code table or else the
+    800 MHz preset."""
     if codes_file:
-        rows = [line for line in Path(codes_file).read_text().splitlines() if not line.startswith("#")]
-        return [(int(row["range"]), int(row["band"]), float(row["target_mhz"]))
-                for row in csv.DictReader(rows) if row["corner"] == corner]
+        own = ring_codes.own_temperature(corner)
+        return [(range_code, band, float(target))
+                for (name, temp_c, target), (range_code, band, _) in ring_codes.read_table(codes_file).items()
+                if name == corner and temp_c == own]
     range_code, band, _ = loopdeck.starting_codes(corner)
     return [(range_code, band, 800.0)]
 

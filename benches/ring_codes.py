@@ -3,6 +3,7 @@ import argparse
 import csv
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,11 +14,11 @@ import ring  # noqa: E402
 from joniq.measure import MeasurementError  # noqa: E402
 
 TABLE = HERE / "ring_codes.csv"
-PARAMETERS = HERE / "ring_codes.spice"
+LIMITS = HERE.parent / "signoff" / "joniq.limits.toml"
 GENERATOR = "make ring-codes (benches/ring_codes.py)"
 CORNERS = ("typical", "slow", "fast")
 TARGETS_MHZ = (600, 650, 700, 750, 800)
-HEADER = ["corner", "target_mhz", "range", "band", "vctrl_v"]
+HEADER = ["corner", "temp_c", "target_mhz", "range", "band", "vctrl_v"]
 
 VCTRL_MID = 0.9
 VCTRL_LIMITS = (0.4, 1.4)
@@ -32,8 +33,28 @@ CYCLES = 3
 
 # READER
 
+class MissingCode(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
+def own_temperature(corner, limits=LIMITS):
+    """The corner's temperature in the locked limits file."""
+    corners = {entry.get("name"): entry.get("temp") for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+    if corner not in corners:
+        raise MissingCode(f"no corner {corner} in {limits}")
+    return float(corners[corner])
+
+
+def run_temperature(corner):
+    """SIGNOFF_TEMP where signoff runs this corner, since a crossing moves it; else the corner's own."""
+    if os.environ.get("SIGNOFF_CORNER") == corner and os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return own_temperature(corner)
+
+
 def read_table(path=TABLE):
-    """Rows of the code table by (corner, target_mhz)."""
+    """Rows of the code table by (corner, temperature, target_mhz)."""
     path = Path(path)
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("#"):
@@ -43,7 +64,9 @@ def read_table(path=TABLE):
         raise ValueError(f"{path}: the header must be {','.join(HEADER)}")
     table = {}
     for row in rows:
-        key = (row["corner"], int(row["target_mhz"]))
+        if None in row or None in row.values():
+            raise ValueError(f"{path}: a row of {len(HEADER)} cells expected, got {row}")
+        key = (row["corner"], float(row["temp_c"]), int(row["target_mhz"]))
         if key in table:
             raise ValueError(f"{path}: two rows for {key}")
         range_code, band, vctrl = int(row["range"]), int(row["band"]), float(row["vctrl_v"])
@@ -53,13 +76,21 @@ def read_table(path=TABLE):
     return table
 
 
-def codes(corner, target_mhz, path=TABLE):
-    """(range, band, vctrl) that tune the ring to target_mhz at corner."""
+def codes(corner, target_mhz, temp_c=None, path=TABLE):
+    """(range, band, vctrl) that tune the ring to target_mhz at corner and temp_c, by default the run's."""
+    temp_c = run_temperature(corner) if temp_c is None else float(temp_c)
     table = read_table(path)
-    key = (corner, int(target_mhz))
-    if key not in table:
-        raise KeyError(f"no ring code for {target_mhz} MHz at corner {corner} in {path}")
-    return table[key]
+    key = (corner, temp_c, int(target_mhz))
+    if key in table:
+        return table[key]
+    if not any(row[:2] == key[:2] for row in table):
+        raise MissingCode(f"no code for {corner} at {temp_c:g} C in {display(path)}")
+    raise MissingCode(f"no {target_mhz} MHz code for {corner} at {temp_c:g} C in {display(path)}")
+
+
+def display(path):
+    path = Path(path).resolve()
+    return path.relative_to(HERE.parent) if path.is_relative_to(HERE.parent) else path
 
 
 # SEARCH
@@ -135,7 +166,7 @@ def search(probe, target_hz):
 
 def corner_run():
     """One corner, as a signoff command bench: rows in $SIGNOFF_DIR/ring_codes.csv."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ring.BenchError("missing environment " + " ".join(missing))
@@ -144,6 +175,7 @@ def corner_run():
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
 
     def tune(target):
         probe = Ring(work / f"target{target}", header, netlist, vdd, target * 1e6)
@@ -154,7 +186,7 @@ def corner_run():
     with open(work / "ring_codes.csv", "w") as out:
         out.write(",".join(HEADER) + "\n")
         for target, (range_code, band, vctrl, _), _ in results:
-            out.write(f"{corner},{target},{range_code},{band},{vctrl:.4f}\n")
+            out.write(f"{corner},{temp_c:g},{target},{range_code},{band},{vctrl:.4f}\n")
     for target, (range_code, band, vctrl, frequency), runs in results:
         print(f"range_{target} = {range_code}")
         print(f"band_{target} = {band}")
@@ -163,43 +195,56 @@ def corner_run():
         print(f"runs_{target} = {runs}")
 
 
-# TABLE AND PARAMETERS
+# TABLE
 
-def write(corner_files):
+def write(corner_files, table=TABLE):
+    """The table from the search's rows: every corner at its own temperature, then any other points."""
     rows = []
     for path in corner_files:
         lines = Path(path).read_text().splitlines()
         if not lines or lines[0] != ",".join(HEADER):
             raise ValueError(f"{path}: not a corner's code rows")
-        rows += [line.split(",") for line in lines[1:] if line.strip()]
-    found = {(row[0], int(row[1])) for row in rows}
-    wanted = {(corner, target) for corner in CORNERS for target in TARGETS_MHZ}
-    if found != wanted:
-        raise ValueError(f"rows missing: {sorted(wanted - found)}, rows extra: {sorted(found - wanted)}")
-    rows.sort(key=lambda row: (CORNERS.index(row[0]), int(row[1])))
+        for line in lines[1:]:
+            if line.strip():
+                row = line.split(",")
+                if len(row) != len(HEADER):
+                    raise ValueError(f"{path}: {len(HEADER)} cells expected in {line!r}")
+                row[1] = f"{float(row[1]):g}"
+                rows.append(row)
 
-    with open(TABLE, "w") as out:
-        out.write(f"# Generated by {GENERATOR}: the ring's code for each corner and target at mid vctrl, "
-                  "then vctrl for the target\n")
+    points = {}
+    for row in rows:
+        corner, temp_c, target = row[0], float(row[1]), int(row[2])
+        if corner not in CORNERS:
+            raise ValueError(f"no corner {corner} in {CORNERS}")
+        if target in points.setdefault((corner, temp_c), set()):
+            raise ValueError(f"two rows for {corner} at {temp_c:g} C and {target} MHz")
+        points[(corner, temp_c)].add(target)
+    own = {(corner, own_temperature(corner)) for corner in CORNERS}
+    if not own <= set(points):
+        raise ValueError(f"corners missing at their own temperature: {sorted(own - set(points))}")
+    short = {point: sorted(set(TARGETS_MHZ) - targets) for point, targets in points.items()
+             if targets != set(TARGETS_MHZ)}
+    if short:
+        raise ValueError(f"targets missing: {short}")
+
+    order = list(dict.fromkeys((row[0], float(row[1])) for row in rows))
+    rows.sort(key=lambda row: ((row[0], float(row[1])) not in own, CORNERS.index(row[0]),
+                               order.index((row[0], float(row[1]))), int(row[2])))
+    with open(table, "w") as out:
+        out.write(f"# Generated by {GENERATOR}: the ring's code for each corner, temperature and target at "
+                  "mid vctrl, then vctrl for the target\n")
         out.write(",".join(HEADER) + "\n")
         for row in rows:
             out.write(",".join(row) + "\n")
-
-    # The same rows as parameters for the decks, which cannot read a table: bits of each code and vctrl.
-    lines = [f"* Generated by {GENERATOR} from the same search as benches/ring_codes.csv"]
-    for corner, target, range_code, band, vctrl in rows:
-        prefix = f"{corner}_{target}"
-        bits = [f"{prefix}_r{bit}={(int(range_code) >> bit) & 1}" for bit in (1, 0)]
-        bits += [f"{prefix}_b{bit}={(int(band) >> bit) & 1}" for bit in (4, 3, 2, 1, 0)]
-        lines.append(".param " + " ".join(bits) + f" {prefix}_vctrl={vctrl}")
-    PARAMETERS.write_text("\n".join(lines) + "\n")
+    read_table(table)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Ring codes for 600 to 800 MHz at each corner.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("corner", help="search one corner, as a signoff command bench")
-    merge = commands.add_parser("write", help="write the table and the deck parameters from the corners' rows")
+    merge = commands.add_parser("write", help="write the table from the rows of the corners and points")
     merge.add_argument("files", nargs="+")
     args = parser.parse_args()
     try:
@@ -207,7 +252,7 @@ def main():
             corner_run()
         else:
             write(args.files)
-    except (ring.BenchError, MeasurementError, ValueError) as error:
+    except (ring.BenchError, MeasurementError, MissingCode, ValueError) as error:
         print(f"ring codes: {error}", file=sys.stderr)
         sys.exit(1)
 

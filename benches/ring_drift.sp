@@ -1,25 +1,13 @@
 * ring frequency drift after en, free-running at the code table's 800 MHz code
-* The supply tells the corner apart: 1.71 V slow, 1.89 V fast, 1.8 V typical.
+* benches/ring_deck.py sets the code as a_r1 to a_vctrl, from the table's row for this run's corner and
+* temperature.
 .include $ROOT/design/joniq.spice
-.include $ROOT/benches/ring_codes.spice
 .param t_enable=0.5n
 .param t_stop=401n
 .param step=25p
 .csparam enable_time={t_enable}
 .csparam stop_time={t_stop}
 .csparam step_time={step}
-
-** code of the 800 MHz ring at this corner
-.param is_slow={vdd < 1.75}
-.param is_fast={vdd > 1.85}
-.param r1={is_slow ? slow_800_r1 : is_fast ? fast_800_r1 : typical_800_r1}
-.param r0={is_slow ? slow_800_r0 : is_fast ? fast_800_r0 : typical_800_r0}
-.param b4={is_slow ? slow_800_b4 : is_fast ? fast_800_b4 : typical_800_b4}
-.param b3={is_slow ? slow_800_b3 : is_fast ? fast_800_b3 : typical_800_b3}
-.param b2={is_slow ? slow_800_b2 : is_fast ? fast_800_b2 : typical_800_b2}
-.param b1={is_slow ? slow_800_b1 : is_fast ? fast_800_b1 : typical_800_b1}
-.param b0={is_slow ? slow_800_b0 : is_fast ? fast_800_b0 : typical_800_b0}
-.param vctrl_table={is_slow ? slow_800_vctrl : is_fast ? fast_800_vctrl : typical_800_vctrl}
 
 ** supply, bias on from the start, ring enable
 vdd vdd 0 {vdd}
@@ -31,14 +19,14 @@ rclock clock ck_s 50
 vlow low 0 0
 
 ** code sources
-vr1 r1 0 {vdd*r1}
-vr0 r0 0 {vdd*r0}
-vb4 b4 0 {vdd*b4}
-vb3 b3 0 {vdd*b3}
-vb2 b2 0 {vdd*b2}
-vb1 b1 0 {vdd*b1}
-vb0 b0 0 {vdd*b0}
-vctrl vctrl 0 {vctrl_table}
+vr1 r1 0 {vdd*a_r1}
+vr0 r0 0 {vdd*a_r0}
+vb4 b4 0 {vdd*a_b4}
+vb3 b3 0 {vdd*a_b3}
+vb2 b2 0 {vdd*a_b2}
+vb1 b1 0 {vdd*a_b1}
+vb0 b0 0 {vdd*a_b0}
+vctrl vctrl 0 {a_vctrl}
 
 ** ring with its bias, loaded as in the top level
 xbias vdd 0 vdd vbn vbp vbn_ring vbn_pulse bias

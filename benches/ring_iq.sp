@@ -1,7 +1,7 @@
 * ring quadrature error at the code table's 600 and 800 MHz codes, five cycles at 10 ps
-* The supply tells the corner apart: 1.71 V slow, 1.89 V fast, 1.8 V typical and its mismatch samples.
+* benches/ring_deck.py sets the codes of ring a (600 MHz) and ring b (800 MHz) as a_r1 to a_vctrl and
+* b_r1 to b_vctrl, from the table's row for this run's corner and temperature.
 .include $ROOT/design/joniq.spice
-.include $ROOT/benches/ring_codes.spice
 .param settle=16n
 .param stop_time=30n
 .param step=10p
@@ -13,26 +13,6 @@
 .csparam trim_stop={trim_stop_time}
 .csparam trim_step={trim_step_time}
 .csparam supply={vdd}
-
-** codes of ring a (600 MHz) and ring b (800 MHz) at this corner
-.param is_slow={vdd < 1.75}
-.param is_fast={vdd > 1.85}
-.param a_r1={is_slow ? slow_600_r1 : is_fast ? fast_600_r1 : typical_600_r1}
-.param a_r0={is_slow ? slow_600_r0 : is_fast ? fast_600_r0 : typical_600_r0}
-.param a_b4={is_slow ? slow_600_b4 : is_fast ? fast_600_b4 : typical_600_b4}
-.param a_b3={is_slow ? slow_600_b3 : is_fast ? fast_600_b3 : typical_600_b3}
-.param a_b2={is_slow ? slow_600_b2 : is_fast ? fast_600_b2 : typical_600_b2}
-.param a_b1={is_slow ? slow_600_b1 : is_fast ? fast_600_b1 : typical_600_b1}
-.param a_b0={is_slow ? slow_600_b0 : is_fast ? fast_600_b0 : typical_600_b0}
-.param a_vctrl={is_slow ? slow_600_vctrl : is_fast ? fast_600_vctrl : typical_600_vctrl}
-.param b_r1={is_slow ? slow_800_r1 : is_fast ? fast_800_r1 : typical_800_r1}
-.param b_r0={is_slow ? slow_800_r0 : is_fast ? fast_800_r0 : typical_800_r0}
-.param b_b4={is_slow ? slow_800_b4 : is_fast ? fast_800_b4 : typical_800_b4}
-.param b_b3={is_slow ? slow_800_b3 : is_fast ? fast_800_b3 : typical_800_b3}
-.param b_b2={is_slow ? slow_800_b2 : is_fast ? fast_800_b2 : typical_800_b2}
-.param b_b1={is_slow ? slow_800_b1 : is_fast ? fast_800_b1 : typical_800_b1}
-.param b_b0={is_slow ? slow_800_b0 : is_fast ? fast_800_b0 : typical_800_b0}
-.param b_vctrl={is_slow ? slow_800_vctrl : is_fast ? fast_800_vctrl : typical_800_vctrl}
 
 .csparam a_vctrl_table={a_vctrl}
 .csparam b_vctrl_table={b_vctrl}

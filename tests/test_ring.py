@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ring  # noqa: E402
 import ring_codes  # noqa: E402
+import ring_deck  # noqa: E402
 from joniq.measure import MeasurementError  # noqa: E402
 
 
@@ -224,26 +227,58 @@ def table_text(rows):
     return "\n".join(lines + rows) + "\n"
 
 
-def test_reader_returns_a_row(tmp_path):
+def test_reader_returns_the_row_of_the_corner_and_temperature(tmp_path):
     path = tmp_path / "codes.csv"
-    path.write_text(table_text(["typical,800,2,14,0.9120", "slow,800,3,9,1.0500"]))
-    assert ring_codes.codes("slow", 800, path) == (3, 9, 1.05)
-    assert ring_codes.codes("typical", 800, path) == (2, 14, 0.912)
+    path.write_text(table_text(["typical,27,800,2,14,0.9120", "slow,100,800,3,9,1.0500",
+                                "slow,-40,800,3,2,1.3000"]))
+    assert ring_codes.codes("slow", 800, 100, path) == (3, 9, 1.05)
+    assert ring_codes.codes("slow", 800, -40.0, path) == (3, 2, 1.3)
+    assert ring_codes.codes("typical", 800, 27, path) == (2, 14, 0.912)
 
 
-def test_reader_raises_on_a_missing_row(tmp_path):
+def test_reader_takes_the_corner_own_temperature_by_default(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     path = tmp_path / "codes.csv"
-    path.write_text(table_text(["typical,800,2,14,0.9120"]))
-    with pytest.raises(KeyError):
-        ring_codes.codes("fast", 800, path)
+    path.write_text(table_text(["slow,100,800,3,9,1.0500", "slow,-40,800,3,2,1.3000"]))
+    assert ring_codes.codes("slow", 800, path=path) == (3, 9, 1.05)
+
+    # Under signoff, a crossing of this corner reads its own row.
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40.0")
+    assert ring_codes.codes("slow", 800, path=path) == (3, 2, 1.3)
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    assert ring_codes.codes("slow", 800, path=path) == (3, 9, 1.05)
+
+
+def test_own_temperatures_come_from_the_locked_corners():
+    assert ring_codes.own_temperature("typical") == 27
+    assert ring_codes.own_temperature("slow") == 100
+    assert ring_codes.own_temperature("fast") == -40
+    with pytest.raises(ring_codes.MissingCode):
+        ring_codes.own_temperature("nokit")
+
+
+def test_reader_names_a_missing_row_in_one_line(tmp_path):
+    path = tmp_path / "codes.csv"
+    path.write_text(table_text(["slow,100,600,2,15,0.8564", "slow,100,800,3,1,0.8599", "fast,-40,600,1,19,0.876"]))
+    with pytest.raises(KeyError) as error:
+        ring_codes.codes("slow", 800, -40, path)
+    assert str(error.value) == f"no code for slow at -40 C in {path}"
+    with pytest.raises(KeyError) as error:
+        ring_codes.codes("fast", 800, -40, path)
+    assert str(error.value) == f"no 800 MHz code for fast at -40 C in {path}"
 
 
 @pytest.mark.parametrize("text", [
-    "corner,target_mhz,range,band,vctrl_v\ntypical,800,2,14,0.9\n",            # no comment line
-    "# generated\ncorner,target,range,band,vctrl_v\ntypical,800,2,14,0.9\n",     # wrong header
-    "# generated\ncorner,target_mhz,range,band,vctrl_v\ntypical,800,2,40,0.9\n",  # band out of range
-    "# generated\ncorner,target_mhz,range,band,vctrl_v\ntypical,800,2,14,x\n",    # garbled vctrl
-    "# generated\ncorner,target_mhz,range,band,vctrl_v\ntypical,800,2,14,0.9\ntypical,800,1,3,0.9\n",
+    "corner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,14,0.9\n",            # no comment line
+    "# generated\ncorner,target_mhz,range,band,vctrl_v\ntypical,800,2,14,0.9\n",         # no temperature
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,40,0.9\n",  # band out of range
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,14,x\n",    # garbled vctrl
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,warm,800,2,14,0.9\n",  # garbled temperature
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,14\n",       # short row
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,14,0.9,1\n",  # long row
+    "# generated\ncorner,temp_c,target_mhz,range,band,vctrl_v\ntypical,27,800,2,14,0.9\ntypical,27.0,800,1,3,0.9\n",
 ])
 def test_reader_rejects_a_garbled_table(tmp_path, text):
     path = tmp_path / "codes.csv"
@@ -283,40 +318,123 @@ def test_search_fails_out_of_reach():
         ring_codes.search(ModelRing(scale=3.0), 600e6)
 
 
-def test_written_parameters_match_the_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(ring_codes, "TABLE", tmp_path / "codes.csv")
-    monkeypatch.setattr(ring_codes, "PARAMETERS", tmp_path / "codes.spice")
-    files = []
-    for index, corner in enumerate(ring_codes.CORNERS):
-        path = tmp_path / f"{corner}.csv"
-        rows = [f"{corner},{target},{index},{target // 50 + index},0.{5 + index}123"
-                for target in ring_codes.TARGETS_MHZ]
-        path.write_text(",".join(ring_codes.HEADER) + "\n" + "\n".join(rows) + "\n")
-        files.append(path)
-    ring_codes.write(files)
-    check_parameters(tmp_path / "codes.csv", tmp_path / "codes.spice")
+def corner_rows(corner, temp_c, index):
+    return [f"{corner},{temp_c},{target},{index},{target // 50 + index},0.{5 + index}123"
+            for target in ring_codes.TARGETS_MHZ]
 
 
-def test_write_needs_every_row(tmp_path, monkeypatch):
-    monkeypatch.setattr(ring_codes, "TABLE", tmp_path / "codes.csv")
-    monkeypatch.setattr(ring_codes, "PARAMETERS", tmp_path / "codes.spice")
-    path = tmp_path / "typical.csv"
-    path.write_text(",".join(ring_codes.HEADER) + "\ntypical,800,2,14,0.9\n")
-    with pytest.raises(ValueError):
-        ring_codes.write([path])
+def write_rows(path, rows):
+    path.write_text(",".join(ring_codes.HEADER) + "\n" + "\n".join(rows) + "\n")
+    return path
 
 
-def check_parameters(table_path, parameters_path):
+def test_written_table_holds_the_corners_then_the_points(tmp_path):
+    files = [write_rows(tmp_path / "fast_100.csv", corner_rows("fast", 100, 3))]
+    files += [write_rows(tmp_path / f"{corner}.csv", corner_rows(corner, ring_codes.own_temperature(corner), index))
+              for index, corner in enumerate(ring_codes.CORNERS)]
+    files.append(write_rows(tmp_path / "slow_-40.csv", corner_rows("slow", -40, 2)))
+    table_path = tmp_path / "codes.csv"
+    ring_codes.write(files, table_path)
+
+    lines = table_path.read_text().splitlines()
+    assert lines[0].startswith("# Generated by make ring-codes")
+    assert lines[1] == ",".join(ring_codes.HEADER)
+    order = list(dict.fromkeys(tuple(line.split(",")[:2]) for line in lines[2:]))
+    assert order == [("typical", "27"), ("slow", "100"), ("fast", "-40"), ("slow", "-40"), ("fast", "100")]
     table = ring_codes.read_table(table_path)
-    text = parameters_path.read_text()
-    values = dict(re.findall(r"(\w+)=([-\d.]+)", text))
-    assert len(table) == len(ring_codes.CORNERS) * len(ring_codes.TARGETS_MHZ)
-    for (corner, target), (range_code, band, vctrl) in table.items():
-        prefix = f"{corner}_{target}"
-        assert 2 * int(values[f"{prefix}_r1"]) + int(values[f"{prefix}_r0"]) == range_code
-        assert sum(int(values[f"{prefix}_b{bit}"]) << bit for bit in range(5)) == band
-        assert float(values[f"{prefix}_vctrl"]) == pytest.approx(vctrl)
+    assert len(table) == 5 * len(ring_codes.TARGETS_MHZ)
+    assert table[("slow", -40.0, 700)] == (2, 16, 0.7123)
 
 
-def test_committed_parameters_match_the_committed_table():
-    check_parameters(ring_codes.TABLE, ring_codes.PARAMETERS)
+@pytest.mark.parametrize("case", ["a corner missing", "a target missing", "a row twice", "short row"])
+def test_write_needs_every_row_once(tmp_path, case):
+    files = [write_rows(tmp_path / f"{corner}.csv", corner_rows(corner, ring_codes.own_temperature(corner), index))
+             for index, corner in enumerate(ring_codes.CORNERS)]
+    if case == "a corner missing":
+        files.pop()
+    elif case == "a target missing":
+        files.append(write_rows(tmp_path / "slow_-40.csv", corner_rows("slow", -40, 2)[1:]))
+    elif case == "a row twice":
+        files.append(files[0])
+    else:
+        files.append(write_rows(tmp_path / "slow_-40.csv", ["slow,-40,600,2,15"]))
+    table_path = tmp_path / "codes.csv"
+    with pytest.raises(ValueError):
+        ring_codes.write(files, table_path)
+    assert not table_path.exists()
+
+
+def test_committed_table_holds_every_corner_at_its_own_temperature():
+    table = ring_codes.read_table()
+    for corner in ring_codes.CORNERS:
+        for target in ring_codes.TARGETS_MHZ:
+            assert (corner, ring_codes.own_temperature(corner), target) in table
+    assert ring_codes.TABLE.read_text().startswith(f"# Generated by {ring_codes.GENERATOR}")
+
+
+# CODED DECKS
+
+def test_code_parameters_set_the_bits_and_vctrl():
+    line = ring_deck.code_parameters("b", (3, 22, 0.8866))
+    assert line == ".param b_r1=1 b_r0=1 b_b4=1 b_b3=0 b_b2=1 b_b1=1 b_b0=0 b_vctrl=0.8866"
+    values = dict(re.findall(r"(\w+)=([-\d.]+)", line))
+    assert 2 * int(values["b_r1"]) + int(values["b_r0"]) == 3
+    assert sum(int(values[f"b_b{bit}"]) << bit for bit in range(5)) == 22
+
+
+def test_table_parameters_follow_the_temperature(tmp_path):
+    path = tmp_path / "codes.csv"
+    path.write_text(table_text(["slow,100,600,2,15,0.8564", "slow,100,800,3,1,0.8599",
+                                "slow,-40,600,1,7,1.1000", "slow,-40,800,3,0,1.2500"]))
+    targets = ring_deck.ring_targets(["a=600", "b=800"])
+    hot = ring_deck.table_parameters("slow", 100.0, targets, path)
+    cold = ring_deck.table_parameters("slow", -40.0, targets, path)
+    assert hot == [ring_deck.code_parameters("a", (2, 15, 0.8564)), ring_deck.code_parameters("b", (3, 1, 0.8599))]
+    assert cold == [ring_deck.code_parameters("a", (1, 7, 1.1)), ring_deck.code_parameters("b", (3, 0, 1.25))]
+
+
+@pytest.mark.parametrize("words", [["a=600", "a=800"], ["a600"], ["a=fast"], ["A=600"], []])
+def test_ring_targets_reject_a_bad_word(words):
+    with pytest.raises(ring_deck.BenchError):
+        ring_deck.ring_targets(words)
+
+
+def test_deck_puts_the_codes_ahead_of_the_body(tmp_path):
+    body = "* title line\n.include $ROOT/design/joniq.spice\nvdd vdd 0 {vdd}\n.end\n"
+    text = ring_deck.deck(body, tmp_path / "header.spice", tmp_path / "cells.spice", ".subckt kit\n.ends\n",
+                          [".param a_r1=1"])
+    lines = text.splitlines()
+    assert lines[0] == "* title line"
+    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines.index(".param a_r1=1") < lines.index(f".include {ROOT}/design/joniq.spice")
+    with pytest.raises(ring_deck.BenchError):
+        ring_deck.deck(".include x\n", "h", "n", "", [])
+
+
+def test_figures_are_relayed_and_a_bad_one_fails():
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 3014\n" \
+          "f_600_error_pct = 0.206385\nvctrl_trim_800_mv = -4.5e-01\nquad_error_deg = -2.265\n"
+    assert ring_deck.figures(log) == [("f_600_error_pct", "0.206385"), ("vctrl_trim_800_mv", "-4.5e-01"),
+                                      ("quad_error_deg", "-2.265")]
+    assert ring_deck.failures(log) == []
+    with pytest.raises(ring_deck.BenchError):
+        ring_deck.figures(log + "quad_error_600_deg = nan\n")
+
+
+@pytest.mark.parametrize("line", ["Error: measure  ta4  (WHEN) : out of interval",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-08",
+                                  "meas tran tb1 failed!", "run simulation(s) aborted"])
+def test_an_ngspice_failure_is_found(line):
+    assert ring_deck.failures("quad_error_deg = -2.265\n" + line + "\n") == [line]
+
+
+def test_a_crossing_without_a_row_fails_in_one_line(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="slow", SIGNOFF_TEMP="-40.0", SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, "benches/ring_deck.py", "benches/ring_iq.sp", "a=600", "b=800"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr == "ring_iq: no code for slow at -40 C in benches/ring_codes.csv\n"
