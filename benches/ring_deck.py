@@ -73,7 +73,8 @@ def figures(log):
 
 
 def failures(log):
-    return [line.strip() for line in log.splitlines() if FAILURE.search(line)]
+    """Lines that void a run. ngspice echoes the title as Circuit: ..., and ring_iq's title holds "error"."""
+    return [line.strip() for line in log.splitlines() if FAILURE.search(line) and not line.startswith("Circuit:")]
 
 
 def simulate(folder, name, text):

@@ -412,7 +412,8 @@ def test_deck_puts_the_codes_ahead_of_the_body(tmp_path):
 
 
 def test_figures_are_relayed_and_a_bad_one_fails():
-    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 3014\n" \
+    log = "Circuit: * ring quadrature error at the code table's 600 and 800 mhz codes\n" \
+          "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 3014\n" \
           "f_600_error_pct = 0.206385\nvctrl_trim_800_mv = -4.5e-01\nquad_error_deg = -2.265\n"
     assert ring_deck.figures(log) == [("f_600_error_pct", "0.206385"), ("vctrl_trim_800_mv", "-4.5e-01"),
                                       ("quad_error_deg", "-2.265")]
