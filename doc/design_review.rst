@@ -141,7 +141,12 @@ in that order.
          bench, runs of D1).
        - The code table reaches 600 and 800 MHz at every corner with v_ctrl from 0.756 to 0.889 V
          (``make ring-codes`` on ring-v1, note *Ring*).
-       - Ring and bias benches at the crossings: not run (``crossings`` in ``signoff/pending``).
+       - Ring bench at the crossings (``signoff sim signoff/joniq.toml ring`` at slow with
+         ``--at temp=-40`` and at fast with ``--at temp=100 --at vdd=1.71`` on fb34aa2, note
+         *Ring*): ``f_high_mhz`` 646.90 at ss, 1.71 V, -40 C and ``f_low_mhz`` 678.00 at ff,
+         1.71 V, 100 C, so ``range_high_cold`` and ``range_low_hot`` miss (on
+         ``signoff/pending``); ``overlap_min_pct`` 28.18 and 4.33 meets both overlap rows.
+       - Bias benches at the crossings: not run (``crossings`` in ``signoff/pending``).
    * - D8
      - A 20 µA bias core at gm/I = 10 adds 12.9 ps of held jitter, 17.3 ps in all.
      - misses jitter

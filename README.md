@@ -30,13 +30,17 @@ The ring, the front end, the dummy sample-and-holds and a tap buffer on every ou
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Model figures come from `joniq/model.py` fitted to block benches that the same bench ran at that corner, with `joniq_ctrl` in Icarus where the sequence acts. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones.
+Every transistor figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Model figures come from `joniq/model.py` fitted to block benches that the same bench ran at that corner, with `joniq_ctrl` in Icarus where the sequence acts. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones. The ring's range and overlap rows are also held at two crossings, ss, 1.71 V, -40 C and ff, 1.71 V, 100 C.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
 | Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of 4ca5623 (the CI run below) |
 | Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.61 | 844.55 | 1250.14 | same |
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.08 | 20.53 | same |
+| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 646.90 (missed, on `signoff/pending`) | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40` on fb34aa2 |
+| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 28.18 | | same |
+| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71` on fb34aa2 |
+| Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 4.33 | same |
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -2.51 | -1.92 | -2.96 | same |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 | | | same |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
@@ -60,14 +64,17 @@ Block figures:
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8599 V | 2, 14, 0.8858 V | `make ring-codes` as committed in c184a46 |
-| Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.006 | -0.008 | -0.006 | `signoff sim signoff/joniq.toml ring_drift` on c184a46 |
-| Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` on c184a46 |
+| 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8598 V | 2, 14, 0.8860 V | `make ring-codes` on 4ba985a, committed in 6618530 |
+| Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.024 | -0.014 | +0.004 | `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` on 6618530 |
+| Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` in the same run |
 | Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 98.0 MHz/V | 2, 14, 0.8826 V, 283.3 MHz/V | the CI run on 4ca5623 |
 | Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | same (on `signoff/pending`) |
 | Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
 | Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
+| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.63, 2.32 | 0.86, 1.02 | `ring` at the crossings on fb34aa2 |
+| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 30.63 to 36.72 | 5.30 to 7.00 | same |
+| Ring bench at the crossings: f_low and f_high (MHz), CPU s | | 162.87, 646.90, 994 for two identical points | 678.00, 1220.25, 357 | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
@@ -129,7 +136,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make loop-long CORNER=` | the 99-period loop from the band search, with its fast PD periods and 32 spur periods | 3,670 CPU s at typical (a54dce1): lock 0, the spur periods' finer step moves the ring (loop note) |
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
 | `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
-| `make ring-codes` | the code search at each corner, merged into `benches/ring_codes.csv` | 287, 264 and 301 CPU s at typical, slow and fast (5e25392) |
+| `make ring-codes` | the code search at the three corners side by side, each at its own temperature, written to `benches/ring_codes.csv`; `POINTS="slow:-40 fast:100:1.71"` (corner:temp or corner:temp:vdd) adds crossings, whose rows follow the corners' | 954 CPU s for the three corners, 394 s of wall time (4ba985a, three simulators at a time) |
 | `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
 
 ## Tools

@@ -39,7 +39,9 @@ The code table `benches/ring_codes.csv` is written by `make ring-codes`, which r
 2. the five band bits from the most significant down at vctrl 0.9 V, each kept when the ring runs at or above the target, so the slowest band at or above the target remains;
 3. vctrl for the target, by secant steps within 0.4 to 1.4 V, to 0.1% in at most six runs.
 
-On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). The ring with window-gate loads and keepers is slower, and the code is now range 3, band 16. It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The same file holds the reader `codes(corner, target_mhz)`, and `benches/ring_codes.spice` carries the same rows as parameters for the decks.
+On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). The ring with window-gate loads and keepers is slower, and the code is now range 3, band 16. It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The same file holds the reader `codes(corner, target_mhz, temp_c)`.
+
+A row of the table is keyed by its corner, its temperature and its target. `make ring-codes` searches the three corners side by side, each at its own temperature, and `POINTS` adds crossings as corner:temp or corner:temp:vdd (for example `POINTS="slow:-40 fast:100:1.71"`), whose rows follow the corners'. A crossing's codes are searched at its own supply, but the supply is not part of the key, so the table holds one row a corner, temperature and target. The benches that read the table take the row of the temperature they run at, so a crossing with no row of its own fails and never runs on another temperature's codes.
 
 ## Results
 
@@ -61,33 +63,56 @@ The band steps and fine spans come from the same runs, over every range and band
 
 The keepers' junctions on the open bits and the window-gate loads together took about a fifth off the mean band step (1.22% at typical against the plan's 1.5%) and slowed the fastest code at slow to 844.6 MHz, 3.4 MHz short of the 848 MHz design target beside the locked 800 MHz row. The overlap and the largest step gained margin at every corner.
 
+### Corner crossings
+
+The locked rows `range_high_cold` and `band_overlap_cold` hold the ring bench at ss, 1.71 V, -40 C, and `range_low_hot` and `band_overlap_hot` hold it at ff, 1.71 V, 100 C. The beta multiplier's starve current falls as the ring cools (review V1), so at slow and -40 C range 0 runs below 170 MHz. The probe's 6 ns window then saw one rising crossing of I and the bench stopped. A range whose probe sees too few crossings is now probed again with segments of 18 and then 36 ns, which measure down to 83 and 42 MHz, and fails below that. At slow and -40 C range 0 took all three probes, and the other ranges there and every range at the hot crossing took one.
+
+| Figure | Slow, -40 C | Fast, 100 C, 1.71 V | Limit |
+|---|---|---|---|
+| f_low_mhz (range 0, band 31, 0.4 V) | 162.87 | 678.00 | at most 600 |
+| f_high_mhz (range 3, band 0, 1.4 V) | 646.90 | 1220.25 | at least 800 |
+| overlap_min_pct | 28.18 | 4.33 | at least 3 |
+| band step, mean, least and largest (%) | 1.63, 1.14, 2.32 | 0.86, 0.73, 1.02 | about 1.5, at most 2.5 |
+| fine span over 0.4 to 1.4 V, least and most (%) | 30.63 to 36.72 | 5.30 to 7.00 | about 12 |
+| CPU time of the ring bench (s) | 994 for two points | 357 | |
+
+Runs: `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40` and `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71` on commit fb34aa2, side by side, schematic. At slow, `--at temp=-40` also runs the hot rows' point with vdd = 1.71 V, the slow corner's own supply, so that run held two identical points and printed the same figures for both. signoff reads `--at temp=100,vdd=1.71` as a sweep of temperatures and stops, so the fast run gives the two settings separately.
+
+Both range rows miss and stay on `signoff/pending`. The fastest code at slow and -40 C is 153 MHz short, and the slowest code at fast, 100 C and 1.71 V is 78 MHz above 600 MHz. Both overlap rows are met. The fine span grows about fivefold from the hot, fast crossing to the cold, slow one. The starve reference that holds the ring within 5 % over temperature is the fix that review V1 plans.
+
 ### Code table
 
-The table in `benches/ring_codes.csv` (commit c184a46) was searched on the band bank with keepers and the front end's window-gate loads, by `signoff sim signoff/joniq.toml ring_codes --corner C` at each corner on commit 5e25392 and written by `python3 benches/ring_codes.py write` as `make ring-codes` does. The three corners took 287, 264 and 301 CPU s, 8 to 11 runs a target:
+The table in `benches/ring_codes.csv` (commit 6618530) was searched by `make ring-codes` on commit 4ba985a, the three corners side by side at their own temperatures (27, 100 and -40 C). The three corners took 954 CPU s together, 8 to 11 runs a target. Every range and band equals the table of c184a46, searched on 5e25392, and every vctrl is within 0.2 mV of it:
 
-| Corner | Target (MHz) | Range | Band | vctrl (V) |
-|---|---|---|---|---|
-| typical | 600 | 1 | 14 | 0.8906 |
-| typical | 650 | 1 | 7 | 0.8359 |
-| typical | 700 | 2 | 18 | 0.8449 |
-| typical | 750 | 2 | 13 | 0.8830 |
-| typical | 800 | 3 | 16 | 0.8866 |
-| slow | 600 | 2 | 15 | 0.8564 |
-| slow | 650 | 3 | 14 | 0.8276 |
-| slow | 700 | 3 | 9 | 0.8260 |
-| slow | 750 | 3 | 5 | 0.8729 |
-| slow | 800 | 3 | 1 | 0.8599 |
-| fast | 600 | 1 | 19 | 0.8760 |
-| fast | 650 | 1 | 11 | 0.8972 |
-| fast | 700 | 1 | 3 | 0.8814 |
-| fast | 750 | 1 | 0 | 0.9963 |
-| fast | 800 | 2 | 14 | 0.8858 |
+| Corner | Temperature (C) | Target (MHz) | Range | Band | vctrl (V) |
+|---|---|---|---|---|---|
+| typical | 27 | 600 | 1 | 14 | 0.8906 |
+| typical | 27 | 650 | 1 | 7 | 0.8361 |
+| typical | 27 | 700 | 2 | 18 | 0.8449 |
+| typical | 27 | 750 | 2 | 13 | 0.8830 |
+| typical | 27 | 800 | 3 | 16 | 0.8866 |
+| slow | 100 | 600 | 2 | 15 | 0.8563 |
+| slow | 100 | 650 | 3 | 14 | 0.8275 |
+| slow | 100 | 700 | 3 | 9 | 0.8259 |
+| slow | 100 | 750 | 3 | 5 | 0.8728 |
+| slow | 100 | 800 | 3 | 1 | 0.8598 |
+| fast | -40 | 600 | 1 | 19 | 0.8762 |
+| fast | -40 | 650 | 1 | 11 | 0.8974 |
+| fast | -40 | 700 | 1 | 3 | 0.8816 |
+| fast | -40 | 750 | 1 | 0 | 0.9965 |
+| fast | -40 | 800 | 2 | 14 | 0.8860 |
+
+The table holds no crossing rows. At ss, 1.71 V, -40 C the fastest code runs at 646.90 MHz and at ff, 1.71 V, 100 C the slowest at 678.00 MHz (section Corner crossings), so neither crossing reaches every target and `make ring-codes POINTS=...` was not run there.
 
 Every vctrl lies between the detector's flags (0.45 and 1.35 V). At slow the 800 MHz code is one band from the fastest (band 1), and at typical it moved from range 2 to range 3 against the table of ring-v1 (range 2, band 14, 0.8281 V), because the front end's window-gate loads and then the keepers' junctions slowed the ring. On the old code ring_drift at typical read 761.4 MHz on commit 61b5e16 (window-gate loads, no keepers) and 730.7 MHz on d5d0816 (keepers).
 
 ### Quadrature and power
 
 `benches/ring_iq.sp` takes each ring's code from the table, trims vctrl by one secant step from two short runs 0.1 V apart (25 ps steps, bounded to 0.3 V), because mismatch moves a ring by about 1.5%, and then measures five cycles at 10 ps after 16 ns. It prints the trim (vctrl_trim_600_mv, vctrl_trim_800_mv) and the frequency of each trimmed ring against its target with the other figures. The larger of the two frequency errors is `frequency_error_pct`, whose row `ring_iq_frequency` fails beyond 3%, so a table that does not fit the netlist, or a fault that moves the ring, fails a row of its own while the quadrature error of the same run is still printed. Runs: `signoff sim signoff/joniq.toml ring_iq --corner C --samples 0` at each corner on commit c184a46.
+
+The deck once chose its codes by comparing vdd with 1.75 and 1.85 V, so a crossing at fast and 1.71 V would have run on the slow codes. `benches/ring_deck.py` now runs it as a command bench. It writes the deck from the same body with each ring's code as parameters (a_r1 to a_vctrl and b_r1 to b_vctrl), taken from the table's row for the run's corner and temperature, and relays the figures that ngspice prints. Where the table has no row it fails with one line, for example `ring_iq: no code for slow at -40 C in benches/ring_codes.csv`. `ring_drift` runs the same way at the 800 MHz code. signoff's header carries each mismatch sample's seed, and the trim's reruns stay in one ngspice session, so each sample keeps its mismatch through the trim. `signoff sim signoff/joniq.toml ring_iq --corner typical`, with its 30 mismatch samples, printed the same nine figures to every digit in the nominal run and in each sample as a deck bench on commit 1cec76e and as a command bench on 4ba985a (the table of c184a46 in both). The command bench took 1836 CPU s for the 31 runs, three at a time.
+
+On the table of 6618530, `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` gave quad_error_deg of -2.51, -1.92 and -2.96 deg, frequency_error_pct of +0.16, +0.21 and +0.22 % and ring_drift's drift_mhz of -0.024, -0.014 and +0.004 MHz, 357 CPU s for the six runs. `signoff sim signoff/joniq.toml ring_iq --corner slow --at temp=-40` stopped with `ring_iq: no code for slow at -40 C in benches/ring_codes.csv`, and both rows read no value there.
 
 | Figure (ring_iq) | Typical | Slow | Fast |
 |---|---|---|---|
