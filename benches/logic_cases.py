@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import json
 import sys
 from pathlib import Path
@@ -9,6 +8,9 @@ import numpy
 from scipy.optimize import least_squares
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import ring_codes as code_table  # noqa: E402
+
 ROOT = HERE.parent
 CASES = ROOT / "tests" / "cases"
 CORNERS = ("typical", "slow", "fast")
@@ -61,7 +63,7 @@ BIAS_SETTLE_S = {"typical": 88.2e-9, "slow": 111.0e-9, "fast": 72.2e-9}
 VRST_V = 0.9
 
 RUN = ("typed in from schematic runs: ring points from the fit in benches/logic_cases.py to benches/ring_codes.csv "
-       "(make ring-codes on 5e25392), f_low, f_high and the mean band step of the ring bench on c184a46 and the "
+       "(make ring-codes on 4ba985a), f_low, f_high and the mean band step of the ring bench on c184a46 and the "
        "loop bench's tuning gain on c5cec8a; injector from make injector-sweep on 27d3fb7 and 463022f, with the "
        "held limit as the held slope over 0.05 cycle; pump, Schmitt and flags from the pump, comparators and "
        "vctrl_flags benches on 6bdafab; bias settling from bias_settle on 5e25392")
@@ -70,9 +72,10 @@ RUN = ("typed in from schematic runs: ring points from the fit in benches/logic_
 # RING POINTS
 
 def ring_codes():
-    lines = [line for line in (HERE / "ring_codes.csv").read_text().splitlines() if not line.startswith("#")]
-    return [(row["corner"], int(row["range"]), int(row["band"]), float(row["vctrl_v"]), float(row["target_mhz"]))
-            for row in csv.DictReader(lines)]
+    """(corner, range, band, vctrl, target) of the code table at each corner's own temperature."""
+    return [(corner, range_code, band, vctrl, float(target))
+            for (corner, temp_c, target), (range_code, band, vctrl) in code_table.read_table().items()
+            if temp_c == code_table.own_temperature(corner)]
 
 
 def ring_curve(x, ring_range, band, vctrl):
