@@ -1,5 +1,19 @@
 * JONIQ top level, 800 MHz realigned ring synthesizer without its logic
 
+* INJECTOR OUTPUT DUMMY
+* The injector's two steering switches as a ring output sees them between windows, held off. One end of
+* each sits on its rail, because the far side of the real switch is behind an off channel.
+.subckt injector_dummy vdd vss out_p out_n
+XMWPN vss vss out_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWPP out_p vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWNN vss vss out_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWNP out_n vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+.ends injector_dummy
+
 * RING CORE
 * The ring with every load it carries: the front end on stages 0, 2 and 3, dummy sample-and-holds on
 * stages 1 and 3, one window-gate input on every output (the front end's own on stages 0, 2 and 3) and
