@@ -18,7 +18,10 @@ from joniq.measure import MeasurementError, crossings, power_mw, read_wrdata  # 
 
 TARGETS_MHZ = (600, 800)
 SETTLE = 16e-9
-STOP = 30e-9
+# At slow and -40 C the slow corner's codes run near 360 MHz, so the run goes on to 36 ns for six rising
+# crossings of I. Power is read from 16 to 30 ns, as in ring_iq.
+STOP = 36e-9
+POWER_STOP = 30e-9
 STEP = 10e-12
 CYCLES = 5
 WIRE = "2f"                # the front end's route to one ring output
@@ -168,7 +171,7 @@ def simulate(work, header, netlist, kit, variant, codes, vdd):
     for target in codes:
         error, frequency = quadrature(data["time"], data[f"v(p0_{target})"] - data[f"v(n0_{target})"],
                                       data[f"v(p2_{target})"] - data[f"v(n2_{target})"])
-        power = power_mw(data["time"], data[f"supply_{target}"], vdd, SETTLE, STOP)
+        power = power_mw(data["time"], data[f"supply_{target}"], vdd, SETTLE, POWER_STOP)
         measured[target] = (error, frequency, power)
     return measured
 
