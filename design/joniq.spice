@@ -37,8 +37,8 @@ xload_p1 vdd vss p1 window_load
 xload_n1 vdd vss n1 window_load
 
 * A load on stage 1 moves the quadrature error as much as the same load on stage 3 and the other way, while
-* stages 0 and 2 hardly move it. Stage 1 therefore carries the injector's output and its route to the ring
-* (2 fF in the front end, 4 fF here) as stage 3 does.
+* stages 0 and 2 hardly move it. Stage 1 therefore carries a held-off copy of the injector's output and the
+* injector's route (2 fF in the front end, 4 fF here), as stage 3 does.
 xdummy_inj1 vdd vss p1 n1 injector_dummy
 cw_dummy_p1 p1 vss 6f
 cw_dummy_n1 n1 vss 6f
