@@ -156,12 +156,24 @@ def kit_cells(text):
     return "\n\n".join(kit[name] for name in missing) + "\n"
 
 
-def ring_core_only():
-    """The ring_core subcircuit of the top level, the loads that the ring carries in the clock generator."""
-    blocks, _ = loopdeck.split_subcircuits(loopdeck.TOP.read_text())
+def ring_core_only(text=None):
+    """The ring_core subcircuit of the top level, the loads that the ring carries in the clock generator,
+    after the top level's own subcircuits that it instances."""
+    blocks, _ = loopdeck.split_subcircuits(loopdeck.TOP.read_text() if text is None else text)
     if "ring_core" not in blocks:
         raise BenchError(f"no ring_core in {loopdeck.TOP}")
-    return blocks["ring_core"]
+    wanted, queue = [], ["ring_core"]
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        wanted.append(name)
+        cards = re.sub(r"\n\+", " ", blocks[name]).splitlines()[1:]
+        for card in cards:
+            words = card.split()
+            if words and words[0].lower().startswith("x") and words[-1] in blocks:
+                queue.append(words[-1])
+    return "\n\n".join(blocks[name] for name in reversed(wanted))
 
 
 def deck(setup, codes, beta, edges, tstop, period, steps):

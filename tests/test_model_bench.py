@@ -16,6 +16,46 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
+# RING CORE OF THE TOP LEVEL
+
+NESTED_TOP = """.subckt leaf a b
+r1 a b 1
+.ends
+.subckt unused a
+r1 a 0 1
+.ends
+.subckt middle a b
+xleaf a
++ b leaf
+.ends
+.subckt ring_core a b
+xmiddle a b middle
+.ends
+.subckt joniq a
+xcore a 0 ring_core
+.ends
+"""
+
+
+def subcircuit_names(text):
+    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+def test_ring_core_carries_the_top_levels_cells_that_it_instances():
+    assert subcircuit_names(injector.ring_core_only(NESTED_TOP)) == ["leaf", "middle", "ring_core"]
+
+
+def test_ring_core_of_the_design_carries_its_dummies():
+    names = subcircuit_names(injector.ring_core_only())
+    assert names[-1] == "ring_core"
+    assert "joniq" not in names
+
+
+def test_ring_core_missing_fails():
+    with pytest.raises(injector.BenchError):
+        injector.ring_core_only(NESTED_TOP.replace("ring_core", "ring_other"))
+
+
 # INJECTION AT BOTH SIGNS
 
 def kicks(late, early):
