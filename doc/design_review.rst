@@ -10,6 +10,8 @@ of the specification was eased.
 - L1 to L10 and L16 are findings on the first closed transistor loop, its netlists, benches and
   notes.
 - L11 to L15 are findings on the plan as revised after that loop.
+- V1 to V15 and W1 to W5 are findings on the corners, the model and the logic, read after the
+  loop had locked at the three corners. Those not yet taken up are rows of ``signoff/pending``.
 
 The last column names the bench or test that covers each finding, with its present figure and the
 run that made it, or says "not run". Every simulated figure is from the schematic netlists, because
@@ -451,3 +453,33 @@ in that order.
        - g of both signs is fitted from the phase moved ahead and behind at M = 16 and 12 (model
          bench, runs of D9). At typical and M = 16 that is −0.0049 and +0.0023 cycle at an error of
          0.0145 cycle.
+   * - V9
+     - The mismatch row runs at typical, where 3 sigma spans −3.94 to −1.01°. The fast corner's
+       nominal −2.96° with the same spread would reach about −4.4°. Stage 3 carries the
+       injector's drains and their route, and stage 1 does not.
+     - misses the quadrature row at fast under mismatch
+     - Stage 1 carries a held-off copy of the injector's output and its 6 fF route, beside its
+       dummy sample-and-hold (``injector_dummy`` in ``ring_core``).
+     - - Each load's share of the error from the ring load bench (``signoff sim
+         signoff/joniq.toml ring_loads --corner typical,slow,fast`` on 56e4e4b, note *Quadrature
+         balance of the ring's loads*): the injector's route and switches on stage 3 make 77 to
+         90 % of it.
+       - Nominal error −0.28, −0.13 and −0.46° (``signoff sim signoff/joniq.toml ring_iq
+         --samples 0`` on bf04049), against −2.51, −1.92 and −2.96° before.
+       - 30 mismatch samples at fast: mean −0.55°, sigma 0.50°, mean ± 3 sigma −2.05 to +0.95°
+         (``make iq-mismatch`` on 4bd03a7).
+       - The dummy slows the ring by 2.1, 2.0 and 3.5 % at the 800 MHz code, and the code table
+         was searched again (``make ring-codes`` on 47fd598).
+   * - V15
+     - The starve line's gain from vbn_ring is 3 and 8 times larger at typical and fast than at
+       slow, so the jitter estimate is 9.3 ps at typical and 18.0 ps at fast against 5.6 ps at
+       slow. The row is stated at slow alone.
+     - misses jitter at fast
+     - The model bench estimates jitter at every corner, and own rows ``jitter_typical`` and
+       ``jitter_fast`` hold 15 ps there. The starve reference of V1 is to hold the gain.
+     - - ``jitter_ps`` at every corner in the model bench of ``signoff run`` (figures in the
+         README's results).
+       - The jitter bench with the model's β gave 10.95 ps at typical and 21.3 ps at fast, 20.6
+         ps of it from the starve line (note *Jitter estimate*), so ``jitter_fast`` is on
+         ``signoff/pending`` until the starve reference of V1 is in the design.
+
