@@ -63,7 +63,7 @@ BIAS_SETTLE_S = {"typical": 88.2e-9, "slow": 111.0e-9, "fast": 72.2e-9}
 VRST_V = 0.9
 
 RUN = ("typed in from schematic runs: ring points from the fit in benches/logic_cases.py to benches/ring_codes.csv "
-       "(make ring-codes on 47fd598), f_low, f_high and the mean band step of the ring bench on c184a46 and the "
+       "(make ring-codes on 4ba985a), f_low, f_high and the mean band step of the ring bench on c184a46 and the "
        "loop bench's tuning gain on c5cec8a; injector from make injector-sweep on 27d3fb7 and 463022f, with the "
        "held limit as the held slope over 0.05 cycle; pump, Schmitt and flags from the pump, comparators and "
        "vctrl_flags benches on 6bdafab; bias settling from bias_settle on 5e25392")
