@@ -41,10 +41,10 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 28.18 | | same |
 | Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71` on fb34aa2 |
 | Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 4.33 | same |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.28 | -0.13 | -0.46 | `signoff sim signoff/joniq.toml ring_iq --samples 0` on bf04049, with stage 1 loaded as stage 3 (-2.51, -1.92 and -2.96 in the CI run on 4ca5623, quadrature balance note) |
-| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 (the CI run on 4ca5623, before stage 1 was loaded) | | -2.05 to +0.95 | `make iq-mismatch` on 4bd03a7 at fast |
-| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.07 | +0.23 | as `iq_error` on bf04049 |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | the CI run on 4ca5623: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -2.51 | -1.92 | -2.96 | same |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 | | | same |
+| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | same: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
 | Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.47 | 5.28 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
 | Power at 800 MHz (`power`) | at most 9 mW | 6.958 (analog 6.494 + logic 0.464) | 6.076 | 7.152 | same: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
@@ -66,7 +66,7 @@ Block figures:
 |---|---|---|---|---|
 | 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8598 V | 2, 14, 0.8860 V | `make ring-codes` on 4ba985a, committed in 6618530 |
 | Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.024 | -0.014 | +0.004 | `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` on 6618530 |
-| Ring supply at 800 MHz (mW, plan 2.5) | 2.60 | 2.10 | 2.70 | `ring_iq` on bf04049, trimmed from the code table of c184a46 |
+| Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` in the same run |
 | Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 98.0 MHz/V | 2, 14, 0.8826 V, 283.3 MHz/V | the CI run on 4ca5623 |
 | Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | same (on `signoff/pending`) |
 | Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
@@ -138,7 +138,6 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
 | `make ring-codes` | the code search at the three corners side by side, each at its own temperature, written to `benches/ring_codes.csv`; `POINTS="slow:-40 fast:100:1.71"` (corner:temp or corner:temp:vdd) adds crossings, whose rows follow the corners' | 954 CPU s for the three corners, 394 s of wall time (4ba985a, three simulators at a time) |
 | `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
-| `make iq-mismatch CORNER=` | ring_iq's 30 mismatch samples and its nominal run at one corner, fast unless CORNER is given, three at a time | about 1,740 CPU s and 10 minutes of wall time at fast (4bd03a7) |
 
 ## Tools
 
