@@ -458,18 +458,20 @@ in that order.
        nominal −2.96° with the same spread would reach about −4.4°. Stage 3 carries the
        injector's drains and their route, and stage 1 does not.
      - misses the quadrature row at fast under mismatch
-     - Stage 1 carries a held-off copy of the injector's output and its 6 fF route, beside its
-       dummy sample-and-hold (``injector_dummy`` in ``ring_core``).
+     - Stage 1 is to carry a held-off copy of the injector's output and its 6 fF route, beside
+       its dummy sample-and-hold. The copy is not in the design now (below).
      - - Each load's share of the error from the ring load bench (``signoff sim
          signoff/joniq.toml ring_loads --corner typical,slow,fast`` on 56e4e4b, note *Quadrature
-         balance of the ring's loads*): the injector's route and switches on stage 3 make 77 to
-         90 % of it.
-       - Nominal error −0.28, −0.13 and −0.46° (``signoff sim signoff/joniq.toml ring_iq
-         --samples 0`` on bf04049), against −2.51, −1.92 and −2.96° before.
-       - 30 mismatch samples at fast: mean −0.55°, sigma 0.50°, mean ± 3 sigma −2.05 to +0.95°
-         (``make iq-mismatch`` on 4bd03a7).
-       - The dummy slows the ring by 2.1, 2.0 and 3.5 % at the 800 MHz code, and the code table
-         was searched again (``make ring-codes`` on 47fd598).
+         balance of the ring's loads* in that commit): the injector's route and switches on
+         stage 3 make 77 to 90 % of it.
+       - With the copy on stage 1, the nominal error was −0.28, −0.13 and −0.46° (``signoff sim
+         signoff/joniq.toml ring_iq --samples 0`` on bf04049), and 30 mismatch samples at fast
+         gave −2.05 to +0.95° (``make iq-mismatch`` on 4bd03a7).
+       - The copy slows the ring by 2.1, 2.0 and 3.5 % at the 800 MHz code. With it and the code
+         table searched again, the loop bench at fast printed ``model_error_pct`` 31.3 % against
+         20 % (``signoff run`` in ``.ci/run`` on a clean clone of 3f4219f): its tuning took a ring
+         gain of 741 MHz/V from two runs 0.2 mV apart. The copy was taken out again, and the
+         finding is on ``signoff/pending`` until the loop bench takes its gain from a wider span.
    * - V15
      - The starve line's gain from vbn_ring is 3 and 8 times larger at typical and fast than at
        slow, so the jitter estimate is 9.3 ps at typical and 18.0 ps at fast against 5.6 ps at
