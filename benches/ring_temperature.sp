@@ -1,8 +1,7 @@
 * ring frequency with its bias at the code table's 800 MHz code and at the fastest and slowest codes
-* The kit's resistor corner tells the corner apart (high at slow, low at fast), because the crossings
-* change the supply that the other ring benches read.
+* benches/ring_deck.py sets the 800 MHz code as a_r1 to a_vctrl from the table's row for the corner's own
+* temperature (--own-temperature), so a crossing runs the code that the corner itself found.
 .include $ROOT/design/joniq.spice
-.include $ROOT/benches/ring_codes.spice
 .param t_enable=0.5n
 .param t_measure=20n
 * The end lies off every corner's step grid, because a run that ends on it can finish on a step of 1e-23 s.
@@ -11,21 +10,12 @@
 .csparam stop_time={t_stop}
 
 ** corner and step, 50 steps a cycle of the fastest code
+* The kit's resistor corner tells the corner apart (high at slow, low at fast).
 .param is_slow={sw_sky130_fd_pr__res_high_po_rs > 350}
 .param is_fast={sw_sky130_fd_pr__res_high_po_rs < 300}
 .param step={is_slow ? 20p : is_fast ? 12p : 16p}
 .csparam step_time={step}
 .csparam supply={vdd}
-
-** 800 MHz code of this corner
-.param r1={is_slow ? slow_800_r1 : is_fast ? fast_800_r1 : typical_800_r1}
-.param r0={is_slow ? slow_800_r0 : is_fast ? fast_800_r0 : typical_800_r0}
-.param b4={is_slow ? slow_800_b4 : is_fast ? fast_800_b4 : typical_800_b4}
-.param b3={is_slow ? slow_800_b3 : is_fast ? fast_800_b3 : typical_800_b3}
-.param b2={is_slow ? slow_800_b2 : is_fast ? fast_800_b2 : typical_800_b2}
-.param b1={is_slow ? slow_800_b1 : is_fast ? fast_800_b1 : typical_800_b1}
-.param b0={is_slow ? slow_800_b0 : is_fast ? fast_800_b0 : typical_800_b0}
-.param vctrl_table={is_slow ? slow_800_vctrl : is_fast ? fast_800_vctrl : typical_800_vctrl}
 
 ** supplies, the 800 MHz code's bias on its own source, ring enable
 vdd vdd 0 {vdd}
@@ -39,14 +29,14 @@ vlow low 0 0
 vhigh high 0 {vdd}
 
 ** codes: the table's, range 3 band 0 at 1.4 V, range 0 band 31 at 0.4 V
-vr1 r1 0 {vdd*r1}
-vr0 r0 0 {vdd*r0}
-vb4 b4 0 {vdd*b4}
-vb3 b3 0 {vdd*b3}
-vb2 b2 0 {vdd*b2}
-vb1 b1 0 {vdd*b1}
-vb0 b0 0 {vdd*b0}
-vctrl vctrl 0 {vctrl_table}
+vr1 r1 0 {vdd*a_r1}
+vr0 r0 0 {vdd*a_r0}
+vb4 b4 0 {vdd*a_b4}
+vb3 b3 0 {vdd*a_b3}
+vb2 b2 0 {vdd*a_b2}
+vb1 b1 0 {vdd*a_b1}
+vb0 b0 0 {vdd*a_b0}
+vctrl vctrl 0 {a_vctrl}
 vctrl_fastest vctrl_fastest 0 1.4
 vctrl_slowest vctrl_slowest 0 0.4
 

@@ -439,3 +439,14 @@ def test_a_crossing_without_a_row_fails_in_one_line(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr == "ring_iq: no code for slow at -40 C in benches/ring_codes.csv\n"
+
+
+def test_own_temperature_takes_the_corner_code_at_a_crossing(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="slow", SIGNOFF_TEMP="-40.0", SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    subprocess.run([sys.executable, "benches/ring_deck.py", "benches/ring_temperature.sp", "a=800",
+                    "--own-temperature"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    deck = (tmp_path / "ring_temperature.sp").read_text()
+    assert ring_deck.code_parameters("a", ring_codes.codes("slow", 800, 100.0)) in deck.splitlines()
