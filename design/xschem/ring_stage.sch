@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} 820 -340 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 -250 0 0 {name=RS W=1 L=24 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 800 -250 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {MS, RS: 7 starve units, 175 uA at range 0, so range 0 reaches 564 MHz at ff, 1.71 V, 100 C. A unit is W=2.5u L=1 over 24 squares, the bias diode's density and 0.2 V of degeneration for flicker} 700 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -340 0 0 {name=MF L=1 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -340 0 0 {name=MF L=1 W=0.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -340 0 0 {name=l14 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 980 -340 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 -250 0 0 {name=RF W=1 L=80 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 980 -250 0 0 {name=RF W=1 L=80 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 960 -250 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {MF, RF: 4 fine units, W=0.5u L=1 over 80 squares, about 10% of the frequency over 0.4 to 1.4 V at range 0} 700 -440 0 0 0.2 0.2 {}
+T {MF, RF: 7 fine units, W=0.5u L=1 over 80 squares, so range 0 at 1.4 V passes range 1 at band 20 and mid vctrl, where the range search tries it, at fast} 700 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 -340 0 0 {name=MW0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -340 0 0 {name=l17 sig_type=std_logic lab=range[0]}
 C {devices/lab_pin.sym} 1140 -340 0 1 {name=l18 sig_type=std_logic lab=vss}

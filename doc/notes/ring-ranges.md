@@ -1,0 +1,61 @@
+# Ring ranges on the flat starve reference
+
+The bias cell of 106c827 holds the vbn_ring current flat from -40 to 100 C (note on the starve reference over temperature). The ring's range edges then no longer move apart with temperature, but they sat at the wrong level for the two crossings. The fastest code could not reach its target at ss, 1.71 V, -40 C, and the slowest code ran too fast at ff, 1.71 V, 100 C and at the fast corner itself. We moved both edges in the ring stage and left the bias cell, the injector, the sample-and-hold and the front end as they were.
+
+## Starting point
+
+The ring stage of 106c827 with stage 1's quadrature dummy, run with `signoff sim signoff/joniq.toml ring_temperature --corner C --at ...` (schematic). The slow and the hot runs were made on the tree that was then committed unchanged as 07184ff, and the fast run on 07184ff itself.
+
+| Point | Fastest code (MHz) | Slowest code (MHz) | 800 MHz code (MHz) |
+|---|---|---|---|
+| ss, 1.71 V, -40 C (`--corner slow --at temp=-40`) | 788.27 | 314.17 | 732.51 |
+| ff, 1.71 V, 100 C (`--corner fast --at temp=100 --at vdd=1.71`) | 1186.5 | 641.91 | 964.87 |
+| ff, 1.89 V, -40 C (`--corner fast`) | 1478.8 | 641.6 | 1115.2 |
+
+The fastest code at slow and cold was 60 MHz short of the 848 MHz design target and 12 MHz short of the locked 800 MHz. The slowest code missed `range_low_hot` (600 MHz, target 564 MHz) at the hot crossing and `range_low` at the fast corner, which the old bias had met with 425.30 MHz.
+
+## Cause
+
+The two edges need opposite changes. At the top, the fall of a stage at ss and -40 C is held by the nfet drivers, whose threshold is highest there, and not by the foot current, so more starve units move that code very little. At the bottom, the new bias gives the starve units about a third more current at fast than the old one (note on the starve reference over temperature), and the slowest code follows the foot current closely.
+
+## Change
+
+- The drivers MNP and MNN are nfet_01v8_lvt, W=6 L=0.15. The lower threshold shortens the fall wherever the driver and not the foot sets it, which is the top of the range at slow and cold.
+- The latch nfets MLNP and MLNN stay standard nfets. With lvt latch nfets as well the top at slow and cold came out lower and the bottom at the hot crossing higher.
+- The base of the stage has 7 starve units (175 uA) in place of 10, which brings range 0 down by about the same share at the fast corner and at the hot crossing.
+- Range bit 0 adds 3 units and bit 1 adds 7, so the ranges carry 7, 10, 14 and 17 units and range 3 keeps the 17 units it had. The switches MW0 and MW1 are W=3 and W=7 to keep about 20 mV at the finger's current. The fine units, the starve unit and the bias diode of eight units are unchanged.
+
+The steps between ranges grew from 1.2, 1.25 and 1.13 to 1.43, 1.4 and 1.21 in current. The overlap rows at the hot crossing, where the band span and the fine span are smallest, were the risk of this choice, and they hold with 5.22 %.
+
+## Results
+
+Schematic, ring_core with its bias, ring bench:
+
+- `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71 -j 2` on d1b5498;
+- `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40 -j 2` on 6d2adf3, whose circuit is that of d1b5498;
+- `signoff sim signoff/joniq.toml ring --corner typical,slow,fast -j 2` on 6d2adf3.
+
+| Figure | Typical | Slow | Fast | ss, 1.71 V, -40 C | ff, 1.71 V, 100 C | Limit or target |
+|---|---|---|---|---|---|---|
+| f_low_mhz (range 0, band 31, 0.4 V) | 342.02 | 253.75 | 469.75 | 232.51 | 507.74 | at most 600, target 564 at the hot crossing |
+| f_high_mhz (range 3, band 0, 1.4 V) | 1176.53 | 897.47 | 1584.79 | 862.93 | 1336.6 | at least 800, target 848 at the cold crossing |
+| overlap_min_pct | 6.76 | 5.38 | 8.89 | 6.85 | 5.22 | at least 3 |
+| band step, mean (%) | 1.19 | 1.48 | 0.92 | 1.55 | 0.86 | about 1.5 |
+| band step, largest (%) | 1.51 | 2.02 | 1.22 | 2.00 | 1.08 | at most 2.5 |
+| fine span, least and most (%) | 8.13 to 19.59 | 7.10 to 18.60 | 9.95 to 20.15 | 8.70 to 20.56 | 6.18 to 15.92 | about 12 |
+| wall time (min), two lanes | | | | 7.5 for two identical points | 3.5 | |
+
+Every ring row is met at every corner and at both crossings, with 15 MHz over the 848 MHz target at slow and cold and 56 MHz under the 564 MHz target at the hot crossing. The fine span no longer spreads by a factor of five between the crossings, because the bias holds the current.
+
+The typical, slow and fast command also ran the crossings' `at` settings at every listed corner (slow and typical at -40 C first). We stopped it once the three corners had printed, because both crossings had been run on the same circuit by the two commands above, so that run printed no rows.
+
+## Attempts
+
+The sizes were found in scratch copies of the ring_temperature deck with the ring stage edited in the netlist, at ss, 1.71 V, -40 C and at ff, 1.71 V, 100 C. Those copies cannot be repeated from a commit, so they give no figures here. They showed the following:
+
+- lvt drivers and latch nfets, with the 10 base units, lifted the fastest code at slow and cold just above the target.
+- 8 base units alone brought the slowest code at the hot crossing under the target, and lvt drivers then lifted it above 564 MHz again. With 8 units (ranges 8, 11, 14 and 17) the slowest code stayed between 564 and 600 MHz.
+- lvt latch nfets besides the lvt drivers made both edges slightly worse.
+- 7 base units with lvt drivers put the slowest code at the hot crossing well under the target.
+
+1. Commit d1b5498, the change above: every ring row met (results).
