@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 1620 -200 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1620 -110 0 0 {name=RF1 W=1 L=80 model=res_high_po spiceprefix=X mult=5}
 C {devices/lab_pin.sym} 1600 -110 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {MW0, MR0, MF0: range bit 0 adds 3 starve units and 2 fine units, 1.43 times range 0} 1000 60 0 0 0.2 0.2 {}
-T {MW1, MR1, MF1: range bit 1 adds 7 and 5, twice range 0, so range 3 keeps its 17 units. The fingers carry more fine units than the base, because the ring is less sensitive to current at the top ranges} 1000 85 0 0 0.2 0.2 {}
+T {MW1, MR1, MF1: range bit 1 adds 7 and 5, twice range 0, so range 3 keeps its 17 units} 1000 85 0 0 0.2 0.2 {}
 T {MW0 W=3u, MW1 W=7u: about 20 mV at the finger's current} 1000 110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 -400 0 1 {name=l47 sig_type=std_logic lab=foot}
 C {devices/capa.sym} 1700 -370 0 0 {name=cw_foot m=1 value=1f footprint=1206 device="ceramic capacitor"}

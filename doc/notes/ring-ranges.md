@@ -58,4 +58,5 @@ The sizes were found in scratch copies of the ring_temperature deck with the rin
 - lvt latch nfets besides the lvt drivers made both edges slightly worse.
 - 7 base units with lvt drivers put the slowest code at the hot crossing well under the target.
 
-1. Commit d1b5498, the change above: every ring row met (results).
+1. Commit d1b5498, lvt drivers, 7 base units and range bits of 3 and 7 units. Every ring row was met (results), but the code search failed at fast. `make ring-codes POINTS="slow:-40 fast:100:1.71"` on 6d2adf3 found every target at typical, slow and both crossings and stopped at fast with `vctrl does not reach 750 MHz at range 0, band 0: 0.900 V 649.3 MHz, 1.400 V 745.0 MHz`. The search tries each range bit at band 20 and mid vctrl, as the logic does, and range 1 at band 20 ran above 750 MHz while range 0 tops out at 744 MHz (ring bench at fast, above). The overlap rows do not see this, because they compare the ends of adjacent ranges. In the ring bench tables of that commit, the top of range r at 1.4 V stands at 0.919 and 0.971 of range r + 1 at band 20 (taken halfway between 0.4 and 1.4 V) for ranges 0 and 1 at fast, 0.985 for range 0 at typical and 0.954 for range 0 at the hot crossing. A target that falls in such a gap has no code.
+2. Commit 65aebdc, 7 fine units on the base in place of 4. A fine unit carries little current at mid vctrl and most of its share at 1.4 V, so it lifts the top of each range more than its band 20 at mid vctrl. The range steps stay as they are, because smaller steps over 7 to 17 units do not fit in two range bits, and a range 3 of 14 or 15 units runs about 781 to 808 MHz at slow and cold (range 2 of 14 units gave 780.93 MHz at 1.4 V, band 0 there).
