@@ -60,3 +60,18 @@ The sizes were found in scratch copies of the ring_temperature deck with the rin
 
 1. Commit d1b5498, lvt drivers, 7 base units and range bits of 3 and 7 units. Every ring row was met (results), but the code search failed at fast. `make ring-codes POINTS="slow:-40 fast:100:1.71"` on 6d2adf3 found every target at typical, slow and both crossings and stopped at fast with `vctrl does not reach 750 MHz at range 0, band 0: 0.900 V 649.3 MHz, 1.400 V 745.0 MHz`. The search tries each range bit at band 20 and mid vctrl, as the logic does, and range 1 at band 20 ran above 750 MHz while range 0 tops out at 744 MHz (ring bench at fast, above). The overlap rows do not see this, because they compare the ends of adjacent ranges. In the ring bench tables of that commit, the top of range r at 1.4 V stands at 0.919 and 0.971 of range r + 1 at band 20 (taken halfway between 0.4 and 1.4 V) for ranges 0 and 1 at fast, 0.985 for range 0 at typical and 0.954 for range 0 at the hot crossing. A target that falls in such a gap has no code.
 2. Commit 65aebdc, 7 fine units on the base in place of 4. A fine unit carries little current at mid vctrl and most of its share at 1.4 V, so it lifts the top of each range more than its band 20 at mid vctrl. The range steps stay as they are, because smaller steps over 7 to 17 units do not fit in two range bits, and a range 3 of 14 or 15 units runs about 781 to 808 MHz at slow and cold (range 2 of 14 units gave 780.93 MHz at 1.4 V, band 0 there).
+   `signoff sim signoff/joniq.toml ring --corner fast -j 2` on 65aebdc gave f_low_mhz 470.66, f_high_mhz 1618.47, overlap_min_pct 11.15, band steps of 0.92 % mean and 1.25 % largest and a fine span of 12.22 to 34.58 %. The top of ranges 0, 1 and 2 now stands at 0.991, 1.025 and 1.157 of the next range at band 20 halfway between 0.4 and 1.4 V, and range 0 reaches 835.97 MHz, so 750 and 800 MHz fall within range 0 when the search leaves range 1 above them. The fine span at range 0 grew from 20.15 to 34.58 % at fast, so the loop's gain there grows with it.
+
+## Code table
+
+`make ring-codes POINTS="slow:-40 fast:100:1.71"` on 6ce6385 (the circuit of 65aebdc) searched the three corners at their own temperatures and both crossings side by side, and the table was committed in 1aeed3c. Every target was found at every point.
+
+| Point | 600 MHz | 650 MHz | 700 MHz | 750 MHz | 800 MHz |
+|---|---|---|---|---|---|
+| typical, 27 C | 1, 19, 0.8845 | 1, 12, 0.8665 | 1, 7, 0.8990 | 1, 1, 0.8583 | 2, 18, 0.8488 |
+| slow, 100 C | 2, 17, 0.8514 | 3, 19, 0.8278 | 3, 14, 0.8595 | 3, 9, 0.8350 | 3, 5, 0.8548 |
+| fast, -40 C | 0, 11, 0.8847 | 0, 3, 0.8915 | 0, 0, 0.9956 | 0, 0, 1.1505 | 1, 18, 0.8740 |
+| slow, -40 C | 2, 11, 0.8435 | 3, 14, 0.8651 | 3, 9, 0.8447 | 3, 5, 0.8597 | 3, 1, 0.8348 |
+| fast, 100 C, 1.71 V | 0, 20, 0.8800 | 0, 11, 0.8811 | 0, 3, 0.8730 | 0, 0, 0.9959 | 0, 0, 1.1903 |
+
+Each cell gives the range, the band and vctrl in volts. At typical the 800 MHz code moved from range 3, band 16 to range 2, band 18, so it runs on 14 starve units in place of 17. At fast the search ends at range 0, band 0 for 700 and 750 MHz, and at the hot crossing for 750 and 800 MHz, with vctrl up to 1.19 V, because the search leaves range 1 above those targets at band 20. Those codes sit on the steep part of the fine curve, below the detector's high flag.
