@@ -432,13 +432,13 @@ def test_an_ngspice_failure_is_found(line):
 def test_a_crossing_without_a_row_fails_in_one_line(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    environment = dict(os.environ, SIGNOFF_CORNER="slow", SIGNOFF_TEMP="-40.0", SIGNOFF_DIR=str(tmp_path),
+    environment = dict(os.environ, SIGNOFF_CORNER="typical", SIGNOFF_TEMP="100.0", SIGNOFF_DIR=str(tmp_path),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     result = subprocess.run([sys.executable, "benches/ring_deck.py", "benches/ring_iq.sp", "a=600", "b=800"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr == "ring_iq: no code for slow at -40 C in benches/ring_codes.csv\n"
+    assert result.stderr == "ring_iq: no code for typical at 100 C in benches/ring_codes.csv\n"
 
 
 def test_own_temperature_takes_the_corner_code_at_a_crossing(tmp_path):

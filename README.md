@@ -30,20 +30,20 @@ The ring, the front end, the dummy sample-and-holds and a tap buffer on every ou
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Model figures come from `joniq/model.py` fitted to block benches that the same bench ran at that corner, with `joniq_ctrl` in Icarus where the sequence acts. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones. The ring's range and overlap rows are also held at two crossings, ss, 1.71 V, -40 C and ff, 1.71 V, 100 C.
+Every transistor figure below comes from the schematic netlists (no block is drawn yet), simulated in ngspice 45 on the sky130A models. Model figures come from `joniq/model.py` fitted to block benches that the same bench ran at that corner, with `joniq_ctrl` in Icarus where the sequence acts. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 100 C with high resistors and capacitors, and fast is ff, 1.89 V, -40 C with low ones. The ring's range and overlap rows are also held at two crossings, ss, 1.71 V, -40 C and ff, 1.71 V, 100 C. The ring's rows and the ring benches below come from the stage with lvt drivers and 7 base starve units on the flat starve reference (ring ranges note), and the loop, model and injector figures still come from the ring and bias cell before it.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of 4ca5623 (the CI run below) |
-| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.61 | 844.55 | 1250.14 | same |
-| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.08 | 20.53 | same |
-| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 646.90 (missed, on `signoff/pending`) | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40` on fb34aa2 |
-| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 28.18 | | same |
-| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71` on fb34aa2 |
-| Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 4.33 | same |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.28 | -0.13 | -0.46 | `signoff sim signoff/joniq.toml ring_iq --samples 0` on bf04049, with stage 1 loaded as stage 3 (-2.51, -1.92 and -2.96 in the CI run on 4ca5623, quadrature balance note) |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 342.02 | 253.75 | 470.66 | `signoff sim signoff/joniq.toml ring --corner C -j 2`, typical and slow on 6d2adf3 (four fine units on the base), fast on 65aebdc (ring ranges note) |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1176.53 | 897.47 | 1618.47 | same |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 6.76 | 5.38 | 11.15 | same |
+| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 862.93 | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40 -j 2` on 6d2adf3 (four fine units on the base) |
+| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 6.85 | | same |
+| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 507.74 | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71 -j 2` on d1b5498 (four fine units on the base) |
+| Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 5.22 | same |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.42 | -0.19 | -0.60 | `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` on 1aeed3c; +0.13 at ss, 1.71 V, -40 C (`--corner slow --at temp=-40`, same commit) |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 (the CI run on 4ca5623, before stage 1 was loaded) | | -2.05 to +0.95 | `make iq-mismatch` on 4bd03a7 at fast |
-| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.07 | +0.23 | as `iq_error` on bf04049 |
+| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.11 | +0.17 | +0.09 | as `iq_error` on 1aeed3c |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | the CI run on 4ca5623: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
 | Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.47 | 5.28 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
@@ -64,20 +64,20 @@ Block figures:
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8598 V | 2, 14, 0.8860 V | `make ring-codes` on 4ba985a, committed in 6618530 |
+| 800 MHz code in the table (range, band, v_ctrl) | 2, 18, 0.8488 V | 3, 5, 0.8548 V | 1, 18, 0.8740 V | `make ring-codes POINTS="slow:-40 fast:100:1.71"` on 6ce6385, committed in 1aeed3c |
 | Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.024 | -0.014 | +0.004 | `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` on 6618530 |
-| Ring supply at 800 MHz (mW, plan 2.5) | 2.60 | 2.10 | 2.70 | `ring_iq` on bf04049, trimmed from the code table of c184a46 |
+| Ring supply at 800 MHz (mW, plan 2.5) | 2.56 | 2.18 | 2.63 | `ring_iq` on 1aeed3c |
 | Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 98.0 MHz/V | 2, 14, 0.8826 V, 283.3 MHz/V | the CI run on 4ca5623 |
 | Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | same (on `signoff/pending`) |
 | Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
 | Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
-| Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
-| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.63, 2.32 | 0.86, 1.02 | `ring` at the crossings on fb34aa2 |
-| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 30.63 to 36.72 | 5.30 to 7.00 | same |
-| Ring bench at the crossings: f_low and f_high (MHz), CPU s | | 162.87, 646.90, 994 for two identical points | 678.00, 1220.25, 357 | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
+| Band step, mean and largest (%) | 1.19, 1.51 | 1.48, 2.02 | 0.92, 1.25 | `ring` as `range_low` |
+| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.55, 2.00 | 0.86, 1.08 | `ring` at the crossings, as `range_high_cold` and `range_low_hot` |
+| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 8.70 to 20.56 | 6.18 to 15.92 | same |
+| Ring bench at the crossings: f_low and f_high (MHz), wall time | | 232.51, 862.93, 7.5 min for two identical points | 507.74, 1336.6, 3.5 min | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
-| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start`, typical and fast on 1aeed3c, slow on 5f8ec9a with its 40 ns count |
 | Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0015, +0.0006 | -0.0027, -0.0010 | +0.0015, +0.0025 | the model bench in the same run |
 | PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
 | FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |

@@ -23,11 +23,13 @@ The two edges need opposite changes. At the top, the fall of a stage at ss and -
 - The drivers MNP and MNN are nfet_01v8_lvt, W=6 L=0.15. The lower threshold shortens the fall wherever the driver and not the foot sets it, which is the top of the range at slow and cold.
 - The latch nfets MLNP and MLNN stay standard nfets. With lvt latch nfets as well the top at slow and cold came out lower and the bottom at the hot crossing higher.
 - The base of the stage has 7 starve units (175 uA) in place of 10, which brings range 0 down by about the same share at the fast corner and at the hot crossing.
-- Range bit 0 adds 3 units and bit 1 adds 7, so the ranges carry 7, 10, 14 and 17 units and range 3 keeps the 17 units it had. The switches MW0 and MW1 are W=3 and W=7 to keep about 20 mV at the finger's current. The fine units, the starve unit and the bias diode of eight units are unchanged.
+- Range bit 0 adds 3 units and bit 1 adds 7, so the ranges carry 7, 10, 14 and 17 units and range 3 keeps the 17 units it had. The switches MW0 and MW1 are W=3 and W=7 to keep about 20 mV at the finger's current. The base carries 7 fine units in place of 4 (attempt 2). The fingers' fine units, the starve unit and the bias diode of eight units are unchanged.
 
 The steps between ranges grew from 1.2, 1.25 and 1.13 to 1.43, 1.4 and 1.21 in current. The overlap rows at the hot crossing, where the band span and the fine span are smallest, were the risk of this choice, and they hold with 5.22 %.
 
 ## Results
+
+The table below is of d1b5498, the stage with 4 fine units on the base (attempt 1). Attempt 2 added three fine units to the base and was run again at fast only (attempts).
 
 Schematic, ring_core with its bias, ring bench:
 
@@ -75,3 +77,22 @@ The sizes were found in scratch copies of the ring_temperature deck with the rin
 | fast, 100 C, 1.71 V | 0, 20, 0.8800 | 0, 11, 0.8811 | 0, 3, 0.8730 | 0, 0, 0.9959 | 0, 0, 1.1903 |
 
 Each cell gives the range, the band and vctrl in volts. At typical the 800 MHz code moved from range 3, band 16 to range 2, band 18, so it runs on 14 starve units in place of 17. At fast the search ends at range 0, band 0 for 700 and 750 MHz, and at the hot crossing for 750 and 800 MHz, with vctrl up to 1.19 V, because the search leaves range 1 above those targets at band 20. Those codes sit on the steep part of the fine curve, below the detector's high flag.
+
+## Quadrature, power and start-up
+
+Schematic, on the code table of 1aeed3c:
+
+| Figure | Typical | Slow | Fast | ss, 1.71 V, -40 C |
+|---|---|---|---|---|
+| quad_error_deg (the larger of 600 and 800 MHz) | -0.42 | -0.19 | -0.60 | +0.13 |
+| quad error at 600 / 800 MHz (deg) | -0.42 / -0.18 | -0.19 / -0.12 | -0.60 / -0.53 | +0.02 / +0.13 |
+| frequency_error_pct | +0.11 | +0.17 | +0.09 | +0.05 |
+| vctrl trim, 600 / 800 MHz (mV) | 0.0 / 4.9 | 1.1 / 6.7 | 0.3 / 2.6 | -1.0 / 0.5 |
+| ring supply at 800 MHz (mW) | 2.56 | 2.18 | 2.63 | 2.02 |
+| start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | |
+
+Runs: `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` and `signoff sim signoff/joniq.toml ring_iq --corner slow --at temp=-40 --samples 0` on 1aeed3c, and `signoff sim signoff/joniq.toml ring_start --corner C`. The quadrature error stays within ±1.5 deg at every corner and at the cold crossing, and ring_iq at the hot crossing was not run. The ring draws 2.56 mW at 800 MHz at typical, 0.06 mW over its 2.5 mW budget, although the 800 MHz code now runs on 14 starve units in place of 17. We did not measure how much of it the lvt drivers draw.
+
+ring_start on 1aeed3c started every ring at typical and fast but printed 0 for the all-low and the 1,0,1,0 starts at slow. The bench counted 8 rising crossings of I from 20 to 50 ns, which asks for 267 MHz, and the slowest code now runs at 253.75 MHz at slow. The bench now counts over 40 ns, 8 cycles at 200 MHz, and on 5f8ec9a it started all three rings at slow. Typical and fast were not run again with the longer count, which can only add crossings.
+
+The injector bench was not run. Its tails mirror vbn_ring and are unchanged, but the ring stage it kicks has changed, so beta at the reset code (0.118 to 0.311) is still to be measured at the three corners.
