@@ -4,7 +4,7 @@ The bias cell of 106c827 holds the vbn_ring current flat from -40 to 100 C (note
 
 ## Starting point
 
-The ring stage of 106c827 with stage 1's quadrature dummy, run with `signoff sim signoff/joniq.toml ring_temperature --corner C --at ...` (schematic). The slow and the hot runs were made on the tree that was then committed unchanged as 07184ff, and the fast run on 07184ff itself.
+The ring stage of 106c827 with stage 1's quadrature dummy, run with `signoff sim signoff/joniq.toml ring_temperature --corner C --at ...` (schematic). The slow and the hot runs were made on the working tree just before commit 07184ff, which added only the bias cell's note to it, and the fast run on 07184ff itself.
 
 | Point | Fastest code (MHz) | Slowest code (MHz) | 800 MHz code (MHz) |
 |---|---|---|---|
