@@ -96,7 +96,7 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 
 The fault in the drawn front end waits for its layout.
 
-Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
+Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/ring_temperature.png` (the ring at each corner's own 800 MHz code from -40 to 100 C, ring_temperature runs of `make plots` on 5f8ec9a, schematic), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
 
 ## Running it
 

@@ -78,6 +78,18 @@ The sizes were found in scratch copies of the ring_temperature deck with the rin
 
 Each cell gives the range, the band and vctrl in volts. At typical the 800 MHz code moved from range 3, band 16 to range 2, band 18, so it runs on 14 starve units in place of 17. At fast the search ends at range 0, band 0 for 700 and 750 MHz, and at the hot crossing for 750 and 800 MHz, with vctrl up to 1.19 V, because the search leaves range 1 above those targets at band 20. Those codes sit on the steep part of the fine curve, below the detector's high flag.
 
+## Temperature
+
+`signoff sim signoff/joniq.toml ring_temperature --corner typical,slow,fast --at temp=-40,27,100 -j 2` on 5f8ec9a (schematic) ran each corner's own 800 MHz code of the table at every temperature (`--own-temperature`), and `make plots` draws it in `doc/plots/ring_temperature.png`.
+
+| Corner, code of | -40 C (MHz) | 27 C (MHz) | 100 C (MHz) | Change from 27 C | Fastest code at -40 C (MHz) | Slowest code at 100 C (MHz) |
+|---|---|---|---|---|---|---|
+| slow (ss, 1.71 V), 100 C | 748.65 | 781.87 | 799.25 | -4.25 %, +2.22 % | 881.63 | 254.38 |
+| typical (tt, 1.8 V), 27 C | 770.74 | 799.11 | 812.72 | -3.55 %, +1.70 % | 1201.73 | 361.49 |
+| fast (ff, 1.89 V), -40 C | 799.51 | 838.63 | 859.39 | -4.67 %, +2.47 % | 1618.74 | 523.46 |
+
+The ring stays within ±5 % of its 27 C frequency at every corner. At fast it now rises with temperature, 7.5 % from its own -40 C to 100 C, where the old stage fell by 4.4 % (note on the starve reference over temperature), so the lvt drivers and the lower starve current turned its slope. The fastest code at ss, 1.71 V, -40 C runs at 881.63 MHz on this circuit, above the 862.93 MHz of attempt 1, because the added fine units carry current at 1.4 V.
+
 ## Quadrature, power and start-up
 
 Schematic, on the code table of 1aeed3c:
