@@ -41,7 +41,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 6.85 | | same |
 | Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 507.74 | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71 -j 2` on d1b5498 (four fine units on the base) |
 | Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 5.22 | same |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.42 | -0.19 | -0.60 | `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` on 1aeed3c; +0.13 at ss, 1.71 V, -40 C (`--corner slow --at temp=-40`, same commit) |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.42 | -0.19 | -0.60 | `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` on 1aeed3c; +0.13 at ss, 1.71 V, -40 C (`--corner slow --at temp=-40`, same commit) and -0.55 at ff, 1.71 V, 100 C (on 008f9d0, same circuit) |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 (the CI run on 4ca5623, before stage 1 was loaded) | | -2.05 to +0.95 | `make iq-mismatch` on 4bd03a7 at fast |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.11 | +0.17 | +0.09 | as `iq_error` on 1aeed3c |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | the CI run on 4ca5623: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
@@ -96,7 +96,7 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 
 The fault in the drawn front end waits for its layout.
 
-Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/ring_temperature.png` (the ring at each corner's own 800 MHz code from -40 to 100 C, ring_temperature runs of `make plots` on 5f8ec9a, schematic), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
+Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/ring_temperature.png` (the ring at each corner's own 800 MHz code from -40 to 100 C, from the ring_temperature step of `make plots` on 5f8ec9a, run as a `signoff sim` command, schematic), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
 
 ## Running it
 

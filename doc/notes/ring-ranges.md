@@ -88,22 +88,22 @@ Each cell gives the range, the band and vctrl in volts. At typical the 800 MHz c
 | typical (tt, 1.8 V), 27 C | 770.74 | 799.11 | 812.72 | -3.55 %, +1.70 % | 1201.73 | 361.49 |
 | fast (ff, 1.89 V), -40 C | 799.51 | 838.63 | 859.39 | -4.67 %, +2.47 % | 1618.74 | 523.46 |
 
-The ring stays within ±5 % of its 27 C frequency at every corner. At fast it now rises with temperature, 7.5 % from its own -40 C to 100 C, where the old stage fell by 4.4 % (note on the starve reference over temperature), so the lvt drivers and the lower starve current turned its slope. The fastest code at ss, 1.71 V, -40 C runs at 881.63 MHz on this circuit, above the 862.93 MHz of attempt 1, because the added fine units carry current at 1.4 V.
+The ring stays within ±5 % of its 27 C frequency at every corner. At fast it now rises with temperature, 7.5 % from its own -40 C to 100 C, where the old stage fell by 4.4 % (note on the starve reference over temperature), at its code then, so the new stage turned its slope. The fastest code at ss, 1.71 V, -40 C runs at 881.63 MHz on this circuit, above the 862.93 MHz of attempt 1, because the added fine units carry current at 1.4 V. At ff, 1.71 V, 100 C the slowest code runs at 509.21 MHz (`signoff sim signoff/joniq.toml ring_temperature --corner fast --at temp=100 --at vdd=1.71` on 008f9d0), against 507.74 MHz in attempt 1.
 
 ## Quadrature, power and start-up
 
 Schematic, on the code table of 1aeed3c:
 
-| Figure | Typical | Slow | Fast | ss, 1.71 V, -40 C |
-|---|---|---|---|---|
-| quad_error_deg (the larger of 600 and 800 MHz) | -0.42 | -0.19 | -0.60 | +0.13 |
-| quad error at 600 / 800 MHz (deg) | -0.42 / -0.18 | -0.19 / -0.12 | -0.60 / -0.53 | +0.02 / +0.13 |
-| frequency_error_pct | +0.11 | +0.17 | +0.09 | +0.05 |
-| vctrl trim, 600 / 800 MHz (mV) | 0.0 / 4.9 | 1.1 / 6.7 | 0.3 / 2.6 | -1.0 / 0.5 |
-| ring supply at 800 MHz (mW) | 2.56 | 2.18 | 2.63 | 2.02 |
-| start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | |
+| Figure | Typical | Slow | Fast | ss, 1.71 V, -40 C | ff, 1.71 V, 100 C |
+|---|---|---|---|---|---|
+| quad_error_deg (the larger of 600 and 800 MHz) | -0.42 | -0.19 | -0.60 | +0.13 | -0.55 |
+| quad error at 600 / 800 MHz (deg) | -0.42 / -0.18 | -0.19 / -0.12 | -0.60 / -0.53 | +0.02 / +0.13 | -0.55 / -0.51 |
+| frequency_error_pct | +0.11 | +0.17 | +0.09 | +0.05 | +0.13 |
+| vctrl trim, 600 / 800 MHz (mV) | 0.0 / 4.9 | 1.1 / 6.7 | 0.3 / 2.6 | -1.0 / 0.5 | 0.3 / 3.3 |
+| ring supply at 800 MHz (mW) | 2.56 | 2.18 | 2.63 | 2.02 | 1.90 |
+| start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | | |
 
-Runs: `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` and `signoff sim signoff/joniq.toml ring_iq --corner slow --at temp=-40 --samples 0` on 1aeed3c, and `signoff sim signoff/joniq.toml ring_start --corner C`. The quadrature error stays within ±1.5 deg at every corner and at the cold crossing, and ring_iq at the hot crossing was not run. The ring draws 2.56 mW at 800 MHz at typical, 0.06 mW over its 2.5 mW budget, although the 800 MHz code now runs on 14 starve units in place of 17. We did not measure how much of it the lvt drivers draw.
+Runs: `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` and `signoff sim signoff/joniq.toml ring_iq --corner slow --at temp=-40 --samples 0` on 1aeed3c, `signoff sim signoff/joniq.toml ring_iq --corner fast --at temp=100 --at vdd=1.71 --samples 0` on 008f9d0 (the same circuit and table), and `signoff sim signoff/joniq.toml ring_start --corner C`. The quadrature error stays within ±1.5 deg at every corner and at both crossings. The ring draws 2.56 mW at 800 MHz at typical, 0.06 mW over its 2.5 mW budget, although the 800 MHz code now runs on 14 starve units in place of 17. We did not measure how much of it the lvt drivers draw.
 
 ring_start on 1aeed3c started every ring at typical and fast but printed 0 for the all-low and the 1,0,1,0 starts at slow. The bench counted 8 rising crossings of I from 20 to 50 ns, which asks for 267 MHz, and the slowest code now runs at 253.75 MHz at slow. The bench now counts over 40 ns, 8 cycles at 200 MHz, and on 5f8ec9a it started all three rings at slow. Typical and fast were not run again with the longer count, which can only add crossings.
 
