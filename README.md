@@ -37,8 +37,8 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 342.02 | 253.75 | 470.66 | `signoff sim signoff/joniq.toml ring --corner C -j 2`, typical and slow on 6d2adf3 (four fine units on the base), fast on 65aebdc (ring ranges note) |
 | Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1176.53 | 897.47 | 1618.47 | same |
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 6.76 | 5.38 | 11.15 | same |
-| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 862.93 | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40 -j 2` on 6d2adf3 (four fine units on the base) |
-| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 6.85 | | same |
+| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 881.61 | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40 -j 2` on ac13b72 |
+| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 8.99 | | same |
 | Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 507.74 | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71 -j 2` on d1b5498 (four fine units on the base) |
 | Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 5.22 | same |
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -0.42 | -0.19 | -0.60 | `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --samples 0 -j 2` on 1aeed3c; +0.13 at ss, 1.71 V, -40 C (`--corner slow --at temp=-40`, same commit) and -0.55 at ff, 1.71 V, 100 C (on 008f9d0, same circuit) |

@@ -88,7 +88,7 @@ Each cell gives the range, the band and vctrl in volts. At typical the 800 MHz c
 | typical (tt, 1.8 V), 27 C | 770.74 | 799.11 | 812.72 | -3.55 %, +1.70 % | 1201.73 | 361.49 |
 | fast (ff, 1.89 V), -40 C | 799.51 | 838.63 | 859.39 | -4.67 %, +2.47 % | 1618.74 | 523.46 |
 
-The ring stays within ±5 % of its 27 C frequency at every corner. At fast it now rises with temperature, 7.5 % from its own -40 C to 100 C, where the old stage fell by 4.4 % (note on the starve reference over temperature), at its code then, so the new stage turned its slope. The fastest code at ss, 1.71 V, -40 C runs at 881.63 MHz on this circuit, above the 862.93 MHz of attempt 1, because the added fine units carry current at 1.4 V. At ff, 1.71 V, 100 C the slowest code runs at 509.21 MHz (`signoff sim signoff/joniq.toml ring_temperature --corner fast --at temp=100 --at vdd=1.71` on 008f9d0), against 507.74 MHz in attempt 1.
+The ring stays within ±5 % of its 27 C frequency at every corner. At fast it now rises with temperature, 7.5 % from its own -40 C to 100 C, where the old stage fell by 4.4 % (note on the starve reference over temperature), at its code then, so the new stage turned its slope. The fastest code at ss, 1.71 V, -40 C runs at 881.63 MHz on this circuit, above the 862.93 MHz of attempt 1, because the added fine units carry current at 1.4 V. At ff, 1.71 V, 100 C the slowest code runs at 509.21 MHz (`signoff sim signoff/joniq.toml ring_temperature --corner fast --at temp=100 --at vdd=1.71` on 008f9d0), against 507.74 MHz in attempt 1. The ring bench at the cold crossing on the final stage (`signoff sim signoff/joniq.toml ring --corner slow --at temp=-40 -j 2` on ac13b72, schematic) gave f_low_mhz 232.87, f_high_mhz 881.61, overlap_min_pct 8.99, band steps of 1.54 % mean and 2.02 % largest and a fine span of 10.99 to 34.24 %.
 
 ## Quadrature, power and start-up
 
