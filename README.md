@@ -72,9 +72,9 @@ Block figures:
 | Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
 | Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
 | Band step, mean and largest (%) | 1.19, 1.51 | 1.48, 2.02 | 0.92, 1.25 | `ring` as `range_low` |
-| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.55, 2.00 | 0.86, 1.08 | `ring` at the crossings, as `range_high_cold` and `range_low_hot` |
-| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 8.70 to 20.56 | 6.18 to 15.92 | same |
-| Ring bench at the crossings: f_low and f_high (MHz), wall time | | 232.51, 862.93, 7.5 min for two identical points | 507.74, 1336.6, 3.5 min | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
+| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.54, 2.02 | 0.86, 1.08 | `ring` at the crossings, as `range_high_cold` and `range_low_hot` |
+| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 10.99 to 34.24 | 6.18 to 15.92 | same |
+| Ring bench at the crossings: f_low and f_high (MHz), wall time | | 232.87, 881.61, about 7 min for two identical points | 507.74, 1336.6, 3.5 min | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
 | vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
 | Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
 | Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start`, typical and fast on 1aeed3c, slow on 5f8ec9a with its 40 ns count |
