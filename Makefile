@@ -87,7 +87,7 @@ plots: all
 # BLOCK BENCHES
 # Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.
 CORNER ?= typical
-BLOCK_BENCHES := ring_start bias_noise bias_settle injector pump comparators fd_sequence vctrl_flags prescaler out_buffer
+BLOCK_BENCHES := ring_start ring_temperature bias_noise bias_settle injector pump comparators fd_sequence vctrl_flags prescaler out_buffer
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done

@@ -68,9 +68,10 @@ Block figures:
 | Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
 | Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
-| vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
-| Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
-| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
+| vbn_ring settled to 1 % after en (ns) | 114.67 | 130.07 | 94.70 | `signoff sim signoff/joniq.toml bias_settle` on 106c827, the starve reference flat over temperature |
+| Starve current noise at 10 kHz and 1 MHz (dB/Hz) | -137.89, -148.23 | -137.55, -147.03 | -138.35, -149.59 | `signoff sim signoff/joniq.toml bias_noise` on 106c827 (bias note) |
+| Ring at the table's 800 MHz code, -40, 27 and 100 C (MHz) | 852.94, 864.52, 870.25 | 748.61, 781.73, 801.79 | 1142.2, 1145.3, 1091.8 | `signoff sim signoff/joniq.toml ring_temperature --at temp=-40,27,100` on 106c827 (note on the starve reference over temperature); the code table and the loop still date from the old bias |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 106c827 |
 | Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0015, +0.0006 | -0.0027, -0.0010 | +0.0015, +0.0025 | the model bench in the same run |
 | PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
 | FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |
@@ -122,7 +123,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
-| `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
+| `make blocks CORNER=` | every block bench at one corner: ring_start, ring_temperature, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
 | `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a), before the block runs were added beside the loop |
 | `make loop-steps CORNER=` | the ring in the loop deck against time after en_ring and against the time step | not timed as a whole (loop note) |
