@@ -137,7 +137,7 @@ T {MPT W=20u L=4, gate at vss, in its own n-well at ctat: its |Vgs|, about 1.3 V
 C {sky130_fd_pr/cap_mim_m3_1.sym} 860 -840 0 0 {name=CY model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 N 860 -900 860 -870 {lab=vdd}
 N 860 -810 860 -640 {lab=pflat}
-T {CY 22u x 22u, 1 pF from pflat to vdd: the loop's dominant pole, 3% overshoot} 700 -975 0 0 0.2 0.2 {}
+T {CY 22u x 22u, 1 pF from pflat to vdd: the dominant pole of the MPT loop} 700 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 980 -820 0 0 {name=RPX W=1 L=32 model=res_high_po spiceprefix=X mult=5}
 C {devices/lab_pin.sym} 960 -820 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -720 0 0 {name=MPX L=0.35 W=22 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
