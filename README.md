@@ -129,7 +129,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
-| `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
+| `make blocks CORNER=` | every block bench at one corner: ring_start, ring_temperature, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
 | `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a), before the block runs were added beside the loop |
 | `make loop-steps CORNER=` | the ring in the loop deck against time after en_ring and against the time step | not timed as a whole (loop note) |
