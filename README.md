@@ -125,7 +125,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
 | `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` come from the model bench in signoff sim on 363f13e (about 1,300 to 2,500 CPU s a corner on a shared machine) |
-| `make phase-noise` | the jitter bench at slow and the phase noise plot | about 300 CPU s (f2d887b) |
+| `make phase-noise CORNER=` | the jitter bench at one corner (slow unless CORNER is given) and its phase noise plot, `doc/plots/phase_noise_CORNER.png`; the bench alone takes beta from its own table, the model bench from its fit | about 300 CPU s at slow (f2d887b); not timed at typical and fast |
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
 | `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
@@ -137,6 +137,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
 | `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
 | `make ring-codes` | the code search at the three corners side by side, each at its own temperature, written to `benches/ring_codes.csv`; `POINTS="slow:-40 fast:100:1.71"` (corner:temp or corner:temp:vdd) adds crossings, whose rows follow the corners' | 954 CPU s for the three corners, 394 s of wall time (4ba985a, three simulators at a time) |
+| `make crossings` | the shortest bench of every block once at ss, 1.71 and 1.89 V, -40 C, at ff, 1.71 V, 100 C and at the passives against the transistors (`benches/crossings.toml` adds those two corners), three runs at a time, each with signoff's output in `build/crossings` | not run yet (`crossings` on `signoff/pending`) |
 | `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
 
 ## Tools
