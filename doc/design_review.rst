@@ -479,9 +479,8 @@ in that order.
      - misses jitter at fast
      - The model bench estimates jitter at every corner, and own rows ``jitter_typical`` and
        ``jitter_fast`` hold 15 ps there. The starve reference of V1 is to hold the gain.
-     - - ``jitter_ps`` at every corner in the model bench of ``signoff run`` (figures in the
-         README's results).
-       - The jitter bench with the model's β gave 10.95 ps at typical and 21.3 ps at fast, 20.6
-         ps of it from the starve line (note *Jitter estimate*), so ``jitter_fast`` is on
-         ``signoff/pending`` until the starve reference of V1 is in the design.
+     - - ``jitter_ps`` 10.936, 5.793 and 21.214 ps at typical, slow and fast, 20.451 ps of the
+         last from the starve line (model bench in ``signoff run`` in ``.ci/run`` on a clean clone
+         of c0d8adf, note *Jitter estimate*). ``jitter_fast`` is on ``signoff/pending`` until the
+         starve reference of V1 is in the design.
 

@@ -34,31 +34,32 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of 4ca5623 (the CI run below) |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of c0d8adf (the CI run below) |
 | Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.61 | 844.55 | 1250.14 | same |
 | Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.08 | 20.53 | same |
-| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 646.90 (missed, on `signoff/pending`) | | `signoff sim signoff/joniq.toml ring --corner slow --at temp=-40` on fb34aa2 |
+| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 646.90 (missed, on `signoff/pending`) | | same, ring bench at slow with temp -40 C |
 | Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 28.18 | | same |
-| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | `signoff sim signoff/joniq.toml ring --corner fast --at temp=100 --at vdd=1.71` on fb34aa2 |
+| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | same, ring bench at fast with temp 100 C and vdd 1.71 V |
 | Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 4.33 | same |
 | I/Q quadrature error (`iq_error`) | within ±4 deg | -2.51 | -1.92 | -2.96 | same |
 | I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 | | | same |
 | Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
 | Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | same: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
-| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.47 | 5.28 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
+| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.25 | 5.49 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
-| Power at 800 MHz (`power`) | at most 9 mW | 6.958 (analog 6.494 + logic 0.464) | 6.076 | 7.152 | same: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
-| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 8.01 | 7.53 | 7.49 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
-| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.554 to 2.057 | 1.109 to 1.938 | 1.505 to 1.945 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
-| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.794 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
-| Figure of merit (`fom`, stretch, model estimate) | -212 dB | | -216.74 | | same, with the planned power of the detector, prescaler and output buffer |
+| Power at 800 MHz (`power`) | at most 9 mW | 6.958 (analog 6.494 + logic 0.464) | 6.076 | 7.152 | the CI run on c0d8adf: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 8.01 | 7.53 | 7.83 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
+| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.554 to 2.057 | 1.110 to 1.936 | 1.514 to 1.951 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
+| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.793 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
+| Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 10.936 | | 21.214 (missed, on `signoff/pending`) | same; the starve line gives 10.356 and 20.451 ps of it (jitter note) |
+| Figure of merit (`fom`, stretch, model estimate) | -212 dB | -210.72 | -216.74 | -204.91 | same, with the planned power of the detector, prescaler and output buffer |
 | Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same: slow M = 12 with the search placed 36 MHz fast locks at 10.45 us on the measured dicts of 363f13e (0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
-| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1299, 0.1359 | 0.1935, 0.1962 | same, the model bench's injector runs |
-| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2104, 0.2267 | 0.2006, 0.2152 | 0.1719, 0.1751 | same |
-| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0204 | +0.0129 (missed), -0.0033 | -0.0252, -0.0428 | same |
-| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 1.083, 0.285 | 1.472, 1.146 | 0.361, 0.573 | same |
+| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1300, 0.1359 | 0.1950, 0.1978 | same, the model bench's injector runs |
+| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2104, 0.2267 | 0.2006, 0.2150 | 0.1727, 0.1742 | same |
+| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0204 | +0.0129 (missed), -0.0033 | -0.0251, -0.0428 | same |
+| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 1.083, 0.285 | 1.471, 1.147 | 0.344, 0.579 | same |
 
 Block figures:
 
@@ -67,10 +68,10 @@ Block figures:
 | 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8598 V | 2, 14, 0.8860 V | `make ring-codes` on 4ba985a, committed in 6618530 |
 | Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.024 | -0.014 | +0.004 | `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` on 6618530 |
 | Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` in the same run |
-| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 98.0 MHz/V | 2, 14, 0.8826 V, 283.3 MHz/V | the CI run on 4ca5623 |
-| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | same (on `signoff/pending`) |
-| Settling after the steps (`settle_ns`, ns) | 138.2 | 177.5 | 127.8 | same |
-| Loop time points and CPU s (all runs of the bench) | 66,776, 4,357 | 81,489, 4,685 | 69,627, 4,982 | same, in a whole sign-off run |
+| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 97.8 MHz/V | 2, 14, 0.8826 V, 282.9 MHz/V | the CI run on c0d8adf |
+| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | the CI run on 4ca5623 (on `signoff/pending`) |
+| Settling after the steps (`settle_ns`, ns) | 138.2 | 176.0 | 129.1 | the CI run on c0d8adf |
+| Loop time points and CPU s (all runs of the bench) | 66,776, 1,721 | 81,524, 1,899 | 69,597, 1,821 | same, in a whole sign-off run (4,357, 4,685 and 4,982 CPU s for nearly the same points in the CI run on 4ca5623, ci-time note) |
 | Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
 | Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.63, 2.32 | 0.86, 1.02 | `ring` at the crossings on fb34aa2 |
 | Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 30.63 to 36.72 | 5.30 to 7.00 | same |
@@ -90,13 +91,13 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 
 | Patch | Slip | Row that catches it | Seen |
 |---|---|---|---|
-| `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -15.37 deg at fast, all three corners outside ±4 deg (faults check of the CI run on 4ca5623) |
-| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | beta 0.70 to 0.95 at M = 16 and 12, bandwidth 11.1 MHz to at least 25 MHz, where the response stays above -3 dB up to half the reference (`signoff sim signoff/joniq.toml model --corner typical` on a patched clone of 43f6b2b); in the CI run on 4ca5623 the model bench ended its fit there with an error, so the faults check failed, and 43f6b2b prints the bound |
-| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (faults check of the CI run on 4ca5623) |
+| `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -15.37 deg at fast, all three corners outside ±4 deg (-7.81 to -15.37 deg, faults check of the CI run on c0d8adf) |
+| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | bandwidth 11.118 MHz up to the 25 MHz bound, where the response stays above -3 dB up to half the reference, at 6 of its 10 points (faults check of the CI run on c0d8adf) |
+| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (faults check of the CI run on c0d8adf) |
 
 The fault in the drawn front end waits for its layout.
 
-Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b).
+Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b), and `doc/plots/phase_noise_typical.png` and `doc/plots/phase_noise_fast.png` (the same at typical and fast, drawn by `python3 benches/jitter.py --plot` from the curves of the model bench in the CI run on c0d8adf).
 
 ## Running it
 
@@ -116,7 +117,7 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of 4ca5623 with an empty HOME, `signoff run` took 4,258 s (71 minutes), of which the spec check took 3,674 s and ended OPEN with every failing item on the pending list. That is over the 45 minutes planned for the whole of CI (`ci_time` on the pending list), because the loop at slow now runs 72 periods. Its faults check failed there, because the model bench ended its fit on the injector fault's beta; the model bench now prints a bound for it, and the faults check is in the faults table below.
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of c0d8adf with an empty HOME, the whole run took 42.5 minutes with exit 0: `signoff run` took 2,543 s, of which the spec check took 2,135 s and ended OPEN with every failing item on the pending list, and the faults check caught 3 of 3 in 407 s. The benches' CPU time was 12,976 s, against 22,341 s on 3913642 for nearly the same runs, and earlier whole runs took 56 and 71 minutes (ci-time note), so the 45 minutes are not yet held with a margin (`ci_time` on the pending list).
 
 | Target | Runs | Time |
 |---|---|---|

@@ -28,3 +28,13 @@ The figures of every bench are unchanged by this, because each ngspice run is th
 - The injector fault's beta of 0.77 to 0.95 is past 2/(1 + √2), where β/(z - (1 - β)) stays above -3 dB up to half the reference, so `model.bandwidth_hz` raised and the model bench ended its fit with an error. signoff counts an error as no row moving from pass to fail, so the fault was not caught. The model bench now prints half the reference (25 MHz) as a lower bound of that bandwidth, with a note on the standard error.
 
 What would bring a whole run within 45 minutes is a shorter critical path for the loop: the specification's two-run form for a corner over 30 minutes (a behavioural settling run and ten transistor periods started in lock), or the loop's three responses run side by side from the same tuned start. Neither is built, and the CI time stays on the pending list (`ci_time`).
+
+## Runs with the crossings and jitter at every corner
+
+The ring bench at the two crossings (about 900 CPU s) and the jitter estimate at typical and fast inside the model bench (about 190 CPU s each) were added to the run.
+
+- `.ci/run` on a clean clone of 3f4219f was stopped in its faults check, after its spec check failed on `model_agreement` at fast with the stage-1 dummy of review V9, which was then taken out again (design review, V9).
+- `.ci/run` on a clean clone of c0d8adf, with an empty HOME, took 42.5 minutes with exit 0. `signoff run` took 2,543 s, of which the spec check took 2,135 s and the faults 407 s, with 3 of 3 caught. The benches' CPU time added up to 12,976 s. The loop benches took 1,721, 1,899 and 1,821 CPU s and 1,124, 1,447 and 2,135 s of wall time at typical, slow and fast, for the same time points as the run on 4ca5623, where they took 4,357, 4,685 and 4,982 CPU s.
+
+The same decks took less than half the CPU time of the run on 4ca5623. We have not measured why, and the machine that ran them need not be the one of the earlier runs. The 45 minutes are met once, with 2.5 minutes to spare, so `ci_time` stays on the pending list until the loop's critical path is shorter.
+

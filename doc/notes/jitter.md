@@ -79,6 +79,20 @@ The whole bench took 4.1 and 5.1 CPU minutes in the two slow runs on a machine s
 
 The starve line's relative current noise above depends on the stage's current change per volt of vbn_ring, which the noise run takes with the outputs at half supply. It reads 6 dB above the -134.5 dB/Hz of the bias bench, whose starve units sit near triode with 0.1 V across them. The jitter figure does not use this number. It takes the ring's own gain from vbn_ring, measured in the kick run.
 
+## Every corner in the model bench
+
+The model bench now estimates jitter at every corner with its own fitted beta and PD step, and own rows hold 15 ps at typical and fast (`jitter_typical`, `jitter_fast`), because a part must meet the row wherever it runs. `signoff run` in `.ci/run` on a clean clone of c0d8adf printed the figures below (model estimate, schematic, front end not extracted). The plots of typical and fast were drawn from that run's curves with `python3 benches/jitter.py --plot`.
+
+| Source (ps rms, 10 kHz to 25 MHz) | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring, thermal and flicker | 2.541 | 2.920 | 4.407 |
+| Starve bias current noise | 10.356 | 4.605 | 20.451 |
+| PD path wander | 2.211 | 1.680 | 3.371 |
+| Root sum of squares, with the front end, pulse generator and reference | 10.936 | 5.793 | 21.214 |
+| fom_db (stretch row -212) | -210.72 | -216.74 | -204.91 |
+
+Fast misses its 15 ps, and the starve line makes almost all of it. The bias cell's flicker on vbn_ring is multiplied there by a ring gain from vbn_ring eight times that of slow. A starve reference that holds over temperature and cuts the line's noise below -137 dB/Hz at 10 kHz is the fix (review V1, V15 and W3). Its cell is in the history (106c827) but not yet in the design, and `jitter_fast` stays on the pending list until it is.
+
 ## Assumptions and what is left out
 
 - The crystal reference is an assumed 1 ps line.
