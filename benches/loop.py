@@ -39,7 +39,7 @@ SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
 # Beta at the reset code for M = 16, rising crossing of I, by corner, from the model bench's injector runs in
-# signoff sim on commit 363f13e (schematic, the injector with its fold in saturation). It sets the run's
+# signoff run on 4ca5623 (schematic, the injector with its fold in saturation). It sets the run's
 # length and the tuning's offset, so the transient need not wait for the bench's own injector run.
 BETA = {"typical": 0.1778, "slow": 0.1299, "fast": 0.1935}
 

@@ -53,7 +53,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.793 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 10.936 | | 21.214 (missed, on `signoff/pending`) | same; the starve line gives 10.356 and 20.451 ps of it (jitter note) |
 | Figure of merit (`fom`, stretch, model estimate) | -212 dB | -210.72 | -216.74 | -204.91 | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same: slow M = 12 with the search placed 36 MHz fast locks at 10.45 us on the measured dicts of 363f13e (0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
+| Logic bench around the model (`logic_bench`) | 0 failed | 2 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 14ed071 with the measured dicts of the CI run on c0d8adf: slow M = 12 with the search placed 24 and 36 MHz fast locks at 10.19 and 10.45 us (1 of 63 in that CI run, on dicts from a commit not in the history; 0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
 | Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1300, 0.1359 | 0.1950, 0.1978 | same, the model bench's injector runs |
@@ -105,7 +105,7 @@ The Python packages are installed once:
 
     python3 -m pip install -r requirements.txt
 
-The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.53 us with the model bench's measured dict of 363f13e):
+The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.53 us with the model bench's measured dict of the CI run on c0d8adf):
 
     make demo
 
@@ -125,7 +125,7 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make loop` | the loop bench at typical, then the lock plot | 1,700 CPU s, 1,213 s of wall time (1fb070e, before the injector's fold was resized; 4,357 CPU s in the whole CI run on 4ca5623) |
 | `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
-| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` come from the model bench in signoff sim on 363f13e (about 1,300 to 2,500 CPU s a corner on a shared machine) |
+| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` are copied from the model bench of the CI run on c0d8adf (1,118 to 1,219 CPU s a corner there) |
 | `make phase-noise CORNER=` | the jitter bench at one corner (slow unless CORNER is given) and its phase noise plot, `doc/plots/phase_noise_CORNER.png`; the bench alone takes beta from its own table, the model bench from its fit | about 300 CPU s at slow (f2d887b); not timed at typical and fast |
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |

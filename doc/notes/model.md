@@ -112,7 +112,7 @@ The bandwidth reads β alone and did not move. The PD step in Hz follows the rin
 
 ## Parameters by corner
 
-The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: each from `signoff sim signoff/joniq.toml model --corner C` on 363f13e (the injector with its fold in saturation), on the schematic netlists, copied by `benches/model.py --copy-measured`. The figures below are the fit's, read back with `Parameters` on 43f6b2b, with the fine curve as PCHIP. The model bench of the CI run on 4ca5623 measured the same dicts.
+The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.json`, fitted by `Parameters.fit`: each from the model bench of `signoff run` in `.ci/run` on a clean clone of c0d8adf, on the schematic netlists, copied by `benches/model.py --copy-measured`. The figures below are the fit's, read back with `Parameters` on the same tree, with the fine curve as PCHIP. The dicts that they replace came from a commit that is not in the history. At typical the two agree to the printed digit, and at slow and fast they differ by the code table's v_ctrl, which moved by at most 0.2 mV when the table gained its temperature column.
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
@@ -120,12 +120,12 @@ The model bench's own measured dicts, `tests/cases/measured_{typical,slow,fast}.
 | Band capacitance c | 0.0149 | 0.0186 | 0.0106 |
 | Range steps A_r+1 / A_r | 1.214, 1.235, 1.108 | 1.164, 1.162, 1.065 | 1.224, 1.270, 1.138 |
 | Code for M = 16 and ring gain there at 0.9 V (MHz/V) | 3, 16, 162.1 | 3, 1, 91.1 | 2, 14, 286.1 |
-| β at the reset code, M = 16, rise and fall | 0.1778, 0.1769 | 0.1299, 0.1359 | 0.1935, 0.1962 |
-| β at the reset code, M = 12, rise and fall | 0.2104, 0.2267 | 0.2006, 0.2152 | 0.1719, 0.1751 |
-| β at the reset code, M = 13 to 15 (interpolated), rise | 0.2098, 0.1886, 0.1790 | 0.1754, 0.1680, 0.1407 | 0.1798, 0.2125, 0.2061 |
-| Bandwidth at the reset code, every M and crossing (MHz) | 1.554 to 2.057 | 1.109 to 1.938 | 1.505 to 1.945 |
+| β at the reset code, M = 16, rise and fall | 0.1778, 0.1769 | 0.1300, 0.1359 | 0.1950, 0.1978 |
+| β at the reset code, M = 12, rise and fall | 0.2104, 0.2267 | 0.2006, 0.2150 | 0.1727, 0.1742 |
+| β at the reset code, M = 13 to 15 (interpolated), rise | 0.2098, 0.1886, 0.1790 | 0.1754, 0.1680, 0.1407 | 0.1808, 0.2139, 0.2076 |
+| Bandwidth at the reset code, every M and crossing (MHz) | 1.554 to 2.057 | 1.110 to 1.936 | 1.514 to 1.951 |
 | Held slope (V/cycle) and limit (V), M = 16 | 15.50, 0.792 | 13.22, 0.844 | 11.00, 0.725 |
-| Zero kick, M = 16 (cycle) | -0.0015 | -0.0027 | +0.0015 |
+| Zero kick, M = 16 (cycle) | -0.0015 | -0.0027 | +0.0016 |
 | PD and FD steps up (mV) | 0.249, 3.55 | 0.271, 3.61 | 0.221, 3.40 |
 | Assumed (from `Parameters.assumed`) | nothing | nothing | nothing |
 
