@@ -53,7 +53,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.793 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 10.936 | | 21.214 (missed, on `signoff/pending`) | same; the starve line gives 10.356 and 20.451 ps of it (jitter note) |
 | Figure of merit (`fom`, stretch, model estimate) | -212 dB | -210.72 | -216.74 | -204.91 | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 2 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 14ed071 with the measured dicts of the CI run on c0d8adf: slow M = 12 with the search placed 24 and 36 MHz fast locks at 10.19 and 10.45 us (1 of 63 in that CI run, on dicts from a commit not in the history; 0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
+| Logic bench around the model (`logic_bench`) | 0 failed | 2 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 0537d04 with the measured dicts of the CI run on c0d8adf: slow M = 12 with the search placed 24 and 36 MHz fast locks at 10.19 and 10.45 us (1 of 63 in that CI run, on dicts from a commit not in the history; 0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
 | Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1300, 0.1359 | 0.1950, 0.1978 | same, the model bench's injector runs |
