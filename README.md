@@ -117,7 +117,7 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of c0d8adf with an empty HOME, the whole run took 42.5 minutes with exit 0: `signoff run` took 2,543 s, of which the spec check took 2,135 s and ended OPEN with every failing item on the pending list, and the faults check caught 3 of 3 in 407 s. The benches' CPU time was 12,976 s, against 22,341 s on 3913642 for nearly the same runs, and earlier whole runs took 56 and 71 minutes (ci-time note), so the 45 minutes are not yet held with a margin (`ci_time` on the pending list).
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of 7a89d2b with an empty HOME, the whole run took 36.4 minutes with exit 0 (`signoff run` 2,174 s, spec check 1,703 s, faults 471 s with 3 of 3 caught, the benches' CPU time 13,203 s), and every figure of the results table came out as on c0d8adf except the logic bench's, on its new dicts. In `.ci/run` on a clean clone of c0d8adf with an empty HOME, the whole run took 42.5 minutes with exit 0: `signoff run` took 2,543 s, of which the spec check took 2,135 s and ended OPEN with every failing item on the pending list, and the faults check caught 3 of 3 in 407 s. The benches' CPU time was 12,976 s, against 22,341 s on 3913642 for nearly the same runs, and earlier whole runs took 56 and 71 minutes (ci-time note), so the 45 minutes are not yet held with a margin (`ci_time` on the pending list).
 
 | Target | Runs | Time |
 |---|---|---|

@@ -38,3 +38,4 @@ The ring bench at the two crossings (about 900 CPU s) and the jitter estimate at
 
 The same decks took less than half the CPU time of the run on 4ca5623. We have not measured why, and the machine that ran them need not be the one of the earlier runs. The 45 minutes are met once, with 2.5 minutes to spare, so `ci_time` stays on the pending list until the loop's critical path is shorter.
 
+`.ci/run` on a clean clone of 7a89d2b, whose only changes from c0d8adf are the model's dicts in `tests/cases/`, notes and the wording of pending rows, took 36.4 minutes with exit 0. `signoff run` took 2,174 s, of which the spec check took 1,703 s and the faults 471 s (3 of 3 caught), and the benches' CPU time added up to 13,203 s. Every figure but the logic bench's, which runs on the new dicts, came out as on c0d8adf.
