@@ -62,9 +62,10 @@ test: rtl
 demo: all
 	$(PYTHON) benches/plots.py cold-start tests/cases/measured_typical.json 16 build/demo doc/plots/lock_model_typical.png
 
-# The typical loop on transistors with its lock plot; the ring's tuning curves from the ring bench.
+# The typical loop on transistors with its lock plot; the ring's tuning curves and its 800 MHz code over temperature.
 LOOP_RUN := build/signoff/joniq.sim.loop/spec/loop/typical
 RING_RUN := build/signoff/joniq.sim.ring/spec/ring
+TEMPERATURE_RUN := build/signoff/joniq.sim.ring_temperature/spec/ring_temperature
 CODES := $(wildcard benches/ring_codes.csv)
 
 # signoff keeps a bench's messages in its log, so the log is followed while the loop runs.
@@ -83,11 +84,13 @@ plots: all
 	signoff sim signoff/joniq.toml ring --corner typical,slow -j 2
 	$(PYTHON) benches/plots.py tuning $(RING_RUN)/typical/ring_table.csv $(RING_RUN)/slow/ring_table.csv \
 		doc/plots/ring_tuning.png $(CODES)
+	signoff sim signoff/joniq.toml ring_temperature --corner typical,slow,fast --at temp=-40,27,100 -j 2
+	$(PYTHON) benches/plots.py temperature $(TEMPERATURE_RUN) doc/plots/ring_temperature.png
 
 # BLOCK BENCHES
 # Each at one corner, e.g. make blocks CORNER=slow; bias_noise is meant for the slow corner.
 CORNER ?= typical
-BLOCK_BENCHES := ring_start bias_noise bias_settle injector pump comparators fd_sequence vctrl_flags prescaler out_buffer
+BLOCK_BENCHES := ring_start ring_temperature bias_noise bias_settle injector pump comparators fd_sequence vctrl_flags prescaler out_buffer
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do signoff sim signoff/joniq.toml $$bench --corner $(CORNER) || exit 1; done

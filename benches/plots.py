@@ -7,6 +7,8 @@
         ring bench tables (ring_table.csv) and, where it exists, the ring code table
     python3 benches/plots.py cold-start MEASURED.json M RUN_FOLDER OUT.png
         joniq_ctrl against the model from reset release, with the measured dict of one corner
+    python3 benches/plots.py temperature RUN_FOLDER OUT.png
+        ring_temperature runs (folders CORNER_temp_T) at the 800 MHz code of each corner
 """
 
 import csv
@@ -144,6 +146,43 @@ def tuning_plot(typical, slow, output, codes_file=None):
     figure.savefig(output)
 
 
+TEMPERATURE_FOLDER = re.compile(r"^(typical|slow|fast)_temp_(-?[\d.]+)$")
+
+
+def temperature_points(folder):
+    """f_code_mhz of each ring_temperature run by corner, sorted by temperature."""
+    points = {}
+    for run in sorted(Path(folder).iterdir()):
+        match = TEMPERATURE_FOLDER.match(run.name)
+        if not match:
+            continue
+        log = run / "command.log"
+        found = re.search(r"^f_code_mhz = (\S+)$", log.read_text(), flags=re.M) if log.exists() else None
+        if not found:
+            raise SystemExit(f"{run}: no f_code_mhz in command.log")
+        points.setdefault(match.group(1), []).append((float(match.group(2)), float(found.group(1))))
+    missing = [corner for corner in ring_codes.CORNERS if len(points.get(corner, [])) < 2]
+    if missing:
+        raise SystemExit(f"{folder}: fewer than two temperatures at {', '.join(missing)}")
+    return {corner: sorted(values) for corner, values in points.items()}
+
+
+def temperature_plot(folder, output):
+    """The ring at each corner's own 800 MHz code against temperature, with the 5 % band around 800 MHz."""
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    axis.axhspan(760, 840, color="0.92", label="800 MHz ± 5 %")
+    for corner, values in temperature_points(folder).items():
+        temps, frequencies = zip(*values)
+        axis.plot(temps, frequencies, "o-", label=f"{corner}, code of {ring_codes.own_temperature(corner):g} C")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("ring frequency (MHz)")
+    axis.set_title("Ring at its 800 MHz code over temperature (schematic, ring_temperature)", fontsize=10)
+    axis.grid(True, color="0.85", linewidth=0.5)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 COLD_START_PERIODS = 600
 
 
@@ -206,5 +245,7 @@ if __name__ == "__main__":
         tuning_plot(*sys.argv[2:])
     elif len(sys.argv) == 6 and sys.argv[1] == "cold-start":
         cold_start_plot(*sys.argv[2:])
+    elif len(sys.argv) == 4 and sys.argv[1] == "temperature":
+        temperature_plot(*sys.argv[2:])
     else:
         raise SystemExit(__doc__)

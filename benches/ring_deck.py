@@ -97,6 +97,8 @@ def main():
                                                  "temperature, as a signoff command bench.")
     parser.add_argument("body", type=Path)
     parser.add_argument("rings", nargs="+", help="prefix=target_mhz, e.g. a=600 b=800")
+    parser.add_argument("--own-temperature", action="store_true",
+                        help="take the codes of the corner's own temperature wherever the run is")
     args = parser.parse_args()
     name = args.body.stem
     try:
@@ -107,8 +109,9 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        parameters = table_parameters(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
-                                      ring_targets(args.rings))
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp_c = ring_codes.own_temperature(corner) if args.own_temperature else float(os.environ["SIGNOFF_TEMP"])
+        parameters = table_parameters(corner, temp_c, ring_targets(args.rings))
         text = deck(args.body.read_text(), header, netlist, ring.kit_cells(netlist), parameters)
         printed = simulate(work, name, text)
     except (BenchError, ring.BenchError, ring_codes.MissingCode, ValueError, OSError) as error:

@@ -2,7 +2,7 @@
 .include $ROOT/design/joniq.spice
 .param enable_time=1n
 .param check_from=20n
-.param stop_time=50n
+.param stop_time=60n
 .csparam check_time={check_from}
 .csparam end_time={stop_time}
 
@@ -47,7 +47,7 @@ set num_threads=1
 save v(p0_low) v(n0_low) v(p0_high) v(n0_high) v(p0_alternate) v(n0_alternate)
 tran 25p $&end_time 0 25p
 
-* A ring runs when I = p0 - n0 rises through zero at least 8 times after check_from (30 ns, 10 cycles at 340 MHz).
+* A ring runs when I = p0 - n0 rises through zero at least 8 times in the 40 ns after check_from, 8 cycles at 200 MHz, below the slowest code at ss and -40 C.
 foreach state low high alternate
   let above = (v(p0_$state) - v(n0_$state)) gt 0
   let rising = above[1,length(above)-1] * (1 - above[0,length(above)-2])

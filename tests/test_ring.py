@@ -432,10 +432,35 @@ def test_an_ngspice_failure_is_found(line):
 def test_a_crossing_without_a_row_fails_in_one_line(tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    environment = dict(os.environ, SIGNOFF_CORNER="slow", SIGNOFF_TEMP="-40.0", SIGNOFF_DIR=str(tmp_path),
+    environment = dict(os.environ, SIGNOFF_CORNER="typical", SIGNOFF_TEMP="100.0", SIGNOFF_DIR=str(tmp_path),
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
     result = subprocess.run([sys.executable, "benches/ring_deck.py", "benches/ring_iq.sp", "a=600", "b=800"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr == "ring_iq: no code for slow at -40 C in benches/ring_codes.csv\n"
+    assert result.stderr == "ring_iq: no code for typical at 100 C in benches/ring_codes.csv\n"
+
+
+def test_own_temperature_takes_the_corner_code_at_a_crossing(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="slow", SIGNOFF_TEMP="-40.0", SIGNOFF_DIR=str(tmp_path),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    subprocess.run([sys.executable, "benches/ring_deck.py", "benches/ring_temperature.sp", "a=800",
+                    "--own-temperature"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    deck = (tmp_path / "ring_temperature.sp").read_text()
+    assert ring_deck.code_parameters("a", ring_codes.codes("slow", 800, 100.0)) in deck.splitlines()
+
+
+def test_temperature_points_read_every_run_folder(tmp_path):
+    import plots
+    for corner, temp_c, frequency in [("typical", "27.0", 801.5), ("typical", "-40.0", 790.0), ("slow", "100.0", 800.2),
+                                      ("slow", "-40.0", 770.1), ("fast", "-40.0", 799.9), ("fast", "100.0", 780.0)]:
+        run = tmp_path / f"{corner}_temp_{temp_c}"
+        run.mkdir()
+        (run / "command.log").write_text(f"f_code_mhz = {frequency}\nf_fastest_mhz = 900\n")
+    points = plots.temperature_points(tmp_path)
+    assert points["typical"] == [(-40.0, 790.0), (27.0, 801.5)]
+    (tmp_path / "fast_temp_-40.0" / "command.log").write_text("ring_temperature: no code\n")
+    with pytest.raises(SystemExit):
+        plots.temperature_points(tmp_path)

@@ -104,7 +104,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPP L=0.15 W=10 nf=1 mult=1 ad="
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -600 0 0 {name=MLPP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -600 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -460 0 0 {name=MNP L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -460 0 0 {name=MNP L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -460 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -460 0 0 {name=MLNP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -460 0 1 {name=l4 sig_type=std_logic lab=vss}
@@ -113,55 +113,55 @@ C {sky130_fd_pr/pfet_01v8.sym} 480 -600 0 0 {name=MPN L=0.15 W=10 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 500 -600 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -600 0 0 {name=MLPN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -600 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -460 0 0 {name=MNN L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -460 0 0 {name=MNN L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -460 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -460 0 0 {name=MLNN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -460 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -540 0 0 {name=l10 sig_type=std_logic lab=latch_in_n}
 T {MPP, MPN W=10u: the unstarved rise is short against the starved fall at slow} -120 -760 0 0 0.2 0.2 {}
-T {MNP, MNN W=6u: the foot, not the driver, sets the fall up to range 3 at slow} -120 -735 0 0 0.2 0.2 {}
+T {MNP, MNN lvt W=6u: a standard nfet held range 3 near 790 MHz at ss, -40 C, where the starve current hardly moved it} -120 -735 0 0 0.2 0.2 {}
 T {MLPP, MLPN W=4u, 0.4 of the driver, and MLNP, MLNN W=2u, a third: a weaker pfet latch lets the foot ride up into a slow mode at fast} -120 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MS L=1 W=2.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -340 0 0 {name=MS L=1 W=2.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -340 0 0 {name=l11 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 820 -340 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 820 -250 0 0 {name=RS W=1 L=24 model=res_high_po spiceprefix=X mult=10}
+C {sky130_fd_pr/res_high_po.sym} 820 -250 0 0 {name=RS W=1 L=24 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 800 -250 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {MS, RS: 10 starve units, 250 uA at range 0. A unit is W=2.5u L=1 over 24 squares, the bias diode's density and 0.2 V of degeneration for flicker} 700 -470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 -340 0 0 {name=MF L=1 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MS, RS: 7 starve units, 175 uA at range 0, so range 0 reaches 564 MHz at ff, 1.71 V, 100 C. A unit is W=2.5u L=1 over 24 squares, the bias diode's density and 0.2 V of degeneration for flicker} 700 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 -340 0 0 {name=MF L=1 W=0.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 940 -340 0 0 {name=l14 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 980 -340 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 -250 0 0 {name=RF W=1 L=80 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 980 -250 0 0 {name=RF W=1 L=80 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 960 -250 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {MF, RF: 4 fine units, W=0.5u L=1 over 80 squares, about 10% of the frequency over 0.4 to 1.4 V at range 0} 700 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -340 0 0 {name=MW0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MF, RF: 7 fine units, W=0.5u L=1 over 80 squares, so range 0 at 1.4 V passes range 1 at band 20 and mid vctrl, where the range search tries it, at fast} 700 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -340 0 0 {name=MW0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -340 0 0 {name=l17 sig_type=std_logic lab=range[0]}
 C {devices/lab_pin.sym} 1140 -340 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -200 0 0 {name=MR0 L=1 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -200 0 0 {name=MR0 L=1 W=2.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -200 0 0 {name=l19 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 1140 -200 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1140 -110 0 0 {name=RR0 W=1 L=24 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 1140 -110 0 0 {name=RR0 W=1 L=24 model=res_high_po spiceprefix=X mult=3}
 C {devices/lab_pin.sym} 1120 -110 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -200 0 0 {name=MF0 L=1 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l22 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 -110 0 0 {name=RF0 W=1 L=80 model=res_high_po spiceprefix=X mult=2}
 C {devices/lab_pin.sym} 1280 -110 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -340 0 0 {name=MW1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -340 0 0 {name=MW1 L=0.15 W=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -340 0 0 {name=l25 sig_type=std_logic lab=range[1]}
 C {devices/lab_pin.sym} 1460 -340 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 -200 0 0 {name=MR1 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -200 0 0 {name=MR1 L=1 W=2.5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l27 sig_type=std_logic lab=vbn_ring}
 C {devices/lab_pin.sym} 1460 -200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 -110 0 0 {name=RR1 W=1 L=24 model=res_high_po spiceprefix=X mult=5}
+C {sky130_fd_pr/res_high_po.sym} 1460 -110 0 0 {name=RR1 W=1 L=24 model=res_high_po spiceprefix=X mult=7}
 C {devices/lab_pin.sym} 1440 -110 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MF1 L=1 W=0.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l30 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1620 -200 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1620 -110 0 0 {name=RF1 W=1 L=80 model=res_high_po spiceprefix=X mult=5}
 C {devices/lab_pin.sym} 1600 -110 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {MW0, MR0, MF0: range bit 0 adds 2 starve units and 2 fine units, 1.2 times range 0} 1000 60 0 0 0.2 0.2 {}
-T {MW1, MR1, MF1: range bit 1 adds 5 and 5, 1.5 times range 0. The fingers carry more fine units than the base, because the ring is less sensitive to current at the top ranges} 1000 85 0 0 0.2 0.2 {}
-T {MW0 W=2u, MW1 W=5u: 20 mV at the finger's current} 1000 110 0 0 0.2 0.2 {}
+T {MW0, MR0, MF0: range bit 0 adds 3 starve units and 2 fine units, 1.43 times range 0} 1000 60 0 0 0.2 0.2 {}
+T {MW1, MR1, MF1: range bit 1 adds 7 and 5, twice range 0, so range 3 keeps its 17 units} 1000 85 0 0 0.2 0.2 {}
+T {MW0 W=3u, MW1 W=7u: about 20 mV at the finger's current} 1000 110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1700 -400 0 1 {name=l47 sig_type=std_logic lab=foot}
 C {devices/capa.sym} 1700 -370 0 0 {name=cw_foot m=1 value=1f footprint=1206 device="ceramic capacitor"}
 T {cw_foot: 10 um from the drivers to the starve units} 1720 -380 0 0 0.2 0.2 {}

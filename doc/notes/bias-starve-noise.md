@@ -11,4 +11,4 @@ The first bias drew the starve line from the beta multiplier's own diode (MN1, n
 
 A beta multiplier turns a noise voltage between its two nfets into a relative current noise of about 2v over the difference of their gate voltages, so in weak or moderate inversion (0.1 V) it needs hundreds of square microns to reach -137 dB/Hz. Running MNA in strong inversion raises that difference to 0.4 V, and the core then adds little. The pfet mirror's flicker is suppressed by the resistors in its sources, which also set the line ratios. Source degeneration of 0.2 V gives the starve units about the noise of a device six times their area, at a cost of 0.2 V of foot headroom. More degeneration would need a higher foot, which the drivers cannot give at range 3 at slow.
 
-The figures of the kept design are in the bias note. The thermal floor at 1 MHz is about -143 dB/Hz at slow. At typical and fast the same design gives -131.5 and -127.8 dB/Hz at 10 kHz, because the cold and fast devices have more flicker for the same area; the target is stated at slow, where the jitter row is judged.
+The kept design gave -134.5 dB/Hz at 10 kHz at slow (`bias_noise` on 880b29c). Its starve current rose with temperature, and the cell that replaced it, with the same core and starve unit, is in the note on the starve reference over temperature. The thermal floor at 1 MHz is about -143 dB/Hz at slow. At typical and fast the same design gives -131.5 and -127.8 dB/Hz at 10 kHz, because the cold and fast devices have more flicker for the same area; the target is stated at slow, where the jitter row is judged.

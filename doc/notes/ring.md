@@ -9,17 +9,17 @@ Each half of a stage is an inverter and a latch inverter, which reads the other 
 | Device | Size | Gate | Role |
 |---|---|---|---|
 | MPP, MPN | pfet W=10 L=0.15 | in_p, in_n | pull-up, short against the starved fall |
-| MNP, MNN | nfet W=6 L=0.15 | in_p, in_n | pull-down into the foot |
+| MNP, MNN | nfet_01v8_lvt W=6 L=0.15 | in_p, in_n | pull-down into the foot, lvt for the top at slow and cold |
 | MLPP, MLPN | pfet W=4 L=0.15 | latch_in_p, latch_in_n | latch, 0.4 of the pfet driver |
 | MLNP, MLNN | nfet W=2 L=0.15 | latch_in_p, latch_in_n | latch, a third of the nfet driver |
-| MS, RS | 10 starve units | vbn_ring | 250 uA at range 0 |
-| MW0, MR0, RR0 | switch nfet W=2 L=0.15, 2 starve units | range[0], vbn_ring | adds 50 uA |
-| MW1, MR1, RR1 | switch nfet W=5 L=0.15, 5 starve units | range[1], vbn_ring | adds 125 uA |
-| MF, RF and MF0, RF0, MF1, RF1 | 4, 2 and 5 fine units | vctrl | fine control on the base and on each finger |
+| MS, RS | 7 starve units | vbn_ring | 175 uA at range 0 |
+| MW0, MR0, RR0 | switch nfet W=3 L=0.15, 3 starve units | range[0], vbn_ring | adds 75 uA |
+| MW1, MR1, RR1 | switch nfet W=7 L=0.15, 7 starve units | range[1], vbn_ring | adds 175 uA |
+| MF, RF and MF0, RF0, MF1, RF1 | 7, 2 and 5 fine units | vctrl | fine control on the base and on each finger |
 | MHOLDP, MDUMP | pfet W=8 L=0.15 | en, vdd | hold of p0 in stage 0, its dummy on out_n |
 | MHOLDN, MDUMN | nfet W=1 L=0.15 | en_b, vss | hold of n0 in stage 0, its dummy on out_p |
 
-A starve unit is an nfet W=2.5 L=1 over 24 squares of res_high_po, which drops 0.2 V at its 25 uA. The bias cell's vbn_ring diode is eight of these units, so every stage mirrors it unit for unit. The ranges carry 10, 12, 15 and 17 units, steps of 1.2, 1.25 and 1.13. A fine unit is an nfet W=0.5 L=1 over 80 squares, off at 0.4 V and near 10 uA at 1.4 V. The fingers carry more fine units for each starve unit than the base, because the ring is less sensitive to current at the top ranges.
+A starve unit is an nfet W=2.5 L=1 over 24 squares of res_high_po, which drops 0.2 V at its 25 uA. The bias cell's vbn_ring diode is eight of these units, so every stage mirrors it unit for unit. The ranges carry 7, 10, 14 and 17 units, steps of 1.43, 1.4 and 1.21 (note on the ring's ranges on the flat starve reference). A fine unit is an nfet W=0.5 L=1 over 80 squares, off at 0.4 V and near 10 uA at 1.4 V. The base carries one fine unit for each starve unit, more than the fingers, so that range 0 at 1.4 V reaches range 1 at band 20, where the range search tries it.
 
 ## Enable
 
@@ -44,6 +44,8 @@ On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at ty
 A row of the table is keyed by its corner, its temperature and its target. `make ring-codes` searches the three corners side by side, each at its own temperature, and `POINTS` adds crossings as corner:temp or corner:temp:vdd (for example `POINTS="slow:-40 fast:100:1.71"`), whose rows follow the corners'. A crossing's codes are searched at its own supply, but the supply is not part of the key, so the table holds one row a corner, temperature and target. The benches that read the table take the row of the temperature they run at, so a crossing with no row of its own fails and never runs on another temperature's codes.
 
 ## Results
+
+The figures of this section are of the stage with 10 base units, standard nfet drivers and the old bias cell. The note on the ring's ranges on the flat starve reference gives those of the present stage, its code table and its quadrature.
 
 Schematic netlists of commit c184a46 (the band bank with keepers, the front end's window-gate loads and the code table searched on both), simulated by `signoff sim signoff/joniq.toml BENCH --corner C` at each corner on ring_core with its bias cell, ck_s held low through 50 ohm and pulse low. These figures replace those of the tagged commit ring-v1 (532c078), which had neither the window-gate loads nor the keepers and whose figures are given in brackets.
 
