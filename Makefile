@@ -6,7 +6,7 @@ CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
 .PHONY: all netlist rtl demo loop logic logic-power plots phase-noise blocks swaps loop-long loop-hold loop-steps loop-spur \
-	injector-sweep model-parameters ring-codes ring-iq-search crossings test signoff clean
+	injector-sweep model-parameters ring-codes ring-iq-search iq-mismatch crossings test signoff clean
 
 all: netlist rtl
 
@@ -159,6 +159,15 @@ ring-codes: netlist
 
 ring-iq-search: netlist
 	for corner in typical slow fast; do signoff sim signoff/joniq.toml ring_iq_search --corner $$corner || exit 1; done
+
+# QUADRATURE UNDER MISMATCH
+# The 30 mismatch samples of ring_iq and its nominal run at one corner, fast unless CORNER is given, three
+# at a time. The run stays in build/iq-mismatch/CORNER and what signoff printed in CORNER.txt beside it.
+iq-mismatch: CORNER = fast
+iq-mismatch: netlist
+	@mkdir -p build/iq-mismatch
+	signoff sim signoff/joniq.toml ring_iq --corner $(CORNER) -j 3 --out build/iq-mismatch/$(CORNER) \
+		> build/iq-mismatch/$(CORNER).txt 2>&1; status=$$?; cat build/iq-mismatch/$(CORNER).txt; exit $$status
 
 # MODEL PARAMETERS
 # The model bench at each corner, one after the other. Each measured.json becomes the test input of its

@@ -1,10 +1,25 @@
 * JONIQ top level, 800 MHz realigned ring synthesizer without its logic
 
+* INJECTOR OUTPUT DUMMY
+* The injector's two steering switches as a ring output sees them between windows, held off. One end of
+* each sits on its rail, because the far side of the real switch is behind an off channel.
+.subckt injector_dummy vdd vss out_p out_n
+XMWPN vss vss out_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWPP out_p vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWNN vss vss out_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+XMWNP out_n vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+.ends injector_dummy
+
 * RING CORE
 * The ring with every load it carries: the front end on stages 0, 2 and 3, dummy sample-and-holds on
-* stages 1 and 3, one window-gate input on every output (the front end's own on stages 0, 2 and 3) and
-* one kit inv_2 tap buffer on every output. Blocks that follow the ring read the buffered taps, so every
-* output sees the same load, and the ring benches instance this same core.
+* stages 1 and 3, a dummy of the injector's output on stage 1, one window-gate input on every output (the
+* front end's own on stages 0, 2 and 3) and one kit inv_2 tap buffer on every output. Blocks that follow
+* the ring read the buffered taps, so every output sees the same load, and the ring benches instance this
+* same core.
 .subckt ring_core vdd vss en vbn_ring vbn vctrl range[1] range[0] band[4] band[3] band[2] band[1] band[0]
 + beta[2] beta[1] beta[0] ck_s pulse hi_p hi_n hq_p hq_n
 + p0 p1 p2 p3 n0 n1 n2 n3 tap_p0 tap_p1 tap_p2 tap_p3 tap_n0 tap_n1 tap_n2 tap_n3
@@ -20,6 +35,13 @@ xdummy_sh1 vdd vss ck_s vbn p1 n1 dummy1_p dummy1_n sample_hold
 xdummy_sh3 vdd vss ck_s vbn p3 n3 dummy3_p dummy3_n sample_hold
 xload_p1 vdd vss p1 window_load
 xload_n1 vdd vss n1 window_load
+
+* A load on stage 1 moves the quadrature error as much as the same load on stage 3 and the other way, while
+* stages 0 and 2 hardly move it. Stage 1 therefore carries a held-off copy of the injector's output and the
+* injector's route (2 fF in the front end, 4 fF here), as stage 3 does.
+xdummy_inj1 vdd vss p1 n1 injector_dummy
+cw_dummy_p1 p1 vss 6f
+cw_dummy_n1 n1 vss 6f
 
 xtap_p0 p0 vss vss vdd vdd tap_p0 sky130_fd_sc_hd__inv_2
 xtap_p1 p1 vss vss vdd vdd tap_p1 sky130_fd_sc_hd__inv_2

@@ -4,4 +4,4 @@ The quadrature error of the ring in ring_core was -2.4, -1.6 and -3.5 deg at typ
 
 In runs outside the project's benches on an earlier cut of the stage (pfet drivers of 12 um, typical and fast, four codes), 8 fF added on p1 and n1 moved the error from -1.9 to -4.3 deg to -0.3 to +1.1 deg. The heads of stage 0 add about -0.3 deg of their own.
 
-The fix belongs to the loads: p1 and n1 need a dummy of the injector's output and the same wire as p3 and n3, and the dummy sample-and-holds the front end's 2 fF, as the architecture's rule of equal loads asks. Until then the row holds at fast with about 1 deg of margin only (ring note), and any load added to p3 and n3 alone will break it there. Mismatch adds its own spread (ring note).
+The fix belongs to the loads. Stage 1 now carries a held-off copy of the injector's output switches and the injector's 6 fF route, which brings the error to -0.28, -0.13 and -0.46 deg at typical, slow and fast (ring_iq in signoff sim on bf04049, schematic). Stages 0 and 2 keep their front end's 2 fF, because loads there hardly move the error. The shares of each load, the cost in frequency and the mismatch run at fast are in the quadrature balance note.

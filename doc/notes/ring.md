@@ -131,7 +131,7 @@ With 30 mismatch samples at typical (`signoff sim signoff/joniq.toml ring_iq --c
 
 The ring's supply at 800 MHz is read over the last 11 ns of the ring_iq run at the table's 800 MHz code, and includes the charging of every load on the outputs and the 25 uA of the keepers' reference. It is 2.55 mW at typical against the 2.5 mW target, because the 800 MHz code moved from range 2 to range 3, whose two more starve units draw about 13% more current.
 
-The quadrature error is negative at every corner, near -2 to -3 deg, and about 0.3 deg of it comes from stage 0's heads. The rest comes from unequal loads in ring_core: p3 and n3 carry the injector's output drains and 6 fF of wire that p1 and n1 do not (note on the quadrature error of the loads).
+The quadrature error above is negative at every corner, near -2 to -3 deg, and about 0.3 deg of it comes from stage 0's heads. The rest came from unequal loads in ring_core, because p3 and n3 carried the injector's output drains and 6 fF of wire that p1 and n1 did not (note on the quadrature error of the loads). Stage 1 now carries a dummy of both, and ring_iq gives -0.28, -0.13 and -0.46 deg and a ring supply of 2.60, 2.10 and 2.70 mW at 800 MHz, with the code table of c184a46 trimmed by up to 197 mV (ring_iq in signoff sim on bf04049, schematic, quadrature balance note).
 
 ## Start-up
 
