@@ -38,10 +38,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16, rising crossing of I, by corner, from the model bench's injector runs in
-# signoff run on 4ca5623 (schematic, the injector with its fold in saturation). It sets the run's
-# length and the tuning's offset, so the transient need not wait for the bench's own injector run.
-BETA = {"typical": 0.1778, "slow": 0.1299, "fast": 0.1935}
+# Beta at the reset code for M = 16, rising crossing of I, by corner, from the injector bench (schematic,
+# the injector scaled by 1.15 for the ring's ranges). It sets the run's length and the tuning's offset, so
+# the transient need not wait for the bench's own injector run.
+BETA = {"typical": 0.1889, "slow": 0.1594, "fast": 0.1306}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)
@@ -316,6 +316,19 @@ def secant(points, target, gain, smallest=SMALLEST_STEP):
     return v_last + max(-0.3, min(0.3, step)), gain
 
 
+def fitted_gain(points):
+    """Fine-control gain in Hz/V, the slope of a line through every (v_ctrl, Hz) point on one band.
+
+    The last two points of a converged secant can sit a fraction of a millivolt apart, where the ring's
+    own wander sets their slope, so the whole span of the runs is used.
+    """
+    vctrl, frequency = numpy.array(points).T
+    if numpy.ptp(vctrl) < SMALLEST_STEP:
+        raise loopdeck.SimulationError(f"the tuning runs span {numpy.ptp(vctrl) * 1e3:.1f} mV of v_ctrl, "
+                                       f"too little to measure the gain")
+    return float(numpy.polyfit(vctrl, frequency, 1)[0])
+
+
 def tune_free(corner, library, target, preset, plan, workdir, log, logic=True):
     """v_ctrl within FREE_TOLERANCE of the target on the ring running free before the first edge.
 
@@ -332,7 +345,7 @@ def tune_free(corner, library, target, preset, plan, workdir, log, logic=True):
             f"before {RING_SETTLE * 1e9:.0f} ns")
         on_band = [(t.codes.vctrl, t.free_hz) for t in trials if t.codes.band == codes.band]
         if len(on_band) >= 2 and abs(trial.free_hz - target) < FREE_TOLERANCE:
-            return trials, secant(on_band, target, gain)[1]
+            return trials, fitted_gain(on_band)
         vctrl, gain = secant(on_band, target, gain)
         if not VCTRL_LIMITS[0] <= vctrl <= VCTRL_LIMITS[1]:
             # A higher band is slower.
@@ -353,10 +366,12 @@ def tune_in_loop(corner, library, target, trials, gain, plan, workdir, log, logi
 
     Each short loop run starts on a crossing predicted from the runs before it. Its offset gives the
     frequency that the ring keeps in the loop, and the next v_ctrl comes by secant steps on it. With
-    retune false v_ctrl stays, and the runs only place the first edge. Returns the chosen run.
+    retune false v_ctrl stays, and the runs only place the first edge. Returns the chosen run, the gain
+    that the free runs measured over their whole span, and the number of runs.
     """
     direction = "fall" if plan.crossing == "falling" else "rise"
     codes = trials[-1].codes
+    free_gain = gain
     delay = SAMPLING_DELAY_GUESS
     runs, points = [], []
     for run in range(LOOP_RUNS):
@@ -384,7 +399,7 @@ def tune_in_loop(corner, library, target, trials, gain, plan, workdir, log, logi
         raise loopdeck.SimulationError(f"{LOOP_RUNS} short loop runs gave no first error near zero "
                                        "with the errors in the linear range")
     best = min(usable, key=lambda trial: abs(trial.loop_hz - target))
-    return best, gain, len(runs)
+    return best, free_gain, len(runs)
 
 
 def place_first_edge(corner, library, codes, plan, workdir, log, logic=True):
