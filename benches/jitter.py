@@ -43,9 +43,10 @@ STATES = 32                  # bias points of stage 3 over one cycle
 NOISE_SWEEP = (1e3, 2e10, 10)    # start, stop, points a decade
 SH_LOAD = 6e-15              # wire load on each held output, as ring_core
 # Stage devices whose flicker is read one by one; the foot's devices go through the ring's gain instead
-STAGE_DEVICES = {"xmpp": "pfet", "xmlpp": "pfet", "xmnp": "nfet", "xmlnp": "nfet", "xmpn": "pfet", "xmlpn": "pfet",
-                 "xmnn": "nfet", "xmlnn": "nfet", "xmholdp": "pfet", "xmdump": "pfet", "xmholdn": "nfet",
-                 "xmdumn": "nfet"}
+# (device: kit model); the drivers MNP and MNN are lvt
+STAGE_DEVICES = {"xmpp": "pfet_01v8", "xmlpp": "pfet_01v8", "xmnp": "nfet_01v8_lvt", "xmlnp": "nfet_01v8",
+                 "xmpn": "pfet_01v8", "xmlpn": "pfet_01v8", "xmnn": "nfet_01v8_lvt", "xmlnn": "nfet_01v8",
+                 "xmholdp": "pfet_01v8", "xmdump": "pfet_01v8", "xmholdn": "nfet_01v8", "xmdumn": "nfet_01v8"}
 
 # LOOP AND BUDGETS
 MULTIPLIER = 16
@@ -601,7 +602,7 @@ def state_deck(setup, kick, index):
     vdd = setup.vdd
     _, _, vctrl = setup.codes
     state = kick["states"][index]
-    shares = "".join(f" onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8" for device, kind in STAGE_DEVICES.items())
+    shares = "".join(f" onoise.m.xstage.{device}.msky130_fd_pr__{model}" for device, model in STAGE_DEVICES.items())
     return f"""* ring stage 3 held at bias point {index} of {STATES} over its cycle
 .include {setup.header}
 .include {setup.library}
@@ -660,8 +661,8 @@ def device_spectra(path):
     """Each stage device's share of a state's noise, by device."""
     frequency, columns = read_noise(path)
     shares = {}
-    for device, kind in STAGE_DEVICES.items():
-        name = f"onoise.m.xstage.{device}.msky130_fd_pr__{kind}_01v8"
+    for device, model in STAGE_DEVICES.items():
+        name = f"onoise.m.xstage.{device}.msky130_fd_pr__{model}"
         if name not in columns:
             raise JitterError(f"{path}: no column for {device}")
         shares[device] = columns[name]

@@ -78,7 +78,7 @@ The dummy slows the ring at every code, mostly through its 6 fF of wire, and we 
 | ring_iq's frequency_error_pct, before and after (%) | +0.16, +0.16 | +0.21, +0.07 | +0.22, +0.23 |
 | Ring supply at 800 MHz after the trim, before and after (mW) | 2.55, 2.60 | 2.06, 2.10 | 2.62, 2.70 |
 
-At a code the ring draws the same power, and at 800 MHz it needs 1.8 to 3.1 % more, because the slower ring is trimmed up to its target. The code table predates the dummy. Until it is regenerated, ring_iq's trim carries the shift, and at slow the 800 MHz ring already needs 197 mV of its 300 mV bound, to which mismatch adds up to about 140 mV (ring note).
+At a code the ring draws the same power, and at 800 MHz it needs 1.8 to 3.1 % more, because the slower ring is trimmed up to its target. The code table of bf04049 predated the dummy, so there ring_iq's trim carried the shift, and at slow the 800 MHz ring needed 197 mV of its 300 mV bound, to which mismatch adds up to about 140 mV (ring note). The table of 1aeed3c was searched with the dummy in place.
 
 Most of the cost is the route. By the 2 fF runs, every 2 fF of route taken off stages 1 and 3 together gives back 1.2 to 1.9 % of frequency and leaves the quadrature as it is, so a front end drawn with the injector beside stage 3 can shorten both routes together.
 

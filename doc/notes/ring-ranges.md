@@ -107,4 +107,4 @@ Runs: `signoff sim signoff/joniq.toml ring_iq --corner typical,slow,fast --sampl
 
 ring_start on 1aeed3c started every ring at typical and fast but printed 0 for the all-low and the 1,0,1,0 starts at slow. The bench counted 8 rising crossings of I from 20 to 50 ns, which asks for 267 MHz, and the slowest code now runs at 253.75 MHz at slow. The bench now counts over 40 ns, 8 cycles at 200 MHz, and on 5f8ec9a it started all three rings at slow. Typical and fast were not run again with the longer count, which can only add crossings.
 
-The injector bench was not run. Its tails mirror vbn_ring and are unchanged, but the ring stage it kicks has changed, so beta at the reset code (0.118 to 0.311) is still to be measured at the three corners.
+On this ring the unchanged injector gave beta of 0.1176 at fast, M = 16, below 0.118, and a window centre past the p3/n3 crossing at typical M = 16 and slow M = 12. The injector was scaled and its window stack widened in d9e7af1 (note on the injector on the ring that holds over temperature).
