@@ -37,7 +37,7 @@ FINE_VCTRL = (0.4, 0.525, 0.65, 0.775, 0.9, 1.025, 1.15, 1.275, 1.4)
 RING_WARM_UP = 16e-9
 RANGE_SETTLE = 10e-9           # vbn_ring recovers from the starve fingers switching
 BAND_SETTLE = 5e-9
-RING_MEASURE = 8e-9            # three cycles or more down to 340 MHz
+RING_MEASURE = 12e-9           # three cycles or more down to 250 MHz
 RING_STEP = 18e-12             # 50 steps a cycle at 1.1 GHz, near the fastest point of any corner
 
 # BLOCK DECKS

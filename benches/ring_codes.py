@@ -22,7 +22,7 @@ HEADER = ["corner", "temp_c", "target_mhz", "range", "band", "vctrl_v"]
 
 VCTRL_MID = 0.9
 VCTRL_LIMITS = (0.4, 1.4)
-RANGE_TRIAL_BAND = 20      # band bits at 10100 while the range bits are tried
+RANGE_TRIAL_BAND = 27      # band bits at 11011 while the range bits are tried
 TUNING_GAIN = 0.1          # first secant step, share of the frequency per volt
 TUNING_RUNS = 6            # bound on the fine-control runs
 TOLERANCE = 0.001          # of the target
@@ -123,7 +123,7 @@ class Ring:
 
 
 def search(probe, target_hz):
-    """The logic's search: range bits at band 20, then band bits from the most significant down,
+    """The logic's search: range bits at band 27, then band bits from the most significant down,
     keeping the slowest band at or above the target at mid vctrl; then vctrl for the target."""
     range_code = 0
     for bit in (1, 0):

@@ -62,7 +62,7 @@ save v(p0_a) v(n0_a) v(p2_a) v(n2_a) v(p0_b) v(n0_b) v(p2_b) v(n2_b)
 * BAND SEARCH
 * The codes come from a search in this run, so they follow the corner and the mismatch
 * sample. Both rings search at once, so one transient serves both: two runs for the range
-* bits at band 20 (the highest range whose band 20 is at or below the target), five for
+* bits at band 27 (the highest range whose band 27 is at or below the target), five for
 * the band bits from the most significant down (the slowest band at or above the target,
 * where the loop's own search ends), and one final run at the chosen codes.
 let target_a = 600e6
@@ -83,9 +83,13 @@ while step lt 7
   let b_code[$&step] = 1
   if step lt 2
     let a_code[2] = 1
-    let a_code[4] = 1
+    let a_code[3] = 1
+    let a_code[5] = 1
+    let a_code[6] = 1
     let b_code[2] = 1
-    let b_code[4] = 1
+    let b_code[3] = 1
+    let b_code[5] = 1
+    let b_code[6] = 1
   end
   let a0 = a_code[0]
   let a1 = a_code[1]

@@ -20,7 +20,7 @@ VCTRL_REFERENCE = 0.9        # V, where the fine-control curve is 1
 CK_S_FALL = 10e-9            # s after the reference edge, when a pump step lands
 DIVIDER = 8
 FAST_PD_PERIODS = 25
-SEARCH_TRIAL_BAND = 20       # band held while the range bits are tried
+SEARCH_TRIAL_BAND = 27       # band held while the range bits are tried
 FINE_MERGE_V = 0.025         # V, fine-control points closer than this are taken as one
 
 
@@ -492,7 +492,7 @@ class Parameters:
     def code_for(self, multiplier, vctrl=VCTRL_REFERENCE, f_ref=F_REF, shifted=True):
         """(range, band) that the ring's code search finds for M times f_ref.
 
-        The range bits are tried from the MSB at band 20 and kept while the ring runs at or below the
+        The range bits are tried from the MSB at band 27 and kept while the ring runs at or below the
         target, then the band bits from the MSB at vctrl, each kept while the ring runs at or above it.
         """
         if self.tuned is not None:

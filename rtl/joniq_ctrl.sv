@@ -36,7 +36,7 @@ module joniq_ctrl (
 
     localparam logic [4:0] START_PERIODS   = 5'd15;  // 0.3 us for the bias
     localparam logic [4:0] RESTART_PERIODS = 5'd31;  // ring held off for one window
-    localparam logic [4:0] RANGE_TRIAL_BAND = 5'd20;
+    localparam logic [4:0] RANGE_TRIAL_BAND = 5'd27;
     localparam logic [5:0] PD_QUIET   = 6'd16;
     localparam logic [5:0] LOCK_QUIET = 6'd32;
     localparam logic [4:0] FAST_PERIODS = 5'd25;   // PD at N = 1 after each acquisition
@@ -274,7 +274,7 @@ module joniq_ctrl (
     assign step_wanted = fresh && !band_override && (flag_high || flag_low) && (count_off || lol);
     assign step_faster = flag_high;
 
-    // Range bits are tried at band 20 and kept while the ring is not faster than 4M. Band bits
+    // Range bits are tried at band 27 and kept while the ring is not faster than 4M. Band bits
     // are kept while the ring still reaches 4M, so the search ends on the slowest band that does.
     always_comb begin
         trial_keep = (trial < 3'd2) ? count_within : count_reaches;

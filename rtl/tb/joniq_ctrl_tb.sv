@@ -322,7 +322,7 @@ module joniq_ctrl_tb;
         for (int k = 0; k < trials && k < 7; k++) begin
             if (k < 2) begin
                 trial = range_code | (1 << (1 - k));
-                if (trial_code[k] != (trial << 5 | 20)) codes_right = 1'b0;
+                if (trial_code[k] != (trial << 5 | 27)) codes_right = 1'b0;
                 if (trial_count[k] <= target) range_code = trial;
             end else begin
                 trial = band_code | (1 << (6 - k));
