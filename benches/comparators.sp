@@ -76,7 +76,8 @@ xload_low strobe vctrl_low vss vss vdd_logic vdd_logic load_low sky130_fd_sc_hd_
 .options method=trap
 .control
 set num_threads=1
-tran 10p 2.42u 0 100p
+* At ff, 1.71 V, 100 C a 100 ps step gave 4 wrong PD decisions and a 20 ps step none.
+tran 10p 2.42u 0 20p
 
 * Schmitt trip points, where i_sign crosses half the supply on the ramp
 let half = $&supply_volts / 2

@@ -22,7 +22,7 @@ A band override (BAND bit 7) skips SEARCH and goes from START to FD with the reg
 
 ### Search
 
-The first window opens one period after en_ring rises, so that the ring is running. Each later trial sets its code and opens its window at the same edge. The range bits are tried with the band bits at 10100 (band 20), and a range bit is kept when the count is at or below 4M. The band bits are then tried from the most significant, starting from band 0, and a band bit is kept when the count is at or above 4M. The search therefore ends, in the range it chose, on the slowest band whose count reaches 4M, as `benches/ring_codes.py` searches for the code table.
+The first window opens one period after en_ring rises, so that the ring is running. Each later trial sets its code and opens its window at the same edge. The range bits are tried with the band bits at 11011 (band 27, note on the range bits tried at band 27), and a range bit is kept when the count is at or below 4M. The band bits are then tried from the most significant, starting from band 0, and a band bit is kept when the count is at or above 4M. The search therefore ends, in the range it chose, on the slowest band whose count reaches 4M, as `benches/ring_codes.py` searches for the code table.
 
 The count of the last kept band trial is reused as the FD's first count, so no eighth window is spent. When no band bit was kept (band 0), the final code was never counted, and FD starts with the count unknown (both gates open, PD barred) until the next window.
 

@@ -35,11 +35,11 @@ The middle node of every unit and the bottom node of an open bit have no DC path
 
 The code table `benches/ring_codes.csv` is written by `make ring-codes`, which runs `benches/ring_codes.py` at each corner through `signoff sim` and merges the corners. For each target it searches as the logic will:
 
-1. the two range bits from the most significant down, each tried with the band bits at 10100 (band 20) and kept when the ring runs at or below the target;
+1. the two range bits from the most significant down, each tried with the band bits at 11011 (band 27) and kept when the ring runs at or below the target;
 2. the five band bits from the most significant down at vctrl 0.9 V, each kept when the ring runs at or above the target, so the slowest band at or above the target remains;
 3. vctrl for the target, by secant steps within 0.4 to 1.4 V, to 0.1% in at most six runs.
 
-On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). The ring with window-gate loads and keepers is slower, and the code is now range 3, band 16. It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The same file holds the reader `codes(corner, target_mhz, temp_c)`.
+On the ring-v1 circuit, band 20 for the range trials kept the 800 MHz code at typical on range 2 in the middle of the bands (a search with band 24 put it on range 3, band 21, with 13% more starve current). The ring with window-gate loads and keepers is slower, and the code is now range 3, band 16. It also leaves no range whose fastest band misses the target at mid vctrl at fast. With band 16, a search on an earlier cut of the stage ended at fast on range 1, band 0 with vctrl at 1.10 and 1.30 V for 750 and 800 MHz, close to the detector's upper flag. The ring with lvt drivers and 7, 10, 14 and 17 starve units spaces its ranges further apart, so the trial band is now 27 (note on the range bits tried at band 27). The same file holds the reader `codes(corner, target_mhz, temp_c)`.
 
 A row of the table is keyed by its corner, its temperature and its target. `make ring-codes` searches the three corners side by side, each at its own temperature, and `POINTS` adds crossings as corner:temp or corner:temp:vdd (for example `POINTS="slow:-40 fast:100:1.71"`), whose rows follow the corners'. A crossing's codes are searched at its own supply, but the supply is not part of the key, so the table holds one row a corner, temperature and target. The benches that read the table take the row of the temperature they run at, so a crossing with no row of its own fails and never runs on another temperature's codes.
 
