@@ -38,10 +38,10 @@ FIRST_ERROR_UI = -0.03
 SETTLE_BAND = 0.2          # of the step
 LOCK_PERIODS = 10
 
-# Beta at the reset code for M = 16, rising crossing of I, by corner, from the injector bench (schematic,
-# the injector scaled by 1.15 for the ring's ranges). It sets the run's length and the tuning's offset, so
-# the transient need not wait for the bench's own injector run.
-BETA = {"typical": 0.1889, "slow": 0.1594, "fast": 0.1306}
+# Beta at the reset code for M = 16, rising crossing of I, by corner, from the model bench's injector runs in
+# signoff sim on 9cafe7d (schematic). It sets the run's length and the tuning's offset, so the transient need
+# not wait for the bench's own injector run.
+BETA = {"typical": 0.1889, "slow": 0.1596, "fast": 0.1360}
 
 # The spur row is at slow only. Typical and fast run no fine window and print no spur_dbc.
 SPUR_CORNERS = ("slow",)

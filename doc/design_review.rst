@@ -453,13 +453,33 @@ in that order.
        - g of both signs is fitted from the phase moved ahead and behind at M = 16 and 12 (model
          bench, runs of D9). At typical and M = 16 that is −0.0049 and +0.0023 cycle at an error of
          0.0145 cycle.
+   * - V1
+     - The beta multiplier's starve current goes as 1/(µR²) and rises about 50 % from −40 to
+       100 °C. At ss, 1.71 V and −40 °C the fastest code ran at 646.90 MHz, and at ff, 1.71 V and
+       100 °C the slowest ran at 678.00 MHz.
+     - misses the range rows at the crossings of supply and temperature
+     - A pfet's gate-source voltage over res_high_po, biased by the core, sets the vbn_ring diode's current flat
+       over temperature (bias cell, note *Starve reference over temperature*). lvt drivers and 7,
+       10, 14 and 17 starve units a range set the ranges on it (note *Ring ranges*). The injector
+       is scaled by 1.15 and its window stack widened to keep its rows on the new ring (note *The
+       injector on the ring that holds over temperature*), and the range bits are tried at band
+       27 (note *Range bits tried at band 27*).
+     - - Ring at its 800 MHz code from −40 to 100 °C within −4.25 to +2.47 % of its 27 °C
+         frequency at the three corners (``signoff sim signoff/joniq.toml ring_temperature
+         --corner typical,slow,fast --at temp=-40,27,100`` on 5f8ec9a, ``doc/plots/ring_temperature.png``).
+       - Ring bench at ss, 1.71 V, −40 °C: 881.61 MHz fastest, 8.99 % least overlap; at ff,
+         1.71 V, 100 °C: 508.92 MHz slowest, 6.89 % least overlap (``make crossings``,
+         ring bench, on 1558d6d).
+       - Relative starve current noise at 10 kHz −137.89, −137.55 and −138.35 dB/Hz, vbn_ring
+         settled to 1 % in 114.7, 130.1 and 94.7 ns (``bias_noise``, ``bias_settle`` on 106c827).
    * - V9
      - The mismatch row runs at typical, where 3 sigma spans −3.94 to −1.01°. The fast corner's
        nominal −2.96° with the same spread would reach about −4.4°. Stage 3 carries the
        injector's drains and their route, and stage 1 does not.
      - misses the quadrature row at fast under mismatch
-     - Stage 1 is to carry a held-off copy of the injector's output and its 6 fF route, beside
-       its dummy sample-and-hold. The copy is not in the design now (below).
+     - Stage 1 carries a held-off copy of the injector's output and its 6 fF route, beside its
+       dummy sample-and-hold (note *Quadrature balance of the ring's loads*). The loop bench takes
+       the ring's gain from a line through every free tuning run.
      - - Each load's share of the error from the ring load bench (``signoff sim
          signoff/joniq.toml ring_loads --corner typical,slow,fast`` on 56e4e4b, note *Quadrature
          balance of the ring's loads* in that commit): the injector's route and switches on
@@ -470,8 +490,12 @@ in that order.
        - The copy slows the ring by 2.1, 2.0 and 3.5 % at the 800 MHz code. With it and the code
          table searched again, the loop bench at fast printed ``model_error_pct`` 31.3 % against
          20 % (``signoff run`` in ``.ci/run`` on a clean clone of 3f4219f): its tuning took a ring
-         gain of 741 MHz/V from two runs 0.2 mV apart. The copy was taken out again, and the
-         finding is on ``signoff/pending`` until the loop bench takes its gain from a wider span.
+         gain of 741 MHz/V from two runs 0.2 mV apart. The copy was taken out again until the
+         loop bench took its gain from every free run.
+       - With the copy back and the new ring, the loop bench gave ``model_error_pct`` 7.39, 5.85
+         and 8.46 % and ring gains of 175.5, 124.4 and 262.5 MHz/V (``signoff sim
+         signoff/joniq.toml loop`` on d9e7af1). 30 mismatch samples at fast gave −2.26 to
+         +0.54° (mean ± 3 sigma) and −0.60° nominal (``make iq-mismatch`` on 9cafe7d).
    * - V15
      - The starve line's gain from vbn_ring is 3 and 8 times larger at typical and fast than at
        slow, so the jitter estimate is 9.3 ps at typical and 18.0 ps at fast against 5.6 ps at
@@ -480,7 +504,19 @@ in that order.
      - The model bench estimates jitter at every corner, and own rows ``jitter_typical`` and
        ``jitter_fast`` hold 15 ps there. The starve reference of V1 is to hold the gain.
      - - ``jitter_ps`` 10.936, 5.793 and 21.214 ps at typical, slow and fast, 20.451 ps of the
-         last from the starve line (model bench in ``signoff run`` in ``.ci/run`` on a clean clone
-         of c0d8adf, note *Jitter estimate*). ``jitter_fast`` is on ``signoff/pending`` until the
-         starve reference of V1 is in the design.
+         last from the starve line, with the earlier bias cell (model bench in ``signoff run`` in
+         ``.ci/run`` on a clean clone of c0d8adf, note *Jitter estimate*).
+       - With the starve reference of V1: 5.808, 3.776 and 11.980 ps, of which the starve line
+         gives 4.927, 2.583 and 10.548 ps (model bench in ``signoff sim signoff/joniq.toml model``
+         on 9cafe7d, ``doc/plots/phase_noise_*.png``).
+   * - W3
+     - −130 dB/Hz of relative starve current noise at 10 kHz would alone give 10.6 ps of jitter at
+       β = 0.13. The earlier cell gave −134.5 dB/Hz at slow.
+     - erodes the jitter row
+     - The starve reference of V1 holds the whole reference below −137 dB/Hz at slow.
+     - - −137.89, −137.55 and −138.35 dB/Hz at 10 kHz at typical, slow and fast (``bias_noise``
+         on 106c827, note *Starve reference over temperature*).
+       - −136.69, −136.81 and −136.45 dB/Hz at ss and −40 °C with 1.71 and 1.89 V and at ff with
+         high passives (``make crossings`` on 1558d6d, note *Blocks at the crossings*), listed on
+         ``signoff/pending``.
 

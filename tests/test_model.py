@@ -1,3 +1,4 @@
+from collections import Counter
 import copy
 import json
 import math
@@ -245,13 +246,15 @@ def test_fit_merges_fine_points_a_few_mv_apart():
 def test_fit_of_the_slow_corner_follows_its_fine_points():
     measured_slow = json.loads((Path(__file__).resolve().parent / "cases" / "measured_slow.json").read_text())
     parameters = Parameters.fit(measured_slow)
-    fine = [point for point in measured_slow["ring_points"] if (point["range"], point["band"]) == (3, 1)]
-    assert len(fine) == 10
+    codes = Counter((point["range"], point["band"]) for point in measured_slow["ring_points"])
+    code_800, count = codes.most_common(1)[0]
+    fine = [point for point in measured_slow["ring_points"] if (point["range"], point["band"]) == code_800]
+    assert count == 10
     centre = next(point["f_hz"] for point in fine if point["vctrl"] == 0.9)
     for point in fine:
-        ratio = parameters.frequency(3, 1, point["vctrl"]) / parameters.frequency(3, 1, 0.9)
+        ratio = parameters.frequency(*code_800, point["vctrl"]) / parameters.frequency(*code_800, 0.9)
         assert ratio == pytest.approx(point["f_hz"] / centre, rel=1e-12)
-    assert min(parameters.gain_hz_per_v(3, 1, v) for v in np.linspace(0.0, 1.8, 1801)) >= 0
+    assert min(parameters.gain_hz_per_v(*code_800, v) for v in np.linspace(0.0, 1.8, 1801)) >= 0
 
 
 def test_fit_keeps_its_residual():

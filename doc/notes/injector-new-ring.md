@@ -47,3 +47,15 @@ At typical the last two gave -0.0014 and -0.0013 at M = 16 and -0.0184 and -0.01
 Every load on win_b slows the window's opening through the three-high NAND stack more than it speeds the closing, so a larger win inverter moves the centre later. The one change that helps is a stronger stack. The armed-cycle device MGN3 loads only the pulse line, so it can grow, and at W=12 it opens the window early enough to bring typical M = 16 and slow M = 12 back before the crossing. The precharged p3b adds as much again but needs a dummy gate on p3 and an extra pfet gate on n2, which unbalances the ring's loads, so it is not built.
 
 The margin is small: 0.0005 cycle at slow M = 12 and 0.0013 cycle at typical M = 16. Slow M = 16 stays about 0.017 cycle after the crossing, as it was before the change (`injector_centre_m16` on `signoff/pending`). Only a closing edge taken ahead of p3 can move that (note on the window centre and the gate delays).
+
+## After the range trial band moved
+
+With the range bits tried at band 27 (note on the range bits tried at band 27), slow 600 MHz runs on range 3, band 26, in place of range 2, and the model bench on 9cafe7d gave a window centre of +0.0008 cycle there, against -0.0005 on range 2. Two more changes were tried on scratch copies of c4928f5 (`signoff sim signoff/joniq.toml injector`, exploratory):
+
+| Change | Slow, M = 16 | Slow, M = 12 | Typical, M = 16 |
+|---|---|---|---|
+| as built (MGN3 W=12) | +0.0170 | +0.0008 | -0.0013 |
+| the NAND's and the p3b inverter's starve feet W=96 to 192 | +0.0158 | +0.0002 | -0.0020 |
+| the same and MGN3 W=24 | +0.0163 | +0.0001 | not run |
+
+Neither brings slow M = 12 before the crossing, so neither was kept, and `injector_centre_m12` is on `signoff/pending` with `injector_centre_m16`. The precharged p3b above would add about -0.0007 cycle but puts a second pfet gate on n2.
