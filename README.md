@@ -34,56 +34,55 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 391.12 | 343.97 | 425.30 | `signoff run` in `.ci/run` on a clean clone of c0d8adf (the CI run below) |
-| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1048.61 | 844.55 | 1250.14 | same |
-| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 10.15 | 5.08 | 20.53 | same |
-| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 646.90 (missed, on `signoff/pending`) | | same, ring bench at slow with temp -40 C |
-| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 28.18 | | same |
-| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 678.00 (missed, on `signoff/pending`) | same, ring bench at fast with temp 100 C and vdd 1.71 V |
-| Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 4.33 | same |
-| I/Q quadrature error (`iq_error`) | within ±4 deg | -2.51 | -1.92 | -2.96 | same |
-| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -3.94 to -1.01 | | | same |
-| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.16 | +0.21 | +0.22 | same |
-| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | same: 51, 72 and 48 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
-| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 6.83 | 9.25 | 5.49 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
-| Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, 51 periods at 200 steps a cycle, front end not extracted |
-| Power at 800 MHz (`power`) | at most 9 mW | 6.958 (analog 6.494 + logic 0.464) | 6.076 | 7.152 | the CI run on c0d8adf: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
-| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 8.01 | 7.53 | 7.83 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
-| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.554 to 2.057 | 1.110 to 1.936 | 1.514 to 1.951 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
-| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 5.793 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
-| Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 10.936 | | 21.214 (missed, on `signoff/pending`) | same; the starve line gives 10.356 and 20.451 ps of it (jitter note) |
-| Figure of merit (`fom`, stretch, model estimate) | -212 dB | -210.72 | -216.74 | -204.91 | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 2 of 63 failed | | | `signoff sim signoff/joniq.toml logic` on 0537d04 with the measured dicts of the CI run on c0d8adf: slow M = 12 with the search placed 24 and 36 MHz fast locks at 10.19 and 10.45 us (1 of 63 in that CI run, on dicts from a commit not in the history; 0 of 63 on the dicts of the earlier injector, 76c871a; joniq_ctrl note) |
+| Lowest frequency, range 0, band 31, v_ctrl 0.4 V (`range_low`) | at most 600 MHz | 342.73 | 254.28 | 470.66 | `signoff run` in `.ci/run` on a clean clone of e3f382f (the CI run below) |
+| Highest frequency, range 3, band 0, v_ctrl 1.4 V (`range_high`) | at least 800 MHz | 1199.71 | 914.26 | 1618.49 | same |
+| Least overlap of adjacent bands (`band_overlap`) | at least 3 % | 8.80 | 7.29 | 11.15 | same |
+| Highest frequency at ss, 1.71 V, -40 C (`range_high_cold`) | at least 800 MHz | | 881.61 | | same, ring bench at slow with temp -40 C |
+| Least overlap of adjacent bands at ss, 1.71 V, -40 C (`band_overlap_cold`) | at least 3 % | | 8.99 | | same |
+| Lowest frequency at ff, 1.71 V, 100 C (`range_low_hot`) | at most 600 MHz | | | 508.92 | same, ring bench at fast with temp 100 C and vdd 1.71 V |
+| Least overlap of adjacent bands at ff, 1.71 V, 100 C (`band_overlap_hot`) | at least 3 % | | | 6.89 | same |
+| I/Q quadrature error (`iq_error`) | within ±4 deg | -0.42 | -0.16 | -0.60 | same |
+| I/Q quadrature error, 30 mismatch samples (`iq_error_mismatch`) | mean ± 3 sigma within ±4 deg | -1.51 to +0.31 | | -2.26 to +0.54 | same at typical; at fast `make iq-mismatch` on 9cafe7d |
+| Ring frequency against its code table (`ring_iq_frequency`, own row) | within ±3 % | +0.11 | +0.17 | +0.09 | same |
+| Whole loop on transistors locks, M = 16 (`lock_typical`, `lock_corners`) | 1 | 1 | 1 | 1 | same: 48, 57 and 69 periods (3·⌈3/β⌉), 16 cycles in every period after the first ⌈3/β⌉ |
+| Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 7.39 | 6.42 | 12.81 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
+| Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, earlier ring and bias, front end not extracted |
+| Power at 800 MHz (`power`) | at most 9 mW | 7.363 (analog 6.900 + logic 0.463) | 6.426 | 7.908 | the CI run on e3f382f: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.89 | 7.93 | 8.19 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16 |
+| Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.521 to 2.332 | 1.387 to 2.330 | 1.069 to 1.615 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
+| Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 3.776 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
+| Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 5.808 | | 11.980 | same; the starve line gives 4.927 and 10.548 ps of it (jitter note) |
+| Figure of merit (`fom`, stretch, model estimate) | -212 dB | -215.98 | -220.22 | -209.44 | same, with the planned power of the detector, prescaler and output buffer |
+| Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same, on the dicts in `tests/cases/` copied from the model bench in `signoff sim` on 9cafe7d: slow M = 16 with the search placed 12 MHz slow locks at 6.99 us and loses lock (on `signoff/pending`) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
 | Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same |
-| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1778, 0.1769 | 0.1300, 0.1359 | 0.1950, 0.1978 | same, the model bench's injector runs |
-| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2104, 0.2267 | 0.2006, 0.2150 | 0.1727, 0.1742 | same |
-| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0036, -0.0204 | +0.0129 (missed), -0.0033 | -0.0251, -0.0428 | same |
-| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 1.083, 0.285 | 1.471, 1.147 | 0.344, 0.579 | same |
+| Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1889, 0.1904 | 0.1596, 0.1714 | 0.1360, 0.1379 | same, the model bench's injector runs |
+| Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2257, 0.2425 | 0.2522, 0.2518 | 0.1804, 0.1795 | same |
+| Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0013, -0.0179 | +0.0170 (missed), +0.0008 (missed) | -0.0250, -0.0446 | same (both on `signoff/pending`) |
+| Common-mode charge a window at zero held I, M = 16 and 12 (fC) | at most 5 | 1.256, 0.853 | 1.722, 2.164 | 0.134, 0.029 | same |
 
 Block figures:
 
 | Block figure | Typical | Slow | Fast | Run |
 |---|---|---|---|---|
-| 800 MHz code in the table (range, band, v_ctrl) | 3, 16, 0.8866 V | 3, 1, 0.8598 V | 2, 14, 0.8860 V | `make ring-codes` on 4ba985a, committed in 6618530 |
-| Ring drift after en at the 800 MHz code, 360 to 400 ns against 40 to 80 ns (MHz) | -0.024 | -0.014 | +0.004 | `signoff sim signoff/joniq.toml ring_iq ring_drift --corner typical,slow,fast --samples 0` on 6618530 |
-| Ring supply at 800 MHz (mW, plan 2.5) | 2.55 | 2.06 | 2.62 | `ring_iq` in the same run |
-| Loop tuning: range, band, v_ctrl, gain | 3, 16, 0.8893 V, 166.9 MHz/V | 3, 1, 0.8715 V, 97.8 MHz/V | 2, 14, 0.8826 V, 282.9 MHz/V | the CI run on c0d8adf |
-| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0148, +0.0160, +0.0137 | +0.0175, +0.0161, +0.0117 | +0.0266, +0.0267, +0.0228 | the CI run on 4ca5623 (on `signoff/pending`) |
-| Settling after the steps (`settle_ns`, ns) | 138.2 | 176.0 | 129.1 | the CI run on c0d8adf |
-| Loop time points and CPU s (all runs of the bench) | 66,776, 1,721 | 81,524, 1,899 | 69,597, 1,821 | same, in a whole sign-off run (4,357, 4,685 and 4,982 CPU s for nearly the same points in the CI run on 4ca5623, ci-time note) |
-| Band step, mean and largest (%) | 1.22, 1.53 | 1.49, 1.96 | 0.92, 1.25 | `ring` on c184a46 |
-| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.63, 2.32 | 0.86, 1.02 | `ring` at the crossings on fb34aa2 |
-| Fine span over 0.4 to 1.4 V at the crossings, least and most (%) | | 30.63 to 36.72 | 5.30 to 7.00 | same |
-| Ring bench at the crossings: f_low and f_high (MHz), CPU s | | 162.87, 646.90, 994 for two identical points | 678.00, 1220.25, 357 | same; at slow, `--at temp=-40` also ran the hot rows' point with vdd=1.71, which is the slow corner's own supply |
-| vbn_ring settled to 1 % after en (ns) | 88.2 | 111.0 | 72.2 | `signoff sim signoff/joniq.toml bias_settle` on 5e25392 |
-| Starve current noise at 10 kHz and 1 MHz (dB/Hz) | | -134.5, -143.0 | | `signoff sim signoff/joniq.toml bias_noise --corner slow` on ring-v1 (bias note) |
-| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 5e25392 |
-| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0015, +0.0006 | -0.0027, -0.0010 | +0.0015, +0.0025 | the model bench in the same run |
-| PD pump step up (mV) | 0.249 | 0.271 | 0.221 | `signoff sim signoff/joniq.toml pump` on 6bdafab (detector note) |
+| 800 MHz code in the table (range, band, v_ctrl) | 2, 18, 0.8488 V | 3, 5, 0.8548 V | 1, 18, 0.8740 V | `make ring-codes POINTS="slow:-40 fast:100:1.71"` on 72089ee, committed in 9cafe7d |
+| Ring at its 800 MHz code from -40 to 100 C against 27 C (%) | -3.55, +1.70 | -4.25, +2.22 | -4.67, +2.47 | `signoff sim signoff/joniq.toml ring_temperature --corner typical,slow,fast --at temp=-40,27,100` on 5f8ec9a (ring ranges note, `doc/plots/ring_temperature.png`) |
+| Ring supply at 800 MHz (mW, plan 2.5) | 2.56 | 2.18 | 2.63 | `ring_iq` in the CI run on e3f382f |
+| Loop tuning: range, band, v_ctrl, gain | 2, 18, 0.8529 V, 175.5 MHz/V | 3, 5, 0.8587 V, 124.4 MHz/V | 1, 18, 0.8717 V, 262.5 MHz/V | the CI run on e3f382f, gain from a line through every free tuning run |
+| Loop error before the +0.03 UI step, before the -0.03 UI step and at the end (UI) | +0.0190, +0.0193, +0.0176 | +0.0146, +0.0142, +0.0113 | +0.0268, +0.0230, +0.0139 | same (on `signoff/pending`) |
+| Settling after the steps (`settle_ns`, ns) | 145.3 | 162.9 | the -0.03 UI step not settled by the run's end (on `signoff/pending`) | same |
+| Loop CPU s (all runs of the bench) | 1,738 | 1,804 | 2,565 | same |
+| Band step, mean and largest (%) | 1.18, 1.52 | 1.48, 2.02 | 0.92, 1.25 | `ring` in the same run |
+| Band step at the crossings, slow at -40 C and fast at 100 C and 1.71 V, mean and largest (%) | | 1.54, 2.02 | 0.86, 1.09 | same |
+| Fine span over 0.4 to 1.4 V, least and most (%) | 10.19 to 33.29 | 9.05 to 31.32 | 12.22 to 34.58 | same; 10.99 to 34.24 at slow and -40 C, 7.86 to 26.79 at fast, 100 C and 1.71 V |
+| vbn_ring settled to 1 % after en (ns) | 114.0 | 128.5 | 92.9 | the model bench in the same run |
+| Starve current noise at 10 kHz and 1 MHz (dB/Hz) | -137.89, -148.23 | -137.55, -147.03 | -138.35, -149.59 | `signoff sim signoff/joniq.toml bias_noise` on 106c827 (note on the starve reference over temperature) |
+| Ring start-up from all-low, all-high and 1,0,1,0 | yes | yes | yes | `signoff sim signoff/joniq.toml ring_start` on 1aeed3c, slow again on 5f8ec9a with the 40 ns count; every crossing with 30 mismatch samples in `make crossings` (crossings note) |
+| Phase kick a window at zero held I, M = 16 and 12 (cycle) | -0.0014, +0.0013 | -0.0026, -0.0014 | +0.0008, +0.0035 | the model bench in the CI run on e3f382f |
+| PD pump step up (mV) | 0.249 | 0.271 | 0.221 | same |
 | FD pump step up (mV, plan about 0.8 MHz) | 3.55 | 3.61 | 3.40 | same |
-| v_ctrl high flag, set and clear (V) | 1.3514, 1.2501 | 1.2845, 1.1876 | 1.4174, 1.3128 | `signoff sim signoff/joniq.toml vctrl_flags` on 6bdafab |
-| v_ctrl low flag, set and clear (V) | 0.4447, 0.5519 | 0.4219, 0.5244 | 0.4678, 0.5790 | same |
+| PD comparator delay (ps) | 408 | 544 | 309 | same, at a 20 ps step |
+| v_ctrl high and low flags, set (V) | 1.3514, 0.4447 | 1.2845, 0.4219 | 1.4174, 0.4678 | same |
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`.
 
@@ -91,13 +90,13 @@ Planted faults, each a patch that `signoff run` applies to a copy (`[[fault]]` i
 
 | Patch | Slip | Row that catches it | Seen |
 |---|---|---|---|
-| `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -15.37 deg at fast, all three corners outside ±4 deg (-7.81 to -15.37 deg, faults check of the CI run on c0d8adf) |
-| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | bandwidth 11.118 MHz up to the 25 MHz bound, where the response stays above -3 dB up to half the reference, at 6 of its 10 points (faults check of the CI run on c0d8adf) |
-| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (faults check of the CI run on c0d8adf) |
+| `tests/faults/latch_wrong_stage.patch` | stage 2's latch_in_n wired to p0 | `iq_error` | -13.88 deg at fast, all three corners outside ±4 deg (-5.39 to -13.88 deg, faults check of the CI run on e3f382f) |
+| `tests/faults/injector_degeneration_bypass.patch` | a wire across the injector's degeneration resistor | `bandwidth_typical` (own row, the model's bandwidth at typical) | bandwidth 11.765 MHz up to the 25 MHz bound at 4 of its points, against 1 to 3 MHz (faults check of the CI run on e3f382f) |
+| `tests/faults/band_step_needs_lol.patch` | the band step on a v_ctrl flag asks for the count off and lol together | `calibration_failure` | calibration_failure_reported 0 (faults check of the CI run on e3f382f) |
 
 The fault in the drawn front end waits for its layout.
 
-Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, `make plots` on 9ea9e30), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, c5cec8a), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo`) and `doc/plots/phase_noise_slow.png` (phase noise by source at slow, model estimate, `make phase-noise` on f2d887b), and `doc/plots/phase_noise_typical.png` and `doc/plots/phase_noise_fast.png` (the same at typical and fast, drawn by `python3 benches/jitter.py --plot` from the curves of the model bench in the CI run on c0d8adf).
+Plots: `doc/plots/ring_tuning.png` (each band's span from v_ctrl 0.4 to 1.4 V at typical beside slow, with the code table's codes, drawn by `python3 benches/plots.py tuning` from the ring bench of the CI run on e3f382f), `doc/plots/ring_temperature.png` (the ring at each corner's 800 MHz code from -40 to 100 C, `make plots` on 5f8ec9a), `doc/plots/lock_typical.png` (the transistor loop's error at each sampling instant and v_ctrl at typical, drawn by `python3 benches/plots.py lock` from the loop bench of the same CI run), `doc/plots/lock_model_typical.png` (the model's cold start at typical for M = 16 with joniq_ctrl, search, FD, PD and lock, `make demo` on the dicts of 9cafe7d) and `doc/plots/phase_noise_typical.png`, `phase_noise_slow.png` and `phase_noise_fast.png` (phase noise by source, model estimate, drawn by `python3 benches/jitter.py --plot` from the curves of the model bench in `signoff sim` on 9cafe7d).
 
 ## Running it
 
@@ -105,7 +104,7 @@ The Python packages are installed once:
 
     python3 -m pip install -r requirements.txt
 
-The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 6.53 us with the model bench's measured dict of the CI run on c0d8adf):
+The main job runs the model with `joniq_ctrl` in Icarus from reset at typical for M = 16 and draws the cold start (search, FD, PD and lock) into `doc/plots/lock_model_typical.png`, in about 8 s after `make all` (lock at 7.13 us with the model bench's measured dict of `signoff sim` on 9cafe7d):
 
     make demo
 
@@ -117,7 +116,7 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of 7a89d2b with an empty HOME, the whole run took 36.4 minutes with exit 0 (`signoff run` 2,174 s, spec check 1,703 s, faults 471 s with 3 of 3 caught, the benches' CPU time 13,203 s), and every figure of the results table came out as on c0d8adf except the logic bench's, on its new dicts. In `.ci/run` on a clean clone of c0d8adf with an empty HOME, the whole run took 42.5 minutes with exit 0: `signoff run` took 2,543 s, of which the spec check took 2,135 s and ended OPEN with every failing item on the pending list, and the faults check caught 3 of 3 in 407 s. The benches' CPU time was 12,976 s, against 22,341 s on 3913642 for nearly the same runs, and earlier whole runs took 56 and 71 minutes (ci-time note), so the 45 minutes are not yet held with a margin (`ci_time` on the pending list).
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of e3f382f with an empty HOME, the whole run took 43.0 minutes with exit 0: `signoff run` took 2,578 s, of which the spec check took 2,173 s and ended OPEN with 28 of 36 items passed and every failing item on the pending list, and the faults check caught 3 of 3 in 404 s. The benches' CPU time was 14,479 s, and the fast loop alone, at 69 periods, took 2,565 CPU s, so the 45 minutes are held with 2 minutes to spare (`ci_time` on the pending list).
 
 | Target | Runs | Time |
 |---|---|---|
@@ -125,11 +124,11 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make loop` | the loop bench at typical, then the lock plot | 1,700 CPU s, 1,213 s of wall time (1fb070e, before the injector's fold was resized; 4,357 CPU s in the whole CI run on 4ca5623) |
 | `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
-| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` are copied from the model bench of the CI run on c0d8adf (1,118 to 1,219 CPU s a corner there) |
+| `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` are copied with `benches/model.py --copy-measured` from the model bench in `signoff sim signoff/joniq.toml model --corner typical,slow,fast -j 3` on 9cafe7d (1,286 to 1,427 CPU s a corner in the CI run on e3f382f) |
 | `make phase-noise CORNER=` | the jitter bench at one corner (slow unless CORNER is given) and its phase noise plot, `doc/plots/phase_noise_CORNER.png`; the bench alone takes beta from its own table, the model bench from its fit | about 300 CPU s at slow (f2d887b); not timed at typical and fast |
 | `make test` | pytest, then the testbenches of the PD filter and joniq_ctrl and the reset test in Icarus | about 4 s |
 | `make signoff` | `signoff run signoff/joniq.toml` | see `.ci/run` |
-| `make plots` | the ring bench at typical and slow, then the tuning plot | 402 and 416 CPU s for the ring bench at typical and slow (c184a46) |
+| `make plots` | the ring bench at typical and slow, then the tuning plot; ring_temperature at the three corners and three temperatures, then the temperature plot | 410 and 433 CPU s for the ring bench at typical and slow (CI run on e3f382f); ring_temperature not timed |
 | `make blocks CORNER=` | every block bench at one corner: ring_start, bias_noise, bias_settle, injector, pump, comparators, fd_sequence, vctrl_flags, prescaler, out_buffer | not timed as a whole |
 | `make swaps` | the short loop at typical on behavioural blocks, then with each transistor cell swapped in | not timed, not run as a whole |
 | `make loop-spur` | the short loop at slow with every run at 200 steps a cycle, and `spur_dbc` from its last 8 periods | 2,258 CPU s (c5cec8a), before the block runs were added beside the loop |
@@ -138,8 +137,9 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make loop-hold CORNER= CROSSING=` | 200 periods held at the rising or falling crossing of I, with the ring 0.5 MHz fast | not run, estimated at about 1.5 CPU hours (`signoff/pending`) |
 | `make injector-sweep` | the injector bench for M = 16 to 12 at the three corners, each corner's run folder kept in `build/injector-sweep` | 1,752, 1,032 and 1,484 CPU s of analysis at typical, slow and fast (27d3fb7) |
 | `make ring-codes` | the code search at the three corners side by side, each at its own temperature, written to `benches/ring_codes.csv`; `POINTS="slow:-40 fast:100:1.71"` (corner:temp or corner:temp:vdd) adds crossings, whose rows follow the corners' | 954 CPU s for the three corners, 394 s of wall time (4ba985a, three simulators at a time) |
-| `make crossings` | the shortest bench of every block once at ss, 1.71 and 1.89 V, -40 C, at ff, 1.71 V, 100 C and at the passives against the transistors (`benches/crossings.toml` adds those two corners), three runs at a time, each with signoff's output in `build/crossings` | not run yet (`crossings` on `signoff/pending`) |
+| `make crossings` | the shortest bench of every block once at ss, 1.71 and 1.89 V, -40 C, at ff, 1.71 V, 100 C and at the passives against the transistors (`benches/crossings.toml` adds those two corners), three runs at a time, each with signoff's output in `build/crossings` | run in parts with `python3 benches/crossings.py` on 1558d6d, 9cafe7d and c4928f5 (crossings note); the slowest runs were the ring bench at the passive points, 953 and 974 s of wall time, and the injector, 1,120 to 1,617 s |
 | `make ring-iq-search` | ring_iq with its own code search at the three corners | 8.3 CPU minutes for the three corners (15edfe7) |
+| `make iq-mismatch CORNER=` | ring_iq's 30 mismatch samples and its nominal run at one corner, fast unless CORNER is given | about 1,740 CPU s at fast (4bd03a7, quadrature balance note) |
 
 ## Tools
 
@@ -166,7 +166,7 @@ The top level `design/joniq.spice` holds the analog blocks. The logic `joniq_ctr
 | en_bias | in | static | bias enable, raised first by the start-up sequence |
 | en_ring | in | static | ring enable; stage 0 is held differentially while low |
 | rst, vrst | in | static | while rst is high, vctrl is driven to vrst |
-| range[1:0] | in | static | ring current range, about x1.2 a step |
+| range[1:0] | in | static | ring current range, 7, 10, 14 and 17 starve units |
 | band[4:0] | in | static | MIM band, 0 is the fastest |
 | beta[2:0] | in | static | injector tail code, beta = 0.126 + 0.036 code |
 | mode_fd | in | ref | 1: quadrature frequency detector, 0: PD mode |

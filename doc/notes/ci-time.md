@@ -39,3 +39,7 @@ The ring bench at the two crossings (about 900 CPU s) and the jitter estimate at
 The same decks took less than half the CPU time of the run on 4ca5623. We have not measured why, and the machine that ran them need not be the one of the earlier runs. The 45 minutes are met once, with 2.5 minutes to spare, so `ci_time` stays on the pending list until the loop's critical path is shorter.
 
 `.ci/run` on a clean clone of 7a89d2b, whose only changes from c0d8adf are the model's dicts in `tests/cases/`, notes and the wording of pending rows, took 36.4 minutes with exit 0. `signoff run` took 2,174 s, of which the spec check took 1,703 s and the faults 471 s (3 of 3 caught), and the benches' CPU time added up to 13,203 s. Every figure but the logic bench's, which runs on the new dicts, came out as on c0d8adf.
+
+## Run with the starve reference that holds over temperature
+
+`.ci/run` on a clean clone of e3f382f, with an empty HOME, took 43.0 minutes with exit 0. `signoff run` took 2,578 s, of which the spec check took 2,173 s and the faults 404 s, with 3 of 3 caught. The benches' CPU time added up to 14,479 s. The loop benches ran 48, 57 and 69 periods, because beta at M = 16 is now 0.1889, 0.1596 and 0.1360, and took 1,738, 1,804 and 2,565 CPU s and 2,172, 1,212 and 2,028 s of wall time at typical, slow and fast. The typical loop started late, behind the other two, so the fast loop's extra periods and the wait for a loop slot set the run's length. The model benches took 1,427, 1,286 and 1,362 CPU s. The 45 minutes held with 2 minutes to spare.

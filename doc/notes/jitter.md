@@ -91,7 +91,17 @@ The model bench now estimates jitter at every corner with its own fitted beta an
 | Root sum of squares, with the front end, pulse generator and reference | 10.936 | 5.793 | 21.214 |
 | fom_db (stretch row -212) | -210.72 | -216.74 | -204.91 |
 
-Fast misses its 15 ps, and the starve line makes almost all of it. The bias cell's flicker on vbn_ring is multiplied there by a ring gain from vbn_ring eight times that of slow. A starve reference that holds over temperature and cuts the line's noise below -137 dB/Hz at 10 kHz is the fix (review V1, V15 and W3). Its cell is in the history (106c827) but not yet in the design, and `jitter_fast` stays on the pending list until it is.
+Fast misses its 15 ps, and the starve line makes almost all of it. The bias cell's flicker on vbn_ring is multiplied there by a ring gain from vbn_ring eight times that of slow. A starve reference that holds over temperature and cuts the line's noise below -137 dB/Hz at 10 kHz is the fix (review V1, V15 and W3). That cell is now in the design. With it, `signoff run` in `.ci/run` on a clean clone of e3f382f printed the figures below (model estimate, schematic, front end not extracted). The plots of the three corners were drawn from the curves of the model bench in `signoff sim` on 9cafe7d, which printed the same figures.
+
+| Source (ps rms, 10 kHz to 25 MHz) | Typical | Slow | Fast |
+|---|---|---|---|
+| Ring, thermal and flicker | 1.812 | 1.727 | 3.949 |
+| Starve bias current noise | 4.927 | 2.583 | 10.548 |
+| PD path wander | 2.273 | 1.894 | 3.954 |
+| Root sum of squares, with the front end, pulse generator and reference | 5.808 | 3.776 | 11.980 |
+| fom_db (stretch row -212) | -215.98 | -220.22 | -209.44 |
+
+Every corner now meets 15 ps. The starve line still makes most of the fast figure.
 
 ## Assumptions and what is left out
 
