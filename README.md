@@ -116,7 +116,7 @@ The tests are the pytest cases of the measurement code, the model, the jitter sh
 
     make test
 
-The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of e3f382f with an empty HOME, the whole run took 43.0 minutes with exit 0: `signoff run` took 2,578 s, of which the spec check took 2,173 s and ended OPEN with 28 of 36 items passed and every failing item on the pending list, and the faults check caught 3 of 3 in 404 s. The benches' CPU time was 14,479 s, and the fast loop alone, at 69 periods, took 2,565 CPU s, so the 45 minutes are held with 2 minutes to spare (`ci_time` on the pending list).
+The sign-off of every row at every corner is `make signoff`, which runs `signoff run signoff/joniq.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` prints each configuration's wall time and each bench's CPU time. Every ngspice process that a project bench starts holds a machine-wide slot while it runs, one a core, with three kept for the loop transients (`joniq/slots.py`, ci-time note). In `.ci/run` on a clean clone of e3f382f with an empty HOME, the whole run took 43.0 minutes with exit 0: `signoff run` took 2,578 s, of which the spec check took 2,173 s and ended OPEN with 28 of 36 items passed and every failing item on the pending list, and the faults check caught 3 of 3 in 404 s. The benches' CPU time was 14,479 s, and the fast loop alone, at 69 periods, took 2,565 CPU s, so the 45 minutes are held with 2 minutes to spare. A second run on a clean clone of 22fadcc, which changes only documents, plots and pending text, printed the same figures but took 45.0 minutes, with 17,587 CPU s for the same decks, so the time is not held with any margin (`ci_time` on the pending list).
 
 | Target | Runs | Time |
 |---|---|---|

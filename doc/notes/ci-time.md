@@ -43,3 +43,5 @@ The same decks took less than half the CPU time of the run on 4ca5623. We have n
 ## Run with the starve reference that holds over temperature
 
 `.ci/run` on a clean clone of e3f382f, with an empty HOME, took 43.0 minutes with exit 0. `signoff run` took 2,578 s, of which the spec check took 2,173 s and the faults 404 s, with 3 of 3 caught. The benches' CPU time added up to 14,479 s. The loop benches ran 48, 57 and 69 periods, because beta at M = 16 is now 0.1889, 0.1596 and 0.1360, and took 1,738, 1,804 and 2,565 CPU s and 2,172, 1,212 and 2,028 s of wall time at typical, slow and fast. The typical loop started late, behind the other two, so the fast loop's extra periods and the wait for a loop slot set the run's length. The model benches took 1,427, 1,286 and 1,362 CPU s. The 45 minutes held with 2 minutes to spare.
+
+`.ci/run` on a clean clone of 22fadcc, which changes only documents, plots and pending text, took 45.0 minutes with exit 0 and printed the same figures. `signoff run` took 2,691 s, of which the spec check took 2,249 s and the faults 440 s (3 of 3 caught). The same decks took 17,587 CPU s, and the loops 2,367, 2,261 and 3,234 CPU s, a fifth to a third more than on e3f382f. We have not measured why. The run met the 45 minutes with no margin, so `ci_time` stays on the pending list.
