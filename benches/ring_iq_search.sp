@@ -131,9 +131,13 @@ while step lt 7
     let a_code[$&step] = f_a le target_a
     let b_code[$&step] = f_b le target_b
     let a_code[2] = 0
-    let a_code[4] = 0
+    let a_code[3] = 0
+    let a_code[5] = 0
+    let a_code[6] = 0
     let b_code[2] = 0
-    let b_code[4] = 0
+    let b_code[3] = 0
+    let b_code[5] = 0
+    let b_code[6] = 0
     let a_range_bit1 = a_code[0]
     let a_range_bit0 = a_code[1]
     let b_range_bit1 = b_code[0]
