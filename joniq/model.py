@@ -53,7 +53,11 @@ def static_error_cycles(delta_f_hz, beta, t_ref=T_REF):
 
 
 def beta_law(code):
-    """Tail current over stage current at typical, the shape of beta over the tail code."""
+    """Planned tail current over stage current, which scales beta to another tail code.
+
+    The schematic's beta rises more slowly with the code than this, so beta away from the measured
+    code is not measured.
+    """
     return 0.126 + 0.036 * code
 
 

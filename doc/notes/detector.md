@@ -56,7 +56,7 @@ v_ctrl drives only the gates of two input devices, an nfet of W=0.42 um L=2 um a
 | fd_gate_up, fd_gate_dn | in | FD pulses allowed in one direction |
 | pd_up, pd_dn | in | one PD step for every falling edge of ck_s while asserted |
 | hi_p, hi_n, hq_p, hq_n | in | held I and Q, common mode near 1.3 V |
-| vrst | in | reset level of v_ctrl, 0.4 to 1.4 V |
+| vrst | in | reset level of v_ctrl, 0.9 V, at which the search counts and which the lock figures assume |
 | rst | in | drives v_ctrl to vrst while high |
 | vctrl | inout | fine control of the ring, 10 pF to vss |
 | i_sign, q_sign | out | 1 when the held I (Q) is positive, changes just after ck_s falls |
