@@ -5,7 +5,7 @@ PYTHON ?= python3
 CELLS := bias ring frontend pulse_gen detector prescaler out_buffer
 XSCHEM := xschem -n -s -q -x --rcfile design/xschem/xschemrc
 
-.PHONY: all netlist rtl demo loop logic logic-power plots phase-noise blocks swaps loop-long loop-hold loop-steps loop-spur \
+.PHONY: all netlist rtl demo loop logic logic-as-built beta-code logic-power plots phase-noise blocks swaps loop-long loop-hold loop-steps loop-spur \
 	injector-sweep model-parameters ring-codes ring-iq-search iq-mismatch crossings test signoff clean
 
 all: netlist rtl
@@ -79,6 +79,14 @@ loop: all
 # The logic bench: joniq_ctrl around the model, its cases and the reset test
 logic: all
 	signoff sim signoff/joniq.toml logic --corner typical
+
+# The logic bench with the detector as built, which takes no forced FD pulses
+logic-as-built: all
+	signoff sim signoff/joniq.toml logic_as_built --corner typical
+
+# The injector's transconductance over the tail code at the three corners
+beta-code: all
+	signoff sim signoff/joniq.toml beta_code --corner typical,slow,fast -j 3
 
 plots: all
 	signoff sim signoff/joniq.toml ring --corner typical,slow -j 2

@@ -78,7 +78,7 @@ def simulate(folder, name, specs, synchroniser):
     return cosim.run(specs, folder / name, build, name=name, synchroniser_seed=1)
 
 
-def main(folder):
+def main(folder, forced=True):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
@@ -89,7 +89,7 @@ def main(folder):
     specs = []
     for spec, rule, synchroniser in listed:
         spec = dict(spec, parameters=str(folder / f"parameters_{spec['corner']}.json"),
-                    trace=str(folder / "traces" / f"{spec['name']}.csv"))
+                    trace=str(folder / "traces" / f"{spec['name']}.csv"), forced_pulses=forced)
         specs.append((spec, rule, synchroniser))
     fixed = [spec for spec, _, synchroniser in specs if synchroniser == "fixed"]
     random = [spec for spec, _, synchroniser in specs if synchroniser == "random"]
@@ -126,6 +126,8 @@ def main(folder):
             calibration = 1
         lines.append(f"# {'PASS' if passed else 'FAIL'} {spec['name']}: {words} ({result['periods']} periods)")
 
+    if not forced:
+        print("# the detector as built: joniq_ctrl's forced FD pulses reach no pump")
     for line in lines:
         print(line)
     usage = resource.getrusage(resource.RUSAGE_SELF)
@@ -140,9 +142,12 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2:
-        fail("usage: logic.py [FOLDER], FOLDER defaulting to $SIGNOFF_DIR")
-    target = sys.argv[1] if len(sys.argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    arguments = sys.argv[1:]
+    as_built = "--detector-as-built" in arguments
+    arguments = [word for word in arguments if word != "--detector-as-built"]
+    if len(arguments) > 1 or any(word.startswith("-") for word in arguments):
+        fail("usage: logic.py [--detector-as-built] [FOLDER], FOLDER defaulting to $SIGNOFF_DIR")
+    target = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not target:
         fail("no folder given and SIGNOFF_DIR is not set")
-    main(target)
+    main(target, forced=not as_built)

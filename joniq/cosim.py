@@ -213,6 +213,7 @@ class Case:
         self.waveform = Waveform()
         self.unknown = set()
         self.delay_ps = spec.get("prescaler_delay_ps", 0.0)
+        self.forced = spec.get("forced_pulses", True)
         self.edges_lost = 0
         self.edges_repeated = 0
 
@@ -271,8 +272,7 @@ class Case:
         # SAMPLE AND PUMP
         divider = loop.divider_cycles
         sample = loop.sample()
-        up = controls["fd_force_up"] or (controls["mode_fd"] and controls["fd_gate_up"] and sample.step == "up")
-        down = controls["fd_force_dn"] or (controls["mode_fd"] and controls["fd_gate_dn"] and sample.step == "down")
+        up, down = fd_pulses(controls, sample.step, self.forced)
         pump = up * self.pump["fd_up_v"] - down * self.pump["fd_dn_v"]
         pump += controls["pd_up"] * self.pump["pd_up_v"] - controls["pd_dn"] * self.pump["pd_dn_v"]
         edges = loop.advance(pump, vrst=vrst)
@@ -304,6 +304,20 @@ class Case:
                    offset_mhz=round((frequency - self.multiplier * model.F_REF) / 1e6, 4),
                    cycles=loop.last_cycles)
         return row
+
+
+def fd_pulses(controls, step, forced=True):
+    """FD pump pulses (up, down) of a period.
+
+    The detector pumps on its own single-quadrant step where mode_fd and that direction's gate allow it.
+    The transistor detector has no input for joniq_ctrl's forced pulses, so forced=False is the chip as built.
+    """
+    up = bool(controls["mode_fd"] and controls["fd_gate_up"] and step == "up")
+    down = bool(controls["mode_fd"] and controls["fd_gate_dn"] and step == "down")
+    if forced:
+        up = up or bool(controls["fd_force_up"])
+        down = down or bool(controls["fd_force_dn"])
+    return up, down
 
 
 def forced_pulses(parameters, multiplier, pump, vrst):

@@ -16,6 +16,28 @@ def typical():
     return model.Parameters.fit(measured)
 
 
+# FD PUMP PULSES
+
+def controls(mode_fd=1, up_gate=1, down_gate=1, force_up=0, force_down=0):
+    return {"mode_fd": mode_fd, "fd_gate_up": up_gate, "fd_gate_dn": down_gate,
+            "fd_force_up": force_up, "fd_force_dn": force_down}
+
+
+def test_detector_step_passes_its_gate():
+    assert cosim.fd_pulses(controls(), "up") == (True, False)
+    assert cosim.fd_pulses(controls(), "down") == (False, True)
+    assert cosim.fd_pulses(controls(up_gate=0), "up") == (False, False)
+    assert cosim.fd_pulses(controls(mode_fd=0), "down") == (False, False)
+    assert cosim.fd_pulses(controls(), None) == (False, False)
+
+
+def test_forced_pulses_reach_the_pump_only_when_taken():
+    assert cosim.fd_pulses(controls(mode_fd=0, force_up=1), None) == (True, False)
+    assert cosim.fd_pulses(controls(mode_fd=0, force_down=1), None) == (False, True)
+    assert cosim.fd_pulses(controls(mode_fd=0, force_up=1), None, forced=False) == (False, False)
+    assert cosim.fd_pulses(controls(force_down=1), "up", forced=False) == (True, False)
+
+
 # FREQUENCY OF A CASE
 
 @pytest.mark.parametrize("offset_mhz", [-12, 5, 36])
