@@ -227,7 +227,7 @@ in that order.
          make them (on ``signoff/pending``).
        - The logic-bench figures here and in D1 and L15 hold only with these pulses. Without them
          ``lock_time`` and ``calibration_failure`` fail (fast M = 14 never locks, and a reference
-         out of every band raises no ``cal_fail``).
+         out of every band raises no ``cal_fail``; ``make logic-as-built`` on ed37c64, model).
    * - R3
      - After a temperature drift the loop sits at a v_ctrl rail beyond capture with the count
        still within 4M ± 1, so no band step follows and the clock slips without ``cal_fail``.

@@ -48,14 +48,14 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 7.39 | 6.42 | 12.81 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, earlier ring and bias, front end not extracted |
 | Power at 800 MHz (`power`) | at most 9 mW | 7.363 (analog 6.900 + logic 0.463) | 6.426 | 7.908 | the CI run on e3f382f: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
-| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.89 | 7.93 | 8.19 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16. These times hold only with the forced FD pulses, which the logic bench adds straight to the model's pump and the detector has no input for yet. Without them the row fails, because at fast, M = 14 the loop does not lock (review_R2 and review_V4 on `signoff/pending`) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.89 | 7.93 | 8.19 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16. These times hold only with the forced FD pulses, which the logic bench adds straight to the model's pump and the detector has no input for yet. Without them the row fails: with the detector as built, fast M = 14 ends the search on range 0, band 0, 26.3 MHz slow, and does not lock (`make logic-as-built` on ed37c64, model; review_R2 and review_V4 on `signoff/pending`) |
 | Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.521 to 2.332 | 1.387 to 2.330 | 1.069 to 1.615 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 3.776 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 5.808 | | 11.980 | same; the starve line gives 4.927 and 10.548 ps of it (jitter note) |
 | Figure of merit (`fom`, stretch, model estimate) | -212 dB | -215.98 | -220.22 | -209.44 | same, with the planned power of the detector, prescaler and output buffer |
-| Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same, on the dicts in `tests/cases/` copied from the model bench in `signoff sim` on 9cafe7d: slow M = 16 with the search placed 12 MHz slow locks at 6.99 us and loses lock (on `signoff/pending`). The figure holds only with the forced FD pulses, and without them the row fails, as `lock_time` and `calibration_failure` do |
+| Logic bench around the model (`logic_bench`) | 0 failed | 1 of 63 failed | | | same, on the dicts in `tests/cases/` copied from the model bench in `signoff sim` on 9cafe7d: slow M = 16 with the search placed 12 MHz slow locks at 6.99 us and loses lock (on `signoff/pending`). The figure holds only with the forced FD pulses. With the detector as built 9 of 63 fail (`make logic-as-built` on ed37c64) |
 | Unknown outputs after reset (`logic_reset`) | 0 | 0 | | | same, Icarus reset test |
-| Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same, with the forced FD pulses. Without them the row fails, because a reference too slow or too fast for every band ends with no cal_fail |
+| Reference too slow for any band reported (`calibration_failure`) | 1 | 1 | | | same, with the forced FD pulses. With the detector as built the row fails with 0, because a reference too slow for every band stays in FD on range 0, band 31 with v_ctrl at 0.900 V, and one too fast on range 3, band 0, neither with cal_fail (`make logic-as-built` on ed37c64) |
 | Injector beta at the reset code, M = 16, rise and fall (`injector_beta_m16_*`, own rows) | 0.118 to 0.311 | 0.1889, 0.1904 | 0.1596, 0.1714 | 0.1360, 0.1379 | same, the model bench's injector runs |
 | Injector beta at the reset code, M = 12, rise and fall | 0.118 to 0.311 | 0.2257, 0.2425 | 0.2522, 0.2518 | 0.1804, 0.1795 | same |
 | Window centre against the p3/n3 crossing, M = 16 and 12 (cycle) | -0.06 to 0 | -0.0013, -0.0179 | +0.0170 (missed), +0.0008 (missed) | -0.0250, -0.0446 | same (both on `signoff/pending`) |
@@ -123,6 +123,8 @@ The sign-off of every row at every corner is `make signoff`, which runs `signoff
 | `make demo` | the model's cold start at typical, M = 16, with joniq_ctrl, and its plot | 8 s |
 | `make loop` | the loop bench at typical, then the lock plot | 1,700 CPU s, 1,213 s of wall time (1fb070e, before the injector's fold was resized; 4,357 CPU s in the whole CI run on 4ca5623) |
 | `make logic` | the logic bench: 63 cases around the model at the three corners' parameters, and the reset test | 31 CPU s (the logic bench in signoff sim on 76c871a) |
+| `make logic-as-built` | the logic bench's 63 cases with the detector as built, whose pump takes no forced FD pulses | 85 CPU s (ed37c64): 9 of 63 failed, calibration_failure_reported 0 |
+| `make beta-code` | the injector's transconductance at every tail code, window held open, on the ranges of each corner's 800 and 600 MHz codes | 4 CPU s a corner (ed37c64) |
 | `make logic-power` | joniq_ctrl through Yosys to sky130_fd_sc_hd and OpenSTA's power at a locked activity | about 3 s |
 | `make model-parameters` | the model bench at the three corners, copying each measured dict to `tests/cases/` | the dicts in `tests/cases/` are copied with `benches/model.py --copy-measured` from the model bench in `signoff sim signoff/joniq.toml model --corner typical,slow,fast -j 3` on 9cafe7d (1,286 to 1,427 CPU s a corner in the CI run on e3f382f) |
 | `make phase-noise CORNER=` | the jitter bench at one corner (slow unless CORNER is given) and its phase noise plot, `doc/plots/phase_noise_CORNER.png`; the bench alone takes beta from its own table, the model bench from its fit | about 300 CPU s at slow (f2d887b); not timed at typical and fast |
@@ -168,7 +170,7 @@ The top level `design/joniq.spice` holds the analog blocks. The logic `joniq_ctr
 | rst, vrst | in | static | while rst is high, vctrl is driven to vrst, which must be 0.9 V. The search counts at that level, and the code table, FD_PULSES and the lock figures assume it. Nothing in the design makes it yet (review_V3 on `signoff/pending`) |
 | range[1:0] | in | static | ring current range, 7, 10, 14 and 17 starve units |
 | band[4:0] | in | static | MIM band, 0 is the fastest |
-| beta[2:0] | in | static | injector tail code. beta rises with the code but compressively, and on the schematic code 7 gives well under three times the beta of code 0 |
+| beta[2:0] | in | static | injector tail code. beta rises with the code but compressively, and code 7 gives 1.94 to 2.46 times the transconductance of code 0 on the schematic (`make beta-code` on ed37c64) |
 | mode_fd | in | ref | 1: quadrature frequency detector, 0: PD mode |
 | fd_gate_up, fd_gate_dn | in | ref | allow FD pump pulses in each direction |
 | pd_up, pd_dn | in | ref | one PD pump step for each reference period asserted |

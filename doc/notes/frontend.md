@@ -26,7 +26,7 @@ The injector is a degenerated lvt pair folded into pfet cascodes.
 | Pair, nfet_01v8_lvt | W=1 L=0.15 a half unit | weak inversion, so the resistors set the transconductance |
 | Tail, nfet_01v8 from vbn_tail | W=1.4 L=1 a half unit, about 10 uA at range 2 (typical) | sets how much held I the pair takes before it saturates |
 | Degeneration, res_high_po W=0.35 | 220 um a half unit at range 0, with 1099 um (range[0]) and 440 um (range[1]) switched in parallel | conductance steps of 1/5 and 1/2, as the ring's foot adds 2 and 5 starve units to its 10 |
-| Code slices | 7 (base), 2, 4, 8 half units | beta rises with the code but compressively, and code 7 gives well under three times the beta of code 0 |
+| Code slices | 7 (base), 2, 4, 8 half units | beta rises with the code but compressively. With the window held open, code 7 gives 1.94 and 2.15 times the transconductance of code 0 at typical (800 and 600 MHz ranges), 2.21 at slow and 2.21 and 2.46 at fast (`make beta-code` on ed37c64), against 3.0 for slices in proportion |
 | Fold sources, pfet | W=64 L=0.5, mirrored 4 to 1 from a diode of W=16 on a half-width replica of one side's tail DAC | twice the tail current at any code, in saturation with about 0.4 V at slow |
 | Cascodes, pfet | W=12 L=0.15, two per side, gate vc from 3 uA into an lvt diode of W=40 | about 60 uA each; hold the pair's drains near 1.3 V at slow whatever the ring node does |
 | Crossed mirrors, nfet | W=4 L=1 | each output sinks the other side's half fold current; the diode sits near the output's voltage, so little common mode reaches the outputs |

@@ -53,7 +53,7 @@ PD runs at N = 1 for its first 25 periods after each acquisition and at PD_THRES
 
 A band step is taken when a synchronised v_ctrl flag is set and either the last count was 2 or more off or `lol` is high. vctrl_high steps one band faster (band − 1), vctrl_low one band slower. The step drives pump_rst for one period, clears the gate and the forced pulses, and marks the window in progress as stale. A stale window's count is ignored, so the next step can only follow a whole window counted after the step. A step is at most once a count window (36 periods).
 
-A step past band 0 or band 31 raises `cal_fail` and stops the sequence in FAIL with v_ctrl at vrst. This is how a reference too slow for any band ends: the search ends on range 0 band 31 with a count far above 4M, FD and its forced pulses pump v_ctrl down until vctrl_low sets, and the step past band 31 fails. It needs those forced pulses, which the detector has no input for yet. Without them the sequence stays in FD on range 0, band 31 with v_ctrl at vrst and raises no cal_fail, and a reference too fast for every band ends on range 3, band 0 with no cal_fail either (review_R2 and review_V4 on `signoff/pending`). The band does not cross into another range. A BAND override holds the code, so no step is taken under it.
+A step past band 0 or band 31 raises `cal_fail` and stops the sequence in FAIL with v_ctrl at vrst. This is how a reference too slow for any band ends: the search ends on range 0 band 31 with a count far above 4M, FD and its forced pulses pump v_ctrl down until vctrl_low sets, and the step past band 31 fails. It needs those forced pulses, which the detector has no input for yet. Without them the sequence stays in FD on range 0, band 31 with v_ctrl at vrst and raises no cal_fail, and a reference too fast for every band ends on range 3, band 0 with no cal_fail either (`make logic-as-built` on ed37c64, review_R2 and review_V4 on `signoff/pending`). The band does not cross into another range. A BAND override holds the code, so no step is taken under it.
 
 ### Dead ring
 

@@ -15,7 +15,7 @@ One cocotb test in `joniq/cosim.py` runs a list of cases one after another in on
 | 10.5 ns | i_sign and q_sign of this edge's sample, vctrl_high and vctrl_low after the period's pump step |
 | as returned by `advance()` | clk_div rising edges, each falling 4 ring cycles later |
 
-The FD pulse of a period is the model's single-quadrant step between the last two samples, allowed by mode_fd and the gate of its direction, or a forced pulse on fd_force_up or fd_force_dn. It moves v_ctrl by the corner's fd_up_v or fd_dn_v. pd_up and pd_dn move it by pd_up_v or pd_dn_v, and pump_rst holds it at vrst_v for the period. The signs are those of the detector note. With I = cos and Q = sin of the ring's phase, a fast ring steps 11, 01, 00, 10 and is pumped down.
+The FD pulse of a period is the model's single-quadrant step between the last two samples, allowed by mode_fd and the gate of its direction, or a forced pulse on fd_force_up or fd_force_dn. It moves v_ctrl by the corner's fd_up_v or fd_dn_v. pd_up and pd_dn move it by pd_up_v or pd_dn_v, and pump_rst holds it at vrst_v for the period. The signs are those of the detector note. With I = cos and Q = sin of the ring's phase, a fast ring steps 11, 01, 00, 10 and is pumped down. The transistor detector has no input for the forced pulses, so `benches/logic.py --detector-as-built` (the logic_as_built bench, `make logic-as-built`) runs every case with the step alone.
 
 The loop is made when en_bias rises, with the bias settling of the model running from that edge. Its clk_div edges are dropped until en_ring first rises, 15 periods later. A later fall of en_ring calls `Loop.enable(False)`, and the next rise calls `enable(True)`, so the bias settling restarts at a ring restart. A dead ring is `ring_alive = False` for the first starts that a case names.
 

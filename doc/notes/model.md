@@ -19,7 +19,7 @@ The state is the ring's phase θ at the sampling edge, in ring cycles against M 
 | Injection | g(e) = β (1 ± a) h(e) / S, with β of the crossing and a the asymmetry of the two signs (+ for a leading ring) |
 | Injection, measured | where the injector bench gives g at several errors (`kick_curve`), g is the straight line between those points, with g(0) = 0, scaled to the code and crossing by β; beyond the outer points the form above is scaled to meet them |
 | Ring | F = A_r P_r(v_ctrl) / (1 + c·band), plus the table's shift, with P_r the fine curve of range r (1 at 0.9 V) |
-| β over code | the measured β scaled to another code by `beta_law`, a law linear in the code that was never measured. On the schematic β rises with the code but compressively, and code 7 gives well under three times the β of code 0, so the model's β at a code other than the reset code is not measured |
+| β over code | the measured β scaled to another code by `beta_law`, a law linear in the code that was never measured. On the schematic β rises with the code but compressively: code 7 gives 1.94 to 2.46 times the transconductance of code 0 against the law's 3.0, and code 4 1.07 to 1.11 times code 3 against 1.15 (`make beta-code` on ed37c64). The model's β at a code other than the reset code is therefore not measured, and M = 13 and 14 at code 4 lean on the law |
 | Bandwidth | the exact -3 dB point of β / (z - (1 - β)), solved with brentq |
 | Static error | Δf T_ref / β |
 | Capture of the realignment alone | about β (L / S) f_ref, where the kick saturates |
