@@ -48,7 +48,7 @@ Every transistor figure below comes from the schematic netlists (no block is dra
 | Model against transistors, ±0.03 UI reference steps (`model_agreement`) | at most 20 % | 7.39 | 6.42 | 12.81 | same, model fitted in the same bench with g measured at larger errors (loop-model-agreement note) |
 | Reference spur at slow (`spur`) | at most -32 dBc | | -47.72 dBc in lock from `make loop-spur` (not run by signoff, so the row stays on `signoff/pending`) | | `make loop-spur` on c5cec8a, earlier ring and bias, front end not extracted |
 | Power at 800 MHz (`power`) | at most 9 mW | 7.363 (analog 6.900 + logic 0.463) | 6.426 | 7.908 | the CI run on e3f382f: mean supply power over the last 10 periods plus `benches/logic_power.py` (Yosys to sky130_fd_sc_hd, OpenSTA at a locked activity) |
-| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.89 | 7.93 | 8.19 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16. These times hold only with the forced FD pulses, which the logic bench adds straight to the model's pump and the detector has no input for yet. Without them the row fails: with the detector as built, fast M = 14 ends the search on range 0, band 0, 26.3 MHz slow, and does not lock (`make logic-as-built` on ed37c64, model; review_R2 and review_V4 on `signoff/pending`) |
+| Lock from reset release, worst M (`lock_time`, model) | at most 10 us | 7.89 | 7.93 | 8.19 | same: joniq_ctrl in Icarus against the model, every M from 12 to 16. These times hold only with the forced FD pulses, which the co-simulation in `joniq/cosim.py` adds straight to the model's pump and the detector has no input for yet. Without them the row fails: in the logic bench with the detector as built, the cold start at fast, M = 14 ends the search on range 0, band 0, 26.3 MHz slow, and does not lock (`make logic-as-built` on ed37c64, model; review_R2 and review_V4 on `signoff/pending`) |
 | Bandwidth at the reset code, every M and both crossings (`bandwidth`, model) | 1 to 3 MHz | 1.521 to 2.332 | 1.387 to 2.330 | 1.069 to 1.615 | same; M = 13 to 15 interpolated (on `signoff/pending`) |
 | Integrated jitter, 10 kHz to 25 MHz (`jitter`, model estimate) | at most 15 ps | | 3.776 | | same at slow: impulse sensitivity from 40 charge kicks and `.noise` at 32 bias points, shaped by the model; front end not extracted |
 | Integrated jitter at typical and fast (`jitter_typical`, `jitter_fast`, own rows, model estimate) | at most 15 ps | 5.808 | | 11.980 | same; the starve line gives 4.927 and 10.548 ps of it (jitter note) |
